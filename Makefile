@@ -1,0 +1,45 @@
+# twinwell-dactrim: self-calibrating 8-bit current-steering DAC on SKY130 (body-trimmed cells)
+# `make` lists the targets. Tools come from PATH, the kit from $PDK_ROOT; Python deps from a venv.
+
+SHELL  := /bin/bash
+PY3    ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+OUT    ?= build/signoff
+JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 4 ] && n=4; echo $$n)
+# nothing writes into HOME: caches and tool state live under build/
+export PIP_CACHE_DIR := $(CURDIR)/build/.pip-cache
+export PYTHONDONTWRITEBYTECODE := 1
+export KLAYOUT_HOME := $(CURDIR)/build/.klayout
+export TMPDIR := /tmp
+
+.PHONY: help venv signoff test unmet netlist layout clean
+.DEFAULT_GOAL := help
+
+help:            ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-9s %s\n", $$1, $$2}'
+
+$(VENV)/.stamp: requirements.txt
+	$(PY3) -m venv $(VENV)
+	$(PY) -m pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
+
+signoff: venv    ## main job: full sign-off of the spine cell pair -> build/signoff/report.md
+	$(PY) -m blocks.unary_cell.signoff --out $(OUT) --jobs $(JOBS)
+
+test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is missing)
+	$(PY) -m pytest -p no:cacheprovider -q -rs tests
+
+unmet: venv      ## print the list of figures not yet met
+	@$(PY) -m flow.unmet
+
+netlist: venv    ## render the pair netlist (LVS reference) to build/netlist/
+	$(PY) -c "from flow import spec, netlist; print(netlist.write_pair(spec.load(), 'build/netlist/dactrim_unary_pair.spice'))"
+
+layout: venv     ## generate the pair layout (Magic) and GDS into build/layout/
+	$(PY) -c "from flow import spec, magic; print(magic.build(spec.load(), 'build/layout/pair'))"
+
+clean:           ## remove build/ (GDS, waveforms, extraction, logs)
+	rm -rf build

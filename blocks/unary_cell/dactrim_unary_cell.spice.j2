@@ -1,0 +1,27 @@
+{#- One MSB unary cell and the spine pair. The rendered text is both the
+    simulation netlist and the LVS reference: no ideal elements, every body
+    on a named net, S/D area and perimeter set (kit defaults of 0 give wrong
+    junction currents). Sizes in um (the kit's models use scale=1u). -#}
+{%- macro fet(name, d, g, s, b, w, l) -%}
+{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__nfet_01v8 L={{ l }} W={{ w }} nf=1 ad={{ '%.4g' % (0.29*w) }} as={{ '%.4g' % (0.29*w) }} pd={{ '%.4g' % (2*(w+0.29)) }} ps={{ '%.4g' % (2*(w+0.29)) }}
+{%- endmacro %}
+* dactrim_unary_cell: 16 x I_LSB nfet_01v8 source in its own isolated p-well (body B),
+* cascode and steering pair in the substrate p-well (VSUB). VDNW biases the
+* deep n-well and its n-well ring; nothing in the schematic connects to it
+* (Magic does not extract the pwell/dnwell diode), but it is a pin so LVS
+* holds the ring net apart from every other.
+{% for c in cells %}
+.subckt {{ c.name }} OUTP OUTN SWP SWN VBIAS VCAS B VSS VDNW VSUB
+{% for i in range(unit.count) -%}
+{{ fet('XU%d' % i, 'NS', 'VBIAS', 'VSS', 'B', c.unit_w, unit.l) }}
+{% endfor -%}
+{{ fet('XC', 'NC', 'VCAS', 'NS', 'VSUB', cascode.w, cascode.l) }}
+{{ fet('XSP', 'OUTP', 'SWP', 'NC', 'VSUB', switch.w, switch.l) }}
+{{ fet('XSN', 'OUTN', 'SWN', 'NC', 'VSUB', switch.w, switch.l) }}
+.ends {{ c.name }}
+{% endfor %}
+* dactrim_unary_pair: two cells side by side, one body net each, shared bias and outputs.
+.subckt dactrim_unary_pair OUTP OUTN SWP0 SWN0 SWP1 SWN1 VBIAS VCAS B0 B1 VSS VDNW VSUB
+X0 OUTP OUTN SWP0 SWN0 VBIAS VCAS B0 VSS VDNW VSUB {{ cells[pair[0]].name }}
+X1 OUTP OUTN SWP1 SWN1 VBIAS VCAS B1 VSS VDNW VSUB {{ cells[pair[1]].name }}
+.ends dactrim_unary_pair

@@ -1,0 +1,45 @@
+"""Where the kit and the tools are. A missing one is a one-line error (KitMissing),
+which tests turn into a skip whose reason starts with 'nokit'."""
+import os
+import shutil
+from pathlib import Path
+
+
+class KitMissing(RuntimeError):
+    """The process kit or an EDA tool is not installed."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root or not (Path(root) / pdk / "libs.tech").is_dir():
+        raise KitMissing(f"nokit: PDK_ROOT={root or '(unset)'} holds no {pdk}/libs.tech")
+    return Path(root)
+
+
+def pdk_dir() -> Path:
+    return pdk_root() / os.environ.get("PDK", "sky130A")
+
+
+def spice_lib() -> Path:
+    lib = pdk_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.is_file():
+        raise KitMissing(f"nokit: no {lib}")
+    return lib
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise KitMissing(f"nokit: '{name}' is not on PATH")
+    return path
+
+
+def tool_env(run_dir: Path) -> dict:
+    """Environment for a tool run: HOME-like state goes into the run folder."""
+    env = dict(os.environ)
+    run_dir = Path(run_dir)
+    env["KLAYOUT_HOME"] = str(run_dir / ".klayout")
+    env["TMPDIR"] = env.get("TMPDIR", "/tmp") if len(env.get("TMPDIR", "/tmp")) < 40 else "/tmp"
+    env["OMP_NUM_THREADS"] = "1"
+    return env

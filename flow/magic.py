@@ -1,0 +1,200 @@
+"""Magic in batch: build the spine pair layout, run drc(full), extract for LVS or PEX.
+
+Every run: magic -dnull -noconsole -rcfile <kit magicrc> <script>, stdin from /dev/null,
+cwd = the run folder, the script wrapped in `catch` with an explicit exit code
+(Magic exits 0 after a Tcl error otherwise). A Tcl error, a non-zero exit, a missing
+completion marker or a known Magic error line raises MagicError.
+"""
+from __future__ import annotations
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import ROOT, kit
+
+TOP = "dactrim_unary_pair"
+DONE = "MAGIC_SCRIPT_DONE"
+# Magic prints these without raising a Tcl error: treat them as failures.
+_ERROR_LINES = [re.compile(p) for p in (
+    r"^Unrecognized layer", r"^Unknown layer", r"is not a valid", r"^Error while reading",
+    r"^Couldn.t find", r"^No such cell", r"^Bad (box|layer)", r"problems occurred",
+)]
+SHORTED = re.compile(r'Ports? "?([^"\s]+)"? and "?([^"\s]+)"? are electrically shorted')
+
+
+class MagicError(RuntimeError):
+    """Magic failed: Tcl error, bad exit code or an error line in its output."""
+
+
+def _rcfile() -> Path:
+    rc = kit.pdk_dir() / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not rc.is_file():
+        raise kit.KitMissing(f"nokit: no {rc}")
+    return rc
+
+
+def _layout_module():
+    """blocks/unary_cell/layout.py (not a package: load it by path, once)."""
+    name = "dactrim_unary_layout"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(
+            name, ROOT / "blocks" / "unary_cell" / "layout.py")
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    return sys.modules[name]
+
+
+def run(run_dir, body: str, name: str, timeout: float = 300) -> str:
+    """Run Tcl `body` in Magic inside run_dir; returns the combined output text."""
+    magic = kit.tool("magic")
+    rc = _rcfile()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = run_dir / f"{name}.tcl"
+    script.write_text(
+        "if {[catch {\n" + body + "\n} err]} {\n"
+        "  puts \"MAGIC_TCL_ERROR: $err\"\n  puts \"$::errorInfo\"\n  exit 2\n}\n"
+        f"puts \"{DONE}\"\nexit 0\n")
+    env = kit.tool_env(run_dir)
+    env["PDK_ROOT"] = str(kit.pdk_root())
+    env["HOME"] = str(run_dir)            # Magic may look for ~/.magicrc: keep it in the run folder
+    env.pop("DISPLAY", None)
+    with open(os.devnull, "rb") as devnull:
+        proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                              cwd=run_dir, env=env, stdin=devnull, capture_output=True,
+                              text=True, timeout=timeout)
+    out = proc.stdout + proc.stderr
+    (run_dir / f"{name}.log").write_text(out)
+    if "MAGIC_TCL_ERROR" in out:
+        msg = out.split("MAGIC_TCL_ERROR:", 1)[1].strip().splitlines()[0]
+        raise MagicError(f"magic {name}: Tcl error: {msg} (log {run_dir / (name + '.log')})")
+    if proc.returncode != 0 or DONE not in out:
+        raise MagicError(f"magic {name}: exit {proc.returncode}, no completion marker "
+                         f"(log {run_dir / (name + '.log')})")
+    bad = [ln for ln in out.splitlines() if any(p.search(ln) for p in _ERROR_LINES)]
+    if bad:
+        raise MagicError(f"magic {name}: {bad[0].strip()} (log {run_dir / (name + '.log')})")
+    return out
+
+
+def build(spec, run_dir, **faults) -> dict:
+    """Paint the pair (layout.py + faults) and write <run_dir>/dactrim_unary_pair.{mag,gds}."""
+    t0 = time.time()
+    lay = _layout_module()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for ext in (".mag", ".gds", ".ext"):   # `load` would reopen and paint on top
+        (run_dir / f"{TOP}{ext}").unlink(missing_ok=True)
+    tcl = lay.write_tcl(spec, run_dir, **faults)
+    body = (f"source {tcl.name}\n"
+            f"save {TOP}\n"
+            f"gds write {TOP}.gds\n")
+    run(run_dir, body, "build")
+    mag, gds = run_dir / f"{TOP}.mag", run_dir / f"{TOP}.gds"
+    for f in (mag, gds):
+        if not f.is_file():
+            raise MagicError(f"magic build: {f} not written")
+    return {"mag": mag, "gds": gds, "tcl": tcl, "cell": TOP, "info": lay.info(spec, **faults),
+            "log": run_dir / "build.log", "seconds": round(time.time() - t0, 2)}
+
+
+def drc(run_dir, cell: str = TOP) -> tuple[int, list[str]]:
+    """Magic drc(full) on cell; returns (error count, ['<count> x <rule message>', ...]).
+    The count is the number of error areas listed by `drc listall why`."""
+    body = f"""
+load {cell} -silent
+select top cell
+drc style drc(full)
+drc on
+drc euclidean on
+drc check
+drc catchup
+select top cell
+set total [drc list count total]
+set why [drc listall why]
+set n 0
+foreach {{msg boxes}} $why {{
+  set k [llength $boxes]
+  incr n $k
+  puts "DRC_WHY: $k :: $msg"
+}}
+puts "DRC_COUNT_TOTAL: $total"
+puts "DRC_AREAS: $n"
+"""
+    out = run(run_dir, body, "drc")
+    m = re.search(r"^DRC_AREAS: (\d+)", out, re.M)
+    mt = re.search(r"^DRC_COUNT_TOTAL: (\d+)", out, re.M)
+    if not m:
+        raise MagicError("magic drc: no count in output")
+    n = int(m.group(1))
+    msgs = [f"{k} x {msg}" for k, msg in re.findall(r"^DRC_WHY: (\d+) :: (.*)$", out, re.M)]
+    total = int(mt.group(1)) if mt else 0
+    if n == 0 and total > 0:     # listall found nothing but the counter did: trust the counter
+        n = total
+        msgs.append(f"{total} x (drc count total; no messages listed)")
+    (Path(run_dir) / "drc.rpt").write_text(f"count {n}\n" + "\n".join(msgs) + "\n")
+    return n, msgs
+
+
+def extract(run_dir, cell: str = TOP, mode: str = "lvs") -> dict:
+    """Extract cell. mode 'lvs': ext2spice lvs (devices and nets only, for Netgen).
+    mode 'pex': flat, with parasitic capacitance (cthresh 0), ngspice format, W/L in um
+    like the schematic (the kit's models use scale=1u and the magicrc sets ext2spice scale off).
+    Returns dict(spice=path, shorted=[messages], ports=[subckt port names], seconds=...)."""
+    if mode not in ("lvs", "pex"):
+        raise ValueError("mode: 'lvs' or 'pex'")
+    t0 = time.time()
+    run_dir = Path(run_dir).resolve()
+    spice = run_dir / f"{cell}_{mode}.spice"
+    spice.unlink(missing_ok=True)
+    if mode == "lvs":
+        body = f"""
+load {cell} -silent
+select top cell
+extract no capacitance
+extract no coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice -o {spice.name}
+"""
+    else:
+        # flatten into a fresh cell so that no hierarchy can move well/DNW capacitance onto
+        # a body net; the flat copy keeps the top cell's name in the netlist.
+        body = f"""
+load {cell} -silent
+select top cell
+flatten {cell}_flat
+load {cell}_flat -silent
+select top cell
+extract do capacitance
+extract do coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice extresist off
+ext2spice subcircuit top on
+ext2spice -o {spice.name}
+"""
+    out = run(run_dir, body, f"extract_{mode}")
+    if not spice.is_file():
+        raise MagicError(f"magic extract {mode}: {spice} not written")
+    text = spice.read_text()
+    if mode == "pex":      # the flat copy is named <cell>_flat: give the subckt the top name
+        text = re.sub(rf"\b{cell}_flat\b", cell, text)
+        spice.write_text(text)
+    shorted = sorted({m.group(0) for m in SHORTED.finditer(out)})
+    ports = []
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", text, re.M)
+    if m:
+        ports = m.group(1).replace("\n+", " ").split()
+    return {"spice": spice, "shorted": shorted, "ports": ports, "mode": mode,
+            "seconds": round(time.time() - t0, 2), "log": run_dir / f"extract_{mode}.log"}

@@ -1,0 +1,144 @@
+"""Hand-analysis model of the body-trimmed unit source, in numpy, independent of ngspice.
+
+Body effect: the kit's BSIM4 card for the unit's W/L bin gives K1, K2 and the
+surface potential Phi_s = 0.4 + Ut ln(NDEP/ni) + PHIN (BSIM4 definitions), so
+    dVth(Vbs) = K1 (sqrt(Phi_s - Vbs) - sqrt(Phi_s)) - K2 Vbs.
+Current: EKV interpolation I = Is F(v), F(v) = ln^2(1 + e^(v/2)),
+v = (Vgs - Vth(Vbs)) / (n Ut), with slope factor n = 1 + dVth/d(-Vbs).
+The inversion level v0 at Vb = 0 comes from one operating point's gm/Id
+(a one-point characterisation, not the sweep under test); the curve's shape
+and its body sense come from the card alone.
+
+Mismatch: Pelgrom with the kit's coefficient (sw_mm_vth0 in models_global.spice)
+and the geometry factor the kit's subckt applies to it; 16 units in parallel
+average as 1/sqrt(16); sigma(dI/I) = gm/Id * sigma(Vth).
+"""
+from __future__ import annotations
+
+import math
+import re
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+K_B, Q = 1.380649e-23, 1.602176634e-19
+MODEL = "sky130_fd_pr__nfet_01v8"
+
+
+def ut(temp_c: float) -> float:
+    return K_B * (temp_c + 273.15) / Q
+
+
+def ni(temp_c: float) -> float:
+    """Intrinsic carrier density [cm^-3], BSIM4's expression."""
+    t = temp_c + 273.15
+    eg = 1.16 - 7.02e-4 * t * t / (t + 1108.0)
+    return 1.45e10 * (t / 300.15) ** 1.5 * math.exp(21.5565981 - eg / (2.0 * ut(temp_c)))
+
+
+def _fet_text(kit_dir: Path) -> str:
+    return (Path(kit_dir) / "libs.tech/combined/continuous/models_fet.spice").read_text()
+
+
+@lru_cache(maxsize=8)
+def card(kit_dir: str, w: float, l: float) -> dict:
+    """Binned BSIM4 parameters of nfet_01v8 at W, L (um) from the kit's model file."""
+    txt = _fet_text(Path(kit_dir))
+    start = txt.index(f".subckt  {MODEL}  d g s b")
+    body = txt[start:txt.index(".ends", start)]
+    for m in re.split(r"\.model\s+", body)[1:]:
+        kv = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", m)}
+        lmin, lmax, wmin, wmax = (float(kv[k]) for k in ("lmin", "lmax", "wmin", "wmax"))
+        if lmin <= l * 1e-6 < lmax and wmin <= w * 1e-6 < wmax:
+            break
+    else:
+        raise ValueError(f"no {MODEL} bin for W={w} L={l}")
+
+    def num(key):
+        v = kv.get(key, "0")
+        m2 = re.match(r"\{?([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", v)  # '{1.19E-8-sw_polycd}' -> nominal part
+        return float(m2.group(1)) if m2 else 0.0
+
+    leff = l * 1e-6 - 2 * num("lint")
+    weff = w * 1e-6 - 2 * num("wint")
+
+    def binned(p):  # BSIM4 binning with BINUNIT=2 (metres)
+        return num(p) + num("l" + p) / leff + num("w" + p) / weff + num("p" + p) / (leff * weff)
+
+    return {"k1": binned("k1"), "k2": binned("k2"), "ndep": binned("ndep"),
+            "phin": binned("phin"), "bin": m.split()[0]}
+
+
+def phi_s(c: dict, temp_c: float) -> float:
+    return 0.4 + ut(temp_c) * math.log(c["ndep"] / ni(temp_c)) + c["phin"]
+
+
+def dvth(vbs, c: dict, temp_c: float):
+    ps = phi_s(c, temp_c)
+    vbs = np.asarray(vbs, dtype=float)
+    return c["k1"] * (np.sqrt(ps - vbs) - math.sqrt(ps)) - c["k2"] * vbs
+
+
+def slope_n(vbs, c: dict, temp_c: float):
+    ps = phi_s(c, temp_c)
+    return 1.0 + c["k1"] / (2.0 * np.sqrt(ps - np.asarray(vbs, dtype=float))) - c["k2"]
+
+
+def _F(v):
+    return np.log1p(np.exp(np.asarray(v) / 2.0)) ** 2
+
+
+def _dlnF(v):
+    """d ln F / dv."""
+    h = np.log1p(np.exp(v / 2.0))
+    return (1.0 / (1.0 + np.exp(-v / 2.0))) / h
+
+
+def inversion(gm_id: float, n0: float, temp_c: float) -> float:
+    """Solve gm/Id = dlnF/dv / (n Ut) for v0 by bisection (monotone in v)."""
+    target = gm_id * n0 * ut(temp_c)
+    if not 0.0 < target < 1.0:
+        raise ValueError(f"gm/Id = {gm_id:.3g}/V is outside EKV's range")
+    lo, hi = -60.0, 400.0
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if _dlnF(mid) > target:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def trim_ratio(vb, gm_id: float, temp_c: float, c: dict):
+    """Predicted I(Vb)/I(0) of the unit source (source at 0 V, so Vbs = Vb)."""
+    vb = np.asarray(vb, dtype=float)
+    n0 = float(slope_n(0.0, c, temp_c))
+    v0 = inversion(gm_id, n0, temp_c)
+    ov0 = v0 * n0 * ut(temp_c)                     # Vgs - Vth(0)
+    v = (ov0 - dvth(vb, c, temp_c)) / (slope_n(vb, c, temp_c) * ut(temp_c))
+    return _F(v) / _F(v0)
+
+
+@lru_cache(maxsize=4)
+def pelgrom_coeff(kit_dir: str) -> float:
+    """sw_mm_vth0 of nfet_01v8 [V*um] from the kit's global parameters."""
+    txt = (Path(kit_dir) / "libs.tech/combined/continuous/models_global.spice").read_text()
+    m = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([-+0-9.eE]+)", txt)
+    if not m:
+        raise ValueError("sw_mm_vth0_sky130_fd_pr__nfet_01v8 not found in the kit")
+    return float(m.group(1))
+
+
+def geometry_factor(w: float, l: float) -> float:
+    """The factor the kit's nfet_01v8 subckt applies to its mismatch draw."""
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
+def sigma_vth(kit_dir: str, w: float, l: float) -> float:
+    return pelgrom_coeff(kit_dir) * geometry_factor(w, l) / math.sqrt(w * l)
+
+
+def cell_sigma(kit_dir: str, w: float, l: float, count: int, gm_id: float) -> float:
+    """sigma(dI/I) of one MSB cell: `count` independent units in parallel."""
+    return gm_id * sigma_vth(kit_dir, w, l) / math.sqrt(count)

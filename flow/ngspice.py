@@ -1,0 +1,122 @@
+"""Batch ngspice: one process, one thread, one run folder per deck.
+
+The deck's control block writes its results with wrdata (vector names on);
+what the run actually used (library section, temperature, seed) is read back
+from the deck and from ngspice's own log, not from the caller's arguments.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def run(deck: str, run_dir: Path, name: str = "deck", timeout_steps: int | None = None) -> dict:
+    """Write deck into run_dir/name.cir, run ngspice -b, return {'log', 'ran', 'dir'}."""
+    ng = kit.tool("ngspice")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cir = run_dir / f"{name}.cir"
+    cir.write_text(deck)
+    log = run_dir / f"{name}.log"
+    with open(log, "w") as fh:
+        proc = subprocess.run([ng, "-b", cir.name], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=kit.tool_env(run_dir))
+    text = log.read_text(errors="replace")
+    fatal = [l for l in text.splitlines()
+             if re.search(r"(?i)\b(error|fatal)\b", l) and "warning" not in l.lower()
+             and "no error" not in l.lower()]
+    if proc.returncode != 0 or fatal:
+        msg = fatal[0] if fatal else f"exit code {proc.returncode}"
+        raise SimError(f"ngspice {cir}: {msg.strip()}")
+    return {"log": text, "dir": run_dir, "ran": ran(deck, text)}
+
+
+def ran(deck: str, log: str) -> dict:
+    """The conditions a run really used: .lib section, temperatures, seed."""
+    lib = re.findall(r"^\.lib\s+\S+\s+(\S+)", deck, re.M)
+    seed = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.M)
+    temps = sorted({float(t) for t in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)})
+    threads = re.findall(r"^\s*set\s+num_threads\s*=\s*(\d+)", deck, re.M)
+    return {"lib": lib[0] if lib else None, "temps": temps,
+            "seed": int(seed[0]) if seed else None,
+            "num_threads": int(threads[0]) if threads else None}
+
+
+def read_wrdata(path: Path) -> dict:
+    """Parse a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()], dtype=float)
+    data = data.reshape(-1, len(names))
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def run_many(jobs: list[tuple[str, Path, str]], workers: int) -> list[dict]:
+    """Run independent decks, at most `workers` ngspice processes at once."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        return list(ex.map(lambda j: run(*j), jobs))
+
+
+def subckt_ports(netlist: str, name: str) -> list[str]:
+    """Port list of .subckt `name` (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", netlist)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise SimError(f"no .subckt {name} in netlist")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def _subckts(netlist: str) -> dict:
+    """{name: (ports, [instance token lists])} of every .subckt in the text."""
+    text = re.sub(r"\n\+", " ", netlist)
+    out, cur = {}, None
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            cur = tok[1]
+            out[cur] = ([p for p in tok[2:] if "=" not in p], [])
+        elif key == ".ends":
+            cur = None
+        elif cur and key[0] == "x":
+            out[cur][1].append(tok)
+    return out
+
+
+def leaf_devices(netlist: str, top: str, model: str) -> list[tuple[str, list[str]]]:
+    """Flatten `top` down to instances of kit subckt `model`.
+
+    Returns (ngspice device path, [top-level net of each terminal]) per device,
+    e.g. ('@m.xdut.x0.xu0.msky130_fd_pr__nfet_01v8', ['x0.NS', 'VBIAS', 'VSS', 'B0'])
+    with the DUT instantiated as XDUT. Ports keep their top-level names.
+    """
+    subs = _subckts(netlist)
+    found = []
+
+    def walk(name, path, nets):
+        ports, insts = subs[name]
+        local = dict(zip(ports, nets))
+        for tok in insts:
+            args = [t for t in tok[1:] if "=" not in t]
+            cell, conns = args[-1], args[:-1]
+            mapped = [local.get(n, f"{'.'.join(path[1:] + [n])}") for n in conns]
+            if cell in subs:
+                walk(cell, path + [tok[0].lower()], mapped)
+            elif cell == model:
+                dev = ".".join(path + [tok[0].lower()])
+                found.append((f"@m.{dev}.m{model}", mapped))
+
+    walk(top, ["xdut"], subs[top][0])
+    return found

@@ -1,0 +1,85 @@
+"""Reports are generated from results and stamped with the commit; never edited by hand."""
+from __future__ import annotations
+
+import json
+import subprocess
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+from . import ROOT
+
+
+def commit() -> str:
+    try:
+        sha = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        return sha + ("+dirty" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "uncommitted"
+
+
+class Steps:
+    """Wall time of each step of a job."""
+
+    def __init__(self):
+        self.times = {}
+        self.wall = None   # whole job, measured; steps may overlap
+
+    @contextmanager
+    def step(self, name):
+        t0 = time.monotonic()
+        try:
+            yield
+        finally:
+            self.times[name] = round(time.monotonic() - t0, 2)
+
+
+def _jsonable(o):
+    if hasattr(o, "tolist"):
+        return o.tolist()
+    if isinstance(o, (Path, tuple)):
+        return str(o)
+    return float(o)
+
+
+def fmt(v, unit=""):
+    if v is None:
+        return "-"
+    if isinstance(v, float):
+        if unit == "A" or (v != 0 and (abs(v) < 1e-3 or abs(v) >= 1e5)):
+            return f"{v:.3e}"
+        return f"{v:.4g}"
+    return str(v)
+
+
+def verdict_table(verdicts: list[dict]) -> str:
+    lines = ["| row | kind | value | limit | worst at | status |", "|---|---|---|---|---|---|"]
+    for v in verdicts:
+        lines.append(f"| {v['id']} | {v['kind']} | {fmt(v['value'], v.get('unit', ''))} | {v['limit']} | "
+                     f"{v['where'] or '-'} | {v['status'].upper() if v['status'] == 'miss' else v['status']} |")
+    return "\n".join(lines)
+
+
+def write(out_dir: Path, title: str, verdicts: list[dict], sections: list[tuple[str, str]],
+          steps: Steps, results: dict) -> Path:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    stamp = commit()
+    results = dict(results, commit=stamp, verdicts=verdicts, step_seconds=steps.times)
+    (out_dir / "results.json").write_text(json.dumps(results, indent=1, default=_jsonable))
+    md = [f"# {title}", "", f"Generated from results at commit `{stamp}`; do not edit.", "",
+          "## Figures against the spec", "", verdict_table(verdicts), ""]
+    for head, body in sections:
+        md += [f"## {head}", "", body, ""]
+    md += ["## Wall time per step", "", "| step | seconds |", "|---|---|"]
+    md += [f"| {k} | {v:.1f} |" for k, v in steps.times.items()]
+    md += [f"| sum of steps | {sum(steps.times.values()):.1f} |"]
+    if steps.wall is not None:
+        md += [f"| job wall time (steps overlap) | {steps.wall:.1f} |"]
+    md += [""]
+    path = out_dir / "report.md"
+    path.write_text("\n".join(md))
+    return path

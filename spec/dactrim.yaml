@@ -1,0 +1,90 @@
+# twinwell-dactrim specification: the one source of limits, conditions and design knobs.
+# Loaded only through flow/spec.py (unknown keys, units or corners are errors).
+# Rows marked `binding` are the user's table (mission.md), frozen after M1;
+# `stretch` rows are measured and printed but gate nothing;
+# `spine` rows gate the body-trimmed unary cell pair (issue 2) and fail CI on a miss.
+
+name: twinwell-dactrim
+kit:
+  pdk: sky130A
+  lib: libs.tech/combined/sky130.lib.spice   # read where it lies, under $PDK_ROOT
+
+# Process corners known to the benches: nominal section and its mismatch twin.
+corners:
+  tt: {lib: tt, mc_lib: tt_mm}
+  ss: {lib: ss, mc_lib: ss_mm}
+  ff: {lib: ff, mc_lib: ff_mm}
+
+constants:
+  i_lsb: {value: 2.0e-6, unit: A}
+  bits_msb: {value: 4, unit: count}
+  bits_lsb: {value: 4, unit: count}
+  vdd: {value: 1.8, unit: V}
+
+# Design knobs of the unary cell (sizes in um). The same values feed the
+# netlist template, the layout generator, the benches and the numpy model.
+design:
+  unit: {w: 1.0, l: 1.0, count: 16}        # unit sources per MSB cell (16 x I_LSB)
+  cascode: {w: 4.0, l: 0.5}
+  switch: {w: 2.0, l: 0.15}
+  bias:
+    i_cell: {value: 32.0e-6, unit: A}      # 16 * I_LSB, fed to the bench's reference diode
+    vcas: {value: 1.2, unit: V}            # unit-source VDS ~0.34 V > VDSAT ~0.13 V
+    vout: {value: 1.2, unit: V}            # output compliance node held by the bench
+    vsw_hi: {value: 1.8, unit: V}
+    vdnw: {value: 1.8, unit: V}            # deep n-well / n-well ring bias
+  # Body trim window, symmetric about 0 V. +0.1 V keeps the forward source/drain
+  # junctions ~3 decades below the 1 % I_LSB leakage limit at 85 C (limit reached
+  # near +0.28 V); +-0.1 V still spans ~-26/+33 % of the cell current, > 3 sigma
+  # even at minimum unit size (W=L=0.42: sigma_cell ~5.7 %).
+  # isolated p-well of one cell as drawn (feeds the bench-only p-well/DNW diode;
+  # the layout test holds it against the generated GDS)
+  pwell: {area: {value: 100.8, unit: um2}, perim: {value: 43.0, unit: um}}
+  window: {vmin: {value: -0.1, unit: V}, vmax: {value: 0.1, unit: V}, points: 21}
+
+montecarlo: {count: 30, seed: 1}
+
+rows:
+  # ---- binding: the user's table -------------------------------------------
+  - {id: inl, bench: dac, kind: binding, quantity: "|INL| after calibration", unit: LSB, max: 0.5,
+     corners: [tt, ss, ff], temps: [27], mc: true}
+  - {id: dnl, bench: dac, kind: binding, quantity: "|DNL| after calibration", unit: LSB, max: 0.5,
+     corners: [tt, ss, ff], temps: [27], mc: true}
+  - {id: trim_range, bench: dac, kind: binding, quantity: "per-cell trim range / MC sigma of MSB-cell error",
+     unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true}
+  - {id: cmp_error, bench: dac, kind: binding, quantity: "comparator decision error, 3 sigma, with trnoise",
+     unit: LSB, max: 0.25, corners: [tt, ss, ff], temps: [27], mc: true}
+  - {id: pw_leak, bench: dac, kind: binding, quantity: "forward-biased p-well leakage at 85 C",
+     unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false}
+  - {id: area, bench: dac, kind: binding, quantity: "matrix plus trim area", unit: mm2, max: 0.03,
+     corners: [tt], temps: [27], mc: false}
+  # ---- stretch: measured and printed, gate nothing -------------------------
+  - {id: sfdr, bench: dac, kind: stretch, quantity: "static SFDR, coherent FFT", unit: dB, min: 60.0,
+     corners: [tt], temps: [27], mc: true}
+  - {id: fs_accuracy, bench: dac, kind: stretch, quantity: "full-scale current error", unit: '%', max: 2.0,
+     corners: [tt, ss, ff], temps: [27], mc: false}
+  - {id: cal_time, bench: dac, kind: stretch, quantity: "calibration time", unit: s, max: 1.0e-3,
+     corners: [tt], temps: [27], mc: false}
+  # ---- spine: the body-trimmed unary cell pair -------------------------------
+  - {id: cell_trim_ratio, bench: mc, kind: spine, quantity: "cell trim range (min side) / MC sigma of cell error",
+     unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true}
+  - {id: cell_trim_reach, bench: dc, kind: spine, quantity: "margin to reach 16 I_LSB inside the window, % of target",
+     unit: '%', min: 0.0, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  - {id: cell_leak, bench: dc, kind: spine, quantity: "body current at window forward end, 85 C",
+     unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false}
+  - {id: cell_steer_off, bench: dc, kind: spine, quantity: "off-side output current / cell current",
+     unit: ratio, max: 0.01, corners: [tt, ss, ff], temps: [27], mc: false}
+  - {id: model_trim_err, bench: dc, kind: spine, quantity: "numpy vs ngspice trim curve, worst error / trim deviation",
+     unit: ratio, max: 0.2, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  - {id: model_sigma_ratio, bench: mc, kind: spine, quantity: "MC sigma / numpy Pelgrom sigma",
+     unit: ratio, min: 0.7, max: 1.4, corners: [tt, ss, ff], temps: [27], mc: true}
+  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted vs schematic trim curve, worst error",
+     unit: '%', max: 2.0, corners: [tt], temps: [27], mc: false}
+  - {id: drc_magic, bench: layout, kind: spine, quantity: "Magic drc(full) errors", unit: count, max: 0,
+     corners: [tt], temps: [27], mc: false}
+  - {id: drc_klayout, bench: layout, kind: spine, quantity: "KLayout sky130A_mr.drc items (FEOL+BEOL)", unit: count,
+     max: 0, corners: [tt], temps: [27], mc: false}
+  - {id: lvs, bench: layout, kind: spine, quantity: "Netgen LVS mismatches (nets, devices, pins, properties)",
+     unit: count, max: 0, corners: [tt], temps: [27], mc: false}
+  - {id: pwell_ring, bench: layout, kind: spine, quantity: "isolated p-well ring check violations", unit: count,
+     max: 0, corners: [tt], temps: [27], mc: false}

@@ -1,0 +1,31 @@
+# Schematic-level planted faults and limit-edge cases. Each case renders the pair
+# (netlist knobs) under the spec (overrides), runs the DC bench at `conditions`,
+# and expects each named row's verdict.
+cases:
+  # planted (mission): one unit source -- MSB cell 1's unit devices -- scaled by 1.5:
+  # 12 % more current than the window's reverse end can take back
+  - name: unit_source_x1p5
+    netlist: {unit_w_scale: [1.0, 1.5]}
+    conditions: [[tt, 27], [ss, -40], [ff, 85]]
+    expect: {cell_trim_reach: miss}
+  # the other side of the same gate: too weak for the window's forward end
+  - name: unit_source_x0p7
+    netlist: {unit_w_scale: [1.0, 0.7]}
+    conditions: [[tt, 27], [ff, 85]]
+    expect: {cell_trim_reach: miss}
+  # just inside: a 20 % strong cell is still trimmed to target
+  - name: unit_source_x1p2
+    netlist: {unit_w_scale: [1.0, 1.2]}
+    conditions: [[tt, 27], [ss, -40], [ff, 85]]
+    expect: {cell_trim_reach: met}
+  # leakage gate: forward end moved past the ~+0.31 V point where 85 C junction
+  # current reaches 1 % I_LSB (25.7 nA at +0.32 V) ...
+  - name: window_fwd_0p32
+    spec: {design: {window: {vmax: {value: 0.32, unit: V}}}}
+    conditions: [[tt, 85], [ss, 85], [ff, 85]]
+    expect: {cell_leak: miss}
+  # ... and just inside it (15.5 nA at +0.30 V)
+  - name: window_fwd_0p30
+    spec: {design: {window: {vmax: {value: 0.30, unit: V}}}}
+    conditions: [[tt, 85], [ss, 85], [ff, 85]]
+    expect: {cell_leak: met}

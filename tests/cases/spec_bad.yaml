@@ -1,0 +1,21 @@
+# Malformed specs: each must give a one-line SpecError naming the file and `key`.
+# merge: deep-merged into the real spec; set: [path, value]; delete: [path].
+cases:
+  - {name: unknown_top_key, merge: {colour: blue}, key: colour}
+  - {name: missing_montecarlo, delete: [[montecarlo]], key: montecarlo}
+  - {name: unknown_corner_in_row, set: [[[rows, 0, corners], [tt, sf]]], key: rows.inl.corners}
+  - {name: missing_limit, delete: [[rows, 0, max]], key: rows.inl}
+  - {name: unknown_unit, set: [[[rows, 2, unit], furlong]], key: rows.trim_range.unit}
+  - {name: unknown_row_key, set: [[[rows, 1, maxx], 0.5]], key: rows.dnl.maxx}
+  - {name: unknown_bench, set: [[[rows, 3, bench], bogus]], key: rows.cmp_error.bench}
+  - {name: unknown_kind, set: [[[rows, 4, kind], optional]], key: rows.pw_leak.kind}
+  - {name: limit_not_number, set: [[[rows, 5, max], small]], key: rows.area.max}
+  - {name: min_above_max, set: [[[rows, 14, min], 2.0]], key: rows.model_sigma_ratio}
+  - {name: temp_out_of_range, set: [[[rows, 0, temps], [27, 400]]], key: rows.inl.temps}
+  - {name: unknown_design_unit, set: [[[design, bias, vcas, unit], volts]], key: design.bias.vcas.unit}
+  - {name: window_not_around_zero, set: [[[design, window, vmin, value], 0.05]], key: design.window}
+  - {name: window_even_points, set: [[[design, window, points], 20]], key: design.window.points}
+  - {name: corner_without_mc_lib, delete: [[corners, ss, mc_lib]], key: corners.ss}
+  - {name: mc_count_zero, set: [[[montecarlo, count], 0]], key: montecarlo.count}
+  - {name: duplicate_row, set: [[[rows, 1, id], inl]], key: rows.inl}
+  - {name: not_yaml, raw_text: "rows: [unclosed\n", key: "line"}

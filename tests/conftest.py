@@ -1,0 +1,76 @@
+"""Shared fixtures. Kit-dependent fixtures skip with a reason starting 'nokit'."""
+from __future__ import annotations
+
+import copy
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flow import BUILD, kit, netlist, spec as speclib  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TBUILD = BUILD / "tests"
+
+
+def need_kit(*tools):
+    """Skip (reason 'nokit: ...') unless the kit and the named tools are installed."""
+    try:
+        kit.spice_lib()
+        for t in tools:
+            kit.tool(t)
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+
+
+def run_dir(name: str) -> Path:
+    d = TBUILD / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def deep_merge(base: dict, over: dict) -> dict:
+    out = copy.deepcopy(base)
+    for k, v in over.items():
+        out[k] = deep_merge(out[k], v) if isinstance(v, dict) and isinstance(out.get(k), dict) else v
+    return out
+
+
+def spec_with(overrides: dict | None, name: str):
+    """The spec with a case's overrides, written and re-validated like any spec file."""
+    if not overrides:
+        return speclib.load()
+    raw = yaml.safe_load(speclib.SPEC.read_text())
+    path = TBUILD / "specs" / f"{name}.yaml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(yaml.safe_dump(deep_merge(raw, overrides), sort_keys=False))
+    return speclib.load(path)
+
+
+def load_cases(fname: str) -> list[dict]:
+    return yaml.safe_load((CASES / fname).read_text())["cases"]
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return speclib.load()
+
+
+@pytest.fixture(scope="session")
+def sch(spec):
+    """Schematic DC benches at every condition the rows name, and the Monte Carlo."""
+    need_kit("ngspice")
+    from blocks.unary_cell import bench
+    d = run_dir("sch")
+    net = netlist.write_pair(spec, d / f"{netlist.PAIR}.spice")
+    dc = bench.run_dc(spec, net, d / "dc", workers=2)
+    mc = bench.run_mc(spec, net, d / "mc", workers=2)
+    figs, det = bench.figures(spec, dc, mc, kit_dir=str(kit.pdk_dir()))
+    return {"dc": dc, "mc": mc, "figs": figs, "det": det, "netlist": net}

@@ -1,0 +1,83 @@
+"""Schematic benches: what they ran is what the spec says, the spine rows they
+measure are met, and the model comparison is tight enough to matter."""
+import numpy as np
+import pytest
+
+from conftest import need_kit, run_dir
+from blocks.unary_cell import bench
+from flow import gates, netlist
+
+
+def test_dc_ran_the_spec_conditions(spec, sch):
+    assert list(sch["dc"]) == spec.grid("dc")
+    for (corner, temp), r in sch["dc"].items():
+        ran = r["ran"]
+        assert ran["lib"] == spec.lib(corner) and ran["temps"] == [temp], (corner, temp, ran)
+        assert ran["seed"] == spec.mc["seed"] and ran["num_threads"] == 1
+        vmin, vmax, points = spec.window()
+        vb = r["v-sweep"]
+        assert len(vb) == points and vb[0] == pytest.approx(vmin) and vb[-1] == pytest.approx(vmax)
+
+
+def test_mc_ran_the_spec_conditions(spec, sch):
+    assert list(sch["mc"]) == spec.grid("mc")
+    for (corner, temp), m in sch["mc"].items():
+        assert m["ran"]["lib"] == spec.lib(corner, mc=True) and m["ran"]["temps"] == [temp]
+        assert m["ran"]["seed"] == spec.mc["seed"] and m["ran"]["num_threads"] == 1
+        assert m["cells"].shape[0] == 2 * spec.mc["count"]
+        # mismatch is really on: cells differ, and by about the Pelgrom amount
+        assert 0.005 < bench.mc_sigma(m)["sigma"] < 0.05
+
+
+def test_rows_use_the_spec_limits(spec, sch):
+    for v in gates.judge(spec, sch["figs"]):
+        assert v["limit"] == spec.rows[v["id"]].limit_text()
+
+
+@pytest.mark.parametrize("rid", ["cell_trim_ratio", "cell_trim_reach", "cell_leak", "cell_steer_off",
+                                 "model_trim_err", "model_sigma_ratio"])
+def test_schematic_rows_met(spec, sch, rid):
+    v = {x["id"]: x for x in gates.judge(spec, sch["figs"])}[rid]
+    assert v["status"] == "met", v
+    # every condition the row names was measured
+    want = {bench.cond_key(c, t) for c in spec.rows[rid].corners for t in spec.rows[rid].temps}
+    assert want <= set(sch["figs"][rid]["values"]), (rid, want - set(sch["figs"][rid]["values"]))
+
+
+def test_steering_both_ways(sch):
+    for r in sch["dc"].values():
+        s = r["steer"]
+        assert s["p_on"] > 40e-6 and s["n_on"] > 40e-6          # two cells' worth each way
+        assert abs(s["n_off"]) < 0.01 * s["p_on"] and abs(s["p_off"]) < 0.01 * s["n_on"]
+
+
+def test_body_sense_and_distinct_bodies(spec, sch):
+    """Forward body bias raises each cell's current; each output reads its own cell."""
+    r = sch["dc"][("tt", 27.0)]
+    for k in (0, 1):
+        assert np.all(np.diff(r[f"i{k}"]) > 0)
+    i0 = bench.trim_figures(spec, r)["cells"][0]["i0"]
+    assert i0 == pytest.approx(16 * spec.const("i_lsb"), rel=0.1)
+
+
+def _sim_ratio(spec, sch):
+    r = sch["dc"][("tt", 27.0)]
+    return np.asarray(bench.trim_figures(spec, r)["cells"][0]["ratio"])
+
+
+@pytest.mark.parametrize("fault", ["factor2", "half", "sign", "minmax"])
+def test_model_tolerance_catches_gross_errors(spec, sch, fault):
+    """model_error's 0.2 limit fails a model off by 2x, a flipped sense, or a swapped window."""
+    s = _sim_ratio(spec, sch)
+    bad = {"factor2": 1 + 2 * (s - 1), "half": 1 + 0.5 * (s - 1), "sign": 1 - (s - 1),
+           "minmax": s[::-1]}[fault]
+    assert bench.model_error(s, bad) > spec.rows["model_trim_err"].max
+
+
+def test_mc_is_repeatable(spec, sch):
+    """Fixed seed: a second run of the same deck gives the same draw, bit for bit."""
+    need_kit("ngspice")
+    d = run_dir("mc_repeat")
+    again = bench.run_mc(spec, sch["netlist"], d, conditions=[spec.grid("mc")[0]], workers=1)
+    first = sch["mc"][spec.grid("mc")[0]]["cells"]
+    assert np.array_equal(again[spec.grid("mc")[0]]["cells"], first)
