@@ -30,7 +30,7 @@ signoff: venv    ## main job: full sign-off of the spine cell pair -> build/sign
 	$(PY) -m blocks.unary_cell.signoff --out $(OUT) --jobs $(JOBS)
 
 test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is missing)
-	$(PY) -m pytest -p no:cacheprovider -q -rs tests
+	$(PY) -m pytest -p no:cacheprovider -v -rs tests
 
 unmet: venv      ## print the list of figures not yet met
 	@$(PY) -m flow.unmet

@@ -64,13 +64,15 @@ def spec():
 
 
 @pytest.fixture(scope="session")
-def sch(spec):
+def signoff(spec):
+    """The main job itself (make signoff), run once: its raw results feed the bench tests."""
+    need_kit("ngspice", "magic", "netgen", "klayout")
+    from blocks.unary_cell import signoff as job
+    return job.run(run_dir("signoff"), jobs=2)
+
+
+@pytest.fixture(scope="session")
+def sch(signoff):
     """Schematic DC benches at every condition the rows name, and the Monte Carlo."""
-    need_kit("ngspice")
-    from blocks.unary_cell import bench
-    d = run_dir("sch")
-    net = netlist.write_pair(spec, d / f"{netlist.PAIR}.spice")
-    dc = bench.run_dc(spec, net, d / "dc", workers=2)
-    mc = bench.run_mc(spec, net, d / "mc", workers=2)
-    figs, det = bench.figures(spec, dc, mc, kit_dir=str(kit.pdk_dir()))
-    return {"dc": dc, "mc": mc, "figs": figs, "det": det, "netlist": net}
+    return {"dc": signoff["dc"], "mc": signoff["mc"], "figs": signoff["figs"], "det": signoff["det"],
+            "netlist": signoff["report"].parent / "sch" / f"{netlist.PAIR}.spice"}

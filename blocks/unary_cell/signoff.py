@@ -57,9 +57,13 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
             "ring": ring, "pex": pex, "ext": ext, "gds": str(built["gds"])}
 
 
-def run(out: Path, jobs: int, spec_path=None, faults: dict | None = None) -> tuple[int, Path]:
+def run(out: Path, jobs: int, spec_path=None, faults: dict | None = None) -> dict:
+    """The whole job. Returns rc (0 when every spine row is met), the report path and
+    the raw bench results (dc, mc, post), figures, details, layout results, verdicts."""
     spec = speclib.load(spec_path)
     kit_dir = str(kit.pdk_dir())
+    for tool in ("ngspice", "magic", "netgen", "klayout"):   # fail before touching any output
+        kit.tool(tool)
     steps = report.Steps()
     t0 = time.monotonic()
     out = Path(out)
@@ -88,7 +92,8 @@ def run(out: Path, jobs: int, spec_path=None, faults: dict | None = None) -> tup
     path = report.write(out, "dactrim_unary_pair sign-off (spine)", verdicts,
                         sections(spec, det, lay, verdicts), steps, results)
     failed = [v for v in verdicts if v["kind"] == "spine" and v["status"] != "met"]
-    return (1 if failed else 0), path
+    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post,
+            "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps}
 
 
 def sections(spec, det, lay, verdicts) -> list[tuple[str, str]]:
@@ -140,7 +145,8 @@ def main(argv=None) -> int:
     ap.add_argument("--spec", default=None)
     a = ap.parse_args(argv)
     try:
-        rc, path = run(Path(a.out), a.jobs, a.spec)
+        res = run(Path(a.out), a.jobs, a.spec)
+        rc, path = res["rc"], res["report"]
     except (speclib.SpecError, kit.KitMissing) as e:
         print(f"signoff: {e}", file=sys.stderr)
         return 2

@@ -1,0 +1,61 @@
+"""The main job: every spine row met, the report complete and stamped, the unmet
+list consistent with what was measured."""
+import json
+
+from flow import gates
+
+SECTIONS = ["## Figures against the spec", "## Trim curves I(Vb)/I(0)", "## Window and leakage",
+            "## Monte Carlo", "## numpy model against ngspice", "## Layout sign-off", "## Wall time per step"]
+
+
+def test_every_spine_row_met(signoff):
+    missed = [v for v in signoff["verdicts"] if v["kind"] == "spine" and v["status"] != "met"]
+    assert signoff["rc"] == 0 and not missed, missed
+
+
+def test_report_lists_every_figure(signoff, spec):
+    text = signoff["report"].read_text()
+    for s in SECTIONS:
+        assert s in text, s
+    assert "Generated from results at commit `" in text
+    for rid in spec.rows:
+        assert f"| {rid} |" in text, rid
+    for step in ("DRC Magic drc(full)", "DRC KLayout sky130A_mr", "LVS (Magic extract + Netgen)",
+                 "isolated p-well ring check", "PEX extraction", "post-layout DC bench"):
+        assert f"| {step} |" in text, step
+    assert "tt 27C post" in text           # the post-layout trim curve is reported
+    res = json.loads((signoff["report"].parent / "results.json").read_text())
+    assert {v["id"] for v in res["verdicts"]} == set(spec.rows)
+
+
+def test_post_layout_ran_the_spec_conditions(signoff, spec):
+    assert list(signoff["post"]) == spec.grid("post_layout")
+    for (corner, temp), r in signoff["post"].items():
+        assert r["ran"]["lib"] == spec.lib(corner) and r["ran"]["temps"] == [temp]
+
+
+def test_unmet_list_matches_measurements(signoff, spec):
+    problems = gates.unmet_problems(spec, signoff["verdicts"], gates.load_unmet())
+    assert not problems, problems
+
+
+def test_bad_spec_is_one_line_and_keeps_results(tmp_path, capsys):
+    """A malformed spec stops the job with one line on stderr; earlier output stays."""
+    from blocks.unary_cell import signoff as job
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "report.md").write_text("earlier report\n")
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("name: x\n")
+    assert job.main(["--spec", str(bad), "--out", str(out)]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.count("\n") == 0 and str(bad) in err
+    assert (out / "report.md").read_text() == "earlier report\n"
+
+
+def test_missing_tool_is_one_line(monkeypatch, tmp_path, capsys):
+    from blocks.unary_cell import signoff as job
+    monkeypatch.setenv("PATH", str(tmp_path))          # no ngspice, magic, ... on PATH
+    assert job.main(["--out", str(tmp_path / "out")]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("signoff: nokit:") and err.count("\n") == 0
