@@ -32,10 +32,7 @@ class KdrcError(RuntimeError):
 
 
 def deck() -> Path:
-    path = kit.pdk_dir() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    if not path.is_file():
-        raise kit.KitMissing(f"nokit: no KLayout DRC deck {path}")
-    return path
+    return kit.kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
 
 
 def _flag(value: bool) -> str:

@@ -21,11 +21,16 @@ def pdk_dir() -> Path:
     return pdk_root() / os.environ.get("PDK", "sky130A")
 
 
+def kit_file(rel: str) -> Path:
+    """A file of the kit, read where it lies (never copied into the repository)."""
+    path = pdk_dir() / rel
+    if not path.is_file():
+        raise KitMissing(f"nokit: no {path}")
+    return path
+
+
 def spice_lib() -> Path:
-    lib = pdk_dir() / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise KitMissing(f"nokit: no {lib}")
-    return lib
+    return kit_file("libs.tech/combined/sky130.lib.spice")
 
 
 def tool(name: str) -> str:

@@ -32,10 +32,7 @@ class MagicError(RuntimeError):
 
 
 def _rcfile() -> Path:
-    rc = kit.pdk_dir() / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise kit.KitMissing(f"nokit: no {rc}")
-    return rc
+    return kit.kit_file("libs.tech/magic/sky130A.magicrc")
 
 
 def _layout_module():

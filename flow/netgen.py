@@ -21,10 +21,7 @@ class NetgenError(RuntimeError):
 
 
 def _setup() -> Path:
-    s = kit.pdk_dir() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
-    if not s.is_file():
-        raise kit.KitMissing(f"nokit: no {s}")
-    return s
+    return kit.kit_file("libs.tech/netgen/sky130A_setup.tcl")
 
 
 def _pin_name(p) -> str:

@@ -33,7 +33,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import kit
 
 DNWELL = (64, 18)
 NWELL = (64, 20)
@@ -46,10 +45,7 @@ LABEL_LAYERS = tuple((layer, purpose) for layer in range(67, 73) for purpose in 
 
 
 def _db():
-    try:
-        import klayout.db as db
-    except ImportError as e:  # pragma: no cover - depends on the machine
-        raise kit.KitMissing(f"nokit: python module klayout.db is missing ({e})") from e
+    import klayout.db as db   # pinned in requirements.txt: a missing module is an error, not a skip
     return db
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import need_kit, run_dir
 from blocks.unary_cell import bench
-from flow import gates, netlist
+from flow import gates
 
 
 def test_dc_ran_the_spec_conditions(spec, sch):

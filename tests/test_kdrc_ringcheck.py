@@ -9,11 +9,11 @@ its limit and must give exactly the one intended violation.
 """
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import pytest
 
+from conftest import run_dir
 from flow import BUILD, kit
 
 TESTS = BUILD / "tests"
@@ -23,19 +23,11 @@ RING_OUT, RING_IN = 0.4, 1.5
 
 
 def _db():
-    try:
-        import klayout.db as db
-    except ImportError as e:
-        pytest.skip(f"nokit: python module klayout.db is missing ({e})")
+    import klayout.db as db   # pinned in requirements.txt
     return db
 
 
-def _run_dir(name: str) -> Path:
-    d = TESTS / name
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+_run_dir = run_dir
 
 
 def build_pair(name: str, *, spacing=7.0, gap=None, ptap=(True, True), ntap=(True, True),

@@ -2,7 +2,7 @@
 post-layout trim sweep, for the nominal pair and each planted layout fault."""
 import pytest
 
-from conftest import load_cases, need_kit, run_dir
+from conftest import load_cases, need_kit, run_dir, spec_with
 from blocks.unary_cell import bench
 from flow import gates, kit, netlist
 
@@ -16,7 +16,8 @@ def built(request, spec):
     from flow import kdrc, magic, netgen, ringcheck
     case = request.param
     d = run_dir(f"post_{case['name']}")
-    b = magic.build(spec, d / "layout", **case["kwargs"])
+    b = magic.build(spec_with(case.get("layout_spec"), f"layout_{case['name']}"), d / "layout",
+                    **case["kwargs"])
     e = case["expect"]
     res = {"case": case, "build": b, "dir": d}
     if "kdrc" in e or "kdrc_min" in e:

@@ -318,7 +318,7 @@ def _devices(g: Geometry, p: dict, a: dict, ytop: float, idx: int) -> dict:
 
 def shapes(p: dict) -> Geometry:
     g = Geometry()
-    W, L, F, P = p["unit_w"], p["unit_l"], p["fingers"], p["pairs"]
+    L, F = p["unit_l"], p["fingers"]
     Xd = F * L + (F + 1) * SD
     # array-origin offset from the DNW lower-left corner
     off_x = 1.03 + 0.2 + TAPW + 1.35

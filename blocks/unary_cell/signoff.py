@@ -21,7 +21,6 @@ from pathlib import Path
 import numpy as np
 
 from flow import BUILD, gates, kit, netlist, report, spec as speclib
-from flow.report import fmt
 
 from . import bench
 

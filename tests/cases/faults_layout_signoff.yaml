@@ -3,6 +3,7 @@
 #   kdrc_min / kdrc: KLayout sky130A_mr.drc items   ring_min / ring: ring-check violations
 #   ring_kind: prefix of one ring violation         lvs_match: Netgen verdict
 #   post: {row: verdict} from the post-layout trim sweep (tt 27 C)
+# layout_spec: spec overrides seen by the layout generator only (the schematic keeps the spec)
 cases:
   - name: nominal
     kwargs: {}
@@ -20,3 +21,7 @@ cases:
   - name: ring_gap                 # gap in cell 1's n-well ring
     kwargs: {ring_gap: 1.0}
     expect: {ring_min: 1, ring_kind: "ring"}
+  - name: unit_w_drawn_3pct_wide    # planted (CI): key device mis-sized in the layout,
+    layout_spec: {design: {unit: {w: 1.03}}}   # just past LVS's 1 % W tolerance and the 2 % post-layout limit
+    kwargs: {}
+    expect: {lvs_match: false, post: {post_layout_err: miss}}
