@@ -9,6 +9,8 @@ OUT    ?= build/signoff
 JOBS   ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 4 ] && n=4; echo $$n)
 # nothing writes into HOME: caches and tool state live under build/
 export PIP_CACHE_DIR := $(CURDIR)/build/.pip-cache
+# pip asks `rustc --version` for its user agent; a rustup proxy would write ~/.rustup
+export RUSTUP_HOME := $(CURDIR)/build/.rustup
 export PYTHONDONTWRITEBYTECODE := 1
 export KLAYOUT_HOME := $(CURDIR)/build/.klayout
 export TMPDIR := /tmp

@@ -40,8 +40,17 @@ The main job takes under 2 minutes on 2 cores (measured 108 s with `taskset -c 0
       gates.py report.py       figures against rows; reports stamped with the commit
       unmet.py kit.py          print the unmet list; where the kit and tools are
     blocks/unary_cell/       the MSB unary cell and the spine pair (see its README)
-    tests/                   pytest; tests/cases/ holds the inputs the project writes
-                             (planted faults, limit edges, malformed specs)
+    tests/                   pytest (make test)
+      test_spec.py             validator errors; binding rows = the user's table
+      test_gates.py            every row fails 1 % (or one count) past each limit, passes at it
+      test_model.py            numpy model against the measured kit facts
+      test_benches.py          what the benches ran = the spec; schematic rows met; MC repeatable
+      test_faults_schematic.py planted unit-source x1.5 (and x0.7, x1.2), leakage window edges
+      test_layout_signoff.py   Magic DRC / LVS on the generated layout and its faults
+      test_kdrc_ringcheck.py   KLayout DRC runner and ring check on synthetic GDS
+      test_postlayout.py       planted layout faults through KLayout DRC, ring check, LVS, PEX
+      test_signoff.py          the main job: rows met, report complete, unmet list consistent
+      cases/                   inputs the project writes (faults, edges, malformed specs)
     .ci/run                  CI entry point
 
 ## Conventions
