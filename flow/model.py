@@ -67,7 +67,11 @@ def card(kit_dir: str, w: float, l: float) -> dict:
         return num(p) + num("l" + p) / leff + num("w" + p) / weff + num("p" + p) / (leff * weff)
 
     return {"k1": binned("k1"), "k2": binned("k2"), "ndep": binned("ndep"),
-            "phin": binned("phin"), "bin": m.split()[0]}
+            "phin": binned("phin"), "bin": m.split()[0],
+            # junction diode (BSIM4 dioMod=1, perMod=1): Is = JSS*AS + JSWS*(PS - Weff) + JSWGS*Weff
+            "jss": num("jss"), "jsws": num("jsws"), "jswgs": num("jswgs"),
+            "njs": num("njs") or 1.0, "xtis": num("xtis") or 3.0, "tnom": num("tnom") or 27.0,
+            "weff_um": weff * 1e6}
 
 
 def phi_s(c: dict, temp_c: float) -> float:
@@ -118,6 +122,32 @@ def trim_ratio(vb, gm_id: float, temp_c: float, c: dict):
     ov0 = v0 * n0 * ut(temp_c)                     # Vgs - Vth(0)
     v = (ov0 - dvth(vb, c, temp_c)) / (slope_n(vb, c, temp_c) * ut(temp_c))
     return _F(v) / _F(v0)
+
+
+def _eg(temp_c: float) -> float:
+    t = temp_c + 273.15
+    return 1.16 - 7.02e-4 * t * t / (t + 1108.0)
+
+
+def junction_is(c: dict, area_um2: float, perim_um: float, temp_c: float) -> float:
+    """Saturation current [A] of one source/drain junction at temp_c (BSIM4 tempMod=0:
+    Is(T) = Is(Tnom) exp((Eg0/Vt0 - Eg/Vt + XTIS ln(T/Tnom)) / NJS))."""
+    is0 = (c["jss"] * area_um2 * 1e-12 + c["jsws"] * (perim_um - c["weff_um"]) * 1e-6
+           + c["jswgs"] * c["weff_um"] * 1e-6)
+    t, t0 = temp_c + 273.15, c["tnom"] + 273.15
+    x = _eg(c["tnom"]) / ut(c["tnom"]) - _eg(temp_c) / ut(temp_c) + c["xtis"] * math.log(t / t0)
+    return is0 * math.exp(x / c["njs"])
+
+
+def body_current(vb, c: dict, temp_c: float, units: int, area_um2: float, perim_um: float,
+                 vdrain: float):
+    """Current out of a cell's body into its units' source (at 0 V) and drain (at
+    vdrain) junctions: what forward body bias costs. The p-well/DNW junction is
+    reverse biased and pA-scale; it is left out."""
+    vb = np.asarray(vb, dtype=float)
+    i_s = junction_is(c, area_um2, perim_um, temp_c)
+    v = c["njs"] * ut(temp_c)
+    return units * i_s * (np.expm1(vb / v) + np.expm1((vb - vdrain) / v))
 
 
 @lru_cache(maxsize=4)

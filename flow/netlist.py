@@ -12,10 +12,21 @@ CELL = "dactrim_unary_cell"
 PAIR = "dactrim_unary_pair"
 
 
+SD_EXT = 0.29   # um: S/D diffusion beyond the gate of an nf=1 device (contact + spacing)
+
+
+def sd_geometry(w: float) -> dict:
+    """Source/drain area (um2) and perimeter (um) of one nf=1 device of width w.
+    The kit's subckt defaults are 0, which gives wrong junction currents."""
+    return {"a": round(SD_EXT * w, 4), "p": round(2 * (w + SD_EXT), 4)}
+
+
 def env(block: str) -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader([str(BLOCKS / block), str(BLOCKS / block / "benches")]),
-                              undefined=jinja2.StrictUndefined, trim_blocks=True,
-                              lstrip_blocks=True, keep_trailing_newline=True)
+    e = jinja2.Environment(loader=jinja2.FileSystemLoader([str(BLOCKS / block), str(BLOCKS / block / "benches")]),
+                           undefined=jinja2.StrictUndefined, trim_blocks=True,
+                           lstrip_blocks=True, keep_trailing_newline=True)
+    e.globals["sd"] = sd_geometry
+    return e
 
 
 def pair_netlist(spec, unit_w_scale=(1.0, 1.0)) -> str:

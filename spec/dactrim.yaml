@@ -76,6 +76,8 @@ rows:
      unit: ratio, max: 0.01, corners: [tt, ss, ff], temps: [27], mc: false}
   - {id: model_trim_err, bench: dc, kind: spine, quantity: "numpy vs ngspice trim curve, worst error / trim deviation",
      unit: ratio, max: 0.2, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  - {id: model_leak_ratio, bench: dc, kind: spine, quantity: "body current at window forward end / numpy junction model",
+     unit: ratio, min: 0.7, max: 1.4, corners: [tt, ss, ff], temps: [85], mc: false}
   - {id: model_sigma_ratio, bench: mc, kind: spine, quantity: "MC sigma / numpy Pelgrom sigma",
      unit: ratio, min: 0.7, max: 1.4, corners: [tt, ss, ff], temps: [27], mc: true}
   - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted vs schematic trim curve, worst error",

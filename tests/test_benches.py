@@ -35,7 +35,7 @@ def test_rows_use_the_spec_limits(spec, sch):
 
 
 @pytest.mark.parametrize("rid", ["cell_trim_ratio", "cell_trim_reach", "cell_leak", "cell_steer_off",
-                                 "model_trim_err", "model_sigma_ratio"])
+                                 "model_trim_err", "model_sigma_ratio", "model_leak_ratio"])
 def test_schematic_rows_met(spec, sch, rid):
     v = {x["id"]: x for x in gates.judge(spec, sch["figs"])}[rid]
     assert v["status"] == "met", v

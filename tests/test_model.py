@@ -52,3 +52,22 @@ def test_sixteen_units_average(kd):
 def test_inversion_rejects_impossible_gm_id(kd):
     with pytest.raises(ValueError):
         model.inversion(60.0, 1.3, 27.0)   # above the subthreshold limit 1/(n Ut)
+
+
+@pytest.mark.parametrize("vb,measured", [(0.2, 1.2e-9), (0.3, 15e-9), (0.4, 190e-9)])
+def test_forward_body_current_matches_kit_facts(kd, vb, measured):
+    """kit-facts: a 16-unit W=L=1 cell at 85 C (nf=1 S/D geometry) draws ~1.2 nA at
+    +0.2 V, 15 nA at +0.3 V, 190 nA at +0.4 V."""
+    from flow import netlist
+    c = model.card(kd, 1.0, 1.0)
+    j = netlist.sd_geometry(1.0)
+    i = float(model.body_current(vb, c, 85.0, 16, j["a"], j["p"], vdrain=0.35))
+    assert i == pytest.approx(measured, rel=0.25)
+
+
+def test_body_current_rises_with_temperature(kd):
+    from flow import netlist
+    c = model.card(kd, 1.0, 1.0)
+    j = netlist.sd_geometry(1.0)
+    i = [float(model.body_current(0.3, c, t, 16, j["a"], j["p"], 0.35)) for t in (-40.0, 27.0, 85.0)]
+    assert i[0] < i[1] < i[2] and i[2] / i[1] > 10

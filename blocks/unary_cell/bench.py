@@ -187,7 +187,8 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
         f = trim_figures(spec, r)
         det["trim"][cond_key(corner, temp)] = f
         take("cell_trim_reach", corner, temp, min(c["reach_pct"] for c in f["cells"]))
-        take("cell_leak", corner, temp, max(c["leak_fwd"] for c in f["cells"]))
+        leak = max(c["leak_fwd"] for c in f["cells"])
+        take("cell_leak", corner, temp, leak)
         take("cell_steer_off", corner, temp, steer_off(r))
         if card is not None and "op" in r:
             gm_id = r["op"]["gm"] / r["op"]["id"]
@@ -195,6 +196,12 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
             err = max(model_error(c["ratio"], pred) for c in f["cells"])
             det["model"][cond_key(corner, temp)] = {"gm_id": gm_id, "pred": pred.tolist(), "err": err}
             take("model_trim_err", corner, temp, err)
+            # forward-bias body current: junction equation with the card's JSS/JSWS/NJS/XTIS
+            j = netlist.sd_geometry(u["w"])
+            pred_leak = float(model.body_current(max(f["vb"]), card, temp, int(u["count"]), j["a"], j["p"],
+                                                 r["op"]["vns"]))
+            det["model"][cond_key(corner, temp)]["leak"] = pred_leak
+            take("model_leak_ratio", corner, temp, leak / pred_leak)
 
     for (corner, temp), m in mc.items():
         s = mc_sigma(m)

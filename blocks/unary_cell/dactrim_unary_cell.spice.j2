@@ -3,7 +3,8 @@
     on a named net, S/D area and perimeter set (kit defaults of 0 give wrong
     junction currents). Sizes in um (the kit's models use scale=1u). -#}
 {%- macro fet(name, d, g, s, b, w, l) -%}
-{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__nfet_01v8 L={{ l }} W={{ w }} nf=1 ad={{ '%.4g' % (0.29*w) }} as={{ '%.4g' % (0.29*w) }} pd={{ '%.4g' % (2*(w+0.29)) }} ps={{ '%.4g' % (2*(w+0.29)) }}
+{%- set j = sd(w) -%}
+{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__nfet_01v8 L={{ l }} W={{ w }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }}
 {%- endmacro %}
 * dactrim_unary_cell: 16 x I_LSB nfet_01v8 source in its own isolated p-well (body B),
 * cascode and steering pair in the substrate p-well (VSUB). VDNW biases the

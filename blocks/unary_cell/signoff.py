@@ -120,8 +120,9 @@ def sections(spec, det, lay, verdicts) -> list[tuple[str, str]]:
         mcl.append(f"| {cond} | {m['n']} | {m['sigma'] * 100:.3f} % | {m.get('model_sigma', float('nan')) * 100:.3f} % |"
                    f" {m['range_min'] * 100:.1f} % |")
     s.append((f"Monte Carlo ({spec.mc['count']} pair instances, seed {spec.mc['seed']})", "\n".join(mcl)))
-    ml = ["| condition | gm/Id (1/V) | worst error / deviation |", "|---|---|---|"]
-    ml += [f"| {c} | {m['gm_id']:.2f} | {m['err']:.4f} |" for c, m in det["model"].items()]
+    ml = ["| condition | gm/Id (1/V) | trim curve: worst error / deviation | body current at forward end: numpy, A |",
+          "|---|---|---|---|"]
+    ml += [f"| {c} | {m['gm_id']:.2f} | {m['err']:.4f} | {m['leak']:.3e} |" for c, m in det["model"].items()]
     s.append(("numpy model against ngspice", "\n".join(ml)))
     lv = lay["lvs"]
     s.append(("Layout sign-off",

@@ -10,7 +10,7 @@ cases:
   - {name: unknown_bench, set: [[[rows, 3, bench], bogus]], key: rows.cmp_error.bench}
   - {name: unknown_kind, set: [[[rows, 4, kind], optional]], key: rows.pw_leak.kind}
   - {name: limit_not_number, set: [[[rows, 5, max], small]], key: rows.area.max}
-  - {name: min_above_max, set: [[[rows, 14, min], 2.0]], key: rows.model_sigma_ratio}
+  - {name: min_above_max, set: [[[rows, 15, min], 2.0]], key: rows.model_sigma_ratio}
   - {name: temp_out_of_range, set: [[[rows, 0, temps], [27, 400]]], key: rows.inl.temps}
   - {name: unknown_design_unit, set: [[[design, bias, vcas, unit], volts]], key: design.bias.vcas.unit}
   - {name: window_not_around_zero, set: [[[design, window, vmin, value], 0.05]], key: design.window}

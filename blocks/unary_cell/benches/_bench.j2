@@ -8,7 +8,8 @@
 .option seed={{ b.seed }}
 * bench-only bias: reference diode of one cell's worth of units (mult gives
 * independent mismatch per unit), fed the nominal cell current
-XREF VBIAS VBIAS 0 0 sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ '%.4g' % (0.29*b.unit.w) }} as={{ '%.4g' % (0.29*b.unit.w) }} pd={{ '%.4g' % (2*(b.unit.w+0.29)) }} ps={{ '%.4g' % (2*(b.unit.w+0.29)) }} m={{ b.unit.count }} mult={{ b.unit.count }}
+{% set j = sd(b.unit.w) %}
+XREF VBIAS VBIAS 0 0 sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }} m={{ b.unit.count }} mult={{ b.unit.count }}
 IREF 0 VBIAS {{ b.i_cell }}
 VCAS VCAS 0 {{ b.vcas }}
 VSS VSS 0 0
