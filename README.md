@@ -22,7 +22,7 @@ KLayout on `PATH` (each command makes the pinned Python venv `.venv` first):
 (apt, then pip into `.venv`), runs `make test`, and prints the unmet list
 (`spec/unmet.yaml`) on every run. Nothing writes into `HOME`; all output goes to `build/`.
 
-The main job takes under 2 minutes on 2 cores (measured 108 s with `taskset -c 0,1`,
+The main job takes under 2 minutes on 2 cores (measured 105 s with `taskset -c 0,1`,
 `JOBS=2`); its report lists the wall time of every step.
 
 ## Layout of the repository
