@@ -41,7 +41,7 @@ netlist: venv    ## render the pair netlist (LVS reference) to build/netlist/
 	$(PY) -c "from flow import spec, netlist; print(netlist.write_pair(spec.load(), 'build/netlist/dactrim_unary_pair.spice'))"
 
 layout: venv     ## generate the pair layout (Magic) and GDS into build/layout/
-	$(PY) -c "from flow import spec, magic; print(magic.build(spec.load(), 'build/layout/pair'))"
+	$(PY) -c "from flow import spec; from blocks.unary_cell import layout; print(layout.build(spec.load(), 'build/layout/pair'))"
 
 clean:           ## remove build/ (GDS, waveforms, extraction, logs)
 	rm -rf build

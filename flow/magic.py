@@ -1,4 +1,4 @@
-"""Magic in batch: build the spine pair layout, run drc(full), extract for LVS or PEX.
+"""Magic in batch: paint a generator's script, run drc(full), extract for LVS or PEX.
 
 Every run: magic -dnull -noconsole -rcfile <kit magicrc> <script>, stdin from /dev/null,
 cwd = the run folder, the script wrapped in `catch` with an explicit exit code
@@ -7,17 +7,14 @@ completion marker or a known Magic error line raises MagicError.
 """
 from __future__ import annotations
 
-import importlib.util
 import os
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
-from . import ROOT, kit
+from . import kit
 
-TOP = "dactrim_unary_pair"
 DONE = "MAGIC_SCRIPT_DONE"
 # Magic prints these without raising a Tcl error: treat them as failures.
 _ERROR_LINES = [re.compile(p) for p in (
@@ -33,18 +30,6 @@ class MagicError(RuntimeError):
 
 def _rcfile() -> Path:
     return kit.kit_file("libs.tech/magic/sky130A.magicrc")
-
-
-def _layout_module():
-    """blocks/unary_cell/layout.py (not a package: load it by path, once)."""
-    name = "dactrim_unary_layout"
-    if name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(
-            name, ROOT / "blocks" / "unary_cell" / "layout.py")
-        mod = importlib.util.module_from_spec(spec)
-        sys.modules[name] = mod
-        spec.loader.exec_module(mod)
-    return sys.modules[name]
 
 
 def run(run_dir, body: str, name: str, timeout: float = 300) -> str:
@@ -80,28 +65,22 @@ def run(run_dir, body: str, name: str, timeout: float = 300) -> str:
     return out
 
 
-def build(spec, run_dir, **faults) -> dict:
-    """Paint the pair (layout.py + faults) and write <run_dir>/dactrim_unary_pair.{mag,gds}."""
+def paint(run_dir, tcl: Path, cell: str) -> dict:
+    """Source a generator's paint script in a clean run folder; write <cell>.mag and .gds."""
     t0 = time.time()
-    lay = _layout_module()
     run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
     for ext in (".mag", ".gds", ".ext"):   # `load` would reopen and paint on top
-        (run_dir / f"{TOP}{ext}").unlink(missing_ok=True)
-    tcl = lay.write_tcl(spec, run_dir, **faults)
-    body = (f"source {tcl.name}\n"
-            f"save {TOP}\n"
-            f"gds write {TOP}.gds\n")
-    run(run_dir, body, "build")
-    mag, gds = run_dir / f"{TOP}.mag", run_dir / f"{TOP}.gds"
+        (run_dir / f"{cell}{ext}").unlink(missing_ok=True)
+    run(run_dir, f"source {Path(tcl).name}\nsave {cell}\ngds write {cell}.gds\n", "build")
+    mag, gds = run_dir / f"{cell}.mag", run_dir / f"{cell}.gds"
     for f in (mag, gds):
         if not f.is_file():
             raise MagicError(f"magic build: {f} not written")
-    return {"mag": mag, "gds": gds, "tcl": tcl, "cell": TOP, "info": lay.info(spec, **faults),
-            "log": run_dir / "build.log", "seconds": round(time.time() - t0, 2)}
+    return {"mag": mag, "gds": gds, "tcl": Path(tcl), "cell": cell, "log": run_dir / "build.log",
+            "seconds": round(time.time() - t0, 2)}
 
 
-def drc(run_dir, cell: str = TOP) -> tuple[int, list[str]]:
+def drc(run_dir, cell: str) -> tuple[int, list[str]]:
     """Magic drc(full) on cell; returns (error count, ['<count> x <rule message>', ...]).
     The count is the number of error areas listed by `drc listall why`."""
     body = f"""
@@ -139,7 +118,7 @@ puts "DRC_AREAS: $n"
     return n, msgs
 
 
-def extract(run_dir, cell: str = TOP, mode: str = "lvs") -> dict:
+def extract(run_dir, cell: str, mode: str = "lvs") -> dict:
     """Extract cell. mode 'lvs': ext2spice lvs (devices and nets only, for Netgen).
     mode 'pex': flat, with parasitic capacitance (cthresh 0), ngspice format, W/L in um
     like the schematic (the kit's models use scale=1u and the magicrc sets ext2spice scale off).

@@ -30,11 +30,16 @@ def ut(temp_c: float) -> float:
     return K_B * (temp_c + 273.15) / Q
 
 
+def _eg(temp_c: float) -> float:
+    """Silicon band gap [eV], BSIM4's expression."""
+    t = temp_c + 273.15
+    return 1.16 - 7.02e-4 * t * t / (t + 1108.0)
+
+
 def ni(temp_c: float) -> float:
     """Intrinsic carrier density [cm^-3], BSIM4's expression."""
     t = temp_c + 273.15
-    eg = 1.16 - 7.02e-4 * t * t / (t + 1108.0)
-    return 1.45e10 * (t / 300.15) ** 1.5 * math.exp(21.5565981 - eg / (2.0 * ut(temp_c)))
+    return 1.45e10 * (t / 300.15) ** 1.5 * math.exp(21.5565981 - _eg(temp_c) / (2.0 * ut(temp_c)))
 
 
 def _fet_text(kit_dir: Path) -> str:
@@ -122,11 +127,6 @@ def trim_ratio(vb, gm_id: float, temp_c: float, c: dict):
     ov0 = v0 * n0 * ut(temp_c)                     # Vgs - Vth(0)
     v = (ov0 - dvth(vb, c, temp_c)) / (slope_n(vb, c, temp_c) * ut(temp_c))
     return _F(v) / _F(v0)
-
-
-def _eg(temp_c: float) -> float:
-    t = temp_c + 273.15
-    return 1.16 - 7.02e-4 * t * t / (t + 1108.0)
 
 
 def junction_is(c: dict, area_um2: float, perim_um: float, temp_c: float) -> float:

@@ -439,6 +439,14 @@ def write_tcl(spec, out_dir, **faults) -> Path:
     return path
 
 
+def build(spec, run_dir, **faults) -> dict:
+    """Paint the pair (design + faults) with Magic into run_dir: .tcl, .mag and .gds."""
+    from flow import magic
+    built = magic.paint(run_dir, write_tcl(spec, run_dir, **faults), TOP)
+    built["info"] = info(spec, **faults)
+    return built
+
+
 def info(spec, **faults) -> dict:
     """Measured geometry (bounding boxes, p-well area/perimeter) without running Magic."""
     return shapes(params(spec, **faults)).info

@@ -22,22 +22,21 @@ import numpy as np
 
 from flow import BUILD, gates, kit, netlist, report, spec as speclib
 
-from . import bench
+from . import bench, layout
 
 TOP = netlist.PAIR
 BODIES = ("B0", "B1")
 
 
-def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = None) -> dict:
+def layout_chain(spec, out: Path, steps: report.Steps) -> dict:
     """Layout, DRC x2, LVS, ring check and PEX extraction. Returns figures and paths."""
     from flow import kdrc, magic, netgen, ringcheck
 
-    faults = faults or {}
     lay = out / "layout"
     if lay.exists():
         shutil.rmtree(lay)   # Magic's `load` would reopen and paint over an old .mag
     with steps.step("layout (Magic)"):
-        built = magic.build(spec, lay, **faults)
+        built = layout.build(spec, lay)
     with steps.step("DRC Magic drc(full)"):
         n_magic, msgs = magic.drc(lay, TOP)
     with steps.step("DRC KLayout sky130A_mr"):
@@ -56,7 +55,7 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
             "ring": ring, "pex": pex, "ext": ext, "gds": str(built["gds"])}
 
 
-def run(out: Path, jobs: int, spec_path=None, faults: dict | None = None) -> dict:
+def run(out: Path, jobs: int, spec_path=None) -> dict:
     """The whole job. Returns rc (0 when every spine row is met), the report path and
     the raw bench results (dc, mc, post), figures, details, layout results, verdicts."""
     spec = speclib.load(spec_path)
@@ -71,7 +70,7 @@ def run(out: Path, jobs: int, spec_path=None, faults: dict | None = None) -> dic
 
     # the layout chain is single-threaded tools: run it beside the schematic benches
     with ThreadPoolExecutor(max_workers=2) as ex:
-        lay_f = ex.submit(layout_chain, spec, out, steps, faults)
+        lay_f = ex.submit(layout_chain, spec, out, steps)
         with steps.step("DC benches (schematic)"):
             dc = bench.run_dc(spec, sch, out / "dc", workers=max(1, jobs - 1))
         with steps.step("Monte Carlo (schematic)"):

@@ -1,27 +1,36 @@
-# Layout sign-off cases for tests/test_layout_signoff.py.
-# kwargs go to blocks/unary_cell/layout.py (via flow.magic.build); `expect` lists the
-# outcome per check (a check not named is not asserted for that case).
-#   drc: exact Magic drc(full) count        drc_min: at least this many errors
-#   drc_rule: a substring of one error message
-#   lvs_match: Netgen verdict               lvs_min_count: at least this many LVS errors
-#   distinct: nets that must stay separate nets (and ports) in the lvs and pex extractions
-#   shorted: the two ports Magic must report as "electrically shorted"
+# Layout cases: the generated pair and its planted faults, through every sign-off check.
+# kwargs go to blocks/unary_cell/layout.py; layout_spec: spec overrides seen by the layout
+# generator only (the schematic keeps the spec). `expect` per check (a check not named is
+# not run for that case):
+#   drc / drc_min / drc_rule      Magic drc(full): exact count, at least, a message substring
+#   kdrc / kdrc_min / kdrc_rule   KLayout sky130A_mr.drc (feol, beol): items, at least, a rule
+#   ring / ring_min / ring_kind   isolated-p-well ring check: violations, at least, a prefix
+#   lvs_match / lvs_min_count     Netgen verdict, at least this many errors
+#   distinct                      nets that stay separate ports in the lvs and pex extractions
+#   shorted                       the two ports Magic must report "electrically shorted"
+#   post                          {row: verdict} from the post-layout trim sweep (tt 27 C)
 cases:
   - name: nominal
     kwargs: {}
-    expect: {drc: 0, lvs_match: true, distinct: [B0, B1, VSUB]}
+    expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: true, distinct: [B0, B1, VSUB],
+             post: {post_layout_err: met, cell_trim_ratio: met, cell_trim_reach: met}}
   - name: strap_b1_to_sub          # planted: cell 1's p-well strapped to the substrate tap
     kwargs: {strap_body_to_sub: 1}
-    expect: {lvs_match: false, lvs_min_count: 1, shorted: [VSUB, B1]}
+    expect: {lvs_match: false, lvs_min_count: 1, shorted: [VSUB, B1], ring_min: 1, ring_kind: vsub,
+             post: {cell_trim_ratio: miss}}
   - name: dnw_gap_short            # planted: DNW-DNW spacing one grid step below 6.3 um
     kwargs: {dnw_gap: 6.295}
-    expect: {drc_min: 1, drc_rule: "dnwell.3"}
+    expect: {drc_min: 1, drc_rule: "dnwell.3", kdrc_min: 1, kdrc_rule: "dnwell.2"}
   - name: dnw_gap_edge             # exactly at the rule: clean
     kwargs: {dnw_gap: 6.3}
-    expect: {drc: 0, lvs_match: true}
+    expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: true}
   - name: open_ns                  # LVS one net off: cell 1's array drains cut from its cascode
     kwargs: {open_net: NS}
     expect: {lvs_match: false, lvs_min_count: 1}
-  - name: ring_gap                 # n-well ring opened (1 um) on cell 1: only DRC sees it
+  - name: ring_gap                 # planted: gap (1 um) in cell 1's n-well ring
     kwargs: {ring_gap: 1.0}
-    expect: {drc_min: 1, drc_rule: "nwell.5a"}
+    expect: {drc_min: 1, drc_rule: "nwell.5a", ring_min: 1, ring_kind: "ring"}
+  - name: unit_w_drawn_3pct_wide   # planted (CI): key device mis-sized in the layout, just past
+    layout_spec: {design: {unit: {w: 1.03}}}   # LVS's 1 % W tolerance and the 2 % post-layout limit
+    kwargs: {}
+    expect: {lvs_match: false, post: {post_layout_err: miss}}

@@ -35,7 +35,7 @@ The main job takes under 2 minutes on 2 cores (measured 105 s with `taskset -c 0
       netlist.py               Jinja2 rendering of block netlists
       ngspice.py               batch ngspice runs, one thread, one run folder each
       model.py                 numpy hand-analysis model (body effect, Pelgrom), no ngspice
-      magic.py netgen.py       layout build, drc(full), extraction; LVS
+      magic.py netgen.py       Magic paint, drc(full), extraction; Netgen LVS
       kdrc.py ringcheck.py     KLayout sky130A_mr.drc; isolated-p-well ring check (klayout.db)
       gates.py report.py       figures against rows; reports stamped with the commit
       unmet.py kit.py          print the unmet list; where the kit and tools are
@@ -46,9 +46,9 @@ The main job takes under 2 minutes on 2 cores (measured 105 s with `taskset -c 0
       test_model.py            numpy model against the measured kit facts
       test_benches.py          what the benches ran = the spec; schematic rows met; MC repeatable
       test_faults_schematic.py planted unit-source x1.5 (and x0.7, x1.2), leakage window edges
-      test_layout_signoff.py   Magic DRC / LVS on the generated layout and its faults
+      test_layout_signoff.py   the generated layout and its planted faults through Magic and
+                               KLayout DRC, the ring check, LVS, extraction, post-layout sweep
       test_kdrc_ringcheck.py   KLayout DRC runner and ring check on synthetic GDS
-      test_postlayout.py       planted layout faults through KLayout DRC, ring check, LVS, PEX
       test_signoff.py          the main job: rows met, report complete, unmet list consistent
       cases/                   inputs the project writes (faults, edges, malformed specs)
     .ci/run                  CI entry point

@@ -7,7 +7,7 @@ side by side with one body net each (`B0`, `B1`) and shared bias and outputs.
 
     blocks/unary_cell/
       dactrim_unary_cell.spice.j2   cell + pair subckts (simulation netlist = LVS reference)
-      layout.py                     params -> flat Magic Tcl for dactrim_unary_pair
+      layout.py                     params -> flat Magic Tcl for dactrim_unary_pair; build()
       bench.py                      renders and runs the benches, computes the figures
       signoff.py                    the main job (make signoff)
       benches/_bench.j2             supplies, reference diode, pw/DNW diodes (bench only)
@@ -47,8 +47,9 @@ side by side with one body net each (`B0`, `B1`) and shared bias and outputs.
 
 ## Layout
 
-Generator: `layout.py` (params -> flat Magic Tcl, one cell `dactrim_unary_pair`);
-runners: `flow/magic.py` (build, drc(full), extract lvs/pex), `flow/netgen.py` (LVS);
+Generator: `layout.py` (params -> flat Magic Tcl, one cell `dactrim_unary_pair`;
+`layout.build` paints it through `flow/magic.py`); runners: `flow/magic.py` (paint,
+drc(full), extract lvs/pex), `flow/netgen.py` (LVS), `flow/kdrc.py`, `flow/ringcheck.py`;
 sign-off tests: `tests/test_layout_signoff.py` with cases in `tests/cases/layout_faults.yaml`.
 
 Floorplan (per cell, the two cells are identical translations, side by side):
