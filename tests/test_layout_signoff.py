@@ -89,42 +89,35 @@ def _cases_with(*keys):
     return [n for n, c in CASES.items() if any(k in c["expect"] for k in keys)]
 
 
-# ---- DRC ----------------------------------------------------------------------------------
+def _expect_count(exp: dict, key: str, count: int, items, matches):
+    """exp[key]: exact count; exp[key_min]: at least; exp[key_rule|key_kind]: one item matches."""
+    if key in exp:
+        assert count == exp[key], items
+    if f"{key}_min" in exp:
+        assert count >= exp[f"{key}_min"], items
+    for tag in ("rule", "kind"):
+        if f"{key}_{tag}" in exp:
+            assert any(matches(exp[f"{key}_{tag}"], i) for i in items), items
+
+
+# ---- DRC and the isolated p-wells -----------------------------------------------------------
 @pytest.mark.parametrize("name", _cases_with("drc", "drc_min"))
 def test_magic_drc(runs, name):
     r = runs(name)
     count, msgs = r.drc
-    if "drc" in r.exp:
-        assert count == r.exp["drc"], f"{name}: Magic drc(full) {count} errors: {msgs}"
-    if "drc_min" in r.exp:
-        assert count >= r.exp["drc_min"], f"{name}: expected >= {r.exp['drc_min']}, got {count}"
-    if "drc_rule" in r.exp:
-        assert any(r.exp["drc_rule"] in m for m in msgs), f"{name}: no '{r.exp['drc_rule']}' in {msgs}"
+    _expect_count(r.exp, "drc", count, msgs, lambda want, m: want in m)
 
 
 @pytest.mark.parametrize("name", _cases_with("kdrc", "kdrc_min"))
 def test_klayout_drc(runs, name):
     r = runs(name)
-    res = r.kdrc
-    if "kdrc" in r.exp:
-        assert res["count"] == r.exp["kdrc"], res["by_rule"]
-    if "kdrc_min" in r.exp:
-        assert res["count"] >= r.exp["kdrc_min"], res["by_rule"]
-    if "kdrc_rule" in r.exp:
-        assert any(r.exp["kdrc_rule"] in k for k in res["by_rule"]), res["by_rule"]
+    _expect_count(r.exp, "kdrc", r.kdrc["count"], list(r.kdrc["by_rule"]), lambda want, k: want in k)
 
 
-# ---- isolated p-wells -----------------------------------------------------------------------
 @pytest.mark.parametrize("name", _cases_with("ring", "ring_min"))
 def test_ring_check(runs, name):
     r = runs(name)
-    res = r.ring
-    if "ring" in r.exp:
-        assert res["count"] == r.exp["ring"], res["violations"]
-    if "ring_min" in r.exp:
-        assert res["count"] >= r.exp["ring_min"], res["violations"]
-    if "ring_kind" in r.exp:
-        assert any(v.startswith(r.exp["ring_kind"]) for v in res["violations"]), res["violations"]
+    _expect_count(r.exp, "ring", r.ring["count"], r.ring["violations"], lambda want, v: v.startswith(want))
 
 
 def test_pwell_geometry(runs, spec):
