@@ -15,7 +15,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 export KLAYOUT_HOME := $(CURDIR)/build/.klayout
 export TMPDIR := /tmp
 
-.PHONY: help venv signoff test unmet netlist layout clean
+.PHONY: help venv signoff model char test unmet netlist layout clean
 .DEFAULT_GOAL := help
 
 help:            ## list the targets
@@ -30,6 +30,12 @@ venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
 
 signoff: venv    ## main job: full sign-off of the spine cell pair -> build/signoff/report.md
 	$(PY) -m blocks.unary_cell.signoff --out $(OUT) --jobs $(JOBS)
+
+char: venv       ## re-run the unit-size characterisation -> blocks/unary_cell/char/*.csv
+	$(PY) -m blocks.unary_cell.charac --out build/char --jobs $(JOBS)
+
+model: venv     ## M1 error budget and least-area sizing (numpy) -> build/model/report.md
+	$(PY) -m flow.budget --out build/model --jobs $(JOBS)
 
 test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is missing)
 	$(PY) -m pytest -p no:cacheprovider -v -rs tests

@@ -67,7 +67,7 @@ def load_unmet(path: Path | str = UNMET) -> dict:
 def unmet_problems(spec, verdicts: list[dict], unmet: dict) -> list[str]:
     """What is wrong with the unmet list, given measured verdicts.
 
-    Every binding row not measured met must be listed; a listed row that a
+    Every binding or design-target row not measured met must be listed; a listed row that a
     test measured met must leave the list; listed ids must exist in the spec.
     """
     problems = []
@@ -78,8 +78,8 @@ def unmet_problems(spec, verdicts: list[dict], unmet: dict) -> list[str]:
         elif status.get(rid) == "met":
             problems.append(f"'{rid}' is measured met: take it off the unmet list")
     for rid, row in spec.rows.items():
-        if row.kind == "binding" and status.get(rid) != "met" and rid not in unmet:
-            problems.append(f"binding row '{rid}' is not met ({status.get(rid)}) and not on the unmet list")
+        if row.kind in ("binding", "target") and status.get(rid) != "met" and rid not in unmet:
+            problems.append(f"{row.kind} row '{rid}' is not met ({status.get(rid)}) and not on the unmet list")
     return problems
 
 

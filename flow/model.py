@@ -55,7 +55,9 @@ def card(kit_dir: str, w: float, l: float) -> dict:
     for m in re.split(r"\.model\s+", body)[1:]:
         kv = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", m)}
         lmin, lmax, wmin, wmax = (float(kv[k]) for k in ("lmin", "lmax", "wmin", "wmax"))
-        if lmin <= l * 1e-6 < lmax and wmin <= w * 1e-6 < wmax:
+        # 1e-9 relative: 0.42 * 1e-6 lands a hair below the bin edge 4.2e-07 in floating point
+        lq, wq = l * 1e-6 * (1 + 1e-9), w * 1e-6 * (1 + 1e-9)
+        if lmin <= lq < lmax and wmin <= wq < wmax:
             break
     else:
         raise ValueError(f"no {MODEL} bin for W={w} L={l}")
@@ -119,14 +121,15 @@ def inversion(gm_id: float, n0: float, temp_c: float) -> float:
     return 0.5 * (lo + hi)
 
 
-def trim_ratio(vb, gm_id: float, temp_c: float, c: dict):
-    """Predicted I(Vb)/I(0) of the unit source (source at 0 V, so Vbs = Vb)."""
+def trim_ratio(vb, gm_id: float, temp_c: float, c: dict, vref: float = 0.0):
+    """Predicted I(Vb)/I(vref) of the unit source (source at 0 V, so Vbs = Vb); gm_id is
+    the unit's at its working point, body at vref."""
     vb = np.asarray(vb, dtype=float)
-    n0 = float(slope_n(0.0, c, temp_c))
-    v0 = inversion(gm_id, n0, temp_c)
-    ov0 = v0 * n0 * ut(temp_c)                     # Vgs - Vth(0)
-    v = (ov0 - dvth(vb, c, temp_c)) / (slope_n(vb, c, temp_c) * ut(temp_c))
-    return _F(v) / _F(v0)
+    nr = float(slope_n(vref, c, temp_c))
+    vr = inversion(gm_id, nr, temp_c)
+    ov = vr * nr * ut(temp_c) + float(dvth(vref, c, temp_c))    # Vgs - Vth(0)
+    v = (ov - dvth(vb, c, temp_c)) / (slope_n(vb, c, temp_c) * ut(temp_c))
+    return _F(v) / _F(vr)
 
 
 def junction_is(c: dict, area_um2: float, perim_um: float, temp_c: float) -> float:

@@ -14,15 +14,17 @@ import yaml
 from . import SPEC
 
 UNITS = {"A", "V", "LSB", "ratio", "mm2", "%", "dB", "s", "count", "um", "um2"}
-KINDS = {"binding", "stretch", "spine"}
-TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "signoff", "rows"}
-ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc"}
+KINDS = {"binding", "stretch", "spine", "model", "target"}
+TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "signoff", "rows",
+            "characterisation", "dac"}
+CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "leak_temp"}
+ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
 DESIGN_KEYS = {"unit", "cascode", "switch", "bias", "window", "pwell", "trim"}
 SIGNOFF_KEYS = {"lvs_tolerance"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
 # dac: the full subsystem (not built yet)
-BENCHES = {"dc", "mc", "layout", "post_layout", "dac"}
+BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model"}
 TEMP_RANGE = (-55.0, 150.0)
 
 
@@ -114,12 +116,23 @@ class Spec:
     def lvs_tolerance(self) -> float:
         return float(self.raw["signoff"]["lvs_tolerance"]["value"])
 
+    @property
+    def char(self) -> dict:
+        return self.raw["characterisation"]
+
+    def char_sizes(self) -> list[tuple[float, float]]:
+        return [(float(w), float(l)) for w, l in self.raw["characterisation"]["sizes"]]
+
     def taps(self) -> int:
         return int(self.raw["design"]["trim"]["taps"])
 
     def window(self) -> tuple[float, float, int]:
         w = self.raw["design"]["window"]
         return float(w["vmin"]["value"]), float(w["vmax"]["value"]), int(w["points"])
+
+    def vref(self) -> float:
+        """Body voltage of the bias replica: the window's nominal (reference) tap."""
+        return float(self.raw["design"]["window"]["vref"]["value"])
 
 
 def _fail(path, key, msg):
@@ -165,14 +178,21 @@ def _check_design(path, d):
     for k, node in d["bias"].items():
         _check_quantity(path, f"design.bias.{k}", node)
     w = d["window"]
-    if set(w) != {"vmin", "vmax", "points"}:
-        _fail(path, "design.window", "expected keys vmin, vmax, points")
-    _check_quantity(path, "design.window.vmin", w["vmin"])
-    _check_quantity(path, "design.window.vmax", w["vmax"])
-    if not float(w["vmin"]["value"]) < 0.0 < float(w["vmax"]["value"]):
-        _fail(path, "design.window", "vmin < 0 < vmax required (reverse and forward trim)")
-    if not isinstance(w["points"], int) or w["points"] < 3 or w["points"] % 2 == 0:
-        _fail(path, "design.window.points", "an odd count >= 3 (0 V must be a point)")
+    if set(w) != {"vmin", "vmax", "vref", "points"}:
+        _fail(path, "design.window", "expected keys vmin, vmax, vref, points")
+    for k in ("vmin", "vmax", "vref"):
+        _check_quantity(path, f"design.window.{k}", w[k])
+    lo, hi, ref = (float(w[k]["value"]) for k in ("vmin", "vmax", "vref"))
+    # the unit sources sit at VSS and the block has no node below it (issue 6)
+    if lo != 0.0:
+        _fail(path, "design.window.vmin", "the window starts at VSS (0 V): no node below VSS")
+    if not lo < ref < hi:
+        _fail(path, "design.window", "vmin < vref < vmax required (the cell trims both ways from vref)")
+    if not isinstance(w["points"], int) or isinstance(w["points"], bool) or w["points"] < 3:
+        _fail(path, "design.window.points", "a whole number >= 3")
+    pos = (ref - lo) / (hi - lo) * (w["points"] - 1)
+    if abs(pos - round(pos)) > 1e-6:
+        _fail(path, "design.window.points", f"vref {ref:g} V must be a point of the {w['points']}-point sweep")
     t = d["trim"]
     if not isinstance(t, dict) or set(t) != {"taps"}:
         _fail(path, "design.trim", "expected keys taps")
@@ -186,6 +206,112 @@ def _check_signoff(path, s):
     _check_quantity(path, "signoff.lvs_tolerance", s["lvs_tolerance"])
     if not 0.0 < float(s["lvs_tolerance"]["value"]) < 0.01:
         _fail(path, "signoff.lvs_tolerance", "a relative tolerance in (0, 0.01): tighter than the kit's 1 %")
+
+
+def _counts(path, key, node, keys):
+    """A mapping of exactly `keys`, each a whole number >= 1."""
+    if not isinstance(node, dict) or set(node) != set(keys):
+        _fail(path, key, f"expected keys {', '.join(keys)}")
+    for k in keys:
+        if not isinstance(node[k], int) or isinstance(node[k], bool) or node[k] < 1:
+            _fail(path, f"{key}.{k}", "a whole number >= 1")
+
+
+def _check_sweep(path, key, node):
+    if not isinstance(node, dict) or set(node) != {"vmin", "vmax", "points"}:
+        _fail(path, key, "expected keys vmin, vmax, points")
+    lo, hi = _num(path, key + ".vmin", node["vmin"]), _num(path, key + ".vmax", node["vmax"])
+    if not lo < hi:
+        _fail(path, key, "vmin < vmax required")
+    if not isinstance(node["points"], int) or isinstance(node["points"], bool) or node["points"] < 2:
+        _fail(path, key + ".points", "a whole number >= 2")
+
+
+def _check_char(path, c, corners):
+    """Unit-size characterisation (issue 6): sizes, drain voltage, MC, sweeps, grid."""
+    if not isinstance(c, dict) or set(c) != CHAR_KEYS:
+        _fail(path, "characterisation", f"expected keys {sorted(CHAR_KEYS)}")
+    if not isinstance(c["sizes"], list) or not c["sizes"]:
+        _fail(path, "characterisation.sizes", "expected a list of [W, L] in um")
+    for i, wl in enumerate(c["sizes"]):
+        if not isinstance(wl, list) or len(wl) != 2:
+            _fail(path, f"characterisation.sizes[{i}]", "expected [W, L]")
+        for v in wl:
+            if _num(path, f"characterisation.sizes[{i}]", v) < 0.42:
+                _fail(path, f"characterisation.sizes[{i}]", "nfet_01v8 W and L are >= 0.42 um here")
+    _check_quantity(path, "characterisation.vd", c["vd"])
+    _counts(path, "characterisation.mc", c["mc"], ("count", "seed"))
+    _check_sweep(path, "characterisation.trim_vb", c["trim_vb"])
+    _check_sweep(path, "characterisation.leak_vb", c["leak_vb"])
+    for k in c["corners"]:
+        if k not in corners:
+            _fail(path, "characterisation.corners", f"unknown corner '{k}'")
+    for t in list(c["temps"]) + [c["leak_temp"]]:
+        if not TEMP_RANGE[0] <= _num(path, "characterisation.temps", t) <= TEMP_RANGE[1]:
+            _fail(path, "characterisation.temps", f"temperature {t:g} C out of range")
+
+
+DAC_KEYS = {"unary", "binary", "cal", "window", "replicas", "mirror_sigma", "ladder", "comparator",
+            "search", "yield", "cal_temp", "dies", "search_grid", "ten_bit"}
+
+
+def _wl(path, key, v, sizes=None):
+    if not isinstance(v, list) or len(v) != 2:
+        _fail(path, key, "expected [W, L] in um")
+    w, l = (_num(path, key, x) for x in v)
+    if min(w, l) < 0.42:
+        _fail(path, key, "nfet_01v8 W and L are >= 0.42 um here")
+    if sizes is not None and [w, l] not in sizes:
+        _fail(path, key, f"[{w:g}, {l:g}] is not a characterised size (characterisation.sizes)")
+
+
+def _check_dac(path, d, sizes, taps):
+    """The DAC's M1 sizing (issue 6): sizes must be characterised, the window from VSS up."""
+    if not isinstance(d, dict) or set(d) != DAC_KEYS:
+        _fail(path, "dac", f"expected keys {sorted(DAC_KEYS)}")
+    for k in ("unary", "binary", "cal"):
+        _wl(path, f"dac.{k}", d[k], sizes)
+    w = d["window"]
+    if not isinstance(w, dict) or set(w) != {"vtop", "ref_tap", "spacing"}:
+        _fail(path, "dac.window", "expected keys vtop, ref_tap, spacing")
+    if not 0.0 < _num(path, "dac.window.vtop", w["vtop"]) < 0.3:
+        _fail(path, "dac.window.vtop", "0 < vtop < 0.3 V (forward bias above ~0.3 V leaks past row 5)")
+    if not isinstance(w["ref_tap"], int) or not 0 < w["ref_tap"] < taps - 1:
+        _fail(path, "dac.window.ref_tap", f"a tap strictly inside 0..{taps - 1}")
+    if w["spacing"] not in ("even_current", "even_voltage"):
+        _fail(path, "dac.window.spacing", f"unknown spacing '{w['spacing']}' (even_current, even_voltage)")
+    if d["search"] not in ("sar", "walk"):
+        _fail(path, "dac.search", f"unknown search '{d['search']}' (sar, walk)")
+    for k in ("mirror_sigma", "yield", "cal_temp"):
+        _num(path, f"dac.{k}", d[k])
+    if not 0.5 < float(d["yield"]) < 1.0:
+        _fail(path, "dac.yield", "a fraction in (0.5, 1)")
+    c = d["comparator"]
+    if not isinstance(c, dict) or set(c) != {"noise_lsb", "offset_lsb"}:
+        _fail(path, "dac.comparator", "expected keys noise_lsb, offset_lsb")
+    for k in c:
+        if _num(path, f"dac.comparator.{k}", c[k]) < 0:
+            _fail(path, f"dac.comparator.{k}", "must be >= 0")
+    _counts(path, "dac.replicas", d["replicas"], ("unary", "binary"))
+    _counts(path, "dac.dies", d["dies"], ("count", "seed"))
+    lad = d["ladder"]
+    if not isinstance(lad, dict) or set(lad) != {"w", "l_seg"}:
+        _fail(path, "dac.ladder", "expected keys w, l_seg")
+    for k in lad:
+        if _num(path, f"dac.ladder.{k}", lad[k]) <= 0:
+            _fail(path, f"dac.ladder.{k}", "must be > 0")
+    g = d["search_grid"]
+    if not isinstance(g, dict) or set(g) != {"unary", "binary", "cmp_sigma", "vtop", "dies"}:
+        _fail(path, "dac.search_grid", "expected keys unary, binary, cmp_sigma, vtop, dies")
+    for k in ("unary", "binary"):
+        for v in g[k]:
+            _wl(path, f"dac.search_grid.{k}", [v, v], sizes)
+    t = d["ten_bit"]
+    need = {"bits", "unary", "binary", "vtop", "replica", "mirror_sigma", "dies"}
+    if not isinstance(t, dict) or set(t) != need:
+        _fail(path, "dac.ten_bit", f"expected keys {sorted(need)}")
+    for k in ("unary", "binary"):
+        _wl(path, f"dac.ten_bit.{k}", t[k], sizes)
 
 
 def load(path: Path | str | None = None) -> Spec:
@@ -217,13 +343,11 @@ def load(path: Path | str | None = None) -> Spec:
         _check_quantity(path, f"constants.{k}", node)
     _check_design(path, raw["design"])
     _check_signoff(path, raw["signoff"])
+    _check_char(path, raw["characterisation"], corners)
+    # sizes are held against the characterisation tables by the model (a one-line CharError)
+    _check_dac(path, raw["dac"], None, int(raw["design"]["trim"]["taps"]))
 
-    mc = raw["montecarlo"]
-    if not isinstance(mc, dict) or set(mc) != {"count", "seed"}:
-        _fail(path, "montecarlo", "expected keys count, seed")
-    for k in ("count", "seed"):
-        if not isinstance(mc[k], int) or isinstance(mc[k], bool) or mc[k] < 1:
-            _fail(path, f"montecarlo.{k}", "a whole number >= 1")
+    _counts(path, "montecarlo", raw["montecarlo"], ("count", "seed"))
 
     rows = {}
     if not isinstance(raw["rows"], list):
@@ -236,7 +360,7 @@ def load(path: Path | str | None = None) -> Spec:
         for k in r:
             if k not in ROW_KEYS:
                 _fail(path, f"{key}.{k}", "unknown key")
-        for k in ROW_KEYS - {"min", "max"}:
+        for k in ROW_KEYS - {"min", "max", "user", "freeze"}:
             if k not in r:
                 _fail(path, f"{key}.{k}", "missing")
         if "min" not in r and "max" not in r:
@@ -264,6 +388,15 @@ def load(path: Path | str | None = None) -> Spec:
             _fail(path, f"{key}.mc", "true or false")
         if r["id"] in rows:
             _fail(path, key, "duplicate id")
+        if r["kind"] == "binding":   # frozen at M1: the user's figure and the reason stay beside it
+            if "user" not in r or not isinstance(r.get("freeze"), str) or not r["freeze"].strip():
+                _fail(path, key, "a binding row needs `user` (the user's figure) and `freeze` (why)")
+            u = _num(path, f"{key}.user", r["user"])
+            lim = hi if hi is not None else lo
+            if u == 0 or not 0.5 <= lim / u <= 2.0:
+                _fail(path, key, f"limit {lim:g} is revised past 2x of the user's {u:g}")
+        elif "user" in r or "freeze" in r:
+            _fail(path, key, "`user` and `freeze` belong to binding rows only")
         rows[r["id"]] = Row(r["id"], r["bench"], r["kind"], r["quantity"], r["unit"], lo, hi,
                             tuple(r["corners"]), temps, r["mc"])
     return Spec(path, raw, rows)

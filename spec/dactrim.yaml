@@ -34,19 +34,64 @@ design:
     vsw_hi: {value: 1.8, unit: V}
     vsw_lo: {value: 0.0, unit: V}          # steering gate low level (a driver that fails to reach it leaks)
     vdnw: {value: 1.8, unit: V}            # deep n-well / n-well ring bias
-  # Body trim window, symmetric about 0 V (measured by the main job and the fault cases):
-  # at +0.1 V and 85 C the drawn forward source/drain junctions pass ~43 pA, 470x below
-  # the 1 % I_LSB limit, which is crossed between +0.33 V (16.4 nA) and +0.34 V (21.0 nA);
-  # the window spans -26 % / +33 % of the cell current at tt 27 C.
+  # Body trim window of the spine pair: from VSS (no node below VSS, issue 6) up, with the
+  # bias replica's p-well at vref, so the cell trims both ways from its nominal. The span
+  # (0.2 V, 16 taps 13.3 mV apart) is the one issue 5 signed off; the DAC's own window
+  # (dac.window, M1) is narrower and the resized cell adopts it (M1 proof issue). At the
+  # forward end (+0.2 V absolute) and 85 C the drawn junctions pass ~1 nA; 1 % I_LSB is
+  # crossed between +0.33 V (16.4 nA) and +0.34 V (21.0 nA) (fault cases).
   # isolated p-well of one cell as drawn (feeds the bench-only p-well/DNW diode;
   # the layout test holds it against the generated GDS)
   pwell: {area: {value: 100.8, unit: um2}, perim: {value: 43.0, unit: um}}
-  window: {vmin: {value: -0.1, unit: V}, vmax: {value: 0.1, unit: V}, points: 21}
+  window: {vmin: {value: 0.0, unit: V}, vmax: {value: 0.2, unit: V}, vref: {value: 0.1, unit: V}, points: 21}
   # taps of the per-cell 16:1 trim mux (mission): the window's smallest trim step is
   # the smallest local slope of I(Vb)/I(0) times (vmax - vmin) / (taps - 1)
   trim: {taps: 16}
 
 montecarlo: {count: 30, seed: 1}
+
+# Unit-size characterisation for M1 (make char; tables in blocks/unary_cell/char/).
+# One nfet_01v8 unit at I_LSB, drain held at the cell's unit-source VDS, from
+# W = L = 0.42 um up to intrinsic-accuracy size (an untrimmed 8-bit unit needs
+# sigma(I)/I ~1.2 %: W = L ~4 um).
+characterisation:
+  sizes: [[0.42, 0.42], [0.5, 0.5], [0.65, 0.65], [0.8, 0.8], [1.0, 1.0], [1.5, 1.5],
+          [2.0, 2.0], [3.0, 3.0], [4.0, 4.0]]
+  vd: {value: 0.34, unit: V}
+  mc: {count: 200, seed: 11}
+  trim_vb: {vmin: -0.2, vmax: 0.3, points: 21}     # the ideal source below VSS lives only here
+  leak_vb: {vmin: 0.0, vmax: 0.4, points: 17}
+  corners: [tt, ss, ff]
+  temps: [-40, 27, 85]
+  leak_temp: 85
+
+# The DAC's M1 sizing (issue 6), chosen by `make model` (flow/budget.py) as the least
+# matrix-plus-trim area that meets rows 1 to 3 at `yield` at every corner and temperature.
+# Window: every p-well sits between VSS (tap 0) and `vtop`, a ladder divided from VDD; the
+# bias replicas, the binary segment and the calibration unit sit on tap `ref_tap`, so a
+# cell can be trimmed both ways without a node below VSS (reasons in the budget report).
+dac:
+  unary: [0.8, 0.8]            # um, unit source of the unary cells (16 per cell, I_LSB each)
+  binary: [3.0, 3.0]           # um, unit of the binary segment (1, 2, 4, 8 per bit)
+  cal: [4.0, 4.0]              # um, geometry of the calibration unit (drawn wider by the model's W scale)
+  window: {vtop: 0.066, ref_tap: 7, spacing: even_current}
+  replicas: {unary: 64, binary: 8}   # devices in each gate line's diode replica
+  mirror_sigma: 0.005          # per gate line, relative: the bias block's mirror target
+  ladder: {w: 1.41, l_seg: 1.41}     # um, res_xhigh_po segment (2 kohm/sq)
+  comparator: {noise_lsb: 0.018, offset_lsb: 0.01}   # rms, per decision / per die
+  search: sar
+  yield: 0.99
+  cal_temp: 27
+  dies: {count: 10000, seed: 6}
+  search_grid:
+    unary: [0.5, 0.65, 0.8, 1.0]
+    binary: [2.0, 3.0, 4.0]
+    cmp_sigma: [0.0833, 0.04, 0.02]     # LSB rms; 0.0833 is the user's 0.25 LSB at 3 sigma
+    vtop: [0.045, 0.05, 0.055, 0.06, 0.066, 0.07, 0.08]
+    dies: 2000
+  # the 10-bit variant the area verdict is quoted for (segmentation 4+6)
+  ten_bit: {bits: [4, 6], unary: [2.0, 2.0], binary: [4.0, 4.0], vtop: 0.011, replica: 256, mirror_sigma: 0.001,
+            dies: 2000}
 
 # Sign-off settings that are not figures.
 signoff:
@@ -58,19 +103,27 @@ signoff:
   lvs_tolerance: {value: 1.0e-3, unit: ratio}
 
 rows:
-  # ---- binding: the user's table -------------------------------------------
+  # ---- binding: the user's table, frozen at M1 (issue 6) ---------------------
+  # `user` is mission.md's figure; the limit is the frozen one (tests/test_frozen.py holds
+  # both); `freeze` says why, from the M1 budget report (make model).
   - {id: inl, bench: dac, kind: binding, quantity: "|INL| after calibration", unit: LSB, max: 0.5,
-     corners: [tt, ss, ff], temps: [27], mc: true}
+     corners: [tt, ss, ff], temps: [27], mc: true, user: 0.5,
+     freeze: "confirmed: the model meets it at >= 99 % yield over corners and -40..85 C with unary units of W = L = 0.8 um; trim quantisation is its largest term"}
   - {id: dnl, bench: dac, kind: binding, quantity: "|DNL| after calibration", unit: LSB, max: 0.5,
-     corners: [tt, ss, ff], temps: [27], mc: true}
+     corners: [tt, ss, ff], temps: [27], mc: true, user: 0.5,
+     freeze: "confirmed: binary-segment mismatch sets it; the W = L = 3 um binary unit keeps DNL p99 near half the limit"}
   - {id: trim_range, bench: dac, kind: binding, quantity: "per-cell trim range / MC sigma of MSB-cell error",
-     unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true}
+     unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true, user: 3.0,
+     freeze: "confirmed: the window that maximises yield reaches ~4 sigma each side; a wider window coarsens the 16-tap step and costs INL"}
   - {id: cmp_error, bench: dac, kind: binding, quantity: "comparator decision error, 3 sigma, with trnoise",
-     unit: LSB, max: 0.25, corners: [tt, ss, ff], temps: [27], mc: true}
+     unit: LSB, max: 0.25, corners: [tt, ss, ff], temps: [27], mc: true, user: 0.25,
+     freeze: "confirmed as the user's ceiling; the budget needs 0.06 LSB, held by the design-target row cmp_target (a tightening, not a loosening)"}
   - {id: pw_leak, bench: dac, kind: binding, quantity: "forward-biased p-well leakage at 85 C",
-     unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false}
-  - {id: area, bench: dac, kind: binding, quantity: "matrix plus trim area", unit: mm2, max: 0.03,
-     corners: [tt], temps: [27], mc: false}
+     unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false, user: 2.0e-8,
+     freeze: "confirmed: the window top is ~60 mV forward, where a cell's junctions pass pA; the limit still bounds any later widening"}
+  - {id: area, bench: dac, kind: binding, quantity: "matrix plus trim area", unit: mm2, max: 0.015,
+     corners: [tt], temps: [27], mc: false, user: 0.03,
+     freeze: "revised x0.5: the area model puts matrix plus trim at ~0.010 mm2; 0.015 holds a least-area design to its estimate with 50 % for what the model leaves out (thermometer decoder, switch drivers), not to 3x it"}
   # ---- stretch: measured and printed, gate nothing -------------------------
   - {id: sfdr, bench: dac, kind: stretch, quantity: "static SFDR, coherent FFT", unit: dB, min: 60.0,
      corners: [tt], temps: [27], mc: true}
@@ -121,6 +174,51 @@ rows:
   # spacing of the leakage-limit voltage, as for the model (0.85 .. 1.18)
   - {id: post_leak_ratio, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic body current at window forward end, 85 C",
      unit: ratio, min: 0.85, max: 1.18, corners: [tt, ss, ff], temps: [85], mc: false}
+  # ---- M1: the budget model (make model; flow/budget.py) -------------------
+  # rows 1 to 3 at the model yield the issue asks for, at every corner and temperature
+  - {id: m1_yield, bench: model, kind: model, quantity: "model yield: |INL|, |DNL| <= 0.5 LSB, no cell outside the window (calibrated at 27 C)",
+     unit: ratio, min: 0.99, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: true}
+  # the window alone, also when calibrated at -40 or 85 C
+  - {id: m1_window_yield, bench: model, kind: model, quantity: "model: dies with every cell inside the window",
+     unit: ratio, min: 0.99, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: true}
+  # row 3 predicted: the window's smaller side from the reference tap / sigma of a cell's error
+  - {id: m1_trim_ratio, bench: model, kind: model, quantity: "model: window reach (smaller side) / sigma of cell error",
+     unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: true}
+  # row 5 predicted at the window top, model and ngspice (leak.csv)
+  - {id: m1_leak, bench: model, kind: model, quantity: "cell body current at the window top, 85 C (model and ngspice)",
+     unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false}
+  # the model against the ngspice characterisation, per unit size: a 200-instance sigma lies
+  # in sqrt(chi2(199)/199) = 0.852 .. 1.152 (99.7 %), taken outward
+  - {id: m1_char_sigma, bench: model, kind: model, quantity: "ngspice MC sigma (200) / numpy sigma, every unit size",
+     unit: ratio, min: 0.85, max: 1.16, corners: [tt, ss, ff], temps: [27], mc: true}
+  # the kit card's own body term (K1, K2, long-channel) against the simulator's body
+  # sensitivity d ln I / d Vb at 0 (unit.csv): the model scales its body term to the table,
+  # so this row is what keeps the card honest; the K1/K2 form leaves out the short-channel
+  # body effect (~25 % at W = L = 0.42), and +-30 % still fails a factor of 2 or a flipped sense
+  - {id: m1_char_body, bench: model, kind: model, quantity: "ngspice / kit-card body sensitivity at Vb = 0, every size",
+     unit: ratio, min: 0.7, max: 1.3, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # as model_trim_err: a range 20 % short is covered by planning the window with margin
+  - {id: m1_char_trim, bench: model, kind: model, quantity: "numpy vs ngspice unit trim curve, worst error / deviation, every size",
+     unit: ratio, max: 0.2, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # as model_leak_ratio: within half a tap spacing of the leakage-limit voltage
+  - {id: m1_char_leak, bench: model, kind: model, quantity: "ngspice / numpy forward body current of a cell, 85 C, every size",
+     unit: ratio, min: 0.85, max: 1.18, corners: [tt, ss, ff], temps: [85], mc: false}
+  # the model's statistics against closed-form hand analysis: within a third either way,
+  # which a factor of 2 (or a half) leaves; the hand forms are continuous-bridge and
+  # first-order approximations of a 15-step, 16-unit discrete process
+  - {id: m1_hand_quant, bench: model, kind: model, quantity: "model / hand INL p99 from trim quantisation alone",
+     unit: ratio, min: 0.75, max: 1.33, corners: [tt], temps: [27], mc: true}
+  - {id: m1_hand_untrimmed, bench: model, kind: model, quantity: "model / hand INL p99 of an untrimmed DAC (W = L = 3)",
+     unit: ratio, min: 0.75, max: 1.33, corners: [tt], temps: [27], mc: true}
+  - {id: m1_hand_binary_dnl, bench: model, kind: model, quantity: "model / hand sigma of the binary mid-code DNL",
+     unit: ratio, min: 0.75, max: 1.33, corners: [tt], temps: [27], mc: true}
+  # ---- design targets the budget sets for blocks to come ----------------------
+  # the comparator error the budget needs (flow/budget.py search): 3 x hypot(0.018, 0.009)
+  - {id: cmp_target, bench: dac, kind: target, quantity: "comparator decision error, 3 sigma (noise + residual offset), M1 budget target",
+     unit: LSB, max: 0.06, corners: [tt, ss, ff], temps: [27], mc: true}
+  # printed, gates nothing: whether the premise (trimmed smaller than untrimmed) holds
+  - {id: area_ratio, bench: model, kind: stretch, quantity: "model: matrix+trim area, trimmed / untrimmed at intrinsic accuracy",
+     unit: ratio, max: 1.0, corners: [tt], temps: [27], mc: true}
   - {id: drc_magic, bench: layout, kind: spine, quantity: "Magic drc(full) errors", unit: count, max: 0,
      corners: [tt], temps: [27], mc: false}
   - {id: drc_klayout, bench: layout, kind: spine, quantity: "KLayout sky130A_mr.drc items (FEOL+BEOL)", unit: count,

@@ -56,6 +56,20 @@ def spec_with(overrides: dict | None, name: str):
     return speclib.load(path)
 
 
+def bad_spec_keeps_output(main, args, tmp_path, capsys):
+    """A job's main() on a malformed spec: exit 2, one line on stderr naming the file,
+    and the report already in its output folder left as it was."""
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "report.md").write_text("earlier report\n")
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("name: x\n")
+    assert main(["--spec", str(bad), "--out", str(out)] + list(args)) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.count("\n") == 0 and str(bad) in err
+    assert (out / "report.md").read_text() == "earlier report\n"
+
+
 def load_cases(fname: str) -> list[dict]:
     return yaml.safe_load((CASES / fname).read_text())["cases"]
 

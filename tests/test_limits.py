@@ -118,3 +118,47 @@ def test_report_prints_the_step_and_tolerance(signoff, spec):
     text = signoff["report"].read_text()
     assert "Smallest trim step" in text
     assert f"W/L tolerance {spec.lvs_tolerance():g} relative" in text
+
+
+# ---- M1 budget rows (flow/budget.py, make model) ------------------------------------------
+MODEL = {
+    "m1_yield": (0.99, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "m1_window_yield": (0.99, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "m1_trim_ratio": (3.0, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "m1_leak": (None, 2.0e-8, ("tt", "ss", "ff"), (85,)),
+    "m1_char_sigma": (0.85, 1.16, ("tt", "ss", "ff"), (27,)),
+    "m1_char_body": (0.7, 1.3, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "m1_char_trim": (None, 0.2, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "m1_char_leak": (0.85, 1.18, ("tt", "ss", "ff"), (85,)),
+    "m1_hand_quant": (0.75, 1.33, ("tt",), (27,)),
+    "m1_hand_untrimmed": (0.75, 1.33, ("tt",), (27,)),
+    "m1_hand_binary_dnl": (0.75, 1.33, ("tt",), (27,)),
+}
+
+
+def test_model_rows_are_the_typed_table(spec):
+    rows = {r.id: r for r in spec.rows.values() if r.kind == "model"}
+    assert set(rows) == set(MODEL)
+    for rid, (lo, hi, corners, temps) in MODEL.items():
+        r = rows[rid]
+        assert (r.min, r.max) == (lo, hi), rid
+        assert r.corners == corners and r.temps == tuple(float(t) for t in temps), rid
+
+
+def test_model_limits_are_derived(spec):
+    """Each M1 limit from its reason: the yield the issue asks for, row 3, row 5, the
+    chi-square band of the characterisation's MC count, the spine's model bands, and a
+    symmetric third either way for the hand checks."""
+    y = float(spec.raw["dac"]["yield"])
+    assert spec.rows["m1_yield"].min == spec.rows["m1_window_yield"].min == y
+    assert spec.rows["m1_trim_ratio"].min == spec.rows["trim_range"].min
+    assert spec.rows["m1_leak"].max == spec.rows["pw_leak"].max
+    lo, hi = _chi_band(int(spec.char["mc"]["count"]))
+    r = spec.rows["m1_char_sigma"]
+    assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, (lo, hi)
+    assert spec.rows["m1_char_trim"].max == spec.rows["model_trim_err"].max
+    assert (spec.rows["m1_char_leak"].min, spec.rows["m1_char_leak"].max) == \
+        (spec.rows["model_leak_ratio"].min, spec.rows["model_leak_ratio"].max)
+    for rid in ("m1_hand_quant", "m1_hand_untrimmed", "m1_hand_binary_dnl"):
+        r = spec.rows[rid]
+        assert r.min * r.max == pytest.approx(1.0, abs=0.01) and r.max < 2.0 and r.min > 0.5, rid

@@ -2,9 +2,10 @@
 list consistent with what was measured."""
 import json
 
+from conftest import bad_spec_keeps_output
 from flow import gates
 
-SECTIONS = ["## Figures against the spec", "## Trim curves I(Vb)/I(0)", "## Window and leakage",
+SECTIONS = ["## Figures against the spec", "## Trim curves I(Vb)/I(vref)", "## Window and leakage",
             "## Monte Carlo", "## numpy model against ngspice", "## Post-layout (RC extraction) against the schematic",
             "## Layout sign-off", "## Wall time per step"]
 
@@ -50,15 +51,7 @@ def test_unmet_list_matches_measurements(signoff, spec):
 def test_bad_spec_is_one_line_and_keeps_results(tmp_path, capsys):
     """A malformed spec stops the job with one line on stderr; earlier output stays."""
     from blocks.unary_cell import signoff as job
-    out = tmp_path / "out"
-    out.mkdir()
-    (out / "report.md").write_text("earlier report\n")
-    bad = tmp_path / "bad.yaml"
-    bad.write_text("name: x\n")
-    assert job.main(["--spec", str(bad), "--out", str(out)]) == 2
-    err = capsys.readouterr().err.strip()
-    assert err.count("\n") == 0 and str(bad) in err
-    assert (out / "report.md").read_text() == "earlier report\n"
+    bad_spec_keeps_output(job.main, [], tmp_path, capsys)
 
 
 def test_missing_tool_is_one_line(monkeypatch, tmp_path, capsys):

@@ -21,7 +21,8 @@ MISSION = {
 def test_spec_loads(spec):
     assert spec.rows and spec.mc["count"] >= 1
     vmin, vmax, points = spec.window()
-    assert vmin < 0 < vmax and points % 2 == 1
+    # from VSS up (no node below VSS), the bias replica's tap inside and on the sweep
+    assert vmin == 0.0 < spec.vref() < vmax and points >= 3
 
 
 def test_binding_rows_are_the_mission_table(spec):
@@ -32,7 +33,11 @@ def test_binding_rows_are_the_mission_table(spec):
         lim = getattr(r, side)
         assert lim is not None and r.unit == unit, rid
         assert brief / 2 <= lim <= brief * 2, f"{rid}: {lim} is more than 2x from the brief's {brief}"
-        assert lim == pytest.approx(brief), f"{rid}: limit revised without an M1 record"
+        # the M1 record: the user's figure stays beside the frozen limit (tests/test_frozen.py)
+        raw = next(x for x in spec.raw["rows"] if x["id"] == rid)
+        assert raw["user"] == pytest.approx(brief), f"{rid}: the user's figure is not the brief's"
+        if lim != pytest.approx(brief):
+            assert raw["freeze"].startswith("revised"), f"{rid}: limit revised without an M1 record"
     assert binding["pw_leak"].temps == (85.0,)
     assert set(binding["inl"].corners) >= {"tt", "ss", "ff"}
 

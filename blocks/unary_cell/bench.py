@@ -41,8 +41,8 @@ def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=No
         "i_cell": spec.value("bias", "i_cell"), "vcas": spec.value("bias", "vcas"),
         "vout": spec.value("bias", "vout"), "vhi": spec.value("bias", "vsw_hi"),
         "vlo": spec.value("bias", "vsw_lo"),
-        "vdnw": spec.value("bias", "vdnw"), "vmin": vmin, "vmax": vmax,
-        "vstep": (vmax - vmin) / ((3 if mc else points) - 1), "pw_area": pw["area"], "pw_perim": pw["perim"],
+        "vdnw": spec.value("bias", "vdnw"), "vmin": vmin, "vmax": vmax, "vref": spec.vref(),
+        "vstep": (vmax - vmin) / (points - 1), "pw_area": pw["area"], "pw_perim": pw["perim"],
         "tie_sub": [],
     }
 
@@ -180,7 +180,7 @@ def run_char(spec, run_dir, corners=None, temps=None, workers=2) -> dict:
              "unit": d["unit"], "cascode": d["cascode"],
              "i_unit": spec.value("bias", "i_cell") / int(d["unit"]["count"]),
              "i_cell": spec.value("bias", "i_cell"), "vcas": spec.value("bias", "vcas"),
-             "vout": spec.value("bias", "vout"),
+             "vout": spec.value("bias", "vout"), "vref": spec.vref(),
              # 0.5 C steps land on every whole-degree temperature
              "tmin": min(temps), "tmax": max(temps), "tstep": 0.5}
         jobs.append((tpl.render(b=b), Path(run_dir) / f"char_{corner}", "char"))
@@ -219,18 +219,19 @@ def trim_figures(spec, r) -> dict:
     if "error" in r:
         raise BenchError(r["error"])
     vb = np.asarray(r["v-sweep"])
+    vref = spec.vref()
     target = spec.const("i_lsb") * 2 ** int(spec.const("bits_lsb"))
     cells = []
     for k in (0, 1):
         i = np.asarray(r[f"i{k}"])
-        i0 = _finite(_at(vb, i, 0.0), f"cell {k} current at 0 V")
+        i0 = _finite(_at(vb, i, vref), f"cell {k} current at the reference tap")
         # a cell must source current: 0 means its output is open or shorted away
         if i0 <= 1e-3 * target:
-            raise BenchError(f"cell {k} sources {i0:.3g} A at 0 V body bias: its output is not connected")
+            raise BenchError(f"cell {k} sources {i0:.3g} A at the reference tap: its output is not connected")
         lo, hi = float(i.min()), float(i.max())
         up, down = hi / i0 - 1.0, 1.0 - lo / i0
         reach = min(hi - target, target - lo) / target * 100.0
-        sens = (_at(vb, i, 0.05) - _at(vb, i, -0.05)) / i0 / 0.1 * 0.1  # dI/I per 100 mV
+        sens = (_at(vb, i, vref + 0.05) - _at(vb, i, vref - 0.05)) / i0 / 0.1 * 0.1  # dI/I per 100 mV
         cells.append({"i0": i0, "up": up, "down": down, "range": min(up, down),
                       "reach_pct": reach, "sens_per_100mV": sens,
                       "ratio": (i / i0).tolist(), "step_min": trim_step(spec, vb, i / i0),
@@ -257,13 +258,13 @@ def steer_off(r) -> float:
     return max(abs(s["n_off"]) / s["p_on"], abs(s["p_off"]) / s["n_on"])
 
 
-def mc_sigma(mc) -> dict:
-    """Cell-to-cell sigma at Vb = 0 and each cell's trim range over the window."""
+def mc_sigma(mc, vref: float) -> dict:
+    """Cell-to-cell sigma at the reference tap and each cell's trim range over the window."""
     if "error" in mc:
         raise BenchError(mc["error"])
-    i0 = np.array([np.interp(0.0, mc["vb"], c) for c in mc["cells"]])
+    i0 = np.array([np.interp(vref, mc["vb"], c) for c in mc["cells"]])
     if not np.all(np.isfinite(i0)) or np.any(i0 <= 0):
-        raise BenchError("Monte Carlo: a cell sources no current at 0 V")
+        raise BenchError("Monte Carlo: a cell sources no current at the reference tap")
     sigma = float(np.std(i0, ddof=1) / np.mean(i0))
     if not sigma > ZERO_SPREAD:
         raise BenchError(f"Monte Carlo spread is {sigma:.3g}: no mismatch was drawn "
@@ -363,7 +364,7 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
         m = det["model"][cond_key(corner, temp)] = {"gm_id": ch["gm_id"], "vns": ch["vns"]}
 
         def trim_err():
-            pred = model.trim_ratio(np.array(f["vb"]), ch["gm_id"], temp, card)
+            pred = model.trim_ratio(np.array(f["vb"]), ch["gm_id"], temp, card, spec.vref())
             m["pred"] = pred.tolist()
             m["err"] = max(model_error(c["ratio"], pred) for c in f["cells"])
             return m["err"]
@@ -383,7 +384,7 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
 
     for (corner, temp), mr in mc.items():
         try:
-            s = mc_sigma(mr)
+            s = mc_sigma(mr, spec.vref())
         except BenchError as e:
             for row in ("cell_trim_ratio", "model_sigma_ratio"):
                 dead(row, corner, temp, f"mc {cond_key(corner, temp)}: {e}")

@@ -112,10 +112,11 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
     grid_dc = _only(spec.grid("dc"), conditions)
     workers = max(1, jobs)
 
-    # the layout chain (single-threaded tools, ~10 s) runs beside the schematic benches;
-    # the benches keep every core busy: the Monte Carlo decks dominate the job
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    # the layout chain (single-threaded tools, ~10 s) and the M1 budget model (numpy, one
+    # thread) run beside the schematic benches; the Monte Carlo decks dominate the job
+    with ThreadPoolExecutor(max_workers=3) as ex:
         lay_f = ex.submit(layout_chain, spec, out, steps, faults)
+        model_f = ex.submit(m1_model, spec, out, steps) if conditions is None else None
         with steps.step("DC benches (schematic)"):
             dc = bench.run_dc(spec, sch, out / "dc", conditions=grid_dc, workers=workers,
                               drop=tuple(drop.get("dc", ())))
@@ -126,6 +127,7 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
             mc = bench.run_mc(spec, sch, out / "mc", conditions=_only(spec.grid("mc"), conditions),
                               workers=workers, drop=tuple(drop.get("mc", ())))
         lay = lay_f.result()
+        m1 = model_f.result() if model_f else None
     post = {}
     grid_post = _only(spec.grid("post_layout"), conditions)
     with steps.step("post-layout DC bench (RC)"):
@@ -141,6 +143,8 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
                 post = {c: {"error": f"post-layout bench: {_one_line(e)}"} for c in grid_post}
     with steps.step("numpy model and figures"):
         figs, det = bench.figures(spec, dc, mc, post=post, kit_dir=kit_dir, layout=lay["figures"], char=char)
+        if m1 is not None:
+            figs.update(m1["figures"])
         verdicts = gates.judge(spec, figs)
     steps.wall = round(time.monotonic() - t0, 1)
     steps.peak_mb = {"job (Python)": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
@@ -151,12 +155,44 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
                "layout": _layout_results(lay), "ran": ran,
                "conditions": None if conditions is None else [list(c) for c in conditions],
                "faults": faults or {}, "drop": drop}
-    path = report.write(out, "dactrim_unary_pair sign-off (spine)", verdicts,
-                        sections(spec, det, lay, verdicts, figs), steps, results)
-    failed = [v for v in verdicts if v["kind"] == "spine" and v["status"] != "met"
+    secs = sections(spec, det, lay, verdicts, figs)
+    if m1 is not None:
+        secs.append(("M1 budget (numpy model)", _m1_text(m1)))
+    path = report.write(out, "dactrim_unary_pair sign-off (spine)", verdicts, secs, steps, results)
+    failed = [v for v in verdicts if v["kind"] in ("spine", "model") and v["status"] != "met"
               and (conditions is None or v["status"] == "miss")]
     return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "char": char, "post": post,
-            "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps}
+            "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps, "model": m1}
+
+
+def _m1_text(m1: dict) -> str:
+    if "error" in m1:
+        return m1["error"]
+    d, a = m1["design"], m1["area"]
+    return (f"Full report: `model/report.md` (the candidate search runs in `make model`). Chosen: unary "
+            f"W = L = {d.unary[0]:g} um, binary {d.binary[0]:g} um, window 0 .. {d.vtop * 1e3:.1f} mV "
+            f"(reference tap {d.ref_tap}), comparator 3 sigma "
+            f"{3 * (d.cmp_noise ** 2 + d.cmp_offset ** 2) ** 0.5:.3f} LSB. Matrix plus trim "
+            f"{a['trimmed_shared']['total']:.0f} um2 against {a['untrimmed']['total']:.0f} um2 untrimmed at "
+            f"W = L = {m1['intrinsic']:.2f} um: ratio {a['ratio']:.2f} at 8 bits, "
+            f"{m1['ten_bit']['area']['ratio']:.2f} at 10 bits.")
+
+
+def m1_model(spec, out: Path, steps) -> dict:
+    """The M1 budget (flow/budget.py) at the spec's die count, without the candidate search
+    (make model runs that): its own report in out/model, its rows in this job's table. A
+    model that cannot run (a missing table, a size it has no row for) fails its rows with
+    the one-line reason."""
+    from flow import budget, calmodel
+    with steps.step("M1 budget model (numpy, no search)"):
+        try:
+            res = budget.run(spec, out / "model", jobs=1, do_search=False)
+        except (calmodel.CharError, kit.KitMissing, ValueError) as e:
+            why = f"M1 model: {_one_line(e)}"
+            return {"figures": {r.id: {"values": {"tt 27C": float("nan")}, "reasons": {"tt 27C": why}}
+                                for r in spec.rows.values() if r.bench == "model"}, "error": why}
+    res["figures"] = budget.figures(spec, res)
+    return res
 
 
 def _layout_results(lay: dict) -> dict:
@@ -178,10 +214,11 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
     fails = [f"- {v['id']}: {v['reason']}" for v in verdicts if v.get("reason")]
     if fails:
         s.append(("Figures that could not be computed", "\n".join(fails)))
-    # trim curves: I/I(0) at a few body voltages, per condition and cell
-    pts = [vmin, vmin / 2, 0.0, vmax / 2, vmax]
-    head = "| condition | cell | I(0) uA | " + " | ".join(f"{p:+.3f} V" for p in pts) + \
-        " | dI/I per 100 mV at 0 | smallest tap step % | reach margin % |"
+    vref = spec.vref()
+    # trim curves: I/I(vref) at a few body voltages, per condition and cell
+    pts = [vmin, (vmin + vref) / 2, vref, (vref + vmax) / 2, vmax]
+    head = "| condition | cell | I(vref) uA | " + " | ".join(f"{p:+.3f} V" for p in pts) + \
+        " | dI/I per 100 mV at vref | smallest tap step % | reach margin % |"
     lines = [head, "|" + "---|" * (len(pts) + 6)]
     for view in ("trim", "post"):
         for cond, f in det[view].items():
@@ -191,7 +228,7 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
                              f" | {c['sens_per_100mV'] * 100:.1f} % | {c['step_min'] * 100:.2f} |"
                              f" {c['reach_pct']:.1f} |")
     step = det.get("step_min")
-    s.append(("Trim curves I(Vb)/I(0)",
+    s.append(("Trim curves I(Vb)/I(vref)",
               "\n".join(lines) + "\n\n" +
               (f"Smallest trim step ({spec.taps()} taps evenly over the window, schematic, every condition): "
                f"{step * 100:.3f} % of a cell; a tenth of it: {step * 10:.3f} %."
@@ -199,7 +236,8 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
     leak = [f"| {cond} | {max(c['leak_fwd'] for c in f['cells']):.3e} |"
             for view in ("trim", "post") for cond, f in det[view].items() if " 85C" in cond]
     s.append(("Window and leakage",
-              f"Body trim window {vmin:+.3f} V .. {vmax:+.3f} V (spec design.window).\n\n"
+              f"Body trim window {vmin:+.3f} V (VSS) .. {vmax:+.3f} V, bias replica on {vref:+.3f} V "
+              "(spec design.window).\n\n"
               "| condition | body current at forward end, A |\n|---|---|\n" + "\n".join(leak)))
     mcl = ["| condition | cells | sigma(dI/I) | numpy Pelgrom | worst MC-sample trim range |", "|---|---|---|---|---|"]
     for cond, m in det["mc"].items():

@@ -21,12 +21,12 @@ cases:
   # leakage gate: forward end moved past the point where the drawn junctions' 85 C
   # current reaches 1 % I_LSB (21.0 nA at +0.34 V) ...
   - name: window_fwd_0p34
-    spec: {design: {window: {vmax: {value: 0.34, unit: V}}}}
+    spec: {design: {window: {vmax: {value: 0.34, unit: V}, points: 35}}}   # 10 mV steps: vref stays a point
     conditions: [[tt, 85], [ss, 85], [ff, 85]]
     expect: {cell_leak: miss}
   # ... and just inside it (16.4 nA at +0.33 V)
   - name: window_fwd_0p33
-    spec: {design: {window: {vmax: {value: 0.33, unit: V}}}}
+    spec: {design: {window: {vmax: {value: 0.33, unit: V}, points: 34}}}
     conditions: [[tt, 85], [ss, 85], [ff, 85]]
     expect: {cell_leak: met}
   # steering gate: a driver whose low level sits at 1.4 V leaves the off switch

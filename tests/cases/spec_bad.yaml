@@ -13,8 +13,10 @@ cases:
   - {name: min_above_max, set: [[[rows, 15, min], 2.0]], key: rows.model_sigma_ratio}
   - {name: temp_out_of_range, set: [[[rows, 0, temps], [27, 400]]], key: rows.inl.temps}
   - {name: unknown_design_unit, set: [[[design, bias, vcas, unit], volts]], key: design.bias.vcas.unit}
-  - {name: window_not_around_zero, set: [[[design, window, vmin, value], 0.05]], key: design.window}
-  - {name: window_even_points, set: [[[design, window, points], 20]], key: design.window.points}
+  - {name: window_below_vss, set: [[[design, window, vmin, value], -0.05]], key: design.window.vmin}
+  - {name: window_above_vss, set: [[[design, window, vmin, value], 0.05]], key: design.window.vmin}
+  - {name: window_vref_outside, set: [[[design, window, vref, value], 0.25]], key: design.window}
+  - {name: window_vref_off_the_sweep, set: [[[design, window, points], 20]], key: design.window.points}
   - {name: corner_without_mc_lib, delete: [[corners, ss, mc_lib]], key: corners.ss}
   - {name: mc_count_zero, set: [[[montecarlo, count], 0]], key: montecarlo.count}
   - {name: duplicate_row, set: [[[rows, 1, id], inl]], key: rows.inl}

@@ -10,9 +10,11 @@
 * forward end it would add ~20 % to the pA-scale body current these benches read
 .option gmin=1e-15
 * bench-only bias: reference diode of one cell's worth of units (mult gives
-* independent mismatch per unit), fed the nominal cell current
+* independent mismatch per unit), fed the nominal cell current, its p-well on the
+* window's reference tap (the ladder's, here a source): the cell is nominal there
 {% set j = sd(b.unit.w) %}
-XREF VBIAS VBIAS 0 0 sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }} m={{ b.unit.count }} mult={{ b.unit.count }}
+VREFB VREFB 0 {{ b.vref }}
+XREF VBIAS VBIAS 0 VREFB sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }} m={{ b.unit.count }} mult={{ b.unit.count }}
 IREF 0 VBIAS {{ b.i_cell }}
 VCAS VCAS 0 {{ b.vcas }}
 VSS VSS 0 0

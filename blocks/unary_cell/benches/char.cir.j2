@@ -6,8 +6,10 @@
 * dactrim unit-source characterisation: corner {{ b.corner }} ({{ b.section }}), {{ b.tmin }} .. {{ b.tmax }} C
 .lib "{{ b.lib }}" {{ b.section }}
 .temp 27
-* unit source, diode-connected, at I_cell / count: its gm/Id at the cell's current density
-XU D D 0 0 sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ ju.a }} as={{ ju.a }} pd={{ ju.p }} ps={{ ju.p }}
+* unit source, diode-connected, at I_cell / count, body on the reference tap: its gm/Id at
+* the cell's current density where the cell is nominal
+VR VR 0 {{ b.vref }}
+XU D D 0 VR sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ ju.a }} as={{ ju.a }} pd={{ ju.p }} ps={{ ju.p }}
 IU 0 D {{ b.i_unit }}
 * cascode at the cell current, gate at VCAS, drain at VOUT: its source is the units' drain
 XC VO VC S 0 sky130_fd_pr__nfet_01v8 L={{ b.cascode.l }} W={{ b.cascode.w }} nf=1 ad={{ jc.a }} as={{ jc.a }} pd={{ jc.p }} ps={{ jc.p }}

@@ -15,7 +15,8 @@ let i1 = -i(von)
 let ib0 = {{ b.body_expr['B0'] }}
 let ib1 = {{ b.body_expr['B1'] }}
 wrdata trim.txt i0 i1 ib0 ib1
-* steering: both cells to OUTP, then both to OUTN, body at 0 V
+* steering: both cells to OUTP, then both to OUTN, bodies on the reference tap
+alter VBS dc = {{ b.vref }}
 alter VSWP1 dc = {{ b.vhi }}
 alter VSWN1 dc = {{ b.vlo }}
 op

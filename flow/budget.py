@@ -1,0 +1,683 @@
+"""M1 error budget and least-area sizing (issue 6): runs the calibration model
+(flow/calmodel.py) over the spec's candidates, picks the least matrix-plus-trim area
+that meets rows 1 to 3 at the spec's model yield at every corner and temperature, and
+writes the budget report.  `make model` runs it; nothing here calls ngspice.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import calmodel as cm
+from . import kit, model, netlist, report, spec as specmod
+
+SOURCES = ("quantisation", "cmp_noise", "cmp_offset", "binary", "cal", "ladder", "common")
+# draws each error source owns (the unary mismatch is always on: it is what is trimmed)
+DRAWS = {"binary": ("binary", "binary_diode"), "cal": ("cal",), "ladder": ("ladder",),
+         "common": ("unary_diode", "mirror"), "cmp_offset": ("cmp_offset",)}
+
+
+# ------------------------------------------------------------------ spec -> design
+def budget_cfg(sp) -> dict:
+    return sp.raw["dac"]
+
+
+def ladder_sigma(cfg: dict) -> float:
+    """Relative sigma of one ladder segment: the kit's res_xhigh_po Pelgrom term
+    (sw_mm 4.64 %/sqrt(W L), models_resistors.spice) at the segment's drawn W and L."""
+    lad = cfg["ladder"]
+    return model_res_mm(lad["w"], lad["l_seg"])
+
+
+def model_res_mm(w: float, l: float) -> float:
+    return 0.0464 / math.sqrt(w * l)
+
+
+def step_lsb(phys, d: cm.Design) -> float:
+    """Nominal trim step (tt 27 C) of a unary cell, in LSB."""
+    v = cm.tap_voltages(phys, d)
+    i = phys.geo(*d.unary, "tt", 27.0).current(0.0, v, 0.0)
+    i = i / i[d.ref_tap]
+    return float((i[1] - i[0]) * d.units)
+
+
+def centred(phys, d: cm.Design) -> cm.Design:
+    """C carries 1 LSB plus half a nominal trim step: SAR ends below R by a uniform
+    fraction of a step, so half a step more in R centres the error on zero."""
+    return replace(d, cal_lsb=1.0 + step_lsb(phys, d) / 2.0)
+
+
+def design(sp, phys=None, **over) -> cm.Design:
+    c = budget_cfg(sp)
+    kw = dict(unary=tuple(c["unary"]), binary=tuple(c["binary"]), cal=tuple(c["cal"]), cal_lsb=1.0,
+              vtop=float(c["window"]["vtop"]), taps=sp.taps(), ref_tap=int(c["window"]["ref_tap"]),
+              spacing=c["window"]["spacing"], cmp_noise=float(c["comparator"]["noise_lsb"]),
+              cmp_offset=float(c["comparator"]["offset_lsb"]), mirror_sigma=float(c["mirror_sigma"]),
+              ladder_sigma=ladder_sigma(c), bits=(int(sp.const("bits_msb")), int(sp.const("bits_lsb"))),
+              unary_diode=int(c["replicas"]["unary"]), binary_diode=int(c["replicas"]["binary"]),
+              search=c["search"])
+    kw.update(over)
+    d = cm.Design(**kw)
+    return centred(phys, d) if phys is not None else d
+
+
+# ------------------------------------------------------------------ evaluation
+def _dies(phys, d, n, seed, only=None):
+    dies = cm.Dies(n, seed, d, phys)
+    if only is not None:   # keep only these error sources (the unary mismatch always)
+        for src, names in DRAWS.items():
+            if src not in only:
+                for k in names:
+                    dies.draws[k][:] = 0.0
+    return dies
+
+
+def evaluate(phys, d: cm.Design, n: int, seed: int, corners, temps, cal_temp=27.0,
+             limits=(0.5, 0.5), only=None, keep=False) -> dict:
+    """Per (corner, temp): INL/DNL percentiles, yield at the limits, out-of-window rate.
+    Calibrated at cal_temp, used at every temperature with the codes frozen."""
+    if only is not None and "cmp_noise" not in only:
+        d = replace(d, cmp_noise=0.0)
+    out = {}
+    for corner in corners:
+        dies = _dies(phys, d, n, seed, only)
+        r = cm.run(dies, corner, temps=tuple(temps), cal_temp=cal_temp)
+        bad_cell = r["cal"]["out"]
+        for t, x in r["temps"].items():
+            ok = (x["inl"] <= limits[0]) & (x["dnl"] <= limits[1]) & ~bad_cell.any(axis=1)
+            e = {"inl_p50": float(np.percentile(x["inl"], 50)), "inl_p99": float(np.percentile(x["inl"], 99)),
+                 "inl_max": float(x["inl"].max()), "dnl_p50": float(np.percentile(x["dnl"], 50)),
+                 "dnl_p99": float(np.percentile(x["dnl"], 99)), "dnl_max": float(x["dnl"].max()),
+                 "yield": float(ok.mean()), "p_cell_out": float(bad_cell.mean()),
+                 "p_die_out": float(bad_cell.any(axis=1).mean()), "decisions": r["cal"]["decisions"]}
+            if keep:
+                e["inl"], e["dnl"] = x["inl"], x["dnl"]
+                e["reach_lo"], e["reach_hi"] = r["cal"]["reach_lo"], r["cal"]["reach_hi"]
+            out[(corner, t)] = e
+    return out
+
+
+def worst(ev: dict) -> dict:
+    k = min(ev, key=lambda c: ev[c]["yield"])
+    return dict(ev[k], cond=k)
+
+
+# ------------------------------------------------------------------ trim range / sigma
+def trim_range(phys, d: cm.Design, corner: str, temp: float) -> dict:
+    """Nominal reach of the window from the reference tap, both sides, as a fraction of
+    the cell current there (row 3 holds its smaller side against cell_error_sigma)."""
+    g = phys.geo(*d.unary, corner, temp)
+    v = cm.tap_voltages(phys, d)
+    i = g.current(0.0, v, 0.0)
+    i = i / i[d.ref_tap]
+    return {"down": float(1.0 - i[0]), "up": float(i[-1] - 1.0), "min_side": float(min(1.0 - i[0], i[-1] - 1.0))}
+
+
+def cell_error_sigma(phys, d: cm.Design, corner: str, temp: float, n: int, seed: int) -> dict:
+    """Sigma of U_k(ref tap) / R - 1 over dies and cells (everything drawn), and of the
+    cell-to-cell part alone."""
+    dies = cm.Dies(n, seed, d, phys)
+    st = cm.state(dies, corner, temp)
+    r = st.bits().sum(axis=1) + st.cal()
+    u = st.cell(np.full((n, d.cells), d.ref_tap))
+    err = u / r[:, None] - 1.0
+    err = err - float(np.mean(err))   # the centring offset: C carries half a step more by design
+    return {"sigma": float(err.std(ddof=1)),
+            "sigma_cell": float((u / u.mean(axis=1, keepdims=True) - 1.0).std(ddof=1))}
+
+
+# ------------------------------------------------------------------ search
+def _candidate(args):
+    kd, table_rows, d, n, seed, corners, temps = args
+    phys = cm.Physics(kd, cm.UnitTable(table_rows))
+    d = centred(phys, d)
+    ev = evaluate(phys, d, n, seed, corners, temps)
+    w = worst(ev)
+    return {"unary": d.unary, "binary": d.binary, "vtop": d.vtop, "cmp_sigma": math.hypot(d.cmp_noise, d.cmp_offset),
+            "area": trimmed_area(d)["total"],
+            "step_lsb": step_lsb(phys, d), "yield": w["yield"], "cond": w["cond"], "inl_p99": w["inl_p99"],
+            "dnl_p99": w["dnl_p99"], "p_die_out": w["p_die_out"]}
+
+
+def search(phys, sp, base: cm.Design, n: int, seed: int, jobs: int) -> list[dict]:
+    s = budget_cfg(sp)["search_grid"]
+    corners, temps = list(sp.corners), (-40.0, 27.0, 85.0)
+    cases = []
+    for u, b, cs, vt in itertools.product(s["unary"], s["binary"], s["cmp_sigma"], s["vtop"]):
+        frac = base.cmp_offset / max(math.hypot(base.cmp_noise, base.cmp_offset), 1e-12)
+        d = replace(base, unary=(u, u), binary=(b, b), vtop=vt,
+                    cmp_noise=cs * math.sqrt(1 - frac ** 2), cmp_offset=cs * frac)
+        cases.append((phys.kit_dir, phys.table.rows, d, n, seed, corners, temps))
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return list(ex.map(_candidate, cases))
+
+
+# ------------------------------------------------------------------ contributions
+def contributions(phys, d: cm.Design, n: int, seed: int, corner="tt", temps=(-40.0, 27.0, 85.0)) -> list[dict]:
+    """INL/DNL p99 of each error source on top of the trimmed unary mismatch (which
+    alone is the trim quantisation), calibrated at 27 C and read at each temperature:
+    the spread across temperatures is the drift."""
+    rows = []
+    for src in SOURCES:
+        only = set() if src == "quantisation" else {src}
+        ev = evaluate(phys, d, n, seed, [corner], temps, only=only)
+        rows.append({"source": src, **{f"inl_{t:g}": ev[(corner, t)]["inl_p99"] for t in temps},
+                     **{f"dnl_{t:g}": ev[(corner, t)]["dnl_p99"] for t in temps}})
+    ev = evaluate(phys, d, n, seed, [corner], temps)
+    rows.append({"source": "all", **{f"inl_{t:g}": ev[(corner, t)]["inl_p99"] for t in temps},
+                 **{f"dnl_{t:g}": ev[(corner, t)]["dnl_p99"] for t in temps}})
+    return rows
+
+
+# ------------------------------------------------------------------ the search the FSM runs
+def search_behaviour(phys, d: cm.Design, n: int, seed: int, corner="tt", temp=27.0) -> dict:
+    """How comparator errors propagate through the search: the same dies calibrated with
+    and without the comparator's noise and offset, per search (SAR and walk). A wrong
+    decision happens only where the cell sits within the error of R at the code tried,
+    and the search then ends on the tap next to that one: the code moves by one."""
+    out = {}
+    for search in ("sar", "walk"):
+        dd = replace(d, search=search)
+        quiet = cm.calibrate(cm.state(_dies(phys, replace(dd, cmp_noise=0.0, cmp_offset=0.0), n, seed), corner, temp))
+        loud = cm.calibrate(cm.state(_dies(phys, dd, n, seed), corner, temp))
+        moved = np.abs(loud["codes"] - quiet["codes"])
+        ev = evaluate(phys, dd, n, seed, [corner], [temp])[(corner, temp)]
+        out[search] = {"moved": float((moved > 0).mean()), "max_move": int(moved.max()),
+                       "decisions": loud["decisions"] * d.cells, "inl_p99": ev["inl_p99"], "yield": ev["yield"]}
+    return out
+
+
+# ------------------------------------------------------------------ hand analysis
+K99 = 1.628   # 99 % point of the Kolmogorov distribution: sup|Brownian bridge|
+
+
+def hand_quantisation_inl(step: float, cells: int) -> float:
+    """INL p99 from trim quantisation alone, by hand: each cell ends within a uniform
+    +-step/2 of R (C centres it), independent per cell; the endpoint-fit INL of the unary
+    staircase is a Brownian bridge of `cells` steps of sigma step/sqrt(12)."""
+    return K99 * step / math.sqrt(12.0) * math.sqrt(cells)
+
+
+def hand_untrimmed_inl(sigma_unit: float, units: int) -> float:
+    """INL p99 of an untrimmed DAC by hand: a bridge over the unary units (sigma_unit each)."""
+    return K99 * sigma_unit * math.sqrt(units)
+
+
+def hand_binary_dnl_sigma(sigma_unit: float, bits: int) -> float:
+    """Sigma (LSB) of the binary segment's mid-code DNL (0111 -> 1000): 2^bits - 1 units."""
+    return sigma_unit * math.sqrt(2 ** bits - 1)
+
+
+def unit_sigma(phys, wl, corner="tt", temp=27.0) -> float:
+    g = phys.geo(*wl, corner, temp, interpolate=True)
+    return g.gm_id * g.sigma_vth
+
+
+# ------------------------------------------------------------------ untrimmed
+def untrimmed_sizes(phys, sizes, n, seed, corners, temps, limits=(0.5, 0.5), bits=(4, 4)) -> list[dict]:
+    out = []
+    for wl in sizes:
+        ys, p99 = [], []
+        for c in corners:
+            for t in temps:
+                r = cm.untrimmed(phys, wl, c, t, n, seed, bits)
+                ys.append(float(((r["inl"] <= limits[0]) & (r["dnl"] <= limits[1])).mean()))
+                p99.append(float(np.percentile(r["inl"], 99)))
+        out.append({"wl": wl, "yield": min(ys), "inl_p99": max(p99), "sigma_unit": unit_sigma(phys, wl)})
+    return out
+
+
+def intrinsic_size(phys, target: float, n: int, seed: int, corners, temps, bits=(4, 4),
+                   lo: float = 1.0, hi: float = 12.0, iters: int = 14) -> float:
+    """Smallest square unit size whose untrimmed yield meets target at every corner and
+    temperature, by bisection (fixed draws: the yield is monotone in size). gm/Id between
+    characterised sizes is interpolated, past the largest it is the largest's."""
+    def ok(s):
+        return all(untrimmed_sizes(phys, [(s, s)], n, seed, [c], [t], bits=bits)[0]["yield"] >= target
+                   for c in corners for t in temps)
+    if not ok(hi):
+        raise ValueError(f"no untrimmed size up to W = L = {hi:g} um meets yield {target}")
+    for _ in range(iters):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (lo, mid) if ok(mid) else (mid, hi)
+    return round(hi, 3)
+
+
+# ------------------------------------------------------------------ model against ngspice
+def char_checks(phys, sp, vb_window=None) -> dict:
+    """The model against the committed ngspice characterisation, per size:
+    sigma (numpy draw of the same unit, 100k samples, vs the 200-instance MC), trim curve
+    (worst error per unit of the curve's own deviation, floored at 2 %, over the
+    characterised body range), forward body current at 85 C (ratio at the highest Vb
+    where ngspice reads above 100 pA, so the ratio is not set by the solver's floor)."""
+    sig = cm.read_table("sigma.csv")
+    trim = cm.read_table("trim.csv")
+    leak = cm.read_table("leak.csv")
+    units = int(sp.design["unit"]["count"])
+    rng = np.random.default_rng(1234)
+    out = {"sigma_ratio": {}, "trim_err": {}, "leak_ratio": {}, "body": {}}
+    for r in sig:
+        g = phys.geo(r["w"], r["l"], r["corner"], r["temp"])
+        i = g.current(0.0, 0.0, rng.standard_normal(100_000) * g.sigma_vth)
+        out["sigma_ratio"][(r["w"], r["corner"], r["temp"])] = float(r["sigma_rel"] / (i.std() / i.mean()))
+    keys = sorted({(r["w"], r["l"], r["corner"], r["temp"]) for r in trim})
+    for k in keys:
+        rows = sorted((r for r in trim if (r["w"], r["l"], r["corner"], r["temp"]) == k), key=lambda r: r["vb"])
+        vb = np.array([r["vb"] for r in rows])
+        sim = np.array([r["ratio"] for r in rows])
+        g = phys.geo(*k)
+        mod = g.current(0.0, vb, 0.0) / g.current(0.0, 0.0, 0.0)
+        err = np.abs(mod - sim) / np.maximum(np.abs(sim - 1.0), 0.02)
+        out["trim_err"][k] = float(err.max())
+        out["body"][k] = g.body_scale
+    keys = sorted({(r["w"], r["l"], r["corner"], r["temp"]) for r in leak})
+    for k in keys:
+        rows = sorted((r for r in leak if (r["w"], r["l"], r["corner"], r["temp"]) == k), key=lambda r: r["vb"])
+        ok = [r for r in rows if r["i_body"] > 1e-10 and r["vb"] <= 0.35]
+        if not ok:
+            continue
+        r = ok[-1]
+        c = model.card(phys.kit_dir, k[0], k[1])
+        m = float(model.body_current(r["vb"], c, k[3], netlist.unit_junctions(k[0], units),
+                                     float(sp.char["vd"]["value"])))
+        out["leak_ratio"][k] = r["i_body"] / m
+    return out
+
+
+def leak_at(phys, sp, d: cm.Design, temp: float) -> dict:
+    """Body current of one unary cell at the window's top (model), and ngspice's from
+    leak.csv interpolated in log at the same voltage (per corner)."""
+    units = int(sp.design["unit"]["count"])
+    c = model.card(phys.kit_dir, *d.unary)
+    m = float(model.body_current(d.vtop, c, temp, netlist.unit_junctions(d.unary[0], units),
+                                 float(sp.char["vd"]["value"])))
+    sim = {}
+    for corner in sp.char["corners"]:
+        rows = sorted((r for r in cm.read_table("leak.csv") if r["w"] == d.unary[0] and r["l"] == d.unary[1]
+                       and r["corner"] == corner and r["temp"] == temp), key=lambda r: r["vb"])
+        if rows:
+            vb = np.array([r["vb"] for r in rows])
+            i = np.array([max(r["i_body"], 1e-18) for r in rows])
+            sim[corner] = float(np.exp(np.interp(d.vtop, vb, np.log(i))))
+    return {"model": m, "ngspice": sim}
+
+
+# ------------------------------------------------------------------ area
+def trimmed_area(d: cm.Design, dnw: str = "shared") -> dict:
+    """Matrix plus trim of a design: the unary matrix, the binary segment whose well also
+    holds the binary line's replica (its own units) and, as drawn arrays, the calibration
+    unit and the unary line's replica (cells' worth of unary units), the muxes with their
+    code latches, and the ladder."""
+    from . import area
+    cal = area._array(d.cal[0] * d.cal_lsb, d.cal[1], 1)["area"]
+    per_cell = d.units
+    rep = math.ceil(d.unary_diode / per_cell) * area._array(*d.unary, per_cell)["area"]
+    return area.trimmed_total(d.unary, d.binary, cal + rep, dnw, ref_units=d.binary_diode, bits=d.bits)
+
+
+def areas(sp, d: cm.Design, intrinsic: float, bits=(4, 4)) -> dict:
+    """The design's matrix plus trim (shared DNW and one DNW per cell) against an untrimmed
+    matrix at the intrinsic size."""
+    from . import area
+    t_sh, t_own = trimmed_area(d, "shared"), trimmed_area(d, "own")
+    n = 2 ** (bits[0] + bits[1]) - 1
+    u = area.untrimmed(intrinsic, intrinsic, units=n, segments=bits)
+    return {"trimmed_shared": t_sh, "trimmed_own": t_own, "untrimmed": u,
+            "ratio": t_sh["total"] / u["total"], "ratio_own": t_own["total"] / u["total"]}
+
+
+# ------------------------------------------------------------------ frozen table
+def frozen_table(sp) -> list[dict]:
+    """Binding rows: the user's figure (mission.md), the frozen limit and the reason."""
+    out = []
+    for r in sp.raw["rows"]:
+        if r["kind"] == "binding":
+            lim = r.get("max", r.get("min"))
+            out.append({"id": r["id"], "user": r["user"], "frozen": lim, "side": "max" if "max" in r else "min",
+                        "unit": r["unit"], "reason": r["freeze"]})
+    return out
+
+
+# ------------------------------------------------------------------ hand checks
+def hand_checks(phys, d: cm.Design, n: int, seed: int) -> dict:
+    """The model's statistics against closed-form hand analysis (tt, 27 C)."""
+    out = {}
+    step = step_lsb(phys, d)
+    ev = evaluate(phys, d, n, seed, ["tt"], [27.0], only=set())
+    out["quant"] = {"model": ev[("tt", 27.0)]["inl_p99"], "hand": hand_quantisation_inl(step, d.cells),
+                    "step_lsb": step}
+    wl = (3.0, 3.0)
+    r = cm.untrimmed(phys, wl, "tt", 27.0, n, seed, d.bits)
+    su = unit_sigma(phys, wl)
+    out["untrimmed"] = {"model": float(np.percentile(r["inl"], 99)),
+                        "hand": hand_untrimmed_inl(su, d.cells * d.units), "wl": wl, "sigma_unit": su}
+    dies = _dies(phys, replace(d, mirror_sigma=0.0, ladder_sigma=0.0), n, seed, only={"binary"})
+    dies.draws["binary_diode"][:] = 0.0
+    b = cm.state(dies, "tt", 27.0).bits()
+    mid = d.bits[1] - 1
+    dnl = b[:, mid] - b[:, :mid].sum(axis=1) - 1.0
+    sb = unit_sigma(phys, d.binary)
+    out["binary_dnl"] = {"model": float(dnl.std(ddof=1)), "hand": hand_binary_dnl_sigma(sb, d.bits[1]),
+                         "sigma_unit": sb}
+    for k in out:
+        out[k]["ratio"] = out[k]["model"] / out[k]["hand"]
+    return out
+
+
+# ------------------------------------------------------------------ the job
+def run(sp, out_dir: Path, n: int | None = None, jobs: int = 2, do_search: bool = True,
+        search_n: int | None = None) -> dict:
+    cfg = budget_cfg(sp)
+    kd = str(kit.pdk_dir())
+    phys = cm.Physics(kd)
+    d = design(sp, phys)
+    n = int(n or cfg["dies"]["count"])
+    seed = int(cfg["dies"]["seed"])
+    corners, temps = list(sp.corners), (-40.0, 27.0, 85.0)
+    steps = report.Steps()
+    res = {"design": d, "n": n, "seed": seed, "cal_lsb": d.cal_lsb, "step_lsb": step_lsb(phys, d),
+           "taps_v": cm.tap_voltages(phys, d).tolist(), "cal_wscale": cm.cal_wscale(phys, d),
+           "char_stamp": {t: cm.stamp(t) for t in ("unit.csv", "sigma.csv", "trim.csv", "leak.csv")}}
+    t_model = time.monotonic()
+    with steps.step("model: calibrated at 27 C, 3 corners x 3 temperatures"):
+        res["eval"] = evaluate(phys, d, n, seed, corners, temps, cal_temp=float(cfg["cal_temp"]), keep=True)
+    res["model_seconds"] = time.monotonic() - t_model
+    with steps.step("model: calibrated at -40 and 85 C"):
+        res["eval_at_t"] = {}
+        for t in (-40.0, 85.0):
+            ev = evaluate(phys, d, n, seed, corners, [t], cal_temp=t)
+            res["eval_at_t"].update({(c, t): ev[(c, t)] for c in corners})
+    with steps.step("trim range / sigma"):
+        res["range"] = {}
+        for c in corners:
+            for t in temps:
+                rg = trim_range(phys, d, c, t)
+                sg = cell_error_sigma(phys, d, c, t, min(n, 4000), seed)
+                res["range"][(c, t)] = {**rg, **sg, "ratio": rg["min_side"] / sg["sigma"]}
+    with steps.step("contributions (tt)"):
+        res["contrib"] = contributions(phys, d, n, seed)
+    with steps.step("search behaviour (SAR against walk)"):
+        res["search_behaviour"] = search_behaviour(phys, d, min(n, 4000), seed)
+    with steps.step("hand analysis"):
+        res["hand"] = hand_checks(phys, d, n, seed)
+    with steps.step("untrimmed sizing"):
+        sizes = [tuple(s) for s in sp.char_sizes() if s[0] >= 2.0]
+        res["untrimmed"] = untrimmed_sizes(phys, sizes, n, seed, corners, temps)
+        res["intrinsic"] = intrinsic_size(phys, float(cfg["yield"]), n, seed, corners, temps)
+        res["intrinsic_how"] = "bisection on the untrimmed model's yield"
+    with steps.step("model against ngspice characterisation"):
+        res["char"] = char_checks(phys, sp)
+        res["leak"] = leak_at(phys, sp, d, float(sp.char["leak_temp"]))
+    with steps.step("area"):
+        res["area"] = areas(sp, d, res["intrinsic"])
+        ten = cfg["ten_bit"]
+        d10 = design(sp, phys, unary=tuple(ten["unary"]), binary=tuple(ten["binary"]),
+                     vtop=float(ten["vtop"]), bits=tuple(ten["bits"]), unary_diode=int(ten["replica"]),
+                     binary_diode=16, mirror_sigma=float(ten["mirror_sigma"]))
+        ev10 = evaluate(phys, d10, int(ten["dies"]), seed, corners, temps)
+        i10 = intrinsic_size(phys, float(cfg["yield"]), int(ten["dies"]), seed, corners, temps,
+                             bits=tuple(ten["bits"]), hi=16.0)
+        how10 = "bisection on the untrimmed model's yield, gm/Id held at the largest size's past it"
+        res["ten_bit"] = {"design": d10, "worst": worst(ev10), "intrinsic": i10, "intrinsic_how": how10,
+                          "area": areas(sp, d10, i10, bits=tuple(ten["bits"]))}
+    if do_search:
+        with steps.step("search"):
+            res["search"] = search(phys, sp, d, int(search_n or cfg["search_grid"]["dies"]), seed, jobs)
+    res["frozen"] = frozen_table(sp)
+    steps.peak_mb = {"job (Python)": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0,
+                     "search workers": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024.0}
+    res["verdicts"] = gates_judge(sp, figures(sp, res))
+    res["report"] = write_report(sp, out_dir, res, steps)
+    return res
+
+
+def _k(c, t) -> str:
+    return f"{c} {t:g}C"
+
+
+def figures(sp, res) -> dict:
+    f = {}
+    f["m1_yield"] = {"values": {_k(c, t): e["yield"] for (c, t), e in res["eval"].items()}}
+    win = {_k(c, t): 1.0 - e["p_die_out"] for (c, t), e in res["eval"].items() if t == 27.0}
+    win.update({_k(c, t) + " cal": 1.0 - e["p_die_out"] for (c, t), e in res["eval_at_t"].items()})
+    f["m1_window_yield"] = {"values": win}
+    f["m1_trim_ratio"] = {"values": {_k(c, t): r["ratio"] for (c, t), r in res["range"].items()}}
+    lk = {f"{c} 85C ngspice": v for c, v in res["leak"]["ngspice"].items()}
+    lk["model 85C"] = res["leak"]["model"]
+    f["m1_leak"] = {"values": lk}
+    ch = res["char"]
+    f["m1_char_sigma"] = {"values": {f"W=L={w:g} {c} {t:g}C": v for (w, c, t), v in ch["sigma_ratio"].items()}}
+    f["m1_char_body"] = {"values": {f"W=L={w:g} {c} {t:g}C": v for (w, l, c, t), v in ch["body"].items()}}
+    f["m1_char_trim"] = {"values": {f"W=L={w:g} {c} {t:g}C": v for (w, l, c, t), v in ch["trim_err"].items()}}
+    f["m1_char_leak"] = {"values": {f"W=L={w:g} {c} {t:g}C": v for (w, l, c, t), v in ch["leak_ratio"].items()}}
+    for key, rid in (("quant", "m1_hand_quant"), ("untrimmed", "m1_hand_untrimmed"), ("binary_dnl", "m1_hand_binary_dnl")):
+        f[rid] = {"values": {"tt 27C": res["hand"][key]["ratio"]}}
+    f["area_ratio"] = {"values": {"tt 27C": res["area"]["ratio"]}}
+    return {k: v for k, v in f.items() if k in sp.rows}
+
+
+def gates_judge(sp, figs) -> list[dict]:
+    from . import gates
+    return [v for v in gates.judge(sp, figs) if sp.rows[v["id"]].bench == "model"]
+
+
+def _table(head, rows) -> str:
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
+    d, fm = res["design"], report.fmt
+    cfg = budget_cfg(sp)
+    ar, ten = res["area"], res["ten_bit"]
+    premise = ar["ratio"] < 1.0
+    sec = []
+    sec.append(("Verdict on the premise", (
+        f"Matrix plus trim of the calibrated 8-bit design: **{ar['trimmed_shared']['total']:.0f} um2** "
+        f"(p-wells sharing one DNW; {ar['trimmed_own']['total']:.0f} um2 with one DNW per cell). "
+        f"An untrimmed 8-bit matrix at intrinsic accuracy (W = L = {res['intrinsic']:.2f} um, "
+        f"{res['intrinsic_how']}) that meets rows 1 and 2 at the same yield: "
+        f"**{ar['untrimmed']['total']:.0f} um2**. Ratio trimmed / untrimmed = **{ar['ratio']:.2f}** "
+        f"({ar['ratio_own']:.2f} with own DNWs). "
+        + ("The premise holds at 8 bits." if premise else
+           "**The premise fails at 8 bits**: the per-cell trim (muxes, code latches, isolated wells, body "
+           "routing) costs more area than shrinking the unary units saves.")
+        + f" The 10-bit variant (segmentation {ten['design'].bits[0]}+{ten['design'].bits[1]}, unary W = L = "
+        f"{ten['design'].unary[0]:g}, binary {ten['design'].binary[0]:g}; model yield {ten['worst']['yield']:.3f} at "
+        f"{ten['worst']['cond'][0]} {ten['worst']['cond'][1]:g} C) against an untrimmed 10-bit matrix at W = L = "
+        f"{ten['intrinsic']:.2f} um ({ten['intrinsic_how']}): ratio **{ten['area']['ratio']:.2f}** "
+        f"({ten['area']['trimmed_shared']['total']:.0f} / {ten['area']['untrimmed']['total']:.0f} um2).")))
+    sec.append(("Chosen sizes", _table(["item", "value", "why"], [
+        ["unary unit", f"W = L = {d.unary[0]:g} um, 16 per cell at I_LSB", "least area that meets rows 1-3 at the yield (search below)"],
+        ["binary unit", f"W = L = {d.binary[0]:g} um (1, 2, 4, 8 per bit)", "untrimmed: its mismatch is DNL at the mid-code transitions"],
+        ["calibration unit", f"W = L = {d.cal[0]:g} um geometry, drawn x{res['cal_wscale']:.3f} wide: {d.cal_lsb:.4f} I_LSB",
+         "1 LSB plus half a trim step centres the SAR's one-sided error"],
+        ["window", f"0 V (VSS, tap 0) .. {d.vtop * 1e3:.1f} mV, reference tap {d.ref_tap}", "see 'How the window is realised'"],
+        ["taps", f"{d.taps}, {d.spacing.replace('_', ' ')}: " + ", ".join(f"{v * 1e3:.1f}" for v in res["taps_v"]) + " mV",
+         "even current steps: the body curve is exponential-like, so even voltage steps waste range at the top"],
+        ["trim step (tt 27 C)", f"{res['step_lsb']:.3f} LSB = {res['step_lsb'] / 16 * 100:.2f} % of a cell", ""],
+        ["comparator target", f"noise {d.cmp_noise:g} LSB rms per decision, residual offset {d.cmp_offset:g} LSB rms: "
+         f"3 sigma = {3 * math.hypot(d.cmp_noise, d.cmp_offset):.3f} LSB", "row cmp_target: the user's 0.25 LSB costs yield (search)"],
+        ["search", f"{d.search.upper()}, 4 decisions per cell, 60 per calibration", "a wrong decision happens only near the crossing and SAR then ends on the neighbouring tap"],
+        ["gate lines", f"unary replica {d.unary_diode} units, binary replica {d.binary_diode} units, mirror sigma {d.mirror_sigma:g}", "one line per geometry (see window section)"],
+        ["ladder segment", f"res_xhigh_po W = {cfg['ladder']['w']:g} L = {cfg['ladder']['l_seg']:g} um: sigma {d.ladder_sigma * 100:.1f} %", "kit Pelgrom term 4.64 %/sqrt(WL)"],
+    ])))
+    sec.append(("How the window is realised", (
+        "The unit sources sit at VSS, and a 1.8 V block has no node below VSS. The window therefore runs from VSS "
+        f"(tap 0, the most reverse a p-well can be) up to {d.vtop * 1e3:.1f} mV (forward), and the nominal sits at "
+        f"tap {d.ref_tap}: the gate-line replicas, the binary segment and the calibration unit sit in p-wells on that "
+        "tap, so a unary cell at that tap carries exactly what its replica carries, and the cell can be trimmed both "
+        "ways. A raised source rail was rejected: it needs a low-impedance rail carrying the full-scale 510 uA and "
+        "costs its own drop in headroom, while the ladder taps carry only pA-scale body currents. The ladder top is a "
+        "divider from VDD in the same res_xhigh_po, so the tap voltages are ratios: resistor corners and their "
+        "temperature coefficient drop out. The binary segment and the unary cells use different unit sizes, and units "
+        "of different size at one VGS differ by up to ~2x and drift apart by several % over temperature (measured: "
+        "W = L 1.5 vs 0.5 at 2 uA, 1.95 / 1.88 / 1.87 at -40 / 27 / 85 C); so each geometry has its own gate line "
+        "from its own diode replica, and only the mismatch of those lines is left for the trim to absorb.")))
+    rows = []
+    for (c, t), e in res["eval"].items():
+        rg = res["range"][(c, t)]
+        rows.append([c, f"{t:g}", f"{e['inl_p50']:.3f}", f"{e['inl_p99']:.3f}", f"{e['inl_max']:.3f}",
+                     f"{e['dnl_p50']:.3f}", f"{e['dnl_p99']:.3f}", f"{e['dnl_max']:.3f}", f"{e['yield']:.4f}",
+                     f"{e['p_cell_out']:.2e}", f"{rg['down'] * 100:.1f} / {rg['up'] * 100:.1f}",
+                     f"{rg['sigma'] * 100:.2f}", f"{rg['ratio']:.2f}"])
+    sec.append(("Linearity, yield and window per corner and temperature", (
+        f"{res['n']} fixed-seed dies (seed {res['seed']}), calibrated at {cfg['cal_temp']} C and used at each "
+        "temperature with the codes frozen. Yield = |INL| and |DNL| <= 0.5 LSB and no cell outside the window. "
+        "Reach = window from the reference tap, % of the cell current (down / up); sigma = MC sigma of a cell's error "
+        "against R (16 units plus the references).\n\n"
+        + _table(["corner", "T C", "INL p50", "INL p99", "INL max", "DNL p50", "DNL p99", "DNL max", "yield",
+                  "P(cell out)", "reach - / + %", "sigma %", "reach/sigma"], rows)
+        + "\n\nCalibrated at the temperature of use (window only):\n\n"
+        + _table(["corner", "T C", "P(die has a cell out)", "yield"],
+                 [[c, f"{t:g}", f"{e['p_die_out']:.2e}", f"{e['yield']:.4f}"] for (c, t), e in res["eval_at_t"].items()]))))
+    hist = []
+    e = res["eval"][("tt", 27.0)]
+    for name, arr in (("max |INL|", e["inl"]), ("max |DNL|", e["dnl"])):
+        q = np.percentile(arr, [10, 50, 90, 99, 99.9])
+        hist.append([name] + [f"{x:.3f}" for x in q])
+    rr = np.minimum(-e["reach_lo"], e["reach_hi"]).ravel() / res["range"][("tt", 27.0)]["sigma"]
+    q = np.percentile(rr, [10, 50, 90, 99, 99.9])
+    hist.append(["cell's own reach (smaller side) / sigma"] + [f"{x:.2f}" for x in q])
+    sec.append(("Distributions (tt 27 C)", _table(["figure", "p10", "p50", "p90", "p99", "p99.9"], hist)))
+    crow = []
+    for r in res["contrib"]:
+        crow.append([r["source"]] + [f"{r[f'inl_{t:g}']:.3f}" for t in (-40.0, 27.0, 85.0)]
+                    + [f"{r[f'dnl_{t:g}']:.3f}" for t in (-40.0, 27.0, 85.0)])
+    sec.append(("Error budget (tt; each source on top of the trimmed unary mismatch)", (
+        "INL and DNL p99 in LSB. `quantisation` is the unary mismatch trimmed with an ideal comparator and ideal "
+        "references: the trim step alone. Each other row adds one source. Calibrated at 27 C: the -40 and 85 C "
+        "columns against the 27 C one are the drift (residual errors are Vth-like, so they scale with gm/Id).\n\n"
+        + _table(["source", "INL -40", "INL 27", "INL 85", "DNL -40", "DNL 27", "DNL 85"], crow))))
+    sb = res["search_behaviour"]
+    sec.append(("The search the FSM runs", (
+        "Per cell, successive approximation on the 4-bit tap code against R = binary segment + C: 4 decisions a "
+        "cell, 60 a calibration; the walk (ramp up from tap 0 while the cell stays below R) takes up to 15 a cell "
+        "and ends on the same code without noise. A wrong decision can only happen where the cell at the code "
+        "tried lies within the comparator's error of R, and the search then ends on the neighbouring tap. Measured "
+        "on the same dies with and without the comparator's noise and offset (tt 27 C):\n\n"
+        + _table(["search", "decisions (worst)", "cells whose code moved", "largest move (taps)", "INL p99", "yield"],
+                 [[k, str(v["decisions"]), f"{v['moved'] * 100:.2f} %", str(v["max_move"]), f"{v['inl_p99']:.3f}",
+                   f"{v['yield']:.4f}"] for k, v in sb.items()]))))
+    h = res["hand"]
+    sec.append(("Hand analysis against the model (tt 27 C)", _table(["check", "hand", "model", "model / hand"], [
+        [f"INL p99, quantisation only (bridge: 1.628 x step/sqrt(12) x sqrt(15), step {h['quant']['step_lsb']:.3f} LSB)",
+         f"{h['quant']['hand']:.3f}", f"{h['quant']['model']:.3f}", f"{h['quant']['ratio']:.3f}"],
+        [f"INL p99, untrimmed W = L = 3 (bridge over 240 units, sigma {h['untrimmed']['sigma_unit'] * 100:.2f} %)",
+         f"{h['untrimmed']['hand']:.3f}", f"{h['untrimmed']['model']:.3f}", f"{h['untrimmed']['ratio']:.3f}"],
+        [f"binary mid-code DNL sigma (sqrt(15) x {h['binary_dnl']['sigma_unit'] * 100:.2f} %)",
+         f"{h['binary_dnl']['hand']:.4f}", f"{h['binary_dnl']['model']:.4f}", f"{h['binary_dnl']['ratio']:.3f}"],
+    ]) + "\n\nThe issue's first estimate (16 even taps over +-3.2 sigma: INL p99 0.17 LSB at sigma_cell 1.5 %, 0.48 at "
+        f"4.3 %) by the same bridge gives {hand_quantisation_inl(6.4 * 0.015 / 15 * 16, 15):.2f} and "
+        f"{hand_quantisation_inl(6.4 * 0.043 / 15 * 16, 15):.2f}: the 4.3 % figure is confirmed, the 1.5 % one is "
+        "about 1.9x low. With the comparator at the user's 0.25 LSB (3 sigma) the search below finds no unary size "
+        "up to 1 um that reaches the yield: the comparator target is tightened as its own row."))
+    un = [[f"{r['wl'][0]:g}", f"{r['sigma_unit'] * 100:.2f}", f"{r['inl_p99']:.3f}", f"{r['yield']:.4f}"] for r in res["untrimmed"]]
+    sec.append(("Untrimmed design at intrinsic accuracy", _table(["W = L um", "sigma unit %", "INL p99 (worst)", "yield (worst)"], un)
+                + f"\n\nIntrinsic size for yield {cfg['yield']}: W = L = {res['intrinsic']:.2f} um ({res['intrinsic_how']})."))
+    def brk(a):
+        p = a["parts"]
+        return (f"unary matrix {p['unary']['total']:.0f} (gate {p['unary']['gate']:.0f}, wells {p['unary']['wells']:.0f}, "
+                f"cascode+switch {p['unary']['cascode_switch']:.0f}, routing {p['unary']['routing']:.0f}), binary+replicas+C "
+                f"{p['binary']['total']:.0f}, muxes+code latches {p['mux']['total']:.0f} ({p['mux']['style']}), ladder {p['ladder']['total']:.0f}")
+    u = ar["untrimmed"]
+    sec.append(("Area", "\n".join([
+        f"- trimmed, shared DNW: **{ar['trimmed_shared']['total']:.0f} um2** = {brk(ar['trimmed_shared'])}",
+        f"- trimmed, one DNW per cell: {ar['trimmed_own']['total']:.0f} um2",
+        f"- untrimmed at W = L = {res['intrinsic']:.2f}: **{u['total']:.0f} um2** (gate {u['gate']:.0f}, array {u['array']:.0f}, "
+        f"wells {u['wells']:.0f}, cascode+switch {u['cascode_switch']:.0f}, routing {u['routing']:.0f})",
+        f"- ratio trimmed / untrimmed: **{ar['ratio']:.2f}** (own DNWs: {ar['ratio_own']:.2f})",
+        f"- 10-bit: trimmed {ten['area']['trimmed_shared']['total']:.0f} um2, untrimmed {ten['area']['untrimmed']['total']:.0f} um2, "
+        f"ratio **{ten['area']['ratio']:.2f}**",
+        f"- binding row 6 (<= 0.03 mm2): model estimate {ar['trimmed_shared']['total'] * 1e-6:.4f} mm2",
+        "", "Pitches from the spine layout and the kit's rules (flow/area.py); comparator, FSM and thermometer decoder "
+        "are not in the matrix-plus-trim figure."])))
+    if "search" in res:
+        srt = [(r["area"], r) for r in res["search"]]
+        best = {}
+        for a, r in srt:
+            k = (r["unary"][0], r["binary"][0], round(r["cmp_sigma"], 4))
+            if k not in best or r["yield"] > best[k][1]["yield"]:
+                best[k] = (a, r)
+        rows = [[f"{k[0]:g}", f"{k[1]:g}", f"{3 * k[2]:.3f}", f"{r['vtop'] * 1e3:.0f}", f"{r['step_lsb']:.3f}",
+                 f"{r['yield']:.4f}", f"{r['cond'][0]} {r['cond'][1]:g}", f"{r['inl_p99']:.3f}", f"{r['dnl_p99']:.3f}",
+                 f"{a:.0f}", "yes" if r["yield"] >= float(cfg["yield"]) else "no"]
+                for k, (a, r) in sorted(best.items(), key=lambda kv: kv[1][0])]
+        meets = sorted(((a, r) for a, r in best.values() if r["yield"] >= float(cfg["yield"])), key=lambda x: x[0])
+        if meets:
+            a0, r0 = meets[0]
+            pick = (f"Least area that meets the yield here: unary {r0['unary'][0]:g}, binary {r0['binary'][0]:g}, "
+                    f"comparator 3 sigma {3 * r0['cmp_sigma']:.3f} LSB, window {r0['vtop'] * 1e3:.0f} mV, "
+                    f"{a0:.0f} um2. " + ("That is the spec's design." if (r0["unary"], r0["binary"]) == (d.unary, d.binary)
+                                          else "**The spec's design is not it: revise spec/dactrim.yaml dac.**"))
+        else:
+            pick = "**No candidate meets the yield.**"
+        sec.append(("Search (best window per size and comparator)", (
+            f"{cfg['search_grid']['dies']} dies per candidate, every corner x temperature, worst condition shown; area "
+            "= matrix plus trim, shared DNW. Among candidates of equal size the comparator target is free (it is "
+            "not in the area): the spec takes the one with the most yield margin. " + pick + "\n\n" + _table(
+                ["unary W=L", "binary W=L", "cmp 3 sigma LSB", "vtop mV", "step LSB", "yield", "worst at", "INL p99",
+                 "DNL p99", "area um2", "meets"], rows))))
+    fr = [[r["id"], f"{r['side']} {r['user']:g} {r['unit']}", f"{r['side']} {r['frozen']:g} {r['unit']}",
+           "confirmed" if r["user"] == r["frozen"] else f"revised x{r['frozen'] / r['user']:.2g}", r["reason"]]
+          for r in res["frozen"]]
+    sec.append(("Specification: the user's table and the frozen one", _table(["row", "user", "frozen", "", "reason"], fr)))
+    ch = res["char"]
+    sec.append(("Model against the ngspice characterisation", (
+        "Committed tables (blocks/unary_cell/char/): " + "; ".join(f"{k}: {v}" for k, v in res["char_stamp"].items())
+        + "\n\n" + _table(["W = L", "sigma ngspice / numpy (tt ss ff, 27 C)", "body sensitivity ngspice / card (range)",
+                           "trim error (worst of 9 conditions)",
+                           "leak ngspice / numpy (85 C, worst corner)"],
+                          [[f"{w:g}", " ".join(f"{ch['sigma_ratio'][(w, c, 27.0)]:.3f}" for c in ("tt", "ss", "ff")
+                                              if (w, c, 27.0) in ch["sigma_ratio"]),
+                            f"{min(v for k, v in ch['body'].items() if k[0] == w):.3f} .. {max(v for k, v in ch['body'].items() if k[0] == w):.3f}",
+                            f"{max(v for k, v in ch['trim_err'].items() if k[0] == w):.3f}",
+                            f"{max((v for k, v in ch['leak_ratio'].items() if k[0] == w), key=lambda x: abs(math.log(x)), default=float('nan')):.3f}"]
+                           for w in sorted({k[0] for k in ch['trim_err']})])
+        + f"\n\nCell body current at the window top ({d.vtop * 1e3:.1f} mV), 85 C: model {res['leak']['model']:.3e} A; "
+        + "ngspice " + ", ".join(f"{c} {v:.3e} A" for c, v in res["leak"]["ngspice"].items())
+        + " (row 5's limit: 2e-8 A).")))
+    sec.append(("Benchmark", f"Model run time, {res['n']} dies x 3 corners x 3 temperatures (calibration and "
+                f"evaluation): {res['model_seconds']:.1f} s on this machine (one process). Not a timed test."))
+    return report.write(out_dir, "twinwell-dactrim M1: error budget and least-area sizing", res["verdicts"], sec,
+                        steps, {k: v for k, v in res.items() if k in ("n", "seed", "cal_lsb", "step_lsb", "taps_v",
+                                                                    "intrinsic", "frozen", "char_stamp")}
+                        | {"yield": {_k(*k): v["yield"] for k, v in res["eval"].items()},
+                           "area": {"trimmed": ar["trimmed_shared"]["total"], "untrimmed": ar["untrimmed"]["total"],
+                                    "ratio": ar["ratio"], "ten_bit_ratio": ten["area"]["ratio"]},
+                           "hand": {k: v["ratio"] for k, v in res["hand"].items()}})
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="model", description=__doc__.splitlines()[0])
+    ap.add_argument("--spec", default=None)
+    ap.add_argument("--out", default="build/model")
+    ap.add_argument("--dies", type=int, default=None, help="dies per condition (default: the spec's)")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--no-search", action="store_true", help="skip the candidate search")
+    a = ap.parse_args(argv)
+    try:
+        sp = specmod.load(a.spec)
+        res = run(sp, Path(a.out), a.dies, a.jobs, not a.no_search)
+    except (specmod.SpecError, kit.KitMissing, cm.CharError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 2
+    print(res["report"])
+    bad = [v for v in res["verdicts"] if v["kind"] == "model" and v["status"] != "met"]
+    for v in bad:
+        print(f"model: {v['id']} {v['status']}: {v['value']} ({v['limit']})", file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+"""The M1 budget (make model; also a step of make signoff, without the candidate search):
+every model row met, the report complete and stamped, and bad input a one-line error that
+keeps what was written. Uses the main job's run (the spec's die count)."""
+import json
+
+import pytest
+
+from conftest import bad_spec_keeps_output, spec_with
+from flow import budget, spec as speclib
+
+SECTIONS = ["## Figures against the spec", "## Verdict on the premise", "## Chosen sizes",
+            "## How the window is realised", "## Linearity, yield and window per corner and temperature",
+            "## Distributions (tt 27 C)", "## Error budget (tt; each source on top of the trimmed unary mismatch)",
+            "## The search the FSM runs", "## Hand analysis against the model (tt 27 C)",
+            "## Untrimmed design at intrinsic accuracy", "## Area",
+            "## Specification: the user's table and the frozen one", "## Model against the ngspice characterisation",
+            "## Benchmark", "## Wall time per step"]
+
+
+@pytest.fixture(scope="module")
+def job(signoff):
+    assert signoff["model"] is not None and "error" not in signoff["model"], signoff["model"]
+    return signoff["model"]
+
+
+def test_main_job_carries_the_model_rows(signoff, spec):
+    got = {v["id"]: v["status"] for v in signoff["verdicts"]}
+    assert all(got[r.id] == "met" for r in spec.rows.values() if r.kind == "model"), got
+    assert "## M1 budget (numpy model)" in signoff["report"].read_text()
+
+
+def test_every_model_row_met(job, spec):
+    got = {v["id"]: v for v in job["verdicts"]}
+    assert set(got) == {r.id for r in spec.rows.values() if r.bench == "model"}
+    missed = [v for v in job["verdicts"] if v["kind"] == "model" and v["status"] != "met"]
+    assert not missed, missed
+
+
+def test_report_is_complete_and_stamped(job, spec):
+    text = job["report"].read_text()
+    for s in SECTIONS:
+        assert s in text, s
+    assert "Generated from results at commit `" in text
+    for r in spec.raw["rows"]:
+        if r["kind"] == "binding":
+            assert f"| {r['id']} |" in text
+    for rid, row in spec.rows.items():
+        if row.bench == "model":
+            assert f"| {rid} |" in text, rid
+    assert "Peak resident memory (MB)" in text
+    res = json.loads((job["report"].parent / "results.json").read_text())
+    assert res["commit"] and set(res["yield"]) == {f"{c} {t}C" for c in ("tt", "ss", "ff") for t in (-40, 27, 85)}
+
+
+def test_every_corner_and_temperature_ran(job, spec):
+    assert set(job["eval"]) == {(c, t) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 85.0)}
+    for e in job["eval"].values():
+        assert e["inl"].shape == (spec.raw["dac"]["dies"]["count"],)
+
+
+def test_the_chosen_design_beats_its_neighbours_on_area_not_on_yield(job, spec):
+    """The choice is the least area that meets the yield: the next smaller unary size in
+    the search grid misses it (with this die count, at its best window)."""
+    from dataclasses import replace
+    from flow import calmodel as cm, kit
+    phys = cm.Physics(str(kit.pdk_dir()))
+    d = job["design"]
+    grid = sorted(spec.raw["dac"]["search_grid"]["unary"])
+    smaller = [u for u in grid if u < d.unary[0]][-1]
+    best = 0.0
+    for vt in spec.raw["dac"]["search_grid"]["vtop"]:
+        ev = budget.evaluate(phys, budget.centred(phys, replace(d, unary=(smaller, smaller), vtop=vt)),
+                             2000, 6, ["tt", "ff"], (-40.0,))
+        best = max(best, budget.worst(ev)["yield"])
+    assert best < float(spec.raw["dac"]["yield"]), (smaller, best)
+
+
+def test_area_and_premise_are_stated(job):
+    text = job["report"].read_text()
+    a = job["area"]
+    assert a["trimmed_shared"]["total"] < a["trimmed_own"]["total"]
+    word = "The premise holds at 8 bits." if a["ratio"] < 1 else "**The premise fails at 8 bits**"
+    assert word in text
+    assert "10-bit" in text and f"ratio **{job['ten_bit']['area']['ratio']:.2f}**" in text
+
+
+def test_bad_spec_is_one_line_and_keeps_results(tmp_path, capsys):
+    bad_spec_keeps_output(budget.main, ["--no-search"], tmp_path, capsys)
+
+
+def test_unknown_spacing_in_the_dac_section_is_one_line():
+    with pytest.raises(speclib.SpecError, match="dac.window.spacing"):
+        spec_with({"dac": {"window": {"spacing": "nokit_spacing"}}}, "dac_bad_spacing")
+
+
+def test_a_wrong_decision_moves_a_code_by_one_tap(job):
+    """The search the FSM runs: comparator errors move some codes, never by more than one
+    tap, and SAR decides in 4 steps a cell where the walk may take 15."""
+    sb = job["search_behaviour"]
+    assert 0.0 < sb["sar"]["moved"] < 0.5 and sb["sar"]["max_move"] == 1
+    assert sb["sar"]["decisions"] == 60 and sb["walk"]["decisions"] == 15 * 15

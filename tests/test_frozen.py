@@ -1,0 +1,72 @@
+"""The binding table is frozen after M1 (issue 6): each limit equals the frozen value typed
+here, the user's figure (mission.md) stays beside it, and no revision passes 2x."""
+import pytest
+import yaml
+
+from conftest import spec_with
+from flow import spec as speclib
+
+# row: (user's figure from mission.md, frozen limit, side), typed here so the spec cannot drift unseen
+FROZEN = {
+    "inl": (0.5, 0.5, "max"),
+    "dnl": (0.5, 0.5, "max"),
+    "trim_range": (3.0, 3.0, "min"),
+    "cmp_error": (0.25, 0.25, "max"),
+    "pw_leak": (2.0e-8, 2.0e-8, "max"),
+    "area": (0.03, 0.015, "max"),
+}
+
+
+def test_binding_rows_are_the_frozen_table(spec):
+    binding = {r["id"]: r for r in spec.raw["rows"] if r["kind"] == "binding"}
+    assert set(binding) == set(FROZEN)
+    for rid, (user, frozen, side) in FROZEN.items():
+        r = binding[rid]
+        assert r["user"] == user, rid
+        assert side in r and r[side] == frozen, rid
+        assert ({"min", "max"} - {side}).isdisjoint(r), rid
+        assert 0.5 <= frozen / user <= 2.0, rid
+        assert r["freeze"].startswith("confirmed" if frozen == user else f"revised x{frozen / user:g}"), rid
+
+
+def test_tighter_comparator_is_a_target_row_not_a_loosening(spec):
+    t = spec.rows["cmp_target"]
+    assert t.kind == "target" and t.unit == "LSB" and t.max < spec.rows["cmp_error"].max
+    d = spec.raw["dac"]["comparator"]
+    assert t.max == pytest.approx(3 * (d["noise_lsb"] ** 2 + d["offset_lsb"] ** 2) ** 0.5, rel=0.05)
+
+
+@pytest.mark.parametrize("rid,factor,ok", [
+    ("inl", 2.0, True), ("inl", 2.01, False), ("inl", 0.5, True), ("inl", 0.495, False),
+    ("trim_range", 2.01, False), ("area", 1 / 0.5 * 1.0, True)])
+def test_spec_rejects_a_revision_past_2x(rid, factor, ok):
+    raw = yaml.safe_load(speclib.SPEC.read_text())
+    rows = []
+    for r in raw["rows"]:
+        if r["id"] == rid:
+            side = "max" if "max" in r else "min"
+            r = dict(r, **{side: r["user"] * factor})
+        rows.append(r)
+    name = f"frozen_{rid}_{factor}"
+    if ok:
+        spec_with({"rows": rows}, name)
+    else:
+        with pytest.raises(speclib.SpecError, match="revised past 2x"):
+            spec_with({"rows": rows}, name)
+
+
+@pytest.mark.parametrize("drop", ["user", "freeze"])
+def test_binding_row_without_user_or_reason_is_an_error(drop):
+    raw = yaml.safe_load(speclib.SPEC.read_text())
+    rows = [({k: v for k, v in r.items() if k != drop} if r["id"] == "inl" else r) for r in raw["rows"]]
+    with pytest.raises(speclib.SpecError, match="needs `user`"):
+        spec_with({"rows": rows}, f"frozen_no_{drop}")
+
+
+def test_a_limit_off_the_frozen_value_fails_the_table(spec):
+    """A binding limit moved within 2x still differs from the frozen table: caught here."""
+    raw = yaml.safe_load(speclib.SPEC.read_text())
+    rows = [dict(r, max=0.51) if r["id"] == "inl" else r for r in raw["rows"]]
+    moved = spec_with({"rows": rows}, "frozen_moved")
+    with pytest.raises(AssertionError):
+        test_binding_rows_are_the_frozen_table(moved)

@@ -6,20 +6,35 @@ trimming the back-gate of each MSB unary cell. Each MSB cell is an `nfet_01v8` s
 its own isolated p-well on deep n-well; that p-well's voltage is the trim knob, so each
 body stays a distinct net in the netlist, the layout, extraction and LVS.
 
-Status: the **spine** — one pair of body-trimmed MSB cells carried through every
-sign-off step (issue 2), hardened (issue 5): LVS at a 0.1 % W/L tolerance, a ring check
-by connectivity, resistive post-layout at three corners, gates whose limits carry their
-reasons, and a broken design reported as failing rows instead of a crash. The other blocks
+Status: the **spine**, one pair of body-trimmed MSB cells carried through every sign-off
+step (issue 2) and hardened (issue 5), and the **M1 budget** (issue 6): a unit-size
+characterisation in ngspice, a numpy model of the whole calibrated 4+4 DAC, the error
+budget, least-area sizing, an area model and the frozen specification. The other blocks
 (reference/calibration unit, comparator, ladder and mux, calibration FSM) and the
 DAC-level figures are still on the unmet list.
+
+**M1 verdict: the premise fails at 8 bits.** The model's least-area calibrated design
+(unary units W = L = 0.8 um, binary units 3 um, a 0 .. 66 mV body window from VSS with
+16 even-current taps, a comparator at 0.06 LSB 3 sigma) meets |INL|, |DNL| <= 0.5 LSB at
+99.5 % model yield over tt/ss/ff and -40/27/85 C, in about 10,400 um2 of matrix plus trim.
+An untrimmed matrix at intrinsic accuracy (W = L = 3.1 um) meets the same rows at the same
+yield in about 9,200 um2: ratio **1.13**. The trim's own area (15 muxes with their code
+latches ~3,700 um2, the isolated wells, the body routing) costs more than shrinking the
+unary units saves. At **10 bits** (4+6) the ratio is **0.44**: there the premise holds.
+Numbers, reasons and the frozen table: `make model` -> `build/model/report.md`.
 
 ## Two commands
 
 On a fresh machine with the kit in `$PDK_ROOT` (sky130A) and ngspice, Magic, Netgen and
 KLayout on `PATH` (each command makes the pinned Python venv `.venv` first):
 
-    make signoff    # main job: full sign-off of the spine -> build/signoff/report.md
+    make signoff    # main job: full sign-off of the spine and the M1 budget -> build/signoff/report.md
     make test       # the test suite (kit tests skip with a 'nokit' reason when the kit is missing)
+
+Two more targets re-run what the main job reads: `make model` (the M1 budget with its
+candidate search, numpy only, ~4 minutes on 4 cores -> `build/model/report.md`) and
+`make char` (the unit-size characterisation in ngspice, ~1 minute on 6 workers; its tables
+are committed in `blocks/unary_cell/char/` with the commit stamp).
 
 `make` alone lists every target. CI runs `bash .ci/run`: it installs what is missing
 (apt, then pip into `.venv`), runs `make test`, and prints the unmet list
@@ -31,14 +46,20 @@ step and the peak memory.
 
 ## Layout of the repository
 
-    spec/dactrim.yaml        the spec as data: binding rows (the user's table), stretch rows,
-                             spine rows, corners, design knobs, Monte Carlo count and seed
+    spec/dactrim.yaml        the spec as data: binding rows (the user's table, frozen at M1
+                             with the user's figure beside each), stretch, spine, M1 model and
+                             design-target rows, corners, design knobs, the characterisation
+                             sizes, the DAC's M1 sizing (`dac:`), Monte Carlo count and seed
     spec/unmet.yaml          the one list of figures not yet met (CI prints it)
     flow/                    the small flow package
       spec.py                  the one validator (one-line errors naming file and key)
       netlist.py               Jinja2 rendering of block netlists
       ngspice.py               batch ngspice runs, one thread, one run folder each
       model.py                 numpy hand-analysis model (body effect, Pelgrom), no ngspice
+      calmodel.py              numpy model of the calibrated DAC: gate lines, window and taps,
+                               dies, SAR calibration with comparator error, INL/DNL
+      budget.py                the M1 job (make model): budget, search, hand checks, report
+      area.py                  area from the spine's pitches, the kit's rules and LEF sizes
       magic.py netgen.py       Magic paint, drc(full), extraction (lvs, pex, rc); Netgen LVS
       netgen_tight.tcl         the project's LVS tolerance, sourced after the kit's setup
       kdrc.py ringcheck.py     KLayout sky130A_mr.drc; isolated-p-well ring check (klayout.db)
@@ -47,6 +68,12 @@ step and the peak memory.
     blocks/unary_cell/       the MSB unary cell and the spine pair (see its README)
     tests/                   pytest (make test)
       test_spec.py             validator errors; binding rows = the user's table
+      test_frozen.py           the frozen table; a revision past 2x or a moved limit fails
+      test_char.py             characterisation tables cover the spec; a re-run reproduces them
+      test_calmodel.py         transfer/INL/DNL sense, SAR and walk, taps, centring; the model
+                               at W = L = 1 against the spine's trim curves and MC sigma
+      test_budget.py           the M1 rows met, the report complete, the choice's neighbour fails
+      test_area.py             area model against the generated spine layout and the kit
       test_limits.py           every spine limit re-derived from its written reason; row
                                corners/temperatures against a typed table
       test_gates.py            every row fails 1 % (or one count) past each limit, passes at it

@@ -10,27 +10,54 @@ side by side with one body net each (`B0`, `B1`) and shared bias and outputs.
       layout.py                     params -> flat Magic Tcl for dactrim_unary_pair; build()
       bench.py                      renders and runs the benches, computes the figures
       signoff.py                    the main job (make signoff)
+      charac.py                     unit-size characterisation (make char) -> char/*.csv
+      char/unit.csv                 per size x corner x temp: VGS, gm/Id at I_LSB, VD, and
+                                    d ln I/d Vb at 0 (a 3-point DC of its own) (generated)
+      char/sigma.csv                per size x corner: MC sigma(I)/I of one unit, 27 C (generated)
+      char/trim.csv                 per size x corner x temp: I(Vb)/I(0) (generated)
+      char/leak.csv                 per size x corner: body current of a 16-unit cell, 85 C (generated)
       benches/_bench.j2             supplies, reference diode, pw/DNW diodes (bench only)
       benches/dc.cir.j2             trim sweep, body current, steering
       benches/mc.cir.j2             Monte Carlo: `count` pair instances, one fixed seed
       benches/char.cir.j2           one-device characterisation for the model (gm/Id, unit VDS)
+      benches/unit_char.cir.j2      make char: unit at I_LSB and VD (loop-set gate), trim sweep
+      benches/unit_mc.cir.j2        make char: `count` units on one reference, one fixed seed
+      benches/unit_leak.cir.j2      make char: one cell of units (drawn S/D), body sweep
+
+## Characterisation
+
+`make char` (`charac.py`, about 1.5 minutes on 4 workers) characterises one `nfet_01v8` unit
+at every size of `spec.characterisation` for M1's unit sizing, at I_LSB with its drain at
+the cell's unit VDS (0.34 V). The gate comes from a bench-only loop: a VCVS (gain 1e5) drives
+the gate of a unit fed I_LSB until its drain sits at VD (< 10 uV off); a copy with that gate
+and its drain exactly at VD is measured (`id_vd` is its current, I_LSB to 3 ppm), so gm/Id
+and VGS are those of the unit at I_LSB at its working VDS, not of a diode at VDS = VGS. The
+trim curve holds that gate and sweeps the body; the Monte Carlo puts 200 units (own draws) on
+one such reference of 16 units (m with mult); the body current is the junction current
+(`[ibs] + [ibd]` per device) of one 16-unit cell with the drawn S/D regions, without the
+p-well/DNW diode (its area depends on each size's layout). Tables and their header stamp
+are generated; `tests/test_char.py` holds them to the spec, a one-size re-run and the kit facts.
 
 ## Circuit choices
 
-- Body trim window -0.1 V .. +0.1 V. The forward end is set by leakage: the drawn
-  source/drain junctions of a 16-unit cell at 85 C pass 1 % of I_LSB (20 nA) between
-  +0.33 V (16.4 nA) and +0.34 V (21.0 nA); at +0.1 V they pass ~43 pA (measured, all
-  corners). The schematic carries the drawn S/D geometry (neighbour fingers share a
-  region; `flow/netlist.py`), and the benches set gmin to 1e-15 S: the default 1e-12 S
-  across each junction would add ~20 % to these pA-scale currents. The window
-  spans -26 % / +33 % of the cell current (tt 27 C); with 16 taps spread evenly over it,
-  adjacent taps are 2.8 % (ss 85 C, reverse end) to 6.0 % (ff -40 C, forward end) of a
-  cell apart (measured; the main job prints the smallest step).
+- Body trim window from VSS: 0 V .. +0.2 V, the bench's bias replica (the reference diode)
+  on +0.1 V (`design.window.vref`), so the cell is nominal mid-window and trims both ways
+  without any node below VSS (M1, issue 6: `flow/budget.py`'s report says why; the DAC's
+  own window, `dac.window`, is 0 .. 66 mV, and the resized cell takes it in the M1 proof
+  issue). The forward end is bounded by leakage: the drawn source/drain junctions of a
+  16-unit cell at 85 C pass 1 % of I_LSB (20 nA) between +0.33 V (16.4 nA) and +0.34 V
+  (21.0 nA); at +0.2 V they pass 0.62 nA (measured, all corners). The schematic carries the
+  drawn S/D geometry (neighbour fingers share a region; `flow/netlist.py`), and the benches
+  set gmin to 1e-15 S: the default 1e-12 S across each junction would add ~20 % to these
+  pA-scale currents. The window spans -27 % / +36 % of the cell current at the replica's
+  tap (tt 27 C); with 16 taps spread evenly over it, adjacent taps are 2.9 % (ss 85 C,
+  reverse end) of a cell apart at the least (measured; the main job prints the smallest step).
 - Cascode at VCAS = 1.2 V holds the unit sources at VDS ~0.34 V (VDSAT ~0.13 V); the
   cascode and switches sit outside the DNW so only the unit sources see the trim.
 - The trim target is 16 x I_LSB (what calibration aims the cell at); `cell_trim_reach`
   is the margin to reach it inside the window. The planted fault "one unit source scaled
-  by 1.5" scales MSB cell 1's unit devices (the unary unit source) by 1.5: -12 % margin.
+  by 1.5" scales MSB cell 1's unit devices (the unary unit source) by 1.5: it needs more
+  than the 27 % the window takes back (tests/cases/faults_schematic.yaml).
 - Steering: the off switch's gate sits at `vsw_lo` (0 V). Off-side current is 4e-11
   (-40 C) to 4.6e-8 (ss 85 C) of the cell; a driver low level of 1.3 V gives 7.8e-5 and 1.4 V gives
   7.4e-4 (ff 85 C), past the row's 3.9e-4 (tests/cases/faults_schematic.yaml).
@@ -46,23 +73,21 @@ Every limit's reason sits beside its row in `spec/dactrim.yaml`; `tests/test_lim
 re-derives each one. In short:
 
 - `cell_steer_off` <= 3.9e-4: 255 steered-off LSB units add at most 0.1 LSB.
-- `model_trim_err` <= 0.2: worst |numpy - ngspice| of I(Vb)/I(0), per unit of the curve's
+- `model_trim_err` <= 0.2: worst |numpy - ngspice| of I(Vb)/I(vref), per unit of the curve's
   own deviation from 1 (floored at 2 %). M1 plans the window with the model; a range 20 %
   short is covered by planning range/sigma >= 3.75. The model's gm/Id and the units' drain
   voltage come from a one-device deck (`benches/char.cir.j2`: a lone unit at I_cell/16,
   a lone cascode at I_cell, swept over temperature), not from the DC deck it is compared
-  with. Measured <= 0.056. A factor of 2 in sensitivity gives >= 0.5, a flipped body sense
+  with (its unit's body sits on vref too). Measured <= 0.065. A factor of 2 in sensitivity gives >= 0.5, a flipped body sense
   ~2 (tests/test_benches.py).
 - `model_leak_ratio` 0.85 .. 1.18: the model's leakage-limit voltage within half a tap
-  spacing of the simulator's. Measured 0.925 (a lone device's source and drain junctions at
-  +0.1 V, 85 C read 4-5 % below the model's; the model also leaves out the p-well/DNW
-  diode's reverse current).
+  spacing of the simulator's. Measured 0.963 at the +0.2 V forward end, 85 C (the model
+  leaves out the p-well/DNW diode's reverse current).
 - `model_sigma_ratio` 0.73 .. 1.29: the 99.7 % chi-square interval of a 60-cell sigma.
-- `post_layout_err` <= 1.4 %: half the smallest trim step (2.83 % of a cell): the drawn cell's
+- `post_layout_err` <= 1.4 %: half the smallest trim step (2.94 % of a cell): the drawn cell's
   parasitics (source contacts, the VSS return) move the code a cell needs by at most one.
-  Measured 1.21 % (ff -40 C) on the RC netlist; a unit drawn one grid step narrow (0.5 %)
-  gives 1.44 % and fails (tests/cases/layout_faults.yaml). Device sizes themselves are
-  LVS's job, at 0.1 %.
+  Measured 1.24 % (ff -40 C) on the RC netlist; a unit drawn one grid step narrow (0.5 %)
+  fails (tests/cases/layout_faults.yaml). Device sizes themselves are LVS's job, at 0.1 %.
 - `post_leak_ratio` 0.85 .. 1.18: the schematic carries the drawn junctions, so the
   extracted body current is held to the model's half-tap band. Measured 0.98.
 - A body strapped to the substrate disappears into it in extraction; the post-layout bench
