@@ -28,7 +28,7 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
 
-signoff: venv    ## main job: full sign-off of the spine cell pair -> build/signoff/report.md
+signoff: venv    ## main job: sign-off of the spine pair and the M1 budget -> build/signoff/report.md, datasheet.md
 	$(PY) -m blocks.unary_cell.signoff --out $(OUT) --jobs $(JOBS)
 
 char: venv       ## re-run the unit-size characterisation -> blocks/unary_cell/char/*.csv

@@ -1,7 +1,10 @@
-"""M1 error budget and least-area sizing (issue 6): runs the calibration model
-(flow/calmodel.py) over the spec's candidates, picks the least matrix-plus-trim area
-that meets rows 1 to 3 at the spec's model yield at every corner and temperature, and
-writes the budget report.  `make model` runs it; nothing here calls ngspice.
+"""M1 error budget and least-area sizing (issue 6). Runs the calibration model
+(flow/calmodel.py) on the spec's design (`dac:`) at every corner and temperature, splits
+the error budget by source, checks the model against hand analysis and the committed
+ngspice characterisation, sizes an untrimmed design at intrinsic accuracy, compares areas
+(flow/area.py), and, in `make model`, searches the spec's candidate grid for the least
+matrix-plus-trim area that meets rows 1 to 3 at the spec's yield (the report says whether
+that is the spec's design). Writes the stamped budget report; nothing here calls ngspice.
 """
 from __future__ import annotations
 
@@ -497,6 +500,13 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
         f"{ten['worst']['cond'][0]} {ten['worst']['cond'][1]:g} C) against an untrimmed 10-bit matrix at W = L = "
         f"{ten['intrinsic']:.2f} um ({ten['intrinsic_how']}): ratio **{ten['area']['ratio']:.2f}** "
         f"({ten['area']['trimmed_shared']['total']:.0f} / {ten['area']['untrimmed']['total']:.0f} um2).")))
+    w = worst(res["eval"])
+    margin = (f"Margin: worst-condition model yield {w['yield'] * 100:.2f} % ({w['cond'][0]} {w['cond'][1]:g} C) against "
+              f"{float(cfg['yield']) * 100:.0f} %: {(1 - w['yield']) * 100:.2f} % of dies fail where "
+              f"{(1 - float(cfg['yield'])) * 100:.0f} % may; INL p99 worst "
+              f"{max(e['inl_p99'] for e in res['eval'].values()):.3f} LSB and DNL p99 worst "
+              f"{max(e['dnl_p99'] for e in res['eval'].values()):.3f} LSB against 0.5; window reach / sigma worst "
+              f"{min(r['ratio'] for r in res['range'].values()):.2f} against 3.")
     sec.append(("Chosen sizes", _table(["item", "value", "why"], [
         ["unary unit", f"W = L = {d.unary[0]:g} um, 16 per cell at I_LSB", "least area that meets rows 1-3 at the yield (search below)"],
         ["binary unit", f"W = L = {d.binary[0]:g} um (1, 2, 4, 8 per bit)", "untrimmed: its mismatch is DNL at the mid-code transitions"],
@@ -511,7 +521,7 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
         ["search", f"{d.search.upper()}, 4 decisions per cell, 60 per calibration", "a wrong decision happens only near the crossing and SAR then ends on the neighbouring tap"],
         ["gate lines", f"unary replica {d.unary_diode} units, binary replica {d.binary_diode} units, mirror sigma {d.mirror_sigma:g}", "one line per geometry (see window section)"],
         ["ladder segment", f"res_xhigh_po W = {cfg['ladder']['w']:g} L = {cfg['ladder']['l_seg']:g} um: sigma {d.ladder_sigma * 100:.1f} %", "kit Pelgrom term 4.64 %/sqrt(WL)"],
-    ])))
+    ]) + "\n\n" + margin))
     sec.append(("How the window is realised", (
         "The unit sources sit at VSS, and a 1.8 V block has no node below VSS. The window therefore runs from VSS "
         f"(tap 0, the most reverse a p-well can be) up to {d.vtop * 1e3:.1f} mV (forward), and the nominal sits at "

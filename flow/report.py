@@ -105,3 +105,45 @@ def write(out_dir: Path, title: str, verdicts: list[dict], sections: list[tuple[
     path = out_dir / "report.md"
     path.write_text("\n".join(md))
     return path
+
+
+def datasheet(out_dir: Path, spec, verdicts: list[dict], predicted: dict | None = None) -> Path:
+    """The block's datasheet (CACE-style, generated, stamped): every spec row with its
+    conditions and limit; binding rows with the user's figure beside the frozen limit and
+    the freeze reason; `predicted` {row id: (value, how)} the M1 model's figure where the
+    DAC is not built yet."""
+    predicted = predicted or {}
+    status = {v["id"]: v for v in verdicts}
+    raw = {r["id"]: r for r in spec.raw["rows"]}
+
+    def cond(r):
+        return f"{' '.join(r.corners)} / {' '.join(f'{t:g}' for t in r.temps)} C" + (" / MC" if r.mc else "")
+
+    md = [f"# {spec.raw['name']}: datasheet", "",
+          f"Generated from the spec and the main job's results at commit `{commit()}`; do not edit.", "",
+          "## Specification (binding; frozen at M1 with the user's figure beside it)", "",
+          "| row | quantity | corners / temps | user | frozen | status | measured | M1 model prediction | why frozen so |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for r in spec.rows.values():
+        if r.kind != "binding":
+            continue
+        side = "max" if r.max is not None else "min"
+        v = status.get(r.id, {})
+        p = predicted.get(r.id)
+        md.append(f"| {r.id} | {r.quantity} | {cond(r)} | {side} {raw[r.id]['user']:g} {r.unit} | "
+                  f"{r.limit_text()} | {v.get('status', 'unmeasured')} | {fmt(v.get('value'), r.unit)} | "
+                  f"{fmt(p[0], r.unit) + ' (' + p[1] + ')' if p else '-'} | {raw[r.id]['freeze']} |")
+    for kind, head in (("target", "Design targets set by the M1 budget"), ("spine", "Spine cell pair (signed off)"),
+                       ("model", "M1 model rows"), ("stretch", "Stretch (measured, gates nothing)")):
+        rows = [r for r in spec.rows.values() if r.kind == kind]
+        if not rows:
+            continue
+        md += ["", f"## {head}", "", "| row | quantity | corners / temps | limit | status | value | worst at |",
+               "|---|---|---|---|---|---|---|"]
+        for r in rows:
+            v = status.get(r.id, {})
+            md.append(f"| {r.id} | {r.quantity} | {cond(r)} | {r.limit_text()} | {v.get('status', 'unmeasured')} | "
+                      f"{fmt(v.get('value'), r.unit)} | {v.get('where') or '-'} |")
+    path = Path(out_dir) / "datasheet.md"
+    path.write_text("\n".join(md) + "\n")
+    return path

@@ -78,7 +78,7 @@ dac:
   replicas: {unary: 64, binary: 8}   # devices in each gate line's diode replica
   mirror_sigma: 0.005          # per gate line, relative: the bias block's mirror target
   ladder: {w: 1.41, l_seg: 1.41}     # um, res_xhigh_po segment (2 kohm/sq)
-  comparator: {noise_lsb: 0.018, offset_lsb: 0.01}   # rms, per decision / per die
+  comparator: {noise_lsb: 0.0178, offset_lsb: 0.009}   # rms, per decision / per die: 3 hypot = 0.0598 LSB
   search: sar
   yield: 0.99
   cal_temp: 27
@@ -120,7 +120,7 @@ rows:
      freeze: "confirmed as the user's ceiling; the budget needs 0.06 LSB, held by the design-target row cmp_target (a tightening, not a loosening)"}
   - {id: pw_leak, bench: dac, kind: binding, quantity: "forward-biased p-well leakage at 85 C",
      unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false, user: 2.0e-8,
-     freeze: "confirmed: the window top is ~60 mV forward, where a cell's junctions pass pA; the limit still bounds any later widening"}
+     freeze: "confirmed: the window top is 66 mV forward, where a cell's junctions pass pA; the limit still bounds any later widening"}
   - {id: area, bench: dac, kind: binding, quantity: "matrix plus trim area", unit: mm2, max: 0.015,
      corners: [tt], temps: [27], mc: false, user: 0.03,
      freeze: "revised x0.5: the area model puts matrix plus trim at ~0.010 mm2; 0.015 holds a least-area design to its estimate with 50 % for what the model leaves out (thermometer decoder, switch drivers), not to 3x it"}
@@ -213,7 +213,8 @@ rows:
   - {id: m1_hand_binary_dnl, bench: model, kind: model, quantity: "model / hand sigma of the binary mid-code DNL",
      unit: ratio, min: 0.75, max: 1.33, corners: [tt], temps: [27], mc: true}
   # ---- design targets the budget sets for blocks to come ----------------------
-  # the comparator error the budget needs (flow/budget.py search): 3 x hypot(0.018, 0.009)
+  # the comparator error the budget needs (flow/budget.py search: no candidate meets the yield
+  # at the user's 0.25 LSB): 3 x hypot(noise, offset) of dac.comparator = 0.0598 <= 0.06
   - {id: cmp_target, bench: dac, kind: target, quantity: "comparator decision error, 3 sigma (noise + residual offset), M1 budget target",
      unit: LSB, max: 0.06, corners: [tt, ss, ff], temps: [27], mc: true}
   # printed, gates nothing: whether the premise (trimmed smaller than untrimmed) holds

@@ -180,3 +180,18 @@ def test_ladder_against_kit_generator():
     x1, y1, x2, y2 = map(float, re.search(r"BBOX (\S+) (\S+) (\S+) (\S+)", out).groups())
     assert lad["dims"]["w"] == pytest.approx(x2 - x1, abs=0.01)
     assert lad["dims"]["h"] == pytest.approx(y2 - y1, abs=0.01)
+
+
+def test_tree_mux_needs_no_decoder_and_is_smaller():
+    """The 16:1 mux as a tree of 2:1 TG stages (30 TGs switched by the code bits) against
+    one TG per tap with a one-hot decode: same storage, no nor4/inverter decode."""
+    try:
+        tree, onehot = area.mux16(15, style="tree"), area.mux16(15, style="onehot")
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    assert tree["tgs"] == 30 and onehot["tgs"] == 16
+    assert set(tree["cells"]) == {"dlxtp_1", "inv_1"} and tree["cells"]["inv_1"]["count"] == 4
+    assert "nor4_1" in onehot["cells"] and onehot["cells"]["nor4_1"]["count"] == 16
+    assert tree["total"] < onehot["total"]
+    with pytest.raises(ValueError, match="unknown style"):
+        area.mux16(15, style="nokit_style")

@@ -99,3 +99,14 @@ def test_a_wrong_decision_moves_a_code_by_one_tap(job):
     sb = job["search_behaviour"]
     assert 0.0 < sb["sar"]["moved"] < 0.5 and sb["sar"]["max_move"] == 1
     assert sb["sar"]["decisions"] == 60 and sb["walk"]["decisions"] == 15 * 15
+
+
+def test_datasheet_prints_the_users_figure_beside_the_frozen_one(signoff, spec):
+    text = (signoff["report"].parent / "datasheet.md").read_text()
+    assert "Generated from the spec and the main job's results at commit `" in text
+    for r in spec.raw["rows"]:
+        if r["kind"] == "binding":
+            line = next(l for l in text.splitlines() if l.startswith(f"| {r['id']} |"))
+            side = "max" if "max" in r else "min"
+            assert f"| {side} {r['user']:g} {r['unit']} |" in line and r["freeze"] in line, line
+    assert "| cmp_target |" in text and "| m1_yield |" in text

@@ -34,6 +34,7 @@ def test_tighter_comparator_is_a_target_row_not_a_loosening(spec):
     assert t.kind == "target" and t.unit == "LSB" and t.max < spec.rows["cmp_error"].max
     d = spec.raw["dac"]["comparator"]
     assert t.max == pytest.approx(3 * (d["noise_lsb"] ** 2 + d["offset_lsb"] ** 2) ** 0.5, rel=0.05)
+    assert 3 * (d["noise_lsb"] ** 2 + d["offset_lsb"] ** 2) ** 0.5 <= t.max   # the budget's design meets it
 
 
 @pytest.mark.parametrize("rid,factor,ok", [

@@ -159,10 +159,24 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
     if m1 is not None:
         secs.append(("M1 budget (numpy model)", _m1_text(m1)))
     path = report.write(out, "dactrim_unary_pair sign-off (spine)", verdicts, secs, steps, results)
+    report.datasheet(out, spec, verdicts, _m1_predictions(m1))
     failed = [v for v in verdicts if v["kind"] in ("spine", "model") and v["status"] != "met"
               and (conditions is None or v["status"] == "miss")]
     return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "char": char, "post": post,
             "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps, "model": m1}
+
+
+def _m1_predictions(m1: dict | None) -> dict:
+    """The binding rows as the M1 model predicts them (worst corner and temperature)."""
+    if not m1 or "error" in m1:
+        return {}
+    ev, d = m1["eval"], m1["design"]
+    return {"inl": (max(e["inl_p99"] for e in ev.values()), "p99 of dies, worst condition"),
+            "dnl": (max(e["dnl_p99"] for e in ev.values()), "p99 of dies, worst condition"),
+            "trim_range": (min(r["ratio"] for r in m1["range"].values()), "window reach / sigma, worst"),
+            "cmp_error": (3 * (d.cmp_noise ** 2 + d.cmp_offset ** 2) ** 0.5, "the budget's target"),
+            "pw_leak": (max([m1["leak"]["model"]] + list(m1["leak"]["ngspice"].values())), "at the window top"),
+            "area": (m1["area"]["trimmed_shared"]["total"] * 1e-6, "area model")}
 
 
 def _m1_text(m1: dict) -> str:

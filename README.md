@@ -28,7 +28,7 @@ Numbers, reasons and the frozen table: `make model` -> `build/model/report.md`.
 On a fresh machine with the kit in `$PDK_ROOT` (sky130A) and ngspice, Magic, Netgen and
 KLayout on `PATH` (each command makes the pinned Python venv `.venv` first):
 
-    make signoff    # main job: full sign-off of the spine and the M1 budget -> build/signoff/report.md
+    make signoff    # main job: sign-off of the spine and the M1 budget -> build/signoff/report.md, datasheet.md
     make test       # the test suite (kit tests skip with a 'nokit' reason when the kit is missing)
 
 Two more targets re-run what the main job reads: `make model` (the M1 budget with its
