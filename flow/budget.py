@@ -240,9 +240,9 @@ def untrimmed_sizes(phys, sizes, n, seed, corners, temps, limits=(0.5, 0.5), bit
 
 
 def intrinsic_size(phys, target: float, n: int, seed: int, corners, temps, bits=(4, 4),
-                   lo: float = 1.0, hi: float = 12.0, iters: int = 14) -> float:
+                   lo: float = 1.0, hi: float = 8.0, iters: int = 10) -> float:
     """Smallest square unit size whose untrimmed yield meets target at every corner and
-    temperature, by bisection (fixed draws: the yield is monotone in size). gm/Id between
+    temperature, by bisection to (hi - lo) / 2^iters (fixed draws: the yield is monotone in size). gm/Id between
     characterised sizes is interpolated, past the largest it is the largest's."""
     def ok(s):
         return all(untrimmed_sizes(phys, [(s, s)], n, seed, [c], [t], bits=bits)[0]["yield"] >= target
@@ -373,7 +373,28 @@ def hand_checks(phys, d: cm.Design, n: int, seed: int) -> dict:
                          "sigma_unit": sb}
     for k in out:
         out[k]["ratio"] = out[k]["model"] / out[k]["hand"]
+    # the comparator at the user's ceiling (0.25 LSB, 3 sigma), split as the design's
+    f = math.hypot(d.cmp_noise, d.cmp_offset) or 1.0
+    du = replace(d, cmp_noise=d.cmp_noise / f * 0.25 / 3, cmp_offset=d.cmp_offset / f * 0.25 / 3)
+    w = evaluate(phys, du, n, seed, ["tt"], [27.0], only={"cmp_offset", "cmp_noise"})[("tt", 27.0)]["inl_p99"]
+    wo = evaluate(phys, du, n, seed, ["tt"], [27.0], only=set())[("tt", 27.0)]["inl_p99"]
+    out["cmp_user"] = {"with": w, "without": wo}
     return out
+
+
+def issue_estimate_text(h: dict) -> str:
+    """The issue's first hand estimate, confirmed or refuted by the bridge and the model."""
+    q = [(0.015, 0.17), (0.043, 0.48)]
+    got = [hand_quantisation_inl(6.4 * s / 15 * 16, 15) for s, _ in q]
+    verdict = ", ".join(f"{g:.2f} against its {e:.2f} at {s * 100:.1f} % ({'confirmed' if abs(g / e - 1) <= 0.2 else 'refuted'})"
+                        for (s, e), g in zip(q, got))
+    c = h["cmp_user"]
+    share = math.sqrt(max(c["with"] ** 2 - c["without"] ** 2, 0.0))
+    return ("The issue's first estimate: 16 even taps over +-3.2 sigma cost INL p99 by the bridge " + verdict
+            + f". A comparator at the user's 0.25 LSB (3 sigma) on the chosen design: INL p99 {c['with']:.3f} LSB "
+            f"against {c['without']:.3f} without it, a share of {share:.2f} LSB in quadrature (the issue said ~0.5: "
+            f"{'confirmed within 2x' if 0.5 <= share / 0.5 <= 2 else 'refuted, more than 2x off'}): with it no unary size up to 1 um "
+            "reaches the yield in the search, so the comparator target is tightened as its own row.")
 
 
 # ------------------------------------------------------------------ the job
@@ -587,11 +608,7 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
          f"{h['untrimmed']['hand']:.3f}", f"{h['untrimmed']['model']:.3f}", f"{h['untrimmed']['ratio']:.3f}"],
         [f"binary mid-code DNL sigma (sqrt(15) x {h['binary_dnl']['sigma_unit'] * 100:.2f} %)",
          f"{h['binary_dnl']['hand']:.4f}", f"{h['binary_dnl']['model']:.4f}", f"{h['binary_dnl']['ratio']:.3f}"],
-    ]) + "\n\nThe issue's first estimate (16 even taps over +-3.2 sigma: INL p99 0.17 LSB at sigma_cell 1.5 %, 0.48 at "
-        f"4.3 %) by the same bridge gives {hand_quantisation_inl(6.4 * 0.015 / 15 * 16, 15):.2f} and "
-        f"{hand_quantisation_inl(6.4 * 0.043 / 15 * 16, 15):.2f}: the 4.3 % figure is confirmed, the 1.5 % one is "
-        "about 1.9x low. With the comparator at the user's 0.25 LSB (3 sigma) the search below finds no unary size "
-        "up to 1 um that reaches the yield: the comparator target is tightened as its own row."))
+    ]) + "\n\n" + issue_estimate_text(h)))
     un = [[f"{r['wl'][0]:g}", f"{r['sigma_unit'] * 100:.2f}", f"{r['inl_p99']:.3f}", f"{r['yield']:.4f}"] for r in res["untrimmed"]]
     sec.append(("Untrimmed design at intrinsic accuracy", _table(["W = L um", "sigma unit %", "INL p99 (worst)", "yield (worst)"], un)
                 + f"\n\nIntrinsic size for yield {cfg['yield']}: W = L = {res['intrinsic']:.2f} um ({res['intrinsic_how']})."))
@@ -665,7 +682,7 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
                         | {"yield": {_k(*k): v["yield"] for k, v in res["eval"].items()},
                            "area": {"trimmed": ar["trimmed_shared"]["total"], "untrimmed": ar["untrimmed"]["total"],
                                     "ratio": ar["ratio"], "ten_bit_ratio": ten["area"]["ratio"]},
-                           "hand": {k: v["ratio"] for k, v in res["hand"].items()}})
+                           "hand": {k: v["ratio"] for k, v in res["hand"].items() if "ratio" in v}})
 
 
 def main(argv=None) -> int:

@@ -12,7 +12,7 @@ body add, so a trimmed cell tracks over temperature to first order; what is left
 Architecture (issue 6, item 3; chosen and argued in flow/budget.py's report):
 - every p-well sits between VSS and a ladder top Vtop (a divider from VDD: ratios only,
   so resistor corners and temperature drop out); tap 0 is VSS itself, no node below VSS;
-- three gate lines, each set by its own diode-connected replica fed from one master
+- two gate lines, each set by its own diode-connected replica fed from one master
   current through a mirror (mirror error per line): the unary line (a 16-device cell
   replica), the binary line (binary devices). Separate lines because units of different
   sizes at one VGS differ by up to ~2x and drift apart by several % over temperature

@@ -25,13 +25,17 @@ SPINE = {
 }
 
 
-def test_spine_rows_are_the_typed_table(spec):
-    spine = {r.id: r for r in spec.rows.values() if r.kind == "spine"}
-    assert set(spine) == set(SPINE)
-    for rid, (lo, hi, corners, temps) in SPINE.items():
-        r = spine[rid]
+def _rows_are(spec, kind, table):
+    rows = {r.id: r for r in spec.rows.values() if r.kind == kind}
+    assert set(rows) == set(table)
+    for rid, (lo, hi, corners, temps) in table.items():
+        r = rows[rid]
         assert (r.min, r.max) == (lo, hi), rid
         assert r.corners == corners and r.temps == tuple(float(t) for t in temps), rid
+
+
+def test_spine_rows_are_the_typed_table(spec):
+    _rows_are(spec, "spine", SPINE)
 
 
 def test_leak_limits_are_row_5(spec):
@@ -137,12 +141,7 @@ MODEL = {
 
 
 def test_model_rows_are_the_typed_table(spec):
-    rows = {r.id: r for r in spec.rows.values() if r.kind == "model"}
-    assert set(rows) == set(MODEL)
-    for rid, (lo, hi, corners, temps) in MODEL.items():
-        r = rows[rid]
-        assert (r.min, r.max) == (lo, hi), rid
-        assert r.corners == corners and r.temps == tuple(float(t) for t in temps), rid
+    _rows_are(spec, "model", MODEL)
 
 
 def test_model_limits_are_derived(spec):

@@ -30,6 +30,16 @@ class BenchError(ValueError):
     """A figure cannot be computed from what a bench produced (one-line reason)."""
 
 
+def _mc_points(vmin, vmax, vref, points) -> int:
+    """Fewest sweep points for the Monte Carlo (both ends and the reference tap on the
+    grid): 3 when vref is mid-window. The MC deck's cost grows with its points."""
+    for k in range(2, points):
+        x = (vref - vmin) / (vmax - vmin) * k
+        if abs(x - round(x)) < 1e-9:
+            return k + 1
+    return points
+
+
 def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=None):
     d = spec.design
     vmin, vmax, points = spec.window()
@@ -42,7 +52,8 @@ def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=No
         "vout": spec.value("bias", "vout"), "vhi": spec.value("bias", "vsw_hi"),
         "vlo": spec.value("bias", "vsw_lo"),
         "vdnw": spec.value("bias", "vdnw"), "vmin": vmin, "vmax": vmax, "vref": spec.vref(),
-        "vstep": (vmax - vmin) / (points - 1), "pw_area": pw["area"], "pw_perim": pw["perim"],
+        "vstep": (vmax - vmin) / ((_mc_points(vmin, vmax, spec.vref(), points) if mc else points) - 1),
+        "pw_area": pw["area"], "pw_perim": pw["perim"],
         "tie_sub": [],
     }
 

@@ -40,9 +40,10 @@ are committed in `blocks/unary_cell/char/` with the commit stamp).
 (apt, then pip into `.venv`), runs `make test`, and prints the unmet list
 (`spec/unmet.yaml`) on every run. Nothing writes into `HOME`; all output goes to `build/`.
 
-The main job takes about 2.2 minutes on 2 cores (measured 133 s with `taskset -c 0,1`,
-`JOBS=2`; the Monte Carlo decks take half of it); its report lists the wall time of every
-step and the peak memory.
+The main job takes about 5.4 minutes on 2 cores (measured 323 s with `taskset -c 0,1`,
+`JOBS=2`): the Monte Carlo decks and the M1 budget model (10,000 dies x 9 conditions, numpy,
+one thread beside the benches) take most of it; its report lists the wall time of every
+step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
 
 ## Layout of the repository
 
