@@ -542,6 +542,8 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
         ["search", f"{d.search.upper()}, 4 decisions per cell, 60 per calibration", "a wrong decision happens only near the crossing and SAR then ends on the neighbouring tap"],
         ["gate lines", f"unary replica {d.unary_diode} units, binary replica {d.binary_diode} units, mirror sigma {d.mirror_sigma:g}", "one line per geometry (see window section)"],
         ["ladder segment", f"res_xhigh_po W = {cfg['ladder']['w']:g} L = {cfg['ladder']['l_seg']:g} um: sigma {d.ladder_sigma * 100:.1f} %", "kit Pelgrom term 4.64 %/sqrt(WL)"],
+        ["deep n-well", "one DNW under the 15 p-wells, split by n-well strips",
+         f"{ar['trimmed_own']['total'] - ar['trimmed_shared']['total']:.0f} um2 less than one DNW per cell (area model)"],
     ]) + "\n\n" + margin))
     sec.append(("How the window is realised", (
         "The unit sources sit at VSS, and a 1.8 V block has no node below VSS. The window therefore runs from VSS "
