@@ -35,14 +35,9 @@ def budget_cfg(sp) -> dict:
 
 
 def ladder_sigma(cfg: dict) -> float:
-    """Relative sigma of one ladder segment: the kit's res_xhigh_po Pelgrom term
-    (sw_mm 4.64 %/sqrt(W L), models_resistors.spice) at the segment's drawn W and L."""
+    """Relative sigma of one ladder segment at its drawn W and L (the kit's term)."""
     lad = cfg["ladder"]
-    return model_res_mm(lad["w"], lad["l_seg"])
-
-
-def model_res_mm(w: float, l: float) -> float:
-    return 0.0464 / math.sqrt(w * l)
+    return model.res_sigma(str(kit.pdk_dir()), lad["w"], lad["l_seg"])
 
 
 def step_lsb(phys, d: cm.Design) -> float:
@@ -67,7 +62,7 @@ def design(sp, phys=None, **over) -> cm.Design:
               cmp_offset=float(c["comparator"]["offset_lsb"]), mirror_sigma=float(c["mirror_sigma"]),
               ladder_sigma=ladder_sigma(c), bits=(int(sp.const("bits_msb")), int(sp.const("bits_lsb"))),
               unary_diode=int(c["replicas"]["unary"]), binary_diode=int(c["replicas"]["binary"]),
-              search=c["search"])
+              search=c["search"], limits=(sp.rows["inl"].max, sp.rows["dnl"].max))
     kw.update(over)
     d = cm.Design(**kw)
     return centred(phys, d) if phys is not None else d
@@ -85,9 +80,10 @@ def _dies(phys, d, n, seed, only=None):
 
 
 def evaluate(phys, d: cm.Design, n: int, seed: int, corners, temps, cal_temp=27.0,
-             limits=(0.5, 0.5), only=None, keep=False) -> dict:
-    """Per (corner, temp): INL/DNL percentiles, yield at the limits, out-of-window rate.
-    Calibrated at cal_temp, used at every temperature with the codes frozen."""
+             only=None, keep=False) -> dict:
+    """Per (corner, temp): INL/DNL percentiles, yield at the design's limits, out-of-window
+    rate. Calibrated at cal_temp, used at every temperature with the codes frozen."""
+    limits = d.limits
     if only is not None and "cmp_noise" not in only:
         d = replace(d, cmp_noise=0.0)
     out = {}
@@ -226,7 +222,7 @@ def unit_sigma(phys, wl, corner="tt", temp=27.0) -> float:
 
 
 # ------------------------------------------------------------------ untrimmed
-def untrimmed_sizes(phys, sizes, n, seed, corners, temps, limits=(0.5, 0.5), bits=(4, 4)) -> list[dict]:
+def untrimmed_sizes(phys, sizes, n, seed, corners, temps, limits, bits=(4, 4)) -> list[dict]:
     out = []
     for wl in sizes:
         ys, p99 = [], []
@@ -239,14 +235,19 @@ def untrimmed_sizes(phys, sizes, n, seed, corners, temps, limits=(0.5, 0.5), bit
     return out
 
 
-def intrinsic_size(phys, target: float, n: int, seed: int, corners, temps, bits=(4, 4),
+def intrinsic_size(phys, target: float, n: int, seed: int, corners, temps, limits, bits=(4, 4),
                    lo: float = 1.0, hi: float = 8.0, iters: int = 10) -> float:
     """Smallest square unit size whose untrimmed yield meets target at every corner and
-    temperature, by bisection to (hi - lo) / 2^iters (fixed draws: the yield is monotone in size). gm/Id between
-    characterised sizes is interpolated, past the largest it is the largest's."""
+    temperature, by bisection to (hi - lo) / 2^iters (fixed draws: the yield is monotone
+    in size). gm/Id between characterised sizes is interpolated, past the largest it is
+    the largest's."""
     def ok(s):
-        return all(untrimmed_sizes(phys, [(s, s)], n, seed, [c], [t], bits=bits)[0]["yield"] >= target
-                   for c in corners for t in temps)
+        for c in corners:
+            for t in temps:
+                r = cm.untrimmed(phys, (s, s), c, t, n, seed, bits)
+                if ((r["inl"] <= limits[0]) & (r["dnl"] <= limits[1])).mean() < target:
+                    return False
+        return True
     if not ok(hi):
         raise ValueError(f"no untrimmed size up to W = L = {hi:g} um meets yield {target}")
     for _ in range(iters):
@@ -256,7 +257,7 @@ def intrinsic_size(phys, target: float, n: int, seed: int, corners, temps, bits=
 
 
 # ------------------------------------------------------------------ model against ngspice
-def char_checks(phys, sp, vb_window=None) -> dict:
+def char_checks(phys, sp) -> dict:
     """The model against the committed ngspice characterisation, per size:
     sigma (numpy draw of the same unit, 100k samples, vs the 200-instance MC), trim curve
     (worst error per unit of the curve's own deviation, floored at 2 %, over the
@@ -304,8 +305,9 @@ def leak_at(phys, sp, d: cm.Design, temp: float) -> dict:
     m = float(model.body_current(d.vtop, c, temp, netlist.unit_junctions(d.unary[0], units),
                                  float(sp.char["vd"]["value"])))
     sim = {}
+    table = cm.read_table("leak.csv")
     for corner in sp.char["corners"]:
-        rows = sorted((r for r in cm.read_table("leak.csv") if r["w"] == d.unary[0] and r["l"] == d.unary[1]
+        rows = sorted((r for r in table if r["w"] == d.unary[0] and r["l"] == d.unary[1]
                        and r["corner"] == corner and r["temp"] == temp), key=lambda r: r["vb"])
         if rows:
             vb = np.array([r["vb"] for r in rows])
@@ -321,19 +323,19 @@ def trimmed_area(d: cm.Design, dnw: str = "shared") -> dict:
     unit and the unary line's replica (cells' worth of unary units), the muxes with their
     code latches, and the ladder."""
     from . import area
-    cal = area._array(d.cal[0] * d.cal_lsb, d.cal[1], 1)["area"]
+    cal = area._array(d.cal[0], d.cal[1], 1)["area"]   # drawn W is within ~5 % of the geometry's
     per_cell = d.units
     rep = math.ceil(d.unary_diode / per_cell) * area._array(*d.unary, per_cell)["area"]
     return area.trimmed_total(d.unary, d.binary, cal + rep, dnw, ref_units=d.binary_diode, bits=d.bits)
 
 
-def areas(sp, d: cm.Design, intrinsic: float, bits=(4, 4)) -> dict:
+def areas(d: cm.Design, intrinsic: float) -> dict:
     """The design's matrix plus trim (shared DNW and one DNW per cell) against an untrimmed
     matrix at the intrinsic size."""
     from . import area
     t_sh, t_own = trimmed_area(d, "shared"), trimmed_area(d, "own")
-    n = 2 ** (bits[0] + bits[1]) - 1
-    u = area.untrimmed(intrinsic, intrinsic, units=n, segments=bits)
+    n = 2 ** (d.bits[0] + d.bits[1]) - 1
+    u = area.untrimmed(intrinsic, intrinsic, units=n, segments=d.bits)
     return {"trimmed_shared": t_sh, "trimmed_own": t_own, "untrimmed": u,
             "ratio": t_sh["total"] / u["total"], "ratio_own": t_own["total"] / u["total"]}
 
@@ -435,24 +437,24 @@ def run(sp, out_dir: Path, n: int | None = None, jobs: int = 2, do_search: bool 
         res["hand"] = hand_checks(phys, d, n, seed)
     with steps.step("untrimmed sizing"):
         sizes = [tuple(s) for s in sp.char_sizes() if s[0] >= 2.0]
-        res["untrimmed"] = untrimmed_sizes(phys, sizes, n, seed, corners, temps)
-        res["intrinsic"] = intrinsic_size(phys, float(cfg["yield"]), n, seed, corners, temps)
+        res["untrimmed"] = untrimmed_sizes(phys, sizes, n, seed, corners, temps, d.limits)
+        res["intrinsic"] = intrinsic_size(phys, float(cfg["yield"]), n, seed, corners, temps, d.limits)
         res["intrinsic_how"] = "bisection on the untrimmed model's yield"
     with steps.step("model against ngspice characterisation"):
         res["char"] = char_checks(phys, sp)
         res["leak"] = leak_at(phys, sp, d, float(sp.char["leak_temp"]))
     with steps.step("area"):
-        res["area"] = areas(sp, d, res["intrinsic"])
+        res["area"] = areas(d, res["intrinsic"])
         ten = cfg["ten_bit"]
         d10 = design(sp, phys, unary=tuple(ten["unary"]), binary=tuple(ten["binary"]),
                      vtop=float(ten["vtop"]), bits=tuple(ten["bits"]), unary_diode=int(ten["replica"]),
                      binary_diode=16, mirror_sigma=float(ten["mirror_sigma"]))
         ev10 = evaluate(phys, d10, int(ten["dies"]), seed, corners, temps)
-        i10 = intrinsic_size(phys, float(cfg["yield"]), int(ten["dies"]), seed, corners, temps,
+        i10 = intrinsic_size(phys, float(cfg["yield"]), int(ten["dies"]), seed, corners, temps, d10.limits,
                              bits=tuple(ten["bits"]), hi=16.0)
         how10 = "bisection on the untrimmed model's yield, gm/Id held at the largest size's past it"
         res["ten_bit"] = {"design": d10, "worst": worst(ev10), "intrinsic": i10, "intrinsic_how": how10,
-                          "area": areas(sp, d10, i10, bits=tuple(ten["bits"]))}
+                          "area": areas(d10, i10)}
     if do_search:
         with steps.step("search"):
             res["search"] = search(phys, sp, d, int(search_n or cfg["search_grid"]["dies"]), seed, jobs)
@@ -526,8 +528,9 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
               f"{float(cfg['yield']) * 100:.0f} %: {(1 - w['yield']) * 100:.2f} % of dies fail where "
               f"{(1 - float(cfg['yield'])) * 100:.0f} % may; INL p99 worst "
               f"{max(e['inl_p99'] for e in res['eval'].values()):.3f} LSB and DNL p99 worst "
-              f"{max(e['dnl_p99'] for e in res['eval'].values()):.3f} LSB against 0.5; window reach / sigma worst "
-              f"{min(r['ratio'] for r in res['range'].values()):.2f} against 3.")
+              f"{max(e['dnl_p99'] for e in res['eval'].values()):.3f} LSB against {d.limits[0]:g} and {d.limits[1]:g}; "
+              f"window reach / sigma worst {min(r['ratio'] for r in res['range'].values()):.2f} against "
+              f"{sp.rows['trim_range'].min:g}.")
     sec.append(("Chosen sizes", _table(["item", "value", "why"], [
         ["unary unit", f"W = L = {d.unary[0]:g} um, 16 per cell at I_LSB", "least area that meets rows 1-3 at the yield (search below)"],
         ["binary unit", f"W = L = {d.binary[0]:g} um (1, 2, 4, 8 per bit)", "untrimmed: its mismatch is DNL at the mid-code transitions"],
@@ -541,7 +544,7 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
          f"3 sigma = {3 * math.hypot(d.cmp_noise, d.cmp_offset):.3f} LSB", "row cmp_target: the user's 0.25 LSB costs yield (search)"],
         ["search", f"{d.search.upper()}, 4 decisions per cell, 60 per calibration", "a wrong decision happens only near the crossing and SAR then ends on the neighbouring tap"],
         ["gate lines", f"unary replica {d.unary_diode} units, binary replica {d.binary_diode} units, mirror sigma {d.mirror_sigma:g}", "one line per geometry (see window section)"],
-        ["ladder segment", f"res_xhigh_po W = {cfg['ladder']['w']:g} L = {cfg['ladder']['l_seg']:g} um: sigma {d.ladder_sigma * 100:.1f} %", "kit Pelgrom term 4.64 %/sqrt(WL)"],
+        ["ladder segment", f"res_xhigh_po W = {cfg['ladder']['w']:g} L = {cfg['ladder']['l_seg']:g} um: sigma {d.ladder_sigma * 100:.1f} %", "the kit's res_xhigh_po mismatch term / sqrt(WL)"],
         ["deep n-well", "one DNW under the 15 p-wells, split by n-well strips",
          f"{ar['trimmed_own']['total'] - ar['trimmed_shared']['total']:.0f} um2 less than one DNW per cell (area model)"],
     ]) + "\n\n" + margin))
@@ -566,7 +569,8 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
                      f"{rg['sigma'] * 100:.2f}", f"{rg['ratio']:.2f}"])
     sec.append(("Linearity, yield and window per corner and temperature", (
         f"{res['n']} fixed-seed dies (seed {res['seed']}), calibrated at {cfg['cal_temp']} C and used at each "
-        "temperature with the codes frozen. Yield = |INL| and |DNL| <= 0.5 LSB and no cell outside the window. "
+        f"temperature with the codes frozen. Yield = |INL| <= {d.limits[0]:g} and |DNL| <= {d.limits[1]:g} LSB and "
+        "no cell outside the window. "
         "Reach = window from the reference tap, % of the cell current (down / up); sigma = MC sigma of a cell's error "
         "against R (16 units plus the references).\n\n"
         + _table(["corner", "T C", "INL p50", "INL p99", "INL max", "DNL p50", "DNL p99", "DNL max", "yield",
@@ -698,8 +702,8 @@ def main(argv=None) -> int:
     try:
         sp = specmod.load(a.spec)
         res = run(sp, Path(a.out), a.dies, a.jobs, not a.no_search)
-    except (specmod.SpecError, kit.KitMissing, cm.CharError) as e:
-        print(f"model: {e}", file=sys.stderr)
+    except (specmod.SpecError, kit.KitMissing, cm.CharError, ValueError) as e:
+        print(f"model: {str(e).splitlines()[0]}", file=sys.stderr)
         return 2
     print(res["report"])
     bad = [v for v in res["verdicts"] if v["kind"] == "model" and v["status"] != "met"]

@@ -45,25 +45,23 @@ CHAR_DIR = ROOT / "blocks" / "unary_cell" / "char"
 F = model._F
 
 
-def _dlnF(v):
-    return model._dlnF(v)
-
-
 # ------------------------------------------------------------------ characterisation
 class CharError(ValueError):
     pass
 
 
+def parse_table(path: Path) -> list[dict]:
+    """Rows of a characterisation table (comment lines skipped), numbers as float, corner as str."""
+    lines = [l for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
+    return [{k: (v if k == "corner" else float(v)) for k, v in r.items()} for r in csv.DictReader(lines)]
+
+
 def read_table(name: str, char_dir: Path = CHAR_DIR) -> list[dict]:
-    """A committed characterisation table as a list of rows (floats where numeric)."""
+    """A committed characterisation table by name (CharError when it is missing)."""
     path = Path(char_dir) / name
     if not path.is_file():
         raise CharError(f"{path}: missing (run `make char`)")
-    lines = [l for l in path.read_text().splitlines() if l.strip() and not l.startswith("#")]
-    out = []
-    for r in csv.DictReader(lines):
-        out.append({k: (v if k == "corner" else float(v)) for k, v in r.items()})
-    return out
+    return parse_table(path)
 
 
 def stamp(name: str, char_dir: Path = CHAR_DIR) -> str:
@@ -136,34 +134,30 @@ class Geometry:
     def ut(self) -> float:
         return model.ut(self.temp)
 
-    @property
+    @cached_property
     def n0(self) -> float:
         return float(model.slope_n(0.0, self.card, self.temp))
 
-    @property
+    @cached_property
     def v0(self) -> float:
+        """Inversion level at I_LSB (from gm/Id; solved once, not per call)."""
         return model.inversion(self.gm_id, self.n0, self.temp)
 
-    def body(self, vb, scale=None):
-        """(dvth, n) at body voltage(s) vb (source at 0 V)."""
-        vb = np.asarray(vb, dtype=float)
-        s = self.body_scale if scale is None else scale
-        return s * model.dvth(vb, self.card, self.temp), model.slope_n(vb, self.card, self.temp)
+    def _v(self, y, vb, dvth_mm, scale=None):
+        x0 = self.v0 * self.n0 * self.ut
+        return model.ekv_v(x0 + y, vb, self.card, self.temp, dvth_mm,
+                           self.body_scale if scale is None else scale)
 
     def _current(self, y, vb, dvth_mm, scale=None, wscale=1.0):
-        dv, n = self.body(vb, scale)
-        x0 = self.v0 * self.n0 * self.ut
-        return wscale * F((x0 + y - dv - dvth_mm) / (n * self.ut)) / F(self.v0)
+        return wscale * F(self._v(y, vb, dvth_mm, scale)[0]) / F(self.v0)
 
     def current(self, y, vb, dvth_mm, wscale=1.0):
         """Device current in I_LSB: gate at its own VGS + y, body at vb, Vth draw dvth_mm."""
         return self._current(y, vb, dvth_mm, None, wscale)
 
     def dcurrent_dy(self, y, vb, dvth_mm, wscale=1.0):
-        dv, n = self.body(vb)
-        x0 = self.v0 * self.n0 * self.ut
-        v = (x0 + y - dv - dvth_mm) / (n * self.ut)
-        return wscale * F(v) * _dlnF(v) / (n * self.ut * F(self.v0))
+        v, n = self._v(y, vb, dvth_mm)
+        return wscale * F(v) * model._dlnF(v) / (n * self.ut * F(self.v0))
 
 
 class Physics:
@@ -201,6 +195,7 @@ class Design:
     unary_diode: int = 16   # devices in the unary line's replica
     binary_diode: int = 4   # devices in the binary line's replica
     search: str = "sar"     # or "walk" (ramp up from code 0 until the comparator flips)
+    limits: tuple = (0.5, 0.5)   # |INL|, |DNL| in LSB a die must meet (the spec's rows 1 and 2)
 
     @property
     def cells(self) -> int:

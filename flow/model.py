@@ -121,15 +121,22 @@ def inversion(gm_id: float, n0: float, temp_c: float) -> float:
     return 0.5 * (lo + hi)
 
 
+def ekv_v(x, vb, c: dict, temp_c: float, dvth_mm=0.0, body_scale: float = 1.0):
+    """EKV inversion coordinate v and slope n of a unit whose gate sits x above its Vth at
+    Vb = 0 (Vgs - Vth0), body at vb (source at 0 V), with a Vth draw dvth_mm; the body term
+    optionally scaled (flow/calmodel.py holds it to the characterised sensitivity)."""
+    vb = np.asarray(vb, dtype=float)
+    n = slope_n(vb, c, temp_c)
+    return (x - body_scale * dvth(vb, c, temp_c) - dvth_mm) / (n * ut(temp_c)), n
+
+
 def trim_ratio(vb, gm_id: float, temp_c: float, c: dict, vref: float = 0.0):
     """Predicted I(Vb)/I(vref) of the unit source (source at 0 V, so Vbs = Vb); gm_id is
     the unit's at its working point, body at vref."""
-    vb = np.asarray(vb, dtype=float)
     nr = float(slope_n(vref, c, temp_c))
     vr = inversion(gm_id, nr, temp_c)
     ov = vr * nr * ut(temp_c) + float(dvth(vref, c, temp_c))    # Vgs - Vth(0)
-    v = (ov - dvth(vb, c, temp_c)) / (slope_n(vb, c, temp_c) * ut(temp_c))
-    return _F(v) / _F(vr)
+    return _F(ekv_v(ov, vb, c, temp_c)[0]) / _F(vr)
 
 
 def junction_is(c: dict, area_um2: float, perim_um: float, temp_c: float) -> float:
@@ -154,14 +161,25 @@ def body_current(vb, c: dict, temp_c: float, junctions, vdrain: float):
     return i_src * np.expm1(vb / v) + i_drn * np.expm1((vb - vdrain) / v)
 
 
-@lru_cache(maxsize=4)
-def pelgrom_coeff(kit_dir: str) -> float:
-    """sw_mm_vth0 of nfet_01v8 [V*um] from the kit's global parameters."""
+@lru_cache(maxsize=8)
+def global_param(kit_dir: str, name: str) -> float:
+    """A mismatch coefficient from the kit's global parameters (models_global.spice)."""
     txt = (Path(kit_dir) / "libs.tech/combined/continuous/models_global.spice").read_text()
-    m = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([-+0-9.eE]+)", txt)
+    m = re.search(rf"{re.escape(name)}\s*=\s*([-+0-9.eE]+)", txt)
     if not m:
-        raise ValueError("sw_mm_vth0_sky130_fd_pr__nfet_01v8 not found in the kit")
+        raise ValueError(f"{name} not found in the kit")
     return float(m.group(1))
+
+
+def pelgrom_coeff(kit_dir: str) -> float:
+    """sw_mm_vth0 of nfet_01v8 [V*um]."""
+    return global_param(kit_dir, "sw_mm_vth0_sky130_fd_pr__nfet_01v8")
+
+
+def res_sigma(kit_dir: str, w: float, l: float) -> float:
+    """Relative sigma of one res_xhigh_po of W x L um: the kit's sw_mm / sqrt(W L)
+    (models_resistors.spice applies it to rbody)."""
+    return global_param(kit_dir, "sw_mm_sky130_fd_pr__res_xhigh_po") / math.sqrt(w * l)
 
 
 def geometry_factor(w: float, l: float) -> float:

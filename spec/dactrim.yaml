@@ -184,9 +184,13 @@ rows:
   # row 3 predicted: the window's smaller side from the reference tap / sigma of a cell's error
   - {id: m1_trim_ratio, bench: model, kind: model, quantity: "model: window reach (smaller side) / sigma of cell error",
      unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: true}
-  # row 5 predicted at the window top, model and ngspice (leak.csv)
+  # body current at the window top, model and ngspice (leak.csv). Row 5's 2e-8 A sits
+  # ~1000x above it and cannot bind; what does is the ladder: 15 cells on one tap, drawing
+  # through the ladder's 200 kohm (flow/area.py R_LADDER, the most any tap sees), may move
+  # it by a tenth of the smallest tap step (4.1 mV): 0.41 mV / (15 x 200 kohm) = 1.4e-10 A,
+  # taken down to 1e-10
   - {id: m1_leak, bench: model, kind: model, quantity: "cell body current at the window top, 85 C (model and ngspice)",
-     unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false}
+     unit: A, max: 1.0e-10, corners: [tt, ss, ff], temps: [85], mc: false}
   # the model against the ngspice characterisation, per unit size: a 200-instance sigma lies
   # in sqrt(chi2(199)/199) = 0.852 .. 1.152 (99.7 %), taken outward
   - {id: m1_char_sigma, bench: model, kind: model, quantity: "ngspice MC sigma (200) / numpy sigma, every unit size",

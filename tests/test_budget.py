@@ -110,3 +110,39 @@ def test_datasheet_prints_the_users_figure_beside_the_frozen_one(signoff, spec):
             side = "max" if "max" in r else "min"
             assert f"| {side} {r['user']:g} {r['unit']} |" in line and r["freeze"] in line, line
     assert "| cmp_target |" in text and "| m1_yield |" in text
+
+
+@pytest.mark.parametrize("name,over,missed", [
+    # a window a sixth as wide: cells fall outside it
+    ("window_too_narrow", {"dac": {"window": {"vtop": 0.011}}}, {"m1_yield", "m1_window_yield", "m1_trim_ratio"}),
+    # a comparator at 5x the user's ceiling: codes wander, INL with them
+    ("comparator_noisy", {"dac": {"comparator": {"noise_lsb": 0.4, "offset_lsb": 0.0}}}, {"m1_yield"}),
+])
+def test_broken_design_fails_named_rows_with_the_report_written(name, over, missed, tmp_path, capsys):
+    from conftest import need_kit
+    need_kit()
+    sp = spec_with(over, f"model_{name}")
+    out = tmp_path / "out"
+    assert budget.main(["--spec", str(sp.path), "--out", str(out), "--dies", "1000", "--no-search"]) == 1
+    res = json.loads((out / "results.json").read_text())
+    status = {v["id"]: v["status"] for v in res["verdicts"]}
+    assert {k for k, v in status.items() if v == "miss"} >= missed, status
+    assert (out / "report.md").read_text().startswith("# twinwell-dactrim M1")
+    err = capsys.readouterr().err
+    assert all(f"model: {m} miss" in err for m in missed)
+
+
+def test_main_job_turns_a_model_that_cannot_run_into_failing_rows(tmp_path):
+    """A unit size the characterisation has no row for: the main job's M1 step fails every
+    model row with a one-line reason instead of ending in a traceback."""
+    from conftest import need_kit
+    from blocks.unary_cell import signoff as job
+    from flow import gates, report
+    need_kit()
+    sp = spec_with({"dac": {"unary": [0.9, 0.9]}}, "model_uncharacterised")
+    m1 = job.m1_model(sp, tmp_path, report.Steps())
+    assert "make char" in m1["error"] and "\n" not in m1["error"]
+    verdicts = {v["id"]: v for v in gates.judge(sp, m1["figures"])}
+    for r in sp.rows.values():
+        if r.bench == "model":
+            assert verdicts[r.id]["status"] == "miss" and "W=0.9" in verdicts[r.id]["reason"], r.id

@@ -6,23 +6,19 @@ import yaml
 from conftest import spec_with
 from flow import spec as speclib
 
-# row: (user's figure from mission.md, frozen limit, side), typed here so the spec cannot drift unseen
-FROZEN = {
-    "inl": (0.5, 0.5, "max"),
-    "dnl": (0.5, 0.5, "max"),
-    "trim_range": (3.0, 3.0, "min"),
-    "cmp_error": (0.25, 0.25, "max"),
-    "pw_leak": (2.0e-8, 2.0e-8, "max"),
-    "area": (0.03, 0.015, "max"),
-}
+from test_spec import MISSION   # the user's table, typed once
+
+# row: the frozen limit after M1, typed here so the spec cannot drift unseen
+FROZEN = {"inl": 0.5, "dnl": 0.5, "trim_range": 3.0, "cmp_error": 0.25, "pw_leak": 2.0e-8, "area": 0.015}
 
 
 def test_binding_rows_are_the_frozen_table(spec):
     binding = {r["id"]: r for r in spec.raw["rows"] if r["kind"] == "binding"}
     assert set(binding) == set(FROZEN)
-    for rid, (user, frozen, side) in FROZEN.items():
+    for rid, frozen in FROZEN.items():
+        side, user, _ = MISSION[rid]
         r = binding[rid]
-        assert r["user"] == user, rid
+        assert r["user"] == pytest.approx(user), rid
         assert side in r and r[side] == frozen, rid
         assert ({"min", "max"} - {side}).isdisjoint(r), rid
         assert 0.5 <= frozen / user <= 2.0, rid

@@ -129,7 +129,7 @@ MODEL = {
     "m1_yield": (0.99, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "m1_window_yield": (0.99, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "m1_trim_ratio": (3.0, None, ("tt", "ss", "ff"), (-40, 27, 85)),
-    "m1_leak": (None, 2.0e-8, ("tt", "ss", "ff"), (85,)),
+    "m1_leak": (None, 1.0e-10, ("tt", "ss", "ff"), (85,)),
     "m1_char_sigma": (0.85, 1.16, ("tt", "ss", "ff"), (27,)),
     "m1_char_body": (0.7, 1.3, ("tt", "ss", "ff"), (-40, 27, 85)),
     "m1_char_trim": (None, 0.2, ("tt", "ss", "ff"), (-40, 27, 85)),
@@ -151,7 +151,7 @@ def test_model_limits_are_derived(spec):
     y = float(spec.raw["dac"]["yield"])
     assert spec.rows["m1_yield"].min == spec.rows["m1_window_yield"].min == y
     assert spec.rows["m1_trim_ratio"].min == spec.rows["trim_range"].min
-    assert spec.rows["m1_leak"].max == spec.rows["pw_leak"].max
+    assert spec.rows["m1_leak"].max < spec.rows["pw_leak"].max
     lo, hi = _chi_band(int(spec.char["mc"]["count"]))
     r = spec.rows["m1_char_sigma"]
     assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, (lo, hi)
@@ -161,3 +161,19 @@ def test_model_limits_are_derived(spec):
     for rid in ("m1_hand_quant", "m1_hand_untrimmed", "m1_hand_binary_dnl"):
         r = spec.rows[rid]
         assert r.min * r.max == pytest.approx(1.0, abs=0.01) and r.max < 2.0 and r.min > 0.5, rid
+
+
+def test_m1_leak_limit_is_a_tenth_tap_across_the_ladder(spec):
+    """15 cells' body current on one tap through the whole ladder moves it by at most a
+    tenth of the smallest tap step; the limit is that, rounded down, within 2x."""
+    try:
+        kd = str(kit.pdk_dir())
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    import numpy as np
+    from flow import area, budget, calmodel
+    phys = calmodel.Physics(kd)
+    d = budget.design(spec, phys)
+    step = float(np.min(np.diff(calmodel.tap_voltages(phys, d))))
+    ceiling = 0.1 * step / (d.cells * area.R_LADDER)
+    assert 0.5 * ceiling <= spec.rows["m1_leak"].max <= ceiling, ceiling

@@ -71,3 +71,10 @@ def test_body_current_rises_with_temperature(kd):
     j = netlist.sd_geometry(1.0)
     i = [float(model.body_current(0.3, c, t, [(j, j)] * 16, 0.35)) for t in (-40.0, 27.0, 85.0)]
     assert i[0] < i[1] < i[2] and i[2] / i[1] > 10
+
+
+def test_resistor_mismatch_is_the_kits(kd):
+    """res_xhigh_po: sw_mm 4.64 % / sqrt(W L) (models_global.spice); a ladder segment of
+    1.41 x 1.41 um is 3.3 %."""
+    assert model.res_sigma(kd, 1.0, 1.0) == pytest.approx(0.0464, rel=1e-6)
+    assert model.res_sigma(kd, 1.41, 1.41) == pytest.approx(0.0329, rel=0.01)

@@ -33,11 +33,7 @@ def test_binding_rows_are_the_mission_table(spec):
         lim = getattr(r, side)
         assert lim is not None and r.unit == unit, rid
         assert brief / 2 <= lim <= brief * 2, f"{rid}: {lim} is more than 2x from the brief's {brief}"
-        # the M1 record: the user's figure stays beside the frozen limit (tests/test_frozen.py)
-        raw = next(x for x in spec.raw["rows"] if x["id"] == rid)
-        assert raw["user"] == pytest.approx(brief), f"{rid}: the user's figure is not the brief's"
-        if lim != pytest.approx(brief):
-            assert raw["freeze"].startswith("revised"), f"{rid}: limit revised without an M1 record"
+    # the frozen values, the user's figures beside them and the reasons: tests/test_frozen.py
     assert binding["pw_leak"].temps == (85.0,)
     assert set(binding["inl"].corners) >= {"tt", "ss", "ff"}
 

@@ -18,7 +18,6 @@ the other rows are written, and the job exits 1. Bad input (spec, kit) exits 2.
 from __future__ import annotations
 
 import argparse
-import csv
 import datetime as dt
 import os
 import resource
@@ -30,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import BUILD, ROOT, kit, netlist, ngspice, report, spec as speclib
+from flow.calmodel import parse_table as read_table   # one reader for the tables
 
 from .bench import ZERO_SPREAD, BenchError, _vectors
 
@@ -205,12 +205,6 @@ def write_tables(res: dict, tables: Path, spec_path: Path) -> list[Path]:
         p.write_text("\n".join(lines) + "\n")
         paths.append(p)
     return paths
-
-
-def read_table(path: Path) -> list[dict]:
-    """Rows of a table (comment lines skipped), numbers as float, corner as str."""
-    lines = [l for l in Path(path).read_text().splitlines() if l and not l.startswith("#")]
-    return [{k: (v if k == "corner" else float(v)) for k, v in r.items()} for r in csv.DictReader(lines)]
 
 
 def read_tables(tables: Path = TABLES) -> dict:
