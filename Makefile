@@ -28,7 +28,7 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
 
-signoff: venv    ## main job: sign-off of the spine pair and the M1 budget -> build/signoff/report.md, datasheet.md
+signoff: venv    ## main job: sign-off of the spine row tile and the M1 budget -> build/signoff/report.md, datasheet.md
 	$(PY) -m blocks.unary_cell.signoff --out $(OUT) --jobs $(JOBS)
 
 char: venv       ## re-run the unit-size characterisation -> blocks/unary_cell/char/*.csv
@@ -43,11 +43,11 @@ test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is 
 unmet: venv      ## print the list of figures not yet met
 	@$(PY) -m flow.unmet
 
-netlist: venv    ## render the pair netlist (LVS reference) to build/netlist/
-	$(PY) -c "from flow import spec, netlist; print(netlist.write_pair(spec.load(), 'build/netlist/dactrim_unary_pair.spice'))"
+netlist: venv    ## render the row tile netlist (LVS reference) to build/netlist/
+	$(PY) -c "from flow import spec, netlist; print(netlist.write_row(spec.load(), 'build/netlist/dactrim_unary_row.spice'))"
 
-layout: venv     ## generate the pair layout (Magic) and GDS into build/layout/
-	$(PY) -c "from flow import spec; from blocks.unary_cell import layout; print(layout.build(spec.load(), 'build/layout/pair'))"
+layout: venv     ## generate the row tile layout (Magic) and GDS into build/layout/
+	$(PY) -c "from flow import spec; from blocks.unary_cell import layout; print(layout.build(spec.load(), 'build/layout/row'))"
 
 clean:           ## remove build/ (GDS, waveforms, extraction, logs)
 	rm -rf build

@@ -1,17 +1,19 @@
 """Area model (issue 6 item 5): layout area in um2 from drawn pitches and the kit's rules.
 
 Pure Python, no ngspice and no Magic. Three kinds of constant, each named with its source:
-- pitches of the spine pair, imported from blocks/unary_cell/layout.py where it names them and
-  otherwise written here with the function that draws them (tests/test_area.py holds the
-  model against `layout.shapes()` at several unit sizes, so a drift in either shows);
+- pitches of the drawn row tile, imported from flow/layout.py (primitives) and
+  blocks/unary_cell/layout.py (the tile's placement) where they are named there, otherwise
+  written here with the function that draws them (tests/test_area.py holds the model against
+  `layout.shapes()` at several unit sizes and cell counts, so a drift in either shows);
 - rules of the kit ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, the res_xhigh_po model and
   the kit's own resistor generator in sky130A.tcl); `kit_mismatches()` re-reads each one where
   it lies and lists any that moved;
 - standard-cell sizes, read at run time from the kit's sky130_fd_sc_hd LEF (`cell_size`).
 
-Floorplan of a matrix (as the spine pair is drawn, one "tile row" by default):
+Floorplan of a matrix (as the row tile `dactrim_unary_row` is drawn, one "tile row" by default):
     substrate tap ring
-    [DNW: n-well ring over its edge, p-well tile(s): body p-tap ring around a units' array]
+    [one DNW: n-well ring over its edge, p-well tiles (body p-tap ring around a units' array)
+     split by n-well strips]
     T1 tap bar | cascode + switch band (one per cell) | T2 tap bar
     met1 buses VCAS OUTP OUTN VBIAS VSS, per-cell met2 pins
     body channel: one met2 track per cell running to the mux bank at the matrix's end
@@ -28,45 +30,53 @@ from functools import lru_cache
 
 from blocks.unary_cell import layout
 from . import kit, netlist
+from . import layout as fl
 
-# ---- spine pitches (um) ----------------------------------------------------------------
-SD = layout.SD                  # S/D contact region between unit gates (netlist.SD_EXT)
-TAPW = layout.TAPW              # every tap band (body ring, n-tap ring, T1/T2, substrate ring)
+# ---- tile pitches (um) -------------------------------------------------------------------
+SD = fl.SD                      # S/D contact region between unit gates (netlist.SD_EXT)
+TAPW = fl.TAPW                  # every tap band (body ring, n-tap ring, T1/T2, substrate ring)
 VSS_BUS_H = layout.VSS_BUS_H    # the tall VSS bus (the cell's source return)
 BUSES = layout.BUSES            # met1 buses below the device band
 SD_BAND = netlist.SD_BAND       # S/D depth of cascode and switches
-ARR_GAPM = 1.0      # layout._cell GAPM: row B top to row A bottom (NS bus between the rows)
-ARR_VSS = 1.1       # layout._cell: VSS bus outer edge beyond each row pair (PP = 2W+GAPM+2.2)
-ARR_SIDE = 1.35     # layout._cell: body ring 1.35 from the array diffusion (VBIAS li spine left,
-                    # VSS met1 spine right)
-ARR_END = 0.2       # layout._cell: body ring 0.2 beyond the outer VSS buses
-PTAP_NW = 0.2       # layout._cell/shapes: p-tap to n-well as drawn (rule diff/tap.11 >= 0.13)
+ARR_GAPM = fl.ARR_GAPM          # row B top to row A bottom (NS bus between the rows)
+ARR_VSS = fl.ARR_SRC            # source (VSS) bus outer edge beyond each row pair
+ARR_SIDE = layout.ARR_SIDE      # body ring to the array diffusion (VBIAS spine left, VSS right)
+ARR_END = layout.ARR_END        # body ring beyond the outer VSS buses
+PTAP_NW = fl.PTAP_NW            # p-tap to n-well as drawn (rule diff/tap.11: PTAP_NW_RULE)
 T_CLEAR = 0.3       # layout.shapes: device band to the T1 and T2 tap bars
-BUS_H = 0.32        # layout.shapes: met1 bus height (VSS: VSS_BUS_H)
-BUS_GAP = 0.28      # layout.shapes: gap between buses
+BUS_H = layout.BUS_H            # met1 bus height (VSS: VSS_BUS_H)
+BUS_GAP = layout.BUS_GAP        # gap between buses
 BUS_T2 = 0.3 + 0.145 - TAPW / 2   # layout.shapes: top bus 0.3 below T2's met1 (band centre +-0.145)
 PIN_STRIP = 0.5     # layout.shapes: per-cell met2 pins end 0.5 below the last bus
 SUB_CLEAR = 0.3     # layout.shapes: substrate ring 0.3 below the pins
-FINGERS_SPINE = 8   # layout.params: 16 units as 2 rows of 8 fingers; other counts keep 8 per row
+FINGERS_SPINE = 8   # 16 units as 2 rows of 8 fingers (spec unit.rows); other counts keep 8 per row
+# layout.frame: the band's met2 pads sit between the VBIAS drop (on the gate spine) and the
+# wide VSS drop (on the source spine); a shorter array widens the cell on the right
+VBIAS_X = layout.VBIAS_X
+VSS_DROP_X = sum(layout.VSS_SPINE) / 2
+VSS_DROP_HW = layout.VSS_DROP_HW
 
 # ---- kit rules (um), sky130A.tech unless noted; kit_mismatches() checks each one ----------
-NW_IN = 1.03        # nwell.5a: n-well overlaps the DNW edge 1.03 inside
-NW_OUT = 0.4        # nwell.5a: ... and 0.4 outside
-DNW_SP = 6.3        # dnwell.3: DNW to DNW spacing
-NW_W = 0.84         # nwell.1: n-well width (the strip that splits p-wells in one DNW)
+NW_IN = fl.NW_IN    # nwell.5a: n-well overlaps the DNW edge 1.03 inside
+NW_OUT = fl.NW_OUT  # nwell.5a: ... and 0.4 outside
+DNW_SP = fl.DNW_SP  # dnwell.3: DNW to DNW spacing
+DNW_W = fl.DNW_W    # dnwell.2: DNW width (the dnw_neighbour fault's minimal DNW)
+NW_W = fl.NW_W      # nwell.1: n-well width (the strip that splits p-wells in one DNW)
+NW_SP = fl.NW_SP    # nwell.2a: n-well spacing
+PTAP_NW_RULE = 0.13  # diff/tap.11: p-tap to n-well (drawn PTAP_NW)
 DIFF_SP = 0.27      # diff/tap.3: diffusion spacing
 POLY_SP = 0.21      # poly.2: poly spacing (neighbouring cells' device bands, gate pads)
 POLY_DIFF = 0.075   # poly.4: poly to diffusion
 NDIFF_NW = 0.34     # diff/tap.9: n-diffusion to n-well
 NW_PDIFF = 0.18     # diff/tap.8: n-well overlap of p-diffusion
 NW_NTAP = 0.18      # diff/tap.10: n-well overlap of n-tap
-MET2_W = 2 * layout.DW   # the spine's met2 drop width (0.2 >= met2.1 0.14)
+MET2_W = 2 * fl.DW  # the tile's met2 drop width (0.2 >= met2.1 0.14)
 MET2_SP = 0.14      # met2.2: metal2 spacing
 MET2_PITCH = MET2_W + MET2_SP
 LU_TAP = 15.0       # LU.2 / LU.2.1: n-diffusion within 15 um of a p-tap
 TG_W = 0.42         # diff/tap.2: minimum transistor width (the mux's min-size TGs)
 TG_L = 0.15         # poly.1a: minimum poly width (gate length of nfet_01v8 / pfet_01v8)
-GATE_PAD = 0.57     # layout._cell row(): poly bar / gate contacts reach 0.57 beyond the diffusion
+GATE_PAD = 0.57     # flow/layout.unit_array: poly bar / gate contacts reach 0.57 beyond the diffusion
 
 # ---- res_xhigh_po (ladder) ---------------------------------------------------------------
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # fixed-width variants _0p35 ... _5p73 (models)
@@ -102,6 +112,11 @@ UTIL = 0.7
 KIT_RULES = [   # (constant, kit file, regex whose group(1) is the value in the file's unit, scale)
     ("DNW_SP", "libs.tech/magic/sky130A.tech", r"spacing dnwell dnwell (\d+) .*dnwell\.3", 1e-3),
     ("NW_W", "libs.tech/magic/sky130A.tech", r"width allnwell (\d+) .*nwell\.1", 1e-3),
+    ("NW_SP", "libs.tech/magic/sky130A.tech", r"spacing allnwell allnwell (\d+) .*nwell\.2a", 1e-3),
+    ("DNW_W", "libs.tech/magic/sky130A.tech", r"width dnwell (\d+) .*dnwell\.2", 1e-3),
+    ("NW_IN", "libs.tech/magic/sky130A.tech", r"templayer dnwell_shrink dnwell\s+shrink (\d+)", 1e-3),
+    ("NW_OUT", "libs.tech/magic/sky130A.tech", r"templayer nwell_missing dnwell\s+grow (\d+)", 1e-3),
+    ("PTAP_NW_RULE", "libs.tech/magic/sky130A.tech", r"spacing \*psd allnwell (\d+) .*\s+.*diff/tap\.11", 1e-3),
     ("DIFF_SP", "libs.tech/magic/sky130A.tech",
      r"spacing alldifflv,var,varhvt,corenvar,corepvar,fomfill \\\s+alldifflv\S* (\d+)", 1e-3),
     ("POLY_SP", "libs.tech/magic/sky130A.tech", r"spacing allpoly,polyfill allpoly,polyfill (\d+)", 1e-3),
@@ -190,11 +205,21 @@ def _spec_devices() -> tuple:
 def _band(devices=None) -> dict:
     """One cell's cascode + switch band as layout._devices draws it: width from
     layout.band_geometry, height = NS sd + Lc + NC sd (cascode) with the switch column
-    (Ls, sd, Ls, sd) stacked on the shared NC region."""
+    (Ls, sd, Ls, sd) stacked on the shared NC region; `met2` the x span of its met2 pads."""
     cw, cl, sw, sl = devices or _spec_devices()
-    w = layout.band_geometry({"cas_w": cw, "sw_w": sw})["width"]
+    bg = layout.band_geometry({"cas_w": cw, "sw_w": sw})
     h = SD_BAND + sl + SD_BAND + max(cl, sl) + SD_BAND
-    return {"w": w, "h": h, "stack": TAPW + T_CLEAR + h + T_CLEAR + TAPW}
+    return {"w": bg["width"], "h": h, "stack": TAPW + T_CLEAR + h + T_CLEAR + TAPW,
+            "met2": bg["met2"][1] - bg["met2"][0]}
+
+
+def _band_widen(arr: dict, band: dict) -> float:
+    """Extra cell width (um) when the band's met2 pads do not fit between the VBIAS drop and
+    the VSS drop of an array of diffusion length xd (layout.frame moves the VSS spine, its
+    drop and the body ring right by the shortfall): 0 for arrays longer than ~8.1 um."""
+    room = arr["xd"] + VSS_DROP_X - VSS_DROP_HW - (VBIAS_X + fl.DW) - 2 * MET2_SP
+    short = band["met2"] - room
+    return math.ceil(round(short / fl.GRID, 6)) * fl.GRID if short > 0 else 0.0   # up to the grid
 
 
 def _route_h() -> float:
@@ -233,11 +258,13 @@ def _lu_strips(span: float) -> int:
     return max(0, math.ceil(span / (2 * LU_TAP)) - 1)
 
 
-def _tile(arr: dict) -> dict:
-    """A p-well tile: the array inside its body p-tap ring; the ring taps all four sides, so
-    LU strips (across the rows) are needed only when both sides exceed 2 LU_TAP."""
+def _tile(arr: dict, widen: float = 0.0) -> dict:
+    """A p-well tile: the array inside its body p-tap ring (widened on the right by `widen`,
+    _band_widen); the ring taps all four sides, so LU strips (across the rows) are needed
+    only when both sides exceed 2 LU_TAP."""
     strips = _lu_strips(arr["h"]) if min(arr["w"], arr["h"]) > 2 * LU_TAP else 0
-    return {"w": arr["w"] + 2 * TAPW, "h": arr["h"] + 2 * TAPW + strips * (TAPW + 2 * ARR_END),
+    # rounded to 1e-6 um: where the band sets the width it must not depend on xd's float noise
+    return {"w": round(arr["w"] + widen + 2 * TAPW, 6), "h": arr["h"] + 2 * TAPW + strips * (TAPW + 2 * ARR_END),
             "lu_strips": strips}
 
 
@@ -257,9 +284,12 @@ def unary_matrix(w: float, l: float, cells: int = 15, units: int = 16, dnw: str 
     """Area (um2) of the unary current-cell matrix, each cell's units in their own isolated
     p-well with a body p-tap ring.
 
-    dnw="own": every cell has its own DNW + n-well ring, cells DNW_SP apart (the spine pair).
+    dnw="own": every cell has its own DNW + n-well ring, cells DNW_SP apart (the issue-5
+    spine pair's floorplan; kept for the budget's comparison, no longer drawn).
     dnw="shared": all p-wells in one DNW, split by NW_W n-well strips (PTAP_NW to each body
-    ring), one n-well ring over the DNW edge. Per cell a cascode + switch band below the DNW;
+    ring), one n-well ring over the DNW edge: with tile_rows=1 and body_channel=False this is
+    the drawn row tile `dactrim_unary_row` (row_tile; tests/test_area.py holds pitch, width,
+    height and DNW to the generator). Per cell a cascode + switch band below the DNW;
     buses and pins as the spine; with body_channel one met2 track per cell runs in a channel
     under the buses to the mux bank at the matrix's end. tile_rows stacks the cells in rows
     (own: each row with its band; shared: at most 2, mirrored about the DNW's middle, the
@@ -269,7 +299,12 @@ def unary_matrix(w: float, l: float, cells: int = 15, units: int = 16, dnw: str 
     if cells < 1 or tile_rows < 1 or (dnw == "shared" and tile_rows > 2):
         raise ValueError(f"cells={cells}, tile_rows={tile_rows}: one shared DNW holds at most 2 rows")
     arr, band = _array(w, l, units, rows), _band(devices)
-    tile = _tile(arr)
+    # Corrected with the row tile: the model let a cell's band use its whole pitch, but the
+    # drawn cell's VBIAS and VSS drops run down beside the band, so an array shorter than the
+    # band's met2 span plus those drops (L < ~0.75 um at 8 fingers) widens the cell
+    # (layout.frame): +2.1 % matrix area at 0.65 um, +12.6 % at 0.5 um, none at 0.8 and up.
+    # That area lands in `wells`.
+    tile = _tile(arr, _band_widen(arr, band))
     cols = math.ceil(cells / tile_rows)
     below = DNW_MARGIN + band["stack"] + _route_h()
     chan = cols * MET2_PITCH if body_channel else 0.0
@@ -300,10 +335,11 @@ def unary_matrix(w: float, l: float, cells: int = 15, units: int = 16, dnw: str 
               "lu_strips": tile["lu_strips"]})
 
 
-def spine_pair(w: float = 1.0, l: float = 1.0, devices=None) -> dict:
-    """The drawn spine pair (layout.py): two cells, own DNW each, pins at the bottom edge."""
-    return unary_matrix(w, l, cells=2, units=16, dnw="own", rows=2, body_channel=False,
-                        devices=devices)
+def row_tile(w: float, l: float, cells: int = 3, units: int = 16, rows: int = 2, devices=None) -> dict:
+    """The drawn row tile (blocks/unary_cell/layout.py): `cells` cells in one DNW split by
+    n-well strips, pins at the bottom edge, no body channel."""
+    return unary_matrix(w, l, cells=cells, units=units, dnw="shared", rows=rows,
+                        body_channel=False, devices=devices)
 
 
 def binary_segment(w: float, l: float, units: int = 15, wells: int = 1, extra_units: int = 0,

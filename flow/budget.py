@@ -68,6 +68,17 @@ def design(sp, phys=None, **over) -> cm.Design:
     return centred(phys, d) if phys is not None else d
 
 
+def window(sp, phys=None) -> dict:
+    """The body window as the ladder realises it: tap 0 = VSS .. vtop, the spec's spacing
+    (nominal tap voltages at tt 27 C, what the resistor ratios fix), the bias replica on
+    ref_tap. The cell benches sweep 0 .. vtop and read the cell at these taps."""
+    phys = phys or cm.Physics(str(kit.pdk_dir()))
+    d = design(sp)
+    v = cm.tap_voltages(phys, d)
+    return {"vmin": 0.0, "vmax": d.vtop, "taps": [float(x) for x in v], "ref_tap": d.ref_tap,
+            "vref": float(v[d.ref_tap]), "spacing": d.spacing}
+
+
 # ------------------------------------------------------------------ evaluation
 def _dies(phys, d, n, seed, only=None):
     dies = cm.Dies(n, seed, d, phys)
@@ -291,7 +302,7 @@ def char_checks(phys, sp) -> dict:
             continue
         r = ok[-1]
         c = model.card(phys.kit_dir, k[0], k[1])
-        m = float(model.body_current(r["vb"], c, k[3], netlist.unit_junctions(k[0], units),
+        m = float(model.body_current(r["vb"], c, k[3], netlist.unit_junctions(k[0], units, int(sp.design["unit"]["rows"])),
                                      float(sp.char["vd"]["value"])))
         out["leak_ratio"][k] = r["i_body"] / m
     return out
@@ -302,7 +313,8 @@ def leak_at(phys, sp, d: cm.Design, temp: float) -> dict:
     leak.csv interpolated in log at the same voltage (per corner)."""
     units = int(sp.design["unit"]["count"])
     c = model.card(phys.kit_dir, *d.unary)
-    m = float(model.body_current(d.vtop, c, temp, netlist.unit_junctions(d.unary[0], units),
+    rows = int(sp.design["unit"]["rows"])
+    m = float(model.body_current(d.vtop, c, temp, netlist.unit_junctions(d.unary[0], units, rows),
                                  float(sp.char["vd"]["value"])))
     sim = {}
     table = cm.read_table("leak.csv")

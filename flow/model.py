@@ -161,6 +161,36 @@ def body_current(vb, c: dict, temp_c: float, junctions, vdrain: float):
     return i_src * np.expm1(vb / v) + i_drn * np.expm1((vb - vdrain) / v)
 
 
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+
+
+@lru_cache(maxsize=4)
+def diode_card(kit_dir: str, name: str = PW2DN) -> dict:
+    """IV parameters of a kit diode model (models_diodes.spice): js [A/um2], jsw [A/um],
+    n, xti, eg, gap1, gap2, tref."""
+    txt = (Path(kit_dir) / "libs.tech/combined/continuous/models_diodes.spice").read_text()
+    start = txt.index(f".subckt  {name} ")
+    body = txt[start:txt.index(".ends", start)]
+    kv = {k.lower(): float(v) for k, v in re.findall(r"\+\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", body, re.M)}
+    missing = {"js", "jsw", "n", "xti", "eg", "gap1", "gap2", "tref"} - set(kv)
+    if missing:
+        raise ValueError(f"{name}: no {sorted(missing)} in the kit's diode model")
+    return kv
+
+
+def diode_current(v, c: dict, area_um2: float, perim_um: float, temp_c: float):
+    """Junction current of a kit diode (anode - cathode voltage v), SPICE level-3 diode with
+    the band gap's temperature law Eg(T) = eg - gap1 T^2 / (T + gap2):
+    Is(T) = (js A + jsw P) exp((Eg(Tr)/Vt(Tr) - Eg(T)/Vt(T)) / n + xti/n ln(T/Tr))."""
+    t, tr = temp_c + 273.15, c["tref"] + 273.15
+
+    def eg(tk):
+        return c["eg"] - c["gap1"] * tk * tk / (tk + c["gap2"])
+    x = (eg(tr) / ut(c["tref"]) - eg(t) / ut(temp_c)) / c["n"] + c["xti"] / c["n"] * math.log(t / tr)
+    i_s = (c["js"] * area_um2 + c["jsw"] * perim_um) * math.exp(x)
+    return i_s * np.expm1(np.asarray(v, dtype=float) / (c["n"] * ut(temp_c)))
+
+
 @lru_cache(maxsize=8)
 def global_param(kit_dir: str, name: str) -> float:
     """A mismatch coefficient from the kit's global parameters (models_global.spice)."""

@@ -9,7 +9,7 @@ from . import ROOT
 
 BLOCKS = ROOT / "blocks"
 CELL = "dactrim_unary_cell"
-PAIR = "dactrim_unary_pair"
+ROW = "dactrim_unary_row"
 
 
 # Source/drain regions as layout.py draws them; the schematic carries the same geometry,
@@ -55,13 +55,13 @@ def device_kind(device: str, count: int) -> str:
     raise ValueError(f"no device {device!r} in {CELL} (XU0..XU{count - 1}, XC, XSP, XSN)")
 
 
-def junctions(device: str, w: float, count: int) -> tuple:
+def junctions(device: str, w: float, count: int, rows: int = UNIT_ROWS) -> tuple:
     """(source, drain) geometry of a cell device by instance name, as layout.py draws it:
     unit fingers XU<i> share inner regions; the cascode XC has two regions of its own; the
     switches XSP/XSN share their source region (NC) and own their drain (the output)."""
     kind = device_kind(device, count)
     if kind == "unit":
-        return unit_junctions(w, count)[int(device[2:])]
+        return unit_junctions(w, count, rows)[int(device[2:])]
     if kind == "cascode":
         return sd_geometry(w, SD_BAND), sd_geometry(w, SD_BAND)
     return sd_geometry(w, SD_BAND, 0.5), sd_geometry(w, SD_BAND)
@@ -73,6 +73,7 @@ def env(block: str) -> jinja2.Environment:
                            lstrip_blocks=True, keep_trailing_newline=True)
     e.globals["sd"] = sd_geometry
     e.globals["junctions"] = junctions
+    e.globals["sdband"] = SD_BAND
     return e
 
 
@@ -80,19 +81,29 @@ def _tag(x) -> str:
     return str(x).replace(".", "p")
 
 
-def pair_netlist(spec, unit_w_scale=(1.0, 1.0), device_scale: dict | None = None) -> str:
-    """The spine pair subckt. unit_w_scale scales each cell's unit-source W:
-    (1, 1) is the design; any other value is a planted fault and gives that
-    cell its own subckt name so the nominal cell keeps the canonical one.
+def row_ports(n: int) -> list[str]:
+    """Port order of the row tile (layout pins, LVS, benches)."""
+    return (["OUTP", "OUTN"] + [f"SW{s}{i}" for i in range(n) for s in "PN"] + ["VBIAS", "VCAS"]
+            + [f"B{i}" for i in range(n)] + ["VSS", "VDNW", "VSUB"])
+
+
+def row_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> str:
+    """The row tile subckt (spec design.tile.cells cells). unit_w_scale scales each cell's
+    unit-source W (None: all 1, the design); any other value is a planted fault and gives
+    that cell its own subckt name so the nominal cell keeps the canonical one.
 
     device_scale plants a fault on one single device (LVS property tests):
-    {"cell": 0|1, "device": "XU3"|"XC"|"XSP"|"XSN", "w": factor, "l": factor, "m": count}
+    {"cell": i, "device": "XU3"|"XC"|"XSP"|"XSN", "w": factor, "l": factor, "m": count}
     (w, l default 1, m default 1 = not written). That cell gets its own subckt name
     ending in the device and its factors."""
     d = spec.design
-    if device_scale is not None and int(device_scale["cell"]) not in range(len(unit_w_scale)):
-        raise ValueError(f"device_scale: cell {device_scale['cell']!r} not in 0..{len(unit_w_scale) - 1}")
-    cells, pair = [], []
+    n = int(d["tile"]["cells"])
+    unit_w_scale = tuple(float(x) for x in (unit_w_scale or (1.0,) * n))
+    if len(unit_w_scale) != n:
+        raise ValueError(f"unit_w_scale: {len(unit_w_scale)} factors for a row of {n} cells")
+    if device_scale is not None and int(device_scale["cell"]) not in range(n):
+        raise ValueError(f"device_scale: cell {device_scale['cell']!r} not in 0..{n - 1}")
+    cells, row = [], []
     for i, s in enumerate(unit_w_scale):
         name = CELL if s == 1.0 else f"{CELL}_w{_tag(s)}"
         dev = {}
@@ -117,13 +128,14 @@ def pair_netlist(spec, unit_w_scale=(1.0, 1.0), device_scale: dict | None = None
                 name += f"_{ds['device'].lower()}{suffix}"
         if name not in [c["name"] for c in cells]:
             cells.append({"name": name, "unit_w": round(d["unit"]["w"] * s, 4), "dev": dev})
-        pair.append([c["name"] for c in cells].index(name))
+        row.append([c["name"] for c in cells].index(name))
     return env("unary_cell").get_template(f"{CELL}.spice.j2").render(
-        cells=cells, pair=pair, unit=d["unit"], cascode=d["cascode"], switch=d["switch"])
+        cells=cells, row=row, top=ROW, ports=row_ports(n), unit=d["unit"], cascode=d["cascode"],
+        switch=d["switch"])
 
 
-def write_pair(spec, path: Path, **kw) -> Path:
+def write_row(spec, path: Path, **kw) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(pair_netlist(spec, **kw))
+    path.write_text(row_netlist(spec, **kw))
     return path

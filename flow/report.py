@@ -133,7 +133,7 @@ def datasheet(out_dir: Path, spec, verdicts: list[dict], predicted: dict | None 
         md.append(f"| {r.id} | {r.quantity} | {cond(r)} | {side} {raw[r.id]['user']:g} {r.unit} | "
                   f"{r.limit_text()} | {v.get('status', 'unmeasured')} | {fmt(v.get('value'), r.unit)} | "
                   f"{fmt(p[0], r.unit) + ' (' + p[1] + ')' if p else '-'} | {raw[r.id]['freeze']} |")
-    for kind, head in (("target", "Design targets set by the M1 budget"), ("spine", "Spine cell pair (signed off)"),
+    for kind, head in (("target", "Design targets set by the M1 budget"), ("spine", "Spine: the unary cell row tile (signed off)"),
                        ("model", "M1 model rows"), ("stretch", "Stretch (measured, gates nothing)")):
         rows = [r for r in spec.rows.values() if r.kind == kind]
         if not rows:

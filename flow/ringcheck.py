@@ -3,9 +3,17 @@
     check(gds, top_cell, bodies=("B0", "B1"), substrate="VSUB", ring_pin="VDNW")
         -> dict(count, violations, wells, rings)
 
+bodies: every body pin of the layout (the row tile: spec.bodies(), B0 .. B<N-1>); each
+must sit on its own isolated p-well, every isolated p-well on exactly one of them.
+
 An isolated p-well is one connected region of (DNW minus n-well), n-well merged first
 (Magic writes a ring as separate boxes). An n-well ring is a merged n-well polygon on
-DNW that is not an island inside a p-well. Pins are the label texts of the layout.
+DNW that is not an island inside a p-well. Several p-wells may share one DNW: n-well
+strips that join the ring split it, and the ring and its strips merge into one polygon
+with one hole per p-well; a p-well inside any hole of it is closed in. A strip with a gap
+(or one that stops short of the ring) leaves one p-well where two were meant: its two
+body pins then land on one net (shared), which is how the check sees it. Pins are the
+label texts of the layout.
 
 Connectivity is a flat KLayout LayoutToNetlist of: p-well - p-tap (tap & psdm);
 DNW - n-well - n-tap (tap & nsdm); p-tap / n-tap - licon - li - mcon - met1 - via - met2
@@ -20,7 +28,7 @@ Each failure is one line "<kind>: ...":
 
   ring    a p-well region reaches the DNW boundary (a ring gap, or a ring that does not
           straddle the DNW edge, joins it to the substrate) or no merged n-well polygon
-          has a hole that holds it (the ring is not a closed loop)
+          has a hole that holds it (the ring, with its strips, is not a closed loop)
   ptap    a p-well region holds no p-tap
   ntap    an n-well ring holds no n-tap
   (ring, ptap and ntap are geometric; the kinds below are decided by connectivity,
@@ -322,7 +330,7 @@ def check(gds, top_cell: str, bodies=("B0", "B1"), substrate: str = "VSUB",
     return {"count": len(violations), "violations": violations, "wells": wells, "rings": rings}
 
 
-if __name__ == "__main__":  # python -m flow.ringcheck GDS TOP [BODY ...]
+if __name__ == "__main__":  # python -m flow.ringcheck GDS TOP [BODY ...] (default B0 B1)
     import json
     import sys
 

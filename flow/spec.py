@@ -20,7 +20,7 @@ TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "sign
 CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "leak_temp"}
 ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
-DESIGN_KEYS = {"unit", "cascode", "switch", "bias", "window", "pwell", "trim"}
+DESIGN_KEYS = {"unit", "tile", "cascode", "switch", "bias", "window", "pwell", "trim"}
 SIGNOFF_KEYS = {"lvs_tolerance"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
 # dac: the full subsystem (not built yet)
@@ -127,12 +127,17 @@ class Spec:
         return int(self.raw["design"]["trim"]["taps"])
 
     def window(self) -> tuple[float, float, int]:
-        w = self.raw["design"]["window"]
-        return float(w["vmin"]["value"]), float(w["vmax"]["value"]), int(w["points"])
+        """(vmin, vmax, points) of the benches' body sweep: the DAC's window, VSS .. vtop
+        (dac.window). Its taps and the reference tap's voltage come from the M1 model
+        (flow/budget.window), not from here."""
+        return 0.0, float(self.raw["dac"]["window"]["vtop"]), int(self.raw["design"]["window"]["points"])
 
-    def vref(self) -> float:
-        """Body voltage of the bias replica: the window's nominal (reference) tap."""
-        return float(self.raw["design"]["window"]["vref"]["value"])
+    def cells(self) -> int:
+        """Unary cells in the drawn row tile."""
+        return int(self.raw["design"]["tile"]["cells"])
+
+    def bodies(self) -> tuple:
+        return tuple(f"B{i}" for i in range(self.cells()))
 
 
 def _fail(path, key, msg):
@@ -164,12 +169,23 @@ def _check_design(path, d):
         if k not in d:
             _fail(path, f"design.{k}", "missing")
     for dev in ("unit", "cascode", "switch"):
-        need = {"w", "l"} | ({"count"} if dev == "unit" else set())
+        need = {"w", "l"} | ({"count", "rows"} if dev == "unit" else set())
         if set(d[dev]) != need:
             _fail(path, f"design.{dev}", f"expected keys {sorted(need)}")
         for k in need:
             if _num(path, f"design.{dev}.{k}", d[dev][k]) <= 0:
                 _fail(path, f"design.{dev}.{k}", "must be > 0")
+    u = d["unit"]
+    for k in ("count", "rows"):
+        if not isinstance(u[k], int) or isinstance(u[k], bool):
+            _fail(path, f"design.unit.{k}", "a whole number")
+    if u["count"] % u["rows"] or (u["count"] // u["rows"]) % 2:
+        _fail(path, "design.unit", f"{u['count']} units do not make {u['rows']} rows of an even finger count")
+    t = d["tile"]
+    if not isinstance(t, dict) or set(t) != {"cells"}:
+        _fail(path, "design.tile", "expected keys cells")
+    if not isinstance(t["cells"], int) or isinstance(t["cells"], bool) or t["cells"] < 2:
+        _fail(path, "design.tile.cells", "a whole number >= 2 (a row shares its DNW)")
     pw = d["pwell"]
     if not isinstance(pw, dict) or set(pw) != {"area", "perim"}:
         _fail(path, "design.pwell", "expected keys area, perim")
@@ -178,21 +194,10 @@ def _check_design(path, d):
     for k, node in d["bias"].items():
         _check_quantity(path, f"design.bias.{k}", node)
     w = d["window"]
-    if set(w) != {"vmin", "vmax", "vref", "points"}:
-        _fail(path, "design.window", "expected keys vmin, vmax, vref, points")
-    for k in ("vmin", "vmax", "vref"):
-        _check_quantity(path, f"design.window.{k}", w[k])
-    lo, hi, ref = (float(w[k]["value"]) for k in ("vmin", "vmax", "vref"))
-    # the unit sources sit at VSS and the block has no node below it (issue 6)
-    if lo != 0.0:
-        _fail(path, "design.window.vmin", "the window starts at VSS (0 V): no node below VSS")
-    if not lo < ref < hi:
-        _fail(path, "design.window", "vmin < vref < vmax required (the cell trims both ways from vref)")
+    if not isinstance(w, dict) or set(w) != {"points"}:
+        _fail(path, "design.window", "expected keys points (the window itself is dac.window)")
     if not isinstance(w["points"], int) or isinstance(w["points"], bool) or w["points"] < 3:
         _fail(path, "design.window.points", "a whole number >= 3")
-    pos = (ref - lo) / (hi - lo) * (w["points"] - 1)
-    if abs(pos - round(pos)) > 1e-6:
-        _fail(path, "design.window.points", f"vref {ref:g} V must be a point of the {w['points']}-point sweep")
     t = d["trim"]
     if not isinstance(t, dict) or set(t) != {"taps"}:
         _fail(path, "design.trim", "expected keys taps")
@@ -274,8 +279,8 @@ def _check_dac(path, d, sizes, taps):
     w = d["window"]
     if not isinstance(w, dict) or set(w) != {"vtop", "ref_tap", "spacing"}:
         _fail(path, "dac.window", "expected keys vtop, ref_tap, spacing")
-    if not 0.0 < _num(path, "dac.window.vtop", w["vtop"]) < 0.3:
-        _fail(path, "dac.window.vtop", "0 < vtop < 0.3 V (forward bias above ~0.3 V leaks past row 5)")
+    if not 0.0 < _num(path, "dac.window.vtop", w["vtop"]) <= 0.4:
+        _fail(path, "dac.window.vtop", "0 < vtop <= 0.4 V (a forward bias past ~0.35 V leaks past row 5)")
     if not isinstance(w["ref_tap"], int) or not 0 < w["ref_tap"] < taps - 1:
         _fail(path, "dac.window.ref_tap", f"a tap strictly inside 0..{taps - 1}")
     if w["spacing"] not in ("even_current", "even_voltage"):
@@ -346,6 +351,10 @@ def load(path: Path | str | None = None) -> Spec:
     _check_char(path, raw["characterisation"], corners)
     # sizes are held against the characterisation tables by the model (a one-line CharError)
     _check_dac(path, raw["dac"], None, int(raw["design"]["trim"]["taps"]))
+    # the drawn cell is the M1 size: one size in every view
+    u, du = raw["design"]["unit"], raw["dac"]["unary"]
+    if [float(u["w"]), float(u["l"])] != [float(x) for x in du]:
+        _fail(path, "design.unit", f"W, L {u['w']:g}, {u['l']:g} differ from dac.unary {du}: the cell is drawn at the M1 size")
 
     _counts(path, "montecarlo", raw["montecarlo"], ("count", "seed"))
 

@@ -24,31 +24,34 @@ constants:
 # Design knobs of the unary cell (sizes in um). The same values feed the
 # netlist template, the layout generator, the benches and the numpy model.
 design:
-  unit: {w: 1.0, l: 1.0, count: 16}        # unit sources per MSB cell (16 x I_LSB)
+  # the M1 size (= dac.unary, checked): 16 units per MSB cell (16 x I_LSB), drawn as
+  # `rows` rows of count/rows fingers with shared S/D. W/L = 1 as before, so the unit's
+  # current density, VGS and VDSAT stay those the cascode and switches were sized for.
+  unit: {w: 0.8, l: 0.8, count: 16, rows: 2}
+  # the tile: `cells` unary cells in a row, their p-wells in one deep n-well split by
+  # n-well strips (M1: the shared DNW); the matrix is this row with 15 cells
+  tile: {cells: 3}
   cascode: {w: 4.0, l: 0.5}
   switch: {w: 2.0, l: 0.15}
   bias:
-    i_cell: {value: 32.0e-6, unit: A}      # 16 * I_LSB, fed to the bench's reference diode
+    i_cell: {value: 32.0e-6, unit: A}      # 16 * I_LSB: the cell's target
     vcas: {value: 1.2, unit: V}            # unit-source VDS ~0.34 V > VDSAT ~0.13 V
     vout: {value: 1.2, unit: V}            # output compliance node held by the bench
     vsw_hi: {value: 1.8, unit: V}
     vsw_lo: {value: 0.0, unit: V}          # steering gate low level (a driver that fails to reach it leaks)
     vdnw: {value: 1.8, unit: V}            # deep n-well / n-well ring bias
-  # Body trim window of the spine pair: from VSS (no node below VSS, issue 6) up, with the
-  # bias replica's p-well at vref, so the cell trims both ways from its nominal. The span
-  # (0.2 V, 16 taps 13.3 mV apart) is the one issue 5 signed off; the DAC's own window
-  # (dac.window, M1) is narrower and the resized cell adopts it (M1 proof issue). At the
-  # forward end (+0.2 V absolute) and 85 C the drawn junctions pass ~1 nA; 1 % I_LSB is
-  # crossed between +0.33 V (16.4 nA) and +0.34 V (21.0 nA) (fault cases).
   # isolated p-well of one cell as drawn (feeds the bench-only p-well/DNW diode;
   # the layout test holds it against the generated GDS)
-  pwell: {area: {value: 100.8, unit: um2}, perim: {value: 43.0, unit: um}}
-  window: {vmin: {value: 0.0, unit: V}, vmax: {value: 0.2, unit: V}, vref: {value: 0.1, unit: V}, points: 21}
-  # taps of the per-cell 16:1 trim mux (mission): the window's smallest trim step is
-  # the smallest local slope of I(Vb)/I(0) times (vmax - vmin) / (taps - 1)
+  pwell: {area: {value: 84.57, unit: um2}, perim: {value: 39.02, unit: um}}
+  # Body trim window: the DAC's (dac.window): tap 0 = VSS .. vtop, 16 taps at even steps of
+  # cell current (tt 27 C), the bias replica's p-well on tap ref_tap, so a cell trims both
+  # ways with no node below VSS. The benches sweep it in `points` (1 mV) and read the taps.
+  window: {points: 67}
+  # taps of the per-cell 16:1 trim mux (mission)
   trim: {taps: 16}
 
-montecarlo: {count: 30, seed: 1}
+# Monte Carlo of the row: `count` row instances (3 cells each: 60 cells), one fixed seed
+montecarlo: {count: 20, seed: 1}
 
 # Unit-size characterisation for M1 (make char; tables in blocks/unary_cell/char/).
 # One nfet_01v8 unit at I_LSB, drain held at the cell's unit-source VDS, from
@@ -131,18 +134,23 @@ rows:
      corners: [tt, ss, ff], temps: [27], mc: false}
   - {id: cal_time, bench: dac, kind: stretch, quantity: "calibration time", unit: s, max: 1.0e-3,
      corners: [tt], temps: [27], mc: false}
-  # ---- spine: the body-trimmed unary cell pair -------------------------------
+  # ---- spine: the unary cell at the M1 size, drawn as a row tile --------------
   # Each limit has its reason here; tests/test_limits.py re-derives every one of them
   # from the constants, the window, the taps, the kit card and the Monte Carlo count.
-  # trim step: 16 taps over the window; its smallest step, measured by the main job,
-  # is 2.83 % of a cell (ss 85 C, the reverse end).
+  # trim step: 16 taps at even cell-current steps (tt 27 C) over the 66 mV window; its
+  # smallest step, measured by the main job, is 1.10 % of a cell (ss 85 C).
   #
-  # row 3 of the user's table, measured on the spine pair
+  # row 3 of the user's table, measured on the row tile's cells
   - {id: cell_trim_ratio, bench: mc, kind: spine, quantity: "cell trim range (min side) / MC sigma of cell error",
      unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true}
   # the window must take the cell from its zero-bias current to 16 I_LSB, both ways
   - {id: cell_trim_reach, bench: dc, kind: spine, quantity: "margin to reach 16 I_LSB inside the window, % of target",
      unit: '%', min: 0.0, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the cell at the reference tap against its target 16 I_LSB: the bias replica's
+  # systematic error. The budget carries each gate line's mirror error as 0.5 % rms
+  # (dac.mirror_sigma); a systematic error may take no more than that whole allowance
+  - {id: cell_nominal_err, bench: dc, kind: spine, quantity: "|cell current at the reference tap / 16 I_LSB - 1|",
+     unit: '%', max: 0.5, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # row 5 of the user's table (1 % of I_LSB at 85 C), measured on the spine cell
   - {id: cell_leak, bench: dc, kind: spine, quantity: "body current at window forward end, 85 C",
      unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false}
@@ -155,25 +163,31 @@ rows:
   # one is covered by planning range / sigma >= 3 / 0.8 = 3.75 instead of 3
   - {id: model_trim_err, bench: dc, kind: spine, quantity: "numpy vs ngspice trim curve, worst error / trim deviation",
      unit: ratio, max: 0.2, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
-  # leakage sets the window's forward end: a ratio r moves the voltage where the model
-  # reaches the limit by NJS Ut ln r (NJS 1.29, 39.9 mV at 85 C); within half a tap
-  # spacing (6.7 mV) r lies in exp(+-6.7/39.9) = 0.846 .. 1.182, taken inward
+  # the model places the window's forward end against row 5 and the ladder (m1_leak): a
+  # ratio r moves the voltage where the model reaches a limit by NJS Ut ln r (NJS 1.29,
+  # 39.9 mV at 85 C); within half the narrowest tap spacing (4.13 mV at the top, the 66 mV
+  # window of issue 7) r lies in exp(+-2.07/39.9) = 0.949 .. 1.053, taken inward. The
+  # model holds the p-well/DNW junction too (reverse biased, a fifth of the current here)
   - {id: model_leak_ratio, bench: dc, kind: spine, quantity: "body current at window forward end / numpy junction model",
-     unit: ratio, min: 0.85, max: 1.18, corners: [tt, ss, ff], temps: [85], mc: false}
-  # the model being exact, a sigma estimated from 2 x 30 = 60 cells lies in the 99.7 %
+     unit: ratio, min: 0.95, max: 1.05, corners: [tt, ss, ff], temps: [85], mc: false}
+  # the model being exact, a sigma estimated from 20 x 3 = 60 cells lies in the 99.7 %
   # chi-square interval sqrt(chi2(59)/59) = 0.732 .. 1.282, taken outward
   - {id: model_sigma_ratio, bench: mc, kind: spine, quantity: "MC sigma / numpy Pelgrom sigma",
      unit: ratio, min: 0.73, max: 1.29, corners: [tt, ss, ff], temps: [27], mc: true}
-  # the drawn cell's parasitics (source contacts and the VSS return, absent from the
-  # schematic; R and C extracted) may shift its current by half a trim step (1.41 %): the
-  # code a cell needs then moves by at most one. Worst at -40 C, where gm/Id is highest.
-  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) vs schematic cell current over the window, worst error",
-     unit: '%', max: 1.4, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the drawn row's parasitics (R and C extracted) split in two. Common to every cell:
+  # each unit's source contacts (~1.1 % at -40 C); a replica drawn from the same unit has
+  # the same, so the gate line carries it and the cells stay at target; with the bench's
+  # undrawn replica it is held by cell_trim_reach and cell_trim_ratio on the extracted
+  # netlist. Cell to cell (the VSS return, the drawing around each cell): it moves the
+  # cells' codes against each other and may take half the smallest trim step (0.55 %):
+  # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest.
+  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the row's mean",
+     unit: '%', max: 0.55, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # the schematic carries the drawn source/drain geometry (flow/netlist.py), so the
   # extracted body current may differ only by what the drawing adds: within half a tap
-  # spacing of the leakage-limit voltage, as for the model (0.85 .. 1.18)
+  # spacing of the limit voltage, as for the model (0.95 .. 1.05)
   - {id: post_leak_ratio, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic body current at window forward end, 85 C",
-     unit: ratio, min: 0.85, max: 1.18, corners: [tt, ss, ff], temps: [85], mc: false}
+     unit: ratio, min: 0.95, max: 1.05, corners: [tt, ss, ff], temps: [85], mc: false}
   # ---- M1: the budget model (make model; flow/budget.py) -------------------
   # rows 1 to 3 at the model yield the issue asks for, at every corner and temperature
   - {id: m1_yield, bench: model, kind: model, quantity: "model yield: |INL|, |DNL| <= 0.5 LSB, no cell outside the window (calibrated at 27 C)",
@@ -204,7 +218,9 @@ rows:
   # as model_trim_err: a range 20 % short is covered by planning the window with margin
   - {id: m1_char_trim, bench: model, kind: model, quantity: "numpy vs ngspice unit trim curve, worst error / deviation, every size",
      unit: ratio, max: 0.2, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
-  # as model_leak_ratio: within half a tap spacing of the leakage-limit voltage
+  # the junction model behind m1_leak, every size: m1_leak's 1e-10 A sits 1.4x under the
+  # ladder's 1.4e-10 A, so a model that reads low by up to 1.18x still keeps the truth under
+  # it; the band is that, symmetric in log (0.85 .. 1.18)
   - {id: m1_char_leak, bench: model, kind: model, quantity: "ngspice / numpy forward body current of a cell, 85 C, every size",
      unit: ratio, min: 0.85, max: 1.18, corners: [tt, ss, ff], temps: [85], mc: false}
   # the model's statistics against closed-form hand analysis: within a third either way,

@@ -91,4 +91,4 @@ def signoff(spec):
 def sch(signoff):
     """Schematic DC benches at every condition the rows name, and the Monte Carlo."""
     return {"dc": signoff["dc"], "mc": signoff["mc"], "figs": signoff["figs"], "det": signoff["det"],
-            "netlist": signoff["report"].parent / "sch" / f"{netlist.PAIR}.spice"}
+            "netlist": signoff["report"].parent / "sch" / f"{netlist.ROW}.spice"}

@@ -1,4 +1,4 @@
-"""The area model (flow/area.py): anchored on the drawn spine pair, monotone, a factor-of-2
+"""The area model (flow/area.py): anchored on the drawn row tile, monotone, a factor-of-2
 guard on the gate term, and every kit rule and standard-cell size it uses re-read from the
 kit where it lies. Writes nothing except the Magic ladder check (under DACTRIM_TEST_BUILD)."""
 import re
@@ -9,13 +9,13 @@ from conftest import run_dir
 from flow import area, kit
 from blocks.unary_cell import layout
 
-DRAWN_PAIR_UM2 = 807.0   # README: pair bounding box 41.74 x 19.33
+DRAWN_ROW_UM2 = 849.4   # README: tile bounding box 44.87 x 18.93 (3 cells, W = L = 0.8)
 
 
-def _design(w, l):
+def _design(w, l, cells=3):
     cw, cl, sw, sl = area._spec_devices()
-    return {"unit": {"w": w, "l": l, "count": 16}, "cascode": {"w": cw, "l": cl},
-            "switch": {"w": sw, "l": sl}}
+    return {"unit": {"w": w, "l": l, "count": 16, "rows": 2}, "tile": {"cells": cells},
+            "cascode": {"w": cw, "l": cl}, "switch": {"w": sw, "l": sl}}
 
 
 def _need(rel):
@@ -25,31 +25,67 @@ def _need(rel):
         pytest.skip(str(e))
 
 
-def test_spine_anchor(spec):
-    """spine_pair(1, 1) within 10 % of the generator's bounding box and of the README's 807."""
+def test_row_anchor(spec):
+    """The shared-DNW model at the spec's size and cell count against the drawn tile: pitch,
+    width, height, area per cell and DNW within 1 % (the issue asks 10 %), and the README's
+    drawn 849.4 um2."""
+    d = spec.design
     drawn = layout.info(spec)
-    model = area.spine_pair(spec.design["unit"]["w"], spec.design["unit"]["l"])
-    assert model["total"] == pytest.approx(drawn["pair_area_um2"], rel=0.10)
-    assert area.spine_pair(1.0, 1.0)["total"] == pytest.approx(DRAWN_PAIR_UM2, rel=0.10)
+    model = area.unary_matrix(d["unit"]["w"], d["unit"]["l"], cells=spec.cells(), units=d["unit"]["count"],
+                              dnw="shared", rows=d["unit"]["rows"], body_channel=False)
+    dims = model["dims"]
+    for got, want in ((dims["pitch"], drawn["cell_pitch"]), (dims["w"], drawn["tile_w"]),
+                      (dims["h"], drawn["tile_h"]), (model["total"] / spec.cells(), drawn["area_per_cell_um2"]),
+                      (dims["pitch"] * dims["h"], drawn["incr_area_per_cell_um2"]),
+                      (dims["dnw"][0], drawn["dnw_w"]), (dims["dnw"][1], drawn["dnw_h"])):
+        assert got == pytest.approx(want, rel=0.01)
+        assert got == pytest.approx(want, rel=0.10)
+    assert model["gate"] == pytest.approx(drawn["gate_area_um2"])
+    assert area.row_tile(0.8, 0.8, 3)["total"] == pytest.approx(DRAWN_ROW_UM2, rel=0.01)
 
 
-@pytest.mark.parametrize("w,l", [(1.0, 1.0), (1.5, 1.5), (2.0, 2.0), (4.0, 4.0), (0.8, 1.2),
-                                 (0.5, 1.0), (1.0, 0.8)])
-def test_spine_dims_follow_generator(w, l):
-    """The model rebuilds the generator's pitches: width, height within 1 % at any size it draws."""
-    info = layout.shapes(layout.params(_design(w, l))).info
-    dims = area.spine_pair(w, l)["dims"]
-    assert dims["w"] == pytest.approx(info["pair_w"], rel=0.01)
-    assert dims["h"] == pytest.approx(info["pair_h"], rel=0.01)
+@pytest.mark.parametrize("n", [2, 3, 15])
+@pytest.mark.parametrize("w,l", [(0.8, 0.8), (1.0, 1.0), (1.5, 1.5), (2.0, 2.0), (4.0, 4.0), (0.8, 1.2),
+                                 (0.5, 1.0), (1.0, 0.8), (0.65, 0.65), (0.42, 0.42)])
+def test_row_dims_follow_generator(w, l, n):
+    """The model rebuilds the generator's pitches at any size it draws (also where a short
+    array widens the cell for the device band: 0.65, 0.42) and any cell count: pitch, width,
+    height and DNW within 1 %."""
+    info = layout.shapes(layout.params(_design(w, l, n))).info
+    dims = area.row_tile(w, l, n)["dims"]
+    assert dims["pitch"] == pytest.approx(info["cell_pitch"], rel=0.01)
+    assert dims["w"] == pytest.approx(info["tile_w"], rel=0.01)
+    assert dims["h"] == pytest.approx(info["tile_h"], rel=0.01)
     assert dims["dnw"][0] == pytest.approx(info["dnw_w"], rel=0.01)
     assert dims["dnw"][1] == pytest.approx(info["dnw_h"], rel=0.01)
+    assert dims["array"][1] == pytest.approx(info["array"][1], rel=0.01)
+
+
+def test_own_dnw_costs_the_dnw_gap_per_cell():
+    """The own-DNW variant (no longer drawn; the budget compares it) differs from the drawn
+    row only in what separates two p-wells: DNW_SP plus two ring overlaps and p-tap spacings,
+    instead of one strip and its two p-tap spacings."""
+    own, shared = area.unary_matrix(0.8, 0.8, cells=3, dnw="own", body_channel=False), area.row_tile(0.8, 0.8, 3)
+    sep_own = area.DNW_SP + 2 * (area.NW_IN + area.PTAP_NW)
+    sep_shared = 2 * area.PTAP_NW + area.NW_W
+    assert own["dims"]["pitch"] - shared["dims"]["pitch"] == pytest.approx(sep_own - sep_shared)
+    assert own["dims"]["h"] == pytest.approx(shared["dims"]["h"])
+
+
+def test_drawn_rules_are_the_kits():
+    """What the drawing relies on, as drawn (flow/layout.py) against the kit's numbers
+    (test_kit_rules_match_the_kit re-reads those): strip at the nwell.1 minimum, p-tap to
+    n-well at least diff/tap.11, the ring's overlaps those of nwell.5a."""
+    from flow import layout as fl
+    assert fl.NW_W == area.NW_W and fl.PTAP_NW >= area.PTAP_NW_RULE
+    assert (fl.NW_IN, fl.NW_OUT, fl.DNW_SP, fl.DNW_W) == (area.NW_IN, area.NW_OUT, area.DNW_SP, area.DNW_W)
 
 
 def test_gate_term_factor_of_two_guard():
     """15 cells x 16 units at W = L = 1 um: 240 um2 of gate, whatever the wells."""
     for dnw in ("shared", "own"):
         assert area.unary_matrix(1.0, 1.0, dnw=dnw)["gate"] == pytest.approx(240.0, rel=0.01)
-    assert area.spine_pair(1.0, 1.0)["gate"] == pytest.approx(32.0, rel=0.01)
+    assert area.row_tile(1.0, 1.0, 2)["gate"] == pytest.approx(32.0, rel=0.01)
     assert area.untrimmed(1.0, 1.0)["gate"] == pytest.approx(255.0, rel=0.01)
     assert area.binary_segment(2.0, 2.0)["gate"] == pytest.approx(60.0, rel=0.01)
 
@@ -96,7 +132,7 @@ def test_untrimmed_grows_with_gate_area():
 
 def test_breakdowns_add_up():
     parts = ("gate", "array", "wells", "cascode_switch", "routing")
-    for d in (area.spine_pair(), area.unary_matrix(0.42, 0.42), area.unary_matrix(4, 4, dnw="own"),
+    for d in (area.row_tile(0.8, 0.8), area.row_tile(0.42, 0.42, 15), area.unary_matrix(0.42, 0.42), area.unary_matrix(4, 4, dnw="own"),
               area.unary_matrix(0.5, 0.5, tile_rows=2), area.unary_matrix(0.5, 0.5, dnw="own", tile_rows=3),
               area.untrimmed(4, 4), area.untrimmed(8, 8, units=1023, segments=(4, 6)),
               area.binary_segment(1.5, 1.5, wells=3, extra_units=16, extra_area_um2=50.0)):

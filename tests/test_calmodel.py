@@ -143,30 +143,19 @@ def test_missing_table_is_a_one_line_error(tmp_path):
         cm.UnitTable.load(tmp_path)
 
 
-# ---------------------------------------------------------------- anchored to the spine (W = L = 1)
-def test_model_matches_the_spine_trim_curves(phys, spec, sch):
-    """calmodel at the spine's size, from the committed one-point table, against the spine
-    DC bench's measured cell trim curves at every DC condition (same limit as model_trim_err),
-    both normalised at the spine's reference tap."""
-    from blocks.unary_cell import bench
-    u = spec.design["unit"]
-    assert (u["w"], u["l"]) == (1.0, 1.0)
-    for cond, f in sch["det"]["trim"].items():
-        corner, temp = cond.split()[0], float(cond.split()[1].rstrip("C"))
-        g = phys.geo(1.0, 1.0, corner, temp)
-        vb = np.array(f["vb"])
-        pred = g.current(0.0, vb, 0.0) / g.current(0.0, spec.vref(), 0.0)
-        for c in f["cells"]:
-            assert bench.model_error(c["ratio"], pred) <= spec.rows["model_trim_err"].max, cond
-
-
+# ---------------------------------------------------------------- anchored to the spine
+# (the trim curves: the spine's model_trim_err row runs this model point by point)
 def test_model_matches_the_spine_mc_sigma(phys, spec, sch):
-    """The numpy draw of a 16-unit W = L = 1 cell against the spine's 60-cell Monte Carlo,
+    """The numpy draw of a cell (Pelgrom draws through the EKV current, not the analytic
+    gm/Id sigma the row uses) against the spine's 60-cell Monte Carlo at the reference tap,
     inside the chi-square band of model_sigma_ratio."""
+    from blocks.unary_cell import bench
     rng = np.random.default_rng(7)
     row = spec.rows["model_sigma_ratio"]
+    u = spec.design["unit"]
+    vref = bench.window(spec)["vref"]
     for cond, m in sch["det"]["mc"].items():
         corner = cond.split()[0]
-        g = phys.geo(1.0, 1.0, corner, 27.0)
-        i = g.current(0.0, 0.0, rng.standard_normal((50_000, 16)) * g.sigma_vth).sum(axis=1)
+        g = phys.geo(u["w"], u["l"], corner, 27.0)
+        i = g.current(0.0, vref, rng.standard_normal((50_000, u["count"])) * g.sigma_vth).sum(axis=1)
         assert row.min <= m["sigma"] / (i.std() / i.mean()) <= row.max, cond

@@ -11,10 +11,11 @@ def test_schematic_fault(case):
     need_kit("ngspice")
     spec = spec_with(case.get("spec"), case["name"])
     d = run_dir(f"fault_{case['name']}")
-    net = netlist.write_pair(spec, d / f"{netlist.PAIR}.spice",
-                             unit_w_scale=tuple(case.get("netlist", {}).get("unit_w_scale", (1.0, 1.0))))
+    net = netlist.write_row(spec, d / f"{netlist.ROW}.spice",
+                             unit_w_scale=case.get("netlist", {}).get("unit_w_scale"))
     conds = [(c, float(t)) for c, t in case["conditions"]]
-    dc = bench.run_dc(spec, net, d / "dc", conditions=conds, workers=2)
+    dc = bench.run_dc(spec, net, d / "dc", conditions=conds, workers=2,
+                      replica_plain=case.get("bench", {}).get("replica") == "plain")
     figs, _ = bench.figures(spec, dc, {}, kit_dir=str(kit.pdk_dir()))
     got = {v["id"]: v for v in gates.judge(spec, figs)}
     for rid, want in case["expect"].items():

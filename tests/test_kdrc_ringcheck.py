@@ -10,6 +10,10 @@ the same way up to a met1 bar above both DNWs (VDNW); a met1 pad labelled VSUB o
 the DNWs. Each faulty variant moves one thing just past its limit (a cut missing, a bar
 or a label one 5 nm grid step off or onto a conductor) and must give exactly the
 intended violation kinds; the variant at the limit must stay clean.
+
+Row structure (the row tile's way, build_row): one DNW 30 x 10 with the same ring and two
+n-well strips 0.84 wide across its full height, which merge with the ring into one n-well
+with three holes: three isolated p-wells, each with its p-tap strapped to B0, B1, B2.
 """
 from __future__ import annotations
 
@@ -116,6 +120,55 @@ def default_labels(spacing=7.0):
 def with_label(text, x, y, ld=(68, 5), drop=()):
     """default_labels with `drop` texts removed and one label added."""
     return [lab for lab in default_labels() if lab[0] not in drop] + [(text, x, y, ld)]
+
+
+def build_row(name: str, *, gap=None, short=None, labels=None) -> Path:
+    """Write <test build>/<name>/row.gds (top cell 'row'): one DNW split into three p-wells
+    by two n-well strips (x 9.58..10.42 and 19.58..20.42). gap: width of a cut through strip
+    0 at mid-height; short: strip 0 stops this far below the ring's top arm (0: touching)."""
+    db = _db()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("row")
+
+    def box(ld, x1, y1, x2, y2):
+        top.shapes(ly.layer(*ld)).insert(db.DBox(x1, y1, x2, y2))
+
+    W, o, i = 30.0, RING_OUT, RING_IN
+    box((64, 18), 0, 0, W, DNW_H)
+    for b in ((-o, -o, W + o, i), (-o, DNW_H - i, W + o, DNW_H + o), (-o, i, i, DNW_H - i),
+              (W - i, i, W + o, DNW_H - i)):
+        box((64, 20), *b)
+    for k, xc in enumerate((10.0, 20.0)):
+        x1, x2 = xc - 0.42, xc + 0.42
+        if k == 0 and gap is not None:
+            box((64, 20), x1, 0, x2, DNW_H / 2 - gap / 2)
+            box((64, 20), x1, DNW_H / 2 + gap / 2, x2, DNW_H)
+        elif k == 0 and short is not None:
+            box((64, 20), x1, 0, x2, DNW_H - i - short)
+        else:
+            box((64, 20), x1, 0, x2, DNW_H)
+    box((65, 44), 2.0, DNW_H - 1.0, 2.5, DNW_H - 0.5)                    # n-tap in the top arm
+    box((93, 44), 1.875, DNW_H - 1.125, 2.625, DNW_H - 0.375)
+    for x0, y0, my1, my2 in ((2.0, DNW_H - 1.0, DNW_H - 1.0, DNW_H + 2.0),
+                             (3.0, 3.0, -3.0, 3.5), (13.0, 3.0, -3.0, 3.5), (23.0, 3.0, -3.0, 3.5)):
+        if y0 == 3.0:                                                     # p-tap in each p-well
+            box((65, 44), x0, y0, x0 + 0.5, y0 + 0.5)
+            box((94, 20), x0 - 0.125, y0 - 0.125, x0 + 0.625, y0 + 0.625)
+        box((66, 44), x0 + 0.165, y0 + 0.165, x0 + 0.335, y0 + 0.335)   # licon, li, mcon, met1
+        box((67, 20), x0, y0, x0 + 0.5, y0 + 0.5)
+        box((67, 44), x0 + 0.165, y0 + 0.165, x0 + 0.335, y0 + 0.335)
+        box((68, 20), x0, my1, x0 + 0.5, my2)
+    box((68, 20), -3.5, -3.0, -2.5, -2.5)                                 # VSUB pad
+    if labels is None:
+        labels = [("B0", 3.25, -2.75, (68, 5)), ("B1", 13.25, -2.75, (68, 5)),
+                  ("B2", 23.25, -2.75, (68, 5)), ("VSUB", -3.0, -2.75, (68, 5)),
+                  ("VDNW", 2.25, DNW_H + 1.75, (68, 5))]
+    for text, x, y, ld in labels:
+        top.shapes(ly.layer(*ld)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    gds = _run_dir(name) / "row.gds"
+    ly.write(str(gds))
+    return gds
 
 
 # ---------------------------------------------------------------- ring check
@@ -282,6 +335,60 @@ def test_ring_no_rings_at_all():
     assert _kinds(res) == ["ring", "ring"], res["violations"]
 
 
+ROW_BODIES = ("B0", "B1", "B2")
+
+
+def _row(gds, bodies=ROW_BODIES):
+    from flow import ringcheck
+    try:
+        return ringcheck.check(gds, "row", bodies=bodies)
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+
+
+def test_row_strips_split_one_dnw_into_closed_pwells():
+    # ring + strips: one n-well polygon with three holes, each p-well closed in by it
+    res = _row(build_row("row_good"))
+    assert res["count"] == 0, res["violations"]
+    assert [w["bodies"] for w in res["wells"]] == [["B0"], ["B1"], ["B2"]]
+    assert all(w["closed"] and w["ring_holes"] == 3 for w in res["wells"])
+    assert len(res["rings"]) == 1 and res["rings"][0]["pins"] == ["VDNW"]
+    # p-wells: 1.5 .. 9.58, 10.42 .. 19.58, 20.42 .. 28.5 by 1.5 .. 8.5
+    assert [w["area"] for w in res["wells"]] == pytest.approx([8.08 * 7, 9.16 * 7, 8.08 * 7])
+
+
+@pytest.mark.parametrize("gap", [1.0, STEP])
+def test_row_strip_gap_merges_two_pwells(gap):
+    # a cut through strip 0 (1 um, and the smallest one the grid allows): wells 0 and 1 are
+    # one p-well, still closed in by the ring, carrying two bodies
+    res = _row(build_row(f"row_strip_gap_{int(gap * 1000)}nm", gap=gap))
+    assert _kinds(res) == ["shared"], res["violations"]
+    assert "bodies B0, B1" in res["violations"][0]
+    assert len(res["wells"]) == 2 and all(w["closed"] for w in res["wells"])
+
+
+@pytest.mark.parametrize("short, clean", [(0.0, True), (STEP, False)])
+def test_row_strip_must_join_the_ring(short, clean):
+    # strip 0 touching the ring's top arm splits the wells; one grid step short, it does not
+    res = _row(build_row(f"row_strip_short_{int(short * 1000)}nm", short=short))
+    if clean:
+        assert res["count"] == 0, res["violations"]
+        assert len(res["wells"]) == 3
+    else:
+        assert _kinds(res) == ["shared"], res["violations"]
+        assert len(res["wells"]) == 2
+
+
+def test_row_every_body_is_checked():
+    # a body pin the caller names but the layout lacks, and a p-well whose body the caller
+    # leaves out, both fail: the check covers every p-well of the tile
+    res = _row(build_row("row_bodies"), bodies=("B0", "B1", "B2", "B3"))
+    assert _kinds(res) == ["body"] and "label B3 not found" in res["violations"][0]
+    res = _row(build_row("row_bodies_short"), bodies=("B0", "B1"))
+    assert _kinds(res) == ["body", "pin"], res["violations"]
+    assert all("pwell#2" in v for v in res["violations"]) and "B2" in res["violations"][1]
+
+
 def test_ring_missing_gds_raises():
     from flow import ringcheck
     with pytest.raises(FileNotFoundError):
@@ -311,7 +418,7 @@ def test_ring_unknown_top_cell_raises():
 def _kdrc(gds, name):
     from flow import kdrc
     try:
-        return kdrc.run(gds, "pair", _run_dir(name))
+        return kdrc.run(gds, "pair", _run_dir(name), threads=2)   # at most 3 cores
     except kit.KitMissing as e:
         pytest.skip(str(e))
 
@@ -354,7 +461,7 @@ def test_kdrc_missing_report_raises(monkeypatch):
     monkeypatch.setattr(kdrc, "command",
                         lambda g, t, r, **kw: real(g, t, elsewhere, **kw))
     with pytest.raises(kdrc.KdrcError, match="no report"):
-        kdrc.run(gds, "pair", run_dir)
+        kdrc.run(gds, "pair", run_dir, threads=2)
     # and an unparsable one
     bad = run_dir / "bad.lyrdb"
     bad.write_text("<report-database><items>")
@@ -367,7 +474,7 @@ def test_kdrc_unknown_top_cell_raises():
     gds = build_pair("kdrc_badtop", spacing=6.3)
     try:
         with pytest.raises(kdrc.KdrcError):
-            kdrc.run(gds, "no_such_cell", _run_dir("kdrc_badtop_run"))
+            kdrc.run(gds, "no_such_cell", _run_dir("kdrc_badtop_run"), threads=2)
     except kit.KitMissing as e:
         pytest.skip(str(e))
 

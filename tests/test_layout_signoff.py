@@ -1,21 +1,24 @@
-"""Layout sign-off of the spine pair and its planted faults: Magic drc(full), KLayout
-sky130A_mr.drc, the isolated-p-well ring check, extraction, Netgen LVS and the
-post-layout trim sweep. Cases come from tests/cases/layout_faults.yaml; each case is
-built once into build/tests/layout_<case>/ and each check runs only when asked for.
+"""Layout sign-off of the row tile (dactrim_unary_row) and its planted faults: Magic
+drc(full), KLayout sky130A_mr.drc, the isolated-p-well ring check, extraction, Netgen LVS
+against netlist.write_row and the post-layout trim sweep. Cases come from
+tests/cases/layout_faults.yaml; each case is built once into <test build>/layout_<case>/
+and each check runs only when asked for. The generator's own behaviour (knobs, any cell
+count, pins, measured figures) is tested without the kit below.
 """
 from __future__ import annotations
 
 import re
+from collections import Counter
 
 import pytest
 
-from conftest import load_cases, need_kit, run_dir, spec_with
+from conftest import deep_merge, load_cases, need_kit, run_dir, spec_with
 from blocks.unary_cell import bench, layout
-from flow import gates, kit, netlist
+from flow import gates, kit, layout as fl, netlist
 
-TOP = netlist.PAIR
-BODIES = ("B0", "B1")
+TOP = layout.TOP
 CASES = {c["name"]: c for c in load_cases("layout_faults.yaml")}
+KDRC_THREADS = 2   # the suite shares the machine: at most 3 cores
 
 
 class Run:
@@ -23,10 +26,14 @@ class Run:
 
     def __init__(self, case, spec):
         from flow import kdrc, magic, netgen, ringcheck
-        self.case, self.spec, self.exp = case, spec, case["expect"]
+        self.case, self.exp = case, case["expect"]
+        self.spec = spec_with(case.get("spec"), f"layout_{case['name']}") if case.get("spec") else spec
+        self.bodies = self.spec.bodies()
         self.dir = run_dir(f"layout_{case['name']}")
-        self.built = layout.build(spec_with(case.get("layout_spec"), f"layout_{case['name']}"),
-                                  self.dir, **case["kwargs"])
+        # layout_spec: the generator alone sees it (a plain design dict, not a re-validated
+        # spec: a unit drawn off size is a layout fault, not a new design)
+        design = deep_merge(self.spec.design, (case.get("layout_spec") or {}).get("design", {}))
+        self.built = layout.build(design, self.dir, **case["kwargs"])
         self.magic, self.netgen, self.kdrc_mod, self.ring_mod = magic, netgen, kdrc, ringcheck
         self._cache = {}
 
@@ -41,11 +48,12 @@ class Run:
 
     @property
     def kdrc(self):
-        return self._get("kdrc", lambda: self.kdrc_mod.run(self.built["gds"], TOP, self.dir / "kdrc"))
+        return self._get("kdrc", lambda: self.kdrc_mod.run(self.built["gds"], TOP, self.dir / "kdrc",
+                                                          threads=KDRC_THREADS))
 
     @property
     def ring(self):
-        return self._get("ring", lambda: self.ring_mod.check(self.built["gds"], TOP, bodies=BODIES))
+        return self._get("ring", lambda: self.ring_mod.check(self.built["gds"], TOP, bodies=self.bodies))
 
     @property
     def ext(self):
@@ -61,7 +69,7 @@ class Run:
     @property
     def lvs(self):
         return self._get("lvs", lambda: self.lvs_against(
-            netlist.write_pair(self.spec, self.dir / "sch.spice"), "lvs"))
+            netlist.write_row(self.spec, self.dir / "sch.spice"), "lvs"))
 
     @property
     def rc(self):
@@ -126,62 +134,176 @@ def test_ring_check(runs, name):
     _expect_count(r.exp, "ring", r.ring["count"], r.ring["violations"], lambda want, v: v.startswith(want))
 
 
-def test_pwell_geometry(runs, spec):
-    """Generator geometry, the GDS and the spec's p-well (which sizes the bench's pw/DNW diode) agree."""
+def test_pwell_geometry(runs):
+    """Generator geometry and the GDS agree: one DNW, N p-wells NW_IN inside its edge and
+    split by strips of the kit minimum, each p-well of the measured area and perimeter."""
     r = runs("nominal")
     info = r.built["info"]
-    assert info["dnw_gap"] >= 6.3
-    for pw, dnw in zip(info["pwell"], info["dnw"]):
-        assert pw[0] - dnw[0] == pytest.approx(1.03) and dnw[3] - pw[3] == pytest.approx(1.03)
-    for w in r.ring["wells"]:
+    n = r.spec.cells()
+    dnw, pws = info["dnw"], info["pwell"]
+    assert len(pws) == n and len(r.ring["wells"]) == n
+    assert pws[0][0] - dnw[0] == pytest.approx(fl.NW_IN) and dnw[2] - pws[-1][2] == pytest.approx(fl.NW_IN)
+    assert all(dnw[3] - pw[3] == pytest.approx(fl.NW_IN) for pw in pws)
+    assert all(b[0] - a[2] == pytest.approx(fl.NW_W) for a, b in zip(pws, pws[1:]))
+    for w, box in zip(r.ring["wells"], pws):
+        assert w["bbox"] == pytest.approx(list(box))
         assert w["area"] == pytest.approx(info["pwell_area_um2"], rel=1e-3)
-        assert w["area"] == pytest.approx(spec.value("pwell", "area"), rel=0.02)
-        assert w["perimeter"] == pytest.approx(spec.value("pwell", "perim"), rel=0.02)
+        assert w["perimeter"] == pytest.approx(info["pwell_perim_um"], rel=1e-3)
+        assert w["closed"] and w["ptap"]
+    assert len(r.ring["rings"]) == 1      # the ring and its strips: one n-well
 
 
-# ---- layout fault knobs (generator only, no kit) ---------------------------------------------
+def test_pwell_in_spec(spec):
+    """The spec's p-well (it sizes the bench's pw/DNW diode) is the drawn one, within 2 %."""
+    info = layout.info(spec)
+    assert info["pwell_area_um2"] == pytest.approx(spec.value("pwell", "area"), rel=0.02)
+    assert info["pwell_perim_um"] == pytest.approx(spec.value("pwell", "perim"), rel=0.02)
+
+
+# ---- the generator (no kit) -----------------------------------------------------------------
+ROW3_PORTS = ["OUTP", "OUTN", "SWP0", "SWN0", "SWP1", "SWN1", "SWP2", "SWN2", "VBIAS", "VCAS",
+              "B0", "B1", "B2", "VSS", "VDNW", "VSUB"]
+
+
+def _design(spec, cells=None, **unit):
+    d = deep_merge(spec.design, {"unit": unit} if unit else {})
+    if cells is not None:
+        d["tile"] = {"cells": cells}
+    return d
+
+
+def test_pin_contract(spec):
+    """Ports in the schematic's order (OUTP OUTN SWP<i> SWN<i>... VBIAS VCAS B<i>... VSS VDNW
+    VSUB), top cell dactrim_unary_row, one label + port per pin in that order."""
+    assert TOP == "dactrim_unary_row" == netlist.ROW
+    assert layout.pins(3) == ROW3_PORTS == netlist.row_ports(3)
+    text = layout.tcl(layout.params(_design(spec, 3)))
+    ports = re.findall(r"label (\S+) c \S+; port make (\d+)", text)
+    assert [n for n, _ in ports] == ROW3_PORTS and [int(k) for _, k in ports] == list(range(1, 17))
+    assert f"load {TOP} -silent" in text
+
+
+@pytest.mark.parametrize("n", [2, 3, 4, 15])
+def test_any_cell_count(spec, n):
+    """N cells at one pitch in one DNW with N-1 strips: the tile grows by exactly one pitch
+    per cell, every p-well is the same, every pin is drawn."""
+    g = layout.shapes(layout.params(_design(spec, n)))
+    info = g.info
+    one = layout.shapes(layout.params(_design(spec, n + 1))).info
+    assert one["tile_w"] == pytest.approx(info["tile_w"] + info["cell_pitch"])
+    assert one["tile_h"] == info["tile_h"]
+    assert len(info["pwell"]) == n and len({(fl.snap(b[2] - b[0]), fl.snap(b[3] - b[1])) for b in info["pwell"]}) == 1
+    assert [r[0] for r in g.rects].count("dnwell") == 1
+    strips = [r for r in g.rects if r[0] == "nwell" and r[2] == info["dnw"][1] and r[4] == info["dnw"][3]]
+    assert len(strips) == n - 1 and all(r[3] - r[1] == pytest.approx(fl.NW_W) for r in strips)
+    assert sorted(lab[0] for lab in g.labels) == sorted(netlist.row_ports(n))
+    assert info["pwell_w"] == pytest.approx(info["body_ring"][0] + 2 * fl.PTAP_NW)
+
+
+def test_sizes_only_from_the_spec(spec):
+    """Unit, cascode and switch sizes and the cell count come from the spec: changing one
+    changes the drawing (nothing of the old W = L = 1 um hard-coded)."""
+    nom = layout.info(spec)
+    assert nom["cells"] == spec.cells()
+    w = layout.info(_design(spec, w=1.0, l=1.0))
+    assert w["cell_pitch"] > nom["cell_pitch"] and w["tile_h"] > nom["tile_h"]
+    assert w["gate_area_um2"] == pytest.approx(spec.cells() * 16 * 1.0)
+    assert nom["gate_area_um2"] == pytest.approx(spec.cells() * 16 * spec.design["unit"]["w"] * spec.design["unit"]["l"])
+    four = layout.params(_design(spec, count=16, rows=4))
+    assert four["fingers"] == 4 and four["row_pairs"] == 2
+    assert layout.info(_design(spec, count=16, rows=4))["tile_h"] > nom["tile_h"]
+
+
+def test_band_fits_the_cell(spec):
+    """At the spec's size the cascode + switch band fits under the array, centred, with
+    met2 room to spare on both sides; a short array widens the cell instead of failing."""
+    info = layout.info(spec)
+    lo, hi = info["band_room"]
+    assert info["band_shift"] == 0 and info["widen"] == 0 and lo <= info["band_x"] <= hi
+    assert info["band_w"] + 0.21 < info["cell_pitch"]
+    small = layout.info(_design(spec, w=0.42, l=0.42))
+    assert small["widen"] > 0 and small["band_x"] == pytest.approx(small["band_room"][0])
+
+
 def test_layout_knobs_off_keep_the_nominal_script(spec):
-    """The newer fault knobs at their off values give the nominal paint script unchanged."""
+    """Every fault knob at its off value gives the nominal paint script unchanged; the
+    nominal script names none of them."""
     nominal = layout.tcl(layout.params(spec))
-    off = layout.params(spec, cut_ring_tap=None, join_bodies=False, short_nets=None)
+    off = layout.params(spec, **layout.FAULTS)
     assert layout.tcl(off) == nominal
-    assert not any(k in nominal for k in layout.QUIET_KNOBS)
+    assert layout.tcl(layout.params(spec, join_bodies=False, cut_ring_tap=False)) == nominal
+    assert not any(k in nominal for k in layout.FAULTS)
+
+
+def _diff(spec, **kw):
+    rects = Counter(layout.shapes(layout.params(spec)).rects)
+    g = layout.shapes(layout.params(spec, **kw))
+    got = Counter(g.rects)
+    return sorted(r[0] for r in (got - rects).elements()), sorted(r[0] for r in (rects - got).elements()), g
 
 
 def test_layout_knobs_draw_only_their_fault(spec):
-    """Each knob adds or removes only its own shapes (and cut_ring_tap=0 moves the VDNW label)."""
-    from collections import Counter
+    """Each knob adds or removes only its own shapes."""
     nom = layout.shapes(layout.params(spec))
-    rects = Counter(nom.rects)
-
-    def diff(**kw):
-        g = layout.shapes(layout.params(spec, **kw))
-        got = Counter(g.rects)
-        return sorted(r[0] for r in (got - rects).elements()), \
-            sorted(r[0] for r in (rects - got).elements()), g
-
-    for i in (0, 1):
-        added, removed, g = diff(cut_ring_tap=i)
-        assert added == [] and removed == ["metal1"]          # the VDNW bridge
-        vdnw = [lab for lab in g.labels if lab[0] == "VDNW"][0]
-        x0, _, x1, _ = g.info["dnw"][1 - i]                  # on the ring that keeps VDNW
-        assert x0 < vdnw[2] < x1
-    added, removed, _ = diff(join_bodies=True)
+    added, removed, g = _diff(spec, cut_ring_tap=True)
+    assert added == [] and removed == ["metal1"]              # the VDNW bridge
+    assert g.labels == nom.labels
+    added, removed, _ = _diff(spec, join_bodies=True)
     assert removed == [] and added == sorted(["mcon"] * 2 + ["via1", "metal1", "metal2"] * 2 + ["metal2"])
-    added, removed, _ = diff(short_nets=("OUTP", "OUTN"))
+    added, removed, _ = _diff(spec, short_nets=("OUTP", "OUTN"))
     assert removed == [] and added == ["metal1"]
+    added, removed, _ = _diff(spec, strap_body_to_sub=2)
+    assert removed == [] and added == ["metal1", "metal2", "via1"]
+    added, removed, _ = _diff(spec, strip_gap=2.0)
+    assert added == ["nwell", "nwell"] and removed == ["nwell"]
+    added, removed, _ = _diff(spec, ring_gap=1.0)
+    assert set(added) | set(removed) <= {"nwell", "nsd", "nsc", "li", "mcon", "metal1"}
+    assert added.count("nwell") == 2 and removed.count("nwell") == 1
+    added, removed, g = _diff(spec, dnw_neighbour=6.3)
+    assert removed == [] and sorted(set(added)) == ["dnwell", "li", "mcon", "metal1", "nsc", "nsd", "nwell"]
+    assert g.info == nom.info                                    # the tile's figures exclude it
+    nb = [r for r in g.rects if r[0] == "dnwell" and r not in nom.rects][0]
+    assert nb[1] - nom.info["dnw"][2] == pytest.approx(6.3) and nb[3] - nb[1] == pytest.approx(fl.DNW_W)
+    for net in sorted(layout.OPEN_NETS):
+        added, removed, _ = _diff(spec, open_net=net)
+        assert removed and set(added) <= {"metal1"}, net          # B: a bare met1 pad replaces the via
+    g = layout.shapes(layout.params(spec, strip_w=0.835))
+    strips = [r for r in g.rects if r[0] == "nwell" and r[2] == g.info["dnw"][1] and r[4] == g.info["dnw"][3]]
+    assert len(strips) == spec.cells() - 1 and all(r[3] - r[1] == pytest.approx(0.835) for r in strips)
+    assert g.info["cell_pitch"] == pytest.approx(nom.info["cell_pitch"] - 0.005)
 
 
 @pytest.mark.parametrize("kw, msg", [
-    ({"cut_ring_tap": 2}, "cut_ring_tap"), ({"cut_ring_tap": True}, "cut_ring_tap"),
+    ({"cut_ring_tap": 1}, "cut_ring_tap"), ({"cut_ring_tap": None}, "cut_ring_tap"),
     ({"join_bodies": 1}, "join_bodies"), ({"join_bodies": "yes"}, "join_bodies"),
+    ({"join_bodies": (0, 2)}, "adjacent"), ({"join_bodies": (2, 3)}, "adjacent"),
+    ({"join_bodies": (0, 1, 2)}, "adjacent"),
     ({"short_nets": ("OUTP", "VSS")}, "adjacent"), ({"short_nets": ("OUTP", "OUTP")}, "adjacent"),
     ({"short_nets": ("OUTP",)}, "adjacent"), ({"short_nets": "OUTP"}, "adjacent"),
     ({"short_nets": ("OUTP", "B0")}, "adjacent"),
+    ({"strap_body_to_sub": 3}, "strap_body_to_sub"), ({"strap_body_to_sub": True}, "strap_body_to_sub"),
+    ({"open_net": "X"}, "open_net"),
+    ({"strip_w": 0}, "strip_w"), ({"strip_w": -0.84}, "strip_w"), ({"strip_w": 0.842}, "grid"),
+    ({"strip_w": "wide"}, "strip_w"),
+    ({"strip_gap": -1}, "strip_gap"), ({"strip_gap": 2.001}, "grid"), ({"strip_gap": 50.0}, "strip_gap"),
+    ({"ring_gap": -0.5}, "ring_gap"), ({"ring_gap": 40.0}, "ring_gap"),
+    ({"dnw_neighbour": 0}, "dnw_neighbour"), ({"dnw_neighbour": 6.3001}, "grid"),
+    ({"dnw_neighbour": 1.0}, "dnw_neighbour"), ({"dnw_neighbour": True}, "dnw_neighbour"),
 ])
 def test_layout_knob_bad_values_raise(spec, kw, msg):
     with pytest.raises(ValueError, match=msg) as e:
         layout.params(spec, **kw)
+    assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("design, msg", [
+    ({"tile": {"cells": 1}}, "at least 2"),
+    ({"unit": {"w": 0.8, "l": 0.8, "count": 16, "rows": 3}}, "rows"),
+    ({"unit": {"w": 0.8, "l": 0.8, "count": 12, "rows": 4}}, "even"),
+])
+def test_layout_bad_design_raises(spec, design, msg):
+    with pytest.raises(ValueError, match=msg) as e:
+        layout.params(deep_merge(spec.design, design))
     assert "\n" not in str(e.value)
 
 
@@ -209,7 +331,9 @@ def test_shorted_ports_reported(runs, name):
 def test_lvs_compares_properties(runs):
     """The schematic with cell 1's unit W scaled by 1.1 must fail on a property error."""
     r = runs("nominal")
-    sch = netlist.write_pair(r.spec, r.dir / "sch_w1p1.spice", unit_w_scale=(1.0, 1.1))
+    scale = [1.0] * r.spec.cells()
+    scale[1] = 1.1
+    sch = netlist.write_row(r.spec, r.dir / "sch_w1p1.spice", unit_w_scale=scale)
     res = r.lvs_against(sch, "lvs_w1p1")
     assert not res["match"]
     assert any("property" in e for e in res["errors"]), res["errors"]
@@ -226,6 +350,12 @@ def _bodies(spice_text: str) -> dict:
     return out
 
 
+def _per_body(spec) -> dict:
+    """Every body carries its cell's units; VSUB the cascode and two switches of each cell."""
+    count = int(spec.design["unit"]["count"])
+    return {**{b: count for b in spec.bodies()}, "VSUB": 3 * spec.cells()}
+
+
 @pytest.mark.parametrize("mode", ["lvs", "pex"])
 def test_bodies_distinct(runs, mode):
     r = runs("nominal")
@@ -233,10 +363,8 @@ def test_bodies_distinct(runs, mode):
     assert not ext["shorted"], ext["shorted"]
     for n in r.exp["distinct"]:
         assert n in ext["ports"], f"{mode}: port {n} missing: {ext['ports']}"
-    assert ext["ports"] == ["OUTP", "OUTN", "SWP0", "SWN0", "SWP1", "SWN1", "VBIAS", "VCAS",
-                            "B0", "B1", "VSS", "VDNW", "VSUB"]
-    count = int(r.spec.design["unit"]["count"])
-    assert _bodies(ext["spice"].read_text()) == {"B0": count, "B1": count, "VSUB": 6}
+    assert ext["ports"] == netlist.row_ports(r.spec.cells())
+    assert _bodies(ext["spice"].read_text()) == _per_body(r.spec)
 
 
 def test_pex_units_and_caps(runs):
@@ -250,7 +378,29 @@ def test_pex_units_and_caps(runs):
     assert re.search(r"^C\d+ ", text, re.M), "no parasitic capacitors in the pex netlist"
 
 
-# ---- post-layout trim sweep ------------------------------------------------------------------
+def _junctions(text: str) -> Counter:
+    """Counter of (W, L, {(as, ps), (ad, pd)}) over the nfet_01v8 lines of a netlist
+    (source and drain unordered: Magic names either end first)."""
+    out = Counter()
+    for ln in text.splitlines():
+        if "nfet_01v8" not in ln or ln[:1] not in "Xx":
+            continue
+        v = {k.lower(): round(float(x), 4) for k, x in re.findall(r"\b(\w+)=([\d.eE+-]+)", ln)}
+        out[(v["w"], v["l"], tuple(sorted([(v["as"], v["ps"]), (v["ad"], v["pd"])])))] += 1
+    return out
+
+
+def test_drawn_sd_is_the_schematics(runs):
+    """The S/D area and perimeter the schematic carries (flow/netlist.py SD_EXT, SD_BAND,
+    unit.rows) are what Magic extracts from the drawing, device by device."""
+    r = runs("nominal")
+    sch = netlist.row_netlist(r.spec)
+    cell = sch.split(f".subckt {netlist.CELL} ", 1)[1].split(".ends", 1)[0]
+    want = Counter({k: n * r.spec.cells() for k, n in _junctions(cell).items()})
+    assert _junctions(r.pex["spice"].read_text()) == want
+
+
+# ---- post-layout trim sweep (the bench owner's expectations) ---------------------------------
 @pytest.mark.parametrize("name", _cases_with("post"))
 def test_post_layout(runs, name, spec, sch):
     r = runs(name)
@@ -261,7 +411,8 @@ def test_post_layout(runs, name, spec, sch):
     post_only = {rid: {"values": {k: v for k, v in f["values"].items() if k.endswith(" post")},
                        "reasons": {k: v for k, v in f["reasons"].items() if k.endswith(" post")}}
                  for rid, f in figs.items()}
-    for cond, f in ((bench.cond_key(*c, "post"), bench.trim_figures(spec, x)) for c, x in r.post.items()):
+    win = bench.window(spec)
+    for cond, f in ((bench.cond_key(*c, "post"), bench.trim_figures(spec, x, win)) for c, x in r.post.items()):
         post_only["cell_trim_reach"]["values"][cond] = min(c["reach_pct"] for c in f["cells"])
     got = {v["id"]: v for v in gates.judge(spec, post_only)}
     for rid, want in r.exp["post"].items():
@@ -269,29 +420,23 @@ def test_post_layout(runs, name, spec, sch):
 
 
 # ---- resistive extraction (rc) ----------------------------------------------------------------
-PAIR_PORTS = ["OUTP", "OUTN", "SWP0", "SWN0", "SWP1", "SWN1", "VBIAS", "VCAS",
-              "B0", "B1", "VSS", "VDNW", "VSUB"]
-
-
 def test_rc_extraction(runs):
-    """extresist on the flat pair: parasitic R on the source, output and body nets, the 13
+    """extresist on the flat tile: parasitic R on the source, output and body nets, the row's
     ports kept, W/L in um, and each unit device's body (Magic names it B<i>.t<k>, not B<i>)
     resolves through the p-well resistors to its own body port."""
-    from collections import Counter
     from flow import ngspice
     r = runs("nominal")
     ext = r.rc
     text = ext["spice"].read_text()
     assert not ext["shorted"], ext["shorted"]
-    assert ext["ports"] == PAIR_PORTS
+    assert ext["ports"] == netlist.row_ports(r.spec.cells())
     res = [ln.split() for ln in text.splitlines() if ln[:1] == "R"]
     assert res and all(float(t[3]) > 0 for t in res), "no parasitic resistors in the rc netlist"
     nets = ngspice.rc_nets(text, TOP)
-    assert {"VSS", "OUTP", "OUTN", "B0", "B1"} <= {nets[t[1]] for t in res}
-    count = int(r.spec.design["unit"]["count"])
+    assert {"VSS", "OUTP", "OUTN", *r.bodies} <= {nets[t[1]] for t in res}
     devs = ngspice.leaf_devices_rc(text, TOP, "sky130_fd_pr__nfet_01v8")
-    assert Counter(n[3] for _, n in devs) == {"B0": count, "B1": count, "VSUB": 6}
-    sch = netlist.write_pair(r.spec, r.dir / "sch_rc.spice").read_text()   # no R: unchanged
+    assert Counter(n[3] for _, n in devs) == _per_body(r.spec)
+    sch = netlist.write_row(r.spec, r.dir / "sch_rc.spice").read_text()   # no R: unchanged
     assert ngspice.leaf_devices_rc(sch, TOP, "sky130_fd_pr__nfet_01v8") == \
         ngspice.leaf_devices(sch, TOP, "sky130_fd_pr__nfet_01v8")
     d = r.spec.design
@@ -301,7 +446,7 @@ def test_rc_extraction(runs):
         if ln.startswith("X") and "nfet_01v8" in ln:
             wl = tuple(float(re.search(rf"\b{p}=([\d.]+)", ln).group(1)) for p in "wl")
             assert wl in sizes, ln                                            # um, not m
-            if nets.get(ln.split()[4]) in BODIES:
+            if nets.get(ln.split()[4]) in r.bodies:
                 assert wl == (d["unit"]["w"], d["unit"]["l"]), ln
                 units += 1
-    assert units == 2 * count
+    assert units == r.spec.cells() * int(d["unit"]["count"])

@@ -11,13 +11,14 @@ from flow import kit, model
 SPINE = {
     "cell_trim_ratio": (3.0, None, ("tt", "ss", "ff"), (27,)),
     "cell_trim_reach": (0.0, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "cell_nominal_err": (None, 0.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "cell_leak": (None, 2.0e-8, ("tt", "ss", "ff"), (85,)),
     "cell_steer_off": (None, 3.9e-4, ("tt", "ss", "ff"), (-40, 27, 85)),
     "model_trim_err": (None, 0.2, ("tt", "ss", "ff"), (-40, 27, 85)),
-    "model_leak_ratio": (0.85, 1.18, ("tt", "ss", "ff"), (85,)),
+    "model_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "model_sigma_ratio": (0.73, 1.29, ("tt", "ss", "ff"), (27,)),
-    "post_layout_err": (None, 1.4, ("tt", "ss", "ff"), (-40, 27, 85)),
-    "post_leak_ratio": (0.85, 1.18, ("tt", "ss", "ff"), (85,)),
+    "post_layout_err": (None, 0.55, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "post_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "drc_magic": (None, 0, ("tt",), (27,)),
     "drc_klayout": (None, 0, ("tt",), (27,)),
     "lvs": (None, 0, ("tt",), (27,)),
@@ -58,15 +59,22 @@ def test_model_trim_limit_is_the_planning_margin(spec):
     assert 1.0 - row3 / 3.75 == pytest.approx(spec.rows["model_trim_err"].max)
 
 
+def test_nominal_limit_is_the_mirror_allowance(spec):
+    """A systematic replica error may take the budget's whole 1-sigma gate-line allowance."""
+    assert spec.rows["cell_nominal_err"].max == pytest.approx(100 * spec.raw["dac"]["mirror_sigma"])
+
+
 def test_model_leak_band_is_half_a_tap_spacing(spec):
+    """Half the narrowest tap spacing of the realised window (its top, even-current taps)."""
     try:
         kd = str(kit.pdk_dir())
+        from blocks.unary_cell import bench
+        taps = bench.window(spec)["taps"]
     except kit.KitMissing as e:
         pytest.skip(str(e))
     u = spec.design["unit"]
     c = model.card(kd, u["w"], u["l"])
-    vmin, vmax, _ = spec.window()
-    half_tap = (vmax - vmin) / (spec.taps() - 1) / 2
+    half_tap = min(b - a for a, b in zip(taps, taps[1:])) / 2
     nut = c["njs"] * model.ut(85.0)
     lo, hi = math.exp(-half_tap / nut), math.exp(half_tap / nut)
     r = spec.rows["model_leak_ratio"]
@@ -81,7 +89,7 @@ def _chi_band(n: int, z: float = 3.0) -> tuple[float, float]:
 
 
 def test_model_sigma_band_is_the_chi_square_interval(spec):
-    lo, hi = _chi_band(2 * spec.mc["count"])
+    lo, hi = _chi_band(spec.cells() * spec.mc["count"])
     r = spec.rows["model_sigma_ratio"]
     assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, (lo, hi, r.min, r.max)
 
@@ -156,8 +164,9 @@ def test_model_limits_are_derived(spec):
     r = spec.rows["m1_char_sigma"]
     assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, (lo, hi)
     assert spec.rows["m1_char_trim"].max == spec.rows["model_trim_err"].max
-    assert (spec.rows["m1_char_leak"].min, spec.rows["m1_char_leak"].max) == \
-        (spec.rows["model_leak_ratio"].min, spec.rows["model_leak_ratio"].max)
+    r = spec.rows["m1_char_leak"]
+    ladder = 1.4e-10   # the ladder's ceiling m1_leak is rounded down from (its reason)
+    assert r.max <= ladder / spec.rows["m1_leak"].max and r.min * r.max == pytest.approx(1.0, abs=0.01)
     for rid in ("m1_hand_quant", "m1_hand_untrimmed", "m1_hand_binary_dnl"):
         r = spec.rows[rid]
         assert r.min * r.max == pytest.approx(1.0, abs=0.01) and r.max < 2.0 and r.min > 0.5, rid

@@ -13,7 +13,7 @@ from conftest import CASES, need_kit, run_dir, spec_with
 from blocks.unary_cell import layout
 from flow import kit, netgen, netlist
 
-TOP = netlist.PAIR
+TOP = netlist.ROW
 DATA = yaml.safe_load((CASES / "lvs_tolerance.yaml").read_text())
 SCH = {c["name"]: c for c in DATA["schematic"]}
 LAY = {c["name"]: c for c in DATA["layout"]}
@@ -46,13 +46,13 @@ def _check(res, exp: dict, tolerance: float):
 
 # ---- the netlist knob and the argument (no kit) ------------------------------------------------
 def test_nominal_netlist_unchanged_by_knob(spec):
-    nominal = netlist.pair_netlist(spec)
-    assert netlist.pair_netlist(spec, device_scale={"cell": 1, "device": "XU3"}) == nominal
+    nominal = netlist.row_netlist(spec)
+    assert netlist.row_netlist(spec, device_scale={"cell": 1, "device": "XU3"}) == nominal
     assert " m=" not in nominal and "mult" not in nominal and f"{netlist.CELL}_" not in nominal
 
 
 def test_device_scale_plants_one_device(spec):
-    text = netlist.pair_netlist(spec, device_scale={"cell": 1, "device": "XU3", "w": 1.002})
+    text = netlist.row_netlist(spec, device_scale={"cell": 1, "device": "XU3", "w": 1.002})
     name = f"{netlist.CELL}_xu3_w1p002"
     cells = text.split(".subckt ")
     nominal = next(c for c in cells if c.startswith(netlist.CELL + " "))
@@ -68,7 +68,7 @@ def test_device_scale_plants_one_device(spec):
                                  {"cell": 1, "device": "XC", "nf": 2}])
 def test_device_scale_rejects(spec, bad):
     with pytest.raises(ValueError):
-        netlist.pair_netlist(spec, device_scale=bad)
+        netlist.row_netlist(spec, device_scale=bad)
 
 
 @pytest.mark.parametrize("tol", [0.0, -1e-3, 0.011])
@@ -103,7 +103,7 @@ def nominal_ext():
 def test_setup_is_kit_then_project(nominal_ext, spec):
     """The run's setup sources the kit's file where it lies, then flow/netgen_tight.tcl."""
     d = run_dir("lvs_tol_setup")
-    res = netgen.lvs(nominal_ext["spice"], TOP, netlist.write_pair(spec, d / "sch.spice"), TOP, d)
+    res = netgen.lvs(nominal_ext["spice"], TOP, netlist.write_row(spec, d / "sch.spice"), TOP, d)
     lines = [ln for ln in res["setup"].read_text().splitlines() if not ln.startswith("#")]
     assert lines == [f"set ::dactrim_lvs_tolerance {spec.lvs_tolerance()!r}",
                      f"source {{{kit.kit_file('libs.tech/netgen/sky130A_setup.tcl')}}}",
@@ -114,7 +114,7 @@ def test_setup_is_kit_then_project(nominal_ext, spec):
 def test_default_tolerance_is_the_spec(nominal_ext, spec):
     """Left out, the tolerance is the spec's, not the kit's 1 %: 0.2 % on one unit fails."""
     d = run_dir("lvs_tol_default")
-    sch = netlist.write_pair(spec, d / "sch.spice", device_scale={"cell": 1, "device": "XU3", "w": 1.002})
+    sch = netlist.write_row(spec, d / "sch.spice", device_scale={"cell": 1, "device": "XU3", "w": 1.002})
     res = netgen.lvs(nominal_ext["spice"], TOP, sch, TOP, d)
     _check(res, {"match": False, "prop": "w"}, spec.lvs_tolerance())
 
@@ -125,7 +125,7 @@ def test_broken_setup_is_no_verdict(nominal_ext, spec, monkeypatch):
     tcl.write_text(DATA["broken_tcl"])
     monkeypatch.setattr(netgen, "TIGHT", tcl)
     with pytest.raises(netgen.NetgenError, match="setup did not apply"):
-        netgen.lvs(nominal_ext["spice"], TOP, netlist.write_pair(spec, d / "sch.spice"), TOP, d / "lvs")
+        netgen.lvs(nominal_ext["spice"], TOP, netlist.write_row(spec, d / "sch.spice"), TOP, d / "lvs")
 
 
 @pytest.mark.parametrize("name", list(SCH))
@@ -134,7 +134,7 @@ def test_schematic_case(nominal_ext, spec, name):
     d = run_dir(f"lvs_tol_{name}")
     kw = {k: (tuple(v) if k == "unit_w_scale" else v) for k, v in case.items()
           if k in ("device_scale", "unit_w_scale")}
-    sch = netlist.write_pair(spec, d / "sch.spice", **kw)
+    sch = netlist.write_row(spec, d / "sch.spice", **kw)
     tol = float(case.get("tolerance", spec.lvs_tolerance()))
     res = netgen.lvs(nominal_ext["spice"], TOP, sch, TOP, d, tolerance=tol)
     _check(res, case["expect"], tol)
@@ -143,7 +143,7 @@ def test_schematic_case(nominal_ext, spec, name):
         n = case["expect"]["merged"]
         assert devices == [[[["sky130_fd_pr__nfet_01v8", n]], [["sky130_fd_pr__nfet_01v8", n]]]], devices
         log = (d / "netgen.log").read_text()
-        count = 2 * int(spec.design["unit"]["count"]) + 6
+        count = spec.cells() * (int(spec.design["unit"]["count"]) + 3)
         assert log.count(f"Circuit {TOP} contains {count} device instances.") == 2
 
 
@@ -153,7 +153,7 @@ def test_layout_case(nominal_ext, spec, name):
     ext = _extraction(case["layout_spec"])
     d = run_dir(f"lvs_tol_{name}")
     kw = {k: (tuple(v) if k == "unit_w_scale" else v) for k, v in case.get("netlist", {}).items()}
-    sch = netlist.write_pair(spec, d / "sch.spice", **kw)
+    sch = netlist.write_row(spec, d / "sch.spice", **kw)
     res = netgen.lvs(ext["spice"], TOP, sch, TOP, d, tolerance=spec.lvs_tolerance())
     _check(res, case["expect"], spec.lvs_tolerance())
 

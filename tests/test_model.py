@@ -78,3 +78,13 @@ def test_resistor_mismatch_is_the_kits(kd):
     1.41 x 1.41 um is 3.3 %."""
     assert model.res_sigma(kd, 1.0, 1.0) == pytest.approx(0.0464, rel=1e-6)
     assert model.res_sigma(kd, 1.41, 1.41) == pytest.approx(0.0329, rel=0.01)
+
+
+def test_pw_dnw_reverse_current_matches_ngspice(kd):
+    """The kit's pw2dn diode equation against ngspice's own (measured here once: area
+    100.8 um2, perimeter 43 um, 85 C, reverse 1.734 V: -1.89e-12 A); a factor of 2, a
+    missing temperature law or a flipped sign fails."""
+    c = model.diode_card(kd)
+    i = float(model.diode_current(0.066 - 1.8, c, 100.8, 43.0, 85.0))
+    assert i == pytest.approx(-1.89e-12, rel=0.1)
+    assert float(model.diode_current(0.066 - 1.8, c, 100.8, 43.0, 27.0)) > i / 10   # ~40x smaller at 27 C

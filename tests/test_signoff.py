@@ -5,9 +5,11 @@ import json
 from conftest import bad_spec_keeps_output
 from flow import gates
 
-SECTIONS = ["## Figures against the spec", "## Trim curves I(Vb)/I(vref)", "## Window and leakage",
-            "## Monte Carlo", "## numpy model against ngspice", "## Post-layout (RC extraction) against the schematic",
-            "## Layout sign-off", "## Wall time per step"]
+SECTIONS = ["## Figures against the spec", "## Window as realised", "## Trim curves at the taps",
+            "## Trim sweep point by point against the model", "## Leakage at the window's forward end",
+            "## Monte Carlo", "## numpy model (M1) against ngspice",
+            "## Post-layout (RC extraction) against the schematic", "## Tile", "## Layout sign-off",
+            "## Wall time per step"]
 
 
 def test_every_spine_row_met(signoff):
@@ -24,8 +26,7 @@ def test_report_lists_every_figure(signoff, spec):
     for rid in spec.rows:
         assert f"| {rid} |" in text, rid
     for step in ("DRC Magic drc(full)", "DRC KLayout sky130A_mr", "LVS (Magic extract + Netgen)",
-                 "isolated p-well ring check", "RC extraction", "post-layout DC bench (RC)",
-                 "one-device characterisation (model)"):
+                 "isolated p-well ring check", "RC extraction", "post-layout DC bench (RC)"):
         assert f"| {step} |" in text, step
     # post-layout (RC) trim curves at typical and both extreme corners, and the body
     # current at the forward end from the extracted netlist at 85 C

@@ -21,8 +21,10 @@ MISSION = {
 def test_spec_loads(spec):
     assert spec.rows and spec.mc["count"] >= 1
     vmin, vmax, points = spec.window()
-    # from VSS up (no node below VSS), the bias replica's tap inside and on the sweep
-    assert vmin == 0.0 < spec.vref() < vmax and points >= 3
+    # from VSS up (no node below VSS), the DAC's window, one size in every view
+    assert vmin == 0.0 < vmax == spec.raw["dac"]["window"]["vtop"] and points >= 3
+    assert [spec.design["unit"]["w"], spec.design["unit"]["l"]] == spec.raw["dac"]["unary"]
+    assert spec.bodies() == tuple(f"B{i}" for i in range(spec.design["tile"]["cells"]))
 
 
 def test_binding_rows_are_the_mission_table(spec):

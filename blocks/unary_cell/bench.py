@@ -1,4 +1,4 @@
-"""Benches of the unary cell pair: render decks from the spec, run them, read figures.
+"""Benches of the unary cell row tile: render decks from the spec, run them, read figures.
 
 Every bench reads its corners, temperatures, seed, MC count and window from the
 spec; figures are computed here from the raw ngspice vectors and judged in
@@ -19,8 +19,7 @@ import numpy as np
 
 from flow import kit, netlist, ngspice
 
-TOP = netlist.PAIR
-BODIES = ("B0", "B1")
+TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
 # the kit's smallest unit sigma is ~1 %, a 60-cell estimate cannot fall 1e4 below it.
 ZERO_SPREAD = 1e-6
@@ -30,45 +29,56 @@ class BenchError(ValueError):
     """A figure cannot be computed from what a bench produced (one-line reason)."""
 
 
-def _mc_points(vmin, vmax, vref, points) -> int:
-    """Fewest sweep points for the Monte Carlo (both ends and the reference tap on the
-    grid): 3 when vref is mid-window. The MC deck's cost grows with its points."""
-    for k in range(2, points):
-        x = (vref - vmin) / (vmax - vmin) * k
-        if abs(x - round(x)) < 1e-9:
-            return k + 1
-    return points
-
-
-def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=None):
-    d = spec.design
+def window(spec) -> dict:
+    """The body window as realised (flow/budget.window: taps from VSS to vtop, the
+    replica on the reference tap) plus the benches' sweep step."""
+    from flow import budget
+    w = budget.window(spec)
     vmin, vmax, points = spec.window()
+    w["vstep"] = (vmax - vmin) / (points - 1)
+    return w
+
+
+def replica(spec, plain: bool = False) -> dict:
+    """The bench's unary gate-line replica: dac.replicas.unary units (whole cells' worth)
+    under as many cascodes as cells, fed their nominal current. plain: a plain diode
+    (planted: the mirror's VDS error the cascode designs out)."""
+    d = spec.design
+    units, per_cell = int(spec.raw["dac"]["replicas"]["unary"]), int(d["unit"]["count"])
+    if units % per_cell:
+        raise ValueError(f"dac.replicas.unary = {units} is not a whole number of {per_cell}-unit cells")
+    return {"units": units, "cascodes": units // per_cell, "i": units * spec.const("i_lsb"), "plain": bool(plain)}
+
+
+def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=None, win=None):
+    d = spec.design
+    w = win or window(spec)
     pw = pwell or {k: spec.value("pwell", k) for k in ("area", "perim")}
+    n = spec.cells()
     return {
         "corner": corner, "section": spec.lib(corner, mc=mc), "lib": str(kit.spice_lib()),
         "temp": temp, "seed": spec.mc["seed"], "netlist": str(Path(netlist_path).resolve()),
-        "ports": ports, "top": TOP, "unit": d["unit"], "count": count,
-        "i_cell": spec.value("bias", "i_cell"), "vcas": spec.value("bias", "vcas"),
+        "ports": ports, "top": TOP, "unit": d["unit"], "cascode": d["cascode"], "count": count,
+        "cells": n, "local": ["OUTP", "OUTN"] + list(spec.bodies()), "rep": replica(spec),
+        "vcas": spec.value("bias", "vcas"),
         "vout": spec.value("bias", "vout"), "vhi": spec.value("bias", "vsw_hi"),
-        "vlo": spec.value("bias", "vsw_lo"),
-        "vdnw": spec.value("bias", "vdnw"), "vmin": vmin, "vmax": vmax, "vref": spec.vref(),
-        "vstep": (vmax - vmin) / ((_mc_points(vmin, vmax, spec.vref(), points) if mc else points) - 1),
-        "pw_area": pw["area"], "pw_perim": pw["perim"],
-        "tie_sub": [],
+        "vlo": spec.value("bias", "vsw_lo"), "vdnw": spec.value("bias", "vdnw"),
+        "vmin": w["vmin"], "vmax": w["vmax"], "vref": w["vref"], "vstep": w["vstep"],
+        "pw_area": pw["area"], "pw_perim": pw["perim"], "tie_sub": [],
     }
 
 
 DIODE = "@d.xdw{k}.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]"
 
 
-def body_expr(text: str) -> dict:
+def body_expr(text: str, bodies) -> dict:
     """ngspice expression of the current leaving each body net into the DUT's
     junctions and its p-well/DNW diode. A body merged away (strap fault) has
     no device left on it: only its bench diode remains. On a resistive extraction
     each device's body node (B0.t3) is followed through the parasitic R to its port."""
     devs = ngspice.leaf_devices_rc(text, TOP, "sky130_fd_pr__nfet_01v8")
     out = {}
-    for k, net in enumerate(BODIES):
+    for k, net in enumerate(bodies):
         terms = [f"{p}[ibs] + {p}[ibd]" for p, nets in devs if nets[3] == net]
         out[net] = " + ".join(terms + [DIODE.format(k=k)])
     return out
@@ -110,35 +120,44 @@ def _vectors(run_dir: Path, fname: str, names: tuple) -> dict:
 
 
 def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
-           tie_sub=(), drop=()) -> dict:
+           tie_sub=(), drop=(), replica_plain=False) -> dict:
     """Run the DC deck at each condition. Returns {(corner, temp): result}; a result
-    that could not be read is {'error': reason}.
+    that could not be read is {'error': reason}. A result holds per cell k the trim
+    sweep i<k> (cell k alone on OUTP), off<k> (the others on OUTN) and ib<k> (its body
+    current), the sweep v-sweep, and the steering currents.
     tie_sub: extracted ports merged into the substrate (see sub_merged).
-    drop: deck lines to leave out (planted bench faults only)."""
+    drop: deck lines to leave out, replica_plain: a plain-diode replica (planted bench
+    faults only)."""
     text = Path(netlist_path).read_text()
     ports = ngspice.subckt_ports(text, TOP)
     tpl = netlist.env("unary_cell").get_template("dc.cir.j2")
     conditions = list(conditions or spec.grid("dc"))
     try:
-        body = body_expr(text)
+        body = body_expr(text, spec.bodies())
     except ngspice.SimError as e:   # e.g. a body joined to the substrate through the p-well
         return {c: {"error": f"dc bench: {e}"} for c in conditions}
+    win = window(spec)
     jobs = []
     for corner, temp in conditions:
-        b = _params(spec, corner, temp, netlist_path, ports, pwell=pwell)
+        b = _params(spec, corner, temp, netlist_path, ports, pwell=pwell, win=win)
         b["body_expr"] = body
         b["tie_sub"] = list(tie_sub)
+        b["rep"] = replica(spec, replica_plain)
         b["body_save"] = " ".join(sorted(set(re.findall(r"@[^\s\]]+\[\w+\]", " ".join(body.values())))))
         jobs.append((_drop(tpl.render(b=b), drop), Path(run_dir) / _tag(corner, temp), "dc"))
     out = {}
+    n = spec.cells()
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
         if "error" in res:
             out[(corner, temp)] = {"error": res["error"]}
             continue
         d = res["dir"]
-        r = {"ran": res["ran"], "ports": ports}
+        r = {"ran": res["ran"], "ports": ports, "cells": n}
         try:
-            r.update(_vectors(d, "trim.txt", ("v-sweep", "i0", "i1", "ib0", "ib1")))
+            for k in range(n):
+                v = _vectors(d, f"trim{k}.txt", ("v-sweep", f"i{k}", f"off{k}", f"ib{k}"))
+                r.update({key: v[key] for key in (f"i{k}", f"off{k}", f"ib{k}")})
+                r["v-sweep"] = v["v-sweep"]
             sp = _vectors(d, "steer_p.txt", ("p_on", "n_off"))
             sn = _vectors(d, "steer_n.txt", ("p_off", "n_on"))
             r["steer"] = {k: float(v[0]) for k, v in {**sp, **sn}.items()}
@@ -149,16 +168,18 @@ def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
 
 
 def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, drop=()) -> dict:
-    """Monte Carlo: `count` pair instances in one deck per condition, one fixed
-    seed, the corner's mismatch section. Returns {(corner, temp): result}."""
+    """Monte Carlo: `count` row instances in one deck per condition, one fixed seed, the
+    corner's mismatch section; each cell read at the window's ends and the reference tap.
+    Returns {(corner, temp): {'vb': [vmin, vref, vmax], 'cells': (count x cells, 3)}}."""
     text = Path(netlist_path).read_text()
     ports = ngspice.subckt_ports(text, TOP)
     tpl = netlist.env("unary_cell").get_template("mc.cir.j2")
     conditions = list(conditions or spec.grid("mc"))
-    n = 2 * spec.mc["count"]
+    count, n = spec.mc["count"], spec.cells()
+    win = window(spec)
     jobs = []
     for corner, temp in conditions:
-        b = _params(spec, corner, temp, netlist_path, ports, mc=True, count=spec.mc["count"], pwell=pwell)
+        b = _params(spec, corner, temp, netlist_path, ports, mc=True, count=count, pwell=pwell, win=win)
         jobs.append((_drop(tpl.render(b=b), drop), Path(run_dir) / f"mc_{_tag(corner, temp)}", "mc"))
     out = {}
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
@@ -166,50 +187,17 @@ def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, 
             out[(corner, temp)] = {"error": res["error"]}
             continue
         try:
-            v = _vectors(res["dir"], "mc.txt", ("v-sweep",) + tuple(f"c{k}" for k in range(n)))
+            cells = np.zeros((count * n, 3))
+            for k in range(n):
+                for j, tag in enumerate(("lo", "ref", "hi")):
+                    names = tuple(f"c{i}_{k}" for i in range(count))
+                    v = _vectors(res["dir"], f"mc_{k}_{tag}.txt", names)
+                    cells[k::n, j] = [float(v[x][0]) for x in names]
         except BenchError as e:
             out[(corner, temp)] = {"error": f"mc bench: {e}", "ran": res["ran"]}
             continue
-        cells = np.array([v[f"c{k}"] for k in range(n)])
-        out[(corner, temp)] = {"ran": res["ran"], "vb": v["v-sweep"], "cells": cells, "count": spec.mc["count"]}
-    return out
-
-
-def run_char(spec, run_dir, corners=None, temps=None, workers=2) -> dict:
-    """One-device characterisation for the model (a deck of its own, not the deck
-    under test): gm/Id of a lone unit source at I_cell/count and the units' drain
-    voltage under a lone cascode at I_cell, per corner over a temperature sweep.
-    Returns {(corner, temp): {'gm_id', 'vns'} or {'error'}}."""
-    conds = spec.grid("dc")
-    corners = list(corners or dict.fromkeys(c for c, _ in conds))
-    temps = sorted(set(temps or (t for _, t in conds)))
-    tpl = netlist.env("unary_cell").get_template("char.cir.j2")
-    d = spec.design
-    jobs = []
-    for corner in corners:
-        b = {"corner": corner, "section": spec.lib(corner), "lib": str(kit.spice_lib()),
-             "unit": d["unit"], "cascode": d["cascode"],
-             "i_unit": spec.value("bias", "i_cell") / int(d["unit"]["count"]),
-             "i_cell": spec.value("bias", "i_cell"), "vcas": spec.value("bias", "vcas"),
-             "vout": spec.value("bias", "vout"), "vref": spec.vref(),
-             # 0.5 C steps land on every whole-degree temperature
-             "tmin": min(temps), "tmax": max(temps), "tstep": 0.5}
-        jobs.append((tpl.render(b=b), Path(run_dir) / f"char_{corner}", "char"))
-    out = {}
-    for corner, res in zip(corners, ngspice.run_many(jobs, workers)):
-        for t in temps:
-            if "error" in res:
-                out[(corner, t)] = {"error": res["error"]}
-                continue
-            try:
-                v = _vectors(res["dir"], "char.txt", ("temp-sweep", "gm_id", "vns"))
-                k = int(np.argmin(np.abs(v["temp-sweep"] - t)))
-                if abs(v["temp-sweep"][k] - t) > 1e-6:
-                    raise BenchError(f"no point at {t:g} C in the temperature sweep")
-                out[(corner, t)] = {"gm_id": float(v["gm_id"][k]), "vns": float(v["vns"][k]),
-                                    "section": spec.lib(corner)}
-            except BenchError as e:
-                out[(corner, t)] = {"error": f"char bench: {e}"}
+        out[(corner, temp)] = {"ran": res["ran"], "vb": np.array([win["vmin"], win["vref"], win["vmax"]]),
+                               "cells": cells, "count": count}
     return out
 
 
@@ -225,37 +213,34 @@ def _finite(x, what):
     return x
 
 
-def trim_figures(spec, r) -> dict:
-    """Per-cell trim curve figures from one DC result (BenchError when a cell is dead)."""
+def trim_figures(spec, r, win) -> dict:
+    """Per-cell trim figures from one DC result, read at the ladder's taps (BenchError
+    when a cell is dead). Currents relative to the cell's own at the reference tap."""
     if "error" in r:
         raise BenchError(r["error"])
     vb = np.asarray(r["v-sweep"])
-    vref = spec.vref()
+    taps, vref = np.asarray(win["taps"]), win["vref"]
     target = spec.const("i_lsb") * 2 ** int(spec.const("bits_lsb"))
     cells = []
-    for k in (0, 1):
+    for k in range(r["cells"]):
         i = np.asarray(r[f"i{k}"])
         i0 = _finite(_at(vb, i, vref), f"cell {k} current at the reference tap")
         # a cell must source current: 0 means its output is open or shorted away
         if i0 <= 1e-3 * target:
             raise BenchError(f"cell {k} sources {i0:.3g} A at the reference tap: its output is not connected")
-        lo, hi = float(i.min()), float(i.max())
-        up, down = hi / i0 - 1.0, 1.0 - lo / i0
-        reach = min(hi - target, target - lo) / target * 100.0
-        sens = (_at(vb, i, vref + 0.05) - _at(vb, i, vref - 0.05)) / i0 / 0.1 * 0.1  # dI/I per 100 mV
-        cells.append({"i0": i0, "up": up, "down": down, "range": min(up, down),
-                      "reach_pct": reach, "sens_per_100mV": sens,
-                      "ratio": (i / i0).tolist(), "step_min": trim_step(spec, vb, i / i0),
+        it = np.interp(taps, vb, i)
+        lo, hi = float(it.min()), float(it.max())
+        h = 0.005
+        cells.append({"i0": i0, "nominal_err_pct": (i0 / target - 1.0) * 100.0,
+                      "up": hi / i0 - 1.0, "down": 1.0 - lo / i0,
+                      "range": min(hi / i0 - 1.0, 1.0 - lo / i0),
+                      "reach_pct": min(hi - target, target - lo) / target * 100.0,
+                      # d ln I / d Vb at the reference tap, 1/V (the table's is at Vb = 0)
+                      "sens": (_at(vb, i, vref + h) - _at(vb, i, vref - h)) / (2 * h * i0),
+                      "ratio": (it / i0).tolist(), "steps": (np.diff(it) / i0).tolist(),
+                      "step_min": float(np.min(np.diff(it)) / i0),
                       "leak_fwd": _finite(abs(r[f"ib{k}"][np.argmax(vb)]), f"cell {k} body current")})
-    return {"vb": vb.tolist(), "cells": cells, "target": target}
-
-
-def trim_step(spec, vb, ratio) -> float:
-    """Smallest current step between adjacent taps of the trim mux (taps spread
-    evenly over the window), as a fraction of I(0)."""
-    vmin, vmax, _ = spec.window()
-    taps = np.linspace(vmin, vmax, spec.taps())
-    return float(np.min(np.diff(np.interp(taps, np.asarray(vb), np.asarray(ratio)))))
+    return {"vb": vb.tolist(), "taps": taps.tolist(), "cells": cells, "target": target}
 
 
 def steer_off(r) -> float:
@@ -280,17 +265,36 @@ def mc_sigma(mc, vref: float) -> dict:
     if not sigma > ZERO_SPREAD:
         raise BenchError(f"Monte Carlo spread is {sigma:.3g}: no mismatch was drawn "
                          f"(section {mc.get('ran', {}).get('lib')})")
-    up = mc["cells"].max(axis=1) / i0 - 1.0
+    up = mc["cells"].max(axis=1) / i0 - 1.0     # the ends of the window: the curve is monotonic
     down = 1.0 - mc["cells"].min(axis=1) / i0
     return {"sigma": sigma, "n": int(len(i0)), "range_min": float(np.minimum(up, down).min()),
             "i0_mean": float(np.mean(i0))}
 
 
+def post_spread(post: dict, sch: dict, det: dict | None = None) -> float:
+    """Worst cell-to-cell part of the extracted/schematic current ratio over the window, %:
+    each cell's ratio against the row's mean at each point. The common part (each unit's
+    source contacts, the same in a replica drawn from the same unit) moves the gate line
+    with the cells; what differs between cells (the VSS return, the drawing around each
+    cell) moves their codes against each other. det (optional) receives both parts."""
+    n = post["cells"]
+    if sch.get("cells") != n:
+        raise BenchError(f"extracted netlist has {n} cells, schematic {sch.get('cells')}")
+    vb = np.asarray(post["v-sweep"])
+    ratio = np.array([np.asarray(post[f"i{k}"]) / np.interp(vb, sch["v-sweep"], sch[f"i{k}"]) for k in range(n)])
+    common = ratio.mean(axis=0)
+    spread = float(np.max(np.abs(ratio / common - 1.0))) * 100.0
+    if det is not None:
+        det["common_pct"] = float(np.max(np.abs(common - 1.0))) * 100.0
+        det["spread_pct"] = spread
+    return spread
+
+
 def model_error(sim_ratio, model_ratio, floor=0.02) -> float:
-    """Worst |model - sim| over the window, per unit of the curve's own
-    deviation from 1 (floored at 2 %, one 10 mV step's worth, so the points
-    next to 0 V do not divide by ~0). A factor of 2 in body sensitivity gives
-    >= 0.5, a flipped body sense ~2: the 0.2 limit catches both."""
+    """Worst |model - sim| over the taps, per unit of the curve's own deviation
+    from 1 (floored at 2 %, so the taps next to the reference do not divide by ~0).
+    A factor of 2 in body sensitivity gives >= 0.5, a flipped body sense ~2: the 0.2
+    limit catches both."""
     s, m = np.asarray(sim_ratio), np.asarray(model_ratio)
     if s.shape != m.shape or not s.size:
         raise BenchError(f"model and simulation have {m.size} and {s.size} points")
@@ -332,70 +336,120 @@ class Figures:
         self.figs[row]["reasons"][key] = " ".join(str(why).split())[:300]
 
 
+class CellModel:
+    """The M1 model (flow/calmodel.py) of one unary cell at one condition: the unit's EKV
+    current with the card's body term scaled to the characterised sensitivity, its gate
+    set by the replica at the reference tap (nominal: 16 I_LSB there), the Pelgrom sigma
+    at the operating point's gm/Id and the junction equation for the body current.
+    Parameters: the kit card and the committed one-unit tables (blocks/unary_cell/char),
+    characterised in decks of their own, never in the deck under test."""
+
+    def __init__(self, spec, kit_dir, corner, temp, win):
+        from flow import calmodel as cm, model
+        u = spec.design["unit"]
+        self.spec, self.win, self.temp = spec, win, temp
+        self.g = cm.Physics(kit_dir).geo(float(u["w"]), float(u["l"]), corner, temp)
+        vr = np.array([win["vref"]])
+        self.y = float(cm._line(self.g, vr, np.zeros((1, 1)), 1.0)[0])
+        self.i_ref = float(self.g.current(self.y, win["vref"], 0.0))
+        self.count, self.rows = int(u["count"]), int(u["rows"])
+        self.w = float(u["w"])
+        self.model, self.kit_dir = model, str(kit_dir)
+
+    def ratio(self, vb):
+        """I(vb) / I(vref)."""
+        return self.g.current(self.y, np.asarray(vb, dtype=float), 0.0) / self.i_ref
+
+    def sigma(self) -> float:
+        """sigma(dI/I) of a cell: gm/Id at the reference tap x sigma(Vth) / sqrt(count)."""
+        gm_id = float(self.g.dcurrent_dy(self.y, self.win["vref"], 0.0)) / self.i_ref
+        return gm_id * self.g.sigma_vth / math.sqrt(self.count)
+
+    def leak(self, vb) -> float:
+        """Body current of a cell at vb: its units' S/D junctions (drain at the
+        characterised unit VDS) plus its p-well/DNW junction, reverse biased by VDNW - vb.
+        At the window's 66 mV forward end the two are within a factor of ~5."""
+        j = netlist.unit_junctions(self.w, self.count, self.rows)
+        sp = self.spec
+        fets = self.model.body_current(vb, self.g.card, self.temp, j, float(sp.char["vd"]["value"]))
+        pw = self.model.diode_current(vb - sp.value("bias", "vdnw"), self.model.diode_card(self.kit_dir),
+                                      sp.value("pwell", "area"), sp.value("pwell", "perim"), self.temp)
+        return float(fets + pw)
+
+
 def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | None = None,
-            layout: dict | None = None, char: dict | None = None) -> tuple[dict, dict]:
-    """Figures per spec row, from schematic DC/MC runs, the one-device characterisation
-    (char, for the model), the post-layout DC run and the layout checks.
-    Returns (figures, details for the report). Never raises for a broken design."""
-    from flow import model  # numpy only
+            layout: dict | None = None) -> tuple[dict, dict]:
+    """Figures per spec row, from schematic DC/MC runs, the M1 cell model (with kit_dir),
+    the post-layout DC run and the layout checks. Returns (figures, details for the
+    report). Never raises for a broken design."""
+    from flow.calmodel import CharError
 
     F = Figures(spec)
     det = {"trim": {}, "mc": {}, "model": {}, "post": {}, "step_min": None}
-    u = spec.design["unit"]
-    card = model.card(kit_dir, u["w"], u["l"]) if kit_dir else None
-    char = char or {}
+    win = window(spec)
+    det["window"] = win
     steps = []
+    models = {}
 
     def dead(row, corner, temp, why, view="sch"):
         if F.wants(row, corner, temp):
             F.fail(row, cond_key(corner, temp, view), why)
 
+    def cell_model(corner, temp):
+        if (corner, temp) not in models:
+            try:
+                models[(corner, temp)] = CellModel(spec, kit_dir, corner, temp, win)
+            except (CharError, ValueError) as e:
+                models[(corner, temp)] = BenchError(f"model: {e}")
+        m = models[(corner, temp)]
+        if isinstance(m, Exception):
+            raise m
+        return m
+
+    def model_rows(f, corner, temp, view):
+        """model_trim_err and model_leak_ratio of one trim result against the model."""
+        if kit_dir is None:
+            return
+        key = cond_key(corner, temp, view)
+        m = det["model"].setdefault(key, {})
+
+        def trim_err():
+            pred = cell_model(corner, temp).ratio(f["taps"])
+            m["pred"] = pred.tolist()
+            m["err"] = max(model_error(c["ratio"], pred) for c in f["cells"])
+            return m["err"]
+
+        def leak_ratio():
+            m["leak"] = cell_model(corner, temp).leak(max(f["vb"]))
+            if not m["leak"] > 0:
+                raise BenchError(f"model body current is {m['leak']:.3g} A")
+            return max(c["leak_fwd"] for c in f["cells"]) / m["leak"]
+
+        F.take("model_trim_err", corner, temp, trim_err, view)
+        if view == "sch":
+            F.take("model_leak_ratio", corner, temp, leak_ratio)
+
     trim = {}
     for (corner, temp), r in dc.items():
         try:
-            f = trim_figures(spec, r)
+            f = trim_figures(spec, r, win)
         except BenchError as e:
-            for row in ("cell_trim_reach", "cell_leak", "model_trim_err", "model_leak_ratio"):
+            for row in ("cell_trim_reach", "cell_leak", "cell_nominal_err", "model_trim_err", "model_leak_ratio"):
                 dead(row, corner, temp, f"dc {cond_key(corner, temp)}: {e}")
         else:
             trim[(corner, temp)] = f
             det["trim"][cond_key(corner, temp)] = f
             steps += [c["step_min"] for c in f["cells"]]
             F.take("cell_trim_reach", corner, temp, lambda: min(c["reach_pct"] for c in f["cells"]))
+            F.take("cell_nominal_err", corner, temp, lambda: max(abs(c["nominal_err_pct"]) for c in f["cells"]))
             F.take("cell_leak", corner, temp, lambda: max(c["leak_fwd"] for c in f["cells"]))
+            model_rows(f, corner, temp, "sch")
         F.take("cell_steer_off", corner, temp, lambda: steer_off(r))
-        if card is None or not (F.wants("model_trim_err", corner, temp) or F.wants("model_leak_ratio", corner, temp)):
-            continue
-        ch = char.get((corner, temp), {"error": "no one-device characterisation at this condition"})
-        if "error" in ch or (corner, temp) not in trim:
-            why = ch.get("error", "no trim curve")
-            dead("model_trim_err", corner, temp, f"model: {why}")
-            dead("model_leak_ratio", corner, temp, f"model: {why}")
-            continue
-        m = det["model"][cond_key(corner, temp)] = {"gm_id": ch["gm_id"], "vns": ch["vns"]}
-
-        def trim_err():
-            pred = model.trim_ratio(np.array(f["vb"]), ch["gm_id"], temp, card, spec.vref())
-            m["pred"] = pred.tolist()
-            m["err"] = max(model_error(c["ratio"], pred) for c in f["cells"])
-            return m["err"]
-
-        def leak_ratio():
-            # forward-bias body current: junction equation with the card's JSS/JSWS/NJS/XTIS
-            j = netlist.unit_junctions(u["w"], int(u["count"]))
-            m["leak"] = float(model.body_current(max(f["vb"]), card, temp, j, ch["vns"]))
-            leak = max(c["leak_fwd"] for c in f["cells"])
-            if not m["leak"] > 0:
-                raise BenchError(f"model body current is {m['leak']:.3g} A")
-            return leak / m["leak"]
-
-        F.take("model_trim_err", corner, temp, trim_err)
-        F.take("model_leak_ratio", corner, temp, leak_ratio)
     det["step_min"] = min(steps) if steps else None
 
     for (corner, temp), mr in mc.items():
         try:
-            s = mc_sigma(mr, spec.vref())
+            s = mc_sigma(mr, win["vref"])
         except BenchError as e:
             for row in ("cell_trim_ratio", "model_sigma_ratio"):
                 dead(row, corner, temp, f"mc {cond_key(corner, temp)}: {e}")
@@ -407,39 +461,36 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
             continue
         F.take("cell_trim_ratio", corner, temp,
                lambda: min([s["range_min"]] + ([c["range"] for c in sch["cells"]] if sch else [])) / s["sigma"])
-        ch = char.get((corner, temp), {})
-        if card is not None and F.wants("model_sigma_ratio", corner, temp):
-            if "gm_id" not in ch:
-                dead("model_sigma_ratio", corner, temp,
-                     f"model: {ch.get('error', 'no one-device characterisation at this condition')}")
-                continue
-
+        if kit_dir is not None:
             def sigma_ratio():
-                s["model_sigma"] = model.cell_sigma(kit_dir, u["w"], u["l"], int(u["count"]), ch["gm_id"])
+                s["model_sigma"] = cell_model(corner, temp).sigma()
                 return s["sigma"] / s["model_sigma"]
             F.take("model_sigma_ratio", corner, temp, sigma_ratio)
 
     for (corner, temp), r in (post or {}).items():
-        rows = ("post_layout_err", "post_leak_ratio", "cell_trim_ratio")
+        rows = ("post_layout_err", "post_leak_ratio", "cell_trim_ratio", "cell_trim_reach", "model_trim_err")
         try:
-            f = trim_figures(spec, r)
+            f = trim_figures(spec, r, win)
         except BenchError as e:
             for row in rows:
                 dead(row, corner, temp, f"post-layout {cond_key(corner, temp)}: {e}", "post")
             continue
         det["post"][cond_key(corner, temp, "post")] = f
+        model_rows(f, corner, temp, "post")
+        # the drawn cell as it is, with the bench's (undrawn) replica: its common shift
+        # (source contacts) must still leave the reach to the target and row 3
+        F.take("cell_trim_reach", corner, temp, lambda: min(c["reach_pct"] for c in f["cells"]), "post")
         sig = det["mc"].get(cond_key(corner, temp), {}).get("sigma")
         if sig:
-            F.take("cell_trim_ratio", corner, temp, lambda: min(c["range"] for c in f["cells"]) / sig, "post")
+            F.take("cell_trim_ratio", corner, temp,
+                   lambda: min(c["reach_pct"] for c in f["cells"]) / 100.0 / sig, "post")
         ref = trim.get((corner, temp))
         if ref is None:
             for row in rows[:2]:
                 dead(row, corner, temp, "no schematic trim curve at this condition to compare with", "post")
             continue
-        i_post = lambda k: np.asarray(r[f"i{k}"])                                   # noqa: E731
-        i_sch = lambda k: np.asarray(dc[(corner, temp)][f"i{k}"])                    # noqa: E731
-        F.take("post_layout_err", corner, temp,
-               lambda: max(float(np.max(np.abs(i_post(k) / i_sch(k) - 1.0))) for k in (0, 1)) * 100.0, "post")
+        F.take("post_layout_err", corner, temp, lambda: post_spread(r, dc[(corner, temp)], det["post"][
+            cond_key(corner, temp, "post")]), "post")
 
         def leak_ratio():
             ratios = []

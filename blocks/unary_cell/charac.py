@@ -103,7 +103,8 @@ def plan(spec, out_dir: Path, sizes=None, corners=None, temps=None, mc_count=Non
         out.append({"kind": "char", "corner": c, "sizes": sizes, "temps": temps, "grid": tv["grid"],
                     "deck": tpl.get_template("unit_char.cir.j2").render(b=b), "dir": out_dir / f"char_{c}"})
         lt = float(ch["leak_temp"])
-        leak_sizes = [dict(s, junctions=netlist.unit_junctions(s["w"], count)) for s in size_list]
+        rows = int(spec.design["unit"]["rows"])
+        leak_sizes = [dict(s, junctions=netlist.unit_junctions(s["w"], count, rows)) for s in size_list]
         b = dict(common, corner=c, section=spec.lib(c), sizes=leak_sizes, count=count, temp=f"{lt:g}", vb=lv)
         out.append({"kind": "leak", "corner": c, "sizes": sizes, "temp": lt, "grid": lv["grid"],
                     "deck": tpl.get_template("unit_leak.cir.j2").render(b=b), "dir": out_dir / f"leak_{c}"})

@@ -1,4 +1,4 @@
-{#- One MSB unary cell and the spine pair. The rendered text is both the
+{#- One MSB unary cell and the row tile. The rendered text is both the
     simulation netlist and the LVS reference: no ideal elements, every body
     on a named net, S/D area and perimeter as drawn (flow/netlist.py: shared
     regions split between fingers; kit defaults of 0 give wrong junction
@@ -8,7 +8,7 @@
 {%- set o = c.dev.get(name, {}) -%}
 {%- set w = o.w if o else w -%}
 {%- set l = o.l if o else l -%}
-{%- set j = junctions(name, w, unit.count) -%}
+{%- set j = junctions(name, w, unit.count, unit.rows) -%}
 {{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__nfet_01v8 L={{ l }} W={{ w }} nf=1 ad={{ j[1].a }} as={{ j[0].a }} pd={{ j[1].p }} ps={{ j[0].p }}{{ ' m=%d' % o.m if o and o.m != 1 else '' }}
 {%- endmacro %}
 * dactrim_unary_cell: 16 x I_LSB nfet_01v8 source in its own isolated p-well (body B),
@@ -26,8 +26,10 @@
 {{ fet(c, 'XSN', 'OUTN', 'SWN', 'NC', 'VSUB', switch.w, switch.l) }}
 .ends {{ c.name }}
 {% endfor %}
-* dactrim_unary_pair: two cells side by side, one body net each, shared bias and outputs.
-.subckt dactrim_unary_pair OUTP OUTN SWP0 SWN0 SWP1 SWN1 VBIAS VCAS B0 B1 VSS VDNW VSUB
-X0 OUTP OUTN SWP0 SWN0 VBIAS VCAS B0 VSS VDNW VSUB {{ cells[pair[0]].name }}
-X1 OUTP OUTN SWP1 SWN1 VBIAS VCAS B1 VSS VDNW VSUB {{ cells[pair[1]].name }}
-.ends dactrim_unary_pair
+* {{ top }}: the tile, {{ row | length }} cells side by side (their p-wells in one deep
+* n-well, split by n-well strips), one body net each, shared bias and outputs.
+.subckt {{ top }} {{ ports | join(' ') }}
+{% for k in range(row | length) %}
+X{{ k }} OUTP OUTN SWP{{ k }} SWN{{ k }} VBIAS VCAS B{{ k }} VSS VDNW VSUB {{ cells[row[k]].name }}
+{% endfor %}
+.ends {{ top }}

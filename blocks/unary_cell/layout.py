@@ -1,101 +1,121 @@
-"""Layout generator for the spine pair `dactrim_unary_pair` (flat Magic paint script).
+"""Layout of the row tile `dactrim_unary_row` (flat Magic paint script): placement and
+connection only; the primitives (arrays, rings, DNW with its n-well ring and strips,
+routing, pins, the Tcl writer) are flow/layout.py.
 
 Pure part: params(spec, **faults) -> dict, shapes(params) -> Geometry, tcl(params) -> str.
-Side effect: write_tcl(spec, out_dir, **faults) writes <out_dir>/dactrim_unary_pair.tcl.
+Side effect: write_tcl(spec, out_dir, **faults) writes <out_dir>/dactrim_unary_row.tcl.
 
-Floorplan (one cell; the pair is two cells side by side, DNW-DNW gap `dnw_gap`):
+Floorplan: N = design.tile.cells cells side by side at one pitch, all p-wells in ONE DNW.
 
-    +-- VSUB p-tap ring (psd/psc/li) around the whole pair -------------------+
-    |  +-- n-well ring over the DNW edge, n-tap + li + met1 (VDNW) ---------+  |
-    |  |  +-- body p-tap ring (psd/psc/li) -> met2 drop "B<i>" --------+   |  |
-    |  |  |  VSS bus (met1)                                          |   |  |
-    |  |  |  poly bar + li bar (VBIAS)   row A: F fingers W x L     |   |  |
-    |  |  |  NS bus (met1) -> met2 drop to the cascode source        |   |  |
-    |  |  |  row B: F fingers, poly bar + li bar, VSS bus            |   |  |
-    |  |  +---------------------------------------------------------+   |  |
-    |  +----------------------------------------------------------------+  |
-    |  T1: substrate tap bar (met1, label VSUB)                            |
-    |  cascode (horizontal gate, W along x), NC strap, switch pair         |
-    |  T2: substrate tap bar                                               |
-    |  met1 buses VCAS OUTP OUTN VBIAS VSS; per-cell met2 pins B SWP SWN   |
-    +----------------------------------------------------------------------+
+    +-- VSUB p-tap ring (psd/psc/li) around the whole tile ------------------------------+
+    |  +-- n-well ring over the DNW edge, n-tap + li + met1 (VDNW) ----------------------+ |
+    |  |  +- body ring B0 -+ |n| +- body ring B1 -+ |n| ... +- body ring B<N-1> -+       | |
+    |  |  | 2 rows x F     | |w| | units W x L    | |w|     |                     |      | |
+    |  |  | fingers, VSS   | | | | (unit_array)   | | |     |                     |      | |
+    |  |  +----------------+ | | +----------------+ | |     +---------------------+      | |
+    |  +-------- each p-well = DNW minus n-well (ring + strips "nw", 0.84 um) -------------+ |
+    |  T1: substrate tap bar (met1, label VSUB)                                            |
+    |  per cell: cascode (horizontal gate, W along x), NC strap, switch column            |
+    |  T2: substrate tap bar                                                               |
+    |  met1 buses VCAS OUTP OUTN VBIAS VSS; per-cell met2 pins B<i> SWP<i> SWN<i>          |
+    +--------------------------------------------------------------------------------------+
 
-Everything crossing a ring runs on met2; inside the rings the array uses li/met1.
-Coordinates are in um, snapped to the 0.005 um grid (Magic internal units).
+Everything that crosses a ring runs on met2; inside the rings the array uses li/met1.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+import math
 from pathlib import Path
 
-from flow import netlist
+from flow import layout as fl, netlist
+from flow.layout import CT, DW, GRID, NW_IN, NW_W, PTAP_NW, TAPW, VP, Geometry, snap
 
-GRID = 0.005
-TOP = "dactrim_unary_pair"
-PINS = ["OUTP", "OUTN", "SWP0", "SWN0", "SWP1", "SWN1", "VBIAS", "VCAS",
-        "B0", "B1", "VSS", "VDNW", "VSUB"]
+TOP = netlist.ROW
 OPEN_NETS = {"NS", "NC", "VSS", "VBIAS", "VCAS", "OUTP", "OUTN", "B"}
-BUSES = ["VCAS", "OUTP", "OUTN", "VBIAS", "VSS"]   # met1 buses, top to bottom, 0.6 um pitch
-# fault knobs added after the nominal script was fixed: named in the Tcl header only when
-# set, so the nominal script stays the same byte for byte
-QUIET_KNOBS = {"cut_ring_tap": None, "join_bodies": False, "short_nets": None}
-
-# Paint order: wells, diffusions, poly (poly over ndiff = nfet), li, contacts, metals, vias.
-ORDER = ["dnwell", "nwell", "ndiff", "psd", "nsd", "poly", "li", "ndc", "psc", "nsc", "pc",
-         "metal1", "mcon", "metal2", "via1"]
-
-# Fixed layout rules / choices (um)
-SD = netlist.SD_EXT      # S/D contact region between unit gates (the schematic's geometry too)
-CT = 0.17       # licon / mcon size
-CE = 0.06       # contact to gate/edge
-TAPW = 0.45     # tap band width (psd / nsd)
-VP = 0.16       # half size of a via1 landing pad (0.32)
-DW = 0.10       # half width of a met2 drop (0.20)
+BUSES = ["VCAS", "OUTP", "OUTN", "VBIAS", "VSS"]   # met1 buses, top to bottom
+SD = fl.SD
+# Fault knobs and their off values: named in the Tcl header only when set, so the nominal
+# script does not depend on which knobs exist.
+FAULTS = {"strap_body_to_sub": None, "open_net": None, "ring_gap": 0.0, "cut_ring_tap": False,
+          "join_bodies": None, "short_nets": None, "strip_w": NW_W, "strip_gap": 0.0,
+          "dnw_neighbour": None}
 # The source return carries a whole cell's current (32 uA): at gm/Id ~13/V every mV of
 # IR drop on it is ~1.3 % of the cell (measured with resistive extraction). So VSS gets
 # a wide spine, a wide met2 drop with via bars at both ends, and a tall bus.
 VSS_SPINE = (0.3, 1.1)   # spine x span beyond the array's right edge
 VSS_DROP_HW = 0.6        # half width of the VSS met2 drop
 VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
+BUS_H, BUS_GAP = 0.32, 0.28
+ARR_SIDE = 1.35   # body ring to the array diffusion: gate spine + VBIAS via left, VSS spine right
+ARR_END = 0.2     # body ring beyond the outer source buses
+MET2_SP = 0.14    # met2.2
+VBIAS_X = sum(fl.GATE_SPINE) / 2   # VBIAS via on the gate spine (array x)
+VDNW_PAD_X = 2.0  # VDNW pin pad: this far right of the DNW's left edge, over the ring's top side
 
 
-def snap(x: float) -> float:
-    return round(round(x / GRID) * GRID, 3)
+def pins(n: int) -> list:
+    """Port order of the tile (the schematic's, flow/netlist.row_ports)."""
+    return netlist.row_ports(n)
 
 
-def iu(x: float) -> int:
-    """um -> Magic internal units (0.005 um)."""
-    return int(round(x / GRID))
+def _grid_num(name, x, lo=None, strict=False):
+    """x as a float on the 5 nm grid, >= lo (> lo if strict); else a one-line ValueError."""
+    if isinstance(x, bool):
+        raise ValueError(f"{name}: a length in um, got {x!r}")
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: a length in um, got {x!r}") from None
+    if lo is not None and (v <= lo if strict else v < lo):
+        raise ValueError(f"{name}: must be {'>' if strict else '>='} {lo} um, got {x!r}")
+    if not fl.on_grid(v):
+        raise ValueError(f"{name}: {v} um is not on the {GRID} um grid")
+    return snap(v)
 
 
-def params(spec, dnw_gap: float = 6.3, ring_gap: float = 0.0, strap_body_to_sub=None,
-           open_net=None, pairs: int = 1, cut_ring_tap=None, join_bodies: bool = False,
-           short_nets=None) -> dict:
-    """Layout parameters from the spec's design sizes plus the fault/edge knobs.
-
-    Fault knobs (all off by default): strap_body_to_sub=i (cell i's body tap via'd to the
-    VSUB bar), open_net=N (net N cut in cell 1), ring_gap (gap in cell 1's n-well ring),
-    cut_ring_tap=i (cell i's n-tap ring left off VDNW: no met1 bridge between the rings,
-    VDNW labelled on the other cell's ring), join_bodies (B0 and B1 joined by a met2 bar
-    over the top of both body tap rings), short_nets=(a, b) (two adjacent met1 buses of
-    BUSES shorted by met1 at their left end)."""
+def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_tap=False,
+           join_bodies=False, short_nets=None, strip_w=NW_W, strip_gap=0.0,
+           dnw_neighbour=None) -> dict:
+    """Layout parameters from the spec's design sizes (unit w/l/count/rows, cascode, switch,
+    tile.cells) plus the fault/edge knobs, all off by default:
+      strap_body_to_sub=i   cell i's body tap via'd to the T1 bar (VSUB)
+      open_net=N            net N (OPEN_NETS) cut in cell 1
+      ring_gap=x            an x um gap in the top of the n-well ring (and its n-tap), over cell 1
+      cut_ring_tap=True     the n-tap ring not connected to the VDNW pin (its met1 bridge left off)
+      join_bodies=(i, j)    adjacent bodies i, j joined by a met2 bar (True: (0, 1))
+      short_nets=(a, b)     two adjacent met1 buses of BUSES shorted at their left end
+      strip_w=x             n-well strip width between p-wells (nominal: the kit minimum NW_W)
+      strip_gap=x           an x um gap in the strip between cells 0 and 1 (their p-wells merge)
+      dnw_neighbour=gap     the next block's DNW (3 um wide, n-well over it, n-tap on VDNW)
+                            drawn gap um right of the tile's DNW"""
     d = spec.design if hasattr(spec, "design") else spec
-    count = int(d["unit"]["count"])
-    if count % (2 * pairs):
-        raise ValueError(f"unit count {count} does not split into {pairs} row pair(s)")
-    if 2 * pairs != netlist.UNIT_ROWS:   # the schematic carries the drawn S/D sharing
-        raise ValueError(f"pairs={pairs}: the schematic's S/D geometry is drawn as {netlist.UNIT_ROWS} rows")
-    fingers = count // (2 * pairs)
+    count, rows = int(d["unit"]["count"]), int(d["unit"].get("rows", netlist.UNIT_ROWS))
+    cells = int(d.get("tile", {}).get("cells", 3))
+    if cells < 2:
+        raise ValueError(f"tile.cells={cells}: a row tile has at least 2 cells")
+    if rows < 2 or rows % 2 or count % rows:
+        raise ValueError(f"unit rows={rows}: the array is drawn in mirrored row pairs of count/rows fingers")
+    fingers = count // rows
     if fingers % 2:
         raise ValueError(f"{fingers} fingers per row: need an even count (source at both ends)")
     if open_net is not None and open_net not in OPEN_NETS:
         raise ValueError(f"open_net must be one of {sorted(OPEN_NETS)}, got {open_net!r}")
-    if strap_body_to_sub not in (None, 0, 1):
-        raise ValueError("strap_body_to_sub: None, 0 or 1")
-    if cut_ring_tap is not None and (isinstance(cut_ring_tap, bool) or cut_ring_tap not in (0, 1)):
-        raise ValueError(f"cut_ring_tap: None, 0 or 1, got {cut_ring_tap!r}")
-    if not isinstance(join_bodies, bool):
-        raise ValueError(f"join_bodies: True or False, got {join_bodies!r}")
+    if strap_body_to_sub is not None and (isinstance(strap_body_to_sub, bool)
+                                          or strap_body_to_sub not in range(cells)):
+        raise ValueError(f"strap_body_to_sub: None or a cell 0..{cells - 1}, got {strap_body_to_sub!r}")
+    if not isinstance(cut_ring_tap, bool):
+        raise ValueError(f"cut_ring_tap: True or False, got {cut_ring_tap!r}")
+    if join_bodies is True:
+        join_bodies = (0, 1)
+    elif join_bodies is False or join_bodies is None:
+        join_bodies = None
+    else:
+        pair = tuple(join_bodies) if isinstance(join_bodies, (list, tuple)) else ()
+        ok = len(pair) == 2 and all(isinstance(i, int) and not isinstance(i, bool) and 0 <= i < cells
+                                    for i in pair) and abs(pair[0] - pair[1]) == 1
+        if not ok:
+            raise ValueError(f"join_bodies: True or two adjacent cells of 0..{cells - 1}, got {join_bodies!r}")
+        join_bodies = tuple(sorted(pair))
     if short_nets is not None:
         pair = tuple(short_nets) if isinstance(short_nets, (list, tuple)) else ()
         ok = len(pair) == 2 and all(n in BUSES for n in pair) \
@@ -103,200 +123,106 @@ def params(spec, dnw_gap: float = 6.3, ring_gap: float = 0.0, strap_body_to_sub=
         if not ok:
             raise ValueError(f"short_nets: two adjacent met1 buses of {BUSES}, got {short_nets!r}")
         short_nets = pair
-    return {
+    p = {
         "unit_w": float(d["unit"]["w"]), "unit_l": float(d["unit"]["l"]), "count": count,
+        "rows": rows, "row_pairs": rows // 2, "fingers": fingers, "cells": cells,
         "cas_w": float(d["cascode"]["w"]), "cas_l": float(d["cascode"]["l"]),
         "sw_w": float(d["switch"]["w"]), "sw_l": float(d["switch"]["l"]),
-        "pairs": pairs, "fingers": fingers,
-        "dnw_gap": snap(dnw_gap), "ring_gap": snap(ring_gap),
         "strap_body_to_sub": strap_body_to_sub, "open_net": open_net,
-        "cut_ring_tap": cut_ring_tap, "join_bodies": join_bodies, "short_nets": short_nets,
+        "ring_gap": _grid_num("ring_gap", ring_gap, 0.0), "cut_ring_tap": cut_ring_tap,
+        "join_bodies": join_bodies, "short_nets": short_nets,
+        "strip_w": _grid_num("strip_w", strip_w, 0.0, strict=True),
+        "strip_gap": _grid_num("strip_gap", strip_gap, 0.0),
+        "dnw_neighbour": None if dnw_neighbour is None else _grid_num("dnw_neighbour", dnw_neighbour, 0.0, strict=True),
     }
-
-
-@dataclass
-class Geometry:
-    rects: list = field(default_factory=list)    # (layer, x1, y1, x2, y2) um
-    labels: list = field(default_factory=list)   # (name, layer, x1, y1, x2, y2) um
-    info: dict = field(default_factory=dict)
-
-    def r(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        if x2 > x1 and y2 > y1:
-            self.rects.append((layer, x1, y1, x2, y2))
-
-    def label(self, name, layer, x1, y1, x2, y2):
-        self.labels.append((name, layer, snap(x1), snap(y1), snap(x2), snap(y2)))
-
-    def bbox(self, layers=None):
-        rs = [r for r in self.rects if layers is None or r[0] in layers]
-        return (min(r[1] for r in rs), min(r[2] for r in rs),
-                max(r[3] for r in rs), max(r[4] for r in rs))
-
-    # --- composite helpers -------------------------------------------------
-    def via(self, x, y):
-        """via1 centred at (x, y) with met1 and met2 landing pads."""
-        self.r("metal1", x - VP, y - VP, x + VP, y + VP)
-        self.r("metal2", x - VP, y - VP, x + VP, y + VP)
-        self.r("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)   # Magic draws via1 with surround
-
-    def drop(self, x, y1, y2, hw=DW):
-        """Vertical met2 line of width 2*hw."""
-        self.r("metal2", x - hw, min(y1, y2), x + hw, max(y1, y2))
-
-    def via_bar(self, x1, y1, x2, y2):
-        """A via1 region (Magic cuts it into as many vias as fit) with met1/met2 pads
-        0.03 beyond it, as `via` draws one."""
-        self.r("metal1", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-        self.r("metal2", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-        self.r("via1", x1, y1, x2, y2)
-
-    def tap_band(self, kind, x1, y1, x2, y2, metal=False):
-        """A tap band (psd/psc or nsd/nsc) with li, optionally mcon + met1 on it.
-        The contact strip runs along the long side, centred."""
-        diff, cont = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
-        self.r(diff, x1, y1, x2, y2)
-        horiz = (x2 - x1) >= (y2 - y1)
-        if horiz:
-            cy = (y1 + y2) / 2
-            cx1, cy1, cx2, cy2 = x1 + 0.14, cy - CT / 2, x2 - 0.14, cy + CT / 2
-        else:
-            cx = (x1 + x2) / 2
-            cx1, cy1, cx2, cy2 = cx - CT / 2, y1 + 0.14, cx + CT / 2, y2 - 0.14
-        if horiz:
-            self.r("li", cx1 - 0.08, cy1, cx2 + 0.08, cy2)
-        else:
-            self.r("li", cx1, cy1 - 0.08, cx2, cy2 + 0.08)
-        self.r(cont, cx1, cy1, cx2, cy2)
-        if metal:
-            self.r("mcon", cx1, cy1, cx2, cy2)
-            self.r("metal1", cx1 - 0.06, cy1 - 0.06, cx2 + 0.06, cy2 + 0.06)
-        return (cx1, cy1, cx2, cy2)
-
-    def ring(self, kind, x1, y1, x2, y2, w, metal=False, gap=None):
-        """Closed tap ring of band width w, outer box (x1,y1,x2,y2). gap=(xa, xb) cuts
-        the top side between xa and xb (and everything on it)."""
-        bands = [(x1, y1, x2, y1 + w), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
-        if gap is None:
-            bands.append((x1, y2 - w, x2, y2))
-        else:
-            bands.append((x1, y2 - w, gap[0], y2))
-            bands.append((gap[1], y2 - w, x2, y2))
-        for b in bands:
-            self.tap_band(kind, *b, metal=metal)
-
-
-def _cell(g: Geometry, p: dict, ox: float, oy: float, idx: int) -> dict:
-    """Draw one cell with its array-diffusion origin at (ox, oy). Returns anchor points."""
-    W, L, F, P = p["unit_w"], p["unit_l"], p["fingers"], p["pairs"]
-    opened = p["open_net"] if idx == 1 else None
-    Xd = F * L + (F + 1) * SD                 # row diffusion length
-    GAPM = 1.0                                # row B top to row A bottom (NS bus inside)
-    PP = 2 * W + GAPM + 2.2                   # pair pitch; VSS buses of neighbours abut
-    X = lambda x: ox + x                      # noqa: E731
-    bg = band_geometry(p)
-    band_x = snap(Xd / 2 - (bg["left"] + bg["right"]) / 2)   # cascode left edge, band centred
-    ns_x = band_x + p["cas_w"] / 2
-    if not (L + SD + 0.2 <= ns_x <= Xd - L - SD - 0.2) or band_x + bg["left"] < -0.25 \
-            or band_x + bg["right"] > Xd + 0.2:
-        raise ValueError("device band does not fit under the array: adjust sizes")
-    Y = lambda y: oy + y                      # noqa: E731
-
-    def row(yb, flip):
-        """One row of F fingers; yb = diff bottom. flip: poly bar/VSS above (row A)."""
-        s = -1 if flip else 1
-        ref = yb + W if flip else yb          # diff edge facing the poly bar
-        far = yb if flip else yb + W          # diff edge facing the NS bus
-        g.r("ndiff", X(0), Y(yb), X(Xd), Y(yb + W))
-        for i in range(F):
-            gx = SD + i * (L + SD)
-            g.r("poly", X(gx), Y(ref - s * 0.57), X(gx + L), Y(far + s * 0.13))
-            cx = gx + L / 2
-            g.r("pc", X(cx - CT / 2), Y(ref - s * 0.30), X(cx + CT / 2), Y(ref - s * 0.47))
-        g.r("poly", X(SD), Y(ref - s * 0.20), X(Xd - SD), Y(ref - s * 0.57))        # poly bar
-        last_pc = SD + (F - 1) * (L + SD) + L / 2 + CT / 2
-        g.r("li", X(-0.9), Y(ref - s * 0.28), X(last_pc + 0.08), Y(ref - s * 0.49))  # li bar
-        for j in range(F + 1):
-            x0 = j * (L + SD)
-            g.r("li", X(x0 + CE), Y(yb - 0.02), X(x0 + CE + CT), Y(yb + W + 0.02))
-            g.r("ndc", X(x0 + CE), Y(yb + CE), X(x0 + CE + CT), Y(yb + W - CE))
-            g.r("mcon", X(x0 + CE), Y(yb + CE), X(x0 + CE + CT), Y(yb + W - CE))
-            if j % 2 == 0:   # source -> VSS bus on the poly-bar side
-                g.r("metal1", X(x0), Y(ref - s * 0.7), X(x0 + SD), Y(far))
-            else:            # drain -> NS bus on the far side
-                g.r("metal1", X(x0), Y(ref), X(x0 + SD), Y(far + s * 0.25))
-
-    top = 0.0
-    for k in range(P):
-        y0 = k * PP
-        row(y0, False)
-        row(y0 + W + GAPM, True)
-        g.r("metal1", X(0), Y(y0 - 1.1), X(Xd + VSS_SPINE[1]), Y(y0 - 0.7))          # VSS_B
-        g.r("metal1", X(0), Y(y0 + 2 * W + GAPM + 0.7), X(Xd + VSS_SPINE[1]),
-            Y(y0 + 2 * W + GAPM + 1.1))                                              # VSS_A
-        g.r("metal1", X(L + SD), Y(y0 + W + 0.25), X(Xd - L - SD), Y(y0 + W + GAPM - 0.25))  # NS
-        if opened != "NS":
-            g.via(X(ns_x), Y(y0 + W + GAPM / 2))
-        top = y0 + 2 * W + GAPM + 1.1
-    yc0 = W + GAPM / 2
-    # VBIAS: li spine on the left joining the li bars, via to a met2 drop
-    g.r("li", X(-0.9), Y(-0.49), X(-0.6), Y(top - 1.1 + 0.49 - 0.0))
-    g.r("mcon", X(-0.835), Y(yc0 - 0.085), X(-0.665), Y(yc0 + 0.085))
-    g.via(X(-0.75), Y(yc0))
-    # VSS: met1 spine on the right joining all VSS buses, a via bar into the met2 drop
-    vss_x = Xd + (VSS_SPINE[0] + VSS_SPINE[1]) / 2
-    g.r("metal1", X(Xd + VSS_SPINE[0]), Y(-1.1), X(Xd + VSS_SPINE[1]), Y(top))
-    g.via_bar(X(Xd + VSS_SPINE[0] + 0.03), Y(-1.05), X(Xd + VSS_SPINE[1] - 0.03), Y(1.5))
-    g.drop(X(vss_x), Y(-1.05), Y(1.5), VSS_DROP_HW)
-    # body p-tap ring
-    bx1, by1, bx2, by2 = -1.35 - TAPW, -1.3 - TAPW, Xd + 1.35 + TAPW, top + 0.2 + TAPW
-    g.ring("p", X(bx1), Y(by1), X(bx2), Y(by2), TAPW)
-    bpx, bpy = bx1 + TAPW / 2, by1 + TAPW / 2
-    g.r("mcon", X(bpx - CT / 2), Y(bpy - CT / 2), X(bpx + CT / 2), Y(bpy + CT / 2))
-    if opened != "B":
-        g.via(X(bpx), Y(bpy))
-    else:
-        g.r("metal1", X(bpx - VP), Y(bpy - VP), X(bpx + VP), Y(bpy + VP))
-    # DNW and the n-well ring (0.4 outside, 1.03 inside the DNW edge)
-    dx1, dy1, dx2, dy2 = bx1 - 0.2 - 1.03, by1 - 0.2 - 1.03, bx2 + 0.2 + 1.03, by2 + 0.2 + 1.03
-    g.r("dnwell", X(dx1), Y(dy1), X(dx2), Y(dy2))
-    gap = None
-    if idx == 1 and p["ring_gap"] > 0:
-        mid = (dx1 + dx2) / 2
-        gap = (X(mid - p["ring_gap"] / 2), X(mid + p["ring_gap"] / 2))
-    nw = [(dx1 - 0.4, dy1 - 0.4, dx2 + 0.4, dy1 + 1.03), (dx1 - 0.4, dy1 - 0.4, dx1 + 1.03, dy2 + 0.4),
-          (dx2 - 1.03, dy1 - 0.4, dx2 + 0.4, dy2 + 0.4)]
-    for b in nw:
-        g.r("nwell", X(b[0]), Y(b[1]), X(b[2]), Y(b[3]))
-    if gap is None:
-        g.r("nwell", X(dx1 - 0.4), Y(dy2 - 1.03), X(dx2 + 0.4), Y(dy2 + 0.4))
-    else:
-        g.r("nwell", X(dx1 - 0.4), Y(dy2 - 1.03), gap[0], Y(dy2 + 0.4))
-        g.r("nwell", gap[1], Y(dy2 - 1.03), X(dx2 + 0.4), Y(dy2 + 0.4))
-    # n-tap band centred in the ring (ring spans DNW edge -1.03 .. +0.4)
-    ngap = None if gap is None else (gap[0] - 0.3, gap[1] + 0.3)
-    g.ring("n", X(dx1 + 0.315 - TAPW / 2), Y(dy1 + 0.315 - TAPW / 2),
-           X(dx2 - 0.315 + TAPW / 2), Y(dy2 - 0.315 + TAPW / 2), TAPW, metal=True, gap=ngap)
-    # the isolated p-well: DNW minus the n-well ring
-    pw = (dx1 + 1.03, dy1 + 1.03, dx2 - 1.03, dy2 - 1.03)
-    return {"Xd": Xd, "top": top, "dnw": (X(dx1), Y(dy1), X(dx2), Y(dy2)),
-            "pwell": tuple(v + (ox if i % 2 == 0 else oy) for i, v in enumerate(pw)),
-            "c": X(Xd / 2), "drop_B": (X(bpx), Y(bpy)), "drop_VBIAS": (X(-0.75), Y(yc0)),
-            "drop_VSS": (X(vss_x), Y(-0.9)), "drop_NS": (X(ns_x), Y((P - 1) * PP + yc0)),
-            "body_top": (X(bpx), Y(by2 - TAPW / 2)),
-            "band_x": X(band_x),
-            "ring_met1_y": (Y(dy1 + 0.315 - TAPW / 2), Y(dy2 - 0.315 + TAPW / 2)),
-            "ring_x": (X(dx1 + 0.315), X(dx2 - 0.315))}
+    fr = frame(p)
+    pw_w, pw_h = fr["ring"][2] - fr["ring"][0] + 2 * PTAP_NW, fr["ring"][3] - fr["ring"][1] + 2 * PTAP_NW
+    if p["ring_gap"] > pw_w - 0.6:   # the n-tap is cut 0.3 beyond the gap on each side
+        raise ValueError(f"ring_gap: {p['ring_gap']} um, at most {snap(pw_w - 0.6)} (cell 1's p-well width - 0.6)")
+    if p["strip_gap"] > pw_h - 0.2:
+        raise ValueError(f"strip_gap: {p['strip_gap']} um, at most {snap(pw_h - 0.2)} (the p-well height - 0.2)")
+    # the neighbour's n-well (NW_OUT beyond its DNW) must clear the tile's substrate ring
+    nb_min = snap(2 * fl.NW_OUT + PTAP_NW + TAPW + 0.13)
+    if p["dnw_neighbour"] is not None and p["dnw_neighbour"] < nb_min:
+        raise ValueError(f"dnw_neighbour: {p['dnw_neighbour']} um, at least {nb_min} "
+                         "(its n-well must clear the tile's substrate ring)")
+    return p
 
 
 def band_geometry(p: dict) -> dict:
     """x layout of the substrate device band relative to its left cascode edge xa:
-    cascode [xa, xa+Wc], switch column [xb, xb+Ws], gate contacts to the right."""
+    cascode [xa, xa+Wc], switch column [xb, xb+Ws], gate contacts to the right; the
+    met2 pads of the band (VCAS left, SWN right) and their x extent `met2`."""
     Wc, Ws = p["cas_w"], p["sw_w"]
     xb = Wc + 0.6                       # gate endcaps 0.34 apart (poly.2 0.21)
     left, right = -0.68, xb + Ws + 1.115 + 0.165
-    return {"xb": xb, "left": left, "right": right, "width": right - left}
+    vcas_x, swn_x = -0.515, xb + Ws + 1.115
+    return {"xb": xb, "left": left, "right": right, "width": right - left,
+            "vcas_x": vcas_x, "swn_x": swn_x, "met2": (vcas_x - VP, swn_x + VP)}
+
+
+def frame(p: dict) -> dict:
+    """Cell frame in array coordinates (origin: first diffusion's bottom-left): the array's
+    extent, the VSS spine, the body ring's outer box, the cell pitch and the band's x.
+
+    The band sits under the array, centred; its met2 pads (VCAS left, SWN right) must clear
+    the VBIAS drop on the left and the wide VSS drop on the right by MET2_SP. Centred it may
+    be shifted within that room; where the room is short (an array narrower than about 8.1
+    um: L below ~0.75 um with 8 fingers) the VSS spine, its drop and the body ring's right
+    side move right by the shortfall (`widen`), so the band never reaches past the body
+    ring's span and neighbouring cells keep the strip between them."""
+    sz = fl.array_size(p["unit_w"], p["unit_l"], p["fingers"], p["row_pairs"])
+    xd = sz["xd"]
+    bg = band_geometry(p)
+    lo = VBIAS_X + DW + MET2_SP - bg["met2"][0]                                   # VBIAS drop
+    hi = xd + sum(VSS_SPINE) / 2 - VSS_DROP_HW - MET2_SP - bg["met2"][1]          # VSS drop
+    widen = snap(math.ceil((lo - hi) / GRID - 1e-6) * GRID) if lo > hi + 1e-9 else 0.0   # up to the grid
+    spine = (VSS_SPINE[0] + widen, VSS_SPINE[1] + widen)
+    ring = (-ARR_SIDE - TAPW, sz["bottom"] - ARR_END - TAPW, xd + widen + ARR_SIDE + TAPW,
+            sz["top"] + ARR_END + TAPW)
+    pitch = snap(ring[2] - ring[0] + 2 * PTAP_NW + p["strip_w"])
+    centred = xd / 2 - (bg["left"] + bg["right"]) / 2
+    band_x = snap(min(max(centred, lo), hi + widen))
+    ns_x = band_x + p["cas_w"] / 2          # NS via: on the cascode's centre, on the drain bus
+    if not (p["unit_l"] + SD + 0.2 <= ns_x <= xd - p["unit_l"] - SD - 0.2):
+        raise ValueError(f"cascode centre x={ns_x:.2f} is off the array's drain bus "
+                         f"({xd:.2f} um long): this floorplan does not take these sizes")
+    return {"xd": xd, "sz": sz, "ring": ring, "pitch": pitch, "band_x": band_x, "band_centred": centred,
+            "band_room": (lo, hi + widen), "widen": widen, "spine": spine, "bg": bg}
+
+
+def _cell(g: Geometry, p: dict, fr: dict, ox: float, oy: float, idx: int) -> dict:
+    """One cell's p-well contents with its array origin at (ox, oy): the unit array, its NS,
+    VBIAS and VSS connections and the body p-tap ring with the B drop's via."""
+    W, L, F, RP = p["unit_w"], p["unit_l"], p["fingers"], p["row_pairs"]
+    opened = p["open_net"] if idx == 1 else None
+    a = fl.unit_array(g, ox, oy, W, L, F, RP, src_spine=fr["spine"])
+    xd = a["xd"]
+    X = lambda x: ox + x                      # noqa: E731
+    Y = lambda y: oy + y                      # noqa: E731
+    ns_x = X(fr["band_x"] + p["cas_w"] / 2)
+    if opened != "NS":
+        for y in a["drain_y"]:
+            g.via(ns_x, y)
+    # VBIAS: the gate spine, mcon + via into a met2 drop (at the first row pair's middle)
+    yc0 = a["drain_y"][0]
+    g.mcon_via(X(VBIAS_X), yc0)
+    # VSS: the source spine, a via bar into the wide met2 drop
+    vss_x = X(xd + sum(fr["spine"]) / 2)
+    g.via_bar(a["src_spine_x"][0] + 0.03, Y(-1.05), a["src_spine_x"][1] - 0.03, Y(1.5))
+    g.drop(vss_x, Y(-1.05), Y(1.5), VSS_DROP_HW)
+    # body p-tap ring; its bottom-left corner carries the B drop's via
+    bx1, by1, bx2, by2 = fr["ring"]
+    g.ring("p", X(bx1), Y(by1), X(bx2), Y(by2), TAPW)
+    bpx, bpy = X(bx1 + TAPW / 2), Y(by1 + TAPW / 2)
+    g.r("mcon", bpx - CT / 2, bpy - CT / 2, bpx + CT / 2, bpy + CT / 2)
+    if opened != "B":
+        g.via(bpx, bpy)
+    else:
+        g.r("metal1", bpx - VP, bpy - VP, bpx + VP, bpy + VP)
+    return {"drop_B": (bpx, bpy), "drop_VBIAS": (X(VBIAS_X), yc0), "drop_VSS": (vss_x, Y(-0.9)),
+            "drop_NS": (ns_x, a["drain_y"][-1]), "body_top": (bpx, Y(by2 - TAPW / 2)),
+            "band_x": X(fr["band_x"]), "ring": (X(bx1), Y(by1), X(bx2), Y(by2))}
 
 
 def _devices(g: Geometry, p: dict, a: dict, ytop: float, idx: int) -> dict:
@@ -313,11 +239,11 @@ def _devices(g: Geometry, p: dict, a: dict, ytop: float, idx: int) -> dict:
     drops = {}
 
     def sd_strip(x1, x2, y1, met1_x2=None):
-        """Horizontal S/D contact strip in region [x1,x2] x [y1,y1+sd]; returns met1 y span."""
+        """Horizontal S/D contact strip in region [x1,x2] x [y1,y1+sd]; returns its centre y."""
         cy1, cy2 = y1 + (sd - CT) / 2, y1 + (sd + CT) / 2
-        g.r("li", x1 + CE - 0.08, cy1, x2 - CE + 0.08, cy2)
-        g.r("ndc", x1 + CE, cy1, x2 - CE, cy2)
-        g.r("mcon", x1 + CE, cy1, x2 - CE, cy2)
+        g.r("li", x1 + fl.CE - 0.08, cy1, x2 - fl.CE + 0.08, cy2)
+        g.r("ndc", x1 + fl.CE, cy1, x2 - fl.CE, cy2)
+        g.r("mcon", x1 + fl.CE, cy1, x2 - fl.CE, cy2)
         g.r("metal1", x1, cy1 - 0.06, x2 if met1_x2 is None else met1_x2, cy2 + 0.06)
         return (cy1 + cy2) / 2
 
@@ -328,11 +254,10 @@ def _devices(g: Geometry, p: dict, a: dict, ytop: float, idx: int) -> dict:
     # NC strip runs on to the switch's NC region (open_net NC: it stops at the cascode)
     sd_strip(xa, xa + Wc, yn, met1_x2=xa + Wc if opened == "NC" else xb + Ws)
     gy = yn - Lc / 2
-    px = xa - 0.515
+    px = xa + bg["vcas_x"]
     g.r("pc", px - CT / 2, gy - CT / 2, px + CT / 2, gy + CT / 2)
     g.r("li", px - CT / 2, gy - CT / 2 - 0.085, px + CT / 2, gy + CT / 2 + 0.085)
-    g.r("mcon", px - CT / 2, gy - CT / 2, px + CT / 2, gy + CT / 2)
-    g.via(px, gy)
+    g.mcon_via(px, gy)
     drops["VCAS"] = (px, gy)
     # NS arrives from the array on met2
     nsx = xa + Wc / 2
@@ -348,75 +273,93 @@ def _devices(g: Geometry, p: dict, a: dict, ytop: float, idx: int) -> dict:
     g.via(xb + Ws - 0.5, outn_y)
     drops["OUTN"] = (xb + Ws - 0.5, outn_y)
     for name, (y1, y2), pcx in (("SWP", (yn + sd, yn + sd + Ls), xb + Ws + 0.515),
-                                ("SWN", (yn - Ls, yn), xb + Ws + 1.115)):
+                                ("SWN", (yn - Ls, yn), xa + bg["swn_x"])):
         pcy = (y1 + y2) / 2
         g.r("poly", xb - 0.13, y1, pcx, y2)
         g.r("poly", pcx - 0.165, pcy - 0.165, pcx + 0.165, pcy + 0.165)
         g.r("pc", pcx - CT / 2, pcy - CT / 2, pcx + CT / 2, pcy + CT / 2)
         g.r("li", pcx - CT / 2, pcy - CT / 2 - 0.085, pcx + CT / 2, pcy + CT / 2 + 0.085)
-        g.r("mcon", pcx - CT / 2, pcy - CT / 2, pcx + CT / 2, pcy + CT / 2)
-        g.via(pcx, pcy)
+        g.mcon_via(pcx, pcy)
         drops[name] = (pcx, pcy)
     return {"drops": drops, "bottom": yn - Lc - sd}
 
 
+def _neighbour(g: Geometry, dnw: tuple, gap: float, ring_met1_x: float):
+    """The next block's DNW edge, `gap` right of the tile's DNW: a DNW of the minimum width
+    (dnwell.2) and the tile's height, n-well over all of it (0.4 beyond: nwell.5a; a p-well
+    inside a ring would need 2 x 1.03 + 1.27 = 3.33 um), an n-tap + li + met1 band in it,
+    bridged in met1 to the tile's ring (VDNW), over the tile's substrate ring (li only)."""
+    x1, y1, y2 = dnw[2] + gap, dnw[1], dnw[3]
+    x2 = x1 + fl.DNW_W
+    g.r("dnwell", x1, y1, x2, y2)
+    g.r("nwell", x1 - fl.NW_OUT, y1 - fl.NW_OUT, x2 + fl.NW_OUT, y2 + fl.NW_OUT)
+    cx = (x1 + x2) / 2
+    g.tap_band("n", cx - TAPW / 2, y1 + 0.5, cx + TAPW / 2, y2 - 0.5, metal=True)
+    ym = (y1 + y2) / 2
+    g.r("metal1", ring_met1_x, ym - 0.2, cx, ym + 0.2)
+
+
 def shapes(p: dict) -> Geometry:
     g = Geometry()
-    L, F = p["unit_l"], p["fingers"]
-    Xd = F * L + (F + 1) * SD
-    # array-origin offset from the DNW lower-left corner
-    off_x = 1.03 + 0.2 + TAPW + 1.35
-    off_y = 1.03 + 0.2 + TAPW + 1.3
-    dnw_w = Xd + 2 * off_x
-    y_dnw = 0.0
-    cells = []
-    for i in range(2):
-        x_dnw = i * (dnw_w + p["dnw_gap"])
-        cells.append(_cell(g, p, x_dnw + off_x, y_dnw + off_y, i))
-    dnw_top = cells[0]["dnw"][3]
-    # T1 substrate tap bar below the rings, VSUB ring around the pair
-    sx1 = cells[0]["dnw"][0] - 0.4 - 0.2 - TAPW
-    sx2 = cells[1]["dnw"][2] + 0.4 + 0.2 + TAPW
-    t1 = (y_dnw - 0.4 - 0.2 - TAPW, y_dnw - 0.6)
+    N, fr = p["cells"], frame(p)
+    ring, pitch = fr["ring"], fr["pitch"]
+    edge = NW_IN + PTAP_NW                   # DNW edge to a body ring (and strip to body ring)
+    off_x, off_y = edge - ring[0], edge - ring[1]
+    bw, bh = ring[2] - ring[0], ring[3] - ring[1]
+    dnw = (0.0, 0.0, snap(N * bw + (N - 1) * (2 * PTAP_NW + p["strip_w"]) + 2 * edge), snap(bh + 2 * edge))
+    cells = [_cell(g, p, fr, off_x + i * pitch, off_y, i) for i in range(N)]
+    # one DNW; strips between neighbouring body rings; ring gap over cell 1; strip gap in strip 0
+    strips = [c["ring"][2] + PTAP_NW for c in cells[:-1]]
+    ring_gap = strip_gap = None
+    if p["ring_gap"] > 0:
+        mid = (cells[1]["ring"][0] + cells[1]["ring"][2]) / 2
+        ring_gap = (snap(mid - p["ring_gap"] / 2), snap(mid + p["ring_gap"] / 2))
+    if p["strip_gap"] > 0:
+        ym = (dnw[1] + dnw[3]) / 2
+        strip_gap = (0, snap(ym - p["strip_gap"] / 2), snap(ym + p["strip_gap"] / 2))
+    wells = fl.dnw_wells(g, *dnw, strips=strips, strip_w=p["strip_w"], ring_gap=ring_gap,
+                         strip_gap=strip_gap)
+    rmid = wells["ring_mid"]
+    # VDNW pin: a met1 pad just outside the DNW's top edge, bridged to the ring's met1
+    # (cut_ring_tap leaves the bridge off: the pin stays, the ring's n-tap is off it)
+    vx = dnw[0] + VDNW_PAD_X
+    ring_met1_top = dnw[3] - rmid + CT / 2 + 0.06
+    g.r("metal1", vx - 0.3, dnw[3] + 0.1, vx + 0.3, dnw[3] + 0.4)
+    if not p["cut_ring_tap"]:
+        g.r("metal1", vx - 0.2, ring_met1_top - 0.1, vx + 0.2, dnw[3] + 0.1)
+    g.label("VDNW", "metal1", vx - 0.2, dnw[3] + 0.15, vx + 0.2, dnw[3] + 0.35)
+    # T1 substrate tap bar below the DNW, the device bands, T2, the buses, the pins
+    sx1 = dnw[0] - fl.NW_OUT - PTAP_NW - TAPW
+    sx2 = dnw[2] + fl.NW_OUT + PTAP_NW + TAPW
+    t1 = (dnw[1] - fl.NW_OUT - PTAP_NW - TAPW, dnw[1] - fl.NW_OUT - PTAP_NW)
     yt = t1[0] - 0.3                              # device band top (switch diffusion)
     devs = [_devices(g, p, a, yt, i) for i, a in enumerate(cells)]
     dev_bot = min(d["bottom"] for d in devs)
     t2 = (dev_bot - 0.3 - TAPW, dev_bot - 0.3)
-    # buses: met1, 0.32 tall, 0.28 apart, below T2's met1 (band centre +- 0.145)
-    bus_names = BUSES
     t2c = (t2[0] + t2[1]) / 2
     bus_y = {}
-    ytop = t2c - 0.145 - 0.3
-    for n in bus_names:
-        h = VSS_BUS_H if n == "VSS" else 0.32
+    ytop = t2c - 0.145 - 0.3                      # 0.3 below T2's met1 (band centre +- 0.145)
+    for n in BUSES:
+        h = VSS_BUS_H if n == "VSS" else BUS_H
         bus_y[n] = (ytop - h, ytop)
-        ytop -= h + 0.28
-    pin_y = ytop + 0.28 - 0.5                      # bottom of the per-cell met2 pins
+        ytop -= h + BUS_GAP
+    pin_y = ytop + BUS_GAP - 0.5                   # bottom of the per-cell met2 pins
     sub_bot = pin_y - 0.3 - TAPW
-    # substrate ring (psd/psc/li, no met1) + T1/T2 bars (with met1) + gap tap
-    g.ring("p", sx1, sub_bot, sx2, dnw_top + 0.6 + TAPW, TAPW)
+    # substrate ring (psd/psc/li) + T1/T2 bars (with met1)
+    g.ring("p", sx1, sub_bot, sx2, dnw[3] + fl.NW_OUT + PTAP_NW + TAPW, TAPW)
     g.tap_band("p", sx1, t1[0], sx2, t1[1], metal=True)
     g.tap_band("p", sx1, t2[0], sx2, t2[1], metal=True)
-    gx = (cells[0]["dnw"][2] + cells[1]["dnw"][0]) / 2
-    g.tap_band("p", gx - TAPW / 2, t1[1] - 0.01, gx + TAPW / 2, dnw_top + 0.6 + 0.01)
-    # VDNW bridge between the two n-well rings (met1), mid-height; cut_ring_tap drops it
-    ymid = (cells[0]["dnw"][1] + dnw_top) / 2
-    if p["cut_ring_tap"] is None:
-        g.r("metal1", cells[0]["ring_x"][1] - 0.145, ymid - 0.2, cells[1]["ring_x"][0] + 0.145, ymid + 0.2)
-    if p["join_bodies"]:   # planted fault: mcon + via on each body ring's top-left corner, met2 bar
-        (xa, yj), (xb, _) = cells[0]["body_top"], cells[1]["body_top"]
-        for x, _y in (cells[0]["body_top"], cells[1]["body_top"]):
-            g.r("mcon", x - CT / 2, yj - CT / 2, x + CT / 2, yj + CT / 2)
-            g.via(x, yj)
+    if p["join_bodies"]:   # planted fault: mcon + via on both body rings' top-left corner, met2 bar
+        i, j = p["join_bodies"]
+        (xa, yj), (xb, _) = cells[i]["body_top"], cells[j]["body_top"]
+        for x in (xa, xb):
+            g.mcon_via(x, yj)
         g.r("metal2", xa, yj - DW, xb, yj + DW)
-    # drops and buses
     allx = []
     for i, (a, d) in enumerate(zip(cells, devs)):
         opened = p["open_net"] if i == 1 else None
         dr = dict(d["drops"])
-        dr["B"] = a["drop_B"]
-        dr["VBIAS"] = a["drop_VBIAS"]
-        dr["VSS"] = a["drop_VSS"]
+        dr["B"], dr["VBIAS"], dr["VSS"] = a["drop_B"], a["drop_VBIAS"], a["drop_VSS"]
         for net, (x, y) in dr.items():
             allx.append(x)
             if net == "VSS":   # wide drop, via bar at the bus
@@ -424,76 +367,75 @@ def shapes(p: dict) -> Geometry:
                 g.drop(x, y, yb[0], VSS_DROP_HW)
                 if opened != net:
                     g.via_bar(x - VSS_DROP_HW + 0.03, yb[0] + 0.06, x + VSS_DROP_HW - 0.03, yb[1] - 0.06)
-            elif net in bus_names:
+            elif net in BUSES:
                 yb = bus_y[net]
                 g.drop(x, y, yb[0])
                 if opened != net:
                     g.via(x, (yb[0] + yb[1]) / 2)
             else:   # per-cell pin on met2 at the bottom
                 g.drop(x, y, pin_y)
-                pin = f"{net}{i}"
-                g.label(pin, "metal2", x - DW, pin_y, x + DW, pin_y + 0.4)
-        if p["strap_body_to_sub"] == i:   # planted fault: body tap strapped to T1 (VSUB)
+                g.label(f"{net}{i}", "metal2", x - DW, pin_y, x + DW, pin_y + 0.4)
+        if p["strap_body_to_sub"] == i:   # planted fault: body drop via'd onto T1 (VSUB)
             g.via(dr["B"][0], (t1[0] + t1[1]) / 2)
     bx1, bx2 = min(allx) - 0.4, max(allx) + 0.4
-    for n in bus_names:
+    for n in BUSES:
         g.r("metal1", bx1, bus_y[n][0], bx2, bus_y[n][1])
         g.label(n, "metal1", bx1, bus_y[n][0], bx1 + 0.4, bus_y[n][1])
     if p["short_nets"]:   # planted fault: met1 across the gap between two adjacent buses
         ys = [v for n in p["short_nets"] for v in bus_y[n]]
         g.r("metal1", bx1, min(ys), bx1 + 0.4, max(ys))
-    # VSUB on T1's met1 (left end), VDNW on cell 0's ring met1 (top side; on cell 1's
-    # when cut_ring_tap=0 leaves cell 0's ring off VDNW)
     t1c = (t1[0] + t1[1]) / 2
     g.label("VSUB", "metal1", sx1 + 0.2, t1c - 0.145, sx1 + 0.6, t1c + 0.145)
-    rc = cells[1 if p["cut_ring_tap"] == 0 else 0]
-    rx = (rc["dnw"][0] + rc["dnw"][2]) / 2
-    ry = rc["ring_met1_y"][1] - TAPW / 2
-    g.label("VDNW", "metal1", rx - 0.2, ry - 0.145, rx + 0.2, ry + 0.145)
-    # measured info
-    bb = g.bbox()
-    d0 = cells[0]["dnw"]
-    pw = cells[0]["pwell"]
-    pw_w, pw_h = pw[2] - pw[0], pw[3] - pw[1]
-    cell_w = (d0[2] - d0[0]) + 0.8
-    g.info = {
-        "pair_bbox": bb, "pair_w": snap(bb[2] - bb[0]), "pair_h": snap(bb[3] - bb[1]),
-        "pair_area_um2": round((bb[2] - bb[0]) * (bb[3] - bb[1]), 2),
-        "dnw": [tuple(snap(v) for v in c["dnw"]) for c in cells], "dnw_w": snap(d0[2] - d0[0]), "dnw_h": snap(d0[3] - d0[1]),
-        "cell_w": snap(cell_w), "cell_pitch": snap(d0[2] - d0[0] + p["dnw_gap"]),
-        "cell_h": snap(bb[3] - bb[1]),
-        "pwell": [tuple(snap(v) for v in c["pwell"]) for c in cells], "pwell_w": snap(pw_w), "pwell_h": snap(pw_h),
-        "pwell_area_um2": round(pw_w * pw_h, 4), "pwell_perim_um": round(2 * (pw_w + pw_h), 4),
-        "dnw_gap": p["dnw_gap"],
-    }
+    g.info = _info(p, fr, g, dnw, wells["pwells"])
+    if p["dnw_neighbour"] is not None:   # drawn after the tile's figures are taken
+        _neighbour(g, dnw, p["dnw_neighbour"], dnw[2] - rmid - CT / 2 - 0.06)
     return g
 
 
+def _info(p, fr, g, dnw, pwells) -> dict:
+    """Measured tile figures (um, um2)."""
+    N = p["cells"]
+    bb = g.bbox()
+    w, h = snap(bb[2] - bb[0]), snap(bb[3] - bb[1])
+    area = round(w * h, 2)
+    pw = pwells[1]   # all p-wells are the same size; the test holds each against the GDS
+    pw_w, pw_h = snap(pw[2] - pw[0]), snap(pw[3] - pw[1])
+    gate = N * p["count"] * p["unit_w"] * p["unit_l"]
+    arr = fr["ring"][2] - fr["ring"][0] - 2 * TAPW, fr["ring"][3] - fr["ring"][1] - 2 * TAPW
+    bg, (lo, hi) = fr["bg"], fr["band_room"]
+    return {
+        "cells": N, "cell_pitch": fr["pitch"], "strip_w": p["strip_w"],
+        "tile_bbox": bb, "tile_w": w, "tile_h": h, "tile_area_um2": area,
+        "area_per_cell_um2": round(area / N, 2),
+        "incr_area_per_cell_um2": round(fr["pitch"] * h, 2),      # one more cell: one pitch
+        "dnw": dnw, "dnw_w": snap(dnw[2] - dnw[0]), "dnw_h": snap(dnw[3] - dnw[1]),
+        "pwell": pwells, "pwell_w": pw_w, "pwell_h": pw_h,
+        "pwell_area_um2": round(pw_w * pw_h, 4), "pwell_perim_um": round(2 * (pw_w + pw_h), 4),
+        "body_ring": (snap(fr["ring"][2] - fr["ring"][0]), snap(fr["ring"][3] - fr["ring"][1])),
+        # the array as flow/area.py counts it: diffusion, spines and buses inside the body ring
+        "array": (snap(arr[0]), snap(arr[1])), "array_area_um2": round(arr[0] * arr[1], 4),
+        "gate_area_um2": round(gate, 4),
+        "overhead_vs_gate_um2": round(area - gate, 2),
+        "overhead_vs_array_um2": round(area - N * arr[0] * arr[1], 2),
+        "band_w": round(bg["width"], 3), "band_x": fr["band_x"],
+        "band_shift": round(fr["band_x"] - fr["band_centred"], 3),
+        "band_room": (round(lo, 3), round(hi, 3)), "widen": fr["widen"],
+    }
+
+
 def tcl(p: dict) -> str:
-    """Magic Tcl that paints the pair flat into cell TOP (pure: no file access)."""
+    """Magic Tcl that paints the tile flat into cell TOP (pure: no file access)."""
     g = shapes(p)
-    lines = [f"# generated by blocks/unary_cell/layout.py: {TOP}",
-             f"# params: {sorted(kv for kv in p.items() if kv not in QUIET_KNOBS.items())}",
-             "units internal", "snap internal", f"load {TOP} -silent", "select top cell", "erase *"]
-    by_layer = {}
-    for r in g.rects:
-        by_layer.setdefault(r[0], []).append(r[1:])
-    unknown = set(by_layer) - set(ORDER)
-    if unknown:
-        raise ValueError(f"unknown layers {unknown}")
-    for layer in ORDER:
-        for (x1, y1, x2, y2) in by_layer.get(layer, []):
-            lines.append(f"box values {iu(x1)} {iu(y1)} {iu(x2)} {iu(y2)}; paint {layer}")
-    order = {n: i for i, n in enumerate(PINS)}
-    for (name, layer, x1, y1, x2, y2) in sorted(g.labels, key=lambda l: order[l[0]]):
-        lines.append(f"box values {iu(x1)} {iu(y1)} {iu(x2)} {iu(y2)}; "
-                     f"label {name} c {layer}; port make {order[name] + 1}")
-    lines.append("select top cell")
-    return "\n".join(lines) + "\n"
+    design = sorted((k, v) for k, v in p.items() if k not in FAULTS)
+    faults = sorted((k, v) for k, v in p.items() if k in FAULTS and v != FAULTS[k])
+    header = [f"generated by blocks/unary_cell/layout.py: {TOP}", f"params: {design}"]
+    if faults:
+        header.append(f"faults: {faults}")
+    return fl.paint_tcl(g, TOP, pins(p["cells"]), header)
 
 
 def write_tcl(spec, out_dir, **faults) -> Path:
-    """Write <out_dir>/dactrim_unary_pair.tcl for the design (faults as keyword args)."""
+    """Write <out_dir>/dactrim_unary_row.tcl for the design (faults as keyword args)."""
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{TOP}.tcl"
@@ -502,7 +444,7 @@ def write_tcl(spec, out_dir, **faults) -> Path:
 
 
 def build(spec, run_dir, **faults) -> dict:
-    """Paint the pair (design + faults) with Magic into run_dir: .tcl, .mag and .gds."""
+    """Paint the tile (design + faults) with Magic into run_dir: .tcl, .mag and .gds."""
     from flow import magic
     built = magic.paint(run_dir, write_tcl(spec, run_dir, **faults), TOP)
     built["info"] = info(spec, **faults)
@@ -510,5 +452,6 @@ def build(spec, run_dir, **faults) -> dict:
 
 
 def info(spec, **faults) -> dict:
-    """Measured geometry (bounding boxes, p-well area/perimeter) without running Magic."""
+    """Measured tile figures (pitch, bounding box, area per cell, DNW, p-wells, overheads)
+    without running Magic."""
     return shapes(params(spec, **faults)).info

@@ -1,9 +1,9 @@
-"""Full sign-off of the spine (the body-trimmed unary cell pair), on the installed kit.
+"""Full sign-off of the spine (the unary cell at the M1 size, drawn as a row tile), on the installed kit.
 
     python3 -m blocks.unary_cell.signoff [--out build/signoff] [--jobs N]
 
 Schematic benches (DC at every corner/temperature the rows name, fixed-seed
-Monte Carlo), the one-device characterisation and the numpy model, layout (Magic),
+Monte Carlo), the M1 cell model (numpy, committed one-unit tables), layout (Magic),
 Magic and KLayout DRC, Netgen LVS at the spec's W/L tolerance, the isolated-p-well
 ring check (geometry and connectivity), resistive extraction and the post-layout
 trim sweep; then every figure against the spec and a report stamped with the commit.
@@ -29,8 +29,7 @@ from flow import BUILD, gates, kit, netlist, report, spec as speclib
 
 from . import bench, layout
 
-TOP = netlist.PAIR
-BODIES = bench.BODIES
+TOP = netlist.ROW
 # the post-layout netlist: flat, with parasitic R and C (Magic extresist)
 POST_MODE = "rc"
 # errors a tool runner raises for a design it cannot process (never a bug of ours)
@@ -71,12 +70,12 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
 
     def lvs():
         ext = magic.extract(lay, TOP, "lvs")
-        sch = netlist.write_pair(spec, out / "lvs" / f"{TOP}.spice")
+        sch = netlist.write_row(spec, out / "lvs" / f"{TOP}.spice")
         r = netgen.lvs(ext["spice"], TOP, sch, TOP, out / "lvs", tolerance=spec.lvs_tolerance())
         r["ext"] = ext
         return r
     lv = step("LVS (Magic extract + Netgen)", "lvs", lvs)
-    ring = step("isolated p-well ring check", "ring", lambda: ringcheck.check(built["gds"], TOP, bodies=BODIES))
+    ring = step("isolated p-well ring check", "ring", lambda: ringcheck.check(built["gds"], TOP, bodies=spec.bodies()))
     step("RC extraction", "post_ext", lambda: magic.extract(lay, TOP, POST_MODE))
     f = res["figures"]
     f["drc_magic"] = drc[0] if drc else {"error": res["errors"].get("drc")}
@@ -93,7 +92,7 @@ def _only(grid, conditions):
 
 def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, drop=None) -> dict:
     """The whole job. Returns rc (0 when every spine row is met), the report path and
-    the raw bench results (dc, mc, char, post), figures, details, layout results, verdicts.
+    the raw bench results (dc, mc, post), figures, details, layout results, verdicts.
 
     conditions: run only these (corner, temp) pairs of each bench's grid (a short form);
     faults: layout generator fault knobs; drop: {'dc'|'mc': [deck lines to leave out]}.
@@ -108,7 +107,7 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
     t0 = time.monotonic()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    sch = netlist.write_pair(spec, out / "sch" / f"{TOP}.spice")
+    sch = netlist.write_row(spec, out / "sch" / f"{TOP}.spice")
     grid_dc = _only(spec.grid("dc"), conditions)
     workers = max(1, jobs)
 
@@ -120,9 +119,6 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
         with steps.step("DC benches (schematic)"):
             dc = bench.run_dc(spec, sch, out / "dc", conditions=grid_dc, workers=workers,
                               drop=tuple(drop.get("dc", ())))
-        with steps.step("one-device characterisation (model)"):
-            char = bench.run_char(spec, out / "char", corners=list(dict.fromkeys(c for c, _ in grid_dc)),
-                                  temps=[t for _, t in grid_dc], workers=workers)
         with steps.step("Monte Carlo (schematic)"):
             mc = bench.run_mc(spec, sch, out / "mc", conditions=_only(spec.grid("mc"), conditions),
                               workers=workers, drop=tuple(drop.get("mc", ())))
@@ -142,7 +138,7 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
             except TOOL_ERRORS as e:   # an extracted netlist the bench cannot even read
                 post = {c: {"error": f"post-layout bench: {_one_line(e)}"} for c in grid_post}
     with steps.step("numpy model and figures"):
-        figs, det = bench.figures(spec, dc, mc, post=post, kit_dir=kit_dir, layout=lay["figures"], char=char)
+        figs, det = bench.figures(spec, dc, mc, post=post, kit_dir=kit_dir, layout=lay["figures"])
         if m1 is not None:
             figs.update(m1["figures"])
         verdicts = gates.judge(spec, figs)
@@ -151,18 +147,18 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
                      "largest tool process": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024}
     ran = {name: {bench.cond_key(*k): v.get("ran") for k, v in res.items()}
            for name, res in (("dc", dc), ("mc", mc), ("post", post))}
-    results = {"figures": figs, "details": det, "char": {bench.cond_key(*k): v for k, v in char.items()},
+    results = {"figures": figs, "details": det,
                "layout": _layout_results(lay), "ran": ran,
                "conditions": None if conditions is None else [list(c) for c in conditions],
                "faults": faults or {}, "drop": drop}
     secs = sections(spec, det, lay, verdicts, figs)
     if m1 is not None:
         secs.append(("M1 budget (numpy model)", _m1_text(m1)))
-    path = report.write(out, "dactrim_unary_pair sign-off (spine)", verdicts, secs, steps, results)
+    path = report.write(out, f"{TOP} sign-off (spine: the unary cell at the M1 size, drawn as a row tile)", verdicts, secs, steps, results)
     report.datasheet(out, spec, verdicts, _m1_predictions(m1))
     failed = [v for v in verdicts if v["kind"] in ("spine", "model") and v["status"] != "met"
               and (conditions is None or v["status"] == "miss")]
-    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "char": char, "post": post,
+    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post,
             "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps, "model": m1}
 
 
@@ -223,56 +219,98 @@ def _layout_results(lay: dict) -> dict:
 
 
 def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
-    vmin, vmax, _ = spec.window()
     s = []
     fails = [f"- {v['id']}: {v['reason']}" for v in verdicts if v.get("reason")]
     if fails:
         s.append(("Figures that could not be computed", "\n".join(fails)))
-    vref = spec.vref()
-    # trim curves: I/I(vref) at a few body voltages, per condition and cell
-    pts = [vmin, (vmin + vref) / 2, vref, (vref + vmax) / 2, vmax]
-    head = "| condition | cell | I(vref) uA | " + " | ".join(f"{p:+.3f} V" for p in pts) + \
-        " | dI/I per 100 mV at vref | smallest tap step % | reach margin % |"
-    lines = [head, "|" + "---|" * (len(pts) + 6)]
+    win = det["window"]
+    taps, ref = win["taps"], win["ref_tap"]
+    rep = bench.replica(spec)
+    sys_l = ["| condition | cell currents at the reference tap, uA | worst error vs 16 I_LSB |", "|---|---|---|"]
+    for cond, f in det["trim"].items():
+        i0 = ", ".join(f"{c['i0'] * 1e6:.3f}" for c in f["cells"])
+        sys_l.append(f"| {cond} | {i0} |"
+                     f" {max(abs(c['nominal_err_pct']) for c in f['cells']):.3f} % |")
+    s.append(("Window as realised", (
+        f"Every p-well sits between VSS (tap 0) and {win['vmax'] * 1e3:.1f} mV (the top of a ladder divided "
+        f"from VDD): {len(taps)} taps at even steps of cell current (tt 27 C; the ladder's resistor ratios "
+        f"fix the voltages, so other corners see uneven steps). Taps, mV: "
+        + ", ".join(f"{v * 1e3:.2f}" for v in taps) + ".\n\n"
+        f"Reference: the bias replica ({rep['units']} units under {rep['cascodes']} cascodes at VCAS, fed "
+        f"{rep['i'] * 1e6:.0f} uA, its gate from the cascodes' drain) has its p-well on tap {ref} "
+        f"({win['vref'] * 1e3:.2f} mV), so a cell is nominal there and trims both ways. The cascoded diode "
+        "holds the replica's units at the cells' VDS: the mirror's VDS error (30.3 uA against 32 uA with a "
+        "plain diode at W = L = 1 um) is designed out. What remains is the cascodes' own drain-voltage "
+        "difference (VBIAS against VOUT):\n\n" + "\n".join(sys_l))))
+    lines = ["| condition | cell | I(vref) uA | tap 0 | tap 15 | smallest step % | largest step % |"
+             " d ln I/d Vb at vref, 1/V | reach margin % |", "|---|---|---|---|---|---|---|---|---|"]
     for view in ("trim", "post"):
         for cond, f in det[view].items():
             for k, c in enumerate(f["cells"]):
-                r = [np.interp(p, f["vb"], c["ratio"]) for p in pts]
-                lines.append(f"| {cond} | {k} | {c['i0'] * 1e6:.3f} | " + " | ".join(f"{x:.4f}" for x in r) +
-                             f" | {c['sens_per_100mV'] * 100:.1f} % | {c['step_min'] * 100:.2f} |"
-                             f" {c['reach_pct']:.1f} |")
+                lines.append(f"| {cond} | {k} | {c['i0'] * 1e6:.3f} | {c['ratio'][0]:.4f} | {c['ratio'][-1]:.4f} |"
+                             f" {c['step_min'] * 100:.3f} | {max(c['steps']) * 100:.3f} | {c['sens']:.3f} |"
+                             f" {c['reach_pct']:.2f} |")
     step = det.get("step_min")
-    s.append(("Trim curves I(Vb)/I(vref)",
+    s.append(("Trim curves at the taps, I(tap)/I(vref)",
               "\n".join(lines) + "\n\n" +
-              (f"Smallest trim step ({spec.taps()} taps evenly over the window, schematic, every condition): "
-               f"{step * 100:.3f} % of a cell; a tenth of it: {step * 10:.3f} %."
+              (f"Smallest trim step (schematic, every condition and cell): {step * 100:.3f} % of a cell; "
+               f"half of it {step * 50:.3f} %, a tenth {step * 10:.3f} %."
                if step else "Smallest trim step: not measured (no schematic trim curve).")))
-    leak = [f"| {cond} | {max(c['leak_fwd'] for c in f['cells']):.3e} |"
+    pts = []
+    for cond in det["trim"]:
+        m = det["model"].get(cond, {})
+        if "pred" in m:
+            pts.append((cond, m["pred"], det["trim"][cond], det["post"].get(f"{cond} post")))
+    if pts:
+        cond, pred, f, fp = next((p for p in pts if p[0] == "tt 27C"), pts[0])
+        pl = [f"{cond}, every tap: ngspice (each cell, schematic / extracted) against the model.", "",
+              "| tap | Vb mV | model | " + " | ".join(f"cell {k}" for k in range(len(f["cells"])))
+              + (" | " + " | ".join(f"cell {k} post" for k in range(len(fp["cells"]))) if fp else "") + " |",
+              "|" + "---|" * (3 + len(f["cells"]) + (len(fp["cells"]) if fp else 0))]
+        for t, v in enumerate(taps):
+            pl.append(f"| {t} | {v * 1e3:.2f} | {pred[t]:.5f} | " + " | ".join(f"{c['ratio'][t]:.5f}" for c in f["cells"])
+                      + (" | " + " | ".join(f"{c['ratio'][t]:.5f}" for c in fp["cells"]) if fp else "") + " |")
+        s.append(("Trim sweep point by point against the model", "\n".join(pl)))
+    leak = [f"| {cond} | {max(c['leak_fwd'] for c in f['cells']):.3e} | "
+            f"{report.fmt(det['model'].get(cond, {}).get('leak'))} |"
             for view in ("trim", "post") for cond, f in det[view].items() if " 85C" in cond]
-    s.append(("Window and leakage",
-              f"Body trim window {vmin:+.3f} V (VSS) .. {vmax:+.3f} V, bias replica on {vref:+.3f} V "
-              "(spec design.window).\n\n"
-              "| condition | body current at forward end, A |\n|---|---|\n" + "\n".join(leak)))
-    mcl = ["| condition | cells | sigma(dI/I) | numpy Pelgrom | worst MC-sample trim range |", "|---|---|---|---|---|"]
+    s.append(("Leakage at the window's forward end",
+              f"Body current of a cell at {win['vmax'] * 1e3:.1f} mV, 85 C (S/D junctions of its units and its "
+              "p-well/DNW junction).\n\n| condition | ngspice, A | model, A |\n|---|---|---|\n" + "\n".join(leak)))
+    mcl = ["| condition | cells | sigma(dI/I) | model | worst MC cell's trim range (min side) | range / sigma |",
+           "|---|---|---|---|---|---|"]
     for cond, m in det["mc"].items():
         mcl.append(f"| {cond} | {m['n']} | {m['sigma'] * 100:.3f} % | {m.get('model_sigma', float('nan')) * 100:.3f} % |"
-                   f" {m['range_min'] * 100:.1f} % |")
-    s.append((f"Monte Carlo ({spec.mc['count']} pair instances, seed {spec.mc['seed']})", "\n".join(mcl)))
-    ml = ["| condition | gm/Id (1/V), one-device deck | unit drain V | trim curve: worst error / deviation |"
-          " body current at forward end: numpy, A |", "|---|---|---|---|---|"]
-    ml += [f"| {c} | {m['gm_id']:.2f} | {m['vns']:.3f} | {m.get('err', float('nan')):.4f} |"
-           f" {m['leak']:.3e} |" if "leak" in m else
-           f"| {c} | {m['gm_id']:.2f} | {m['vns']:.3f} | {m.get('err', float('nan')):.4f} | - |"
-           for c, m in det["model"].items()]
-    s.append(("numpy model against ngspice", "\n".join(ml)))
-    pl = ["| condition | extracted vs schematic current, worst % | body current at forward end, extracted / schematic |",
-          "|---|---|---|"]
-    err, leak = figs["post_layout_err"]["values"], figs["post_leak_ratio"]["values"]
-    for cond in det["post"]:
-        pl.append(f"| {cond} | {report.fmt(err.get(cond))} | {report.fmt(leak.get(cond))} |")
+                   f" {m['range_min'] * 100:.2f} % | {m['range_min'] / m['sigma']:.2f} |")
+    s.append((f"Monte Carlo ({spec.mc['count']} row instances x {spec.cells()} cells, seed {spec.mc['seed']})",
+              "\n".join(mcl)))
+    ml = ["| condition | trim curve: worst error / deviation, schematic | extracted |", "|---|---|---|"]
+    for cond in det["trim"]:
+        ml.append(f"| {cond} | {report.fmt(det['model'].get(cond, {}).get('err'))} |"
+                  f" {report.fmt(det['model'].get(f'{cond} post', {}).get('err'))} |")
+    s.append(("numpy model (M1) against ngspice", "\n".join(ml)))
+    pl = ["Extracted / schematic cell current over the window: the part common to the row (each unit's "
+          "source contacts: a replica drawn from the same unit carries it too) and the worst cell against "
+          "the row's mean (post_layout_err); the reach margin to 16 I_LSB of the drawn cells with the "
+          "bench's undrawn replica; the body current ratio at the forward end (85 C).", "",
+          "| condition | common shift, worst % | cell to cell, worst % | reach margin % | body current ratio |",
+          "|---|---|---|---|---|"]
+    leak = figs["post_leak_ratio"]["values"]
+    for cond, f in det["post"].items():
+        pl.append(f"| {cond} | {report.fmt(f.get('common_pct'))} | {report.fmt(f.get('spread_pct'))} |"
+                  f" {min(c['reach_pct'] for c in f['cells']):.2f} | {report.fmt(leak.get(cond))} |")
     s.append(("Post-layout (RC extraction) against the schematic", "\n".join(pl)))
+    s.append(("Tile", _tile_text(spec, lay)))
     s.append(("Layout sign-off", _layout_text(spec, lay)))
     return s
+
+
+def _tile_text(spec, lay) -> str:
+    """The drawn row against the area model (flow/area.py)."""
+    info = (lay.get("built") or {}).get("info")
+    if not info:
+        return "not drawn: " + lay.get("errors", {}).get("built", "no layout")
+    return "\n".join(f"- {k}: {v}" for k, v in info.items())
 
 
 def _layout_text(spec, lay) -> str:

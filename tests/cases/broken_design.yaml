@@ -4,15 +4,15 @@
 #   spec:   overrides deep-merged into the spec; faults: layout generator knobs;
 #   drop:   deck lines left out of a schematic bench ({dc|mc: [substring, ...]})
 cases:
-  # the two output buses shorted in the layout: LVS fails, and the extracted netlist
-  # has one output port, so cell 1 sources nothing into OUTN in the post-layout sweep
+  # the two output buses shorted in the layout: LVS fails, and the extracted netlist has
+  # one output port, so the post-layout sweep reads the whole row (or nothing) for a cell
   - name: outputs_shorted
     faults: {short_nets: [OUTP, OUTN]}
     spec: {montecarlo: {count: 4}}
     conditions: [[tt, 27]]
     miss:
       lvs: ""
-      post_layout_err: "output is not connected"
+      cell_trim_reach: ""
   # the Monte Carlo reads the nominal section: no mismatch is drawn, zero spread
   - name: zero_mc_spread
     spec: {corners: {tt: {mc_lib: tt}}, montecarlo: {count: 4}}
@@ -22,11 +22,11 @@ cases:
       model_sigma_ratio: "no mismatch was drawn"
   # the DC bench writes no trim curve
   - name: no_vector
-    drop: {dc: ["wrdata trim.txt"]}
+    drop: {dc: ["wrdata trim"]}
     spec: {montecarlo: {count: 4}}
     conditions: [[tt, 27]]
     miss:
-      cell_trim_reach: "the bench wrote no trim.txt"
+      cell_trim_reach: "the bench wrote no trim0.txt"
       model_trim_err: "no trim curve"
       cell_trim_ratio: "no trim curve"
       post_layout_err: "no schematic trim curve"

@@ -5,10 +5,10 @@
 # (0.10005 % of the mean) is the narrow side's case just past the limit.
 # expect: match   the verdict (flow/netgen.judge)
 #         prop    property name(s) the JSON's property errors must include (lower case; any one)
-#         merged  devices per side after Netgen's parallel merge (38 are read)
+#         merged  devices per side after Netgen's parallel merge (57 are read: 3 cells x 19)
 # tolerance: passed to flow/netgen.lvs instead of the spec's value.
 schematic:   # flow/netlist.py knobs on the schematic, against the nominal layout's extraction
-  - {name: nominal, expect: {match: true, merged: 8}}
+  - {name: nominal, expect: {match: true, merged: 12}}
   # one unit source of MSB cell 1, W
   - {name: unit_w_wide_0p1pct, device_scale: {cell: 1, device: XU3, w: 1.001}, expect: {match: true}}
   - {name: unit_w_wide_0p11pct, device_scale: {cell: 1, device: XU3, w: 1.0011}, expect: {match: false, prop: w}}
@@ -33,18 +33,18 @@ schematic:   # flow/netlist.py knobs on the schematic, against the nominal layou
   # m: 17 units in the schematic against 16 drawn (Netgen counts parallel devices in M, exactly)
   - {name: unit_m2, device_scale: {cell: 1, device: XU3, m: 2}, expect: {match: false, prop: m}}
   # a whole cell scaled (the check test_layout_signoff.py keeps) still reads as a property error
-  - {name: cell1_units_w_x1p1, unit_w_scale: [1.0, 1.1], expect: {match: false, prop: w}}
+  - {name: cell1_units_w_x1p1, unit_w_scale: [1.0, 1.1, 1.0], expect: {match: false, prop: w}}
   # the tolerance argument is what Netgen applies: 0.15 % passes at 0.2 %
   - {name: unit_w_wide_0p15pct_tol_0p2pct, device_scale: {cell: 1, device: XU3, w: 1.0015}, tolerance: 0.002,
      expect: {match: true}}
 
-layout:      # layout_spec: spec overrides seen by the layout generator only (it draws both cells alike)
-  - name: unit_w_drawn_1pct_wide
-    layout_spec: {design: {unit: {w: 1.01}}}
+layout:      # layout_spec: spec overrides seen by the layout generator only (it draws every cell alike)
+  - name: unit_w_drawn_1p25pct_wide            # one grid step (5 nm) on 0.8 um
+    layout_spec: {design: {unit: {w: 0.81}}, dac: {unary: [0.81, 0.8]}}   # one size in every view
     expect: {match: false, prop: w}
-  - name: unit_w_drawn_1pct_wide_vs_sch_1pct   # the same drawing against its own sizes: clean
-    layout_spec: {design: {unit: {w: 1.01}}}
-    netlist: {unit_w_scale: [1.01, 1.01]}
+  - name: unit_w_drawn_1p25pct_wide_vs_sch     # the same drawing against its own sizes: clean
+    layout_spec: {design: {unit: {w: 0.81}}, dac: {unary: [0.81, 0.8]}}   # one size in every view
+    netlist: {unit_w_scale: [1.0125, 1.0125, 1.0125]}
     expect: {match: true}
 
 synthetic:   # device classes later blocks bring, in a netlist written here for both sides

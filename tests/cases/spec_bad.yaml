@@ -10,13 +10,16 @@ cases:
   - {name: unknown_bench, set: [[[rows, 3, bench], bogus]], key: rows.cmp_error.bench}
   - {name: unknown_kind, set: [[[rows, 4, kind], optional]], key: rows.pw_leak.kind}
   - {name: limit_not_number, set: [[[rows, 5, max], small]], key: rows.area.max}
-  - {name: min_above_max, set: [[[rows, 15, min], 2.0]], key: rows.model_sigma_ratio}
+  - {name: min_above_max, set: [[[rows, 15, min], 2.0]], key: rows.model_leak_ratio}
   - {name: temp_out_of_range, set: [[[rows, 0, temps], [27, 400]]], key: rows.inl.temps}
   - {name: unknown_design_unit, set: [[[design, bias, vcas, unit], volts]], key: design.bias.vcas.unit}
-  - {name: window_below_vss, set: [[[design, window, vmin, value], -0.05]], key: design.window.vmin}
-  - {name: window_above_vss, set: [[[design, window, vmin, value], 0.05]], key: design.window.vmin}
-  - {name: window_vref_outside, set: [[[design, window, vref, value], 0.25]], key: design.window}
-  - {name: window_vref_off_the_sweep, set: [[[design, window, points], 20]], key: design.window.points}
+  - {name: window_top_at_vss, set: [[[dac, window, vtop], 0.0]], key: dac.window.vtop}
+  - {name: window_top_past_leakage, set: [[[dac, window, vtop], 0.45]], key: dac.window.vtop}
+  - {name: window_given_twice, set: [[[design, window, vmin], {value: 0.0, unit: V}]], key: design.window}
+  - {name: window_two_points, set: [[[design, window, points], 2]], key: design.window.points}
+  - {name: unit_not_the_m1_size, set: [[[design, unit, w], 1.0]], key: design.unit}
+  - {name: unit_rows_odd_fingers, set: [[[design, unit, rows], 3]], key: design.unit}
+  - {name: tile_of_one_cell, set: [[[design, tile, cells], 1]], key: design.tile.cells}
   - {name: corner_without_mc_lib, delete: [[corners, ss, mc_lib]], key: corners.ss}
   - {name: mc_count_zero, set: [[[montecarlo, count], 0]], key: montecarlo.count}
   - {name: duplicate_row, set: [[[rows, 1, id], inl]], key: rows.inl}

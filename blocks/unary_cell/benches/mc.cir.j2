@@ -1,21 +1,27 @@
 {% import '_bench.j2' as bench %}
-{{ bench.header('dactrim_unary_pair Monte Carlo bench: %d pair instances, one fixed seed' % b.count, b) }}
+{{ bench.header('%s Monte Carlo bench: %d row instances, one fixed seed' % (b.top, b.count), b) }}
 * each instance draws its own mismatch; all share one reference, so the
 * spread between cells is the cell-to-cell error that calibration removes
-{% for k in range(b.count) %}
-{{ bench.pair(b, k, '_%d' % k) }}
+{% for i in range(b.count) %}
+{{ bench.tile(b, '_%d' % i) }}
 {% endfor %}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-dc VBS {{ b.vmin }} {{ b.vmax }} {{ b.vstep }}
-{% for k in range(b.count) %}
-let c{{ 2*k }} = -i(vop_{{ k }})
-let c{{ 2*k+1 }} = -i(von_{{ k }})
+* cell k of every instance on its OUTP, at the window's ends and the reference tap
+{% for k in range(b.cells) %}
+{{ bench.steer(b, k) }}
+{% for tag, v in (('lo', b.vmin), ('ref', b.vref), ('hi', b.vmax)) %}
+alter VBS dc = {{ v }}
+op
+{% for i in range(b.count) %}
+let c{{ i }}_{{ k }} = -i(vop_{{ i }})
 {% endfor %}
-wrdata mc.txt{% for k in range(2*b.count) %} c{{ k }}{% endfor %}
+wrdata mc_{{ k }}_{{ tag }}.txt{% for i in range(b.count) %} c{{ i }}_{{ k }}{% endfor %}
 
+{% endfor %}
+{% endfor %}
 quit
 .endc
 .end

@@ -60,7 +60,9 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
       calmodel.py              numpy model of the calibrated DAC: gate lines, window and taps,
                                dies, SAR calibration with comparator error, INL/DNL
       budget.py                the M1 job (make model): budget, search, hand checks, report
-      area.py                  area from the spine's pitches, the kit's rules and LEF sizes
+      area.py                  area from the drawn row tile's pitches, the kit's rules and LEF sizes
+      layout.py                layout primitives (arrays, tap/well rings, DNW with its n-well ring
+                               and strips, routing, pins, the Magic paint script)
       magic.py netgen.py       Magic paint, drc(full), extraction (lvs, pex, rc); Netgen LVS
       netgen_tight.tcl         the project's LVS tolerance, sourced after the kit's setup
       kdrc.py ringcheck.py     KLayout sky130A_mr.drc; isolated-p-well ring check (klayout.db)
