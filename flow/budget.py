@@ -302,7 +302,8 @@ def char_checks(phys, sp) -> dict:
             continue
         r = ok[-1]
         c = model.card(phys.kit_dir, k[0], k[1])
-        m = float(model.body_current(r["vb"], c, k[3], netlist.unit_junctions(k[0], units, int(sp.design["unit"]["rows"])),
+        j = netlist.unit_junctions(k[0], units, int(sp.design["unit"]["rows"]))
+        m = float(model.body_current(r["vb"], c, k[3], j,
                                      float(sp.char["vd"]["value"])))
         out["leak_ratio"][k] = r["i_body"] / m
     return out

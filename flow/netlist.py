@@ -16,7 +16,6 @@ ROW = "dactrim_unary_row"
 # so its junction (body) currents are the drawn ones. The kit's defaults of 0 give wrong ones.
 SD_EXT = 0.29    # um: unit-array S/D region between two gates (contact + spacing)
 SD_BAND = 0.5    # um: S/D region depth of the cascode and the switches
-UNIT_ROWS = 2    # the unit sources are drawn as 2 rows of count/2 fingers, S/D shared
 
 
 def sd_geometry(w: float, ext: float = SD_EXT, share: float = 1.0) -> dict:
@@ -26,7 +25,7 @@ def sd_geometry(w: float, ext: float = SD_EXT, share: float = 1.0) -> dict:
     return {"a": round(ext * w * share, 4), "p": round(2 * (w + ext) * share, 4)}
 
 
-def unit_junctions(w: float, count: int, rows: int = UNIT_ROWS) -> list:
+def unit_junctions(w: float, count: int, rows: int) -> list:
     """(source, drain) geometry of each unit finger as drawn: a row of f fingers has f+1
     regions, sources on the even ones (both row ends); an end region is one finger's,
     an inner region is shared by two."""
@@ -55,7 +54,7 @@ def device_kind(device: str, count: int) -> str:
     raise ValueError(f"no device {device!r} in {CELL} (XU0..XU{count - 1}, XC, XSP, XSN)")
 
 
-def junctions(device: str, w: float, count: int, rows: int = UNIT_ROWS) -> tuple:
+def junctions(device: str, w: float, count: int, rows: int) -> tuple:
     """(source, drain) geometry of a cell device by instance name, as layout.py draws it:
     unit fingers XU<i> share inner regions; the cascode XC has two regions of its own; the
     switches XSP/XSN share their source region (NC) and own their drain (the output)."""

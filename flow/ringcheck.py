@@ -327,7 +327,9 @@ def check(gds, top_cell: str, bodies=("B0", "B1"), substrate: str = "VSUB",
         if why:
             violations.append(f"vsub: label {substrate} at {um((x, y))} {'; '.join(why)}")
 
-    return {"count": len(violations), "violations": violations, "wells": wells, "rings": rings}
+    # the drawn outline, for the tile's area against the area model (report only)
+    return {"count": len(violations), "violations": violations, "wells": wells, "rings": rings,
+            "bbox": _um_box(cell.bbox(), dbu)}
 
 
 if __name__ == "__main__":  # python -m flow.ringcheck GDS TOP [BODY ...] (default B0 B1)

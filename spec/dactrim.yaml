@@ -179,10 +179,10 @@ rows:
   # the same, so the gate line carries it and the cells stay at target; with the bench's
   # undrawn replica it is held by cell_trim_reach and cell_trim_ratio on the extracted
   # netlist. Cell to cell (the VSS return, the drawing around each cell): it moves the
-  # cells' codes against each other and may take half the smallest trim step (0.55 %):
+  # cells' codes against each other and may take half the smallest trim step (0.548 %):
   # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest.
   - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the row's mean",
-     unit: '%', max: 0.55, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+     unit: '%', max: 0.54, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # the schematic carries the drawn source/drain geometry (flow/netlist.py), so the
   # extracted body current may differ only by what the drawing adds: within half a tap
   # spacing of the limit voltage, as for the model (0.95 .. 1.05)

@@ -139,7 +139,8 @@ def test_main_job_turns_a_model_that_cannot_run_into_failing_rows(tmp_path):
     from blocks.unary_cell import signoff as job
     from flow import gates, report
     need_kit()
-    sp = spec_with({"dac": {"unary": [0.9, 0.9]}}, "model_uncharacterised")
+    sp = spec_with({"dac": {"unary": [0.9, 0.9]}, "design": {"unit": {"w": 0.9, "l": 0.9}}},
+                   "model_uncharacterised")
     m1 = job.m1_model(sp, tmp_path, report.Steps())
     assert "make char" in m1["error"] and "\n" not in m1["error"]
     verdicts = {v["id"]: v for v in gates.judge(sp, m1["figures"])}

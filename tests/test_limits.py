@@ -17,7 +17,7 @@ SPINE = {
     "model_trim_err": (None, 0.2, ("tt", "ss", "ff"), (-40, 27, 85)),
     "model_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "model_sigma_ratio": (0.73, 1.29, ("tt", "ss", "ff"), (27,)),
-    "post_layout_err": (None, 0.55, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "post_layout_err": (None, 0.54, ("tt", "ss", "ff"), (-40, 27, 85)),
     "post_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "drc_magic": (None, 0, ("tt",), (27,)),
     "drc_klayout": (None, 0, ("tt",), (27,)),

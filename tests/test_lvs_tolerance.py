@@ -59,12 +59,13 @@ def test_device_scale_plants_one_device(spec):
     planted = next(c for c in cells if c.startswith(name + " "))
     diff = [(a, b) for a, b in zip(nominal.splitlines()[1:], planted.splitlines()[1:]) if a != b]
     assert len(diff) == 2   # XU3 and the .ends line
-    assert diff[0][1].startswith("XU3 ") and " W=1.002 " in diff[0][1] and " L=1.0 " in diff[0][1]
+    w, l = (spec.design["unit"][k] for k in ("w", "l"))
+    assert diff[0][1].startswith("XU3 ") and f" W={round(w * 1.002, 6):g} " in diff[0][1] and f" L={l:g} " in diff[0][1]
     assert f"X0 OUTP OUTN SWP0 SWN0 VBIAS VCAS B0 VSS VDNW VSUB {netlist.CELL}\n" in text
     assert f"B1 VSS VDNW VSUB {name}\n" in text
 
 
-@pytest.mark.parametrize("bad", [{"cell": 1, "device": "XU16", "w": 1.1}, {"cell": 2, "device": "XU3", "w": 1.1},
+@pytest.mark.parametrize("bad", [{"cell": 1, "device": "XU16", "w": 1.1}, {"cell": 3, "device": "XU3", "w": 1.1},
                                  {"cell": 1, "device": "XC", "nf": 2}])
 def test_device_scale_rejects(spec, bad):
     with pytest.raises(ValueError):

@@ -89,7 +89,7 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
       dnw_neighbour=gap     the next block's DNW (3 um wide, n-well over it, n-tap on VDNW)
                             drawn gap um right of the tile's DNW"""
     d = spec.design if hasattr(spec, "design") else spec
-    count, rows = int(d["unit"]["count"]), int(d["unit"].get("rows", netlist.UNIT_ROWS))
+    count, rows = int(d["unit"]["count"]), int(d["unit"]["rows"])
     cells = int(d.get("tile", {}).get("cells", 3))
     if cells < 2:
         raise ValueError(f"tile.cells={cells}: a row tile has at least 2 cells")

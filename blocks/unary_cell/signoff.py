@@ -306,11 +306,41 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
 
 
 def _tile_text(spec, lay) -> str:
-    """The drawn row against the area model (flow/area.py)."""
+    """The drawn row, read from its GDS (outline and isolated p-wells, by the ring check),
+    against the generator's own figures and the area model the M1 budget used."""
+    from flow import area
     info = (lay.get("built") or {}).get("info")
-    if not info:
-        return "not drawn: " + lay.get("errors", {}).get("built", "no layout")
-    return "\n".join(f"- {k}: {v}" for k, v in info.items())
+    ring = lay.get("ring")
+    if not info or not ring:
+        return "not measured: " + (lay.get("errors", {}).get("built") or lay.get("errors", {}).get("ring")
+                                   or "no layout")
+    u, n = spec.design["unit"], spec.cells()
+    m = area.row_tile(float(u["w"]), float(u["l"]), n, int(u["count"]), int(u["rows"]))
+    mx = area.unary_matrix(float(u["w"]), float(u["l"]), cells=15, units=int(u["count"]), dnw="shared",
+                           rows=int(u["rows"]))
+    bb = ring["bbox"]
+    w, h = bb[2] - bb[0], bb[3] - bb[1]
+    xs = sorted(wl["bbox"][0] for wl in ring["wells"])
+    pitch = [round(b - a, 3) for a, b in zip(xs, xs[1:])]
+    pw = ring["wells"][0] if ring["wells"] else {"area": float("nan"), "perimeter": float("nan")}
+    gate = n * int(u["count"]) * float(u["w"]) * float(u["l"])
+    rows = [("cell pitch, um", pitch[0] if pitch and len(set(pitch)) == 1 else pitch, m["dims"]["pitch"]),
+            ("tile width, um", round(w, 3), round(m["dims"]["w"], 3)),
+            ("tile height, um", round(h, 3), round(m["dims"]["h"], 3)),
+            ("tile area, um2", round(w * h, 1), round(m["total"], 1)),
+            ("area per cell, um2", round(w * h / n, 1), round(m["total"] / n, 1)),
+            ("isolated p-well per cell, um2 (perimeter um)", f"{pw['area']} ({pw['perimeter']})",
+             f"{spec.value('pwell', 'area')} ({spec.value('pwell', 'perim')}) spec"),
+            ("overhead: tile - gate area, um2", round(w * h - gate, 1), round(m["total"] - m["gate"], 1))]
+    t = ["| quantity | drawn (GDS) | area model |", "|---|---|---|"] + [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    brk = ", ".join(f"{k} {m[k]:.0f}" for k in ("gate", "array", "wells", "cascode_switch", "routing"))
+    return (f"{n} cells in one deep n-well ({len(ring['wells'])} isolated p-wells, {len(ring['rings'])} n-well "
+            f"ring), split by n-well strips of {info['strip_w']} um (nwell.1, the kit minimum).\n\n" + "\n".join(t)
+            + "\n\nThe GDS outline is the implants' (psdm/nsdm, which Magic draws 0.125 um beyond the outer"
+            " taps); the model's is the drawn layers'."
+            + f" Area model breakdown of the tile, um2: {brk}. Each added cell costs "
+            f"{info['incr_area_per_cell_um2']} um2 (pitch x height); the budget's 15-cell matrix (with its "
+            f"body-routing channel) is {mx['total']:.0f} um2, {mx['total'] / 15:.0f} um2 per cell.")
 
 
 def _layout_text(spec, lay) -> str:

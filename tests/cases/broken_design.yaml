@@ -27,6 +27,6 @@ cases:
     conditions: [[tt, 27]]
     miss:
       cell_trim_reach: "the bench wrote no trim0.txt"
-      model_trim_err: "no trim curve"
+      model_trim_err: "wrote no trim0.txt"
       cell_trim_ratio: "no trim curve"
       post_layout_err: "no schematic trim curve"

@@ -6,11 +6,14 @@ trimming the back-gate of each MSB unary cell. Each MSB cell is an `nfet_01v8` s
 its own isolated p-well on deep n-well; that p-well's voltage is the trim knob, so each
 body stays a distinct net in the netlist, the layout, extraction and LVS.
 
-Status: the **spine**, one pair of body-trimmed MSB cells carried through every sign-off
-step (issue 2) and hardened (issue 5), and the **M1 budget** (issue 6): a unit-size
-characterisation in ngspice, a numpy model of the whole calibrated 4+4 DAC, the error
-budget, least-area sizing, an area model and the frozen specification. The other blocks
-(reference/calibration unit, comparator, ladder and mux, calibration FSM) and the
+Status: the **spine** (issues 2, 5, 7): the MSB unary cell at the M1 size (W = L = 0.8 um
+units) drawn as the tile the matrix repeats, a row of three cells whose isolated p-wells
+share one deep n-well, carried through every sign-off step with the body window as the DAC
+realises it (VSS .. 66 mV, 16 taps, the bias replica on tap 7) and the M1 model matching its
+trim sweep point by point, on the schematic and after extraction; and the **M1 budget**
+(issue 6): a unit-size characterisation in ngspice, a numpy model of the whole calibrated 4+4
+DAC, the error budget, least-area sizing, an area model and the frozen specification. The
+other blocks (reference/calibration unit, comparator, ladder and mux, calibration FSM) and the
 DAC-level figures are still on the unmet list.
 
 **M1 verdict: the premise fails at 8 bits.** The model's least-area calibrated design
@@ -68,13 +71,13 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
       kdrc.py ringcheck.py     KLayout sky130A_mr.drc; isolated-p-well ring check (klayout.db)
       gates.py report.py       figures against rows; reports stamped with the commit
       unmet.py kit.py          print the unmet list; where the kit and tools are
-    blocks/unary_cell/       the MSB unary cell and the spine pair (see its README)
+    blocks/unary_cell/       the MSB unary cell and its row tile, the spine (see its README)
     tests/                   pytest (make test)
       test_spec.py             validator errors; binding rows = the user's table
       test_frozen.py           the frozen table; a revision past 2x or a moved limit fails
       test_char.py             characterisation tables cover the spec; a re-run reproduces them
-      test_calmodel.py         transfer/INL/DNL sense, SAR and walk, taps, centring; the model
-                               at W = L = 1 against the spine's trim curves and MC sigma
+      test_calmodel.py         transfer/INL/DNL sense, SAR and walk, taps, centring; the model's
+                               drawn units against the spine's 60-cell Monte Carlo
       test_budget.py           the M1 rows met, the report complete, the choice's neighbour fails
       test_area.py             area model against the generated spine layout and the kit
       test_limits.py           every spine limit re-derived from its written reason; row
@@ -82,8 +85,8 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
       test_gates.py            every row fails 1 % (or one count) past each limit, passes at it
       test_model.py            numpy model against the measured kit facts
       test_benches.py          what the benches ran = the spec; schematic rows met; MC repeatable
-      test_faults_schematic.py planted unit-source x1.5 (and x0.7, x1.2), leakage window and
-                               steering-driver edges
+      test_faults_schematic.py planted unit-source x1.5 (and x0.9, x1.05), leakage window,
+                               steering-driver edges, a plain-diode bias replica
       test_lvs_tolerance.py    one device just inside / just past the LVS tolerance, W, L, m
       test_broken_design.py    shorted outputs, zero MC spread, a bench with no vector: failing
                                rows with one-line reasons, report still written, rc 1
@@ -96,7 +99,7 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
 
 ## Conventions
 
-- One canonical cell name across views: `dactrim_unary_cell`, `dactrim_unary_pair`.
+- One canonical cell name across views: `dactrim_unary_cell`, `dactrim_unary_row`.
 - The rendered netlist is both the simulation netlist and the LVS reference; ideal sources
   live only in the benches (`blocks/*/benches/`).
 - Fixed seeds (`.option seed=N`), `set num_threads=1`, limits by count, one run folder per

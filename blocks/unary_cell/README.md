@@ -111,7 +111,7 @@ re-derives each one. In short:
   model reaches a limit by NJS Ut ln r; held within half the narrowest tap spacing (2.07 mV of
   39.9 mV at 85 C).
 - `model_sigma_ratio` 0.73 .. 1.29: the 99.7 % chi-square interval of a 60-cell sigma.
-- `post_layout_err` <= 0.55 %: the extracted row splits in a part common to every cell (each
+- `post_layout_err` <= 0.54 %: the extracted row splits in a part common to every cell (each
   unit's source contacts: ~1.1 % low at -40 C; a replica drawn from the same unit carries it
   too, so the gate line takes it out) and a cell-to-cell part (the VSS return, the drawing
   around each cell), which moves the cells' codes against each other and may take half the
