@@ -1,7 +1,7 @@
 """Layout primitives every block needs; a block's generator only places and connects.
 
     Geometry                  rects and labels in um on the 0.005 um grid, with composite
-                              helpers: via, drop, via_bar, tap_band, ring
+                              helpers: via, drop, via_bar, via2_bar, tap_band, ring
     unit_array(g, ...)        rows of common-source unit fingers, S/D shared, mirrored in
                               row pairs about a drain bus, gate and source spines
     dnw_wells(g, ...)         a deep n-well with its n-well ring over the edge and an n-tap
@@ -23,7 +23,7 @@ GRID = 0.005
 
 # Paint order: wells, diffusions, poly (poly over ndiff = nfet), li, contacts, metals, vias.
 ORDER = ["dnwell", "nwell", "ndiff", "psd", "nsd", "poly", "li", "ndc", "psc", "nsc", "pc",
-         "metal1", "mcon", "metal2", "via1"]
+         "metal1", "mcon", "metal2", "via1", "metal3", "via2"]
 
 # Drawing choices (um)
 SD = netlist.SD_EXT      # S/D contact region between unit gates (the schematic's geometry too)
@@ -31,6 +31,8 @@ CT = 0.17       # licon / mcon size
 CE = 0.06       # contact to gate/edge
 TAPW = 0.45     # tap band width (psd / nsd)
 VP = 0.16       # half size of a via1 landing pad (0.32)
+V2_M2 = 0.045   # met2 beyond a via2 region: Magic cuts 0.04 inside it, so 0.085 to each cut (via2.4a)
+V2_M3 = 0.025   # met3 beyond a via2 region: 0.065 to each cut (met3.4)
 DW = 0.10       # half width of a met2 drop (0.20)
 PTAP_NW = 0.2   # p-tap to n-well as drawn (kit rule diff/tap.11: 0.13)
 
@@ -98,6 +100,13 @@ class Geometry:
         self.r("metal1", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
         self.r("metal2", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
         self.r("via1", x1, y1, x2, y2)
+
+    def via2_bar(self, x1, y1, x2, y2):
+        """A via2 region (met2 -> met3; Magic cuts 0.2 um squares 0.04 inside it at 0.4 pitch)
+        with met2 and met3 pads around it as the kit's enclosures ask."""
+        self.r("metal2", x1 - V2_M2, y1 - V2_M2, x2 + V2_M2, y2 + V2_M2)
+        self.r("metal3", x1 - V2_M3, y1 - V2_M3, x2 + V2_M3, y2 + V2_M3)
+        self.r("via2", x1, y1, x2, y2)
 
     def tap_band(self, kind, x1, y1, x2, y2, metal=False):
         """A tap band (psd/psc or nsd/nsc) with li, optionally mcon + met1 on it.

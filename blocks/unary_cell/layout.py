@@ -19,6 +19,8 @@ Floorplan: N = design.tile.cells cells side by side at one pitch, all p-wells in
     |  T2: substrate tap bar                                                               |
     |  met1 buses VCAS OUTP OUTN VBIAS VSS; per-cell met2 pins B<i> SWP<i> SWN<i>          |
     +--------------------------------------------------------------------------------------+
+    met3 VSS rail over the full width, from the VSS bus up to the arrays' VSS via bars, each
+    cell's VSS drop via2'd into it; the VSS pin is its left end.
 
 Everything that crosses a ring runs on met2; inside the rings the array uses li/met1.
 """
@@ -45,6 +47,21 @@ FAULTS = {"strap_body_to_sub": None, "open_net": None, "ring_gap": 0.0, "cut_rin
 VSS_SPINE = (0.3, 1.1)   # spine x span beyond the array's right edge
 VSS_DROP_HW = 0.6        # half width of the VSS met2 drop
 VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
+# The row's VSS rail: a met3 rail over the tile's full width, from the VSS bus's bottom to
+# the top of the cells' VSS drops (12.55 um at W = L = 0.8), each drop via2'd into it over
+# its free length (the met1 bus stays, in parallel). The met1 bus alone, fed from its left
+# end, put a cumulative drop on the row: 1.2 um of met1 is 0.125 x 13.85 / 1.2 = 1.44 ohm per
+# pitch, 4.8 mV at the 15th cell (measured: cells 31.50 .. 29.35 uA, 4.9 % cell-to-cell).
+# Hand estimate of the rail (N = 15, fed from one end): 0.047 ohm/sq x 13.85 / 12.55 = 0.052
+# ohm per pitch; the far cell sits 0.052 x 32 uA x N(N-1)/2 = 0.17 mV above the first, and the
+# worst cell against the row's mean (the first: 67.7 of those 105 pitch-steps) 0.11 mV, i.e.
+# ~0.18 % at 27 C and ~0.21 % at ff -40 C at the 1.6 / 1.9 %/mV the met1 row showed over the
+# window (gm/Id plus the body term: the source rises under a held body), against 0.55 %.
+# The pin is the rail's left end (where the other buses' pins are): one end fed is the worst
+# case of any strapping the matrix's grid adds along the rail, each strap only shortens a
+# cell's path, so a row that meets post_layout_err fed from here meets it strapped anywhere.
+VSS_RAIL = "metal3"
+VIA2_CLEAR = 0.2         # via2 bar ends this far from the via1 bars on the drop (no stacking)
 BUS_H, BUS_GAP = 0.32, 0.28
 ARR_SIDE = 1.35   # body ring to the array diffusion: gate spine + VBIAS via left, VSS spine right
 ARR_END = 0.2     # body ring beyond the outer source buses
@@ -221,6 +238,7 @@ def _cell(g: Geometry, p: dict, fr: dict, ox: float, oy: float, idx: int) -> dic
     else:
         g.r("metal1", bpx - VP, bpy - VP, bpx + VP, bpy + VP)
     return {"drop_B": (bpx, bpy), "drop_VBIAS": (X(VBIAS_X), yc0), "drop_VSS": (vss_x, Y(-0.9)),
+            "vss_bar": (Y(-1.05), Y(1.5)),
             "drop_NS": (ns_x, a["drain_y"][-1]), "body_top": (bpx, Y(by2 - TAPW / 2)),
             "band_x": X(fr["band_x"]), "ring": (X(bx1), Y(by1), X(bx2), Y(by2))}
 
@@ -362,11 +380,13 @@ def shapes(p: dict) -> Geometry:
         dr["B"], dr["VBIAS"], dr["VSS"] = a["drop_B"], a["drop_VBIAS"], a["drop_VSS"]
         for net, (x, y) in dr.items():
             allx.append(x)
-            if net == "VSS":   # wide drop, via bar at the bus
+            if net == "VSS":   # wide drop, via bar at the bus, via2 bar into the rail between
                 yb = bus_y[net]
                 g.drop(x, y, yb[0], VSS_DROP_HW)
                 if opened != net:
                     g.via_bar(x - VSS_DROP_HW + 0.03, yb[0] + 0.06, x + VSS_DROP_HW - 0.03, yb[1] - 0.06)
+                    g.via2_bar(x - VSS_DROP_HW + fl.V2_M2, yb[1] - 0.03 + VIA2_CLEAR,
+                               x + VSS_DROP_HW - fl.V2_M2, a["vss_bar"][0] - 0.03 - VIA2_CLEAR)
             elif net in BUSES:
                 yb = bus_y[net]
                 g.drop(x, y, yb[0])
@@ -380,7 +400,12 @@ def shapes(p: dict) -> Geometry:
     bx1, bx2 = min(allx) - 0.4, max(allx) + 0.4
     for n in BUSES:
         g.r("metal1", bx1, bus_y[n][0], bx2, bus_y[n][1])
-        g.label(n, "metal1", bx1, bus_y[n][0], bx1 + 0.4, bus_y[n][1])
+        if n != "VSS":
+            g.label(n, "metal1", bx1, bus_y[n][0], bx1 + 0.4, bus_y[n][1])
+    # the VSS rail over the tile's full width; its pin at the left end (VSS_RAIL)
+    rail = (bus_y["VSS"][0], max(c["vss_bar"][1] for c in cells))
+    g.r(VSS_RAIL, sx1, rail[0], sx2, rail[1])
+    g.label("VSS", VSS_RAIL, sx1, rail[0], sx1 + 0.4, rail[1])
     if p["short_nets"]:   # planted fault: met1 across the gap between two adjacent buses
         ys = [v for n in p["short_nets"] for v in bus_y[n]]
         g.r("metal1", bx1, min(ys), bx1 + 0.4, max(ys))
