@@ -267,10 +267,30 @@ def test_layout_knobs_draw_only_their_fault(spec):
     for net in sorted(layout.OPEN_NETS):
         added, removed, _ = _diff(spec, open_net=net)
         assert removed and set(added) <= {"metal1"}, net          # B: a bare met1 pad replaces the via
+    # cell_unit_w: only cell 1's array and its vias on the drain bus and gate spine move (within
+    # its body ring's x span), the figures but the gate area stay; the spec's own W gives the
+    # nominal drawing (the header still names the knob)
+    added, removed, g = _diff(spec, cell_unit_w=(1, 0.795))
+    assert added and removed and set(added) | set(removed) <= \
+        {"ndiff", "poly", "pc", "li", "ndc", "mcon", "metal1", "via1", "metal2"}
+    x1, _, x2, _ = _cell_rings(nom)[1]
+    moved = (Counter(g.rects) - Counter(nom.rects)) + (Counter(nom.rects) - Counter(g.rects))
+    assert all(x1 <= r[1] and r[3] <= x2 for r in moved.elements())
+    assert g.labels == nom.labels
+    assert g.info["gate_area_um2"] == pytest.approx(nom.info["gate_area_um2"] - 16 * 0.005 * spec.design["unit"]["l"])
+    assert {k: v for k, v in g.info.items() if k != "gate_area_um2" and not k.startswith("overhead")} == \
+        {k: v for k, v in nom.info.items() if k != "gate_area_um2" and not k.startswith("overhead")}
+    same = layout.params(spec, cell_unit_w=(1, spec.design["unit"]["w"]))
+    assert layout.shapes(same).rects == nom.rects and "cell_unit_w" in layout.tcl(same)
     g = layout.shapes(layout.params(spec, strip_w=0.835))
     strips = [r for r in g.rects if r[0] == "nwell" and r[2] == g.info["dnw"][1] and r[4] == g.info["dnw"][3]]
     assert len(strips) == spec.cells() - 1 and all(r[3] - r[1] == pytest.approx(0.835) for r in strips)
     assert g.info["cell_pitch"] == pytest.approx(nom.info["cell_pitch"] - 0.005)
+
+
+def _cell_rings(g):
+    """Each cell's body ring box (outer edge), left to right: its p-well less PTAP_NW."""
+    return [(b[0] + fl.PTAP_NW, b[1] + fl.PTAP_NW, b[2] - fl.PTAP_NW, b[3] - fl.PTAP_NW) for b in g.info["pwell"]]
 
 
 @pytest.mark.parametrize("kw, msg", [
@@ -289,6 +309,12 @@ def test_layout_knobs_draw_only_their_fault(spec):
     ({"ring_gap": -0.5}, "ring_gap"), ({"ring_gap": 40.0}, "ring_gap"),
     ({"dnw_neighbour": 0}, "dnw_neighbour"), ({"dnw_neighbour": 6.3001}, "grid"),
     ({"dnw_neighbour": 1.0}, "dnw_neighbour"), ({"dnw_neighbour": True}, "dnw_neighbour"),
+    ({"cell_unit_w": 0.795}, "cell_unit_w"), ({"cell_unit_w": (1,)}, "cell_unit_w"),
+    ({"cell_unit_w": (1, 0.795, 2)}, "cell_unit_w"), ({"cell_unit_w": (3, 0.795)}, "cell_unit_w"),
+    ({"cell_unit_w": (-1, 0.795)}, "cell_unit_w"), ({"cell_unit_w": (True, 0.795)}, "cell_unit_w"),
+    ({"cell_unit_w": (1.0, 0.795)}, "cell_unit_w"), ({"cell_unit_w": (1, "narrow")}, "cell_unit_w"),
+    ({"cell_unit_w": (1, True)}, "cell_unit_w"), ({"cell_unit_w": (1, 0.7951)}, "grid"),
+    ({"cell_unit_w": (1, 0.415)}, "cell_unit_w"), ({"cell_unit_w": (1, 0.905)}, "at most"),
 ])
 def test_layout_knob_bad_values_raise(spec, kw, msg):
     with pytest.raises(ValueError, match=msg) as e:

@@ -40,7 +40,7 @@ SD = fl.SD
 # script does not depend on which knobs exist.
 FAULTS = {"strap_body_to_sub": None, "open_net": None, "ring_gap": 0.0, "cut_ring_tap": False,
           "join_bodies": None, "short_nets": None, "strip_w": NW_W, "strip_gap": 0.0,
-          "dnw_neighbour": None}
+          "dnw_neighbour": None, "cell_unit_w": None}
 # The source return carries a whole cell's current (32 uA): at gm/Id ~13/V every mV of
 # IR drop on it is ~1.3 % of the cell (measured with resistive extraction). So VSS gets
 # a wide spine, a wide met2 drop with via bars at both ends, and a tall bus.
@@ -68,6 +68,7 @@ ARR_END = 0.2     # body ring beyond the outer source buses
 MET2_SP = 0.14    # met2.2
 VBIAS_X = sum(fl.GATE_SPINE) / 2   # VBIAS via on the gate spine (array x)
 VDNW_PAD_X = 2.0  # VDNW pin pad: this far right of the DNW's left edge, over the ring's top side
+W_MIN = 0.42      # diff/tap.2: the kit's least transistor width (the cell_unit_w knob's floor)
 
 
 def pins(n: int) -> list:
@@ -92,7 +93,7 @@ def _grid_num(name, x, lo=None, strict=False):
 
 def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_tap=False,
            join_bodies=False, short_nets=None, strip_w=NW_W, strip_gap=0.0,
-           dnw_neighbour=None) -> dict:
+           dnw_neighbour=None, cell_unit_w=None) -> dict:
     """Layout parameters from the spec's design sizes (unit w/l/count/rows, cascode, switch,
     tile.cells) plus the fault/edge knobs, all off by default:
       strap_body_to_sub=i   cell i's body tap via'd to the T1 bar (VSUB)
@@ -104,7 +105,9 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
       strip_w=x             n-well strip width between p-wells (nominal: the kit minimum NW_W)
       strip_gap=x           an x um gap in the strip between cells 0 and 1 (their p-wells merge)
       dnw_neighbour=gap     the next block's DNW (3 um wide, n-well over it, n-tap on VDNW)
-                            drawn gap um right of the tile's DNW"""
+                            drawn gap um right of the tile's DNW
+      cell_unit_w=(i, w)    cell i's units drawn at width w (5 nm grid), the others at the
+                            spec's W: a cell-to-cell size error (post_layout_err sees it)"""
     d = spec.design if hasattr(spec, "design") else spec
     count, rows = int(d["unit"]["count"]), int(d["unit"].get("rows", netlist.UNIT_ROWS))
     cells = int(d.get("tile", {}).get("cells", 3))
@@ -140,6 +143,7 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
         if not ok:
             raise ValueError(f"short_nets: two adjacent met1 buses of {BUSES}, got {short_nets!r}")
         short_nets = pair
+    cell_unit_w = _cell_unit_w(cell_unit_w, cells, float(d["unit"]["w"]), rows // 2)
     p = {
         "unit_w": float(d["unit"]["w"]), "unit_l": float(d["unit"]["l"]), "count": count,
         "rows": rows, "row_pairs": rows // 2, "fingers": fingers, "cells": cells,
@@ -151,6 +155,7 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
         "strip_w": _grid_num("strip_w", strip_w, 0.0, strict=True),
         "strip_gap": _grid_num("strip_gap", strip_gap, 0.0),
         "dnw_neighbour": None if dnw_neighbour is None else _grid_num("dnw_neighbour", dnw_neighbour, 0.0, strict=True),
+        "cell_unit_w": cell_unit_w,
     }
     fr = frame(p)
     pw_w, pw_h = fr["ring"][2] - fr["ring"][0] + 2 * PTAP_NW, fr["ring"][3] - fr["ring"][1] + 2 * PTAP_NW
@@ -164,6 +169,22 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
         raise ValueError(f"dnw_neighbour: {p['dnw_neighbour']} um, at least {nb_min} "
                          "(its n-well must clear the tile's substrate ring)")
     return p
+
+
+def _cell_unit_w(knob, cells: int, w0: float, row_pairs: int):
+    """cell_unit_w: None or (cell, width). The width lies on the grid between the kit's
+    minimum (diff/tap.2, 0.42) and as wide as the cell's frame (drawn for the spec's W) takes:
+    each row pair grows by 2 (w - w0) towards the body ring, which sits ARR_END beyond it."""
+    if knob is None:
+        return None
+    pair = tuple(knob) if isinstance(knob, (list, tuple)) else ()
+    if len(pair) != 2 or isinstance(pair[0], bool) or not isinstance(pair[0], int) or pair[0] not in range(cells):
+        raise ValueError(f"cell_unit_w: None or (cell 0..{cells - 1}, width um), got {knob!r}")
+    w_max = snap(math.floor((w0 + ARR_END / (2 * row_pairs)) / GRID + 1e-6) * GRID)
+    w = _grid_num("cell_unit_w", pair[1], W_MIN)
+    if w > w_max:
+        raise ValueError(f"cell_unit_w: {w} um, at most {w_max} (the array must fit the cell's body ring)")
+    return (pair[0], w)
 
 
 def band_geometry(p: dict) -> dict:
@@ -212,6 +233,8 @@ def _cell(g: Geometry, p: dict, fr: dict, ox: float, oy: float, idx: int) -> dic
     """One cell's p-well contents with its array origin at (ox, oy): the unit array, its NS,
     VBIAS and VSS connections and the body p-tap ring with the B drop's via."""
     W, L, F, RP = p["unit_w"], p["unit_l"], p["fingers"], p["row_pairs"]
+    if p["cell_unit_w"] and p["cell_unit_w"][0] == idx:   # planted: this cell's units off size
+        W = p["cell_unit_w"][1]
     opened = p["open_net"] if idx == 1 else None
     a = fl.unit_array(g, ox, oy, W, L, F, RP, src_spine=fr["spine"])
     xd = a["xd"]
@@ -425,7 +448,10 @@ def _info(p, fr, g, dnw, pwells) -> dict:
     area = round(w * h, 2)
     pw = pwells[1]   # all p-wells are the same size; the test holds each against the GDS
     pw_w, pw_h = snap(pw[2] - pw[0]), snap(pw[3] - pw[1])
-    gate = N * p["count"] * p["unit_w"] * p["unit_l"]
+    ws = [p["unit_w"]] * N
+    if p["cell_unit_w"]:
+        ws[p["cell_unit_w"][0]] = p["cell_unit_w"][1]
+    gate = sum(ws) * p["count"] * p["unit_l"]
     arr = fr["ring"][2] - fr["ring"][0] - 2 * TAPW, fr["ring"][3] - fr["ring"][1] - 2 * TAPW
     bg, (lo, hi) = fr["bg"], fr["band_room"]
     return {
