@@ -180,8 +180,9 @@ rows:
   # undrawn replica it is held by cell_trim_reach and cell_trim_ratio on the extracted
   # netlist. Cell to cell (the VSS return, the drawing around each cell): it moves the
   # cells' codes against each other and may take half the smallest trim step (0.55 %):
-  # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest.
-  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the row's mean",
+  # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest. Each
+  # cell is held against the other cells (the replica does not carry its own error).
+  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the other cells' mean",
      unit: '%', max: 0.55, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # the schematic carries the drawn source/drain geometry (flow/netlist.py), so the
   # extracted body current may differ only by what the drawing adds: within half a tap

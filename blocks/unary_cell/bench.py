@@ -273,17 +273,20 @@ def mc_sigma(mc, vref: float) -> dict:
 
 def post_spread(post: dict, sch: dict, det: dict | None = None) -> float:
     """Worst cell-to-cell part of the extracted/schematic current ratio over the window, %:
-    each cell's ratio against the row's mean at each point. The common part (each unit's
-    source contacts, the same in a replica drawn from the same unit) moves the gate line
-    with the cells; what differs between cells (the VSS return, the drawing around each
-    cell) moves their codes against each other. det (optional) receives both parts."""
+    each cell's ratio against the mean of the other cells at each point. The common part
+    (each unit's source contacts, the same in a replica drawn from the same unit) moves the
+    gate line with the cells; what differs between cells (the VSS return, the drawing around
+    each cell) moves their codes against each other. The reference leaves the cell out: the
+    replica does not carry one cell's own error, and a row mean that holds it hides 1/N of it
+    (a third in the 3-cell tile). det (optional) receives both parts."""
     n = post["cells"]
     if sch.get("cells") != n:
         raise BenchError(f"extracted netlist has {n} cells, schematic {sch.get('cells')}")
     vb = np.asarray(post["v-sweep"])
     ratio = np.array([np.asarray(post[f"i{k}"]) / np.interp(vb, sch["v-sweep"], sch[f"i{k}"]) for k in range(n)])
     common = ratio.mean(axis=0)
-    spread = float(np.max(np.abs(ratio / common - 1.0))) * 100.0
+    others = (ratio.sum(axis=0) - ratio) / (n - 1)
+    spread = float(np.max(np.abs(ratio / others - 1.0))) * 100.0
     if det is not None:
         det["common_pct"] = float(np.max(np.abs(common - 1.0))) * 100.0
         det["spread_pct"] = spread

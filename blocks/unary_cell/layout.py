@@ -51,11 +51,11 @@ VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
 # the top of the cells' VSS drops (12.55 um at W = L = 0.8), each drop via2'd into it over
 # its free length (the met1 bus stays, in parallel). The met1 bus alone, fed from its left
 # end, put a cumulative drop on the row: 1.2 um of met1 is 0.125 x 13.85 / 1.2 = 1.44 ohm per
-# pitch, 4.8 mV at the 15th cell (measured: cells 31.50 .. 29.35 uA, 4.9 % cell-to-cell).
+# pitch, 4.8 mV at the 15th cell (measured: cells 31.50 .. 29.35 uA, 5.3 % cell-to-cell).
 # Hand estimate of the rail (N = 15, fed from one end): 0.047 ohm/sq x 13.85 / 12.55 = 0.052
 # ohm per pitch; the far cell sits 0.052 x 32 uA x N(N-1)/2 = 0.17 mV above the first, and the
-# worst cell against the row's mean (the first: 67.7 of those 105 pitch-steps) 0.11 mV, i.e.
-# ~0.18 % at 27 C and ~0.21 % at ff -40 C at the 1.6 / 1.9 %/mV the met1 row showed over the
+# worst cell against the other cells (the first: 72.5 of those 105 pitch-steps) 0.12 mV, i.e.
+# ~0.19 % at 27 C and ~0.23 % at ff -40 C at the 1.6 / 1.9 %/mV the met1 row showed over the
 # window (gm/Id plus the body term: the source rises under a held body), against 0.55 %.
 # The pin is the rail's left end (where the other buses' pins are): one end fed is the worst
 # case of any strapping the matrix's grid adds along the rail, each strap only shortens a

@@ -291,7 +291,7 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
     s.append(("numpy model (M1) against ngspice", "\n".join(ml)))
     pl = ["Extracted / schematic cell current over the window: the part common to the row (each unit's "
           "source contacts: a replica drawn from the same unit carries it too) and the worst cell against "
-          "the row's mean (post_layout_err); the reach margin to 16 I_LSB of the drawn cells with the "
+          "the other cells' mean (post_layout_err); the reach margin to 16 I_LSB of the drawn cells with the "
           "bench's undrawn replica; the body current ratio at the forward end (85 C).", "",
           "| condition | common shift, worst % | cell to cell, worst % | reach margin % | body current ratio |",
           "|---|---|---|---|---|"]

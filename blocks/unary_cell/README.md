@@ -115,9 +115,13 @@ re-derives each one. In short:
   unit's source contacts: ~1.1 % low at -40 C; a replica drawn from the same unit carries it
   too, so the gate line takes it out) and a cell-to-cell part (the VSS return, the drawing
   around each cell), which moves the cells' codes against each other and may take half the
-  smallest trim step (1.10 % of a cell, ss 85 C). The common part with the bench's undrawn
-  replica is held by `cell_trim_reach` and `cell_trim_ratio` on the extracted netlist.
-  Device sizes themselves are LVS's job, at 0.1 % (under a tenth of the smallest step).
+  smallest trim step (1.10 % of a cell, ss 85 C). Each cell is held against the mean of the
+  other cells: the replica does not carry one cell's own error, and a row mean that holds it
+  hides 1/N of it (cell 1's units one grid step narrow: 0.61 % against the others, 0.41 %
+  against the 3-cell row's mean). The common part with the bench's undrawn replica is held
+  by `cell_trim_reach` and `cell_trim_ratio` on the extracted netlist. Device sizes
+  themselves are LVS's job, at 0.1 % (under a tenth of the smallest step); a size error in
+  every cell alike is a common shift this row does not see.
 - A body strapped to the substrate disappears into it in extraction; the post-layout bench
   holds any port Magic reports shorted to VSUB at 0 V, so that cell's trim range collapses.
 - A broken design fails rows, not the job: a bench that fails or writes no vector, a dead
