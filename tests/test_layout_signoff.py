@@ -433,7 +433,12 @@ def test_post_layout(runs, name, spec, sch):
     assert list(r.post) == POST_CONDITIONS
     for (corner, temp), res in r.post.items():
         assert res["ran"]["lib"] == spec.lib(corner) and res["ran"]["temps"] == [temp]
-    figs, _ = bench.figures(spec, sch["dc"], sch["mc"], post=r.post, kit_dir=str(kit.pdk_dir()))
+    dc, mc = sch["dc"], sch["mc"]
+    if r.spec.cells() != spec.cells():   # another row length: its own schematic sweep, no MC
+        dc = bench.run_dc(r.spec, netlist.write_row(r.spec, r.dir / "sch_post.spice"), r.dir / "sch_post",
+                          conditions=POST_CONDITIONS, workers=2)
+        mc, spec = {}, r.spec
+    figs, _ = bench.figures(spec, dc, mc, post=r.post, kit_dir=str(kit.pdk_dir()))
     post_only = {rid: {"values": {k: v for k, v in f["values"].items() if k.endswith(" post")},
                        "reasons": {k: v for k, v in f["reasons"].items() if k.endswith(" post")}}
                  for rid, f in figs.items()}

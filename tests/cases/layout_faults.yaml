@@ -12,16 +12,17 @@
 #   distinct                      nets that stay separate ports in the lvs and pex extractions
 #   shorted                       the two ports Magic must report "electrically shorted"
 #   post                          {row: verdict} from the post-layout (RC) trim sweep at tt 27 C
-#                                 (the main job runs the nominal's at every post-layout condition)
+#                                 (the main job runs the nominal's at every post-layout condition;
+#                                 a case of another cell count gets its own schematic sweep)
 cases:
   - name: nominal
     kwargs: {}
     expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: true, distinct: [B0, B1, B2, VSUB],
              post: {post_layout_err: met, cell_trim_ratio: met, cell_trim_reach: met}}
-  - name: row_15_cells             # the matrix's row: 15 cells in one DNW, 14 strips
-    spec: {design: {tile: {cells: 15}}}
+  - name: row_15_cells             # the matrix's row: 15 cells in one DNW, 14 strips, VSS fed
+    spec: {design: {tile: {cells: 15}}}   # from one end of its met3 rail (0.19 % at tt 27 C)
     kwargs: {}
-    expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: true}
+    expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: true, post: {post_layout_err: met}}
   - name: strap_b1_to_sub          # planted: cell 1's p-well strapped to the substrate tap (T1)
     kwargs: {strap_body_to_sub: 1}
     expect: {lvs_match: false, lvs_min_count: 1, shorted: [VSUB, B1], ring: 1, ring_kind: vsub,
@@ -57,16 +58,23 @@ cases:
   - name: ring_gap
     kwargs: {ring_gap: 1.0}
     expect: {drc_min: 1, drc_rule: "nwell.5a", ring: 1, ring_kind: "ring", lvs_match: true}
+  # Unit size drawn off in EVERY cell: a common shift (each cell moves alike, the replica drawn
+  # from the same unit with them), which post_layout_err (cell against cell) does not see and
+  # is not meant to; LVS holds device sizes at 0.1 % and is the gate for these two.
   - name: unit_w_drawn_3pct_wide   # planted (CI): key device mis-sized in the layout (0.825 vs 0.8)
     layout_spec: {design: {unit: {w: 0.825}}}
     kwargs: {}
-    expect: {lvs_match: false, post: {post_layout_err: miss}}
-  # units drawn one grid step narrow (0.795 vs 0.8, 0.6 %): LVS fails on W; the post-layout
-  # expectation is the bench owner's (limit: half a trim step)
-  - name: unit_w_drawn_1step_narrow
+    expect: {lvs_match: false}
+  - name: unit_w_drawn_1step_narrow   # one grid step narrow (0.795 vs 0.8, 0.6 %): LVS fails on W
     layout_spec: {design: {unit: {w: 0.795}}}
     kwargs: {}
-    expect: {lvs_match: false, post: {post_layout_err: miss}}
+    expect: {lvs_match: false}
+  # post_layout_err's just-past case: cell 1's units one grid step narrow, the others at the
+  # spec's W. Cell 1 then sits 0.61 % under the others at tt 27 C (limit 0.55 %, half the
+  # smallest trim step): cell to cell, so the row must miss; LVS fails on W too
+  - name: cell1_unit_w_1step_narrow
+    kwargs: {cell_unit_w: [1, 0.795]}
+    expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: false, post: {post_layout_err: miss}}
   - name: ring_tap_cut             # planted: the ring's n-tap off the VDNW pin (bridge left off);
                                    # LVS still matches (VDNW carries no device): only the ring check sees it
     kwargs: {cut_ring_tap: true}
