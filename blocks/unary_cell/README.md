@@ -132,7 +132,7 @@ re-derives each one. In short:
 
 Generator: `layout.py` places and connects the row tile (params -> flat Magic Tcl, one cell
 `dactrim_unary_row`; `layout.build` paints it through `flow/magic.py`); the primitives it uses
-live in `flow/layout.py` (Geometry with via/drop/via_bar/tap_band/ring, `unit_array`,
+live in `flow/layout.py` (Geometry with via/drop/via_bar/via2_bar/tap_band/ring, `unit_array`,
 `dnw_wells`: DNW + n-well ring + n-tap ring + strips, `paint_tcl`). Runners: `flow/magic.py`
 (paint, drc(full), extract lvs/pex/rc), `flow/netgen.py` (LVS), `flow/kdrc.py`,
 `flow/ringcheck.py`; sign-off tests: `tests/test_layout_signoff.py` with cases in
@@ -153,15 +153,27 @@ Floorplan (N cells, identical translations at one pitch):
 - Below: per cell a substrate band with the cascode (horizontal gate, W along x) and the switch
   column (OUTN | SWN | NC | SWP | OUTP); both NC regions share one met1 strip. Substrate p-taps
   (VSUB): a ring around the tile, bars above (T1) and below (T2) the device bands.
-- Bottom: met1 buses VCAS, OUTP, OUTN, VBIAS, VSS shared by all cells; per-cell met2 pins
+- Bottom: met1 buses VCAS, OUTP, OUTN, VBIAS, VSS shared by all cells (pins at their left
+  end; VSS's pin is on its met3 rail, below); per-cell met2 pins
   B<i>, SWP<i>, SWN<i>. Everything that crosses a ring runs on met2.
 - The band's met2 pads (VCAS left, SWN right) must sit between the cell's VBIAS and VSS drops:
   at W = L = 0.8 um the 8.56 um band fits under the 9.01 um array centred, with 0.74 um of room
   to the left and 0.19 um to the right. An array shorter than ~8.1 um (L < ~0.75 um) moves the
   VSS spine, its drop and the body ring right by the shortfall (`widen`) instead of failing.
 - The source return (VSS) carries a whole cell's current, and at gm/Id ~13/V every mV of drop
-  on it is ~1.3 % of the cell: a 0.8 um met1 spine, a via1 bar into a 1.2 um met2 drop, a via1
-  bar at the bus and a 1.2 um tall bus.
+  on it is ~1.3 % of the cell (1.6 %/mV over the window at 27 C, 1.9 at ff -40 C with the
+  body term: the source rises under a held body): per cell a 0.8 um met1 spine, a via1 bar
+  into a 1.2 um met2 drop and a via1 bar into the 1.2 um met1 bus. The row's current runs on
+  a met3 rail (0.047 ohm/sq) over the tile's full width, from the VSS bus's bottom to the top
+  of the drops (12.55 um), each drop via2'd into it over its free length (8.4 um x 1.1 um,
+  63 cuts); the met1 bus stays in parallel (1/28 of the rail's conductance). The VSS pin is
+  the rail's left end, where the other buses' pins are: one end fed is the worst case of any
+  strapping the matrix's power grid adds along the rail (a strap only shortens a cell's
+  path), so a row that meets `post_layout_err` fed from there meets it strapped anywhere.
+  Hand estimate (layout.py): 0.052 ohm per pitch, the 15th cell 0.052 x 32 uA x 15 x 14 / 2
+  = 0.17 mV above the first, the first 0.12 mV from the others' mean: ~0.19 % (27 C), ~0.23 %
+  (ff -40 C). The met1 bus alone had 1.44 ohm per pitch (28x). The rail is drawn inside the
+  old outline: tile area unchanged.
 
 Why one DNW: the M1 budget (flow/area.py, `dnw="shared"` vs `"own"`) chose it. Each p-well is
 still its own node with its own closed n-well loop (ring + strips) and its own pw/DNW junction;
@@ -183,7 +195,9 @@ Measured (nominal, `layout.info(spec)`, N = 3; um):
 | area model (`area.row_tile`, `unary_matrix(dnw="shared", body_channel=False)`) | pitch, width, height and DNW equal to the drawing (0.0 %) at W, L 0.42 .. 4 um and N = 2, 3, 15 |
 | Magic drc(full) / KLayout sky130A_mr (feol, beol, offgrid) | 0 / 0 (N = 3 and N = 15) |
 | Netgen LVS vs `netlist.write_row` | match, 0 errors (N = 3 and N = 15) |
-| ring check | 0 (3 p-wells, one ring with 3 holes) |
+| ring check | 0 (3 p-wells, one ring with 3 holes; N = 15: 0) |
+| VSS rail (met3) | 44.87 x 12.55, the tile's full width (N = 15: 211.07 x 12.55); pin at its left end |
+| post_layout_err (RC, worst cell against the others, tt 27 C / ff -40 C) | N = 3: 0.007 / 0.008 %; N = 15: 0.19 / 0.23 % (limit 0.55) |
 | run times, N = 3 (N = 15) | build 0.3 s (0.8), drc(full) 0.7 s (1.7), KLayout 2.6 s on 2 threads (7.2), ring check 0.14 s (0.3), extract 0.3 s (lvs, pex, rc each), LVS 0.07 s |
 
 LVS at the spec's tolerance (`flow/netgen.py`, `flow/netgen_tight.tcl`; tests
@@ -208,12 +222,24 @@ Post-layout: `extract(..., "rc")` runs Magic's extresist on a flat copy (every n
 segfaults on those). Each net splits into `<net>.t<k>`/`<net>.n<k>` nodes; the bench finds each
 unit's body by following the resistors to its port (`flow/ngspice.leaf_devices_rc`). Its C is
 not used: extresist moves coupling C to the substrate while ext2spice keeps the coupling caps
-too (the pex netlist is the C view). Measured once at tt 27 C with the DC bench (cell current at
-the reference tap, schematic 32.013 uA): N = 3 gives 31.714 / 31.669 / 31.647 uA (-0.93 .. -1.14 %,
-worst cell 0.12 % from the row's mean); N = 15 gives 31.50 falling to 29.35 uA (-1.6 .. -8.3 %,
-worst cell 4.6 % from the mean). The gradient is the shared VSS bus, fed from its left end,
-carrying N cells' current: fine for the 3-cell tile, not for the matrix row (its VSS needs
-feeding along its length, e.g. a strap per cell to an upper-metal grid).
+too (the pex netlist is the C view). Measured with the DC bench (`bench.run_dc` on the rc
+netlist, cell current at the reference tap, schematic 32.013 uA at tt 27 C; post_layout_err
+is the worst cell against the other cells' mean over the whole window, its row-mean reading
+in brackets):
+
+| row, VSS feed | tt 27 C: cells at the reference tap | post_layout_err tt 27 C | ff -40 C |
+| --- | --- | --- | --- |
+| N = 3, met1 bus (before) | 31.714 / 31.669 / 31.647 uA | 0.19 % (0.13) | 0.23 % (0.15) |
+| N = 3, met3 rail | 31.783 / 31.782 / 31.781 uA | 0.007 % (0.004) | 0.008 % (0.005) |
+| N = 15, met1 bus (before) | 31.50 falling to 29.35 uA | 5.29 % (4.92) | 6.37 % (5.92) |
+| N = 15, met3 rail | 31.77 falling to 31.69 uA | 0.19 % (0.18) | 0.23 % (0.22) |
+
+The met1 bus fed from its left end carried N cells' current: fine for the 3-cell tile, not
+for the matrix row. With the rail the 15-cell row's nine post-layout conditions lie between
+0.17 % (ss 85 C) and 0.23 % (ff -40 C); the common part (source contacts) fell from 1.12 to
+0.77 % (N = 3, tt 27 C) with the lower VSS resistance. Cell 1's units one grid step narrow
+(`cell_unit_w=(1, 0.795)`) read 0.61 % at tt 27 C (miss) and 0.47 % at ff -40 C: the W step
+weighs less there, unlike the VSS drop.
 
 Notes: the pex netlist (W/L in um, cthresh 0) carries a B<i>-VDNW capacitance of about 12 fF
 per cell, 0.15 fF between neighbouring bodies across a strip, and VDNW-VSUB about 56 fF (N = 3);
@@ -237,7 +263,7 @@ names none of them), measured (N = 3; "-" = not run for that case):
 | case (knob) | ring check | Magic drc(full) / KLayout | Netgen LVS |
 | --- | --- | --- | --- |
 | nominal | 0 | 0 / 0 | match |
-| row_15_cells (spec `tile.cells: 15`) | 0 | 0 / 0 | match |
+| row_15_cells (spec `tile.cells: 15`) | 0 | 0 / 0 | match; post_layout_err 0.19 % (met, tt 27 C) |
 | strip_narrow (`strip_w=0.835`: every strip one grid step under nwell.1) | 0 | 2 nwell.1 / 2 nwell.1 | - |
 | strip_edge (`strip_w=0.84`, the kit minimum) | 0 | 0 / 0 | match |
 | strip_gap (`strip_gap=2.0`: the strip between cells 0 and 1 open at mid-height) | 1 `shared:` (one p-well, bodies B0, B1) | 0 / 0 | fails; Magic: B1 and B0 shorted |
@@ -252,7 +278,8 @@ names none of them), measured (N = 3; "-" = not run for that case):
 | outputs_shorted (`short_nets=("OUTP","OUTN")`) | 0 (not a ring matter) | 0 / 0 | fails; Magic: OUTN and OUTP shorted |
 | strap_b1_to_sub (`strap_body_to_sub=1`) | 1 `vsub:` | 0 / - | fails; Magic: VSUB and B1 shorted |
 | open_ns (`open_net="NS"`) | - | - | fails |
-| unit_w_drawn_3pct_wide / _1step_narrow (units drawn 0.825 / 0.795) | - | - | fails on W (3.08 % / 0.63 %) |
+| unit_w_drawn_3pct_wide / _1step_narrow (units drawn 0.825 / 0.795 in every cell) | - | - | fails on W (3.08 % / 0.63 %); a common shift: post_layout_err does not see it |
+| cell1_unit_w_1step_narrow (`cell_unit_w=(1, 0.795)`: cell 1's units one grid step narrow) | 0 | 0 / 0 | fails on W; post_layout_err 0.61 % (miss, tt 27 C) |
 
 The check takes 0.14 s on the 3-cell tile and 0.3 s at N = 15 (plus ~0.2 s on first call,
 klayout.db loading). It does not model the substrate as a conductor: a body tied to VSUB only
