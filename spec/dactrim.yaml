@@ -100,9 +100,9 @@ dac:
 signoff:
   # Netgen W/L tolerance (relative), tightening the kit's 1 %. Reason: no size difference
   # may move a figure by more than a tenth of the smallest trim step; cell current scales
-  # ~1:1 with W/L, and the smallest step is ~3 % of a cell (measured, reported by the main
-  # job), so the ceiling is ~0.3 %. 0.1 % leaves room for M1's smaller steps; a test holds
-  # it under a tenth of the measured smallest step.
+  # ~1:1 with W/L, and the smallest step at the M1 window is 1.10 % of a cell (measured,
+  # reported by the main job), so the ceiling is 0.11 %; a test holds it under a tenth of
+  # the measured smallest step.
   lvs_tolerance: {value: 1.0e-3, unit: ratio}
 
 rows:
@@ -180,8 +180,9 @@ rows:
   # undrawn replica it is held by cell_trim_reach and cell_trim_ratio on the extracted
   # netlist. Cell to cell (the VSS return, the drawing around each cell): it moves the
   # cells' codes against each other and may take half the smallest trim step (0.548 %):
-  # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest.
-  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the row's mean",
+  # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest. Each
+  # cell is held against the other cells (the replica does not carry its own error).
+  - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the other cells' mean",
      unit: '%', max: 0.54, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # the schematic carries the drawn source/drain geometry (flow/netlist.py), so the
   # extracted body current may differ only by what the drawing adds: within half a tap

@@ -2,6 +2,8 @@
 list consistent with what was measured."""
 import json
 
+import pytest
+
 from conftest import bad_spec_keeps_output
 from flow import gates
 
@@ -61,3 +63,22 @@ def test_missing_tool_is_one_line(monkeypatch, tmp_path, capsys):
     assert job.main(["--out", str(tmp_path / "out")]) == 2
     err = capsys.readouterr().err.strip()
     assert err.startswith("signoff: nokit:") and err.count("\n") == 0
+
+
+def test_tile_from_the_gds_against_the_area_model(signoff, spec):
+    """The row as drawn (its GDS, read by the ring check) against the area model the M1
+    budget used: cell pitch within 1 %, outline and area per cell within 3 % (the GDS
+    outline carries the implants, 0.125 um beyond the outer taps); the issue asks 10 %."""
+    from flow import area
+    ring = signoff["layout"]["ring"]
+    u, n = spec.design["unit"], spec.cells()
+    m = area.row_tile(u["w"], u["l"], n, u["count"], u["rows"])
+    xs = sorted(w["bbox"][0] for w in ring["wells"])
+    assert len(xs) == n
+    for a, b in zip(xs, xs[1:]):
+        assert b - a == pytest.approx(m["dims"]["pitch"], rel=0.01)
+    x1, y1, x2, y2 = ring["bbox"]
+    assert x2 - x1 == pytest.approx(m["dims"]["w"], rel=0.03) and y2 - y1 == pytest.approx(m["dims"]["h"], rel=0.03)
+    assert (x2 - x1) * (y2 - y1) / n == pytest.approx(m["total"] / n, rel=0.03)
+    text = signoff["report"].read_text()
+    assert "| cell pitch, um |" in text and "| area per cell, um2 |" in text

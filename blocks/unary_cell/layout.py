@@ -19,6 +19,8 @@ Floorplan: N = design.tile.cells cells side by side at one pitch, all p-wells in
     |  T2: substrate tap bar                                                               |
     |  met1 buses VCAS OUTP OUTN VBIAS VSS; per-cell met2 pins B<i> SWP<i> SWN<i>          |
     +--------------------------------------------------------------------------------------+
+    met3 VSS rail over the full width, from the VSS bus up to the arrays' VSS via bars, each
+    cell's VSS drop via2'd into it; the VSS pin is its left end.
 
 Everything that crosses a ring runs on met2; inside the rings the array uses li/met1.
 """
@@ -38,19 +40,35 @@ SD = fl.SD
 # script does not depend on which knobs exist.
 FAULTS = {"strap_body_to_sub": None, "open_net": None, "ring_gap": 0.0, "cut_ring_tap": False,
           "join_bodies": None, "short_nets": None, "strip_w": NW_W, "strip_gap": 0.0,
-          "dnw_neighbour": None}
+          "dnw_neighbour": None, "cell_unit_w": None}
 # The source return carries a whole cell's current (32 uA): at gm/Id ~13/V every mV of
 # IR drop on it is ~1.3 % of the cell (measured with resistive extraction). So VSS gets
 # a wide spine, a wide met2 drop with via bars at both ends, and a tall bus.
 VSS_SPINE = (0.3, 1.1)   # spine x span beyond the array's right edge
 VSS_DROP_HW = 0.6        # half width of the VSS met2 drop
 VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
+# The row's VSS rail: a met3 rail over the tile's full width, from the VSS bus's bottom to
+# the top of the cells' VSS drops (12.55 um at W = L = 0.8), each drop via2'd into it over
+# its free length (the met1 bus stays, in parallel). The met1 bus alone, fed from its left
+# end, put a cumulative drop on the row: 1.2 um of met1 is 0.125 x 13.85 / 1.2 = 1.44 ohm per
+# pitch, 4.8 mV at the 15th cell (measured: cells 31.50 .. 29.35 uA, 5.3 % cell-to-cell).
+# Hand estimate of the rail (N = 15, fed from one end): 0.047 ohm/sq x 13.85 / 12.55 = 0.052
+# ohm per pitch; the far cell sits 0.052 x 32 uA x N(N-1)/2 = 0.17 mV above the first, and the
+# worst cell against the other cells (the first: 72.5 of those 105 pitch-steps) 0.12 mV, i.e.
+# ~0.19 % at 27 C and ~0.23 % at ff -40 C at the 1.6 / 1.9 %/mV the met1 row showed over the
+# window (gm/Id plus the body term: the source rises under a held body), against 0.54 %.
+# The pin is the rail's left end (where the other buses' pins are): one end fed is the worst
+# case of any strapping the matrix's grid adds along the rail, each strap only shortens a
+# cell's path, so a row that meets post_layout_err fed from here meets it strapped anywhere.
+VSS_RAIL = "metal3"
+VIA2_CLEAR = 0.2         # via2 bar ends this far from the via1 bars on the drop (no stacking)
 BUS_H, BUS_GAP = 0.32, 0.28
 ARR_SIDE = 1.35   # body ring to the array diffusion: gate spine + VBIAS via left, VSS spine right
 ARR_END = 0.2     # body ring beyond the outer source buses
 MET2_SP = 0.14    # met2.2
 VBIAS_X = sum(fl.GATE_SPINE) / 2   # VBIAS via on the gate spine (array x)
 VDNW_PAD_X = 2.0  # VDNW pin pad: this far right of the DNW's left edge, over the ring's top side
+W_MIN = 0.42      # diff/tap.2: the kit's least transistor width (the cell_unit_w knob's floor)
 
 
 def pins(n: int) -> list:
@@ -75,7 +93,7 @@ def _grid_num(name, x, lo=None, strict=False):
 
 def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_tap=False,
            join_bodies=False, short_nets=None, strip_w=NW_W, strip_gap=0.0,
-           dnw_neighbour=None) -> dict:
+           dnw_neighbour=None, cell_unit_w=None) -> dict:
     """Layout parameters from the spec's design sizes (unit w/l/count/rows, cascode, switch,
     tile.cells) plus the fault/edge knobs, all off by default:
       strap_body_to_sub=i   cell i's body tap via'd to the T1 bar (VSUB)
@@ -87,7 +105,9 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
       strip_w=x             n-well strip width between p-wells (nominal: the kit minimum NW_W)
       strip_gap=x           an x um gap in the strip between cells 0 and 1 (their p-wells merge)
       dnw_neighbour=gap     the next block's DNW (3 um wide, n-well over it, n-tap on VDNW)
-                            drawn gap um right of the tile's DNW"""
+                            drawn gap um right of the tile's DNW
+      cell_unit_w=(i, w)    cell i's units drawn at width w (5 nm grid), the others at the
+                            spec's W: a cell-to-cell size error (post_layout_err sees it)"""
     d = spec.design if hasattr(spec, "design") else spec
     count, rows = int(d["unit"]["count"]), int(d["unit"]["rows"])
     cells = int(d.get("tile", {}).get("cells", 3))
@@ -123,6 +143,7 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
         if not ok:
             raise ValueError(f"short_nets: two adjacent met1 buses of {BUSES}, got {short_nets!r}")
         short_nets = pair
+    cell_unit_w = _cell_unit_w(cell_unit_w, cells, float(d["unit"]["w"]), rows // 2)
     p = {
         "unit_w": float(d["unit"]["w"]), "unit_l": float(d["unit"]["l"]), "count": count,
         "rows": rows, "row_pairs": rows // 2, "fingers": fingers, "cells": cells,
@@ -134,6 +155,7 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
         "strip_w": _grid_num("strip_w", strip_w, 0.0, strict=True),
         "strip_gap": _grid_num("strip_gap", strip_gap, 0.0),
         "dnw_neighbour": None if dnw_neighbour is None else _grid_num("dnw_neighbour", dnw_neighbour, 0.0, strict=True),
+        "cell_unit_w": cell_unit_w,
     }
     fr = frame(p)
     pw_w, pw_h = fr["ring"][2] - fr["ring"][0] + 2 * PTAP_NW, fr["ring"][3] - fr["ring"][1] + 2 * PTAP_NW
@@ -147,6 +169,22 @@ def params(spec, strap_body_to_sub=None, open_net=None, ring_gap=0.0, cut_ring_t
         raise ValueError(f"dnw_neighbour: {p['dnw_neighbour']} um, at least {nb_min} "
                          "(its n-well must clear the tile's substrate ring)")
     return p
+
+
+def _cell_unit_w(knob, cells: int, w0: float, row_pairs: int):
+    """cell_unit_w: None or (cell, width). The width lies on the grid between the kit's
+    minimum (diff/tap.2, 0.42) and as wide as the cell's frame (drawn for the spec's W) takes:
+    each row pair grows by 2 (w - w0) towards the body ring, which sits ARR_END beyond it."""
+    if knob is None:
+        return None
+    pair = tuple(knob) if isinstance(knob, (list, tuple)) else ()
+    if len(pair) != 2 or isinstance(pair[0], bool) or not isinstance(pair[0], int) or pair[0] not in range(cells):
+        raise ValueError(f"cell_unit_w: None or (cell 0..{cells - 1}, width um), got {knob!r}")
+    w_max = snap(math.floor((w0 + ARR_END / (2 * row_pairs)) / GRID + 1e-6) * GRID)
+    w = _grid_num("cell_unit_w", pair[1], W_MIN)
+    if w > w_max:
+        raise ValueError(f"cell_unit_w: {w} um, at most {w_max} (the array must fit the cell's body ring)")
+    return (pair[0], w)
 
 
 def band_geometry(p: dict) -> dict:
@@ -195,6 +233,8 @@ def _cell(g: Geometry, p: dict, fr: dict, ox: float, oy: float, idx: int) -> dic
     """One cell's p-well contents with its array origin at (ox, oy): the unit array, its NS,
     VBIAS and VSS connections and the body p-tap ring with the B drop's via."""
     W, L, F, RP = p["unit_w"], p["unit_l"], p["fingers"], p["row_pairs"]
+    if p["cell_unit_w"] and p["cell_unit_w"][0] == idx:   # planted: this cell's units off size
+        W = p["cell_unit_w"][1]
     opened = p["open_net"] if idx == 1 else None
     a = fl.unit_array(g, ox, oy, W, L, F, RP, src_spine=fr["spine"])
     xd = a["xd"]
@@ -221,6 +261,7 @@ def _cell(g: Geometry, p: dict, fr: dict, ox: float, oy: float, idx: int) -> dic
     else:
         g.r("metal1", bpx - VP, bpy - VP, bpx + VP, bpy + VP)
     return {"drop_B": (bpx, bpy), "drop_VBIAS": (X(VBIAS_X), yc0), "drop_VSS": (vss_x, Y(-0.9)),
+            "vss_bar": (Y(-1.05), Y(1.5)),
             "drop_NS": (ns_x, a["drain_y"][-1]), "body_top": (bpx, Y(by2 - TAPW / 2)),
             "band_x": X(fr["band_x"]), "ring": (X(bx1), Y(by1), X(bx2), Y(by2))}
 
@@ -362,11 +403,13 @@ def shapes(p: dict) -> Geometry:
         dr["B"], dr["VBIAS"], dr["VSS"] = a["drop_B"], a["drop_VBIAS"], a["drop_VSS"]
         for net, (x, y) in dr.items():
             allx.append(x)
-            if net == "VSS":   # wide drop, via bar at the bus
+            if net == "VSS":   # wide drop, via bar at the bus, via2 bar into the rail between
                 yb = bus_y[net]
                 g.drop(x, y, yb[0], VSS_DROP_HW)
                 if opened != net:
                     g.via_bar(x - VSS_DROP_HW + 0.03, yb[0] + 0.06, x + VSS_DROP_HW - 0.03, yb[1] - 0.06)
+                    g.via2_bar(x - VSS_DROP_HW + fl.V2_M2, yb[1] - 0.03 + VIA2_CLEAR,
+                               x + VSS_DROP_HW - fl.V2_M2, a["vss_bar"][0] - 0.03 - VIA2_CLEAR)
             elif net in BUSES:
                 yb = bus_y[net]
                 g.drop(x, y, yb[0])
@@ -380,7 +423,12 @@ def shapes(p: dict) -> Geometry:
     bx1, bx2 = min(allx) - 0.4, max(allx) + 0.4
     for n in BUSES:
         g.r("metal1", bx1, bus_y[n][0], bx2, bus_y[n][1])
-        g.label(n, "metal1", bx1, bus_y[n][0], bx1 + 0.4, bus_y[n][1])
+        if n != "VSS":
+            g.label(n, "metal1", bx1, bus_y[n][0], bx1 + 0.4, bus_y[n][1])
+    # the VSS rail over the tile's full width; its pin at the left end (VSS_RAIL)
+    rail = (bus_y["VSS"][0], max(c["vss_bar"][1] for c in cells))
+    g.r(VSS_RAIL, sx1, rail[0], sx2, rail[1])
+    g.label("VSS", VSS_RAIL, sx1, rail[0], sx1 + 0.4, rail[1])
     if p["short_nets"]:   # planted fault: met1 across the gap between two adjacent buses
         ys = [v for n in p["short_nets"] for v in bus_y[n]]
         g.r("metal1", bx1, min(ys), bx1 + 0.4, max(ys))
@@ -400,7 +448,10 @@ def _info(p, fr, g, dnw, pwells) -> dict:
     area = round(w * h, 2)
     pw = pwells[1]   # all p-wells are the same size; the test holds each against the GDS
     pw_w, pw_h = snap(pw[2] - pw[0]), snap(pw[3] - pw[1])
-    gate = N * p["count"] * p["unit_w"] * p["unit_l"]
+    ws = [p["unit_w"]] * N
+    if p["cell_unit_w"]:
+        ws[p["cell_unit_w"][0]] = p["cell_unit_w"][1]
+    gate = sum(ws) * p["count"] * p["unit_l"]
     arr = fr["ring"][2] - fr["ring"][0] - 2 * TAPW, fr["ring"][3] - fr["ring"][1] - 2 * TAPW
     bg, (lo, hi) = fr["bg"], fr["band_room"]
     return {
