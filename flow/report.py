@@ -134,7 +134,7 @@ def datasheet(out_dir: Path, spec, verdicts: list[dict], predicted: dict | None 
                   f"{r.limit_text()} | {v.get('status', 'unmeasured')} | {fmt(v.get('value'), r.unit)} | "
                   f"{fmt(p[0], r.unit) + ' (' + p[1] + ')' if p else '-'} | {raw[r.id]['freeze']} |")
     for kind, head in (("target", "Design targets set by the M1 budget"), ("spine", "Spine: the unary cell row tile (signed off)"),
-                       ("model", "M1 model rows"), ("stretch", "Stretch (measured, gates nothing)")):
+                       ("block", "Trim path: ladder and 16:1 mux (signed off)"), ("model", "M1 model rows"), ("stretch", "Stretch (measured, gates nothing)")):
         rows = [r for r in spec.rows.values() if r.kind == kind]
         if not rows:
             continue

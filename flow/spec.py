@@ -14,17 +14,17 @@ import yaml
 from . import SPEC
 
 UNITS = {"A", "V", "LSB", "ratio", "mm2", "%", "dB", "s", "count", "um", "um2"}
-KINDS = {"binding", "stretch", "spine", "model", "target"}
+KINDS = {"binding", "stretch", "spine", "block", "model", "target"}
 TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "signoff", "rows",
-            "characterisation", "dac"}
+            "characterisation", "dac", "trim"}
 CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "leak_temp"}
 ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
 DESIGN_KEYS = {"unit", "tile", "cascode", "switch", "bias", "window", "pwell", "trim"}
 SIGNOFF_KEYS = {"lvs_tolerance"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
-# dac: the full subsystem (not built yet)
-BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model"}
+# dac: the full subsystem (not built yet); trim: the trim path (blocks/trim)
+BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim"}
 TEMP_RANGE = (-55.0, 150.0)
 
 
@@ -319,6 +319,39 @@ def _check_dac(path, d, sizes, taps):
         _wl(path, f"dac.ten_bit.{k}", t[k], sizes)
 
 
+def _check_trim(path, t, corners, taps):
+    """The trim path (issue 10): ladder top width, mux device sizes, MC, settling bench."""
+    if not isinstance(t, dict) or set(t) != {"top_w", "mux", "mc", "settle"}:
+        _fail(path, "trim", "expected keys mc, mux, settle, top_w")
+    if _num(path, "trim.top_w", t["top_w"]) <= 0:
+        _fail(path, "trim.top_w", "must be > 0")
+    m = t["mux"]
+    need = {"tg_n", "tg_p", "inv_n", "inv_p"}
+    if not isinstance(m, dict) or set(m) != need:
+        _fail(path, "trim.mux", f"expected keys {sorted(need)}")
+    for k in sorted(need):
+        if not isinstance(m[k], list) or len(m[k]) != 2:
+            _fail(path, f"trim.mux.{k}", "expected [W, L] in um")
+        w, l = (_num(path, f"trim.mux.{k}", x) for x in m[k])
+        if w < 0.42 or l < 0.15:
+            _fail(path, f"trim.mux.{k}", "W >= 0.42 and L >= 0.15 um (the kit's 1.8 V devices)")
+    _counts(path, "trim.mc", t["mc"], ("count", "seed"))
+    st = t["settle"]
+    need = {"from", "to", "tstep", "steps", "corner", "temp"}
+    if not isinstance(st, dict) or set(st) != need:
+        _fail(path, "trim.settle", f"expected keys {sorted(need)}")
+    for k in ("from", "to", "steps"):
+        if not isinstance(st[k], int) or isinstance(st[k], bool) or st[k] < 0:
+            _fail(path, f"trim.settle.{k}", "a whole number >= 0")
+    if not (st["from"] < taps and st["to"] < taps and st["from"] != st["to"]):
+        _fail(path, "trim.settle", f"from and to: two different codes of 0..{taps - 1}")
+    if _num(path, "trim.settle.tstep", st["tstep"]) <= 0 or st["steps"] < 10:
+        _fail(path, "trim.settle", "tstep > 0 and steps >= 10")
+    if st["corner"] not in corners:
+        _fail(path, "trim.settle.corner", f"unknown corner '{st['corner']}'")
+    _num(path, "trim.settle.temp", st["temp"])
+
+
 def load(path: Path | str | None = None) -> Spec:
     path = Path(path) if path else SPEC
     try:
@@ -357,6 +390,7 @@ def load(path: Path | str | None = None) -> Spec:
         _fail(path, "design.unit", f"W, L {u['w']:g}, {u['l']:g} differ from dac.unary {du}: the cell is drawn at the M1 size")
 
     _counts(path, "montecarlo", raw["montecarlo"], ("count", "seed"))
+    _check_trim(path, raw["trim"], corners, int(raw["design"]["trim"]["taps"]))
 
     rows = {}
     if not isinstance(raw["rows"], list):

@@ -96,6 +96,20 @@ dac:
   ten_bit: {bits: [4, 6], unary: [2.0, 2.0], binary: [4.0, 4.0], vtop: 0.011, replica: 256, mirror_sigma: 0.001,
             dies: 2000}
 
+# The trim path (issue 10, blocks/trim): the res_xhigh_po ladder over dac.window (segments
+# at dac.ladder's width, sized by blocks/trim/sizing.py) and one 16:1 transmission-gate mux
+# per unary cell (a 4-level 2:1 tree switched by the code bits, inverters for the complements).
+trim:
+  top_w: 0.35                  # um, RTOP (VDD to the window top): the narrowest fixed width
+  mux:                         # [W, L] um
+    tg_n: [0.42, 0.15]
+    tg_p: [0.42, 0.15]
+    inv_n: [0.42, 0.15]
+    inv_p: [0.84, 0.15]
+  mc: {count: 30, seed: 3}     # ladder Monte Carlo: instances in one deck, one fixed seed
+  # settling after a code change: the worst step (tap 0 to the window top), fixed-step transient
+  settle: {from: 0, to: 15, tstep: 5.0e-11, steps: 400, corner: ss, temp: -40}
+
 # Sign-off settings that are not figures.
 signoff:
   # Netgen W/L tolerance (relative), tightening the kit's 1 %. Reason: no size difference
@@ -115,13 +129,13 @@ rows:
   - {id: dnl, bench: dac, kind: binding, quantity: "|DNL| after calibration", unit: LSB, max: 0.5,
      corners: [tt, ss, ff], temps: [27], mc: true, user: 0.5,
      freeze: "confirmed: binary-segment mismatch sets it; the W = L = 3 um binary unit keeps DNL p99 near half the limit"}
-  - {id: trim_range, bench: dac, kind: binding, quantity: "per-cell trim range / MC sigma of MSB-cell error",
+  - {id: trim_range, bench: trim, kind: binding, quantity: "per-cell trim range / MC sigma of MSB-cell error",
      unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true, user: 3.0,
      freeze: "confirmed: the window that maximises yield reaches ~4 sigma each side; a wider window coarsens the 16-tap step and costs INL"}
   - {id: cmp_error, bench: dac, kind: binding, quantity: "comparator decision error, 3 sigma, with trnoise",
      unit: LSB, max: 0.25, corners: [tt, ss, ff], temps: [27], mc: true, user: 0.25,
      freeze: "confirmed as the user's ceiling; the budget needs 0.06 LSB, held by the design-target row cmp_target (a tightening, not a loosening)"}
-  - {id: pw_leak, bench: dac, kind: binding, quantity: "forward-biased p-well leakage at 85 C",
+  - {id: pw_leak, bench: trim, kind: binding, quantity: "forward-biased p-well leakage at 85 C",
      unit: A, max: 2.0e-8, corners: [tt, ss, ff], temps: [85], mc: false, user: 2.0e-8,
      freeze: "confirmed: the window top is 66 mV forward, where a cell's junctions pass pA; the limit still bounds any later widening"}
   - {id: area, bench: dac, kind: binding, quantity: "matrix plus trim area", unit: mm2, max: 0.015,
@@ -189,6 +203,62 @@ rows:
   # spacing of the limit voltage, as for the model (0.95 .. 1.05)
   - {id: post_leak_ratio, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic body current at window forward end, 85 C",
      unit: ratio, min: 0.95, max: 1.05, corners: [tt, ss, ff], temps: [85], mc: false}
+  # ---- block: the trim path (blocks/trim: ladder, 16:1 mux, into the row's cells) -----
+  # Each limit's reason here; tests/test_limits.py re-derives them. "model" is the block's
+  # numpy model: tap voltages from the drawn resistor ratios (blocks/trim/sizing.py), the
+  # cell current per code from the M1 cell model at those taps, the mux's on-resistance
+  # from the kit card, the settling from both and the p-well's capacitance.
+  #
+  # the budget draws the divider's ratio error (the window top) with sigma = one segment's
+  # (dac.ladder: 3.29 %); a systematic tap error over corners may take no more than that
+  # whole 1-sigma allowance
+  - {id: tap_sys_err, bench: trim, kind: block, quantity: "ladder taps against the design's, worst |V/V_design - 1| (taps 1..15)",
+     unit: '%', max: 3.29, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # a tenth of a tap spacing: the tap a code names is where the model puts it, to the same
+  # tenth of a step that holds device sizes (signoff.lvs_tolerance); a factor 2 in the divider
+  # or two taps swapped is many spacings off
+  - {id: model_tap_err, bench: trim, kind: block, quantity: "ladder taps: worst |ngspice - model| / smallest model tap spacing",
+     unit: ratio, max: 0.1, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the model's sigma of each tap (each segment's and RTOP's own kit mismatch) against a
+  # 30-instance fixed-seed Monte Carlo, pooled over the taps: the 99.7 % chi-square band of a
+  # 30-sample sigma, sqrt(chi2(29)/29) = 0.623 .. 1.406, taken outward
+  - {id: ladder_mc_ratio, bench: trim, kind: block, quantity: "ladder Monte Carlo tap sigma / model sigma (RMS over taps)",
+     unit: ratio, min: 0.62, max: 1.41, corners: [tt], temps: [27], mc: true}
+  # the budget's allowance: its dies draw every segment and the top with the segment sigma;
+  # the drawn ladder's worst tap sigma (Monte Carlo) may not exceed the budget's at that tap
+  - {id: tap_mc_budget, bench: trim, kind: block, quantity: "ladder Monte Carlo tap sigma / the budget's, worst tap",
+     unit: ratio, max: 1.0, corners: [tt], temps: [27], mc: true}
+  # the mux's on-resistance (4 nfets in series, triode; the pfets are off at the window's
+  # levels) against a square-law hand model from the kit card: a factor of 2 fails either way
+  - {id: mux_ron_ratio, bench: trim, kind: block, quantity: "mux on-resistance, ngspice / model (every code)",
+     unit: ratio, min: 0.67, max: 1.5, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # no mux junction forward biased: every nfet S/D at or above VSUB, every pfet S/D below
+  # VDD. 1 mV leaves room for solver noise; a window shifted below VSS by one tap fails
+  - {id: mux_fwd, bench: trim, kind: block, quantity: "largest forward bias on any mux device junction, 85 C (every code)",
+     unit: V, max: 0.001, corners: [tt, ss, ff], temps: [85], mc: false}
+  # every step positive with margin: the real ladder's steps sit within a few % of the
+  # model's (tap sigma ~1 % of the window); under half the model's smallest is a fault (a
+  # shorted tap pair gives 0), not a tolerance
+  - {id: trim_step_min, bench: trim, kind: block, quantity: "smallest cell-current step over the 16 codes / the model's smallest",
+     unit: ratio, min: 0.5, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the budget's step limit: trim quantisation is 0.33 LSB of the 0.47 LSB INL p99 (M1); it
+  # may grow by r while the rest stays and INL p99 stays under 0.5 (RSS):
+  # r = sqrt(0.5^2 - (0.47^2 - 0.33^2)) / 0.33 = 1.126, taken down
+  - {id: trim_step_max, bench: trim, kind: block, quantity: "largest cell-current step over the 16 codes / the model's largest",
+     unit: ratio, max: 1.12, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the current of each code where the model puts it, to a quarter of the local step: a
+  # wrong tap (a stuck select bit, a shorted pair) is a whole step off at that code
+  - {id: model_code_err, bench: trim, kind: block, quantity: "cell current per code: worst |ngspice - model| / model step",
+     unit: ratio, max: 0.25, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # settling after the worst code change (tap 0 to the window top) to a tenth of the final
+  # step, at ss -40 C (the slowest mux): at most half a calibration decision period, the
+  # stretch cal_time (1 ms) over the SAR's 60 decisions (15 cells x 4 bits)
+  - {id: mux_settle, bench: trim, kind: block, quantity: "p-well settling to a tenth of a step after the worst code change",
+     unit: s, max: 8.3e-6, corners: [ss], temps: [-40], mc: false}
+  # the settling time against the model's (R of tap and mux times the p-well's C, ln of the
+  # step over a tenth of the final step): a factor of 2 fails either way
+  - {id: model_settle_ratio, bench: trim, kind: block, quantity: "settling time, ngspice / model",
+     unit: ratio, min: 0.67, max: 1.5, corners: [ss], temps: [-40], mc: false}
   # ---- M1: the budget model (make model; flow/budget.py) -------------------
   # rows 1 to 3 at the model yield the issue asks for, at every corner and temperature
   - {id: m1_yield, bench: model, kind: model, quantity: "model yield: |INL|, |DNL| <= 0.5 LSB, no cell outside the window (calibrated at 27 C)",

@@ -18,15 +18,12 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
+from flow.figures import BenchError, Figures, cond_key, drop_lines, finite, tag, vectors  # noqa: F401
 
 TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
 # the kit's smallest unit sigma is ~1 %, a 60-cell estimate cannot fall 1e4 below it.
 ZERO_SPREAD = 1e-6
-
-
-class BenchError(ValueError):
-    """A figure cannot be computed from what a bench produced (one-line reason)."""
 
 
 def window(spec) -> dict:
@@ -84,10 +81,6 @@ def body_expr(text: str, bodies) -> dict:
     return out
 
 
-def _tag(corner, temp):
-    return f"{corner}_{'m' if temp < 0 else ''}{abs(temp):g}C"
-
-
 def sub_merged(shorted: list[str]) -> list[str]:
     """Ports that Magic reports shorted to the substrate (VSUB): after extraction
     they are the substrate itself, so a bench must hold them at 0 V, not drive them."""
@@ -97,26 +90,6 @@ def sub_merged(shorted: list[str]) -> list[str]:
         if "VSUB" in names:
             out += [n for n in names if n != "VSUB"]
     return out
-
-
-def _drop(deck: str, drop: tuple) -> str:
-    """The deck without the lines that contain any of `drop` (a planted bench fault)."""
-    return "\n".join(l for l in deck.splitlines() if not any(s in l for s in drop)) + "\n"
-
-
-def _vectors(run_dir: Path, fname: str, names: tuple) -> dict:
-    """Vectors `names` of a wrdata file; BenchError (one line) when the file or a vector is missing."""
-    path = Path(run_dir) / fname
-    if not path.is_file():
-        raise BenchError(f"the bench wrote no {fname}")
-    try:
-        v = ngspice.read_wrdata(path)
-    except (ValueError, IndexError) as e:
-        raise BenchError(f"{fname} is unreadable: {e}") from None
-    missing = [n for n in names if n not in v]
-    if missing:
-        raise BenchError(f"{fname} holds no vector {', '.join(missing)}")
-    return v
 
 
 def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
@@ -144,7 +117,7 @@ def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
         b["tie_sub"] = list(tie_sub)
         b["rep"] = replica(spec, replica_plain)
         b["body_save"] = " ".join(sorted(set(re.findall(r"@[^\s\]]+\[\w+\]", " ".join(body.values())))))
-        jobs.append((_drop(tpl.render(b=b), drop), Path(run_dir) / _tag(corner, temp), "dc"))
+        jobs.append((drop_lines(tpl.render(b=b), drop), Path(run_dir) / tag(corner, temp), "dc"))
     out = {}
     n = spec.cells()
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
@@ -155,11 +128,11 @@ def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
         r = {"ran": res["ran"], "ports": ports, "cells": n}
         try:
             for k in range(n):
-                v = _vectors(d, f"trim{k}.txt", ("v-sweep", f"i{k}", f"off{k}", f"ib{k}"))
+                v = vectors(d, f"trim{k}.txt", ("v-sweep", f"i{k}", f"off{k}", f"ib{k}"))
                 r.update({key: v[key] for key in (f"i{k}", f"off{k}", f"ib{k}")})
                 r["v-sweep"] = v["v-sweep"]
-            sp = _vectors(d, "steer_p.txt", ("p_on", "n_off"))
-            sn = _vectors(d, "steer_n.txt", ("p_off", "n_on"))
+            sp = vectors(d, "steer_p.txt", ("p_on", "n_off"))
+            sn = vectors(d, "steer_n.txt", ("p_off", "n_on"))
             r["steer"] = {k: float(v[0]) for k, v in {**sp, **sn}.items()}
         except BenchError as e:
             r = {"error": f"dc bench: {e}", "ran": res["ran"]}
@@ -180,7 +153,7 @@ def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, 
     jobs = []
     for corner, temp in conditions:
         b = _params(spec, corner, temp, netlist_path, ports, mc=True, count=count, pwell=pwell, win=win)
-        jobs.append((_drop(tpl.render(b=b), drop), Path(run_dir) / f"mc_{_tag(corner, temp)}", "mc"))
+        jobs.append((drop_lines(tpl.render(b=b), drop), Path(run_dir) / f"mc_{tag(corner, temp)}", "mc"))
     out = {}
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
         if "error" in res:
@@ -191,7 +164,7 @@ def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, 
             for k in range(n):
                 for j, tag in enumerate(("lo", "ref", "hi")):
                     names = tuple(f"c{i}_{k}" for i in range(count))
-                    v = _vectors(res["dir"], f"mc_{k}_{tag}.txt", names)
+                    v = vectors(res["dir"], f"mc_{k}_{tag}.txt", names)
                     cells[k::n, j] = [float(v[x][0]) for x in names]
         except BenchError as e:
             out[(corner, temp)] = {"error": f"mc bench: {e}", "ran": res["ran"]}
@@ -206,13 +179,6 @@ def _at(vb, y, x):
     return float(np.interp(x, vb, y))
 
 
-def _finite(x, what):
-    x = float(x)
-    if not math.isfinite(x):
-        raise BenchError(f"{what} is not a number ({x})")
-    return x
-
-
 def trim_figures(spec, r, win) -> dict:
     """Per-cell trim figures from one DC result, read at the ladder's taps (BenchError
     when a cell is dead). Currents relative to the cell's own at the reference tap."""
@@ -224,7 +190,7 @@ def trim_figures(spec, r, win) -> dict:
     cells = []
     for k in range(r["cells"]):
         i = np.asarray(r[f"i{k}"])
-        i0 = _finite(_at(vb, i, vref), f"cell {k} current at the reference tap")
+        i0 = finite(_at(vb, i, vref), f"cell {k} current at the reference tap")
         # a cell must source current: 0 means its output is open or shorted away
         if i0 <= 1e-3 * target:
             raise BenchError(f"cell {k} sources {i0:.3g} A at the reference tap: its output is not connected")
@@ -239,7 +205,7 @@ def trim_figures(spec, r, win) -> dict:
                       "sens": (_at(vb, i, vref + h) - _at(vb, i, vref - h)) / (2 * h * i0),
                       "ratio": (it / i0).tolist(), "steps": (np.diff(it) / i0).tolist(),
                       "step_min": float(np.min(np.diff(it)) / i0),
-                      "leak_fwd": _finite(abs(r[f"ib{k}"][np.argmax(vb)]), f"cell {k} body current")})
+                      "leak_fwd": finite(abs(r[f"ib{k}"][np.argmax(vb)]), f"cell {k} body current")})
     return {"vb": vb.tolist(), "taps": taps.tolist(), "cells": cells, "target": target}
 
 
@@ -302,41 +268,6 @@ def model_error(sim_ratio, model_ratio, floor=0.02) -> float:
     if s.shape != m.shape or not s.size:
         raise BenchError(f"model and simulation have {m.size} and {s.size} points")
     return float(np.max(np.abs(m - s) / np.maximum(np.abs(s - 1.0), floor)))
-
-
-def cond_key(corner, temp, view="sch"):
-    return f"{corner} {temp:g}C" + ("" if view == "sch" else f" {view}")
-
-
-class Figures:
-    """Figures per spec row: {row: {'values': {condition: value}, 'reasons': {condition: why}}}.
-    A figure that cannot be computed is NaN with its one-line reason."""
-
-    def __init__(self, spec):
-        self.rows = spec.rows
-        self.figs = {r: {"values": {}, "reasons": {}} for r in spec.rows}
-
-    def wants(self, row, corner, temp) -> bool:
-        r = self.rows[row]
-        return corner in r.corners and temp in r.temps
-
-    def take(self, row, corner, temp, fn, view="sch"):
-        """Record fn() for the row at this condition; an error is NaN with a reason."""
-        if not self.wants(row, corner, temp):
-            return None
-        key = cond_key(corner, temp, view)
-        try:
-            v = _finite(fn(), row)
-        except (BenchError, ArithmeticError, ValueError) as e:   # not KeyError/TypeError: bugs raise
-            self.fail(row, key, f"{type(e).__name__}: {e}" if not isinstance(e, BenchError) else str(e))
-            return None
-        self.figs[row]["values"][key] = v
-        self.figs[row]["reasons"].pop(key, None)
-        return v
-
-    def fail(self, row, key, why):
-        self.figs[row]["values"][key] = float("nan")
-        self.figs[row]["reasons"][key] = " ".join(str(why).split())[:300]
 
 
 class CellModel:

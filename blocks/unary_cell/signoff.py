@@ -156,7 +156,7 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
         secs.append(("M1 budget (numpy model)", _m1_text(m1)))
     path = report.write(out, f"{TOP} sign-off (spine: the unary cell at the M1 size, drawn as a row tile)", verdicts, secs, steps, results)
     report.datasheet(out, spec, verdicts, _m1_predictions(m1))
-    failed = [v for v in verdicts if v["kind"] in ("spine", "model") and v["status"] != "met"
+    failed = [v for v in verdicts if v["kind"] in ("spine", "block", "model") and v["status"] != "met"
               and (conditions is None or v["status"] == "miss")]
     return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post,
             "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps, "model": m1}

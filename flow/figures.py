@@ -1,0 +1,79 @@
+"""What every block's benches share: a figure that cannot be computed is a one-line
+reason, never a traceback (BenchError); figures per spec row and condition (Figures);
+run-folder tags; reading wrdata vectors; planted bench faults (lines left out)."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from . import ngspice
+
+
+class BenchError(ValueError):
+    """A figure cannot be computed from what a bench produced (one-line reason)."""
+
+
+def tag(corner, temp):
+    return f"{corner}_{'m' if temp < 0 else ''}{abs(temp):g}C"
+
+
+def drop_lines(deck: str, drop: tuple) -> str:
+    """The deck without the lines that contain any of `drop` (a planted bench fault)."""
+    return "\n".join(l for l in deck.splitlines() if not any(s in l for s in drop)) + "\n"
+
+
+def vectors(run_dir: Path, fname: str, names: tuple) -> dict:
+    """Vectors `names` of a wrdata file; BenchError (one line) when the file or a vector is missing."""
+    path = Path(run_dir) / fname
+    if not path.is_file():
+        raise BenchError(f"the bench wrote no {fname}")
+    try:
+        v = ngspice.read_wrdata(path)
+    except (ValueError, IndexError) as e:
+        raise BenchError(f"{fname} is unreadable: {e}") from None
+    missing = [n for n in names if n not in v]
+    if missing:
+        raise BenchError(f"{fname} holds no vector {', '.join(missing)}")
+    return v
+
+
+def finite(x, what):
+    x = float(x)
+    if not math.isfinite(x):
+        raise BenchError(f"{what} is not a number ({x})")
+    return x
+
+
+def cond_key(corner, temp, view="sch"):
+    return f"{corner} {temp:g}C" + ("" if view == "sch" else f" {view}")
+
+
+class Figures:
+    """Figures per spec row: {row: {'values': {condition: value}, 'reasons': {condition: why}}}.
+    A figure that cannot be computed is NaN with its one-line reason."""
+
+    def __init__(self, spec):
+        self.rows = spec.rows
+        self.figs = {r: {"values": {}, "reasons": {}} for r in spec.rows}
+
+    def wants(self, row, corner, temp) -> bool:
+        r = self.rows[row]
+        return corner in r.corners and temp in r.temps
+
+    def take(self, row, corner, temp, fn, view="sch"):
+        """Record fn() for the row at this condition; an error is NaN with a reason."""
+        if not self.wants(row, corner, temp):
+            return None
+        key = cond_key(corner, temp, view)
+        try:
+            v = finite(fn(), row)
+        except (BenchError, ArithmeticError, ValueError) as e:   # not KeyError/TypeError: bugs raise
+            self.fail(row, key, f"{type(e).__name__}: {e}" if not isinstance(e, BenchError) else str(e))
+            return None
+        self.figs[row]["values"][key] = v
+        self.figs[row]["reasons"].pop(key, None)
+        return v
+
+    def fail(self, row, key, why):
+        self.figs[row]["values"][key] = float("nan")
+        self.figs[row]["reasons"][key] = " ".join(str(why).split())[:300]
