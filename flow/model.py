@@ -46,9 +46,17 @@ def _fet_text(kit_dir: Path) -> str:
     return (Path(kit_dir) / "libs.tech/combined/continuous/models_fet.spice").read_text()
 
 
-@lru_cache(maxsize=8)
-def card(kit_dir: str, w: float, l: float) -> dict:
-    """Binned BSIM4 parameters of nfet_01v8 at W, L (um) from the kit's model file."""
+# the card's terms of a device's triode on-resistance (Vds -> 0): threshold (body, LPE0/LPEB,
+# narrow width K3 and DVT0W), mobility (U0 and its field terms), series RDSW, temperature
+TRIODE = ("vth0", "u0", "ua", "ub", "uc", "rdsw", "prwg", "prwb", "wr", "k3", "k3b", "w0", "lpe0",
+          "lpeb", "dvt0w", "dvt1w", "dvt2w", "kt1", "kt1l", "kt2", "ute", "ua1", "ub1", "uc1", "prt")
+
+
+@lru_cache(maxsize=16)
+def card(kit_dir: str, w: float, l: float, polycd: float = 0.0, activecd: float = 0.0) -> dict:
+    """Binned BSIM4 parameters of nfet_01v8 at W, L (um) from the kit's model file.
+    polycd, activecd [m]: a corner's sw_polycd / sw_activecd (corner_params), which move
+    LINT and WINT and with them Leff, Weff and every binned value; 0: the nominal card."""
     txt = _fet_text(Path(kit_dir))
     start = txt.index(f".subckt  {MODEL}  d g s b")
     body = txt[start:txt.index(".ends", start)]
@@ -67,8 +75,8 @@ def card(kit_dir: str, w: float, l: float) -> dict:
         m2 = re.match(r"\{?([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", v)  # '{1.19E-8-sw_polycd}' -> nominal part
         return float(m2.group(1)) if m2 else 0.0
 
-    leff = l * 1e-6 - 2 * num("lint")
-    weff = w * 1e-6 - 2 * num("wint")
+    leff = l * 1e-6 - 2 * (num("lint") - polycd)
+    weff = w * 1e-6 - 2 * (num("wint") + activecd)
 
     def binned(p):  # BSIM4 binning with BINUNIT=2 (metres)
         return num(p) + num("l" + p) / leff + num("w" + p) / weff + num("p" + p) / (leff * weff)
@@ -78,7 +86,37 @@ def card(kit_dir: str, w: float, l: float) -> dict:
             # junction diode (BSIM4 dioMod=1, perMod=1): Is = JSS*AS + JSWS*(PS - Weff) + JSWGS*Weff
             "jss": num("jss"), "jsws": num("jsws"), "jswgs": num("jswgs"),
             "njs": num("njs") or 1.0, "xtis": num("xtis") or 3.0, "tnom": num("tnom") or 27.0,
-            "weff_um": weff * 1e6}
+            "weff_um": weff * 1e6,
+            # triode terms (blocks/trim/parts.ron_model), Leff/Weff in m
+            "toxe": num("toxe"), "epsrox": num("epsrox") or 3.9, "nsd": num("nsd"), "leff": leff,
+            "weff": weff, "tri": {p: binned(p) for p in TRIODE},
+            # junction sidewall capacitance [F/m] (corner multiplier at 1) and grading; the
+            # bottom term is the corner parameter sw_nsd_pw_cj (nsd_pw_cj reads it)
+            "cjsws": num("cjsws"), "cjswgs": num("cjswgs"), "mjs": num("mjs"), "pbs": num("pbs")}
+
+
+@lru_cache(maxsize=8)
+def corner_params(kit_dir: str, lib: str) -> dict:
+    """A corner's process parameters (continuous/parameters_fet_<lib>.spice,
+    `.param name = {a+corner_factor*b}`) at corner_factor = 1, mismatch/MC terms off."""
+    txt = (Path(kit_dir) / f"libs.tech/combined/continuous/parameters_fet_{lib}.spice").read_text()
+    num = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+    return {k: float(a) + float(b) for k, a, b in
+            re.findall(rf"^\.param\s+(\w+)\s*=\s*\{{{num}\+corner_factor\*{num}\}}", txt, re.M)}
+
+
+@lru_cache(maxsize=4)
+def sd_squares(kit_dir: str, name: str = MODEL) -> tuple:
+    """(nrs numerator, rsh per finger / W, rsh constant) of the kit's subckt: nrs = a / w
+    squares of S/D sheet rsh = b nf / w + c ohm (swx_nrds), one each side of the channel."""
+    txt = _fet_text(Path(kit_dir))
+    start = txt.index(f".subckt  {name}  d g s b")
+    head = txt[start:txt.index(".model", start)]
+    a = re.search(r"nrs = \{([0-9.]+)/w\}", head)
+    r = re.search(r"swx_nrds = \{([0-9.]+)\*nf/w\+([0-9.]+)\}", head)
+    if not a or not r:
+        raise ValueError(f"{name}: no nrs / swx_nrds in the kit's subckt")
+    return float(a.group(1)), float(r.group(1)), float(r.group(2))
 
 
 def phi_s(c: dict, temp_c: float) -> float:
@@ -189,6 +227,35 @@ def diode_current(v, c: dict, area_um2: float, perim_um: float, temp_c: float):
     x = (eg(tr) / ut(c["tref"]) - eg(t) / ut(temp_c)) / c["n"] + c["xti"] / c["n"] * math.log(t / tr)
     i_s = (c["js"] * area_um2 + c["jsw"] * perim_um) * math.exp(x)
     return i_s * np.expm1(np.asarray(v, dtype=float) / (c["n"] * ut(temp_c)))
+
+
+@lru_cache(maxsize=4)
+def nsd_pw_cj(kit_dir: str, corner: str = "tt") -> float:
+    """Bottom junction capacitance of n+ S/D in p-well [F/m2] at a corner: the constant and
+    the corner term of sw_nsd_pw_cj in parameters_fet_<corner>.spice (corner_factor 1)."""
+    txt = (Path(kit_dir) / f"libs.tech/combined/continuous/parameters_fet_{corner}.spice").read_text()
+    m = re.search(r"sw_nsd_pw_cj\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}", txt)
+    if not m:
+        raise ValueError(f"sw_nsd_pw_cj not found for corner {corner}")
+    return float(m.group(1)) + float(m.group(2))
+
+
+def body_cap(c: dict, cj: float, junctions, vb: float, temp_c: float, w_um: float, l_um: float) -> float:
+    """Small-signal capacitance [F] a cell's body sees from its units at body voltage vb
+    (sources at 0 V): the S/D junctions (bottom cj, sidewall cjsws, gate edge cjswgs; zero-
+    bias values scaled by (1 - vb/pb)^-mj, the drains' reverse bias left at zero: an upper
+    bound) and the depletion charge under each channel, (n - 1) Cox W L."""
+    eps0 = 8.8541878128e-12
+    cox = c["epsrox"] * eps0 / c["toxe"]
+    n = float(slope_n(vb, c, temp_c))
+    f = (1.0 - vb / c["pbs"]) ** -c["mjs"]
+    cjun = 0.0
+    wgate = c["weff_um"] * 1e-6
+    for pair in junctions:
+        for j in pair:
+            a, p = j["a"] * 1e-12, j["p"] * 1e-6
+            cjun += cj * a * f + c["cjsws"] * max(p - wgate, 0.0) + c["cjswgs"] * wgate
+    return cjun + len(junctions) * (n - 1.0) * cox * w_um * l_um * 1e-12
 
 
 @lru_cache(maxsize=8)

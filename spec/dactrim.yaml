@@ -108,7 +108,7 @@ trim:
     inv_p: [0.84, 0.15]
   mc: {count: 30, seed: 3}     # ladder Monte Carlo: instances in one deck, one fixed seed
   # settling after a code change: the worst step (tap 0 to the window top), fixed-step transient
-  settle: {from: 0, to: 15, tstep: 5.0e-11, steps: 400, corner: ss, temp: -40}
+  settle: {from: 0, to: 15, tstep: 1.0e-10, steps: 600, corner: ss, temp: -40}
 
 # Sign-off settings that are not figures.
 signoff:

@@ -186,3 +186,62 @@ def test_m1_leak_limit_is_a_tenth_tap_across_the_ladder(spec):
     step = float(np.min(np.diff(calmodel.tap_voltages(phys, d))))
     ceiling = 0.1 * step / (d.cells * area.R_LADDER)
     assert 0.5 * ceiling <= spec.rows["m1_leak"].max <= ceiling, ceiling
+
+
+# ---- trim path block rows (issue 10; blocks/trim) ----------------------------------------
+BLOCK = {
+    "tap_sys_err": (None, 3.29, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "model_tap_err": (None, 0.1, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ladder_mc_ratio": (0.62, 1.41, ("tt",), (27,)),
+    "tap_mc_budget": (None, 1.0, ("tt",), (27,)),
+    "mux_ron_ratio": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mux_fwd": (None, 0.001, ("tt", "ss", "ff"), (85,)),
+    "trim_step_min": (0.5, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "trim_step_max": (None, 1.12, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "model_code_err": (None, 0.25, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mux_settle": (None, 8.3e-6, ("ss",), (-40,)),
+    "model_settle_ratio": (0.67, 1.5, ("ss",), (-40,)),
+}
+
+
+def test_block_rows_are_the_typed_table(spec):
+    _rows_are(spec, "block", BLOCK)
+
+
+def test_tap_sys_err_is_the_ladder_allowance(spec):
+    """A systematic tap error may take the budget's whole 1-sigma ladder allowance: one
+    segment's sigma at dac.ladder's W x L (the kit's term), in %, to 0.01."""
+    try:
+        from flow import budget
+        sigma = budget.ladder_sigma(spec.raw["dac"])
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    assert spec.rows["tap_sys_err"].max == round(100 * sigma, 2)
+
+
+def test_ladder_mc_band_is_the_chi_square_interval(spec):
+    """+-3 sigma of a trim.mc.count-sample sigma, taken outward to 0.01."""
+    lo, hi = _chi_band(int(spec.raw["trim"]["mc"]["count"]))
+    r = spec.rows["ladder_mc_ratio"]
+    assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, (lo, hi, r.min, r.max)
+
+
+def test_trim_part_limits_are_their_reasons(spec):
+    """A tenth of a tap spacing; the budget's own allowance; a symmetric 1.5 (a factor 2 of
+    the R_on model fails either way); 1 mV of solver room for a junction bias."""
+    assert spec.rows["model_tap_err"].max == 0.1
+    assert spec.rows["tap_mc_budget"].max == 1.0
+    r = spec.rows["mux_ron_ratio"]
+    assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5
+    assert r.max < 2.0 and r.min > 0.5
+    assert spec.rows["mux_fwd"].max == 1e-3
+
+
+def test_mux_fwd_limit_is_under_a_tap(spec):
+    """A window shifted below VSS by one tap must fail: 1 mV is under the smallest spacing."""
+    try:
+        from flow import budget
+        taps = budget.window(spec)["taps"]
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    assert spec.rows["mux_fwd"].max < min(b - a for a, b in zip(taps, taps[1:]))

@@ -68,7 +68,7 @@ def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=No
 DIODE = "@d.xdw{k}.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]"
 
 
-def body_expr(text: str, bodies) -> dict:
+def body_expr(text: str, bodies, diode: bool = True) -> dict:
     """ngspice expression of the current leaving each body net into the DUT's
     junctions and its p-well/DNW diode. A body merged away (strap fault) has
     no device left on it: only its bench diode remains. On a resistive extraction
@@ -77,7 +77,7 @@ def body_expr(text: str, bodies) -> dict:
     out = {}
     for k, net in enumerate(bodies):
         terms = [f"{p}[ibs] + {p}[ibd]" for p, nets in devs if nets[3] == net]
-        out[net] = " + ".join(terms + [DIODE.format(k=k)])
+        out[net] = " + ".join(terms + ([DIODE.format(k=k)] if diode else []))
     return out
 
 
@@ -162,9 +162,9 @@ def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, 
         try:
             cells = np.zeros((count * n, 3))
             for k in range(n):
-                for j, tag in enumerate(("lo", "ref", "hi")):
+                for j, end in enumerate(("lo", "ref", "hi")):
                     names = tuple(f"c{i}_{k}" for i in range(count))
-                    v = vectors(res["dir"], f"mc_{k}_{tag}.txt", names)
+                    v = vectors(res["dir"], f"mc_{k}_{end}.txt", names)
                     cells[k::n, j] = [float(v[x][0]) for x in names]
         except BenchError as e:
             out[(corner, temp)] = {"error": f"mc bench: {e}", "ran": res["ran"]}

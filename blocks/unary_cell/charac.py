@@ -31,7 +31,9 @@ import numpy as np
 from flow import BUILD, ROOT, kit, netlist, ngspice, report, spec as speclib
 from flow.calmodel import parse_table as read_table   # one reader for the tables
 
-from .bench import ZERO_SPREAD, BenchError, _vectors
+from flow.figures import BenchError, vectors
+
+from .bench import ZERO_SPREAD
 
 TABLES = Path(__file__).resolve().parent / "char"
 MC_TEMP = 27.0        # the Monte Carlo rows of the spec sit at 27 C
@@ -126,9 +128,9 @@ def _read(job: dict, d: Path, i_lsb: float) -> dict:
     if job["kind"] == "char":
         for t in job["temps"]:
             names = tuple(f"{p}{k}" for k in range(len(job["sizes"])) for p in ("vg", "gmid", "id"))
-            op = _vectors(d, f"op_{t:g}.txt", names)
-            op.update(_vectors(d, f"sens_{t:g}.txt", tuple(f"sens{k}" for k in range(len(job["sizes"])))))
-            tr = _vectors(d, f"trim_{t:g}.txt", ("v-sweep",) + tuple(f"i{k}" for k in range(len(job["sizes"]))))
+            op = vectors(d, f"op_{t:g}.txt", names)
+            op.update(vectors(d, f"sens_{t:g}.txt", tuple(f"sens{k}" for k in range(len(job["sizes"])))))
+            tr = vectors(d, f"trim_{t:g}.txt", ("v-sweep",) + tuple(f"i{k}" for k in range(len(job["sizes"]))))
             _grid(tr["v-sweep"], job["grid"], f"trim sweep at {t:g} C")
             for k, (w, l) in enumerate(job["sizes"]):
                 i0 = float(op[f"id{k}"][0])
@@ -141,14 +143,14 @@ def _read(job: dict, d: Path, i_lsb: float) -> dict:
                     rows["trim"].append({"w": w, "l": l, "corner": c, "temp": t, "vb": float(vb),
                                          "ratio": float(i) / i0})
     elif job["kind"] == "leak":
-        v = _vectors(d, "leak.txt", ("v-sweep",) + tuple(f"ib{k}" for k in range(len(job["sizes"]))))
+        v = vectors(d, "leak.txt", ("v-sweep",) + tuple(f"ib{k}" for k in range(len(job["sizes"]))))
         _grid(v["v-sweep"], job["grid"], "body-current sweep")
         for k, (w, l) in enumerate(job["sizes"]):
             for vb, ib in zip(job["grid"], v[f"ib{k}"]):
                 rows["leak"].append({"w": w, "l": l, "corner": c, "temp": job["temp"], "vb": float(vb),
                                      "i_body": float(ib)})
     else:
-        v = _vectors(d, "mc.txt", tuple(f"c{k}" for k in range(job["count"])))
+        v = vectors(d, "mc.txt", tuple(f"c{k}" for k in range(job["count"])))
         i = np.array([v[f"c{k}"][0] for k in range(job["count"])])
         if not np.all(np.isfinite(i)) or np.any(i <= 0):
             raise BenchError("a unit sinks no current")

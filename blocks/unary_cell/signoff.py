@@ -77,6 +77,8 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
     lv = step("LVS (Magic extract + Netgen)", "lvs", lvs)
     ring = step("isolated p-well ring check", "ring", lambda: ringcheck.check(built["gds"], TOP, bodies=spec.bodies()))
     step("RC extraction", "post_ext", lambda: magic.extract(lay, TOP, POST_MODE))
+    # the C view (the trim block's settling bench takes the bodies' capacitance from it)
+    step("C extraction (pex)", "pex", lambda: magic.extract(lay, TOP, "pex"))
     f = res["figures"]
     f["drc_magic"] = drc[0] if drc else {"error": res["errors"].get("drc")}
     f["drc_klayout"] = kl["count"] if kl else {"error": res["errors"].get("kdrc")}
@@ -141,7 +143,12 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
         figs, det = bench.figures(spec, dc, mc, post=post, kit_dir=kit_dir, layout=lay["figures"])
         if m1 is not None:
             figs.update(m1["figures"])
-        verdicts = gates.judge(spec, figs)
+    trim = None
+    if conditions is None:   # the short forms (planted-fault runs) leave the trim block to its tests
+        trim = trim_block(spec, out / "trim", jobs, sch, lay, kit_dir,
+                          {c: m["sigma"] for c, m in det["mc"].items()}, steps)
+        figs.update({rid: f for rid, f in trim["figures"].items() if f["values"]})
+    verdicts = gates.judge(spec, figs)
     steps.wall = round(time.monotonic() - t0, 1)
     steps.peak_mb = {"job (Python)": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
                      "largest tool process": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024}
@@ -152,14 +159,30 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
                "conditions": None if conditions is None else [list(c) for c in conditions],
                "faults": faults or {}, "drop": drop}
     secs = sections(spec, det, lay, verdicts, figs)
+    if trim is not None:
+        from blocks.trim import bench as trim_bench
+        secs += trim_bench.sections(spec, trim, figs)
     if m1 is not None:
         secs.append(("M1 budget (numpy model)", _m1_text(m1)))
     path = report.write(out, f"{TOP} sign-off (spine: the unary cell at the M1 size, drawn as a row tile)", verdicts, secs, steps, results)
     report.datasheet(out, spec, verdicts, _m1_predictions(m1))
     failed = [v for v in verdicts if v["kind"] in ("spine", "block", "model") and v["status"] != "met"
               and (conditions is None or v["status"] == "miss")]
-    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post,
+    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post, "trim": trim,
             "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps, "model": m1}
+
+
+def trim_block(spec, out: Path, jobs, sch, lay, kit_dir, sigma, steps) -> dict:
+    """The trim path (blocks/trim): its benches on the schematic row, its settling on the
+    extracted row (the C view). A block that cannot run fails its rows with the reason."""
+    from blocks.trim import bench as trim_bench
+    pex = (lay.get("pex") or {}).get("spice")
+    try:
+        return trim_bench.run(spec, out, jobs, sch, pex, kit_dir, sigma, steps)
+    except TOOL_ERRORS as e:
+        why = f"trim block: {_one_line(e)}"
+        return {"figures": {r.id: {"values": {"tt 27C": float("nan")}, "reasons": {"tt 27C": why}}
+                            for r in spec.rows.values() if r.bench == "trim"}, "details": {}, "error": why}
 
 
 def _m1_predictions(m1: dict | None) -> dict:

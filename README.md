@@ -10,11 +10,13 @@ Status: the **spine** (issues 2, 5, 7): the MSB unary cell at the M1 size (W = L
 units) drawn as the tile the matrix repeats, a row of three cells whose isolated p-wells
 share one deep n-well, carried through every sign-off step with the body window as the DAC
 realises it (VSS .. 66 mV, 16 taps, the bias replica on tap 7) and the M1 model matching its
-trim sweep point by point, on the schematic and after extraction; and the **M1 budget**
-(issue 6): a unit-size characterisation in ngspice, a numpy model of the whole calibrated 4+4
-DAC, the error budget, least-area sizing, an area model and the frozen specification. The
-other blocks (reference/calibration unit, comparator, ladder and mux, calibration FSM) and the
-DAC-level figures are still on the unmet list.
+trim sweep point by point, on the schematic and after extraction; the **trim path** (issue
+10): the res_xhigh_po ladder over that window and a 16:1 transmission-gate mux per cell, every
+code driven into the row's cells, so rows 3 and 5 of the user's table are measured on the real
+path and met; and the **M1 budget** (issue 6): a unit-size characterisation in ngspice, a numpy
+model of the whole calibrated 4+4 DAC, the error budget, least-area sizing, an area model and
+the frozen specification. The other blocks (reference/calibration unit, comparator,
+calibration FSM) and the DAC-level figures are still on the unmet list.
 
 **M1 verdict: the premise fails at 8 bits.** The model's least-area calibrated design
 (unary units W = L = 0.8 um, binary units 3 um, a 0 .. 66 mV body window from VSS with
@@ -64,6 +66,7 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
                                dies, SAR calibration with comparator error, INL/DNL
       budget.py                the M1 job (make model): budget, search, hand checks, report
       area.py                  area from the drawn row tile's pitches, the kit's rules and LEF sizes
+      figures.py               what every block's benches share: figures per row, one-line failures
       layout.py                layout primitives (arrays, tap/well rings, DNW with its n-well ring
                                and strips, routing, pins, the Magic paint script)
       magic.py netgen.py       Magic paint, drc(full), extraction (lvs, pex, rc); Netgen LVS
@@ -72,6 +75,7 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
       gates.py report.py       figures against rows; reports stamped with the commit
       unmet.py kit.py          print the unmet list; where the kit and tools are
     blocks/unary_cell/       the MSB unary cell and its row tile, the spine (see its README)
+    blocks/trim/             the trim ladder and the per-cell 16:1 mux (see its README)
     tests/                   pytest (make test)
       test_spec.py             validator errors; binding rows = the user's table
       test_frozen.py           the frozen table; a revision past 2x or a moved limit fails
@@ -93,6 +97,10 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
       test_layout_signoff.py   the generated layout and its planted faults through Magic and
                                KLayout DRC, the ring check, LVS, extraction, post-layout sweep
       test_kdrc_ringcheck.py   KLayout DRC runner and ring check on synthetic GDS
+      test_trim_parts.py       the ladder and the mux alone: taps, Monte Carlo, R_on, junctions,
+                               planted shorted taps, swapped/doubled models, a window below VSS
+      test_trim_path.py        every code into the cells; planted shorted taps and stuck bits;
+                               settling against its model
       test_signoff.py          the main job: rows met, report complete, unmet list consistent
       cases/                   inputs the project writes (faults, edges, malformed specs)
     .ci/run                  CI entry point
