@@ -328,9 +328,12 @@ def state(dies: Dies, corner: str, temp: float, v_nom=None, wc=None) -> State:
 
 
 # ------------------------------------------------------------------ calibration
-def calibrate(st: State) -> dict:
+def calibrate(st: State, noise=None) -> dict:
     """Trim every unary cell against R = binary (all on) + C. Returns codes (n, cells),
-    R (n,), the decision count, and which cells could not reach R (out of window)."""
+    R (n,), the decision count, and which cells could not reach R (out of window).
+    noise: the comparator's noise per decision, (decisions, n, cells) in units of its rms
+    (None: drawn from the dies' generator in decision order); a given array lets another
+    implementation of the search (the RTL) see the same decisions."""
     d, dies = st.dies.d, st.dies
     n, cells = dies.n, d.cells
     r = st.bits().sum(axis=1) + st.cal()
@@ -341,7 +344,8 @@ def calibrate(st: State) -> dict:
     def weaker(code):   # comparator: is the cell (at code) below R? (True -> go up)
         nonlocal decisions
         decisions += 1
-        e = off + dies.rng.standard_normal((n, cells)) * d.cmp_noise
+        z = dies.rng.standard_normal((n, cells)) if noise is None else np.asarray(noise)[decisions - 1]
+        e = off + z * d.cmp_noise
         return st.cell(code) + e < r[:, None]
 
     if d.search == "sar":

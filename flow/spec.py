@@ -13,18 +13,18 @@ import yaml
 
 from . import SPEC
 
-UNITS = {"A", "V", "LSB", "ratio", "mm2", "%", "dB", "s", "count", "um", "um2"}
+UNITS = {"A", "V", "LSB", "ratio", "mm2", "%", "dB", "s", "count", "um", "um2", "pF", "ns"}
 KINDS = {"binding", "stretch", "spine", "block", "model", "target"}
 TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "signoff", "rows",
-            "characterisation", "dac", "trim"}
+            "characterisation", "dac", "trim", "digital"}
 CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "leak_temp"}
 ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
 DESIGN_KEYS = {"unit", "tile", "cascode", "switch", "bias", "window", "pwell", "trim"}
 SIGNOFF_KEYS = {"lvs_tolerance"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
-# dac: the full subsystem (not built yet); trim: the trim path (blocks/trim)
-BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim"}
+# dac: the full subsystem (not built yet); trim: the trim path (blocks/trim); digital: blocks/digital
+BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim", "digital"}
 TEMP_RANGE = (-55.0, 150.0)
 
 
@@ -352,6 +352,49 @@ def _check_trim(path, t, corners, taps):
     _num(path, "trim.settle.temp", st["temp"])
 
 
+def _check_digital(path, d, corners):
+    """The digital block (issue 9): clock, FSM timing, Liberty corners, SDC values."""
+    need = {"clock", "settle_cycles", "phase_cycles", "repeat", "liberty", "sdc", "cosim"}
+    if not isinstance(d, dict) or set(d) != need:
+        _fail(path, "digital", f"expected keys {sorted(need)}")
+    _check_quantity(path, "digital.clock", d["clock"])
+    if d["clock"]["unit"] != "s" or not float(d["clock"]["value"]) > 0:
+        _fail(path, "digital.clock", "a period > 0 in s")
+    for k in ("settle_cycles", "phase_cycles", "repeat"):
+        if not isinstance(d[k], int) or isinstance(d[k], bool) or d[k] < 1:
+            _fail(path, f"digital.{k}", "a whole number >= 1")
+    if d["repeat"] % 2 == 0:
+        _fail(path, "digital.repeat", "odd (a majority needs one)")
+    lib = d["liberty"]
+    if not isinstance(lib, dict) or set(lib) != set(corners):
+        _fail(path, "digital.liberty", f"one Liberty corner per process corner {sorted(corners)}")
+    for c, name in lib.items():
+        if not (isinstance(name, str) and name.startswith("sky130_fd_sc_hd__") and c in name):
+            _fail(path, f"digital.liberty.{c}", f"a sky130_fd_sc_hd Liberty corner of process {c}, got {name!r}")
+    sdc = d["sdc"]
+    need = {"input_delay", "output_delay", "load", "derate_early", "derate_late", "max_transition",
+            "max_capacitance", "clock_uncertainty"}
+    if not isinstance(sdc, dict) or set(sdc) != need:
+        _fail(path, "digital.sdc", f"expected keys {sorted(need)}")
+    for k in need - {"derate_early", "derate_late"}:
+        _check_quantity(path, f"digital.sdc.{k}", sdc[k])
+        if float(sdc[k]["value"]) < 0:
+            _fail(path, f"digital.sdc.{k}", "must be >= 0")
+    for k in ("input_delay", "output_delay"):
+        if not float(sdc[k]["value"]) < 1.0:
+            _fail(path, f"digital.sdc.{k}", "a fraction of the period below 1")
+    lo, hi = _num(path, "digital.sdc.derate_early", sdc["derate_early"]), _num(path, "digital.sdc.derate_late", sdc["derate_late"])
+    if not 0.5 < lo <= 1.0 <= hi < 1.5:
+        _fail(path, "digital.sdc", "derate_early in (0.5, 1], derate_late in [1, 1.5)")
+    cs = d["cosim"]
+    if not isinstance(cs, dict) or set(cs) != {"seed", "tstep"}:
+        _fail(path, "digital.cosim", "expected keys seed, tstep")
+    if not isinstance(cs["seed"], int) or isinstance(cs["seed"], bool) or cs["seed"] < 0:
+        _fail(path, "digital.cosim.seed", "a whole number >= 0")
+    if _num(path, "digital.cosim.tstep", cs["tstep"]) <= 0:
+        _fail(path, "digital.cosim.tstep", "must be > 0")
+
+
 def load(path: Path | str | None = None) -> Spec:
     path = Path(path) if path else SPEC
     try:
@@ -391,6 +434,7 @@ def load(path: Path | str | None = None) -> Spec:
 
     _counts(path, "montecarlo", raw["montecarlo"], ("count", "seed"))
     _check_trim(path, raw["trim"], corners, int(raw["design"]["trim"]["taps"]))
+    _check_digital(path, raw["digital"], corners)
 
     rows = {}
     if not isinstance(raw["rows"], list):

@@ -110,6 +110,29 @@ trim:
   # settling after a code change: the worst step (tap 0 to the window top), fixed-step transient
   settle: {from: 0, to: 15, tstep: 1.0e-10, steps: 600, corner: ss, temp: -40}
 
+# The digital block (issue 9, blocks/digital): calibration FSM, trim registers, decoder.
+# Synthesised by Yosys to sky130_fd_sc_hd, timed by OpenSTA at the Liberty corner each
+# process corner names, co-simulated in ngspice (XSPICE d_cosim with Icarus).
+digital:
+  clock: {value: 1.0e-6, unit: s}      # the period, 1 MHz: 60 decisions x 9 cycles ~ 0.55 ms (cal_time <= 1 ms)
+  settle_cycles: 2                      # trim code to the p-well (the mux settles in ~25 ns)
+  phase_cycles: 2                       # each comparator phase
+  repeat: 1                             # decisions per bit, majority (odd); the budget's comparator needs 1
+  liberty:                              # process corner -> the kit's sky130_fd_sc_hd Liberty corner
+    tt: sky130_fd_sc_hd__tt_025C_1v80
+    ss: sky130_fd_sc_hd__ss_100C_1v60
+    ff: sky130_fd_sc_hd__ff_n40C_1v95
+  sdc:
+    input_delay: {value: 0.2, unit: ratio}      # of the period, every input but the clock
+    output_delay: {value: 0.2, unit: ratio}     # of the period, every output
+    load: {value: 0.01, unit: pF}               # on every output (the analog blocks' switch gates)
+    derate_early: 0.95                          # OCV derates on cell delays
+    derate_late: 1.05
+    max_transition: {value: 1.5, unit: ns}
+    max_capacitance: {value: 0.2, unit: pF}
+    clock_uncertainty: {value: 0.1, unit: ns}
+  cosim: {seed: 9, tstep: 1.0e-8}       # fixed-seed cell errors of the co-simulated case; ngspice step
+
 # Sign-off settings that are not figures.
 signoff:
   # Netgen W/L tolerance (relative), tightening the kit's 1 %. Reason: no size difference
@@ -259,6 +282,26 @@ rows:
   # step over a tenth of the final step): a factor of 2 fails either way
   - {id: model_settle_ratio, bench: trim, kind: block, quantity: "settling time, ngspice / model",
      unit: ratio, min: 0.67, max: 1.5, corners: [ss], temps: [-40], mc: false}
+  # ---- block: the digital block (blocks/digital: FSM, trim registers, decoder) -------
+  # timing at the spec's clock and SDC (digital.sdc), each process corner at the Liberty
+  # corner digital.liberty names (tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V): any
+  # negative slack is a path that fails at that corner
+  - {id: dig_setup_slack, bench: digital, kind: block, quantity: "worst setup slack, OpenSTA, at the Liberty corner of each process corner",
+     unit: ns, min: 0.0, corners: [tt, ss, ff], temps: [27], mc: false}
+  - {id: dig_hold_slack, bench: digital, kind: block, quantity: "worst hold slack, OpenSTA, at the Liberty corner of each process corner",
+     unit: ns, min: 0.0, corners: [tt, ss, ff], temps: [27], mc: false}
+  # the synthesised netlist does what the RTL does: the RTL testbench on the gate netlist
+  # (the kit's cell models), outputs that differ from the RTL's (decoder, codes, scan)
+  - {id: dig_gate_equiv, bench: digital, kind: block, quantity: "gate-level netlist against the RTL: differing outputs in the testbench",
+     unit: count, max: 0, corners: [tt], temps: [27], mc: false}
+  # the co-simulation (ngspice XSPICE d_cosim with Icarus, the analog side in ngspice) stores
+  # the codes the M1 model's SAR finds for the same fixed-seed die
+  - {id: dig_cosim_codes, bench: digital, kind: block, quantity: "co-simulated trim codes that differ from the model's (15 cells)",
+     unit: count, max: 0, corners: [tt], temps: [27], mc: false}
+  # the pins' timing from STA against a transistor-level ngspice run of the same paths (the
+  # kit's cell netlists) at tt: a factor of 2, a swapped edge or min for max fails either way
+  - {id: dig_timing_ratio, bench: digital, kind: block, quantity: "STA / ngspice, clock-to-output and setup of the pins' paths",
+     unit: ratio, min: 0.67, max: 1.5, corners: [tt], temps: [27], mc: false}
   # ---- M1: the budget model (make model; flow/budget.py) -------------------
   # rows 1 to 3 at the model yield the issue asks for, at every corner and temperature
   - {id: m1_yield, bench: model, kind: model, quantity: "model yield: |INL|, |DNL| <= 0.5 LSB, no cell outside the window (calibrated at 27 C)",
