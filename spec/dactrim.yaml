@@ -114,7 +114,7 @@ trim:
 # Synthesised by Yosys to sky130_fd_sc_hd, timed by OpenSTA at the Liberty corner each
 # process corner names, co-simulated in ngspice (XSPICE d_cosim with Icarus).
 digital:
-  clock: {value: 1.0e-6, unit: s}      # the period, 1 MHz: 60 decisions x 9 cycles ~ 0.55 ms (cal_time <= 1 ms)
+  clock: {value: 1.0e-6, unit: s}      # the period, 1 MHz: 601 cycles = 0.60 ms (cal_time <= 1 ms)
   settle_cycles: 2                      # trim code to the p-well (the mux settles in ~25 ns)
   phase_cycles: 2                       # each comparator phase
   repeat: 1                             # decisions per bit, majority (odd); the budget's comparator needs 1
@@ -169,7 +169,7 @@ rows:
      corners: [tt], temps: [27], mc: true}
   - {id: fs_accuracy, bench: dac, kind: stretch, quantity: "full-scale current error", unit: '%', max: 2.0,
      corners: [tt, ss, ff], temps: [27], mc: false}
-  - {id: cal_time, bench: dac, kind: stretch, quantity: "calibration time", unit: s, max: 1.0e-3,
+  - {id: cal_time, bench: digital, kind: stretch, quantity: "calibration time (co-simulated cycles x the clock period)", unit: s, max: 1.0e-3,
      corners: [tt], temps: [27], mc: false}
   # ---- spine: the unary cell at the M1 size, drawn as a row tile --------------
   # Each limit has its reason here; tests/test_limits.py re-derives every one of them

@@ -201,6 +201,12 @@ BLOCK = {
     "model_code_err": (None, 0.25, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mux_settle": (None, 8.3e-6, ("ss",), (-40,)),
     "model_settle_ratio": (0.67, 1.5, ("ss",), (-40,)),
+    # the digital block (issue 9; blocks/digital)
+    "dig_setup_slack": (0.0, None, ("tt", "ss", "ff"), (27,)),
+    "dig_hold_slack": (0.0, None, ("tt", "ss", "ff"), (27,)),
+    "dig_gate_equiv": (None, 0, ("tt",), (27,)),
+    "dig_cosim_codes": (None, 0, ("tt",), (27,)),      # the co-simulation's (blocks/digital/cosim.py)
+    "dig_timing_ratio": (0.67, 1.5, ("tt",), (27,)),
 }
 
 
@@ -245,3 +251,19 @@ def test_mux_fwd_limit_is_under_a_tap(spec):
     except kit.KitMissing as e:
         pytest.skip(str(e))
     assert spec.rows["mux_fwd"].max < min(b - a for a, b in zip(taps, taps[1:]))
+
+
+# ---- digital block rows (issue 9; blocks/digital) -----------------------------------------
+def test_digital_limits_are_their_reasons(spec):
+    """Any negative slack is a failing path: 0 at every corner the spec's Liberty table
+    names; the gate netlist prints what the RTL prints: 0 lines differ; STA against ngspice:
+    a symmetric 1.5 (in log), so that a factor of 2 fails either way."""
+    for rid in ("dig_setup_slack", "dig_hold_slack"):
+        r = spec.rows[rid]
+        assert (r.min, r.max, r.unit) == (0.0, None, "ns")
+        assert set(r.corners) == set(spec.raw["digital"]["liberty"])
+    r = spec.rows["dig_gate_equiv"]
+    assert (r.min, r.max, r.unit) == (None, 0, "count")
+    r = spec.rows["dig_timing_ratio"]
+    assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5
+    assert r.max < 2.0 and r.min > 0.5

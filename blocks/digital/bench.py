@@ -56,3 +56,80 @@ def write_case(case: dict, folder: Path) -> Path:
     p = [int(round(case["r"] * SCALE)), int(round(case["offset"] * SCALE)), case["sense"]]
     (folder / "params.hex").write_text("\n".join(hx(v) for v in p) + "\n")
     return folder
+
+
+# ---------------------------------------------------------------- the RTL testbench
+RTL = Path(__file__).resolve().parent / "dactrim_digital.v"
+TB = Path(__file__).resolve().parent / "benches" / "tb_dactrim_digital.v"
+
+
+def cycles(spec, repeat: int | None = None) -> int:
+    """Clock cycles of a calibration, from start to done, as the FSM sequences it: per bit
+    the settling, then per comparison two phases, two gaps, the latch and the decision;
+    15 cells x 4 bits; plus the start cycle."""
+    dg = spec.raw["digital"]
+    r = dg["repeat"] if repeat is None else repeat
+    per_bit = dg["settle_cycles"] + r * (2 * dg["phase_cycles"] + 4)
+    return 1 + (2 ** int(spec.const("bits_msb")) - 1) * int(spec.const("bits_lsb")) * per_bit
+
+
+def sar_reference(case: dict, repeat: int, noise: list[int]) -> list[int]:
+    """The search as the RTL sequences it (cell by cell, MSB first, `repeat` comparisons per
+    bit, majority), in fixed point: an independent check of the RTL for repeat > 1, where
+    the M1 model has no majority. noise: fixed point, one per comparison, in that order."""
+    r, off = int(round(case["r"] * SCALE)), int(round(case["offset"] * SCALE))
+    table = np.rint(case["table"] * SCALE).astype(np.int64)
+    nbits = int(round(np.log2(case["taps"])))
+    codes, k = [], 0
+    for c in range(case["cells"]):
+        code = 0
+        for b in reversed(range(nbits)):
+            trial = code | (1 << b)
+            votes = 0
+            for _ in range(repeat):
+                weaker = table[c, trial] + off + noise[k] < r
+                votes += int(weaker if case["sense"] > 0 else not weaker)
+                k += 1
+            if 2 * votes > repeat:
+                code = trial
+        codes.append(code)
+    return codes
+
+
+def run_rtl(spec, case: dict, out: Path, repeat: int | None = None, noise: list[int] | None = None,
+            sources=None, defines=()) -> dict:
+    """Compile and run the testbench (Icarus) on the RTL (or `sources`: another netlist of
+    the module with its cell models) with the case's files. Returns the printed results:
+    decoder_errors, cycles, decisions, codes, scan_codes, after_scan, and the raw lines."""
+    import subprocess
+    from flow import kit as kitlib
+    dg = spec.raw["digital"]
+    rep = dg["repeat"] if repeat is None else repeat
+    out = Path(out)
+    folder = write_case(case, out / "case")
+    if noise is not None:
+        (folder / "noise.hex").write_text("\n".join(f"{v & 0xFFFFFFFF:08x}" for v in noise) + "\n")
+    iverilog, vvp = kitlib.tool("iverilog"), kitlib.tool("vvp")
+    period_ns = float(dg["clock"]["value"]) * 1e9
+    cmd = [iverilog, "-g2012", "-o", str(out / "tb.vvp"), "-s", "tb",
+           f"-Ptb.REPEAT={rep}", f"-Ptb.SETTLE_CYC={dg['settle_cycles']}",
+           f"-Ptb.PHASE_CYC={dg['phase_cycles']}", f"-Ptb.PERIOD={period_ns}"]
+    cmd += [f"-D{d}" for d in defines] + [str(TB)] + [str(s) for s in (sources or [RTL])]
+    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out)
+    if c.returncode:
+        raise RuntimeError(f"iverilog: {(c.stderr or c.stdout).strip().splitlines()[:1]}")
+    r = subprocess.run([vvp, "-n", str(out / "tb.vvp"), f"+case={folder}"], capture_output=True, text=True,
+                       cwd=out)
+    lines = [l for l in r.stdout.splitlines() if l and l.split()[0].isupper()]
+    (out / "tb.log").write_text(r.stdout + r.stderr)
+    res = {"lines": lines}
+    for l in lines:
+        t = l.split()
+        if t[0] == "ERROR":
+            res.setdefault("errors", []).append(l)
+        elif t[0] in ("DECODER_ERRORS", "CYCLES", "DECISIONS"):
+            res[t[0].lower()] = int(t[1])
+        elif t[0] in ("CODES", "SCAN_CODES", "AFTER_SCAN"):
+            # a broken netlist prints x or z digits: such a code is -1, never a traceback
+            res[t[0].lower()] = [int(x) if x.isdigit() else -1 for x in t[1:]]
+    return res

@@ -148,6 +148,10 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
         trim = trim_block(spec, out / "trim", jobs, sch, lay, kit_dir,
                           {c: m["sigma"] for c, m in det["mc"].items()}, steps)
         figs.update({rid: f for rid, f in trim["figures"].items() if f["values"]})
+    digital = None
+    if conditions is None:
+        digital = digital_block(spec, out / "digital", jobs, steps)
+        figs.update({rid: f for rid, f in digital["figures"].items() if f["values"]})
     verdicts = gates.judge(spec, figs)
     steps.wall = round(time.monotonic() - t0, 1)
     steps.peak_mb = {"job (Python)": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
@@ -162,13 +166,16 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
     if trim is not None:
         from blocks.trim import bench as trim_bench
         secs += trim_bench.sections(spec, trim, figs)
+    if digital is not None:
+        from blocks.digital import report as dig_report
+        secs += dig_report.sections(spec, digital["details"])
     if m1 is not None:
         secs.append(("M1 budget (numpy model)", _m1_text(m1)))
     path = report.write(out, f"{TOP} sign-off (spine: the unary cell at the M1 size, drawn as a row tile)", verdicts, secs, steps, results)
     report.datasheet(out, spec, verdicts, _m1_predictions(m1))
     failed = [v for v in verdicts if v["kind"] in ("spine", "block", "model") and v["status"] != "met"
               and (conditions is None or v["status"] == "miss")]
-    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post, "trim": trim,
+    return {"rc": 1 if failed else 0, "report": path, "dc": dc, "mc": mc, "post": post, "trim": trim, "digital": digital,
             "figs": figs, "det": det, "layout": lay, "verdicts": verdicts, "steps": steps, "model": m1}
 
 
@@ -183,6 +190,28 @@ def trim_block(spec, out: Path, jobs, sch, lay, kit_dir, sigma, steps) -> dict:
         why = f"trim block: {_one_line(e)}"
         return {"figures": {r.id: {"values": {"tt 27C": float("nan")}, "reasons": {"tt 27C": why}}
                             for r in spec.rows.values() if r.bench == "trim"}, "details": {}, "error": why}
+
+
+def digital_block(spec, out: Path, jobs, steps) -> dict:
+    """The digital block (blocks/digital): synthesis, gate-level check, timing at three
+    corners, pin timing against ngspice, then the co-simulation of a calibration with the
+    synthesised netlist (the RTL when synthesis failed). Each step fails its own rows."""
+    from flow.figures import Figures
+    from blocks.digital import cosim, synth
+    F = Figures(spec)
+    det = {}
+    try:
+        det["synth"] = synth.run(spec, out, steps, F, jobs=jobs)
+    except (TOOL_ERRORS + (kit.KitMissing,)) as e:
+        det["synth"] = {"error": f"digital synthesis: {_one_line(e)}"}
+        synth._fail_all(F, synth.ROWS, list(spec.raw["digital"]["liberty"]), det["synth"]["error"])
+    net = ((det["synth"] or {}).get("synth") or {}).get("netlist")
+    try:
+        det["cosim"] = cosim.run(spec, out / "cosim", steps, F, netlist="gate" if net else "rtl", source=net)
+    except (TOOL_ERRORS + (kit.KitMissing,)) as e:
+        det["cosim"] = {"error": f"digital co-simulation: {_one_line(e)}"}
+        cosim.figures(spec, det["cosim"], F)
+    return {"figures": F.figs, "details": det}
 
 
 def _m1_predictions(m1: dict | None) -> dict:
