@@ -366,8 +366,8 @@ def _check_digital(path, d, corners):
     if d["repeat"] % 2 == 0:
         _fail(path, "digital.repeat", "odd (a majority needs one)")
     lib = d["liberty"]
-    if not isinstance(lib, dict) or set(lib) != set(corners):
-        _fail(path, "digital.liberty", f"one Liberty corner per process corner {sorted(corners)}")
+    if not isinstance(lib, dict) or not lib or not set(lib) <= set(corners):
+        _fail(path, "digital.liberty", f"a Liberty corner for process corners of {sorted(corners)}")
     for c, name in lib.items():
         if not (isinstance(name, str) and name.startswith("sky130_fd_sc_hd__") and c in name):
             _fail(path, f"digital.liberty.{c}", f"a sky130_fd_sc_hd Liberty corner of process {c}, got {name!r}")
@@ -486,4 +486,8 @@ def load(path: Path | str | None = None) -> Spec:
             _fail(path, key, "`user` and `freeze` belong to binding rows only")
         rows[r["id"]] = Row(r["id"], r["bench"], r["kind"], r["quantity"], r["unit"], lo, hi,
                             tuple(r["corners"]), temps, r["mc"])
+    for r in rows.values():   # every corner the digital block is timed at has its Liberty
+        missing = set(r.corners) - set(raw["digital"]["liberty"]) if r.bench == "digital" else set()
+        if missing:
+            _fail(path, f"rows.{r.id}.corners", f"no digital.liberty for {sorted(missing)}")
     return Spec(path, raw, rows)

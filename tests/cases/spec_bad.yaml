@@ -28,3 +28,6 @@ cases:
   - {name: missing_signoff, delete: [[signoff]], key: signoff}
   - {name: lvs_tolerance_kit_loose, set: [[[signoff, lvs_tolerance, value], 0.01]], key: signoff.lvs_tolerance}
   - {name: lvs_tolerance_zero, set: [[[signoff, lvs_tolerance, value], 0.0]], key: signoff.lvs_tolerance}
+  - {name: liberty_of_unknown_corner, set: [[[digital, liberty, xx], sky130_fd_sc_hd__xx_025C_1v80]], key: digital.liberty}
+  - {name: digital_row_without_liberty, delete: [[digital, liberty, ff]], key: rows.dig_setup_slack.corners}
+  - {name: liberty_of_another_corner, set: [[[digital, liberty, ss], sky130_fd_sc_hd__ff_n40C_1v95]], key: digital.liberty.ss}

@@ -13,10 +13,12 @@ realises it (VSS .. 66 mV, 16 taps, the bias replica on tap 7) and the M1 model 
 trim sweep point by point, on the schematic and after extraction; the **trim path** (issue
 10): the res_xhigh_po ladder over that window and a 16:1 transmission-gate mux per cell, every
 code driven into the row's cells, so rows 3 and 5 of the user's table are measured on the real
-path and met; and the **M1 budget** (issue 6): a unit-size characterisation in ngspice, a numpy
-model of the whole calibrated 4+4 DAC, the error budget, least-area sizing, an area model and
-the frozen specification. The other blocks (reference/calibration unit, comparator,
-calibration FSM) and the DAC-level figures are still on the unmet list.
+path and met; the **digital block** (issue 9): the calibration FSM, trim registers and decoder
+in Verilog, synthesised by Yosys to sky130_fd_sc_hd, timed by OpenSTA at three corners and
+co-simulated in ngspice (XSPICE) to the M1 model's codes; and the **M1 budget** (issue 6): a
+unit-size characterisation in ngspice, a numpy model of the whole calibrated 4+4 DAC, the
+error budget, least-area sizing, an area model and the frozen specification. The other blocks
+(reference/calibration unit, comparator) and the DAC-level figures are still on the unmet list.
 
 **M1 verdict: the premise fails at 8 bits.** The model's least-area calibrated design
 (unary units W = L = 0.8 um, binary units 3 um, a 0 .. 66 mV body window from VSS with
@@ -30,10 +32,11 @@ Numbers, reasons and the frozen table: `make model` -> `build/model/report.md`.
 
 ## Two commands
 
-On a fresh machine with the kit in `$PDK_ROOT` (sky130A) and ngspice, Magic, Netgen and
-KLayout on `PATH` (each command makes the pinned Python venv `.venv` first):
+On a fresh machine with the kit in `$PDK_ROOT` (sky130A) and ngspice, Magic, Netgen,
+KLayout, Yosys, Icarus (iverilog, vvp) and OpenSTA (`sta`) on `PATH` (each command makes the
+pinned Python venv `.venv` first):
 
-    make signoff    # main job: sign-off of the spine and the M1 budget -> build/signoff/report.md, datasheet.md
+    make signoff    # main job: sign-off of the spine, the trim path, the digital block and the M1 budget -> build/signoff/report.md, datasheet.md
     make test       # the test suite (kit tests skip with a 'nokit' reason when the kit is missing)
 
 Two more targets re-run what the main job reads: `make model` (the M1 budget with its
@@ -76,6 +79,7 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
       unmet.py kit.py          print the unmet list; where the kit and tools are
     blocks/unary_cell/       the MSB unary cell and its row tile, the spine (see its README)
     blocks/trim/             the trim ladder and the per-cell 16:1 mux (see its README)
+    blocks/digital/          calibration FSM, trim registers, decoder: RTL to gates (see its README)
     tests/                   pytest (make test)
       test_spec.py             validator errors; binding rows = the user's table
       test_frozen.py           the frozen table; a revision past 2x or a moved limit fails
@@ -101,6 +105,10 @@ step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
                                planted shorted taps, swapped/doubled models, a window below VSS
       test_trim_path.py        every code into the cells; planted shorted taps and stuck bits;
                                settling against its model
+      test_digital_rtl.py      the RTL in Icarus: decoder, the model's codes, wrong sense, majority
+      test_digital_synth.py    synthesis, the gate netlist against the RTL (planted broken gates)
+      test_digital_sta.py      SDC against the spec, slack per corner, a clock 1 % too fast, pins
+      test_digital_cosim.py    the co-simulation: done, the model's codes, wrong sense, cal_time
       test_signoff.py          the main job: rows met, report complete, unmet list consistent
       cases/                   inputs the project writes (faults, edges, malformed specs)
     .ci/run                  CI entry point

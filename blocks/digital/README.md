@@ -7,8 +7,17 @@ ngspice as XSPICE digital). Placement and routing come in a later issue.
       dactrim_digital.v           the RTL (`timescale; parameters SETTLE_CYC, PHASE_CYC, REPEAT)
       bench.py                    a fixed-seed die of the M1 model as the FSM's test case; the
                                   Icarus testbench runner; the cycle count; a reference search
+      synth.py, synth.ys.j2       Yosys to sky130_fd_sc_hd; the block's run() for the main job
+      gatesim.py                  the RTL testbench on the gate netlist (the kit's cell models)
+      timing.py                   the SDC from the spec; OpenSTA at each corner's Liberty
+      pintime.py                  the pins' paths in ngspice (cells extracted from the kit's
+                                  layouts) against STA
+      cosim.py                    the calibration co-simulated in ngspice (XSPICE d_cosim + Icarus)
+      report.py                   the main job's report sections
       benches/tb_dactrim_digital.v  decoder (all 256 codes), calibration against the case,
                                   scan read-back; a comparator stand-in (bench only)
+      benches/cosim.cir.j2        the co-simulation deck: bridges, cell and reference stand-ins,
+                                  the comparator stand-in (bench only)
 
 ## What it does
 
