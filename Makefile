@@ -13,6 +13,8 @@ export PIP_CACHE_DIR := $(CURDIR)/build/.pip-cache
 export RUSTUP_HOME := $(CURDIR)/build/.rustup
 export PYTHONDONTWRITEBYTECODE := 1
 export KLAYOUT_HOME := $(CURDIR)/build/.klayout
+export XDG_STATE_HOME := $(CURDIR)/build/.xdg/state
+export XDG_CACHE_HOME := $(CURDIR)/build/.xdg/cache
 export TMPDIR := /tmp
 
 .PHONY: help venv signoff model char test unmet netlist layout clean

@@ -45,6 +45,10 @@ def tool_env(run_dir: Path) -> dict:
     env = dict(os.environ)
     run_dir = Path(run_dir)
     env["KLAYOUT_HOME"] = str(run_dir / ".klayout")
+    # Yosys keeps its command history in $XDG_STATE_HOME (default ~/.local/state): nothing
+    # a tool keeps between runs may land in HOME
+    for k in ("XDG_STATE_HOME", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "XDG_DATA_HOME"):
+        env[k] = str(run_dir / ".xdg" / k.split("_")[1].lower())
     env["TMPDIR"] = env.get("TMPDIR", "/tmp") if len(env.get("TMPDIR", "/tmp")) < 40 else "/tmp"
     env["OMP_NUM_THREADS"] = "1"
     return env

@@ -176,3 +176,16 @@ def test_other_parameters_stop_the_gate_run(spec, syn, case):
     eq = gatesim.equivalence(other, case, syn["netlist"], run_dir("dig_gate_params"), built=syn["params"])
     assert any(k.startswith("ERROR") and "other parameters" in g for k, r, g in eq["lines"]), eq["lines"]
     assert eq["differing"] >= 1
+
+
+def test_synthesis_writes_nothing_into_home(spec, monkeypatch, tmp_path):
+    """Yosys keeps a command history in $XDG_STATE_HOME (default ~/.local/state): with HOME
+    an empty folder, a synthesis leaves it empty (flow/kit.tool_env moves that state)."""
+    need_kit("yosys")
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    for k in ("XDG_STATE_HOME", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "XDG_DATA_HOME"):
+        monkeypatch.delenv(k, raising=False)
+    synth.synthesise(spec, run_dir("dig_synth_home"))
+    assert list(home.iterdir()) == []

@@ -48,10 +48,12 @@ are committed in `blocks/unary_cell/char/` with the commit stamp).
 (apt, then pip into `.venv`), runs `make test`, and prints the unmet list
 (`spec/unmet.yaml`) on every run. Nothing writes into `HOME`; all output goes to `build/`.
 
-The main job takes about 5.4 minutes on 2 cores (measured 323 s with `taskset -c 0,1`,
-`JOBS=2`): the Monte Carlo decks and the M1 budget model (10,000 dies x 9 conditions, numpy,
-one thread beside the benches) take most of it; its report lists the wall time of every
-step and the peak memory (1.2 GB, one ngspice Monte Carlo process).
+The main job takes about 4.4 minutes on 2 cores (measured 263 s with `taskset -c 6,7`,
+`--jobs 2`, the test suite running beside it; 187 s on 4 jobs): the spine's Monte Carlo, the
+M1 budget model (10,000 dies x 9 conditions, numpy, one thread beside the benches) and the
+trim path's 16 codes x 3 cells at 9 conditions take most of it; synthesis, timing and the
+co-simulation of the digital block take under a minute. Its report lists the wall time of
+every step and the peak memory (1.1 GB, one ngspice Monte Carlo process).
 
 ## Layout of the repository
 
