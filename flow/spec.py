@@ -373,7 +373,7 @@ def _check_digital(path, d, corners):
             _fail(path, f"digital.liberty.{c}", f"a sky130_fd_sc_hd Liberty corner of process {c}, got {name!r}")
     sdc = d["sdc"]
     need = {"input_delay", "output_delay", "load", "derate_early", "derate_late", "max_transition",
-            "max_capacitance", "clock_uncertainty"}
+            "max_capacitance", "clock_uncertainty", "clock_transition", "input_transition"}
     if not isinstance(sdc, dict) or set(sdc) != need:
         _fail(path, "digital.sdc", f"expected keys {sorted(need)}")
     for k in need - {"derate_early", "derate_late"}:

@@ -131,6 +131,8 @@ digital:
     max_transition: {value: 1.5, unit: ns}
     max_capacitance: {value: 0.2, unit: pF}
     clock_uncertainty: {value: 0.1, unit: ns}
+    clock_transition: {value: 0.2, unit: ns}    # 20-80 %: a clock tree's buffered edge
+    input_transition: {value: 0.2, unit: ns}    # 20-80 %: the edge every data input arrives with
   cosim: {seed: 9, tstep: 1.0e-8}       # fixed-seed cell errors of the co-simulated case; ngspice step
 
 # Sign-off settings that are not figures.

@@ -125,6 +125,11 @@ def sdc_problems(text, spec, netlist_text):
     if c["ports"] != {"clk"}:
         bad.append(f"clock on {c['ports']}")
     same("uncertainty", one("set_clock_uncertainty")["value"], float(s["clock_uncertainty"]["value"]))
+    same("clock transition", one("set_clock_transition")["value"], float(s["clock_transition"]["value"]))
+    it = one("set_input_transition")
+    same("input transition", it["value"], float(s["input_transition"]["value"]))
+    if it["ports"] != data_in:
+        bad.append("input transition ports")
     i = one("set_input_delay")
     same("input delay", i["value"], float(s["input_delay"]["value"]) * per)
     if i["ports"] != data_in:
@@ -163,7 +168,7 @@ def test_sdc_check_fails_one_value_1pct_off(spec, job):
     net = job["netlist"].read_text()
     nums = [(a, b) for a, b in _numbers(text) if not text[:a].rstrip().endswith("#")]
     body = [(a, b) for a, b in nums if text.count("\n", 0, a) > 0]          # past the comment line
-    assert len(body) == 9              # period, uncertainty, 2 delays, load, 2 derates, 2 limits
+    assert len(body) == 11             # period, uncertainty, 2 transitions, 2 delays, load, 2 derates, 2 limits
     for a, b in body:
         off = text[:a] + f"{float(text[a:b]) * 1.01:.9g}" + text[b:]
         assert sdc_problems(off, spec, net), text[a - 30:b]

@@ -26,10 +26,19 @@ OUTPUT = "sw[0]"            # a registered output (a flop straight to the pin)
 # the data input: the one whose setup differs most between its edges (STA), so that a
 # swapped edge moves the ratio furthest; None picks it (timing.setup_by_edge)
 DATA = None
-# Clock and data edges, 20-80 % (the Liberty's slew thresholds): the transition a
-# clkbuf_16 gives on this block's ~0.22 pF clock net in the tt Liberty table (0.12 ns at
-# 0.105 pF, 0.41 ns at 0.40 pF), used on both sides so STA and ngspice see the same edges
-SLEW = 0.2                  # ns
+# Clock and data edges, 20-80 % (the Liberty's slew thresholds): the spec's SDC transitions
+# (digital.sdc clock_transition, input_transition; 0.2 ns is what a clkbuf_16 gives on this
+# block's ~0.22 pF clock net in the tt Liberty table), used on both sides so STA and ngspice
+# see the same edges
+
+
+def slew(spec) -> float:
+    """ns: the one edge both sides use; the spec's clock and input transitions must agree."""
+    v = timing.sdc_values(spec)
+    if abs(v["clock_transition"] - v["input_transition"]) > 1e-12:
+        raise BenchError("pin timing drives clock and data with one edge: the spec's clock and input "
+                         "transitions differ")
+    return v["input_transition"]
 STEPS = 14                  # bisection steps: (HI - LO) / 2^14 = 0.24 ps
 LO, HI = -1.0, 3.0          # ns, data-to-clock offsets that must fail / capture
 T1, PER = 1.0, 4.0          # ns: clock edges (50 %) at T1 (takes the old value) and T1 + PER
@@ -344,7 +353,7 @@ def deck(spec, e: str, paths: dict, cells_sp: Path, corner: str = "tt") -> tuple
             raise BenchError(f"{Path(cells_sp).name} has no .subckt {cell}")
         return p
     load = float(spec.raw["digital"]["sdc"]["load"]["value"])
-    full = SLEW / 0.6                       # 20-80 % -> 0-100 % of a linear ramp
+    full = slew(spec) / 0.6                 # 20-80 % -> 0-100 % of a linear ramp
     ck = build_copy("ck", "ckq", paths[f"ckq_{e}_max"]["path"], lib, ports_of, load, full)
     su = build_copy("su", "setup", paths[f"setup_{e}"]["path"], lib, ports_of, load, full)
     # the output pin's own load is on the last net already (STA's cap there includes set_load)
@@ -460,12 +469,12 @@ def run(spec, netlist: Path, out: Path, jobs: int = 2, output: str = OUTPUT, dat
     out.mkdir(parents=True, exist_ok=True)
     sdc = timing.write_sdc(spec, netlist, out / "pins.sdc")
     if data is None:
-        edges = timing.setup_by_edge(spec, netlist, sdc, out / "sta", SLEW, corner)
+        edges = timing.setup_by_edge(spec, netlist, sdc, out / "sta", slew(spec), corner)
         if not edges:
             raise BenchError("no data input has a setup path to a flop")
         data = max(sorted(edges), key=lambda p: abs(math.log(edges[p]["f"] / edges[p]["r"]))
                    if min(edges[p].values()) > 0 else -1.0)
-    paths = timing.pin_paths(spec, netlist, sdc, out / "sta", output, data, SLEW, corner)
+    paths = timing.pin_paths(spec, netlist, sdc, out / "sta", output, data, slew(spec), corner)
     sta = sta_values(paths)
     spice, tables = {}, {}
     for src in sources:
@@ -479,6 +488,6 @@ def run(spec, netlist: Path, out: Path, jobs: int = 2, output: str = OUTPUT, dat
     tab = tables[sources[0]]
     return {"table": tab["rows"], "worst": tab["worst"], "worst_quantity": tab["worst_quantity"],
             "source": sources[0], "tables": tables, "sta": {k: v["value"] for k, v in paths.items()},
-            "spice": spice, "output": output, "data": data, "slew": SLEW,
+            "spice": spice, "output": output, "data": data, "slew": slew(spec),
             "paths": {k: [p["pin"] + f" ({p['cell']})" for p in v["path"]["points"]]
                       for k, v in paths.items() if k in ("ckq_r_max", "ckq_f_max", "setup_r", "setup_f")}}

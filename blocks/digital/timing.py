@@ -46,7 +46,9 @@ def sdc_values(spec) -> dict:
             "derate_early": float(s["derate_early"]), "derate_late": float(s["derate_late"]),
             "max_transition": float(s["max_transition"]["value"]),
             "max_capacitance": float(s["max_capacitance"]["value"]),
-            "clock_uncertainty": float(s["clock_uncertainty"]["value"])}
+            "clock_uncertainty": float(s["clock_uncertainty"]["value"]),
+            "clock_transition": float(s["clock_transition"]["value"]),
+            "input_transition": float(s["input_transition"]["value"])}
 
 
 def sdc_text(spec, inputs, outputs, period: float | None = None) -> str:
@@ -64,6 +66,8 @@ def sdc_text(spec, inputs, outputs, period: float | None = None) -> str:
         "# generated from spec/dactrim.yaml digital: by blocks/digital/timing.py (ns, pF)",
         f"create_clock -name {CLOCK} -period {g(per)} [get_ports {CLOCK}]",
         f"set_clock_uncertainty {g(v['clock_uncertainty'])} [get_clocks {CLOCK}]",
+        f"set_clock_transition {g(v['clock_transition'])} [get_clocks {CLOCK}]",
+        f"set_input_transition {g(v['input_transition'])} {plist(data_in)}",
         f"set_input_delay {g(v['input_delay'])} -clock {CLOCK} {plist(data_in)}",
         f"set_output_delay {g(v['output_delay'])} -clock {CLOCK} {plist(outputs)}",
         f"set_load {g(v['load'])} {plist(outputs)}",

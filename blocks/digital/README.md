@@ -137,19 +137,21 @@ DECODER_ERRORS 256 and a steering ERROR; cell 3's trim bit-1 flop removed gives 
 `digital.clock` and `digital.sdc` (`build/.../sta/dactrim_digital.sdc`): 1000 ns clock,
 0.1 ns uncertainty, 200 ns input delay on every input but clk (rst_n included: recovery and
 removal are checked), 200 ns output delay and 0.01 pF on every output, derates 0.95 early /
-1.05 late on cell delays, max transition 1.5 ns, max capacitance 0.2 pF. The clock is ideal
-(no tree before P&R). I/O delays are absolute ns of the spec's period: a shortened clock in
-the tests moves every path's slack by the same amount.
+1.05 late on cell delays, max transition 1.5 ns, max capacitance 0.2 pF, 0.2 ns (20-80 %)
+clock and input transitions (the edge a clkbuf_16 gives on this clock net; the pin-timing
+runs use the same). The clock has no tree yet (no skew before P&R). I/O delays are absolute
+ns of the spec's period: a shortened clock in the tests moves every path's slack by the same
+amount.
 
-| process corner | Liberty | worst setup slack, ns (path) | worst hold slack, ns (path) |
+| process corner | Liberty | worst setup slack, ns | worst hold slack, ns (path) |
 |---|---|---|---|
-| tt | tt_025C_1v80 | 798.46 (start -> cur[3]) | 0.259 (st[3] -> st[7]) |
-| ss | ss_100C_1v60 | 797.08 (scan_en -> t4[0]) | 0.620 (st[3] -> st[7]) |
-| ff | ff_n40C_1v95 | 799.03 (start -> sw[4]) | 0.122 (st[3] -> st[7]) |
+| tt | tt_025C_1v80 | 798.44 | 0.297 (st[3] -> st[7]) |
+| ss | ss_100C_1v60 | 797.04 | 0.676 |
+| ff | ff_n40C_1v95 | 798.97 | 0.159 |
 
 The only design-rule violator at every corner: the `rst_n` port, 0.42 pF (116 reset pins)
 against max capacitance 0.2 pF: an ideal input here; the reset needs a buffer tree in P&R,
-as the clock needs CTS (the hold slack of 0.12 ns at ff is before any clock skew).
+as the clock needs CTS (the hold slack of 0.16 ns at ff is before any clock skew).
 Cases past the limits: a clock at 0.99 x (period - worst ss setup slack) gives -2.03 ns setup
 slack at ss (1.01 x: +2.03 ns); the uncertainty raised by 1.01 x the ff hold slack gives a
 negative hold slack (0.99 x: positive).
