@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, finite, tag, vectors
+from flow.figures import BenchError, Figures, cond_key, tag, vectors
 from blocks.unary_cell import bench as cell_bench
 
 from . import sizing

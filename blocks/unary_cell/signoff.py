@@ -23,8 +23,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from flow import BUILD, gates, kit, netlist, report, spec as speclib
 
 from . import bench, layout
