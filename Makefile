@@ -31,7 +31,7 @@ $(VENV)/.stamp: requirements.txt
 venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
 
 signoff: venv    ## main job: spine row tile, trim path, digital block, M1 budget -> build/signoff/report.md, datasheet.md
-	$(PY) -m blocks.unary_cell.signoff --out $(OUT) --jobs $(JOBS)
+	$(PY) -m flow.signoff --out $(OUT) --jobs $(JOBS)
 
 char: venv       ## re-run the unit-size characterisation -> blocks/unary_cell/char/*.csv
 	$(PY) -m blocks.unary_cell.charac --out build/char --jobs $(JOBS)

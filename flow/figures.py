@@ -13,6 +13,14 @@ class BenchError(ValueError):
     """A figure cannot be computed from what a bench produced (one-line reason)."""
 
 
+# errors a tool runner raises for a design it cannot process (never a bug of ours)
+TOOL_ERRORS = (RuntimeError, OSError, ValueError)
+
+
+def one_line(e: Exception) -> str:
+    return " ".join(f"{type(e).__name__}: {e}".split())[:300]
+
+
 def tag(corner, temp):
     return f"{corner}_{'m' if temp < 0 else ''}{abs(temp):g}C"
 

@@ -140,9 +140,9 @@ def write_row(spec, path: Path, **kw) -> Path:
     return path
 
 
-# the mux devices' S/D regions: one contact region of the kit's minimum (licon 0.17 + 2 x 0.06
-# enclosure + spacing to the gate) per side, nothing shared (the layout comes with the matrix)
-SD_MIN = 0.29
+# the mux devices' S/D regions: one contact region per side as the unit array draws it,
+# nothing shared (the mux layout comes with the matrix)
+SD_MIN = SD_EXT
 
 
 def trim_netlist(spec, win: dict) -> str:

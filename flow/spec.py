@@ -95,13 +95,14 @@ class Spec:
     def grid(self, bench: str, kinds=("spine",)) -> list[tuple[str, float]]:
         """Conditions a bench runs: the union of its rows' corner x temperature grids,
         in spec order."""
+        return self.conditions(r.id for r in self.rows.values() if r.bench == bench and r.kind in kinds)
+
+    def conditions(self, row_ids) -> list[tuple[str, float]]:
+        """The union of the named rows' corner x temperature grids, in spec order."""
         out = []
-        for r in self.rows.values():
-            if r.bench == bench and r.kind in kinds:
-                for c in r.corners:
-                    for t in r.temps:
-                        if (c, t) not in out:
-                            out.append((c, t))
+        for rid in row_ids:
+            r = self.rows[rid]
+            out += [(c, t) for c in r.corners for t in r.temps if (c, t) not in out]
         return out
 
     def lib(self, corner: str, mc: bool = False) -> str:

@@ -276,10 +276,13 @@ rows:
   - {id: model_code_err, bench: trim, kind: block, quantity: "cell current per code: worst |ngspice - model| / model step",
      unit: ratio, max: 0.25, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # settling after the worst code change (tap 0 to the window top) to a tenth of the final
-  # step, at ss -40 C (the slowest mux): at most half a calibration decision period, the
-  # stretch cal_time (1 ms) over the SAR's 60 decisions (15 cells x 4 bits)
+  # step, at ss -40 C (the slowest mux): within the window the FSM grants between a trial
+  # code and the comparator's first phase, digital.settle_cycles clock periods (2 x 1 us).
+  # The p-well's RC is a few ns, so the row sits far inside: it fails for a path that does
+  # not settle at all (an open or stuck mux path: the bench names it), and it holds the FSM's
+  # settle window against a faster clock or fewer settle cycles
   - {id: mux_settle, bench: trim, kind: block, quantity: "p-well settling to a tenth of a step after the worst code change",
-     unit: s, max: 8.3e-6, corners: [ss], temps: [-40], mc: false}
+     unit: s, max: 2.0e-6, corners: [ss], temps: [-40], mc: false}
   # the settling time against the model's (R of tap and mux times the p-well's C, ln of the
   # step over a tenth of the final step): a factor of 2 fails either way
   - {id: model_settle_ratio, bench: trim, kind: block, quantity: "settling time, ngspice / model",

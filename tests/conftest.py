@@ -83,7 +83,7 @@ def spec():
 def signoff(spec):
     """The main job itself (make signoff), run once: its raw results feed the bench tests."""
     need_kit("ngspice", "magic", "netgen", "klayout")
-    from blocks.unary_cell import signoff as job
+    from flow import signoff as job
     return job.run(run_dir("signoff"), jobs=2)
 
 

@@ -136,7 +136,7 @@ def test_main_job_turns_a_model_that_cannot_run_into_failing_rows(tmp_path):
     """A unit size the characterisation has no row for: the main job's M1 step fails every
     model row with a one-line reason instead of ending in a traceback."""
     from conftest import need_kit
-    from blocks.unary_cell import signoff as job
+    from flow import signoff as job
     from flow import gates, report
     need_kit()
     sp = spec_with({"dac": {"unary": [0.9, 0.9]}, "design": {"unit": {"w": 0.9, "l": 0.9}}},

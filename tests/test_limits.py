@@ -199,7 +199,7 @@ BLOCK = {
     "trim_step_min": (0.5, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "trim_step_max": (None, 1.12, ("tt", "ss", "ff"), (-40, 27, 85)),
     "model_code_err": (None, 0.25, ("tt", "ss", "ff"), (-40, 27, 85)),
-    "mux_settle": (None, 8.3e-6, ("ss",), (-40,)),
+    "mux_settle": (None, 2.0e-6, ("ss",), (-40,)),
     "model_settle_ratio": (0.67, 1.5, ("ss",), (-40,)),
     # the digital block (issue 9; blocks/digital)
     "dig_setup_slack": (0.0, None, ("tt", "ss", "ff"), (27,)),
@@ -241,6 +241,20 @@ def test_trim_part_limits_are_their_reasons(spec):
     assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5
     assert r.max < 2.0 and r.min > 0.5
     assert spec.rows["mux_fwd"].max == 1e-3
+
+
+def test_trim_path_limits_are_their_reasons(spec):
+    """Half the model's smallest step (a zero step fails); the INL room for a larger step
+    (M1: quantisation 0.33 of 0.47 LSB p99, RSS, under 0.5 LSB), taken down to 0.01; a
+    quarter step per code; the FSM's settle window; a symmetric 1.5 for the settling model."""
+    assert spec.rows["trim_step_min"].min == 0.5
+    r = math.sqrt(0.5 ** 2 - (0.47 ** 2 - 0.33 ** 2)) / 0.33
+    assert r - 0.01 <= spec.rows["trim_step_max"].max <= r
+    assert spec.rows["model_code_err"].max == 0.25
+    dg = spec.raw["digital"]
+    assert spec.rows["mux_settle"].max == pytest.approx(dg["settle_cycles"] * dg["clock"]["value"])
+    m = spec.rows["model_settle_ratio"]
+    assert m.max == 1.5 and m.min == pytest.approx(1 / 1.5, abs=0.005) and m.min >= 1 / 1.5
 
 
 def test_mux_fwd_limit_is_under_a_tap(spec):

@@ -53,12 +53,12 @@ def test_unmet_list_matches_measurements(signoff, spec):
 
 def test_bad_spec_is_one_line_and_keeps_results(tmp_path, capsys):
     """A malformed spec stops the job with one line on stderr; earlier output stays."""
-    from blocks.unary_cell import signoff as job
+    from flow import signoff as job
     bad_spec_keeps_output(job.main, [], tmp_path, capsys)
 
 
 def test_missing_tool_is_one_line(monkeypatch, tmp_path, capsys):
-    from blocks.unary_cell import signoff as job
+    from flow import signoff as job
     monkeypatch.setenv("PATH", str(tmp_path))          # no ngspice, magic, ... on PATH
     assert job.main(["--out", str(tmp_path / "out")]) == 2
     err = capsys.readouterr().err.strip()

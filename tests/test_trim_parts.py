@@ -214,7 +214,7 @@ def test_window_below_vss_fails_mux_fwd(spec, trim, benches):
 def test_broken_benches_leave_reasons(spec, trim):
     """A failed bench: every row NaN with its one-line reason, nothing raised."""
     F = Figures(spec)
-    bad = {c: {"error": "taps bench: ngspice x.cir: exit code 1"} for c in parts.row_conditions(spec, parts.ROWS_TAPS)}
+    bad = {c: {"error": "taps bench: ngspice x.cir: exit code 1"} for c in spec.conditions(parts.ROWS_TAPS)}
     parts.figures(spec, bad, {"error": "ladder mc bench: no"}, {}, F, trim["win"])
     for row in ROWS:
         vals, why = F.figs[row]["values"], F.figs[row]["reasons"]

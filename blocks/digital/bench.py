@@ -99,10 +99,13 @@ def sar_reference(case: dict, repeat: int, noise: list[int]) -> list[int]:
 def run_rtl(spec, case: dict, out: Path, repeat: int | None = None, noise: list[int] | None = None,
             sources=None, defines=()) -> dict:
     """Compile and run the testbench (Icarus) on the RTL (or `sources`: another netlist of
-    the module with its cell models) with the case's files. Returns the printed results:
-    decoder_errors, cycles, decisions, codes, scan_codes, after_scan, and the raw lines."""
+    the module with its cell models, `defines` for them) with the case's files. Returns the
+    printed results: decoder_errors, cycles, decisions, codes (an x or z digit reads -1),
+    scan_codes, after_scan, errors, and the raw result lines. BenchError (one line) when
+    iverilog refuses the sources."""
     import subprocess
     from flow import kit as kitlib
+    from flow.figures import BenchError
     dg = spec.raw["digital"]
     rep = dg["repeat"] if repeat is None else repeat
     out = Path(out)
@@ -115,21 +118,23 @@ def run_rtl(spec, case: dict, out: Path, repeat: int | None = None, noise: list[
            f"-Ptb.REPEAT={rep}", f"-Ptb.SETTLE_CYC={dg['settle_cycles']}",
            f"-Ptb.PHASE_CYC={dg['phase_cycles']}", f"-Ptb.PERIOD={period_ns}"]
     cmd += [f"-D{d}" for d in defines] + [str(TB)] + [str(s) for s in (sources or [RTL])]
-    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out)
+    env = kitlib.tool_env(out)
+    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out, env=env, stdin=subprocess.DEVNULL)
+    (out / "iverilog.log").write_text(c.stdout + c.stderr)
     if c.returncode:
-        raise RuntimeError(f"iverilog: {(c.stderr or c.stdout).strip().splitlines()[:1]}")
+        first = ((c.stderr or c.stdout).strip().splitlines() or [f"exit code {c.returncode}"])[0]
+        raise BenchError(f"iverilog: {first}"[:250])
     r = subprocess.run([vvp, "-n", str(out / "tb.vvp"), f"+case={folder}"], capture_output=True, text=True,
-                       cwd=out)
-    lines = [l for l in r.stdout.splitlines() if l and l.split()[0].isupper()]
+                       cwd=out, env=env, stdin=subprocess.DEVNULL)
     (out / "tb.log").write_text(r.stdout + r.stderr)
+    lines = [l for l in r.stdout.splitlines() if l.split() and l.split()[0].isupper()]
     res = {"lines": lines}
     for l in lines:
         t = l.split()
         if t[0] == "ERROR":
             res.setdefault("errors", []).append(l)
         elif t[0] in ("DECODER_ERRORS", "CYCLES", "DECISIONS"):
-            res[t[0].lower()] = int(t[1])
+            res[t[0].lower()] = int(t[1]) if t[1:] and t[1].isdigit() else -1
         elif t[0] in ("CODES", "SCAN_CODES", "AFTER_SCAN"):
-            # a broken netlist prints x or z digits: such a code is -1, never a traceback
             res[t[0].lower()] = [int(x) if x.isdigit() else -1 for x in t[1:]]
     return res

@@ -54,30 +54,11 @@ def differing(ref: dict, got: dict) -> int:
 
 
 def _tb(spec, case, out, sources=None) -> dict:
-    """The testbench (bench.TB) on the RTL or on `sources` (gate netlist and cell models),
-    as bench.run_rtl runs it, keeping lines whose values are X or Z (a broken netlist prints
-    them). {'lines': printed result and ERROR lines}."""
-    import subprocess
-    d = spec.raw["digital"]
+    """The testbench on the RTL, or on `sources` (gate netlist and cell models, with the
+    kit models' defines): bench.run_rtl, the one runner."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    folder = bench.write_case(case, out / "case")
-    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
-    cmd = [iverilog, "-g2012", "-o", str(out / "tb.vvp"), "-s", "tb", f"-Ptb.REPEAT={d['repeat']}",
-           f"-Ptb.SETTLE_CYC={d['settle_cycles']}", f"-Ptb.PHASE_CYC={d['phase_cycles']}",
-           f"-Ptb.PERIOD={synth.period_ns(spec)}"]
-    if sources is not None:
-        cmd += [f"-D{x}" for x in DEFINES]
-    cmd += [str(bench.TB)] + [str(s) for s in (sources or [bench.RTL])]
-    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out, env=kit.tool_env(out))
-    (out / "iverilog.log").write_text(c.stdout + c.stderr)
-    if c.returncode:
-        first = ((c.stderr or c.stdout).strip().splitlines() or ["exit code %d" % c.returncode])[0]
-        raise BenchError(f"iverilog: {first}"[:250])
-    r = subprocess.run([vvp, "-n", str(out / "tb.vvp"), f"+case={folder}"], capture_output=True, text=True,
-                       cwd=out, env=kit.tool_env(out), stdin=subprocess.DEVNULL)
-    (out / "tb.log").write_text(r.stdout + r.stderr)
-    return {"lines": [l for l in r.stdout.splitlines() if l.split() and l.split()[0] in KEYS + ("ERROR",)]}
+    return bench.run_rtl(spec, case, out, sources=sources, defines=DEFINES if sources is not None else ())
 
 
 def equivalence(spec, case: dict, netlist: Path, out: Path, netlist_text: str | None = None,

@@ -469,12 +469,12 @@ def run(spec, netlist: Path, out: Path, jobs: int = 2, output: str = OUTPUT, dat
     out.mkdir(parents=True, exist_ok=True)
     sdc = timing.write_sdc(spec, netlist, out / "pins.sdc")
     if data is None:
-        edges = timing.setup_by_edge(spec, netlist, sdc, out / "sta", slew(spec), corner)
+        edges = timing.setup_by_edge(spec, netlist, sdc, out / "sta", corner)
         if not edges:
             raise BenchError("no data input has a setup path to a flop")
         data = max(sorted(edges), key=lambda p: abs(math.log(edges[p]["f"] / edges[p]["r"]))
                    if min(edges[p].values()) > 0 else -1.0)
-    paths = timing.pin_paths(spec, netlist, sdc, out / "sta", output, data, slew(spec), corner)
+    paths = timing.pin_paths(spec, netlist, sdc, out / "sta", output, data, corner)
     sta = sta_values(paths)
     spice, tables = {}, {}
     for src in sources:

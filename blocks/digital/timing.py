@@ -223,15 +223,14 @@ def parse_path(text: str) -> dict:
     return {"points": pts, "arrival": arrival, "lib": lib, "slack": slack}
 
 
-def setup_by_edge(spec, netlist, sdc, out: Path, slew: float, corner: str = "tt") -> dict:
+def setup_by_edge(spec, netlist, sdc, out: Path, corner: str = "tt") -> dict:
     """{input: {'r': setup, 'f': setup}} (ns) of every data input whose worst path per edge
-    ends on a flop's D (the asynchronous reset's recovery paths are left out)."""
+    ends on a flop's D (the asynchronous reset's recovery paths are left out), with the
+    SDC's clock and input edges."""
     v = sdc_values(spec)
     ins, _ = ports(Path(netlist).read_text())
     data = [p for p in ins if p != CLOCK]
     tcl = _head(spec, netlist, sdc, corner) + "\n".join([
-        f"set_clock_transition {slew:g} [get_clocks {CLOCK}]",
-        f"set_input_transition {slew:g} [get_ports {{{' '.join(data)}}}]",
         f"foreach p {{{' '.join('{' + p + '}' for p in data)}}} {{",
         "  foreach e {rise fall} {",
         "    foreach x [find_timing_paths -path_delay max -${e}_from [get_ports $p]] {",
@@ -246,17 +245,15 @@ def setup_by_edge(spec, netlist, sdc, out: Path, slew: float, corner: str = "tt"
     return {p: s for p, s in res.items() if len(s) == 2}
 
 
-def pin_paths(spec, netlist, sdc, out: Path, output: str, data: str, slew: float, corner: str = "tt") -> dict:
-    """STA of the pins at one corner, with a clock and input edge of `slew` ns (20-80 %, the
-    Liberty's slew thresholds) in place of the ideal ones:
+def pin_paths(spec, netlist, sdc, out: Path, output: str, data: str, corner: str = "tt") -> dict:
+    """STA of the pins at one corner, with the SDC's clock and input edges (20-80 %, the
+    Liberty's slew thresholds):
       ckq_<e>_max/min: clock to `output`, output edge e (r|f), max (setup) and min (hold) path;
       setup_<e>, hold_<e>: `data`'s setup and hold time at the pin for a data edge e, referred
       to the clock edge at the clock pin (ideal clock network).
     Each {'value' (ns), 'path' (parse_path)}."""
     v = sdc_values(spec)
     reps = {}
-    cmds = [f"set_clock_transition {slew:g} [get_clocks {CLOCK}]",
-            f"set_input_transition {slew:g} [get_ports {{{data}}}]"]
     for e, w in (("r", "rise"), ("f", "fall")):
         for kind in ("max", "min"):
             reps[f"ckq_{e}_{kind}"] = (f"report_checks -path_delay {kind} -{w}_to [get_ports {{{output}}}] "
@@ -265,7 +262,7 @@ def pin_paths(spec, netlist, sdc, out: Path, output: str, data: str, slew: float
                               f"-fields {{slew cap input_pins}} -digits 6")
         reps[f"hold_{e}"] = (f"report_checks -path_delay min -{w}_from [get_ports {{{data}}}] "
                              f"-fields {{slew cap input_pins}} -digits 6")
-    tcl = _head(spec, netlist, sdc, corner) + "\n".join(cmds) + "\n"
+    tcl = _head(spec, netlist, sdc, corner)
     tcl += "\n".join(f"{cmd} > {k}.rpt" for k, cmd in reps.items()) + "\n"
     out = Path(out)
     for k in reps:

@@ -333,12 +333,12 @@ def run(spec, out, jobs, row_sch, row_pex, kit_dir, sigma: dict | None, steps,
     F = Figures(spec)
     det = {"window": win, "sizing": sizing.ladder(spec, win)}
     with steps.step("trim: ladder taps, Monte Carlo and mux (parts)"):
-        taps = parts.run_taps(spec, trim, out / "taps", parts.row_conditions(spec, parts.ROWS_TAPS), jobs, short=short)
+        taps = parts.run_taps(spec, trim, out / "taps", spec.conditions(parts.ROWS_TAPS), jobs, short=short)
         mc = parts.run_ladder_mc(spec, trim, out / "ladder_mc", jobs)
-        mux = parts.run_mux(spec, trim, out / "mux", parts.row_conditions(spec, parts.ROWS_MUX), jobs)
+        mux = parts.run_mux(spec, trim, out / "mux", spec.conditions(parts.ROWS_MUX), jobs)
         det["parts"] = parts.figures(spec, taps, mc, mux, F, win)
     with steps.step("trim: every code into the row's cells"):
-        path = run_path(spec, row_sch, trim, out / "path", parts.row_conditions(spec, PATH_ROWS), jobs,
+        path = run_path(spec, row_sch, trim, out / "path", spec.conditions(PATH_ROWS), jobs,
                         short=short, stuck=stuck)
         det["path"] = path_figures(spec, path, kit_dir, sigma, F)
     with steps.step("trim: settling (extracted row)"):

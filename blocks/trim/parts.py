@@ -35,15 +35,6 @@ ROWS_MC = ("ladder_mc_ratio", "tap_mc_budget")
 ROWS_MUX = ("mux_ron_ratio", "mux_fwd")
 
 
-def row_conditions(spec, rows) -> list:
-    """The union of the rows' corner x temperature grids, in spec order."""
-    out = []
-    for rid in rows:
-        r = spec.rows[rid]
-        out += [(c, t) for c in r.corners for t in r.temps if (c, t) not in out]
-    return out
-
-
 def _by_corner(spec, conds) -> dict:
     out = {}
     for c, t in conds:
@@ -73,7 +64,7 @@ def run_taps(spec, trim_netlist, run_dir, conditions=None, workers=2, short=None
         if len(k) != 2 or k[1] != k[0] + 1 or not 0 <= k[0] < ntap - 1:
             raise ValueError(f"run_taps: short={short!r} is not two adjacent taps of 0..{ntap - 1}")
         short = k
-    conds = list(conditions or row_conditions(spec, ROWS_TAPS))
+    conds = list(conditions or spec.conditions(ROWS_TAPS))
     groups = _by_corner(spec, conds)
     tpl = netlist.env("trim").get_template("ladder_taps.cir.j2")
     jobs = []
@@ -169,7 +160,7 @@ def run_mux(spec, trim_netlist, run_dir, conditions=None, workers=2, shift=0.0, 
         raise ValueError(f"run_mux: itest={itest!r} must be > 0")
     win = win or budget.window(spec)
     tapv = [float(v) + float(shift) for v in win["taps"]]
-    conds = list(conditions or row_conditions(spec, ROWS_MUX))
+    conds = list(conditions or spec.conditions(ROWS_MUX))
     groups = _by_corner(spec, conds)
     text = Path(trim_netlist).read_text()
     try:
@@ -389,7 +380,7 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
 
     # ---- taps per condition
     for row in ROWS_TAPS:
-        for c, t in row_conditions(spec, (row,)):
+        for c, t in spec.conditions((row,)):
             r = taps.get((c, t))
             if row == "tap_sys_err":
                 def f(r=r):
@@ -447,12 +438,12 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
         return float(q[k])
 
     for row, fn in (("ladder_mc_ratio", mc_ratio), ("tap_mc_budget", mc_budget)):
-        for c, t in row_conditions(spec, (row,)):
+        for c, t in spec.conditions((row,)):
             F.take(row, c, t, fn)
 
     # ---- mux
     ron_fn = models.get("ron", ron_model)
-    for c, t in row_conditions(spec, ("mux_ron_ratio",)):
+    for c, t in spec.conditions(("mux_ron_ratio",)):
         r = mux.get((c, t))
 
         def f(r=r, c=c, t=t):
@@ -467,7 +458,7 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
                                           "worst_code": k, "p_share": float(np.max(x["p_share"]))}
             return float(q[k])
         F.take("mux_ron_ratio", c, t, f)
-    for c, t in row_conditions(spec, ("mux_fwd",)):
+    for c, t in spec.conditions(("mux_fwd",)):
         r = mux.get((c, t))
 
         def f(r=r, c=c, t=t):

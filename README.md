@@ -77,6 +77,7 @@ every step and the peak memory (1.1 GB, one ngspice Monte Carlo process).
       magic.py netgen.py       Magic paint, drc(full), extraction (lvs, pex, rc); Netgen LVS
       netgen_tight.tcl         the project's LVS tolerance, sourced after the kit's setup
       kdrc.py ringcheck.py     KLayout sky130A_mr.drc; isolated-p-well ring check (klayout.db)
+      signoff.py               the main job (make signoff): every block's benches, one report
       gates.py report.py       figures against rows; reports stamped with the commit
       unmet.py kit.py          print the unmet list; where the kit and tools are
     blocks/unary_cell/       the MSB unary cell and its row tile, the spine (see its README)

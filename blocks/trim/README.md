@@ -19,7 +19,7 @@ calibration unit sit on the reference tap (7) directly.
       benches/settle.cir.j2      one cell's worst code change, fixed-step transient
 
 Layout of the ladder and the muxes comes with the matrix layout (a later issue); the main job
-runs this block's benches after the unary cell's (`blocks/unary_cell/signoff.py`).
+runs this block's benches after the unary cell's (`flow/signoff.py`).
 
 ## Circuit choices
 
@@ -71,8 +71,8 @@ voltages. Planted: taps 7 and 8 shorted give a zero step (trim_step_min) and cod
 
 The middle cell goes from code 0 to 15 (the worst step, 66 mV), its neighbours held at the
 reference code, ss -40 C, the row extracted (pex, its bodies' capacitance). The p-well is
-within a tenth of the final step (0.41 mV) 25 ns later; the limit is half a calibration
-decision (8.3 us). The moving p-well's charge comes through the ladder, whose taps dip
+within a tenth of the final step (0.41 mV) 25 ns later; the limit is the FSM's settle window
+(2 clock periods, 2 us: the row fails for a path that never settles). The moving p-well's charge comes through the ladder, whose taps dip
 (the window top to 43 mV, the neighbours' p-wells by 3 mV) and recover with the ladder's
 slowest time constant. The model is that RC network in numpy (segments, RTOP, mux R_on, the
 bodies' capacitance from the kit card's junction and depletion terms plus the extracted,

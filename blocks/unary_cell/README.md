@@ -11,7 +11,7 @@ n-well, split by n-well strips, one body net each (`B0` .. `B2`), shared bias an
       layout.py                     params -> flat Magic Tcl for dactrim_unary_row; build()
       bench.py                      renders and runs the benches, computes the figures; the
                                     M1 cell model (CellModel) they are held against
-      signoff.py                    the main job (make signoff)
+      signoff.py                    the spine's sign-off steps: layout chain, report sections (the main job, flow/signoff.py, runs them)
       charac.py                     unit-size characterisation (make char) -> char/*.csv
       char/unit.csv                 per size x corner x temp: VGS, gm/Id at I_LSB, VD, and
                                     d ln I/d Vb at 0 (a 3-point DC of its own) (generated)
