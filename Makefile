@@ -17,7 +17,7 @@ export XDG_STATE_HOME := $(CURDIR)/build/.xdg/state
 export XDG_CACHE_HOME := $(CURDIR)/build/.xdg/cache
 export TMPDIR := /tmp
 
-.PHONY: help venv signoff model char test unmet netlist layout clean
+.PHONY: help venv signoff readme model char test unmet netlist layout clean
 .DEFAULT_GOAL := help
 
 help:            ## list the targets
@@ -31,13 +31,17 @@ $(VENV)/.stamp: requirements.txt
 venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
 
 signoff: venv    ## main job: spine row tile, trim path, digital block, M1 budget -> build/signoff/report.md, datasheet.md
-	$(PY) -m flow.signoff --out $(OUT) --jobs $(JOBS)
+	$(PY) -m signoff --out $(OUT) --jobs $(JOBS)
+
+readme: venv     ## rewrite the READMEs' measured sections from build/signoff/results.json (after make signoff)
+	$(PY) -m signoff.readme --results $(OUT)/results.json
 
 char: venv       ## re-run the unit-size characterisation -> blocks/unary_cell/char/*.csv
 	$(PY) -m blocks.unary_cell.charac --out build/char --jobs $(JOBS)
 
-model: venv     ## M1 error budget and least-area sizing (numpy) -> build/model/report.md
-	$(PY) -m flow.budget --out build/model --jobs $(JOBS)
+model: venv     ## M1 error budget, least-area sizing, area verdict (numpy), the untrimmed slice drawn -> build/model/report.md
+	$(PY) -m dacmodel.budget --out build/model --jobs $(JOBS)
+	$(PY) -m blocks.untrimmed_slice --out build/model/untrimmed_slice
 
 test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is missing)
 	$(PY) -m pytest -p no:cacheprovider -v -rs tests

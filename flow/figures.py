@@ -1,6 +1,6 @@
 """What every block's benches share: a figure that cannot be computed is a one-line
 reason, never a traceback (BenchError); figures per spec row and condition (Figures);
-run-folder tags; reading wrdata vectors; planted bench faults (lines left out)."""
+run-folder tags; reading wrdata vectors; planted bench faults (lines left out or replaced)."""
 from __future__ import annotations
 
 import math
@@ -28,6 +28,16 @@ def tag(corner, temp):
 def drop_lines(deck: str, drop: tuple) -> str:
     """The deck without the lines that contain any of `drop` (a planted bench fault)."""
     return "\n".join(l for l in deck.splitlines() if not any(s in l for s in drop)) + "\n"
+
+
+def replace_lines(deck: str, pairs) -> str:
+    """The deck with each (old, new) substring replaced, every one of which must occur (a
+    planted bench fault: a fault that does not apply would pass unseen)."""
+    for old, new in pairs or ():
+        if old not in deck:
+            raise ValueError(f"planted replacement: {old!r} is not in the deck")
+        deck = deck.replace(old, new)
+    return deck
 
 
 def vectors(run_dir: Path, fname: str, names: tuple) -> dict:

@@ -1,4 +1,4 @@
-"""Hold measured figures against the spec rows, and keep the unmet list honest.
+"""Hold measured figures against the spec rows.
 
 A figure is {"values": {condition: value}, "reasons": {condition: why}}; a row is
 met when every value meets its limits. The reported value is the worst one for the
@@ -10,11 +10,9 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-import yaml
+from . import inventory
 
-from . import ROOT
-
-UNMET = ROOT / "spec" / "unmet.yaml"
+UNMET = inventory.UNMET
 
 
 def worst(row, values: dict):
@@ -57,36 +55,11 @@ def judge(spec, figures: dict) -> list[dict]:
     return out
 
 
-def load_unmet(path: Path | str = UNMET) -> dict:
-    """{row id: reason} from the unmet list."""
-    raw = yaml.safe_load(Path(path).read_text()) or {}
-    rows = raw.get("unmet", [])
-    return {r["id"]: r["reason"] for r in rows}
+def load_unmet(path: Path | str = UNMET) -> list[dict]:
+    """The committed unmet list (derived from spec/inventory.yaml by flow/inventory.py)."""
+    return inventory.load_unmet(path)
 
 
-def unmet_problems(spec, verdicts: list[dict], unmet: dict) -> list[str]:
-    """What is wrong with the unmet list, given measured verdicts.
-
-    Every binding or design-target row not measured met must be listed; a listed row that a
-    test measured met must leave the list; listed ids must exist in the spec.
-    """
-    problems = []
-    status = {v["id"]: v["status"] for v in verdicts}
-    for rid in unmet:
-        if rid not in spec.rows:
-            problems.append(f"unmet list names '{rid}', which is not a spec row")
-        elif status.get(rid) == "met":
-            problems.append(f"'{rid}' is measured met: take it off the unmet list")
-    for rid, row in spec.rows.items():
-        if row.kind in ("binding", "target") and status.get(rid) != "met" and rid not in unmet:
-            problems.append(f"{row.kind} row '{rid}' is not met ({status.get(rid)}) and not on the unmet list")
-    return problems
-
-
-def format_unmet(spec, unmet: dict) -> str:
-    lines = [f"UNMET ({len(unmet)} rows; no release while this list holds a row):"]
-    for rid, reason in unmet.items():
-        row = spec.rows.get(rid)
-        lim = row.limit_text() if row else "?"
-        lines.append(f"  - {rid} [{lim}]: {reason}")
-    return "\n".join(lines)
+def format_unmet(spec, unmet: list[dict]) -> str:
+    """The unmet list grouped by kind with counts, as CI prints it (flow/inventory.py)."""
+    return inventory.format_unmet(spec, unmet)

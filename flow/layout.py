@@ -4,6 +4,7 @@
                               helpers: via, drop, via_bar, via2_bar, tap_band, ring
     unit_array(g, ...)        rows of common-source unit fingers, S/D shared, mirrored in
                               row pairs about a drain bus, gate and source spines
+    device_band(g, ...)       a current cell's cascode + switch band in the substrate
     dnw_wells(g, ...)         a deep n-well with its n-well ring over the edge and an n-tap
                               + li + met1 ring in it, split into isolated p-wells by n-well
                               strips that join the ring (one n-well)
@@ -11,7 +12,7 @@
 
 Coordinates are in um, snapped to the 0.005 um grid (Magic internal units). Everything here
 is pure: no kit, no tool. Rules of the kit the drawing relies on are named below with their
-rule; tests/test_area.py re-reads them from the kit's tech file (flow/area.py KIT_RULES).
+rule; tests/test_area.py re-reads them from the kit's tech file (dacmodel/area.py KIT_RULES).
 """
 from __future__ import annotations
 
@@ -36,7 +37,7 @@ V2_M3 = 0.025   # met3 beyond a via2 region: 0.065 to each cut (met3.4)
 DW = 0.10       # half width of a met2 drop (0.20)
 PTAP_NW = 0.2   # p-tap to n-well as drawn (kit rule diff/tap.11: 0.13)
 
-# Kit rules (sky130A.tech; flow/area.py re-reads each one from the kit)
+# Kit rules (sky130A.tech; dacmodel/area.py re-reads each one from the kit)
 NW_IN = 1.03    # nwell.5a: n-well overlaps the DNW edge 1.03 inside ...
 NW_OUT = 0.4    # ... and 0.4 outside
 NW_W = 0.84     # nwell.1: n-well width: the strip that splits two p-wells of one DNW
@@ -149,6 +150,93 @@ class Geometry:
 ARR_GAPM = 1.0   # row B top to row A bottom: the drain (NS) bus runs between them
 ARR_SRC = 1.1    # outer edge of a source bus beyond its row (bus 0.7 .. 1.1 out)
 GATE_SPINE = (-0.9, -0.6)   # li spine joining the li bars, left of the diffusion
+
+
+# ---- current-cell frame -------------------------------------------------------------------
+# A current cell as the tiles draw it: the units' array inside its body ring, a cascode +
+# switch band below it, met1 buses below the band. The area model prices these same pitches.
+BUSES = ["VCAS", "OUTP", "OUTN", "VBIAS", "VSS"]   # met1 buses, top to bottom
+# The source return carries a whole cell's current (32 uA): at gm/Id ~13/V every mV of IR
+# drop on it is ~1.3 % of the cell, so VSS gets a wide spine, a wide met2 drop and a tall bus.
+VSS_SPINE = (0.3, 1.1)   # spine x span beyond the array's right edge
+VSS_DROP_HW = 0.6        # half width of the VSS met2 drop
+VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
+BUS_H, BUS_GAP = 0.32, 0.28
+ARR_SIDE = 1.35   # body ring to the array diffusion: gate spine + VBIAS via left, VSS spine right
+ARR_END = 0.2     # body ring beyond the outer source buses
+VBIAS_X = sum(GATE_SPINE) / 2   # VBIAS via on the gate spine (array x)
+
+
+def band_geometry(p: dict) -> dict:
+    """x layout of the substrate device band relative to its left cascode edge xa:
+    cascode [xa, xa+Wc], switch column [xb, xb+Ws], gate contacts to the right; the
+    met2 pads of the band (VCAS left, SWN right) and their x extent `met2`."""
+    Wc, Ws = p["cas_w"], p["sw_w"]
+    xb = Wc + 0.6                       # gate endcaps 0.34 apart (poly.2 0.21)
+    left, right = -0.68, xb + Ws + 1.115 + 0.165
+    vcas_x, swn_x = -0.515, xb + Ws + 1.115
+    return {"xb": xb, "left": left, "right": right, "width": right - left,
+            "vcas_x": vcas_x, "swn_x": swn_x, "met2": (vcas_x - VP, swn_x + VP)}
+
+
+def device_band(g: Geometry, xa: float, ytop: float, cas_w: float, cas_l: float, sw_w: float,
+                sw_l: float, ns_from=None, open_nc: bool = False) -> dict:
+    """A current cell's cascode + switch band in the substrate, top at ytop, the cascode's
+    left edge at xa (x layout: band_geometry): the cascode (horizontal gate, W along x; NS
+    below, NC above) and, to its right, the switch column (OUTN | SWN | NC | SWP | OUTP from
+    the bottom); both NC regions at one height on one met1 strip (open_nc: the strip stops
+    at the cascode). ns_from=y: NS arrives on a met2 drop from the array's NS via at y.
+    Returns the met2 pads {VCAS, OUTP, OUTN, SWP, SWN: (x, y)} and the band's bottom."""
+    bg = band_geometry({"cas_w": cas_w, "sw_w": sw_w})
+    Wc, Lc, Ws, Ls = cas_w, cas_l, sw_w, sw_l
+    xb = xa + bg["xb"]
+    sd = netlist.SD_BAND                     # S/D depth (the schematic's geometry too)
+    yn = ytop - sd - Ls - sd                 # NC region bottom (both devices)
+    drops = {}
+
+    def sd_strip(x1, x2, y1, met1_x2=None):
+        """Horizontal S/D contact strip in region [x1,x2] x [y1,y1+sd]; returns its centre y."""
+        cy1, cy2 = y1 + (sd - CT) / 2, y1 + (sd + CT) / 2
+        g.r("li", x1 + CE - 0.08, cy1, x2 - CE + 0.08, cy2)
+        g.r("ndc", x1 + CE, cy1, x2 - CE, cy2)
+        g.r("mcon", x1 + CE, cy1, x2 - CE, cy2)
+        g.r("metal1", x1, cy1 - 0.06, x2 if met1_x2 is None else met1_x2, cy2 + 0.06)
+        return (cy1 + cy2) / 2
+
+    # cascode: NS sd [yn-Lc-sd, yn-Lc], gate [yn-Lc, yn], NC sd [yn, yn+sd]
+    g.r("ndiff", xa, yn - Lc - sd, xa + Wc, yn + sd)
+    g.r("poly", xa - 0.68, yn - Lc, xa + Wc + 0.13, yn)
+    ns_y = sd_strip(xa, xa + Wc, yn - Lc - sd)
+    sd_strip(xa, xa + Wc, yn, met1_x2=xa + Wc if open_nc else xb + Ws)
+    gy = yn - Lc / 2
+    px = xa + bg["vcas_x"]
+    g.r("pc", px - CT / 2, gy - CT / 2, px + CT / 2, gy + CT / 2)
+    g.r("li", px - CT / 2, gy - CT / 2 - 0.085, px + CT / 2, gy + CT / 2 + 0.085)
+    g.mcon_via(px, gy)
+    drops["VCAS"] = (px, gy)
+    if ns_from is not None:
+        nsx = xa + Wc / 2
+        g.via(nsx, ns_y)
+        g.drop(nsx, ns_y, ns_from)
+    # switch column: OUTN sd, SWN gate, NC sd, SWP gate, OUTP sd (bottom to top)
+    g.r("ndiff", xb, yn - Ls - sd, xb + Ws, yn + sd + Ls + sd)
+    sd_strip(xb, xb + Ws, yn)                                        # NC (joined above)
+    outn_y = sd_strip(xb, xb + Ws, yn - Ls - sd)
+    outp_y = sd_strip(xb, xb + Ws, yn + sd + Ls)
+    g.via(xb + 0.5, outp_y)
+    drops["OUTP"] = (xb + 0.5, outp_y)
+    g.via(xb + Ws - 0.5, outn_y)
+    drops["OUTN"] = (xb + Ws - 0.5, outn_y)
+    for name, (y1, y2), pcx in (("SWP", (yn + sd, yn + sd + Ls), xb + Ws + 0.515),
+                                ("SWN", (yn - Ls, yn), xa + bg["swn_x"])):
+        pcy = (y1 + y2) / 2
+        g.r("poly", xb - 0.13, y1, pcx, y2)
+        g.r("poly", pcx - 0.165, pcy - 0.165, pcx + 0.165, pcy + 0.165)
+        g.r("pc", pcx - CT / 2, pcy - CT / 2, pcx + CT / 2, pcy + CT / 2)
+        g.r("li", pcx - CT / 2, pcy - CT / 2 - 0.085, pcx + CT / 2, pcy + CT / 2 + 0.085)
+        g.mcon_via(pcx, pcy)
+        drops[name] = (pcx, pcy)
+    return {"drops": drops, "bottom": yn - Lc - sd}
 
 
 def array_size(w: float, l: float, fingers: int, row_pairs: int, sd: float = SD) -> dict:

@@ -3,6 +3,10 @@
 The deck's control block writes its results with wrdata (vector names on);
 what the run actually used (library section, temperature, seed) is read back
 from the deck and from ngspice's own log, not from the caller's arguments.
+The seed is ngspice's own report: a deck that fixes it writes `.option seed=N` and
+`.option seedinfo`, and ngspice prints the seed it set while reading the netlist, before
+it builds the circuit (and draws its mismatch). `set rndseed` in a control block, or no
+seed at all, prints nothing there: the draw is not repeatable and the seed reads back None.
 """
 from __future__ import annotations
 
@@ -41,14 +45,27 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout_steps: int | None 
     return {"log": text, "dir": run_dir, "ran": ran(deck, text)}
 
 
+_SEED = re.compile(r"^\s*(?:Note:\s*)?Seed value for random number generator is set to (-?\d+)", re.M)
+_CIRCUIT = re.compile(r"^Circuit: ", re.M)
+
+
+def seeds(log: str) -> tuple[int | None, list[int]]:
+    """(the seed ngspice reported setting before it built the circuit, the seeds it reported
+    after: setseed / set rndseed re-seeds, which come too late for the netlist's draws)."""
+    m = _CIRCUIT.search(log)
+    cut = m.start() if m else len(log)
+    before = [int(x) for x in _SEED.findall(log[:cut])]
+    return (before[-1] if before else None), [int(x) for x in _SEED.findall(log[cut:])]
+
+
 def ran(deck: str, log: str) -> dict:
-    """The conditions a run really used: .lib section, temperatures, seed."""
+    """The conditions a run really used: .lib section, temperatures (ngspice's log), seed
+    (ngspice's own report, seeds()), threads."""
     lib = re.findall(r"^\.lib\s+\S+\s+(\S+)", deck, re.M)
-    seed = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.M)
     temps = sorted({float(t) for t in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)})
     threads = re.findall(r"^\s*set\s+num_threads\s*=\s*(\d+)", deck, re.M)
-    return {"lib": lib[0] if lib else None, "temps": temps,
-            "seed": int(seed[0]) if seed else None,
+    seed, reseeds = seeds(log)
+    return {"lib": lib[0] if lib else None, "temps": temps, "seed": seed, "reseeds": reseeds,
             "num_threads": int(threads[0]) if threads else None}
 
 
@@ -69,7 +86,11 @@ def run_many(jobs: list[tuple[str, Path, str]], workers: int) -> list[dict]:
         try:
             return run(*job)
         except SimError as e:
-            return {"error": str(e).splitlines()[0], "dir": Path(job[1])}
+            out = {"error": str(e).splitlines()[0], "dir": Path(job[1])}
+            log = Path(job[1]) / f"{job[2] if len(job) > 2 else 'deck'}.log"
+            if log.is_file():    # what the failed run did use (its seed) is still known
+                out["ran"] = ran(job[0], log.read_text(errors="replace"))
+            return out
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         return list(ex.map(one, jobs))
 

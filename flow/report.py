@@ -107,11 +107,13 @@ def write(out_dir: Path, title: str, verdicts: list[dict], sections: list[tuple[
     return path
 
 
-def datasheet(out_dir: Path, spec, verdicts: list[dict], predicted: dict | None = None) -> Path:
+def datasheet(out_dir: Path, spec, verdicts: list[dict], predicted: dict | None = None,
+              groups: list | None = None) -> Path:
     """The block's datasheet (CACE-style, generated, stamped): every spec row with its
     conditions and limit; binding rows with the user's figure beside the frozen limit and
     the freeze reason; `predicted` {row id: (value, how)} the M1 model's figure where the
-    DAC is not built yet."""
+    DAC is not built yet; `groups` [(block title, [row ids])] a section per block (the
+    main job's blocks); the rows no block measures follow by kind."""
     predicted = predicted or {}
     status = {v["id"]: v for v in verdicts}
     raw = {r["id"]: r for r in spec.raw["rows"]}
@@ -133,9 +135,18 @@ def datasheet(out_dir: Path, spec, verdicts: list[dict], predicted: dict | None 
         md.append(f"| {r.id} | {r.quantity} | {cond(r)} | {side} {raw[r.id]['user']:g} {r.unit} | "
                   f"{r.limit_text()} | {v.get('status', 'unmeasured')} | {fmt(v.get('value'), r.unit)} | "
                   f"{fmt(p[0], r.unit) + ' (' + p[1] + ')' if p else '-'} | {raw[r.id]['freeze']} |")
-    for kind, head in (("target", "Design targets set by the M1 budget"), ("spine", "Spine: the unary cell row tile (signed off)"),
-                       ("block", "Trim path: ladder and 16:1 mux (signed off)"), ("model", "M1 model rows"), ("stretch", "Stretch (measured, gates nothing)")):
-        rows = [r for r in spec.rows.values() if r.kind == kind]
+    placed = {r.id for r in spec.rows.values() if r.kind == "binding"}
+    sections = []
+    for head, ids in groups or []:
+        rows = [spec.rows[i] for i in ids if i not in placed]
+        placed.update(r.id for r in rows)
+        sections.append((head[:1].upper() + head[1:], rows))
+    for kind, head in (("target", "Design targets set by the M1 budget (no block measures them yet)"),
+                       ("stretch", "Stretch (measured, gates nothing)"), ("spine", "Spine rows"),
+                       ("block", "Block rows"), ("model", "M1 model rows")):
+        sections.append((head, [r for r in spec.rows.values() if r.kind == kind and r.id not in placed]))
+        placed.update(r.id for r in sections[-1][1])
+    for head, rows in sections:
         if not rows:
             continue
         md += ["", f"## {head}", "", "| row | quantity | corners / temps | limit | status | value | worst at |",

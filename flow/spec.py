@@ -21,7 +21,7 @@ CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "lea
 ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
 DESIGN_KEYS = {"unit", "tile", "cascode", "switch", "bias", "window", "pwell", "trim"}
-SIGNOFF_KEYS = {"lvs_tolerance"}
+SIGNOFF_KEYS = {"lvs_tolerance", "blocks"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
 # dac: the full subsystem (not built yet); trim: the trim path (blocks/trim); digital: blocks/digital
 BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim", "digital"}
@@ -130,7 +130,7 @@ class Spec:
     def window(self) -> tuple[float, float, int]:
         """(vmin, vmax, points) of the benches' body sweep: the DAC's window, VSS .. vtop
         (dac.window). Its taps and the reference tap's voltage come from the M1 model
-        (flow/budget.window), not from here."""
+        (dacmodel/budget.window), not from here."""
         return 0.0, float(self.raw["dac"]["window"]["vtop"]), int(self.raw["design"]["window"]["points"])
 
     def cells(self) -> int:
@@ -212,6 +212,11 @@ def _check_signoff(path, s):
     _check_quantity(path, "signoff.lvs_tolerance", s["lvs_tolerance"])
     if not 0.0 < float(s["lvs_tolerance"]["value"]) < 0.01:
         _fail(path, "signoff.lvs_tolerance", "a relative tolerance in (0, 0.01): tighter than the kit's 1 %")
+    b = s["blocks"]
+    # the blocks the main job walks, in order; each name is a folder blocks/<name>/ with block.py
+    if (not isinstance(b, list) or not b or len(set(map(str, b))) != len(b)
+            or not all(isinstance(x, str) and x.isidentifier() for x in b)):
+        _fail(path, "signoff.blocks", "a list of distinct block names (folders under blocks/)")
 
 
 def _counts(path, key, node, keys):

@@ -1,14 +1,17 @@
-"""Print the unmet list (CI calls this on every run): python3 -m flow.unmet"""
+"""Print the unmet list (CI calls this on every run): python3 -m flow.unmet
+
+Grouped by kind (rows, blocks, views, faults, milestones, next release) with a count per
+group and a total. The list is derived from spec/inventory.yaml (flow/inventory.py)."""
 import sys
 
-from . import gates, spec
+from . import inventory, spec
 
 
 def main() -> int:
     try:
         s = spec.load()
-        print(gates.format_unmet(s, gates.load_unmet()))
-    except (spec.SpecError, OSError, KeyError) as e:
+        print(inventory.format_unmet(s, inventory.load_unmet()))
+    except (spec.SpecError, inventory.InventoryError, OSError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
     return 0

@@ -68,7 +68,7 @@ characterisation:
   temps: [-40, 27, 85]
   leak_temp: 85
 
-# The DAC's M1 sizing (issue 6), chosen by `make model` (flow/budget.py) as the least
+# The DAC's M1 sizing (issue 6), chosen by `make model` (dacmodel/budget.py) as the least
 # matrix-plus-trim area that meets rows 1 to 3 at `yield` at every corner and temperature.
 # Window: every p-well sits between VSS (tap 0) and `vtop`, a ladder divided from VDD; the
 # bias replicas, the binary segment and the calibration unit sit on tap `ref_tap`, so a
@@ -97,7 +97,7 @@ dac:
             dies: 2000}
 
 # The trim path (issue 10, blocks/trim): the res_xhigh_po ladder over dac.window (segments
-# at dac.ladder's width, sized by blocks/trim/sizing.py) and one 16:1 transmission-gate mux
+# at dac.ladder's width, sized by dacmodel/sizing.py) and one 16:1 transmission-gate mux
 # per unary cell (a 4-level 2:1 tree switched by the code bits, inverters for the complements).
 trim:
   top_w: 0.35                  # um, RTOP (VDD to the window top): the narrowest fixed width
@@ -143,6 +143,9 @@ signoff:
   # reported by the main job), so the ceiling is 0.11 %; a test holds it under a tenth of
   # the measured smallest step.
   lvs_tolerance: {value: 1.0e-3, unit: ratio}
+  # the blocks the main job (signoff/job.py) walks, in this order; each declares what it
+  # takes from the blocks before it (blocks/<name>/block.py NEEDS)
+  blocks: [unary_cell, m1_budget, trim, digital]
 
 rows:
   # ---- binding: the user's table, frozen at M1 (issue 6) ---------------------
@@ -213,6 +216,11 @@ rows:
   # chi-square interval sqrt(chi2(59)/59) = 0.732 .. 1.282, taken outward
   - {id: model_sigma_ratio, bench: mc, kind: spine, quantity: "MC sigma / numpy Pelgrom sigma",
      unit: ratio, min: 0.73, max: 1.29, corners: [tt, ss, ff], temps: [27], mc: true}
+  # a Monte Carlo is repeatable only with a fixed seed (`.option seed`; `set rndseed` is not:
+  # the figures move inside their bands from run to run). The seed ngspice reports it drew
+  # with, read back from its log, against montecarlo.seed; a deck that reports none counts
+  - {id: cell_mc_seed, bench: mc, kind: spine, quantity: "Monte Carlo decks of the row whose seed read back from ngspice differs from montecarlo.seed (or is missing)",
+     unit: count, max: 0, corners: [tt, ss, ff], temps: [27], mc: true}
   # the drawn row's parasitics (R and C extracted) split in two. Common to every cell:
   # each unit's source contacts (~1.1 % at -40 C); a replica drawn from the same unit has
   # the same, so the gate line carries it and the cells stay at target; with the bench's
@@ -230,7 +238,7 @@ rows:
      unit: ratio, min: 0.95, max: 1.05, corners: [tt, ss, ff], temps: [85], mc: false}
   # ---- block: the trim path (blocks/trim: ladder, 16:1 mux, into the row's cells) -----
   # Each limit's reason here; tests/test_limits.py re-derives them. "model" is the block's
-  # numpy model: tap voltages from the drawn resistor ratios (blocks/trim/sizing.py), the
+  # numpy model: tap voltages from the drawn resistor ratios (dacmodel/sizing.py), the
   # cell current per code from the M1 cell model at those taps, the mux's on-resistance
   # from the kit card, the settling from both and the p-well's capacitance.
   #
@@ -253,6 +261,9 @@ rows:
   # the drawn ladder's worst tap sigma (Monte Carlo) may not exceed the budget's at that tap
   - {id: tap_mc_budget, bench: trim, kind: block, quantity: "ladder Monte Carlo tap sigma / the budget's, worst tap",
      unit: ratio, max: 1.0, corners: [tt], temps: [27], mc: true}
+  # the ladder's Monte Carlo repeatable as the row's is: the seed ngspice reports against trim.mc.seed
+  - {id: ladder_mc_seed, bench: trim, kind: block, quantity: "ladder Monte Carlo decks whose seed read back from ngspice differs from trim.mc.seed (or is missing)",
+     unit: count, max: 0, corners: [tt], temps: [27], mc: true}
   # the mux's on-resistance (4 nfets in series, triode; the pfets are off at the window's
   # levels) against a square-law hand model from the kit card: a factor of 2 fails either way
   - {id: mux_ron_ratio, bench: trim, kind: block, quantity: "mux on-resistance, ngspice / model (every code)",
@@ -307,7 +318,16 @@ rows:
   # kit's cell netlists) at tt: a factor of 2, a swapped edge or min for max fails either way
   - {id: dig_timing_ratio, bench: digital, kind: block, quantity: "STA / ngspice, clock-to-output and setup of the pins' paths",
      unit: ratio, min: 0.67, max: 1.5, corners: [tt], temps: [27], mc: false}
-  # ---- M1: the budget model (make model; flow/budget.py) -------------------
+  # the slack rows hold only what the SDC says: the SDC file the job wrote, read back and
+  # held entry by entry against digital.clock and digital.sdc (a doubled period only adds slack)
+  - {id: dig_sdc, bench: digital, kind: block, quantity: "entries of the SDC the job wrote that differ from digital.clock and digital.sdc (value or ports)",
+     unit: count, max: 0, corners: [tt], temps: [27], mc: false}
+  # the decoder, exhaustively on the gate netlist: every 8-bit din through the registered
+  # thermometer (15 lines) and binary (4 bits) outputs, against a reference computed in Python
+  # (not the RTL's own printout, which carries any RTL fault into dig_gate_equiv's reference)
+  - {id: dig_decoder, bench: digital, kind: block, quantity: "din codes whose decoded outputs on the gate netlist differ from the reference (all 256)",
+     unit: count, max: 0, corners: [tt], temps: [27], mc: false}
+  # ---- M1: the budget model (make model; dacmodel/budget.py) -------------------
   # rows 1 to 3 at the model yield the issue asks for, at every corner and temperature
   - {id: m1_yield, bench: model, kind: model, quantity: "model yield: |INL|, |DNL| <= 0.5 LSB, no cell outside the window (calibrated at 27 C)",
      unit: ratio, min: 0.99, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: true}
@@ -319,7 +339,7 @@ rows:
      unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: true}
   # body current at the window top, model and ngspice (leak.csv). Row 5's 2e-8 A sits
   # ~1000x above it and cannot bind; what does is the ladder: 15 cells on one tap, drawing
-  # through the ladder's 200 kohm (flow/area.py R_LADDER, the most any tap sees), may move
+  # through the ladder's 200 kohm (dacmodel/area.py R_LADDER, the most any tap sees), may move
   # it by a tenth of the smallest tap step (4.1 mV): 0.41 mV / (15 x 200 kohm) = 1.4e-10 A,
   # taken down to 1e-10
   - {id: m1_leak, bench: model, kind: model, quantity: "cell body current at the window top, 85 C (model and ngspice)",
@@ -352,7 +372,7 @@ rows:
   - {id: m1_hand_binary_dnl, bench: model, kind: model, quantity: "model / hand sigma of the binary mid-code DNL",
      unit: ratio, min: 0.75, max: 1.33, corners: [tt], temps: [27], mc: true}
   # ---- design targets the budget sets for blocks to come ----------------------
-  # the comparator error the budget needs (flow/budget.py search: no candidate meets the yield
+  # the comparator error the budget needs (dacmodel/budget.py search: no candidate meets the yield
   # at the user's 0.25 LSB): 3 x hypot(noise, offset) of dac.comparator = 0.0598 <= 0.06
   - {id: cmp_target, bench: dac, kind: target, quantity: "comparator decision error, 3 sigma (noise + residual offset), M1 budget target",
      unit: LSB, max: 0.06, corners: [tt, ss, ff], temps: [27], mc: true}

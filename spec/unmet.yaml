@@ -1,16 +1,177 @@
-# The one list of figures not yet met. CI prints it on every run; no release is
-# cut while it holds a row. A row leaves only when a test measures it met
-# (tests/test_signoff.py::test_unmet_list_matches_measurements holds this file
-# against the measured verdicts; tests/test_gates.py::test_unmet_list_cites_what_exists
-# holds every path it names).
+# The one unmet list: every figure not met and every item of the mission not yet built.
+# DERIVED from spec/inventory.yaml and the main job's verdicts by flow/inventory.py; do not
+# edit by hand. Regenerate with
+#   python -m flow.inventory --write --results build/signoff/results.json
+# (without --results the rows keep the statuses this file gives them). CI prints it on every
+# run (make unmet); no release is cut while it holds an entry. tests/test_inventory.py holds
+# it against the derivation.
 unmet:
-  - id: inl
-    reason: no DAC yet; the calibrated 8-bit subsystem bench (M2) does not exist
-  - id: dnl
-    reason: no DAC yet; the calibrated 8-bit subsystem bench (M2) does not exist
-  - id: cmp_error
-    reason: the switched-capacitor comparator block does not exist yet
-  - id: area
-    reason: estimated by the M1 area model (flow/area.py) at ~0.0104 mm2; only the unary cells' row tile is laid out (blocks/unary_cell), the matrix, the trim ladder and muxes (blocks/trim) not drawn
-  - id: cmp_target
-    reason: design target set by the M1 budget (3 sigma 0.06 LSB); the switched-capacitor comparator block does not exist yet
+- id: inl
+  kind: row
+  reason: no DAC yet; the calibrated 8-bit subsystem bench (M2) does not exist; row inl (binding) not
+    measured
+- id: dnl
+  kind: row
+  reason: no DAC yet; the calibrated 8-bit subsystem bench (M2) does not exist; row dnl (binding) not
+    measured
+- id: cmp_error
+  kind: row
+  reason: the switched-capacitor comparator block does not exist yet; row cmp_error (binding) not measured
+- id: area
+  kind: row
+  reason: only the M1 area model's estimate (dacmodel/area.py, ~0.0104 mm2); of the matrix only the unary
+    cells' row tile is drawn (blocks/unary_cell), the binary segment, the calibration unit, the ladder
+    and the muxes (blocks/trim) are not, so nothing drawn can be measured; row area (binding) not measured
+- id: sfdr
+  kind: row
+  reason: never measured; a coherent FFT needs the whole DAC (the M2 top-level bench); row sfdr (stretch)
+    not measured
+- id: fs_accuracy
+  kind: row
+  reason: never measured; full-scale current needs the whole matrix with its reference and cascode bias;
+    row fs_accuracy (stretch) not measured
+- id: cell_matrix
+  kind: block
+  reason: 'built in part: the MSB unary cell (cascode, steering switches, isolated p-well) and its 3-cell
+    row tile (15 cells as a layout case); no binary segment, no whole matrix'
+- id: ref_cal_bias
+  kind: block
+  reason: 'not built: no calibration unit, no reference, no cascode bias block (the benches hold VBIAS
+    from a replica and VCAS from an ideal source)'
+- id: comparator
+  kind: block
+  reason: not built
+- id: trim_path
+  kind: block
+  reason: built in part (template and benches, blocks/trim); no layout, so no DRC, LVS or extraction
+- id: cal_fsm
+  kind: block
+  reason: built in part (RTL, synthesis, STA, co-simulation, blocks/digital); no layout, so no DRC, LVS
+    or extraction
+- id: cell_matrix.schematic
+  kind: view
+  reason: the row tile's unary cells only (blocks/unary_cell template); no binary segment or matrix schematic
+- id: cell_matrix.benches
+  kind: view
+  reason: the unary cell's and row tile's benches only; no matrix bench (binary segment, 255 codes)
+- id: cell_matrix.layout
+  kind: view
+  reason: the unary row tile only (3 cells; 15 as a layout case); the binary segment is not drawn, the
+    matrix not laid out whole
+- id: cell_matrix.symbol
+  kind: view
+  reason: no xschem symbol
+- id: cell_matrix.lef
+  kind: view
+  reason: no LEF
+- id: cell_matrix.model
+  kind: view
+  reason: no behavioural Verilog-A (the numpy model is the design model, not a view)
+- id: ref_cal_bias.schematic
+  kind: view
+  reason: the block is not built
+- id: ref_cal_bias.benches
+  kind: view
+  reason: the block is not built
+- id: ref_cal_bias.layout
+  kind: view
+  reason: the block is not built
+- id: ref_cal_bias.symbol
+  kind: view
+  reason: the block is not built
+- id: ref_cal_bias.lef
+  kind: view
+  reason: the block is not built
+- id: ref_cal_bias.model
+  kind: view
+  reason: the block is not built
+- id: comparator.schematic
+  kind: view
+  reason: the block is not built
+- id: comparator.benches
+  kind: view
+  reason: the block is not built (no .noise-sized trnoise bench, no decision-error Monte Carlo)
+- id: comparator.layout
+  kind: view
+  reason: the block is not built
+- id: comparator.symbol
+  kind: view
+  reason: the block is not built
+- id: comparator.lef
+  kind: view
+  reason: the block is not built
+- id: comparator.model
+  kind: view
+  reason: the block is not built
+- id: trim_path.layout
+  kind: view
+  reason: the ladder and the muxes are not drawn
+- id: trim_path.symbol
+  kind: view
+  reason: no xschem symbol
+- id: trim_path.lef
+  kind: view
+  reason: no LEF
+- id: trim_path.model
+  kind: view
+  reason: no behavioural Verilog-A
+- id: cal_fsm.layout
+  kind: view
+  reason: no place and route of the synthesised netlist
+- id: cal_fsm.symbol
+  kind: view
+  reason: no xschem symbol
+- id: cal_fsm.lef
+  kind: view
+  reason: no LEF
+- id: full_matrix
+  kind: matrix
+  reason: only a 15-cell row of unary cells drawn as a layout case; the binary segment, the calibration
+    unit and the matrix's schematic and benches do not exist
+- id: m2
+  kind: milestone
+  reason: no top-level calibration bench of the subsystem at tt/ss/ff and no 30-seed Monte Carlo of it,
+    so rows 1 to 4 are not held against the model
+- id: m3
+  kind: milestone
+  reason: the unary row tile alone is laid out, checked and extracted; no layout of the trim ladder and
+    muxes, the reference/bias, the comparator, the digital block or the whole matrix, so the subsystem's
+    rows are not met after extraction
+- id: m4
+  kind: milestone
+  reason: no symbol, LEF or behavioural Verilog-A of any block; the main job's datasheet covers the built
+    blocks' rows, not the DAC's
+- id: fault_cmp_phase1
+  kind: fault
+  reason: no comparator block to plant it in
+- id: next_sort_swap
+  kind: next_release
+  reason: not built
+- id: next_ptat_bias
+  kind: next_release
+  reason: not built
+- id: next_10bit
+  kind: next_release
+  reason: not built (the M1 model quotes its area only, dac.ten_bit)
+- id: cell_mc_seed
+  kind: row
+  reason: row cell_mc_seed (spine) not measured
+- id: ladder_mc_seed
+  kind: row
+  reason: row ladder_mc_seed (block) not measured
+- id: dig_sdc
+  kind: row
+  reason: row dig_sdc (block) not measured
+- id: dig_decoder
+  kind: row
+  reason: row dig_decoder (block) not measured
+- id: cmp_target
+  kind: row
+  reason: design target set by the M1 budget (3 sigma 0.06 LSB); the switched-capacitor comparator block
+    does not exist yet; row cmp_target (target) not measured
+- id: area_ratio
+  kind: row
+  reason: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area
+    model; stretch, printed, gates nothing; row area_ratio (stretch) misses <= 1 ratio
+  value: 1.1307751603203757
+  where: tt 27C

@@ -83,12 +83,51 @@ def spec():
 def signoff(spec):
     """The main job itself (make signoff), run once: its raw results feed the bench tests."""
     need_kit("ngspice", "magic", "netgen", "klayout")
-    from flow import signoff as job
+    from signoff import job
     return job.run(run_dir("signoff"), jobs=2)
 
 
 @pytest.fixture(scope="session")
 def sch(signoff):
     """Schematic DC benches at every condition the rows name, and the Monte Carlo."""
-    return {"dc": signoff["dc"], "mc": signoff["mc"], "figs": signoff["figs"], "det": signoff["det"],
-            "netlist": signoff["report"].parent / "sch" / f"{netlist.ROW}.spice"}
+    d = block(signoff, "unary_cell").details
+    return {"dc": d["dc"], "mc": d["mc"], "figs": signoff["figs"], "det": d["det"], "netlist": d["sch"]}
+
+
+def block(signoff, name: str):
+    """One block's Result (flow/blockapi.py) from the main job's run."""
+    return signoff["blocks"][name]
+
+
+# ---- this session's test outcomes: the inventory's test proofs are judged on them --------------
+OUTCOMES: dict = {}   # {node id from the repository root: passed | failed | skipped}
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "run_last: runs after every other test (it judges their outcomes)")
+
+
+@pytest.hookimpl(wrapper=True)
+def pytest_runtest_makereport(item, call):
+    # the item (not only its report) gives the file's path, so node ids do not depend on the rootdir
+    rep = yield
+    try:
+        node = item.path.resolve().relative_to(ROOT).as_posix() + "::" + item.nodeid.split("::", 1)[1]
+    except (ValueError, IndexError):
+        node = item.nodeid
+    if rep.failed:
+        OUTCOMES[node] = "failed"
+    elif OUTCOMES.get(node) != "failed" and (rep.when == "call" or rep.skipped):
+        OUTCOMES[node] = rep.outcome
+    return rep
+
+
+def pytest_collection_modifyitems(config, items):
+    last = [i for i in items if i.get_closest_marker("run_last")]
+    items[:] = [i for i in items if not i.get_closest_marker("run_last")] + last
+
+
+@pytest.fixture
+def outcomes():
+    """Outcomes of the tests run so far this session (see run_last)."""
+    return OUTCOMES

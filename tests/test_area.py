@@ -1,4 +1,4 @@
-"""The area model (flow/area.py): anchored on the drawn row tile, monotone, a factor-of-2
+"""The area model (dacmodel/area.py): anchored on the drawn row tile, monotone, a factor-of-2
 guard on the gate term, and every kit rule and standard-cell size it uses re-read from the
 kit where it lies. Writes nothing except the Magic ladder check (under DACTRIM_TEST_BUILD)."""
 import re
@@ -6,7 +6,8 @@ import re
 import pytest
 
 from conftest import run_dir
-from flow import area, kit
+from flow import kit
+from dacmodel import area
 from blocks.unary_cell import layout
 
 DRAWN_ROW_UM2 = 849.4   # README: tile bounding box 44.87 x 18.93 (3 cells, W = L = 0.8)
@@ -86,7 +87,8 @@ def test_gate_term_factor_of_two_guard():
     for dnw in ("shared", "own"):
         assert area.unary_matrix(1.0, 1.0, dnw=dnw)["gate"] == pytest.approx(240.0, rel=0.01)
     assert area.row_tile(1.0, 1.0, 2)["gate"] == pytest.approx(32.0, rel=0.01)
-    assert area.untrimmed(1.0, 1.0)["gate"] == pytest.approx(255.0, rel=0.01)
+    assert area.untrimmed(1.0, 1.0, ref_units=0)["gate"] == pytest.approx(255.0, rel=0.01)
+    assert area.untrimmed(1.0, 1.0)["gate"] == pytest.approx(255.0 + 16.0, rel=0.01)   # + its reference diode
     assert area.binary_segment(2.0, 2.0)["gate"] == pytest.approx(60.0, rel=0.01)
 
 
@@ -194,6 +196,8 @@ def test_std_cell_sizes_from_lef():
     assert all(c["w"] > 0 and c["h"] == pytest.approx(2.72) for c in mux["cells"].values())
     std = sum(c["area"] for c in mux["cells"].values())
     assert mux["std_cells"] == pytest.approx(15 * std / area.UTIL)
+    # utilisation once: on the std cells, not on the TG bank that holds its own taps
+    assert mux["tg"] == pytest.approx(15 * area._tg_bank(30)["area"])
     assert mux["total"] == pytest.approx(mux["std_cells"] + mux["tg"])
     assert area.mux16(15, storage="dfxtp_1")["total"] > mux["total"]
 
@@ -226,8 +230,230 @@ def test_tree_mux_needs_no_decoder_and_is_smaller():
     except kit.KitMissing as e:
         pytest.skip(str(e))
     assert tree["tgs"] == 30 and onehot["tgs"] == 16
-    assert set(tree["cells"]) == {"dlxtp_1", "inv_1"} and tree["cells"]["inv_1"]["count"] == 4
+    # the code is held once, in the digital block's trim registers: no storage in the mux
+    assert set(tree["cells"]) == {"inv_1"} and tree["cells"]["inv_1"]["count"] == 4
     assert "nor4_1" in onehot["cells"] and onehot["cells"]["nor4_1"]["count"] == 16
     assert tree["total"] < onehot["total"]
     with pytest.raises(ValueError, match="unknown style"):
         area.mux16(15, style="nokit_style")
+
+
+# ---- issue 15: the comparison on equal terms -----------------------------------------------
+def _slice_design():
+    """W = L and unit rows of the untrimmed 8-bit matrix the budget compares against."""
+    from blocks.untrimmed_slice.__main__ import intrinsic
+    from flow import spec as speclib
+    try:
+        return intrinsic(speclib.load())
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+
+
+@pytest.fixture(scope="module")
+def drawn_slice(spec):
+    try:
+        kit.tool("magic")
+        kit.kit_file("libs.tech/magic/sky130A.magicrc")
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    from blocks.untrimmed_slice import layout as sl
+    w, rows = _slice_design()
+    return sl.anchor(spec, run_dir("untrimmed_slice"), w, rows)
+
+
+def _off(model, gds):
+    m = (model["dims"]["w"], model["dims"]["h"], model["total"])
+    return max(abs(a / b - 1) for a, b in zip(m, gds))
+
+
+def test_untrimmed_slice_holds_the_model(drawn_slice):
+    """Two cells of 16 units at the intrinsic size, with cascodes and switches, drawn in the
+    substrate (blocks/untrimmed_slice): Magic drc(full) clean, and the untrimmed model's slice
+    within 3 % of its GDS in width, height and area (the issue asks 10 %); a model with 32
+    units a cell, or off by 2x, misses it."""
+    assert drawn_slice["drc"][0] == 0, drawn_slice["drc"][1][:5]
+    p, gds = drawn_slice["params"], drawn_slice["gds"]
+    assert p["units"] == 16 and p["cells"] == 2 and 3.0 <= p["unit_w"] <= 3.2
+    model = area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], p["units"], p["rows"])
+    assert _off(model, gds) <= 0.03
+    assert model["gate"] == pytest.approx(drawn_slice["info"]["gate_area_um2"])
+    # just past: the wrong unit count, a factor of 2
+    assert _off(area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], 32, p["rows"]), gds) > 0.10
+    doubled = area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], p["units"], p["rows"])
+    doubled["total"] *= 2
+    assert _off(doubled, gds) > 0.10
+
+
+def test_untrimmed_slice_is_a_cell_pair_of_the_matrix(drawn_slice):
+    """The slice is drawn in the floorplan the 8-bit untrimmed matrix takes: its pitch,
+    unit rows and array block are the matrix's."""
+    p = drawn_slice["params"]
+    u = area.untrimmed(p["unit_w"], p["unit_l"])
+    assert u["dims"]["rows"] == p["rows"]
+    assert u["dims"]["pitch"] == pytest.approx(drawn_slice["info"]["pitch"], rel=1e-3)
+    assert u["dims"]["array"][1] == pytest.approx(drawn_slice["info"]["array"][1], rel=1e-3)
+
+
+@pytest.mark.parametrize("w,rows,cells", [(2.0, 2, 2), (3.085, 4, 2), (3.085, 2, 3), (4.0, 4, 1), (1.5, 2, 2)])
+def test_slice_dims_follow_generator(spec, w, rows, cells):
+    """The model rebuilds the slice generator's width and height at other sizes, rows and
+    cell counts (pure geometry, no Magic)."""
+    from blocks.untrimmed_slice import layout as sl
+    info = sl.shapes(sl.params(spec, w, rows=rows, cells=cells)).info
+    dims = area.untrimmed_slice(w, w, cells, 16, rows)["dims"]
+    assert dims["w"] == pytest.approx(info["w"], rel=0.01)
+    assert dims["h"] == pytest.approx(info["h"], rel=0.01)
+
+
+def test_slice_bad_input_is_one_line(spec):
+    from blocks.untrimmed_slice import layout as sl
+    for kw in ({"w": 0.3}, {"w": 3.0, "rows": 3}, {"w": 3.0, "cells": 0}):
+        with pytest.raises(ValueError, match="untrimmed slice") as e:
+            sl.params(spec, **kw)
+        assert "\n" not in str(e.value)
+    with pytest.raises(ValueError, match="LU tap strips"):
+        sl.frame(sl.params(spec, 6.0, rows=16, units=64))
+
+
+def test_device_band_is_the_row_tiles(spec):
+    """flow/layout.device_band draws the row tile's cascode + switch band rect for rect (the
+    slice uses it; blocks/unary_cell/layout._devices may too)."""
+    from flow import layout as fl
+    p = layout.params(spec)
+    g1, g2 = fl.Geometry(), fl.Geometry()
+    a = {"band_x": 3.0, "drop_NS": (5.0, 12.0)}
+    d1 = layout._devices(g1, p, a, 1.0, 0)
+    d2 = fl.device_band(g2, 3.0, 1.0, p["cas_w"], p["cas_l"], p["sw_w"], p["sw_l"], ns_from=12.0)
+    assert sorted(g1.rects) == sorted(g2.rects)
+    assert d1["drops"] == d2["drops"] and d1["bottom"] == d2["bottom"]
+
+
+def test_untrimmed_searches_its_floorplan():
+    """The untrimmed matrix takes the least area over unit rows per cell and tile rows, as the
+    binary segment is searched: at 3.04 um that is ~8,000 um2 (the issue's estimate with 4
+    rows), not the 9,052 of one 480 um row of 2-row cells."""
+    u = area.untrimmed(3.04, 3.04)
+    for r in (2, 4, 8):
+        for t in (1, 2, 3):
+            assert u["total"] <= area.untrimmed(3.04, 3.04, rows=r, tile_rows=t)["total"] + 1e-9
+    assert u["total"] == pytest.approx(8000, rel=0.05)
+    one_row = area.untrimmed(3.04, 3.04, rows=2, tile_rows=1, ref_units=0)
+    assert one_row["dims"]["w"] > 450 and one_row["total"] > 1.1 * u["total"]
+    # as dense as the lever table's trimmed tile: the issue's ~5,900 um2
+    assert area.untrimmed(3.04, 3.04, arrangement="device")["total"] == pytest.approx(5900, rel=0.10)
+
+
+def test_reference_diode_on_both_sides():
+    """The untrimmed side's gate line has its diode replica (a cell's current, 2**n units)
+    beside the binary units, as the trimmed binary segment holds its replica."""
+    for rows in (2, 4):
+        with_ref = area.untrimmed(3.0, 3.0, rows=rows, tile_rows=1)
+        without = area.untrimmed(3.0, 3.0, rows=rows, tile_rows=1, ref_units=0)
+        assert with_ref["gate"] - without["gate"] == pytest.approx(16 * 9.0)
+        assert with_ref["total"] >= without["total"]
+    # 2 rows: the 31 units' array is wider than the four binary bands, so the replica shows
+    assert with_ref["dims"]["binary_w"] == without["dims"]["binary_w"]   # 4 rows: the bands set it
+    assert area.untrimmed(3.0, 3.0, rows=2, tile_rows=1)["total"] > area.untrimmed(
+        3.0, 3.0, rows=2, tile_rows=1, ref_units=0)["total"]
+
+
+def test_drawn_ladder_is_sizings(spec):
+    """The ladder is priced as dacmodel/sizing draws it for the trim block (15 segments at
+    W 1.41, RTOP ~840 kohm at W 0.35 folded): ~380 um2 by the issue's estimate, not the 104
+    of a nominal 200 kohm ladder at W 0.35."""
+    from dacmodel import budget, sizing
+    _need("libs.tech/combined/sky130.lib.spice")
+    lad = sizing.ladder(spec, budget.window(spec))
+    d = area.ladder_drawn(lad)
+    assert d["dims"]["segments"]["stripes"] == 15 and d["fold"] > 1
+    assert d["total"] == pytest.approx(380, rel=0.10)
+    assert d["total"] > 2 * area.ladder(16)["total"]
+
+
+def test_ladder_drawn_against_kit_generator(spec):
+    """Both blocks of the drawn ladder against the kit's own generator: the segments as nx=15
+    stripes at their longest length (W 1.41) and RTOP as its fold (W 0.35), guard ring on."""
+    try:
+        kit.tool("magic")
+        kit.kit_file("libs.tech/magic/sky130A.magicrc")
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    from dacmodel import budget, sizing
+    from flow import magic
+    lad = sizing.ladder(spec, budget.window(spec))
+    d = area.ladder_drawn(lad)
+    top_r = area.res_ohm(lad["top_l"], lad["top_w"])
+    k = d["fold"]
+    blocks = [("seg", "1p41", 15, max(lad["seg_l"]), d["dims"]["segments"]),
+              ("top", "0p35", k, round(area.res_length(top_r / k, 0.35), 2), d["dims"]["rtop"])]
+    for name, tag, nx, L, dims in blocks:
+        out = magic.run(run_dir(f"area_ladder_{name}"),
+                        f"units microns\nload {name} -silent\nbox values 0 0 0 0\n"
+                        f"magic::gencell sky130::sky130_fd_pr__res_xhigh_po_{tag} r nx {nx} l {L} guard 1\n"
+                        "select top cell\nputs \"BBOX [box values]\"", "ladder")
+        x1, y1, x2, y2 = map(float, re.search(r"BBOX (\S+) (\S+) (\S+) (\S+)", out).groups())
+        assert dims["w"] == pytest.approx(x2 - x1, abs=0.01), name
+        assert dims["h"] == pytest.approx(y2 - y1, abs=0.02), name
+
+
+def test_digital_estimate_against_synthesis(spec):
+    """The FSM + trim registers estimate (LEF sizes x the RTL's registers and a gate count per
+    function) against Yosys's synthesis of blocks/digital/dactrim_digital.v (cell area from
+    the Liberty) within 25 %; an estimate off by 2x misses; its registers within 5 %."""
+    from blocks.digital import synth
+    try:
+        kit.tool("yosys")
+        syn = synth.synthesise(spec, run_dir("area_digital_synth"))
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    est = area.digital(cells=15, code_bits=4, binary_bits=4, repeat=int(spec.raw["digital"]["repeat"]))
+    assert est["std_area"] == pytest.approx(syn["area"], rel=0.25)
+    assert not 0.75 <= 2 * est["std_area"] / syn["area"] <= 1.25
+    flops = sum(v for k, v in syn["cells"].items() if "__df" in k)
+    assert est["flops"] == pytest.approx(flops, rel=0.05)
+    assert est["storage_flops"] == 60 and est["total"] == pytest.approx(est["std_area"] / area.UTIL)
+
+
+def test_comparator_estimate_meets_its_noise_target():
+    """The comparator's caps from kT/C: two sampled caps, the signal doubled by the two
+    phases, half the noise power: recomputed here; the MIM side from the kit's C(W, L)."""
+    import math
+    c = area.comparator(0.0178, 4, 2e-6)
+    kt = 1.380649e-23 * (85 + 273.15)
+    v_lsb = 0.3 / 16
+    noise = math.sqrt(2 * kt / (c["c_ff"] * 1e-15)) / (2 * v_lsb)     # LSB, one decision
+    assert noise == pytest.approx(0.0178 / math.sqrt(2), rel=1e-6)
+    assert 2.0 * (c["cap_side"] + 0.15) ** 2 == pytest.approx(c["c_ff"], rel=1e-6)
+    assert 30 < c["c_ff"] < 60 and c["total"] < 1000
+    # 10 bits: a cell is 64 LSB, one LSB a quarter of the voltage: 16x the capacitance
+    assert area.comparator(0.0178, 6, 2e-6)["c_ff"] == pytest.approx(16 * c["c_ff"], rel=1e-6)
+
+
+def test_lever_table_reaches_the_dense_tile(spec):
+    """Each kept lever saves area, the dense tile is the last kept row, and the drawn row
+    is the budget's matrix plus trim."""
+    from dacmodel import budget, sizing
+    from dacmodel import calmodel as cm
+    _need("libs.tech/combined/sky130.lib.spice")
+    phys = cm.Physics(str(kit.pdk_dir()))
+    d = budget.design(spec, phys)
+    lad = sizing.ladder_for(sizing.config(spec), cm.tap_voltages(phys, d))
+    rows = area.lever_table(d.unary, d.binary, budget._extra_arrays(d), bits=d.bits, ref_units=d.binary_diode,
+                            ladder_lens=lad, taps=d.taps)
+    assert [r["lever"] for r in rows] == [x[0] for x in area.LEVERS]
+    assert rows[0]["total"] == pytest.approx(budget.trimmed_area(d, lad=lad)["total"])
+    kept = [r for r in rows if r["kept"]]
+    assert all(r["saved"] > 0 for r in kept[1:]) and all(r["saved"] <= 0 for r in rows if not r["kept"])
+    assert area.dense(rows)["total"] == kept[-1]["total"] < 0.8 * rows[0]["total"]
+
+
+def test_dense_tile_rules():
+    """The dense tile's p-well: the device's diffusion plus the n-diffusion to n-well rule on
+    its ends, one p-tap strip; the strip and the ring differ by the ring's other three sides."""
+    dev = area._device(0.8, 0.8, 16, 2)
+    assert dev["fingers"] == 8 and dev["xd"] == pytest.approx(8 * 0.8 + 9 * area.SD)
+    strip, ring = area._tile(dev, body_tap="strip"), area._tile(dev, body_tap="ring")
+    assert strip["w"] == pytest.approx(dev["xd"] + 2 * area.NDIFF_NW)
+    assert ring["w"] - strip["w"] == pytest.approx(2 * (area.DIFF_SP + area.TAPW + area.PTAP_NW - area.NDIFF_NW))
+    with pytest.raises(ValueError, match="body_tap"):
+        area._tile(dev, body_tap="nokit_tap")

@@ -24,6 +24,7 @@ def test_mc_ran_the_spec_conditions(spec, sch):
     assert list(sch["mc"]) == spec.grid("mc")
     for (corner, temp), m in sch["mc"].items():
         assert m["ran"]["lib"] == spec.lib(corner, mc=True) and m["ran"]["temps"] == [temp]
+        # the seed as ngspice reported it drew with (its log), not the deck's text
         assert m["ran"]["seed"] == spec.mc["seed"] and m["ran"]["num_threads"] == 1
         assert m["cells"].shape == (spec.cells() * spec.mc["count"], 3) and m["cells"].shape[0] >= 60
         # mismatch is really on: every cell differs from every other (how much is the
@@ -35,7 +36,8 @@ def test_mc_ran_the_spec_conditions(spec, sch):
 
 
 @pytest.mark.parametrize("rid", ["cell_trim_ratio", "cell_trim_reach", "cell_nominal_err", "cell_leak",
-                                 "cell_steer_off", "model_trim_err", "model_sigma_ratio", "model_leak_ratio"])
+                                 "cell_steer_off", "model_trim_err", "model_sigma_ratio", "model_leak_ratio",
+                                 "cell_mc_seed"])
 def test_schematic_rows_met(spec, sch, rid):
     v = {x["id"]: x for x in gates.judge(spec, sch["figs"])}[rid]
     assert v["status"] == "met", v
@@ -64,7 +66,8 @@ def test_model_is_characterised_apart_from_the_deck_under_test(spec, sch):
     """The model's parameters come from the committed one-unit tables (make char, decks of
     their own) and the kit card, never from the deck under test; kit-facts: gm/Id ~13/V
     for a unit at 2 uA, 27 C."""
-    from flow import calmodel as cm, kit
+    from flow import kit
+    from dacmodel import calmodel as cm
     dc_deck = (sch["netlist"].parent.parent / "dc" / "tt_27C" / "dc.cir").read_text()
     assert "[gm]" not in dc_deck and "char" not in dc_deck
     u = spec.design["unit"]

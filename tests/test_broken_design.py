@@ -10,7 +10,7 @@ from conftest import load_cases, need_kit, run_dir, spec_with
 @pytest.mark.parametrize("case", load_cases("broken_design.yaml"), ids=lambda c: c["name"])
 def test_broken_design_fails_rows_not_the_job(case):
     need_kit("ngspice", "magic", "netgen", "klayout")
-    from flow import signoff as job
+    from signoff import job
     spec = spec_with(case.get("spec"), f"broken_{case['name']}")
     out = run_dir(f"broken_{case['name']}")
     res = job.run(out, jobs=2, spec_path=spec.path, conditions=case["conditions"],

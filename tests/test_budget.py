@@ -2,11 +2,13 @@
 every model row met, the report complete and stamped, and bad input a one-line error that
 keeps what was written. Uses the main job's run (the spec's die count)."""
 import json
+import re
 
 import pytest
 
-from conftest import bad_spec_keeps_output, spec_with
-from flow import budget, spec as speclib
+from conftest import bad_spec_keeps_output, block, spec_with
+from flow import spec as speclib
+from dacmodel import budget
 
 SECTIONS = ["## Figures against the spec", "## Verdict on the premise", "## Chosen sizes",
             "## How the window is realised", "## Linearity, yield and window per corner and temperature",
@@ -19,8 +21,9 @@ SECTIONS = ["## Figures against the spec", "## Verdict on the premise", "## Chos
 
 @pytest.fixture(scope="module")
 def job(signoff):
-    assert signoff["model"] is not None and "error" not in signoff["model"], signoff["model"]
-    return signoff["model"]
+    m1 = block(signoff, "m1_budget")
+    assert m1.error is None, m1.error
+    return m1.details
 
 
 def test_main_job_carries_the_model_rows(signoff, spec):
@@ -62,7 +65,8 @@ def test_the_chosen_design_beats_its_neighbours_on_area_not_on_yield(job, spec):
     """The choice is the least area that meets the yield: the next smaller unary size in
     the search grid misses it (with this die count, at its best window)."""
     from dataclasses import replace
-    from flow import calmodel as cm, kit
+    from flow import kit
+    from dacmodel import calmodel as cm
     phys = cm.Physics(str(kit.pdk_dir()))
     d = job["design"]
     grid = sorted(spec.raw["dac"]["search_grid"]["unary"])
@@ -81,7 +85,56 @@ def test_area_and_premise_are_stated(job):
     assert a["trimmed_shared"]["total"] < a["trimmed_own"]["total"]
     word = "The premise holds at 8 bits." if a["ratio"] < 1 else "**The premise fails at 8 bits**"
     assert word in text
-    assert "10-bit" in text and f"ratio **{job['ten_bit']['area']['ratio']:.2f}**" in text
+    assert f"ratio **{job['ten_bit']['area']['ratio']:.2f}**" in text
+    for key, label in budget.RATIO_ROWS:   # the four ratios at 8 and 10 bits
+        line = next(l for l in text.splitlines() if l.startswith(f"| {label} |"))
+        assert f"**{a['ratios'][key]:.2f}** | **{job['ten_bit']['area']['ratios'][key]:.2f}**" in line, line
+    assert "Lever table" in text and "| binary and references |" in text
+
+
+# The README's verdict (the paragraph from "**M1 verdict") quotes the four ratios in a table.
+README_RATIOS = (("matrix + trim", "matrix_trim"), ("+ code storage", "with_storage"),
+                 ("whole calibrated subsystem", "subsystem"), ("dense trimmed tile", "dense"))
+
+
+def readme_ratios(text: str) -> dict:
+    """{key: (8-bit, 10-bit) as written} from the README's verdict table; a missing row or
+    paragraph is a one-line AssertionError."""
+    assert "**M1 verdict" in text, "README: no '**M1 verdict' paragraph"
+    para = text[text.index("**M1 verdict"):]
+    para = para[:para.index("\n## ")] if "\n## " in para else para
+    out = {}
+    for label, key in README_RATIOS:
+        m = re.search(rf"^\| {re.escape(label)}[^|]*\| \*{{0,2}}([\d.]+)\*{{0,2}} \| \*{{0,2}}([\d.]+)\*{{0,2}} \|",
+                      para, re.M)
+        assert m, f"README verdict: no row '{label}'"
+        out[key] = (m.group(1), m.group(2))
+    out["fails_at_8"] = "fails at 8 bits" in para
+    return out
+
+
+@pytest.fixture(scope="module")
+def area_verdict(spec):
+    from conftest import need_kit
+    need_kit()
+    return budget.area_verdict(spec)
+
+
+def test_readme_quotes_what_the_budget_computes(area_verdict):
+    """README.md's verdict quotes the four area ratios at 8 and 10 bits as budget.area_verdict
+    computes them (2 decimals), and says the premise fails at 8 bits exactly when row 6's
+    ratio is 1 or more; one ratio 0.01 off is caught."""
+    from conftest import ROOT
+    text = (ROOT / "README.md").read_text()
+    got = readme_ratios(text)
+    want = {k: (f"{area_verdict['area']['ratios'][k]:.2f}", f"{area_verdict['ten_bit']['area']['ratios'][k]:.2f}")
+            for _, k in README_RATIOS}
+    assert {k: got[k] for k in want} == want
+    assert got["fails_at_8"] == (area_verdict["area"]["ratio"] >= 1.0)
+    line = next(l for l in text.splitlines() if l.startswith("| whole calibrated subsystem"))
+    v = want["subsystem"][0]
+    doctored = readme_ratios(text.replace(line, line.replace(f" {v} ", f" {float(v) + 0.01:.2f} ", 1)))
+    assert doctored["subsystem"] != want["subsystem"]
 
 
 def test_bad_spec_is_one_line_and_keeps_results(tmp_path, capsys):
@@ -136,14 +189,15 @@ def test_main_job_turns_a_model_that_cannot_run_into_failing_rows(tmp_path):
     """A unit size the characterisation has no row for: the main job's M1 step fails every
     model row with a one-line reason instead of ending in a traceback."""
     from conftest import need_kit
-    from flow import signoff as job
-    from flow import gates, report
+    from blocks.m1_budget import block as m1_block
+    from flow import gates, kit, report
+    from flow.blockapi import Context
     need_kit()
     sp = spec_with({"dac": {"unary": [0.9, 0.9]}, "design": {"unit": {"w": 0.9, "l": 0.9}}},
                    "model_uncharacterised")
-    m1 = job.m1_model(sp, tmp_path, report.Steps())
-    assert "make char" in m1["error"] and "\n" not in m1["error"]
-    verdicts = {v["id"]: v for v in gates.judge(sp, m1["figures"])}
+    m1 = m1_block.run(Context(spec=sp, out=tmp_path, jobs=1, steps=report.Steps(), kit_dir=str(kit.pdk_dir())))
+    assert "make char" in m1.error and "\n" not in m1.error
+    verdicts = {v["id"]: v for v in gates.judge(sp, m1.figures)}
     for r in sp.rows.values():
         if r.bench == "model":
             assert verdicts[r.id]["status"] == "miss" and "W=0.9" in verdicts[r.id]["reason"], r.id

@@ -1,4 +1,4 @@
-"""The DAC calibration model (flow/calmodel.py) on its own, and anchored to the spine:
+"""The DAC calibration model (dacmodel/calmodel.py) on its own, and anchored to the spine:
 transfer and INL/DNL sense, the SAR and the walk, tap spacing, centring, seeds, drift,
 and the model at the spine's W = L = 1 against the spine's own measured trim curves and
 Monte Carlo sigma."""
@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import need_kit
-from flow import budget, calmodel as cm, kit
+from flow import kit
+from dacmodel import budget, calmodel as cm
 
 
 @pytest.fixture(scope="module")

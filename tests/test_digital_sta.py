@@ -355,3 +355,77 @@ def test_liberty_functions():
         pintime.sensitise(f, "A1", ["A2", "B1"], "r", "r")          # a21oi never passes it up
     with pytest.raises(BenchError):
         ev("(A&B", {"A": 1, "B": 1})
+
+
+# ---- the SDC the job wrote, read back by the job itself (row dig_sdc) ------------------------
+def _checks_cases(kind):
+    import yaml
+    from conftest import CASES
+    return yaml.safe_load((CASES / "signoff_checks.yaml").read_text())[kind]
+
+
+def _dig_verdict(spec, figs, row):
+    return {v["id"]: v for v in gates.judge(spec, {row: figs[row]})}[row]
+
+
+def test_job_reads_back_its_sdc(spec, job):
+    """dig_sdc 0 on the SDC as written, and this module's own parser agrees; the pin timing
+    read the same SDC file as STA; the decoder row met with every code printed."""
+    F, det = job["F"], job["det"]
+    for row in ("dig_sdc", "dig_decoder"):
+        assert F.figs[row]["values"] == {"tt 27C": 0.0}, F.figs[row]
+        assert _dig_verdict(spec, F.figs, row)["status"] == "met"
+    (chk,) = det["sdc_check"]
+    assert chk["path"] == det["sdc"] == det["pins"]["sdc"] and chk["entries"] == {}
+    assert sdc_problems(Path(chk["path"]).read_text(), spec, job["netlist"].read_text()) == []
+    assert det["decoder"]["complete"] and det["decoder"]["codes"] == [] and not det["decoder"]["errors"]
+
+
+def _planted_sdc(text, case):
+    """The SDC with the case's one entry changed (tests/cases/signoff_checks.yaml `sdc`)."""
+    lines = text.splitlines()
+    if "append" in case:
+        return text + case["append"] + "\n"
+    hit = [i for i, l in enumerate(lines) if l.startswith(case["line"] + " ")]
+    assert len(hit) == 1, case
+    i = hit[0]
+    if case.get("delete"):
+        del lines[i]
+    elif "drop_port" in case:
+        port = re.escape(case["drop_port"])
+        new = re.sub(rf"(?<=[{{ ]){port}(?=[ }}])\s?", "", lines[i], count=1)
+        assert new != lines[i], case
+        lines[i] = new
+    else:
+        n = len(case["line"])
+        m = re.search(r"(?<![\w\[.-])(\d+(?:\.\d+)?(?:e-?\d+)?)(?![\w\]])", lines[i][n:])
+        a, b = m.start(1) + n, m.end(1) + n
+        lines[i] = lines[i][:a] + f"{float(lines[i][a:b]) * case['scale']:.9g}" + lines[i][b:]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("case", _checks_cases("sdc"), ids=lambda c: c["name"])
+def test_one_sdc_entry_off_fails_dig_sdc(spec, job, case):
+    """One entry of the SDC the job wrote changed: that entry alone differs (the rest match),
+    dig_sdc as synth.run fills it fails, and this module's parser flags it too."""
+    text = Path(job["det"]["sdc"]).read_text()
+    bad = run_dir(f"dig_sdc_{case['name']}") / "planted.sdc"
+    bad.write_text(_planted_sdc(text, case))
+    assert bad.read_text() != text
+    chk = timing.sdc_check(spec, bad, job["netlist"].read_text())
+    assert chk["differing"] == 1 and list(chk["entries"])[0].startswith(case["entry"]), chk["entries"]
+    F = Figures(spec)
+    synth._counted(F, "dig_sdc", chk["differing"], str(chk["entries"]))
+    assert _dig_verdict(spec, F.figs, "dig_sdc")["status"] == "miss"
+    if "append" not in case:         # this module's check knows the spec's commands only
+        assert sdc_problems(bad.read_text(), spec, job["netlist"].read_text())
+
+
+def test_sdc_that_is_no_command_list_is_one_line(spec, job):
+    d = run_dir("dig_sdc_garbage")
+    (d / "x.sdc").write_text("create_clock -period {1000 [get_ports clk]\n")
+    with pytest.raises(BenchError) as e:
+        timing.sdc_check(spec, d / "x.sdc", job["netlist"].read_text())
+    assert "\n" not in str(e.value) and "line 1" in str(e.value)
+    with pytest.raises(BenchError, match="wrote no SDC"):
+        timing.sdc_check(spec, d / "none.sdc", job["netlist"].read_text())

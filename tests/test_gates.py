@@ -58,36 +58,9 @@ def test_unmeasured_rows_are_reported():
     assert all(x["status"] == "unmeasured" for x in v.values())
 
 
-def test_unmet_list_rules():
-    verdicts = gates.judge(SPEC, {"inl": {"values": {"tt 27C": 0.4}}})
-    unmet = gates.load_unmet()
-    probs = gates.unmet_problems(SPEC, verdicts, unmet)
-    assert any("'inl' is measured met" in p for p in probs)
-    probs = gates.unmet_problems(SPEC, gates.judge(SPEC, {}), {k: v for k, v in unmet.items() if k != "dnl"})
-    assert any("'dnl' is not met" in p for p in probs)
-    probs = gates.unmet_problems(SPEC, gates.judge(SPEC, {}), {**unmet, "bogus": "x"})
-    assert any("'bogus'" in p for p in probs)
-    text = gates.format_unmet(SPEC, unmet)
-    assert all(f"- {rid} [" in text for rid in unmet)
-
-
 def test_uncomputable_figure_fails_with_its_reason():
     figs = {"cell_leak": {"values": {"tt 85C": float("nan"), "ss 85C": 1e-10},
                           "reasons": {"tt 85C": "dc bench: the bench wrote no trim.txt"}}}
     v = {x["id"]: x for x in gates.judge(SPEC, figs)}["cell_leak"]
     assert v["status"] == "miss" and v["where"] == "tt 85C"
     assert v["reason"] == "tt 85C: dc bench: the bench wrote no trim.txt"
-
-
-def test_unmet_list_cites_what_exists():
-    """Every file (and test function) the unmet list names exists."""
-    import re
-    from pathlib import Path
-    text = gates.UNMET.read_text()
-    root = Path(gates.UNMET).parent.parent
-    cited = re.findall(r"\b((?:tests|flow|blocks|spec)/[\w/.-]+\.\w+)(?:::(\w+))?", text)
-    assert cited, "the unmet list cites no file"
-    for path, func in cited:
-        assert (root / path).is_file(), f"unmet list cites {path}, which does not exist"
-        if func:
-            assert re.search(rf"^def {func}\(", (root / path).read_text(), re.M), f"{path}::{func} not found"

@@ -5,7 +5,9 @@ import math
 
 import pytest
 
-from flow import kit, model
+from conftest import block
+from flow import kit
+from dacmodel import model
 
 # row: (min, max, corners, temps), typed here so the spec cannot drift unseen
 SPINE = {
@@ -17,6 +19,7 @@ SPINE = {
     "model_trim_err": (None, 0.2, ("tt", "ss", "ff"), (-40, 27, 85)),
     "model_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "model_sigma_ratio": (0.73, 1.29, ("tt", "ss", "ff"), (27,)),
+    "cell_mc_seed": (None, 0, ("tt", "ss", "ff"), (27,)),          # every Monte Carlo deck's seed
     "post_layout_err": (None, 0.54, ("tt", "ss", "ff"), (-40, 27, 85)),
     "post_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "drc_magic": (None, 0, ("tt",), (27,)),
@@ -112,17 +115,17 @@ def test_post_leak_band_is_the_model_band(spec):
 
 # ---- relations to the measured smallest trim step (main job) ---------------------------
 def test_smallest_step_is_measured(signoff):
-    step = signoff["det"]["step_min"]
+    step = block(signoff, "unary_cell").details["det"]["step_min"]
     assert step is not None and 0.005 < step < 0.2, step
 
 
 def test_lvs_tolerance_is_under_a_tenth_of_a_step(signoff, spec):
     """A W/L difference inside the tolerance moves a cell by at most ~1:1 of it."""
-    assert spec.lvs_tolerance() <= signoff["det"]["step_min"] / 10
+    assert spec.lvs_tolerance() <= block(signoff, "unary_cell").details["det"]["step_min"] / 10
 
 
 def test_post_layout_limit_is_half_a_step(signoff, spec):
-    half_pct = signoff["det"]["step_min"] / 2 * 100
+    half_pct = block(signoff, "unary_cell").details["det"]["step_min"] / 2 * 100
     assert 0.95 * half_pct <= spec.rows["post_layout_err"].max <= half_pct, half_pct
 
 
@@ -132,7 +135,7 @@ def test_report_prints_the_step_and_tolerance(signoff, spec):
     assert f"W/L tolerance {spec.lvs_tolerance():g} relative" in text
 
 
-# ---- M1 budget rows (flow/budget.py, make model) ------------------------------------------
+# ---- M1 budget rows (dacmodel/budget.py, make model) ------------------------------------------
 MODEL = {
     "m1_yield": (0.99, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "m1_window_yield": (0.99, None, ("tt", "ss", "ff"), (-40, 27, 85)),
@@ -180,7 +183,7 @@ def test_m1_leak_limit_is_a_tenth_tap_across_the_ladder(spec):
     except kit.KitMissing as e:
         pytest.skip(str(e))
     import numpy as np
-    from flow import area, budget, calmodel
+    from dacmodel import area, budget, calmodel
     phys = calmodel.Physics(kd)
     d = budget.design(spec, phys)
     step = float(np.min(np.diff(calmodel.tap_voltages(phys, d))))
@@ -194,6 +197,7 @@ BLOCK = {
     "model_tap_err": (None, 0.1, ("tt", "ss", "ff"), (-40, 27, 85)),
     "ladder_mc_ratio": (0.62, 1.41, ("tt",), (27,)),
     "tap_mc_budget": (None, 1.0, ("tt",), (27,)),
+    "ladder_mc_seed": (None, 0, ("tt",), (27,)),
     "mux_ron_ratio": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mux_fwd": (None, 0.001, ("tt", "ss", "ff"), (85,)),
     "trim_step_min": (0.5, None, ("tt", "ss", "ff"), (-40, 27, 85)),
@@ -207,6 +211,8 @@ BLOCK = {
     "dig_gate_equiv": (None, 0, ("tt",), (27,)),
     "dig_cosim_codes": (None, 0, ("tt",), (27,)),      # the co-simulation's (blocks/digital/cosim.py)
     "dig_timing_ratio": (0.67, 1.5, ("tt",), (27,)),
+    "dig_sdc": (None, 0, ("tt",), (27,)),
+    "dig_decoder": (None, 0, ("tt",), (27,)),
 }
 
 
@@ -218,7 +224,7 @@ def test_tap_sys_err_is_the_ladder_allowance(spec):
     """A systematic tap error may take the budget's whole 1-sigma ladder allowance: one
     segment's sigma at dac.ladder's W x L (the kit's term), in %, to 0.01."""
     try:
-        from flow import budget
+        from dacmodel import budget
         sigma = budget.ladder_sigma(spec.raw["dac"])
     except kit.KitMissing as e:
         pytest.skip(str(e))
@@ -260,7 +266,7 @@ def test_trim_path_limits_are_their_reasons(spec):
 def test_mux_fwd_limit_is_under_a_tap(spec):
     """A window shifted below VSS by one tap must fail: 1 mV is under the smallest spacing."""
     try:
-        from flow import budget
+        from dacmodel import budget
         taps = budget.window(spec)["taps"]
     except kit.KitMissing as e:
         pytest.skip(str(e))
@@ -281,3 +287,14 @@ def test_digital_limits_are_their_reasons(spec):
     r = spec.rows["dig_timing_ratio"]
     assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5
     assert r.max < 2.0 and r.min > 0.5
+
+
+def test_check_rows_are_zero_counts(spec):
+    """The sign-off's own checks (seeds read back, the SDC read back, the decoder against its
+    reference) count what differs: a single one fails. The seed rows run where their Monte
+    Carlo runs: the row's MC grid (spine) and the ladder's one deck at tt 27 C."""
+    for rid in ("cell_mc_seed", "ladder_mc_seed", "dig_sdc", "dig_decoder", "dig_gate_equiv"):
+        r = spec.rows[rid]
+        assert (r.min, r.max, r.unit) == (None, 0, "count"), rid
+    assert spec.conditions(("cell_mc_seed",)) == spec.grid("mc")
+    assert spec.rows["cell_mc_seed"].mc and spec.rows["ladder_mc_seed"].mc

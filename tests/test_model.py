@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from conftest import need_kit
-from flow import kit, model
+from flow import kit
+from dacmodel import model
 
 
 @pytest.fixture(scope="module")

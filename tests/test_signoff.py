@@ -1,11 +1,10 @@
-"""The main job: every spine row met, the report complete and stamped, the unmet
-list consistent with what was measured."""
+"""The main job: every spine row met, the report complete and stamped. (The unmet list
+against its verdicts: tests/test_inventory.py::test_unmet_list_matches_the_main_job.)"""
 import json
 
 import pytest
 
-from conftest import bad_spec_keeps_output
-from flow import gates
+from conftest import bad_spec_keeps_output, block
 
 SECTIONS = ["## Figures against the spec", "## Window as realised", "## Trim curves at the taps",
             "## Trim sweep point by point against the model", "## Leakage at the window's forward end",
@@ -41,24 +40,19 @@ def test_report_lists_every_figure(signoff, spec):
 
 
 def test_post_layout_ran_the_spec_conditions(signoff, spec):
-    assert list(signoff["post"]) == spec.grid("post_layout")
-    for (corner, temp), r in signoff["post"].items():
+    assert list(block(signoff, "unary_cell").details["post"]) == spec.grid("post_layout")
+    for (corner, temp), r in block(signoff, "unary_cell").details["post"].items():
         assert r["ran"]["lib"] == spec.lib(corner) and r["ran"]["temps"] == [temp]
-
-
-def test_unmet_list_matches_measurements(signoff, spec):
-    problems = gates.unmet_problems(spec, signoff["verdicts"], gates.load_unmet())
-    assert not problems, problems
 
 
 def test_bad_spec_is_one_line_and_keeps_results(tmp_path, capsys):
     """A malformed spec stops the job with one line on stderr; earlier output stays."""
-    from flow import signoff as job
+    from signoff import job
     bad_spec_keeps_output(job.main, [], tmp_path, capsys)
 
 
 def test_missing_tool_is_one_line(monkeypatch, tmp_path, capsys):
-    from flow import signoff as job
+    from signoff import job
     monkeypatch.setenv("PATH", str(tmp_path))          # no ngspice, magic, ... on PATH
     assert job.main(["--out", str(tmp_path / "out")]) == 2
     err = capsys.readouterr().err.strip()
@@ -69,8 +63,8 @@ def test_tile_from_the_gds_against_the_area_model(signoff, spec):
     """The row as drawn (its GDS, read by the ring check) against the area model the M1
     budget used: cell pitch within 1 %, outline and area per cell within 3 % (the GDS
     outline carries the implants, 0.125 um beyond the outer taps); the issue asks 10 %."""
-    from flow import area
-    ring = signoff["layout"]["ring"]
+    from dacmodel import area
+    ring = block(signoff, "unary_cell").details["layout"]["ring"]
     u, n = spec.design["unit"], spec.cells()
     m = area.row_tile(u["w"], u["l"], n, u["count"], u["rows"])
     xs = sorted(w["bbox"][0] for w in ring["wells"])
@@ -82,3 +76,27 @@ def test_tile_from_the_gds_against_the_area_model(signoff, spec):
     assert (x2 - x1) * (y2 - y1) / n == pytest.approx(m["total"] / n, rel=0.03)
     text = signoff["report"].read_text()
     assert "| cell pitch, um |" in text and "| area per cell, um2 |" in text
+
+
+def _first_cells(text: str) -> set:
+    return {l.split("|")[1].strip() for l in text.splitlines() if l.startswith("| ") and not l.startswith("|---")}
+
+
+def test_report_and_datasheet_keep_every_row_they_printed(signoff):
+    """Every table row the report and the datasheet printed before the block interface
+    (tests/cases/report_rows.yaml, taken from the main job at the commit it names) is still
+    printed: the walk through one interface lost nothing."""
+    import yaml
+    from conftest import CASES
+    before = yaml.safe_load((CASES / "report_rows.yaml").read_text())
+    out = signoff["report"].parent
+    for name, path in (("report", out / "report.md"), ("datasheet", out / "datasheet.md")):
+        lost = [x for x in before[name] if x not in _first_cells(path.read_text())]
+        assert not lost, (name, lost)
+
+
+def test_a_lost_row_is_caught():
+    """The comparison above fails when one row is gone."""
+    text = "| row | v |\n|---|---|\n| inl | 1 |\n| dnl | 2 |\n"
+    assert {"inl", "dnl"} <= _first_cells(text)
+    assert "dnl" not in _first_cells(text.replace("| dnl | 2 |\n", ""))

@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from conftest import need_kit, run_dir, spec_with
-from flow import area, budget, netlist
+from flow import netlist
+from dacmodel import area, budget
 from flow.figures import Figures, cond_key
 from blocks.trim import parts
+from blocks.trim import netlist as trim_netlist
 
 ROWS = parts.ROWS_TAPS + parts.ROWS_MC + parts.ROWS_MUX
 
@@ -18,7 +20,7 @@ def trim(spec):
     need_kit("ngspice")
     d = run_dir("trim_parts")
     win = budget.window(spec)
-    return {"dir": d, "win": win, "net": netlist.write_trim(spec, win, d / "trim.spice")}
+    return {"dir": d, "win": win, "net": trim_netlist.write_trim(spec, win, d / "trim.spice")}
 
 
 @pytest.fixture(scope="module")
@@ -160,7 +162,7 @@ def test_narrow_segments_fail_the_budget(spec, trim, benches):
                                   0.35), 3)
     narrow = spec_with({"dac": {"ladder": {"w": 0.35, "l_seg": l_seg}}}, "trim_parts_narrow")
     d = trim["dir"] / "narrow"
-    net = netlist.write_trim(narrow, trim["win"], d / "trim.spice")
+    net = trim_netlist.write_trim(narrow, trim["win"], d / "trim.spice")
     assert "res_xhigh_po_0p35 L=0.3" in net.read_text()
     mc = parts.run_ladder_mc(spec, net, d)
     F, det = _fig(spec, benches, trim, mc=mc)

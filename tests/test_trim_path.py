@@ -4,8 +4,9 @@ row's cells, and the p-well's settling. The rows at every condition come from th
 import numpy as np
 import pytest
 
-from conftest import need_kit, run_dir
+from conftest import block, need_kit, run_dir
 from blocks.trim import bench
+from blocks.trim import netlist as trim_netlist
 from flow import figures, gates, kit, netlist
 
 ROWS = ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak",
@@ -23,7 +24,7 @@ def test_trim_rows_met_at_every_condition(signoff, spec, rid):
 def test_every_code_reaches_its_cell(signoff, spec):
     """Codes 0..15 put each p-well on its tap (the mux's drop is pA x kohm), the current
     rises code by code, and the reference code is 16 I_LSB within the replica's error."""
-    path = signoff["trim"]["path"]
+    path = block(signoff, "trim").details["path"]
     win = bench.cell_bench.window(spec)
     for (corner, temp), r in path.items():
         for k in range(spec.cells()):
@@ -37,7 +38,7 @@ def nets(spec):
     need_kit("ngspice")
     d = run_dir("trim_path_nets")
     win = bench.cell_bench.window(spec)
-    return {"row": netlist.write_row(spec, d / "row.spice"), "trim": netlist.write_trim(spec, win, d / "trim.spice")}
+    return {"row": netlist.write_row(spec, d / "row.spice"), "trim": trim_netlist.write_trim(spec, win, d / "trim.spice")}
 
 
 def _short(spec, nets, name, **fault):
@@ -85,7 +86,7 @@ def test_fault_knobs_reject_bad_values(spec, nets):
 def test_settle_model_catches_a_factor_of_two(spec, signoff):
     """The settling row's band fails a model off by 2 either way; the model's time grows
     with the p-well's capacitance (more extracted C settles slower)."""
-    st = signoff["trim"]["details"]["settle"]
+    st = block(signoff, "trim").details["details"]["settle"]
     m = st["model"]
     ratio = st["t_settle"] / m["t_settle"]
     assert ratio == pytest.approx(signoff["figs"]["model_settle_ratio"]["values"]["ss -40C"])

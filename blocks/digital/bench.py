@@ -1,5 +1,5 @@
 """The digital block against the calibration model: a fixed-seed die of the M1 model
-(flow/calmodel.py) gives every cell's current at every code, the reference R, the
+(dacmodel/calmodel.py) gives every cell's current at every code, the reference R, the
 comparator's offset and its noise per decision; the model's own SAR gives the 15 codes the
 FSM must store. The RTL testbench (tests/tb_dactrim_digital.v) and the ngspice co-simulation
 read the same case as integers (1e-6 LSB)."""
@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from flow import budget, calmodel as cm, kit
+from flow import kit
+from dacmodel import budget, calmodel as cm
 
 SCALE = 1e6          # fixed point: currents in 1e-6 LSB (16 LSB = 1.6e7 < 2^31)
 

@@ -459,21 +459,45 @@ def sta_values_from(res: dict) -> dict:
     return {"ckq_r": s["ckq_r_max"], "ckq_f": s["ckq_f_max"], "setup_r": s["setup_r"], "setup_f": s["setup_f"]}
 
 
+def pick_data(spec, edges: dict) -> str:
+    """The data input whose setup differs most between its edges (so that a swapped edge
+    moves the ratio furthest). Every input's setup must lie in (0, period): with an ideal
+    clock it is a path delay plus the flop's setup, and one outside says the SDC's clock or
+    input delay is not the spec's (setup_by_edge reads them from the spec). BenchError then:
+    never a quiet fall back to another input."""
+    if not edges:
+        raise BenchError("no data input has a setup path to a flop")
+    per = synth.period_ns(spec)
+    bad = {p: e for p, e in edges.items() if not all(0.0 < x < per for x in e.values())}
+    if bad:
+        p = sorted(bad)[0]
+        raise BenchError(f"{len(bad)} data inputs' STA setup times lie outside (0, {per:g}) ns ({p}: rise "
+                         f"{bad[p]['r']:.4g}, fall {bad[p]['f']:.4g}): the SDC's clock or input delay is not the spec's")
+    return max(sorted(edges), key=lambda p: abs(math.log(edges[p]["f"] / edges[p]["r"])))
+
+
 def run(spec, netlist: Path, out: Path, jobs: int = 2, output: str = OUTPUT, data: str = DATA,
-        corner: str = "tt", sources=("extracted", "schematic")) -> dict:
+        corner: str = "tt", sources=("extracted", "schematic"), sdc: Path | None = None) -> dict:
     """STA and ngspice on the pins' paths at `corner`, ngspice on the cell netlists of each
-    source; the row's figure is the first source's. {'table', 'worst', 'worst_quantity',
-    'sta' (every STA value, min and hold too), 'spice' {source: values}, 'tables' {source:
-    rows}, 'paths' (pins on each path)}."""
+    source; the row's figure is the first source's. sdc: the SDC the job's STA read (None:
+    one written here). {'table', 'worst', 'worst_quantity', 'sta' (every STA value, min and
+    hold too), 'spice' {source: values}, 'tables' {source: rows}, 'paths' (pins on each
+    path), 'sdc'}. A data input that is not the intended one, or cannot be found, is a
+    BenchError (one line), never a quiet substitute."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    sdc = timing.write_sdc(spec, netlist, out / "pins.sdc")
+    sdc = Path(sdc) if sdc is not None else timing.write_sdc(spec, netlist, out / "pins.sdc")
+    ins, outs = timing.ports(Path(netlist).read_text())
+    if output not in outs:
+        raise BenchError(f"pin timing: the netlist has no output {output!r}")
+    edges = timing.setup_by_edge(spec, netlist, sdc, out / "sta", corner)
     if data is None:
-        edges = timing.setup_by_edge(spec, netlist, sdc, out / "sta", corner)
-        if not edges:
-            raise BenchError("no data input has a setup path to a flop")
-        data = max(sorted(edges), key=lambda p: abs(math.log(edges[p]["f"] / edges[p]["r"]))
-                   if min(edges[p].values()) > 0 else -1.0)
+        data = pick_data(spec, edges)
+    elif data not in edges:
+        raise BenchError(f"pin timing: the data input {data!r} has no setup path to a flop at both edges"
+                         + ("" if data in ins else " (no such input)"))
+    else:
+        pick_data(spec, {data: edges[data]})        # the same range check on the one asked for
     paths = timing.pin_paths(spec, netlist, sdc, out / "sta", output, data, corner)
     sta = sta_values(paths)
     spice, tables = {}, {}
@@ -487,7 +511,7 @@ def run(spec, netlist: Path, out: Path, jobs: int = 2, output: str = OUTPUT, dat
             tables[src] = {"error": str(e)}
     tab = tables[sources[0]]
     return {"table": tab["rows"], "worst": tab["worst"], "worst_quantity": tab["worst_quantity"],
-            "source": sources[0], "tables": tables, "sta": {k: v["value"] for k, v in paths.items()},
+            "source": sources[0], "tables": tables, "sta": {k: v["value"] for k, v in paths.items()}, "sdc": str(sdc),
             "spice": spice, "output": output, "data": data, "slew": slew(spec),
             "paths": {k: [p["pin"] + f" ({p['cell']})" for p in v["path"]["points"]]
                       for k, v in paths.items() if k in ("ckq_r_max", "ckq_f_max", "setup_r", "setup_f")}}

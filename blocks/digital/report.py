@@ -20,6 +20,13 @@ def sections(spec, det: dict) -> list[tuple[str, str]]:
                  f"Most used: {top or '-'}.",
                  f"Gate-level netlist with the kit's cell models against the RTL, the same testbench: "
                  f"{eq.get('differing', '-')} differing output lines.", "",
+                 "The decoder on the gate netlist, every din (registered: each code's outputs before and "
+                 "after its clock edge) against a Python reference: "
+                 f"{(sy.get('decoder') or {}).get('summary', '-')}.",
+                 "The SDC the job wrote, read back against digital.clock and digital.sdc: "
+                 + ("; ".join(f"`{c['path']}` {c['differing']} of {c['checked']} entries differ"
+                              + "".join(f", {k}: {v}" for k, v in c["entries"].items())
+                              for c in sy.get("sdc_check") or []) or "-") + ".", "",
                  f"Static timing (OpenSTA; SDC from the spec: `{sy.get('sdc', '-')}`), clock "
                  f"{spec.raw['digital']['clock']['value'] * 1e6:g} us:", "",
                  "| process corner | Liberty | worst setup slack, ns | worst hold slack, ns | design-rule violators |",

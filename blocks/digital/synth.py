@@ -1,7 +1,8 @@
 """Synthesis of dactrim_digital (Yosys to sky130_fd_sc_hd at the spec's tt Liberty corner),
 and run(): the block's gate-level figures for the main job: synthesis, the RTL testbench on
-the gate netlist (gatesim.py), OpenSTA at each process corner (timing.py) and the pins'
-timing against ngspice (pintime.py). A broken design never raises out of run(): a step
+the gate netlist (gatesim.py), the decoder exhaustively against a Python reference
+(decoder.py), OpenSTA at each process corner with the SDC read back against the spec
+(timing.py) and the pins' timing against ngspice (pintime.py). A broken design never raises out of run(): a step
 that fails leaves its rows NaN with a one-line reason."""
 from __future__ import annotations
 
@@ -88,7 +89,7 @@ def synthesise(spec, out: Path, rtl: Path = RTL) -> dict:
 
 
 # ------------------------------------------------------------------------- the main job
-ROWS = ("dig_setup_slack", "dig_hold_slack", "dig_gate_equiv", "dig_timing_ratio")
+ROWS = ("dig_setup_slack", "dig_hold_slack", "dig_gate_equiv", "dig_timing_ratio", "dig_sdc", "dig_decoder")
 
 
 def _fail_all(F: Figures, rows, corners, why):
@@ -98,17 +99,29 @@ def _fail_all(F: Figures, rows, corners, why):
                 F.fail(r, cond_key(c, 27.0), why)
 
 
-def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rtl: Path = RTL) -> dict:
-    """Synthesis, gate-level check, STA per corner, pin timing against ngspice; rows
-    dig_setup_slack, dig_hold_slack (per corner), dig_gate_equiv, dig_timing_ratio (tt) into F.
-    Returns the details for the report: synth (cells by type, count, area), equiv, sta
-    {corner: setup/hold slack with the critical path, violators}, sdc (path), pins (the pin
-    timing table), reasons. KitMissing is raised (the caller skips); nothing else is."""
-    from . import bench, gatesim, pintime, timing
+def _counted(F: Figures, row: str, n: int, why: str | None):
+    """A count figure at tt 27 C, with its reason beside it when it is not 0."""
+    F.take(row, "tt", 27.0, lambda: n)
+    if n and why:
+        F.figs[row]["reasons"][cond_key("tt", 27.0)] = " ".join(why.split())[:300]
+
+
+def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rtl: Path = RTL,
+        sdc_period: float | None = None, sdc_edit=None) -> dict:
+    """Synthesis, gate-level check, the decoder exhaustively, STA per corner, the SDC read
+    back, pin timing against ngspice; rows dig_setup_slack, dig_hold_slack (per corner),
+    dig_gate_equiv, dig_decoder, dig_sdc, dig_timing_ratio (tt) into F. Returns the details
+    for the report: synth (cells by type, count, area), equiv, decoder, sta {corner:
+    setup/hold slack with the critical path, violators}, sdc (path), sdc_check, pins (the
+    pin timing table), reasons. KitMissing is raised (the caller skips); nothing else is.
+    Planted faults only: sdc_period (ns) writes the SDC with another clock period, sdc_edit
+    (text -> text) rewrites the SDC file after it is written; rtl: another RTL."""
+    from . import bench, decoder, gatesim, pintime, timing
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     corners = list(spec.raw["digital"]["liberty"])
-    det = {"synth": None, "equiv": None, "sta": {}, "sdc": None, "pins": None, "reasons": {}}
+    det = {"synth": None, "equiv": None, "decoder": None, "sta": {}, "sdc": None, "sdc_check": None,
+           "pins": None, "reasons": {}}
     for t in ("yosys", "iverilog", "sta", "ngspice", "magic"):      # magic: pintime's cell extraction
         kit.tool(t)
     with steps.step("digital: synthesis"):
@@ -131,9 +144,20 @@ def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rt
         except BenchError as e:
             F.fail("dig_gate_equiv", cond_key("tt", 27.0), f"gate-level check: {e}")
             det["reasons"]["equiv"] = str(e)
+    with steps.step("digital: decoder, every din (gate level)"):
+        try:
+            dec = decoder.run(spec, net, out / "decoder", built=syn["params"])
+            det["decoder"] = dec
+            _counted(F, "dig_decoder", dec["differing"], dec["summary"])
+        except BenchError as e:
+            F.fail("dig_decoder", cond_key("tt", 27.0), f"decoder check: {e}")
+            det["reasons"]["decoder"] = str(e)
+    sdc = None
     with steps.step("digital: static timing"):
         try:
-            sdc = timing.write_sdc(spec, net, out / "sta" / f"{TOP}.sdc")
+            sdc = timing.write_sdc(spec, net, out / "sta" / f"{TOP}.sdc", period=sdc_period)
+            if sdc_edit is not None:
+                sdc.write_text(sdc_edit(sdc.read_text()))
             det["sdc"] = str(sdc)
             res = timing.sta_corners(spec, net, sdc, out / "sta", corners, jobs=jobs)
         except BenchError as e:
@@ -149,10 +173,25 @@ def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rt
                     F.take(row, c, 27.0, lambda k=k, r=r: r[k]["slack"])
     with steps.step("digital: pin timing vs ngspice"):
         try:
-            pins = pintime.run(spec, net, out / "pins", jobs=jobs)
+            pins = pintime.run(spec, net, out / "pins", jobs=jobs, sdc=sdc)
             det["pins"] = pins
             F.take("dig_timing_ratio", "tt", 27.0, lambda: pins["worst"])
         except BenchError as e:
             F.fail("dig_timing_ratio", cond_key("tt", 27.0), f"pin timing: {e}")
             det["reasons"]["pins"] = str(e)
+    # every SDC the job wrote (STA's, and the pins' own when STA wrote none), read back
+    written = list(dict.fromkeys(str(p) for p in (sdc, (det["pins"] or {}).get("sdc")) if p is not None))
+    if not written:
+        F.fail("dig_sdc", cond_key("tt", 27.0), f"the job wrote no SDC (STA: {det['reasons'].get('sta', '?')})")
+    else:
+        try:
+            checks = [timing.sdc_check(spec, p, Path(net).read_text()) for p in written]
+            det["sdc_check"] = checks
+            n = sum(c["differing"] for c in checks)
+            why = "; ".join(f"{Path(c['path']).name}: " + ", ".join(f"{k} ({v})" for k, v in c["entries"].items())
+                            for c in checks if c["differing"])
+            _counted(F, "dig_sdc", n, f"{n} SDC entries differ from the spec: {why}")
+        except BenchError as e:
+            F.fail("dig_sdc", cond_key("tt", 27.0), f"SDC check: {e}")
+            det["reasons"]["sdc"] = str(e)
     return det

@@ -6,6 +6,7 @@ Times in ns, capacitances in pF (the kit's Liberty units)."""
 from __future__ import annotations
 
 import json
+import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -282,3 +283,197 @@ def pin_paths(spec, netlist, sdc, out: Path, output: str, data: str, corner: str
             val = p["lib"] - (p["arrival"] - v["input_delay"])    # library hold - path
         res[k] = {"value": val, "path": p}
     return res
+
+
+# ------------------------------------------------------------------ the SDC read back (row dig_sdc)
+# flags that take a value; every other flag is a switch (set_timing_derate -early 0.95: the
+# derate is the command's positional value, -early a switch)
+_VALUE_FLAGS = {"-name", "-period", "-clock", "-waveform", "-reference_pin"}
+_OBJ = re.compile(r"^\[\s*(get_ports|get_clocks|get_pins|get_nets|current_design)\s*(.*?)\s*\]$", re.S)
+SDC_KEYS = ("clock", "clock_uncertainty", "clock_transition", "input_transition", "input_delay",
+            "output_delay", "load", "derate_early", "derate_late", "max_transition", "max_capacitance")
+
+
+def _tcl_words(line: str, n: int) -> list[str]:
+    """Words of one Tcl command line: a [...] or {...} group (nested, bus bits din[0]
+    inside braces) is one word."""
+    words, cur, depth = [], "", 0
+    for ch in line:
+        if ch in "[{":
+            depth += 1
+        elif ch in "]}":
+            depth -= 1
+            if depth < 0:
+                raise BenchError(f"SDC line {n}: unbalanced {ch!r}")
+        if ch.isspace() and depth == 0:
+            if cur:
+                words.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    if depth:
+        raise BenchError(f"SDC line {n}: unbalanced brackets")
+    return words + ([cur] if cur else [])
+
+
+def read_sdc(text: str) -> list[dict]:
+    """The commands of a flat SDC as written: [{'cmd', 'flags' {flag: value | True}, 'nums'
+    (positional numbers), 'objects' {'ports'|'clocks'|'pins'|'nets': set, 'design': bool},
+    'words' (other positional words), 'line'}]. Comments and blank lines dropped, backslash
+    continuations joined. BenchError (one line) for text that is not a command list."""
+    text = re.sub(r"\\\n", " ", text)
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        toks = _tcl_words(line, n)
+        if toks[0].startswith(("[", "{", "-")) or not re.fullmatch(r"[a-z_]+", toks[0]):
+            raise BenchError(f"SDC line {n} is not a command: {line[:60]!r}")
+        e = {"cmd": toks[0], "flags": {}, "nums": [], "words": [], "line": n,
+             "objects": {"ports": set(), "clocks": set(), "pins": set(), "nets": set(), "design": False}}
+        i = 1
+        while i < len(toks):
+            t = toks[i]
+            m = _OBJ.match(t)
+            if m:
+                if m.group(1) == "current_design":
+                    e["objects"]["design"] = True
+                else:
+                    e["objects"][m.group(1)[4:]].update(m.group(2).strip("{}").split())   # get_ports -> ports
+            elif t.startswith("-") and not re.fullmatch(r"-[\d.]+(e-?\d+)?", t):
+                if t in _VALUE_FLAGS and i + 1 < len(toks):
+                    i += 1
+                    e["flags"][t] = toks[i].strip("{}")
+                else:
+                    e["flags"][t] = True
+            else:
+                try:
+                    e["nums"].append(float(t))
+                except ValueError:
+                    e["words"].append(t)
+            i += 1
+        out.append(e)
+    return out
+
+
+def _lib_units(spec) -> None:
+    """The SDC's units are the Liberty's: the spec's ns and pF hold only if the Liberty's are."""
+    head = Path(synth.liberty(spec, "tt")).read_text()[:20000]
+    t = re.search(r'time_unit\s*:\s*"([^"]+)"', head)
+    c = re.search(r'capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*"?(\w+)"?\s*\)', head)
+    if not t or t.group(1) != "1ns" or not c or float(c.group(1)) != 1.0 or c.group(2).lower() != "pf":
+        raise BenchError(f"the Liberty's units are {t and t.group(1)}, {c and c.group(0)}: the SDC check reads ns and pF")
+
+
+def sdc_expected(spec) -> dict:
+    """What the SDC must say, from the spec's digital section as written (not sdc_values):
+    ns and pF, the delays the spec's ratio of the spec's period."""
+    d = spec.raw["digital"]
+    s = d["sdc"]
+    to_ns = {"s": 1e9, "ns": 1.0}
+    to_pf = {"pF": 1.0}
+    clk = d["clock"]
+    per = float(clk["value"]) * to_ns[clk["unit"]]
+
+    def q(key):
+        node = s[key]
+        u, v = node["unit"], float(node["value"])
+        if u == "ratio":
+            return v * per
+        for table in (to_ns, to_pf):
+            if u in table:
+                return v * table[u]
+        raise BenchError(f"digital.sdc.{key}: unit {u!r} has no SDC form (ns, s, pF, ratio)")
+    out = {k: q(k) for k in SDC_KEYS if k in s and isinstance(s[k], dict)}
+    out.update(clock=per, derate_early=float(s["derate_early"]), derate_late=float(s["derate_late"]))
+    return out
+
+
+def sdc_check(spec, sdc_path, netlist_text: str) -> dict:
+    """The SDC file as written, read back (read_sdc) and held entry by entry against the spec
+    (sdc_expected) and the netlist's ports: the clock (name, period, port), its uncertainty and
+    transition, the data inputs' transition and delay (every input but the clock), the outputs'
+    delay and load (every output), the early and late cell derates, the max transition and
+    capacitance on the design; any other command is an entry the spec does not hold.
+    Returns {'differing': count, 'entries': {entry: why}, 'checked': count, 'path'}."""
+    path = Path(sdc_path)
+    if not path.is_file():
+        raise BenchError(f"the job wrote no SDC at {path}")
+    _lib_units(spec)
+    want = sdc_expected(spec)
+    ins, outs = ports(netlist_text)
+    data_in, outs = set(ins) - {CLOCK}, set(outs)
+    cmds = read_sdc(path.read_text())
+    bad = {}
+    used = set()
+
+    def close(a, b):
+        return a is not None and math.isclose(float(a), float(b), rel_tol=1e-6, abs_tol=1e-12)
+
+    def one(entry, cmd, pick=lambda e: True):
+        hits = [i for i, e in enumerate(cmds) if e["cmd"] == cmd and pick(e)]
+        used.update(hits)
+        if len(hits) != 1:
+            bad[entry] = f"{len(hits)} {cmd} commands, the spec has one"
+            return None
+        return cmds[hits[0]]
+
+    def value(entry, e, got, key, objs=None, kind="ports"):
+        why = []
+        if not close(got, want[key]):
+            why.append(f"{got} != {want[key]:.9g}")
+        if objs is not None and e["objects"][kind] != objs:
+            miss, extra = sorted(objs - e["objects"][kind]), sorted(e["objects"][kind] - objs)
+            why.append(f"{kind} missing {miss[:3]} extra {extra[:3]}")
+        if why:
+            bad[entry] = "; ".join(why)
+
+    e = one("clock", "create_clock")
+    if e:
+        why = []
+        if e["flags"].get("-name") != CLOCK:
+            why.append(f"name {e['flags'].get('-name')!r}")
+        if e["objects"]["ports"] != {CLOCK}:
+            why.append(f"on {sorted(e['objects']['ports'])}")
+        p = e["flags"].get("-period")
+        try:
+            p = float(p)
+        except (TypeError, ValueError):
+            p = None
+        if not close(p, want["clock"]):
+            why.append(f"period {p} != {want['clock']:.9g} ns")
+        if why:
+            bad["clock"] = "; ".join(why)
+    for entry, cmd in (("clock_uncertainty", "set_clock_uncertainty"), ("clock_transition", "set_clock_transition")):
+        e = one(entry, cmd)
+        if e:
+            value(entry, e, (e["nums"] or [None])[0], entry, {CLOCK}, "clocks")
+    e = one("input_transition", "set_input_transition")
+    if e:
+        value("input_transition", e, (e["nums"] or [None])[0], "input_transition", data_in)
+    for entry, cmd, objs in (("input_delay", "set_input_delay", data_in), ("output_delay", "set_output_delay", outs)):
+        e = one(entry, cmd)
+        if e:
+            value(entry, e, (e["nums"] or [None])[0], entry, objs)
+            if e["flags"].get("-clock") != CLOCK:
+                bad[entry] = (bad.get(entry, "") + f"; clock {e['flags'].get('-clock')!r}").lstrip("; ")
+    e = one("load", "set_load")
+    if e:
+        value("load", e, (e["nums"] or [None])[0], "load", outs)
+    for entry, side in (("derate_early", "-early"), ("derate_late", "-late")):
+        e = one(entry, "set_timing_derate", lambda x, side=side: side in x["flags"])
+        if e:
+            value(entry, e, (e["nums"] or [None])[0], entry)
+            if set(e["flags"]) != {side, "-cell_delay"}:
+                bad[entry] = (bad.get(entry, "") + f"; flags {sorted(e['flags'])}, not {side} -cell_delay").lstrip("; ")
+    for entry, cmd in (("max_transition", "set_max_transition"), ("max_capacitance", "set_max_capacitance")):
+        e = one(entry, cmd)
+        if e:
+            value(entry, e, (e["nums"] or [None])[0], entry)
+            if not e["objects"]["design"]:
+                bad[entry] = (bad.get(entry, "") + "; not on the design").lstrip("; ")
+    for i, e in enumerate(cmds):
+        if i not in used:
+            bad[f"line {e['line']}"] = f"{e['cmd']}: a command the spec does not hold"
+    return {"differing": len(bad), "entries": bad, "checked": len(SDC_KEYS), "path": str(path)}

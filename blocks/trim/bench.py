@@ -16,7 +16,8 @@ from flow import kit, netlist, ngspice
 from flow.figures import BenchError, Figures, cond_key, tag, vectors
 from blocks.unary_cell import bench as cell_bench
 
-from . import sizing
+from dacmodel import sizing
+from . import netlist as trim_netlist
 
 
 def _params(spec, corner, temp, row, trim, win, short=None, stuck=None) -> dict:
@@ -226,7 +227,7 @@ def settle_model(spec, kit_dir, corner, temp, c_ext: float, r_on: float) -> dict
     extraction: the bench's replica is a schematic) on the reference tap. The moving cell
     switches from code `from` to `to` at t = 0; returns the time its body takes to come
     within a tenth of the final step, and the network's slowest time constant."""
-    from flow import model
+    from dacmodel import model
     st = spec.raw["trim"]["settle"]
     win = cell_bench.window(spec)
     lad = sizing.ladder(spec, win)
@@ -320,21 +321,22 @@ def settle_figures(spec, st: dict, kit_dir, c_ext: float | None, F: Figures) -> 
 
 
 def run(spec, out, jobs, row_sch, row_pex, kit_dir, sigma: dict | None, steps,
-        short=None, stuck=None) -> dict:
+        short=None, stuck=None, mc_drop=(), mc_replace=()) -> dict:
     """The trim block's benches and figures: the ladder and the mux on their own
     (parts.py), every code into the row's cells (row_sch: the schematic row), and the
     settling with the extracted row (row_pex: Magic's pex netlist, its body capacitance;
     None fails the settling rows by name). sigma: the spine's 60-cell Monte Carlo sigma per
-    condition key (row 3). Returns {'figures', 'details'}; never raises for a broken design."""
+    condition key (row 3). mc_drop, mc_replace: planted faults of the ladder Monte Carlo deck
+    (parts.run_ladder_mc). Returns {'figures', 'details'}; never raises for a broken design."""
     from . import parts
     out = Path(out)
     win = cell_bench.window(spec)
-    trim = netlist.write_trim(spec, win, out / "trim.spice")
+    trim = trim_netlist.write_trim(spec, win, out / "trim.spice")
     F = Figures(spec)
     det = {"window": win, "sizing": sizing.ladder(spec, win)}
     with steps.step("trim: ladder taps, Monte Carlo and mux (parts)"):
         taps = parts.run_taps(spec, trim, out / "taps", spec.conditions(parts.ROWS_TAPS), jobs, short=short)
-        mc = parts.run_ladder_mc(spec, trim, out / "ladder_mc", jobs)
+        mc = parts.run_ladder_mc(spec, trim, out / "ladder_mc", jobs, drop=mc_drop, replace=mc_replace)
         mux = parts.run_mux(spec, trim, out / "mux", spec.conditions(parts.ROWS_MUX), jobs)
         det["parts"] = parts.figures(spec, taps, mc, mux, F, win)
     with steps.step("trim: every code into the row's cells"):

@@ -19,8 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
-from flow import area, kit, model, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, tag, vectors  # noqa: F401
+from flow import kit, netlist, ngspice
+from dacmodel import area, model
+from flow.figures import BenchError, Figures, cond_key, drop_lines, replace_lines, tag, vectors  # noqa: F401
 
 LADDER = "dactrim_ladder"
 MUX = "dactrim_mux16"
@@ -32,6 +33,7 @@ NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 ITEST = 100e-9
 ROWS_TAPS = ("tap_sys_err", "model_tap_err")
 ROWS_MC = ("ladder_mc_ratio", "tap_mc_budget")
+ROW_MC_SEED = "ladder_mc_seed"      # the Monte Carlo deck's seed read back (not its spread)
 ROWS_MUX = ("mux_ron_ratio", "mux_fwd")
 
 
@@ -94,30 +96,33 @@ def run_taps(spec, trim_netlist, run_dir, conditions=None, workers=2, short=None
     return {c: out[c] for c in conds if c in out}
 
 
-def run_ladder_mc(spec, trim_netlist, run_dir, workers=2) -> dict:
+def run_ladder_mc(spec, trim_netlist, run_dir, workers=2, drop=(), replace=()) -> dict:
     """trim.mc.count ladder instances in one deck at tt's mismatch section, .option seed =
     trim.mc.seed, 27 C. Returns {'taps': array (count, taps), 'ran', 'count', 'seed'} or
-    {'error': one line}."""
+    {'error': one line} (with 'ran' when ngspice left a log). 'ran' holds the seed ngspice
+    reports it drew with (row ladder_mc_seed holds it against the spec; 'seed' is the one
+    asked for). drop, replace: planted bench faults (deck lines left out, (old, new)
+    substrings replaced)."""
     mc = spec.raw["trim"]["mc"]
     count, seed, ntap = int(mc["count"]), int(mc["seed"]), spec.taps()
     b = {"count": count, "seed": seed, "section": spec.lib("tt", mc=True), "lib": str(kit.spice_lib()),
          "netlist": str(Path(trim_netlist).resolve()), "vdd": spec.const("vdd"), "taps": ntap,
          "temp": 27.0}
     deck = netlist.env("trim").get_template("ladder_mc.cir.j2").render(b=b)
+    deck = replace_lines(drop_lines(deck, drop), replace)
     res = ngspice.run_many([(deck, Path(run_dir) / "ladder_mc", "mc")], workers)[0]
     if "error" in res:
-        return {"error": f"ladder mc bench: {res['error']}"}
+        return {"error": f"ladder mc bench: {res['error']}", **({"ran": res["ran"]} if "ran" in res else {})}
     try:
-        if res["ran"]["seed"] != seed or res["ran"]["lib"] != b["section"]:
-            raise BenchError(f"the deck ran {res['ran']['lib']} seed {res['ran']['seed']}, "
-                             f"not {b['section']} seed {seed}")
+        if res["ran"]["lib"] != b["section"]:
+            raise BenchError(f"the deck ran {res['ran']['lib']}, not {b['section']}")
         taps = np.zeros((count, ntap))
         for k in range(1, ntap):
             names = tuple(f"t{k}_{i}" for i in range(count))
             v = vectors(res["dir"], f"mc_t{k}.txt", names)
             taps[:, k] = [float(v[n][0]) for n in names]
     except BenchError as e:
-        return {"error": f"ladder mc bench: {e}"}
+        return {"error": f"ladder mc bench: {e}", "ran": res["ran"]}
     return {"taps": taps, "ran": res["ran"], "count": count, "seed": seed}
 
 
@@ -152,7 +157,7 @@ def run_mux(spec, trim_netlist, run_dir, conditions=None, workers=2, shift=0.0, 
     itest), 'offset' (V(B; 0) - V(T_code): leakage), 'fwd' (largest forward bias on any
     device junction over every code, no test current) with 'fwd_at', 'p_share' (largest
     share of the test current the on path's pfets carry), 'v_tap'. Or {'error': one line}."""
-    from flow import budget
+    from dacmodel import budget
     ntap = spec.taps()
     if ntap != 16:
         raise ValueError(f"run_mux: the mux is a 16:1 tree, the spec has {ntap} taps")
@@ -246,24 +251,24 @@ EPSSI = 11.7 * EPS0
 
 
 def tap_model(spec, win) -> np.ndarray:
-    """The taps the drawn lengths' ratios give (tt, 27 C, no load): blocks/trim/sizing."""
-    from blocks.trim import sizing
+    """The taps the drawn lengths' ratios give (tt, 27 C, no load): dacmodel/sizing."""
+    from dacmodel import sizing
     return np.asarray(sizing.ladder(spec, win)["taps"], dtype=float)
 
 
 def _res_split(length: float, w: float) -> tuple:
     """(rbody, rhead per head) of one res_xhigh_po of model L x W (tt, 27 C), the kit's
-    equations as flow/area.res_ohm writes them."""
+    equations as dacmodel/area.res_ohm writes them."""
     weff = w - area.RES_DW - area.RES_NARROW * max(0.69 - w, 0.0)
     return area.RES_RSH * (length - area.RES_DL) / weff, area.RES_HEAD_OHM_UM / (weff + area.RES_HEAD_W)
 
 
 def ladder_sens(spec, win) -> dict:
     """Each tap's sensitivity to each resistor (15 segments, then RTOP) [V/ohm] and each
-    resistor's own mismatch sigma [ohm]: the body's sw_mm / sqrt(W L) on rbody (flow/model.
+    resistor's own mismatch sigma [ohm]: the body's sw_mm / sqrt(W L) on rbody (dacmodel/model.
     res_sigma), and, as the kit's models_resistors.spice also draws it, the head's
     sw_mm_..._res_generic_po_head / sqrt(W) on both heads of the resistor (one draw)."""
-    from blocks.trim import sizing
+    from dacmodel import sizing
     kd = str(kit.pdk_dir())
     lad = sizing.ladder(spec, win)
     head_mm = model.global_param(kd, "sw_mm_sky130_fd_pr__res_generic_po_head")
@@ -290,10 +295,10 @@ def tap_sigma_model(spec, win, heads: bool = True) -> np.ndarray:
 
 
 def budget_tap_sigma(spec, win, n: int | None = None, seed: int | None = None) -> np.ndarray:
-    """Sigma [V] of each tap as the M1 budget draws it (flow/calmodel.die_taps: every segment
+    """Sigma [V] of each tap as the M1 budget draws it (dacmodel/calmodel.die_taps: every segment
     and the divider ratio with budget.ladder_sigma), over a fixed-seed population of dac.dies
     dies (a count, not a time)."""
-    from flow import budget, calmodel as cm
+    from dacmodel import budget, calmodel as cm
     dies = spec.raw["dac"]["dies"]
     d = budget.design(spec)
     pop = cm.Dies(int(n or dies["count"]), int(dies["seed"] if seed is None else seed), d,
@@ -360,8 +365,8 @@ def _res(r):
 
 
 def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict | None = None) -> dict:
-    """Fill tap_sys_err, model_tap_err, ladder_mc_ratio, tap_mc_budget, mux_ron_ratio and
-    mux_fwd from the benches' results; every condition a row names gets a value or NaN with
+    """Fill tap_sys_err, model_tap_err, ladder_mc_ratio, tap_mc_budget, ladder_mc_seed,
+    mux_ron_ratio and mux_fwd from the benches' results; every condition a row names gets a value or NaN with
     a one-line reason. models: replacements for the comparison (a planted model fault):
     'taps' (array), 'sigma' (array), 'budget' (array), 'ron' (callable like ron_model).
     Returns the details for the report."""
@@ -440,6 +445,25 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
     for row, fn in (("ladder_mc_ratio", mc_ratio), ("tap_mc_budget", mc_budget)):
         for c, t in spec.conditions((row,)):
             F.take(row, c, t, fn)
+
+    # the seed ngspice reports it drew with (its log), against trim.mc.seed
+    want = int(spec.raw["trim"]["mc"]["seed"])
+    for c, t in spec.conditions((ROW_MC_SEED,)):
+        why = {}
+
+        def seed_count():
+            ran = (mc or {}).get("ran")
+            if ran is None:
+                raise BenchError(f"no ngspice log to read the seed from ({(mc or {}).get('error', 'the deck did not run')})")
+            det["mc_seed"] = ran.get("seed")
+            if ran.get("seed") == want:
+                return 0
+            why["w"] = (f"ngspice reported no seed (spec {want}): the draw is not fixed (no .option seed=N with .option seedinfo)"
+                        if ran.get("seed") is None else f"ngspice drew with seed {ran['seed']}, the spec's is {want}")
+            return 1
+        F.take(ROW_MC_SEED, c, t, seed_count)
+        if why:
+            F.figs[ROW_MC_SEED]["reasons"][cond_key(c, t)] = f"ladder mc: {why['w']}"
 
     # ---- mux
     ron_fn = models.get("ron", ron_model)

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, drop_lines, finite, tag, vectors  # noqa: F401
+from flow.figures import BenchError, Figures, cond_key, drop_lines, finite, replace_lines, tag, vectors  # noqa: F401
 
 TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
@@ -27,9 +27,9 @@ ZERO_SPREAD = 1e-6
 
 
 def window(spec) -> dict:
-    """The body window as realised (flow/budget.window: taps from VSS to vtop, the
+    """The body window as realised (dacmodel/budget.window: taps from VSS to vtop, the
     replica on the reference tap) plus the benches' sweep step."""
-    from flow import budget
+    from dacmodel import budget
     w = budget.window(spec)
     vmin, vmax, points = spec.window()
     w["vstep"] = (vmax - vmin) / (points - 1)
@@ -140,10 +140,15 @@ def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
     return out
 
 
-def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, drop=()) -> dict:
+def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, drop=(),
+           replace=(), plant_at=None) -> dict:
     """Monte Carlo: `count` row instances in one deck per condition, one fixed seed, the
     corner's mismatch section; each cell read at the window's ends and the reference tap.
-    Returns {(corner, temp): {'vb': [vmin, vref, vmax], 'cells': (count x cells, 3)}}."""
+    Returns {(corner, temp): {'vb': [vmin, vref, vmax], 'cells': (count x cells, 3), 'ran'}}
+    ('ran': what ngspice reports it used, its seed too; kept beside an 'error').
+    Planted bench faults only: drop (deck lines left out), replace ((old, new) substrings,
+    e.g. the seed option for a `set rndseed` control line), in the decks of the conditions
+    plant_at (None: every deck)."""
     text = Path(netlist_path).read_text()
     ports = ngspice.subckt_ports(text, TOP)
     tpl = netlist.env("unary_cell").get_template("mc.cir.j2")
@@ -153,11 +158,14 @@ def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, 
     jobs = []
     for corner, temp in conditions:
         b = _params(spec, corner, temp, netlist_path, ports, mc=True, count=count, pwell=pwell, win=win)
-        jobs.append((drop_lines(tpl.render(b=b), drop), Path(run_dir) / f"mc_{tag(corner, temp)}", "mc"))
+        deck = tpl.render(b=b)
+        if plant_at is None or (corner, temp) in plant_at:
+            deck = replace_lines(drop_lines(deck, drop), replace)
+        jobs.append((deck, Path(run_dir) / f"mc_{tag(corner, temp)}", "mc"))
     out = {}
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
         if "error" in res:
-            out[(corner, temp)] = {"error": res["error"]}
+            out[(corner, temp)] = {"error": res["error"], **({"ran": res["ran"]} if "ran" in res else {})}
             continue
         try:
             cells = np.zeros((count * n, 3))
@@ -237,6 +245,22 @@ def mc_sigma(mc, vref: float) -> dict:
             "i0_mean": float(np.mean(i0))}
 
 
+def mc_seed(mc, want: int) -> tuple[int, str | None]:
+    """(1, why) when a Monte Carlo deck's seed, as ngspice reported it while reading the
+    netlist (flow/ngspice.seeds), is not `want` or was not reported (`set rndseed`, no
+    `.option seed=N` with `.option seedinfo`: its draw is not repeatable); (0, None) when it is. BenchError
+    when the deck left no log to read it from."""
+    ran = mc.get("ran")
+    if ran is None:
+        raise BenchError(f"no ngspice log to read the seed from ({mc.get('error', 'the deck did not run')})")
+    got = ran.get("seed")
+    if got == want:
+        return 0, None
+    if got is None:
+        return 1, f"ngspice reported no seed (spec {want}): the draw is not fixed (no .option seed=N with .option seedinfo)"
+    return 1, f"ngspice drew with seed {got}, the spec's is {want}"
+
+
 def post_spread(post: dict, sch: dict, det: dict | None = None) -> float:
     """Worst cell-to-cell part of the extracted/schematic current ratio over the window, %:
     each cell's ratio against the mean of the other cells at each point. The common part
@@ -271,7 +295,7 @@ def model_error(sim_ratio, model_ratio, floor=0.02) -> float:
 
 
 class CellModel:
-    """The M1 model (flow/calmodel.py) of one unary cell at one condition: the unit's EKV
+    """The M1 model (dacmodel/calmodel.py) of one unary cell at one condition: the unit's EKV
     current with the card's body term scaled to the characterised sensitivity, its gate
     set by the replica at the reference tap (nominal: 16 I_LSB there), the Pelgrom sigma
     at the operating point's gm/Id and the junction equation for the body current.
@@ -279,7 +303,7 @@ class CellModel:
     characterised in decks of their own, never in the deck under test."""
 
     def __init__(self, spec, kit_dir, corner, temp, win):
-        from flow import calmodel as cm, model
+        from dacmodel import calmodel as cm, model
         u = spec.design["unit"]
         self.spec, self.win, self.temp = spec, win, temp
         self.g = cm.Physics(kit_dir).geo(float(u["w"]), float(u["l"]), corner, temp)
@@ -316,7 +340,7 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
     """Figures per spec row, from schematic DC/MC runs, the M1 cell model (with kit_dir),
     the post-layout DC run and the layout checks. Returns (figures, details for the
     report). Never raises for a broken design."""
-    from flow.calmodel import CharError
+    from dacmodel.calmodel import CharError
 
     F = Figures(spec)
     det = {"trim": {}, "mc": {}, "model": {}, "post": {}, "step_min": None}
@@ -380,6 +404,20 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
             model_rows(f, corner, temp, "sch")
         F.take("cell_steer_off", corner, temp, lambda: steer_off(r))
     det["step_min"] = min(steps) if steps else None
+
+    # every Monte Carlo deck's seed as ngspice reports it, against the spec's
+    det["mc_seed"] = {}
+    for (corner, temp), mr in mc.items():
+        key = cond_key(corner, temp)
+        res = {}
+
+        def seed_count(mr=mr, res=res):
+            res["n"], res["why"] = mc_seed(mr, int(spec.mc["seed"]))
+            return res["n"]
+        F.take("cell_mc_seed", corner, temp, seed_count)
+        if res.get("why") and F.wants("cell_mc_seed", corner, temp):
+            F.figs["cell_mc_seed"]["reasons"][key] = f"mc {key}: {res['why']}"
+        det["mc_seed"][key] = (mr.get("ran") or {}).get("seed")
 
     for (corner, temp), mr in mc.items():
         try:

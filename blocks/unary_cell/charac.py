@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import BUILD, ROOT, kit, netlist, ngspice, report, spec as speclib
-from flow.calmodel import parse_table as read_table   # one reader for the tables
+from dacmodel.calmodel import parse_table as read_table   # one reader for the tables
 
 from flow.figures import BenchError, vectors
 

@@ -31,10 +31,12 @@ from pathlib import Path
 
 from flow import layout as fl, netlist
 from flow.layout import CT, DW, GRID, NW_IN, NW_W, PTAP_NW, TAPW, VP, Geometry, snap
+# the current-cell frame (shared with the area model and the untrimmed slice)
+from flow.layout import (ARR_END, ARR_SIDE, BUS_GAP, BUS_H, BUSES, VBIAS_X, VSS_BUS_H, VSS_DROP_HW,  # noqa: F401
+                         VSS_SPINE, band_geometry)
 
 TOP = netlist.ROW
 OPEN_NETS = {"NS", "NC", "VSS", "VBIAS", "VCAS", "OUTP", "OUTN", "B"}
-BUSES = ["VCAS", "OUTP", "OUTN", "VBIAS", "VSS"]   # met1 buses, top to bottom
 SD = fl.SD
 # Fault knobs and their off values: named in the Tcl header only when set, so the nominal
 # script does not depend on which knobs exist.
@@ -44,9 +46,6 @@ FAULTS = {"strap_body_to_sub": None, "open_net": None, "ring_gap": 0.0, "cut_rin
 # The source return carries a whole cell's current (32 uA): at gm/Id ~13/V every mV of
 # IR drop on it is ~1.3 % of the cell (measured with resistive extraction). So VSS gets
 # a wide spine, a wide met2 drop with via bars at both ends, and a tall bus.
-VSS_SPINE = (0.3, 1.1)   # spine x span beyond the array's right edge
-VSS_DROP_HW = 0.6        # half width of the VSS met2 drop
-VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
 # The row's VSS rail: a met3 rail over the tile's full width, from the VSS bus's bottom to
 # the top of the cells' VSS drops (12.55 um at W = L = 0.8), each drop via2'd into it over
 # its free length (the met1 bus stays, in parallel). The met1 bus alone, fed from its left
@@ -62,11 +61,7 @@ VSS_BUS_H = 1.2          # VSS bus height (the other buses are 0.32)
 # cell's path, so a row that meets post_layout_err fed from here meets it strapped anywhere.
 VSS_RAIL = "metal3"
 VIA2_CLEAR = 0.2         # via2 bar ends this far from the via1 bars on the drop (no stacking)
-BUS_H, BUS_GAP = 0.32, 0.28
-ARR_SIDE = 1.35   # body ring to the array diffusion: gate spine + VBIAS via left, VSS spine right
-ARR_END = 0.2     # body ring beyond the outer source buses
 MET2_SP = 0.14    # met2.2
-VBIAS_X = sum(fl.GATE_SPINE) / 2   # VBIAS via on the gate spine (array x)
 VDNW_PAD_X = 2.0  # VDNW pin pad: this far right of the DNW's left edge, over the ring's top side
 W_MIN = 0.42      # diff/tap.2: the kit's least transistor width (the cell_unit_w knob's floor)
 
@@ -185,18 +180,6 @@ def _cell_unit_w(knob, cells: int, w0: float, row_pairs: int):
     if w > w_max:
         raise ValueError(f"cell_unit_w: {w} um, at most {w_max} (the array must fit the cell's body ring)")
     return (pair[0], w)
-
-
-def band_geometry(p: dict) -> dict:
-    """x layout of the substrate device band relative to its left cascode edge xa:
-    cascode [xa, xa+Wc], switch column [xb, xb+Ws], gate contacts to the right; the
-    met2 pads of the band (VCAS left, SWN right) and their x extent `met2`."""
-    Wc, Ws = p["cas_w"], p["sw_w"]
-    xb = Wc + 0.6                       # gate endcaps 0.34 apart (poly.2 0.21)
-    left, right = -0.68, xb + Ws + 1.115 + 0.165
-    vcas_x, swn_x = -0.515, xb + Ws + 1.115
-    return {"xb": xb, "left": left, "right": right, "width": right - left,
-            "vcas_x": vcas_x, "swn_x": swn_x, "met2": (vcas_x - VP, swn_x + VP)}
 
 
 def frame(p: dict) -> dict:
@@ -463,7 +446,7 @@ def _info(p, fr, g, dnw, pwells) -> dict:
         "pwell": pwells, "pwell_w": pw_w, "pwell_h": pw_h,
         "pwell_area_um2": round(pw_w * pw_h, 4), "pwell_perim_um": round(2 * (pw_w + pw_h), 4),
         "body_ring": (snap(fr["ring"][2] - fr["ring"][0]), snap(fr["ring"][3] - fr["ring"][1])),
-        # the array as flow/area.py counts it: diffusion, spines and buses inside the body ring
+        # the array as dacmodel/area.py counts it: diffusion, spines and buses inside the body ring
         "array": (snap(arr[0]), snap(arr[1])), "array_area_um2": round(arr[0] * arr[1], 4),
         "gate_area_um2": round(gate, 4),
         "overhead_vs_gate_um2": round(area - gate, 2),

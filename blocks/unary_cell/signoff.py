@@ -1,7 +1,7 @@
 """The spine's sign-off steps (the unary cell at the M1 size, drawn as a row tile): the
 layout chain (Magic layout, Magic and KLayout DRC, Netgen LVS at the spec's W/L tolerance,
 the isolated-p-well ring check, R and C extraction) and the spine's report sections. The
-main job that runs them with the benches of every block is flow/signoff.py.
+block's run (block.py) calls them beside its benches.
 
 A step that fails leaves its rows NaN with a one-line reason; nothing here raises for a
 broken design.
@@ -82,11 +82,8 @@ def layout_results(lay: dict) -> dict:
     return out
 
 
-def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
+def sections(spec, det, lay, figs) -> list[tuple[str, str]]:
     s = []
-    fails = [f"- {v['id']}: {v['reason']}" for v in verdicts if v.get("reason")]
-    if fails:
-        s.append(("Figures that could not be computed", "\n".join(fails)))
     win = det["window"]
     taps, ref = win["taps"], win["ref_tap"]
     rep = bench.replica(spec)
@@ -146,8 +143,10 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
     for cond, m in det["mc"].items():
         mcl.append(f"| {cond} | {m['n']} | {m['sigma'] * 100:.3f} % | {m.get('model_sigma', float('nan')) * 100:.3f} % |"
                    f" {m['range_min'] * 100:.2f} % | {m['range_min'] / m['sigma']:.2f} |")
+    # the seed each deck drew with, as ngspice reported it (row cell_mc_seed), not the spec's
+    got = ", ".join(f"{c} {s}" for c, s in (det.get("mc_seed") or {}).items()) or "-"
     s.append((f"Monte Carlo ({spec.mc['count']} row instances x {spec.cells()} cells, seed {spec.mc['seed']})",
-              "\n".join(mcl)))
+              "\n".join(mcl) + f"\n\nSeed ngspice reported drawing with, per deck: {got}."))
     ml = ["| condition | trim curve: worst error / deviation, schematic | extracted |", "|---|---|---|"]
     for cond in det["trim"]:
         ml.append(f"| {cond} | {report.fmt(det['model'].get(cond, {}).get('err'))} |"
@@ -172,7 +171,7 @@ def sections(spec, det, lay, verdicts, figs) -> list[tuple[str, str]]:
 def _tile_text(spec, lay) -> str:
     """The drawn row, read from its GDS (outline and isolated p-wells, by the ring check),
     against the generator's own figures and the area model the M1 budget used."""
-    from flow import area
+    from dacmodel import area
     info = (lay.get("built") or {}).get("info")
     ring = lay.get("ring")
     if not info or not ring:

@@ -30,3 +30,11 @@ cases:
       model_trim_err: "wrote no trim0.txt"
       cell_trim_ratio: "no trim curve"
       post_layout_err: "no schematic trim curve"
+  # the Monte Carlo's seed option left out (the draw then changes run to run, its figures
+  # inside their bands): the seed ngspice reports is none, and the row that reads it back fails
+  - name: mc_seed_not_fixed
+    drop: {mc: [".option seed"]}
+    spec: {montecarlo: {count: 4}}
+    conditions: [[tt, 27]]
+    miss:
+      cell_mc_seed: "ngspice reported no seed"

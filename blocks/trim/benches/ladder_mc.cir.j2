@@ -5,6 +5,8 @@
 .include "{{ b.netlist }}"
 .temp {{ b.temp }}
 .option seed={{ b.seed }}
+* ngspice reports the seed it draws with (flow/ngspice.seeds: read back, held against the spec)
+.option seedinfo
 VDD VDD 0 {{ b.vdd }}
 VSS VSS 0 0
 VSUB VSUB 0 0

@@ -6,6 +6,8 @@
 .include "{{ b.netlist }}"
 .temp {{ b.temp }}
 .option seed={{ b.seed }}
+* ngspice reports the seed it draws with (flow/ngspice.seeds: read back, held against the spec)
+.option seedinfo
 * the solver's gmin (1e-12 S default) sits across every junction: at the window's
 * forward end it would add ~20 % to the pA-scale body current these benches read
 .option gmin=1e-15

@@ -1,6 +1,6 @@
-"""Ladder sizing (pure: the kit's res_xhigh_po equations in flow/area.py, no simulator).
+"""Ladder sizing (pure: the kit's res_xhigh_po equations in dacmodel/area.py, no simulator).
 
-The window's taps (flow/budget.window: VSS .. vtop at even steps of cell current) are
+The window's taps (dacmodel/budget.window: VSS .. vtop at even steps of cell current) are
 resistor ratios: segment k carries the ladder current I between taps k and k+1, so its
 resistance is R_lad (V[k+1] - V[k]) / vtop; every segment has the budget's width (its
 matching, dac.ladder) and R_lad is 15 segments of the budget's mean length. RTOP, from VDD
@@ -10,7 +10,7 @@ Lengths are drawn on the 5 nm grid; the returned resistances are those of the dr
 """
 from __future__ import annotations
 
-from flow import area
+from . import area
 
 GRID = 0.005
 
@@ -24,15 +24,27 @@ def _grid(x: float) -> float:
     return round(round(x / GRID) * GRID, 3)
 
 
-def ladder(spec, win: dict) -> dict:
+def config(spec) -> dict:
+    """What the ladder's sizing reads from the spec: segment width and mean length
+    (dac.ladder), RTOP's width (trim.top_w), VDD."""
     lad = spec.raw["dac"]["ladder"]
-    seg_w, mean_l = float(lad["w"]), float(lad["l_seg"])
-    top_w = float(spec.raw["trim"]["top_w"])
+    return {"seg_w": float(lad["w"]), "mean_l": float(lad["l_seg"]),
+            "top_w": float(spec.raw["trim"]["top_w"]), "vdd": float(spec.const("vdd"))}
+
+
+def ladder(spec, win: dict) -> dict:
+    return ladder_for(config(spec), win["taps"])
+
+
+def ladder_for(cfg: dict, taps) -> dict:
+    """The drawn ladder for tap voltages `taps` (VSS .. vtop) and config(spec) (pure: the
+    area model sizes every candidate window with it)."""
+    seg_w, mean_l, top_w, vdd = cfg["seg_w"], cfg["mean_l"], cfg["top_w"], cfg["vdd"]
     for w in (seg_w, top_w):
         if not any(abs(w - x) < 1e-9 for x in area.RES_WIDTHS):
             raise ValueError(f"trim ladder: W={w} um is not a fixed res_xhigh_po width {area.RES_WIDTHS}")
-    taps = [float(v) for v in win["taps"]]
-    vtop, vdd = taps[-1], spec.const("vdd")
+    taps = [float(v) for v in taps]
+    vtop = taps[-1]
     n = len(taps) - 1
     r_lad = n * area.res_ohm(mean_l, seg_w)
     seg_l = [_grid(area.res_length(r_lad * (b - a) / vtop, seg_w)) for a, b in zip(taps, taps[1:])]

@@ -162,7 +162,7 @@ def inversion(gm_id: float, n0: float, temp_c: float) -> float:
 def ekv_v(x, vb, c: dict, temp_c: float, dvth_mm=0.0, body_scale: float = 1.0):
     """EKV inversion coordinate v and slope n of a unit whose gate sits x above its Vth at
     Vb = 0 (Vgs - Vth0), body at vb (source at 0 V), with a Vth draw dvth_mm; the body term
-    optionally scaled (flow/calmodel.py holds it to the characterised sensitivity)."""
+    optionally scaled (dacmodel/calmodel.py holds it to the characterised sensitivity)."""
     vb = np.asarray(vb, dtype=float)
     n = slope_n(vb, c, temp_c)
     return (x - body_scale * dvth(vb, c, temp_c) - dvth_mm) / (n * ut(temp_c)), n

@@ -2,14 +2,14 @@
 one-point characterisations it names (blocks/unary_cell/char/unit.csv: VGS and gm/Id of
 each unit size at I_LSB, per corner and temperature).
 
-Device: flow/model.py's EKV current with the kit card's body effect,
+Device: dacmodel/model.py's EKV current with the kit card's body effect,
     i = F((x0 + y - dvth(Vb) - dVth) / (n(Vb) Ut)) / F(v0),   x0 = v0 n0 Ut,
 in units of I_LSB, where y is the gate line's voltage above the device's own VGS at
 I_LSB (from the table), dVth its Pelgrom draw. Vth shifts from mismatch and from the
 body add, so a trimmed cell tracks over temperature to first order; what is left
 (quantisation, the body term's curvature, gm/Id(T)) is what the model measures.
 
-Architecture (issue 6, item 3; chosen and argued in flow/budget.py's report):
+Architecture (issue 6, item 3; chosen and argued in dacmodel/budget.py's report):
 - every p-well sits between VSS and a ladder top Vtop (a divider from VDD: ratios only,
   so resistor corners and temperature drop out); tap 0 is VSS itself, no node below VSS;
 - two gate lines, each set by its own diode-connected replica fed from one master
@@ -39,7 +39,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, model
+from flow import ROOT
+from . import model
 
 CHAR_DIR = ROOT / "blocks" / "unary_cell" / "char"
 F = model._F

@@ -1,8 +1,8 @@
 """M1 error budget and least-area sizing (issue 6). Runs the calibration model
-(flow/calmodel.py) on the spec's design (`dac:`) at every corner and temperature, splits
+(dacmodel/calmodel.py) on the spec's design (`dac:`) at every corner and temperature, splits
 the error budget by source, checks the model against hand analysis and the committed
 ngspice characterisation, sizes an untrimmed design at intrinsic accuracy, compares areas
-(flow/area.py), and, in `make model`, searches the spec's candidate grid for the least
+(dacmodel/area.py), and, in `make model`, searches the spec's candidate grid for the least
 matrix-plus-trim area that meets rows 1 to 3 at the spec's yield (the report says whether
 that is the spec's design). Writes the stamped budget report; nothing here calls ngspice.
 """
@@ -21,7 +21,8 @@ from pathlib import Path
 import numpy as np
 
 from . import calmodel as cm
-from . import kit, model, netlist, report, spec as specmod
+from flow import kit, netlist, report, spec as specmod
+from . import model, sizing
 
 SOURCES = ("quantisation", "cmp_noise", "cmp_offset", "binary", "cal", "ladder", "common")
 # draws each error source owns (the unary mismatch is always on: it is what is trimmed)
@@ -147,13 +148,14 @@ def cell_error_sigma(phys, d: cm.Design, corner: str, temp: float, n: int, seed:
 
 # ------------------------------------------------------------------ search
 def _candidate(args):
-    kd, table_rows, d, n, seed, corners, temps = args
+    kd, table_rows, d, n, seed, corners, temps, lad_cfg = args
     phys = cm.Physics(kd, cm.UnitTable(table_rows))
     d = centred(phys, d)
     ev = evaluate(phys, d, n, seed, corners, temps)
     w = worst(ev)
+    lad = sizing.ladder_for(lad_cfg, cm.tap_voltages(phys, d))   # RTOP follows the window's top
     return {"unary": d.unary, "binary": d.binary, "vtop": d.vtop, "cmp_sigma": math.hypot(d.cmp_noise, d.cmp_offset),
-            "area": trimmed_area(d)["total"],
+            "area": trimmed_area(d, lad=lad)["total"],
             "step_lsb": step_lsb(phys, d), "yield": w["yield"], "cond": w["cond"], "inl_p99": w["inl_p99"],
             "dnl_p99": w["dnl_p99"], "p_die_out": w["p_die_out"]}
 
@@ -166,7 +168,7 @@ def search(phys, sp, base: cm.Design, n: int, seed: int, jobs: int) -> list[dict
         frac = base.cmp_offset / max(math.hypot(base.cmp_noise, base.cmp_offset), 1e-12)
         d = replace(base, unary=(u, u), binary=(b, b), vtop=vt,
                     cmp_noise=cs * math.sqrt(1 - frac ** 2), cmp_offset=cs * frac)
-        cases.append((phys.kit_dir, phys.table.rows, d, n, seed, corners, temps))
+        cases.append((phys.kit_dir, phys.table.rows, d, n, seed, corners, temps, sizing.config(sp)))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
         return list(ex.map(_candidate, cases))
 
@@ -330,27 +332,86 @@ def leak_at(phys, sp, d: cm.Design, temp: float) -> dict:
 
 
 # ------------------------------------------------------------------ area
-def trimmed_area(d: cm.Design, dnw: str = "shared") -> dict:
-    """Matrix plus trim of a design: the unary matrix, the binary segment whose well also
-    holds the binary line's replica (its own units) and, as drawn arrays, the calibration
-    unit and the unary line's replica (cells' worth of unary units), the muxes with their
-    code latches, and the ladder."""
+def _extra_arrays(d: cm.Design) -> float:
+    """The calibration unit and the unary line's replica (cells' worth of unary units) as
+    drawn arrays, beside the binary segment."""
     from . import area
     cal = area._array(d.cal[0], d.cal[1], 1)["area"]   # drawn W is within ~5 % of the geometry's
     per_cell = d.units
-    rep = math.ceil(d.unary_diode / per_cell) * area._array(*d.unary, per_cell)["area"]
-    return area.trimmed_total(d.unary, d.binary, cal + rep, dnw, ref_units=d.binary_diode, bits=d.bits)
+    return cal + math.ceil(d.unary_diode / per_cell) * area._array(*d.unary, per_cell)["area"]
 
 
-def areas(d: cm.Design, intrinsic: float) -> dict:
-    """The design's matrix plus trim (shared DNW and one DNW per cell) against an untrimmed
-    matrix at the intrinsic size."""
+def trimmed_area(d: cm.Design, dnw: str = "shared", lad: dict | None = None) -> dict:
+    """Matrix plus trim of a design (row 6): the unary matrix, the binary segment whose well
+    also holds the binary line's replica (its own units), the calibration unit and the unary
+    line's replica, the muxes (the code is held in the digital block), and the ladder as
+    dacmodel/sizing draws it (`lad`: sizing.ladder_for; None: the model's nominal ladder).
+    Tile rows and unit rows per cell: the least area, as the untrimmed side is searched."""
     from . import area
-    t_sh, t_own = trimmed_area(d, "shared"), trimmed_area(d, "own")
-    n = 2 ** (d.bits[0] + d.bits[1]) - 1
+    return area.trimmed_total(d.unary, d.binary, _extra_arrays(d), dnw, taps=d.taps, ref_units=d.binary_diode,
+                              bits=d.bits, tile_rows=None, ladder_lens=lad)
+
+
+def areas(d: cm.Design, intrinsic: float, lad: dict | None = None, i_lsb: float = 2e-6,
+          repeat: int = 1, t_max: float = 85.0) -> dict:
+    """The design's matrix plus trim (shared DNW and one DNW per cell) against an untrimmed
+    matrix at the intrinsic size (the same primitives, searched over its rows), and the four
+    ratios: matrix + trim (row 6's definition, `ratio`); with the code storage (the digital
+    block's trim registers); the whole calibrated subsystem (plus the rest of the FSM and
+    the comparator: estimates); the dense trimmed tile of the lever table against the
+    untrimmed matrix drawn as densely (its unit arrangement; `dense_vs_drawn` against the
+    one drawn as the slice)."""
+    from . import area
+    t_sh, t_own = trimmed_area(d, "shared", lad), trimmed_area(d, "own", lad)
+    m, nb = d.bits
+    n = 2 ** (m + nb) - 1
     u = area.untrimmed(intrinsic, intrinsic, units=n, segments=d.bits)
-    return {"trimmed_shared": t_sh, "trimmed_own": t_own, "untrimmed": u,
-            "ratio": t_sh["total"] / u["total"], "ratio_own": t_own["total"] / u["total"]}
+    u_dense = area.untrimmed(intrinsic, intrinsic, units=n, segments=d.bits, arrangement="device")
+    levers = area.lever_table(d.unary, d.binary, _extra_arrays(d), bits=d.bits, ref_units=d.binary_diode,
+                              ladder_lens=lad, taps=d.taps)
+    dense = area.dense(levers)
+    dig = area.digital(cells=d.cells, code_bits=math.ceil(math.log2(d.taps)), binary_bits=nb, repeat=repeat)
+    cmp_ = area.comparator(d.cmp_noise, nb, i_lsb, t_max)
+    ut = u["total"]
+    sums = {"matrix_trim": t_sh["total"], "with_storage": t_sh["total"] + dig["storage"],
+            "subsystem": t_sh["total"] + dig["total"] + cmp_["total"], "dense": dense["total"]}
+    ratios = {k: v / ut for k, v in sums.items()}
+    ratios["dense"] = dense["total"] / u_dense["total"]
+    ratios["dense_vs_drawn"] = dense["total"] / ut
+    return {"trimmed_shared": t_sh, "trimmed_own": t_own, "untrimmed": u, "untrimmed_dense": u_dense,
+            "ratio": ratios["matrix_trim"], "ratio_own": t_own["total"] / ut, "ratios": ratios, "sums": sums,
+            "levers": levers, "dense": dense, "digital": dig, "comparator": cmp_}
+
+
+def area_verdict(sp, phys=None, d: cm.Design | None = None, n: int | None = None, seed: int | None = None,
+                 intrinsic: float | None = None) -> dict:
+    """The area comparison at 8 bits (the spec's design) and at 10 bits (dac.ten_bit): each
+    against an untrimmed matrix at its intrinsic size (bisection on the untrimmed model's
+    yield at the spec's dies and seed; `intrinsic` given: the 8-bit one), the ladders as
+    dacmodel/sizing draws them for each window. What the report's verdict and the README
+    quote (tests/test_budget.py holds the README to it)."""
+    cfg = budget_cfg(sp)
+    phys = phys or cm.Physics(str(kit.pdk_dir()))
+    d = d or design(sp, phys)
+    n = int(n or cfg["dies"]["count"])
+    seed = int(cfg["dies"]["seed"] if seed is None else seed)
+    corners, temps = list(sp.corners), (-40.0, 27.0, 85.0)
+    if intrinsic is None:
+        intrinsic = intrinsic_size(phys, float(cfg["yield"]), n, seed, corners, temps, d.limits)
+    kw = {"i_lsb": float(sp.const("i_lsb")), "repeat": int(sp.raw.get("digital", {}).get("repeat", 1)),
+          "t_max": max(temps)}
+    lad_cfg = sizing.config(sp)
+    a8 = areas(d, intrinsic, sizing.ladder_for(lad_cfg, cm.tap_voltages(phys, d)), **kw)
+    ten = cfg["ten_bit"]
+    d10 = design(sp, phys, unary=tuple(ten["unary"]), binary=tuple(ten["binary"]),
+                 vtop=float(ten["vtop"]), bits=tuple(ten["bits"]), unary_diode=int(ten["replica"]),
+                 binary_diode=16, mirror_sigma=float(ten["mirror_sigma"]))
+    i10 = intrinsic_size(phys, float(cfg["yield"]), int(ten["dies"]), seed, corners, temps, d10.limits,
+                         bits=tuple(ten["bits"]), hi=16.0)
+    a10 = areas(d10, i10, sizing.ladder_for(lad_cfg, cm.tap_voltages(phys, d10)), **kw)
+    how10 = "bisection on the untrimmed model's yield, gm/Id held at the largest size's past it"
+    return {"area": a8, "intrinsic": intrinsic,
+            "ten_bit": {"design": d10, "intrinsic": i10, "intrinsic_how": how10, "area": a10}}
 
 
 # ------------------------------------------------------------------ frozen table
@@ -457,17 +518,11 @@ def run(sp, out_dir: Path, n: int | None = None, jobs: int = 2, do_search: bool 
         res["char"] = char_checks(phys, sp)
         res["leak"] = leak_at(phys, sp, d, float(sp.char["leak_temp"]))
     with steps.step("area"):
-        res["area"] = areas(d, res["intrinsic"])
-        ten = cfg["ten_bit"]
-        d10 = design(sp, phys, unary=tuple(ten["unary"]), binary=tuple(ten["binary"]),
-                     vtop=float(ten["vtop"]), bits=tuple(ten["bits"]), unary_diode=int(ten["replica"]),
-                     binary_diode=16, mirror_sigma=float(ten["mirror_sigma"]))
-        ev10 = evaluate(phys, d10, int(ten["dies"]), seed, corners, temps)
-        i10 = intrinsic_size(phys, float(cfg["yield"]), int(ten["dies"]), seed, corners, temps, d10.limits,
-                             bits=tuple(ten["bits"]), hi=16.0)
-        how10 = "bisection on the untrimmed model's yield, gm/Id held at the largest size's past it"
-        res["ten_bit"] = {"design": d10, "worst": worst(ev10), "intrinsic": i10, "intrinsic_how": how10,
-                          "area": areas(d10, i10)}
+        av = area_verdict(sp, phys, d, n, seed, res["intrinsic"])
+        res["area"] = av["area"]
+        d10 = av["ten_bit"]["design"]
+        ev10 = evaluate(phys, d10, int(cfg["ten_bit"]["dies"]), seed, corners, temps)
+        res["ten_bit"] = dict(av["ten_bit"], worst=worst(ev10))
     if do_search:
         with steps.step("search"):
             res["search"] = search(phys, sp, d, int(search_n or cfg["search_grid"]["dies"]), seed, jobs)
@@ -505,7 +560,7 @@ def figures(sp, res) -> dict:
 
 
 def gates_judge(sp, figs) -> list[dict]:
-    from . import gates
+    from flow import gates
     return [v for v in gates.judge(sp, figs) if sp.rows[v["id"]].bench == "model"]
 
 
@@ -515,27 +570,124 @@ def _table(head, rows) -> str:
     return "\n".join(out)
 
 
+RATIO_ROWS = (("matrix_trim", "matrix + trim (row 6's definition; `area_ratio`)"),
+              ("with_storage", "matrix + trim + code storage (the digital block's trim registers)"),
+              ("subsystem", "the whole calibrated subsystem (+ the FSM's rest and the comparator: estimates)"),
+              ("dense", "the dense trimmed tile (lever table) against an untrimmed matrix drawn as densely"))
+
+
+def verdict_text(res: dict) -> str:
+    """The verdict from the four ratios at 8 and 10 bits (README quotes these figures)."""
+    ar, ten = res["area"], res["ten_bit"]
+    a10 = ten["area"]
+    rows = [[what, f"**{ar['ratios'][k]:.2f}**", f"**{a10['ratios'][k]:.2f}**"] for k, what in RATIO_ROWS]
+    rows.append(["the dense trimmed tile against the untrimmed matrix as the slice draws it",
+                 f"{ar['ratios']['dense_vs_drawn']:.2f}", f"{a10['ratios']['dense_vs_drawn']:.2f}"])
+    premise = ar["ratio"] < 1.0
+    d10 = ten["design"]
+    return (
+        f"Trimmed / untrimmed area. The untrimmed matrix sits at intrinsic accuracy (8 bits: W = L = "
+        f"{res['intrinsic']:.2f} um, {ar['untrimmed']['total']:.0f} um2; 10 bits: W = L = {ten['intrinsic']:.2f} um, "
+        f"{a10['untrimmed']['total']:.0f} um2; {res['intrinsic_how']}) and is drawn with the trimmed side's primitives, "
+        "floorplan search and reference diode; tests/test_area.py holds its model to a drawn slice's GDS. Matrix plus "
+        f"trim: {ar['trimmed_shared']['total']:.0f} um2 at 8 bits, {a10['trimmed_shared']['total']:.0f} um2 at 10 bits "
+        f"(4+6: unary W = L = {d10.unary[0]:g}, binary {d10.binary[0]:g}; model yield {ten['worst']['yield']:.3f} at "
+        f"{ten['worst']['cond'][0]} {ten['worst']['cond'][1]:g} C).\n\n"
+        + _table(["ratio", "8 bits", "10 bits"], rows) + "\n\n"
+        + ("The premise holds at 8 bits." if premise else
+           "**The premise fails at 8 bits**: on row 6's definition the trim (muxes, isolated wells, body routing, "
+           "ladder) costs more than shrinking the unary units saves")
+        + (f", and the code storage, the FSM and the comparator put the whole subsystem at "
+           f"{ar['ratios']['subsystem']:.2f}x the untrimmed matrix; a dense trimmed tile against an equally dense "
+           f"untrimmed matrix stays at {ar['ratios']['dense']:.2f}. " if not premise else " ")
+        + f"At 10 bits the premise holds on every ratio: matrix + trim ratio **{a10['ratio']:.2f}**, "
+        f"the whole subsystem {a10['ratios']['subsystem']:.2f}.")
+
+
+def area_text(res: dict) -> str:
+    """The area section: breakdowns, the untrimmed floorplan, estimates, the lever table."""
+    ar, ten = res["area"], res["ten_bit"]
+    a10 = ten["area"]
+
+    def brk(a):
+        p = a["parts"]
+        u, lad, mx = p["unary"], p["ladder"], p["mux"]
+        return (f"unary matrix {u['total']:.0f} ({u['dims']['tile_rows']} tile row(s), {u['dims']['rows']} unit rows a "
+                f"cell; gate {u['gate']:.0f}, wells {u['wells']:.0f}, cascode+switch {u['cascode_switch']:.0f}, routing "
+                f"{u['routing']:.0f}), binary+replicas+C {p['binary']['total']:.0f}, muxes {mx['total']:.0f} "
+                f"({mx['style']}: TG bank {mx['tg']:.0f} with its own taps, inverters {mx['std_cells']:.0f} at "
+                f"utilisation {mx['util']:g}), ladder {lad['total']:.0f}"
+                + (f" (segments {lad['segments']:.0f}, RTOP folded in {lad['fold']} stripes {lad['rtop']:.0f})"
+                   if "fold" in lad else ""))
+
+    def untr(a, i):
+        u = a["untrimmed"]
+        dm = u["dims"]
+        return (f"untrimmed at W = L = {i:.2f}: **{u['total']:.0f} um2** = {dm['w']:.1f} x {dm['h']:.2f} um, "
+                f"{dm['rows']} unit rows a cell, {dm['tile_rows']} tile row(s), reference diode {dm['ref_units']} "
+                f"units (gate {u['gate']:.0f}, array {u['array']:.0f}, wells and taps {u['wells']:.0f}, "
+                f"cascode+switch {u['cascode_switch']:.0f}, routing {u['routing']:.0f}); drawn as densely "
+                f"(one multi-finger device a cell): {a['untrimmed_dense']['total']:.0f} um2")
+
+    def est(a):
+        g, c = a["digital"], a["comparator"]
+        return (f"code storage {g['storage']:.0f} um2 ({g['storage_flops']} dfrtp_1 with their write logic); the "
+                f"FSM's rest {g['rest']:.0f} um2 ({g['flops'] - g['storage_flops']} flops, ~{g['gates']:.0f} gates in "
+                f"all); comparator {c['total']:.0f} um2 (2 x {c['c_ff']:.0f} fF cap_mim_m3_1 of {c['cap_side']:.1f} um "
+                f"side, {c['caps']:.0f} um2; loads {c['r_load'] / 1e3:.1f} kohm, preamp, latch, switches "
+                f"{c['active']:.0f} um2)")
+
+    def cell(r, a, first):
+        saved = "" if first else f" ({'-' if r['saved'] >= 0 else '+'}{abs(r['saved']):.0f})"
+        return (f"{r['total']:.0f}{saved}" + ("" if r["kept"] else ", left out")
+                + f", {r['total'] / a['untrimmed']['total']:.2f}")
+
+    lv = [[r8["lever"], r8["what"], cell(r8, ar, i == 0), cell(r10, a10, i == 0)]
+          for i, (r8, r10) in enumerate(zip(ar["levers"], a10["levers"]))]
+
+    def aim(a, bits):
+        kept = [r["lever"] for r in a["levers"][1:] if r["kept"]]
+        out = [r["lever"] for r in a["levers"][1:] if not r["kept"]]
+        return (f"{bits} bits: {', '.join(kept) or 'none'}" + (f"; as drawn: {', '.join(out)}" if out else "")
+                + f" ({a['dense']['total']:.0f} um2)")
+    return "\n".join([
+        "Matrix plus trim (row 6):",
+        f"- 8 bits, shared DNW: **{ar['trimmed_shared']['total']:.0f} um2** = {brk(ar['trimmed_shared'])}; one DNW "
+        f"per cell: {ar['trimmed_own']['total']:.0f} um2",
+        f"- 10 bits, shared DNW: **{a10['trimmed_shared']['total']:.0f} um2** = {brk(a10['trimmed_shared'])}",
+        f"- binding row 6 (<= 0.03 mm2): model estimate {ar['trimmed_shared']['total'] * 1e-6:.4f} mm2",
+        "",
+        "The untrimmed baseline (dacmodel/area.untrimmed: the row tile's array, band, tap bars and buses in the "
+        "substrate, searched over the unit rows per cell and the tile rows for the least area; "
+        "blocks/untrimmed_slice draws two of its cells, and tests/test_area.py holds the model to that GDS):",
+        f"- 8 bits: {untr(ar, res['intrinsic'])}",
+        f"- 10 bits: {untr(a10, ten['intrinsic'])}",
+        "",
+        "The rest of the calibrated subsystem, stated estimates (dacmodel/area.digital: sky130_fd_sc_hd sizes from "
+        "the kit's LEF times the RTL's registers and a gate count per function, held to Yosys's synthesis by "
+        "tests/test_area.py; dacmodel/area.comparator: kT/C from the budget's noise target, no circuit drawn yet):",
+        f"- 8 bits: {est(ar)}",
+        f"- 10 bits: {est(a10)}",
+        "- an untrimmed DAC needs its own decoder and steering registers too: they are in the FSM's rest and not "
+        "subtracted.",
+        "",
+        "Lever table: matrix plus trim from the drawn tile to the one the matrix layout should aim for, one lever "
+        "at a time (each row keeps the levers above it that saved area; um2, in brackets what the lever saves, then "
+        "the ratio to the untrimmed matrix as the slice draws it). The last kept row is the dense tile.",
+        "",
+        _table(["lever", "what", "8 bits", "10 bits"], lv),
+        "",
+        "The tile to aim for, the levers that save area: " + aim(ar, 8) + "; " + aim(a10, 10) + ".",
+        "",
+        "Pitches from the drawn tiles and the kit's rules (dacmodel/area.py)."])
+
+
 def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
     d, fm = res["design"], report.fmt
     cfg = budget_cfg(sp)
     ar, ten = res["area"], res["ten_bit"]
-    premise = ar["ratio"] < 1.0
     sec = []
-    sec.append(("Verdict on the premise", (
-        f"Matrix plus trim of the calibrated 8-bit design: **{ar['trimmed_shared']['total']:.0f} um2** "
-        f"(p-wells sharing one DNW; {ar['trimmed_own']['total']:.0f} um2 with one DNW per cell). "
-        f"An untrimmed 8-bit matrix at intrinsic accuracy (W = L = {res['intrinsic']:.2f} um, "
-        f"{res['intrinsic_how']}) that meets rows 1 and 2 at the same yield: "
-        f"**{ar['untrimmed']['total']:.0f} um2**. Ratio trimmed / untrimmed = **{ar['ratio']:.2f}** "
-        f"({ar['ratio_own']:.2f} with own DNWs). "
-        + ("The premise holds at 8 bits." if premise else
-           "**The premise fails at 8 bits**: the per-cell trim (muxes, code latches, isolated wells, body "
-           "routing) costs more area than shrinking the unary units saves.")
-        + f" The 10-bit variant (segmentation {ten['design'].bits[0]}+{ten['design'].bits[1]}, unary W = L = "
-        f"{ten['design'].unary[0]:g}, binary {ten['design'].binary[0]:g}; model yield {ten['worst']['yield']:.3f} at "
-        f"{ten['worst']['cond'][0]} {ten['worst']['cond'][1]:g} C) against an untrimmed 10-bit matrix at W = L = "
-        f"{ten['intrinsic']:.2f} um ({ten['intrinsic_how']}): ratio **{ten['area']['ratio']:.2f}** "
-        f"({ten['area']['trimmed_shared']['total']:.0f} / {ten['area']['untrimmed']['total']:.0f} um2).")))
+    sec.append(("Verdict on the premise", verdict_text(res)))
     w = worst(res["eval"])
     margin = (f"Margin: worst-condition model yield {w['yield'] * 100:.2f} % ({w['cond'][0]} {w['cond'][1]:g} C) against "
               f"{float(cfg['yield']) * 100:.0f} %: {(1 - w['yield']) * 100:.2f} % of dies fail where "
@@ -631,23 +783,7 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
     un = [[f"{r['wl'][0]:g}", f"{r['sigma_unit'] * 100:.2f}", f"{r['inl_p99']:.3f}", f"{r['yield']:.4f}"] for r in res["untrimmed"]]
     sec.append(("Untrimmed design at intrinsic accuracy", _table(["W = L um", "sigma unit %", "INL p99 (worst)", "yield (worst)"], un)
                 + f"\n\nIntrinsic size for yield {cfg['yield']}: W = L = {res['intrinsic']:.2f} um ({res['intrinsic_how']})."))
-    def brk(a):
-        p = a["parts"]
-        return (f"unary matrix {p['unary']['total']:.0f} (gate {p['unary']['gate']:.0f}, wells {p['unary']['wells']:.0f}, "
-                f"cascode+switch {p['unary']['cascode_switch']:.0f}, routing {p['unary']['routing']:.0f}), binary+replicas+C "
-                f"{p['binary']['total']:.0f}, muxes+code latches {p['mux']['total']:.0f} ({p['mux']['style']}), ladder {p['ladder']['total']:.0f}")
-    u = ar["untrimmed"]
-    sec.append(("Area", "\n".join([
-        f"- trimmed, shared DNW: **{ar['trimmed_shared']['total']:.0f} um2** = {brk(ar['trimmed_shared'])}",
-        f"- trimmed, one DNW per cell: {ar['trimmed_own']['total']:.0f} um2",
-        f"- untrimmed at W = L = {res['intrinsic']:.2f}: **{u['total']:.0f} um2** (gate {u['gate']:.0f}, array {u['array']:.0f}, "
-        f"wells {u['wells']:.0f}, cascode+switch {u['cascode_switch']:.0f}, routing {u['routing']:.0f})",
-        f"- ratio trimmed / untrimmed: **{ar['ratio']:.2f}** (own DNWs: {ar['ratio_own']:.2f})",
-        f"- 10-bit: trimmed {ten['area']['trimmed_shared']['total']:.0f} um2, untrimmed {ten['area']['untrimmed']['total']:.0f} um2, "
-        f"ratio **{ten['area']['ratio']:.2f}**",
-        f"- binding row 6 (<= 0.03 mm2): model estimate {ar['trimmed_shared']['total'] * 1e-6:.4f} mm2",
-        "", "Pitches from the spine layout and the kit's rules (flow/area.py); comparator, FSM and thermometer decoder "
-        "are not in the matrix-plus-trim figure."])))
+    sec.append(("Area", area_text(res)))
     if "search" in res:
         srt = [(r["area"], r) for r in res["search"]]
         best = {}
@@ -700,7 +836,8 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
                                                                     "intrinsic", "frozen", "char_stamp")}
                         | {"yield": {_k(*k): v["yield"] for k, v in res["eval"].items()},
                            "area": {"trimmed": ar["trimmed_shared"]["total"], "untrimmed": ar["untrimmed"]["total"],
-                                    "ratio": ar["ratio"], "ten_bit_ratio": ten["area"]["ratio"]},
+                                    "ratio": ar["ratio"], "ten_bit_ratio": ten["area"]["ratio"],
+                                    "ratios": {"8": ar["ratios"], "10": ten["area"]["ratios"]}},
                            "hand": {k: v["ratio"] for k, v in res["hand"].items() if "ratio" in v}})
 
 
