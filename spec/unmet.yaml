@@ -19,7 +19,7 @@ unmet:
   reason: the switched-capacitor comparator block does not exist yet; row cmp_error (binding) not measured
 - id: area
   kind: row
-  reason: only the M1 area model's estimate (dacmodel/area.py, ~0.0104 mm2); of the matrix only the unary
+  reason: only the M1 area model's estimate (dacmodel/area.py, ~0.0083 mm2); of the matrix only the unary
     cells' row tile is drawn (blocks/unary_cell), the binary segment, the calibration unit, the ladder
     and the muxes (blocks/trim) are not, so nothing drawn can be measured; row area (binding) not measured
 - id: sfdr
@@ -153,18 +153,6 @@ unmet:
 - id: next_10bit
   kind: next_release
   reason: not built (the M1 model quotes its area only, dac.ten_bit)
-- id: cell_mc_seed
-  kind: row
-  reason: row cell_mc_seed (spine) not measured
-- id: ladder_mc_seed
-  kind: row
-  reason: row ladder_mc_seed (block) not measured
-- id: dig_sdc
-  kind: row
-  reason: row dig_sdc (block) not measured
-- id: dig_decoder
-  kind: row
-  reason: row dig_decoder (block) not measured
 - id: cmp_target
   kind: row
   reason: design target set by the M1 budget (3 sigma 0.06 LSB); the switched-capacitor comparator block
@@ -173,5 +161,5 @@ unmet:
   kind: row
   reason: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area
     model; stretch, printed, gates nothing; row area_ratio (stretch) misses <= 1 ratio
-  value: 1.1307751603203757
+  value: 1.039044674096251
   where: tt 27C
