@@ -315,19 +315,6 @@ def test_slice_bad_input_is_one_line(spec):
         sl.frame(sl.params(spec, 6.0, rows=16, units=64))
 
 
-def test_device_band_is_the_row_tiles(spec):
-    """flow/layout.device_band draws the row tile's cascode + switch band rect for rect (the
-    slice uses it; blocks/unary_cell/layout._devices may too)."""
-    from flow import layout as fl
-    p = layout.params(spec)
-    g1, g2 = fl.Geometry(), fl.Geometry()
-    a = {"band_x": 3.0, "drop_NS": (5.0, 12.0)}
-    d1 = layout._devices(g1, p, a, 1.0, 0)
-    d2 = fl.device_band(g2, 3.0, 1.0, p["cas_w"], p["cas_l"], p["sw_w"], p["sw_l"], ns_from=12.0)
-    assert sorted(g1.rects) == sorted(g2.rects)
-    assert d1["drops"] == d2["drops"] and d1["bottom"] == d2["bottom"]
-
-
 def test_untrimmed_searches_its_floorplan():
     """The untrimmed matrix takes the least area over unit rows per cell and tile rows, as the
     binary segment is searched: at 3.04 um that is ~8,000 um2 (the issue's estimate with 4

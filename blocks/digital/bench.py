@@ -97,6 +97,29 @@ def sar_reference(case: dict, repeat: int, noise: list[int]) -> list[int]:
     return codes
 
 
+def icarus(out: Path, tb: Path, top: str, params: dict, sources, defines=(), plusargs=()) -> str:
+    """Compile testbench `tb` (module `top`, its parameters) with `sources` in Icarus and run
+    it in `out`; logs beside. Returns what it printed. BenchError (one line) when iverilog
+    refuses the sources."""
+    import subprocess
+    from flow import kit as kitlib
+    from flow.figures import BenchError
+    iverilog, vvp = kitlib.tool("iverilog"), kitlib.tool("vvp")
+    vvp_file = out / f"{top}.vvp"
+    cmd = [iverilog, "-g2012", "-o", str(vvp_file), "-s", top] + [f"-P{top}.{k}={v}" for k, v in params.items()]
+    cmd += [f"-D{d}" for d in defines] + [str(tb)] + [str(s) for s in sources]
+    env = kitlib.tool_env(out)
+    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out, env=env, stdin=subprocess.DEVNULL)
+    (out / "iverilog.log").write_text(c.stdout + c.stderr)
+    if c.returncode:
+        first = ((c.stderr or c.stdout).strip().splitlines() or [f"exit code {c.returncode}"])[0]
+        raise BenchError(f"iverilog: {first}"[:250])
+    r = subprocess.run([vvp, "-n", str(vvp_file)] + list(plusargs), capture_output=True, text=True, cwd=out,
+                       env=env, stdin=subprocess.DEVNULL)
+    (out / f"{top}.log").write_text(r.stdout + r.stderr)
+    return r.stdout
+
+
 def run_rtl(spec, case: dict, out: Path, repeat: int | None = None, noise: list[int] | None = None,
             sources=None, defines=()) -> dict:
     """Compile and run the testbench (Icarus) on the RTL (or `sources`: another netlist of
@@ -104,31 +127,16 @@ def run_rtl(spec, case: dict, out: Path, repeat: int | None = None, noise: list[
     printed results: decoder_errors, cycles, decisions, codes (an x or z digit reads -1),
     scan_codes, after_scan, errors, and the raw result lines. BenchError (one line) when
     iverilog refuses the sources."""
-    import subprocess
-    from flow import kit as kitlib
-    from flow.figures import BenchError
     dg = spec.raw["digital"]
     rep = dg["repeat"] if repeat is None else repeat
     out = Path(out)
     folder = write_case(case, out / "case")
     if noise is not None:
         (folder / "noise.hex").write_text("\n".join(f"{v & 0xFFFFFFFF:08x}" for v in noise) + "\n")
-    iverilog, vvp = kitlib.tool("iverilog"), kitlib.tool("vvp")
-    period_ns = float(dg["clock"]["value"]) * 1e9
-    cmd = [iverilog, "-g2012", "-o", str(out / "tb.vvp"), "-s", "tb",
-           f"-Ptb.REPEAT={rep}", f"-Ptb.SETTLE_CYC={dg['settle_cycles']}",
-           f"-Ptb.PHASE_CYC={dg['phase_cycles']}", f"-Ptb.PERIOD={period_ns}"]
-    cmd += [f"-D{d}" for d in defines] + [str(TB)] + [str(s) for s in (sources or [RTL])]
-    env = kitlib.tool_env(out)
-    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out, env=env, stdin=subprocess.DEVNULL)
-    (out / "iverilog.log").write_text(c.stdout + c.stderr)
-    if c.returncode:
-        first = ((c.stderr or c.stdout).strip().splitlines() or [f"exit code {c.returncode}"])[0]
-        raise BenchError(f"iverilog: {first}"[:250])
-    r = subprocess.run([vvp, "-n", str(out / "tb.vvp"), f"+case={folder}"], capture_output=True, text=True,
-                       cwd=out, env=env, stdin=subprocess.DEVNULL)
-    (out / "tb.log").write_text(r.stdout + r.stderr)
-    lines = [l for l in r.stdout.splitlines() if l.split() and l.split()[0].isupper()]
+    params = {"REPEAT": rep, "SETTLE_CYC": dg["settle_cycles"], "PHASE_CYC": dg["phase_cycles"],
+              "PERIOD": float(dg["clock"]["value"]) * 1e9}
+    stdout = icarus(out, TB, "tb", params, sources or [RTL], defines, [f"+case={folder}"])
+    lines = [l for l in stdout.splitlines() if l.split() and l.split()[0].isupper()]
     res = {"lines": lines}
     for l in lines:
         t = l.split()

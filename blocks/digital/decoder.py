@@ -7,11 +7,8 @@ RTL printed, so a fault in the RTL's decoder passes it."""
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from flow import kit
-from flow.figures import BenchError
 
 from . import synth
 
@@ -113,7 +110,7 @@ def run(spec, netlist: Path | None, out: Path, built: dict | None = None, netlis
     `rtl`, the reference's own check); compare() of what it printed, plus 'summary',
     'errors', 'complete'. built: the parameters the netlist was synthesised with (default the
     spec's). BenchError (one line) when Icarus refuses the sources."""
-    from . import gatesim
+    from . import bench, gatesim
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     if netlist is None and netlist_text is None:
@@ -125,21 +122,10 @@ def run(spec, netlist: Path | None, out: Path, built: dict | None = None, netlis
         sources, defines = [sim] + gatesim.cell_models(), gatesim.DEFINES
     dg = spec.raw["digital"]
     p = synth.params(spec)
-    iverilog, vvp = kit.tool("iverilog"), kit.tool("vvp")
-    cmd = [iverilog, "-g2012", "-o", str(out / "tb_decoder.vvp"), "-s", "tb_decoder",
-           f"-Ptb_decoder.SETTLE_CYC={p['SETTLE_CYC']}", f"-Ptb_decoder.PHASE_CYC={p['PHASE_CYC']}",
-           f"-Ptb_decoder.REPEAT={p['REPEAT']}", f"-Ptb_decoder.PERIOD={float(dg['clock']['value']) * 1e9}"]
-    cmd += [f"-D{d}" for d in defines] + [str(TB)] + [str(s) for s in sources]
-    env = kit.tool_env(out)
-    c = subprocess.run(cmd, capture_output=True, text=True, cwd=out, env=env, stdin=subprocess.DEVNULL)
-    (out / "iverilog.log").write_text(c.stdout + c.stderr)
-    if c.returncode:
-        first = ((c.stderr or c.stdout).strip().splitlines() or [f"exit code {c.returncode}"])[0]
-        raise BenchError(f"iverilog: {first}"[:250])
-    r = subprocess.run([vvp, "-n", str(out / "tb_decoder.vvp")], capture_output=True, text=True, cwd=out,
-                       env=env, stdin=subprocess.DEVNULL)
-    (out / "tb_decoder.log").write_text(r.stdout + r.stderr)
-    res = parse(r.stdout)
+    params = {"SETTLE_CYC": p["SETTLE_CYC"], "PHASE_CYC": p["PHASE_CYC"], "REPEAT": p["REPEAT"],
+              "PERIOD": float(dg["clock"]["value"]) * 1e9}
+    stdout = bench.icarus(out, TB, "tb_decoder", params, sources, defines)
+    res = parse(stdout)
     chk = compare(res)
     chk["errors"] = res["errors"]
     chk["summary"] = (res["errors"][0][:200] + "; " if res["errors"] else "") + summary(chk)

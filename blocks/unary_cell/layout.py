@@ -250,62 +250,11 @@ def _cell(g: Geometry, p: dict, fr: dict, ox: float, oy: float, idx: int) -> dic
 
 
 def _devices(g: Geometry, p: dict, a: dict, ytop: float, idx: int) -> dict:
-    """Substrate device band, top at ytop: cascode (horizontal gate, NS below, NC above)
-    and, to its right, the switch column (OUTN | SWN | NC | SWP | OUTP bottom to top);
-    both NC regions sit at one height and share one met1 strip."""
-    Wc, Lc, Ws, Ls = p["cas_w"], p["cas_l"], p["sw_w"], p["sw_l"]
+    """The cell's cascode + switch band (flow/layout.device_band), top at ytop, NS from the
+    array's drain bus; the open_net fault NC cuts cell 1's NC strip at the cascode."""
     opened = p["open_net"] if idx == 1 else None
-    bg = band_geometry(p)
-    xa = a["band_x"]
-    xb = xa + bg["xb"]
-    sd = netlist.SD_BAND                     # S/D depth (the schematic's geometry too)
-    yn = ytop - sd - Ls - sd                 # NC region bottom (both devices)
-    drops = {}
-
-    def sd_strip(x1, x2, y1, met1_x2=None):
-        """Horizontal S/D contact strip in region [x1,x2] x [y1,y1+sd]; returns its centre y."""
-        cy1, cy2 = y1 + (sd - CT) / 2, y1 + (sd + CT) / 2
-        g.r("li", x1 + fl.CE - 0.08, cy1, x2 - fl.CE + 0.08, cy2)
-        g.r("ndc", x1 + fl.CE, cy1, x2 - fl.CE, cy2)
-        g.r("mcon", x1 + fl.CE, cy1, x2 - fl.CE, cy2)
-        g.r("metal1", x1, cy1 - 0.06, x2 if met1_x2 is None else met1_x2, cy2 + 0.06)
-        return (cy1 + cy2) / 2
-
-    # --- cascode: NS sd [yn-Lc-sd, yn-Lc], gate [yn-Lc, yn], NC sd [yn, yn+sd]
-    g.r("ndiff", xa, yn - Lc - sd, xa + Wc, yn + sd)
-    g.r("poly", xa - 0.68, yn - Lc, xa + Wc + 0.13, yn)
-    ns_y = sd_strip(xa, xa + Wc, yn - Lc - sd)
-    # NC strip runs on to the switch's NC region (open_net NC: it stops at the cascode)
-    sd_strip(xa, xa + Wc, yn, met1_x2=xa + Wc if opened == "NC" else xb + Ws)
-    gy = yn - Lc / 2
-    px = xa + bg["vcas_x"]
-    g.r("pc", px - CT / 2, gy - CT / 2, px + CT / 2, gy + CT / 2)
-    g.r("li", px - CT / 2, gy - CT / 2 - 0.085, px + CT / 2, gy + CT / 2 + 0.085)
-    g.mcon_via(px, gy)
-    drops["VCAS"] = (px, gy)
-    # NS arrives from the array on met2
-    nsx = xa + Wc / 2
-    g.via(nsx, ns_y)
-    g.drop(nsx, ns_y, a["drop_NS"][1])
-    # --- switch column: OUTN sd, SWN gate, NC sd, SWP gate, OUTP sd (bottom to top)
-    g.r("ndiff", xb, yn - Ls - sd, xb + Ws, yn + sd + Ls + sd)
-    sd_strip(xb, xb + Ws, yn)                                        # NC (joined above)
-    outn_y = sd_strip(xb, xb + Ws, yn - Ls - sd)
-    outp_y = sd_strip(xb, xb + Ws, yn + sd + Ls)
-    g.via(xb + 0.5, outp_y)
-    drops["OUTP"] = (xb + 0.5, outp_y)
-    g.via(xb + Ws - 0.5, outn_y)
-    drops["OUTN"] = (xb + Ws - 0.5, outn_y)
-    for name, (y1, y2), pcx in (("SWP", (yn + sd, yn + sd + Ls), xb + Ws + 0.515),
-                                ("SWN", (yn - Ls, yn), xa + bg["swn_x"])):
-        pcy = (y1 + y2) / 2
-        g.r("poly", xb - 0.13, y1, pcx, y2)
-        g.r("poly", pcx - 0.165, pcy - 0.165, pcx + 0.165, pcy + 0.165)
-        g.r("pc", pcx - CT / 2, pcy - CT / 2, pcx + CT / 2, pcy + CT / 2)
-        g.r("li", pcx - CT / 2, pcy - CT / 2 - 0.085, pcx + CT / 2, pcy + CT / 2 + 0.085)
-        g.mcon_via(pcx, pcy)
-        drops[name] = (pcx, pcy)
-    return {"drops": drops, "bottom": yn - Lc - sd}
+    return fl.device_band(g, a["band_x"], ytop, p["cas_w"], p["cas_l"], p["sw_w"], p["sw_l"],
+                          ns_from=a["drop_NS"][1], open_nc=opened == "NC")
 
 
 def _neighbour(g: Geometry, dnw: tuple, gap: float, ring_met1_x: float):
