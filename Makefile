@@ -17,7 +17,7 @@ export XDG_STATE_HOME := $(CURDIR)/build/.xdg/state
 export XDG_CACHE_HOME := $(CURDIR)/build/.xdg/cache
 export TMPDIR := /tmp
 
-.PHONY: help venv signoff readme model char test unmet netlist layout clean
+.PHONY: help venv signoff readme model char test unmet unmet-write netlist layout clean
 .DEFAULT_GOAL := help
 
 help:            ## list the targets
@@ -30,10 +30,10 @@ $(VENV)/.stamp: requirements.txt
 
 venv: $(VENV)/.stamp  ## create the Python venv (pinned requirements.txt)
 
-signoff: venv    ## main job: spine row tile, trim path, digital block, M1 budget -> build/signoff/report.md, datasheet.md
+signoff: venv    ## main job: every block of spec signoff.blocks -> build/signoff/report.md, datasheet.md
 	$(PY) -m signoff --out $(OUT) --jobs $(JOBS)
 
-readme: venv     ## rewrite the READMEs' measured sections from build/signoff/results.json (after make signoff)
+readme: venv     ## rewrite the READMEs' measured sections from build/signoff/results.json (after signoff)
 	$(PY) -m signoff.readme --results $(OUT)/results.json
 
 char: venv       ## re-run the unit-size characterisation -> blocks/unary_cell/char/*.csv
@@ -46,8 +46,11 @@ model: venv     ## M1 error budget, least-area sizing, area verdict (numpy), the
 test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is missing)
 	$(PY) -m pytest -p no:cacheprovider -v -rs tests
 
-unmet: venv      ## print the list of figures not yet met
+unmet: venv      ## print the unmet list (spec/unmet.yaml), grouped by kind with counts
 	@$(PY) -m flow.unmet
+
+unmet-write: venv  ## derive spec/unmet.yaml from spec/inventory.yaml and build/signoff/results.json (after signoff)
+	$(PY) -m flow.inventory --write --results $(OUT)/results.json
 
 netlist: venv    ## render the row tile netlist (LVS reference) to build/netlist/
 	$(PY) -c "from flow import spec, netlist; print(netlist.write_row(spec.load(), 'build/netlist/dactrim_unary_row.spice'))"

@@ -8,11 +8,6 @@ never meets a limit.
 from __future__ import annotations
 
 import math
-from pathlib import Path
-
-from . import inventory
-
-UNMET = inventory.UNMET
 
 
 def worst(row, values: dict):
@@ -53,13 +48,3 @@ def judge(spec, figures: dict) -> list[dict]:
                     # why a figure could not be computed (one line per condition)
                     "reason": "; ".join(f"{k}: {w}" for k, w in reasons.items()) or None})
     return out
-
-
-def load_unmet(path: Path | str = UNMET) -> list[dict]:
-    """The committed unmet list (derived from spec/inventory.yaml by flow/inventory.py)."""
-    return inventory.load_unmet(path)
-
-
-def format_unmet(spec, unmet: list[dict]) -> str:
-    """The unmet list grouped by kind with counts, as CI prints it (flow/inventory.py)."""
-    return inventory.format_unmet(spec, unmet)

@@ -90,8 +90,9 @@ def write(out_dir: Path, title: str, verdicts: list[dict], sections: list[tuple[
     stamp = commit()
     results = dict(results, commit=stamp, verdicts=verdicts, step_seconds=steps.times, peak_mb=steps.peak_mb)
     (out_dir / "results.json").write_text(json.dumps(_clean(results), indent=1, default=_jsonable, allow_nan=False))
-    md = [f"# {title}", "", f"Generated from results at commit `{stamp}`; do not edit.", "",
-          "## Figures against the spec", "", verdict_table(verdicts), ""]
+    md = [f"# {title}", "", f"Generated from results at commit `{stamp}`; do not edit.", ""]
+    if verdicts:   # a report of no spec row (the untrimmed slice) has no table to show
+        md += ["## Figures against the spec", "", verdict_table(verdicts), ""]
     for head, body in sections:
         md += [f"## {head}", "", body, ""]
     md += ["## Wall time per step", "", "| step | seconds |", "|---|---|"]

@@ -25,7 +25,7 @@ import time
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
-from flow import BUILD, gates, kit, report, spec as speclib
+from flow import BUILD, gates, inventory, kit, report, spec as speclib
 from flow.blockapi import Context, Result, failed
 from flow.figures import TOOL_ERRORS, one_line
 
@@ -163,7 +163,7 @@ def main(argv=None) -> int:
         print(f"signoff: {e}", file=sys.stderr)
         return 2
     print(Path(path).read_text())
-    print(gates.format_unmet(speclib.load(a.spec), gates.load_unmet()))
+    print(inventory.format_unmet(speclib.load(a.spec), inventory.load_unmet()))
     return rc
 
 

@@ -17,8 +17,12 @@ path and met; the **digital block** (issue 9): the calibration FSM, trim registe
 in Verilog, synthesised by Yosys to sky130_fd_sc_hd, timed by OpenSTA at three corners and
 co-simulated in ngspice (XSPICE) to the M1 model's codes; and the **M1 budget** (issue 6): a
 unit-size characterisation in ngspice, a numpy model of the whole calibrated 4+4 DAC, the
-error budget, least-area sizing, an area model and the frozen specification. The other blocks
-(reference/calibration unit, comparator) and the DAC-level figures are still on the unmet list.
+error budget, least-area sizing, an area model and the frozen specification. Since issue 15 the
+main job walks these blocks through one interface (`flow/blockapi.py`, `signoff/`), and the
+unmet list is derived from an inventory of the whole brief (`spec/inventory.yaml`): the other
+blocks (reference/calibration unit, comparator), the full matrix, the layouts of every block
+but the row tile, the M2 to M4 proofs, the views, one planted fault and the next release are
+still on it, with the DAC-level figures.
 
 **M1 verdict: the premise fails at 8 bits and holds at 10 bits.** The model's least-area
 calibrated design (unary units W = L = 0.8 um, binary units 3 um, a 0 .. 66 mV body window
@@ -91,10 +95,11 @@ are committed in `blocks/unary_cell/char/` with the commit stamp). After `make s
 (`spec/unmet.yaml`, grouped by kind with counts: rows, blocks, views, faults, milestones, next
 release) on every run. The list is derived from the inventory of the brief
 (`spec/inventory.yaml`); after the main job's verdicts or the inventory change, regenerate it
-with `.venv/bin/python -m flow.inventory --write --results build/signoff/results.json`. Nothing writes into `HOME`; all output goes to `build/`.
+with `make unmet-write` (after `make signoff`). Nothing writes into `HOME`; all output goes to `build/`.
 
-The main job takes about 4.4 minutes on 2 cores (measured 263 s with `taskset -c 6,7`,
-`--jobs 2`, the test suite running beside it; 187 s on 4 jobs): the spine's Monte Carlo, the
+The main job takes about 5.6 minutes on 2 cores (a benchmark, not a test: 334 s with
+`taskset -c 2,3`, `--jobs 2`, the CI suite running beside it on two other cores; 185 s on 4
+jobs), peak memory 1.1 GB in one ngspice Monte Carlo process: the spine's Monte Carlo, the
 M1 budget model (10,000 dies x 9 conditions, numpy, one thread beside the benches) and the
 trim path's 16 codes x 3 cells at 9 conditions take most of it; synthesis, timing and the
 co-simulation of the digital block take under a minute. Its report lists the wall time of
