@@ -40,6 +40,25 @@ def replace_lines(deck: str, pairs) -> str:
     return deck
 
 
+def take_seed(F: "Figures", row: str, corner: str, temp: float, res: dict, want: int, what: str):
+    """Row `row` (a count) at this condition from one Monte Carlo run `res`: 0 when ngspice
+    reported drawing with seed `want` (flow/ngspice.seeds), 1 with the reason when it reported
+    another or none (`set rndseed`, no `.option seed=N` with `.option seedinfo`: the draw is
+    not repeatable), NaN with the reason when the deck left no log. Returns the seed read back."""
+    ran = res.get("ran")
+    if ran is None:
+        if F.wants(row, corner, temp):
+            F.fail(row, cond_key(corner, temp),
+                   f"{what}: no ngspice log to read the seed from ({res.get('error', 'the deck did not run')})")
+        return None
+    got = ran.get("seed")
+    why = (None if got == want else
+           f"{what}: ngspice reported no seed (spec {want}): the draw is not fixed (no .option seed=N with "
+           ".option seedinfo)" if got is None else f"{what}: ngspice drew with seed {got}, the spec's is {want}")
+    F.count(row, corner, temp, int(got != want), why)
+    return got
+
+
 def vectors(run_dir: Path, fname: str, names: tuple) -> dict:
     """Vectors `names` of a wrdata file; BenchError (one line) when the file or a vector is missing."""
     path = Path(run_dir) / fname
@@ -90,6 +109,13 @@ class Figures:
             return None
         self.figs[row]["values"][key] = v
         self.figs[row]["reasons"].pop(key, None)
+        return v
+
+    def count(self, row, corner, temp, n: int, why: str | None = None):
+        """A count figure; its reason (what was counted) beside it when it is not 0."""
+        v = self.take(row, corner, temp, lambda: n)
+        if v and why:
+            self.figs[row]["reasons"][cond_key(corner, temp)] = " ".join(why.split())[:300]
         return v
 
     def fail(self, row, key, why):

@@ -229,6 +229,9 @@ rows:
   # cells' codes against each other and may take half the smallest trim step (0.548 %):
   # a cell's code then moves by at most one. Worst at -40 C, where gm/Id is highest. Each
   # cell is held against the other cells (the replica does not carry its own error).
+  # Tightened from 0.55 (issue 7): at the M1 unit the measured smallest step is 1.097 %, so
+  # 0.55 sat just past its half (0.548 %) and let a cell's code move by two; 0.54 is the half
+  # taken down to the next 0.01 (tests/test_limits.py holds it in 0.95 .. 1 of the half).
   - {id: post_layout_err, bench: post_layout, kind: spine, quantity: "extracted (RC) / schematic cell current over the window, worst cell against the other cells' mean",
      unit: '%', max: 0.54, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # the schematic carries the drawn source/drain geometry (flow/netlist.py), so the

@@ -261,9 +261,28 @@ def drawn_slice(spec):
     return sl.anchor(spec, run_dir("untrimmed_slice"), w, rows)
 
 
-def _off(model, gds):
-    m = (model["dims"]["w"], model["dims"]["h"], model["total"])
-    return max(abs(a / b - 1) for a, b in zip(m, gds))
+# the test's own gate, tighter than the issue's 10 % (the slice's TOLERANCE): the row tile's
+# model is held at 3 % to its GDS, and the slice is drawn from the same primitives
+SLICE_TOL = 0.03
+
+
+def _holds(model, gds, tol=SLICE_TOL):
+    from blocks.untrimmed_slice.__main__ import compare, holds
+    return holds(compare(model, gds), tol)
+
+
+@pytest.mark.parametrize("tol", [SLICE_TOL, 0.10])
+@pytest.mark.parametrize("fig", [0, 1, 2])
+def test_slice_gate_just_inside_and_just_past(tol, fig):
+    """One figure (w, h or area) 1 % of the tolerance inside passes, 1 % past fails, on
+    either side, the other two exact: the test's 3 % and the slice report's 10 %."""
+    gds = (34.0, 28.0, 34.0 * 28.0)
+    for sign in (1, -1):
+        for k, ok in ((0.99, True), (1.01, False)):
+            m = list(gds)
+            m[fig] *= 1 + sign * k * tol
+            model = {"dims": {"w": m[0], "h": m[1]}, "total": m[2]}
+            assert _holds(model, gds, tol) is ok, (tol, fig, sign, k)
 
 
 def test_untrimmed_slice_holds_the_model(drawn_slice):
@@ -275,13 +294,13 @@ def test_untrimmed_slice_holds_the_model(drawn_slice):
     p, gds = drawn_slice["params"], drawn_slice["gds"]
     assert p["units"] == 16 and p["cells"] == 2 and 3.0 <= p["unit_w"] <= 3.2
     model = area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], p["units"], p["rows"])
-    assert _off(model, gds) <= 0.03
+    assert _holds(model, gds)
     assert model["gate"] == pytest.approx(drawn_slice["info"]["gate_area_um2"])
     # just past: the wrong unit count, a factor of 2
-    assert _off(area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], 32, p["rows"]), gds) > 0.10
+    assert not _holds(area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], 32, p["rows"]), gds, 0.10)
     doubled = area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], p["units"], p["rows"])
     doubled["total"] *= 2
-    assert _off(doubled, gds) > 0.10
+    assert not _holds(doubled, gds, 0.10)
 
 
 def test_untrimmed_slice_is_a_cell_pair_of_the_matrix(drawn_slice):

@@ -415,7 +415,7 @@ def test_one_sdc_entry_off_fails_dig_sdc(spec, job, case):
     chk = timing.sdc_check(spec, bad, job["netlist"].read_text())
     assert chk["differing"] == 1 and list(chk["entries"])[0].startswith(case["entry"]), chk["entries"]
     F = Figures(spec)
-    synth._counted(F, "dig_sdc", chk["differing"], str(chk["entries"]))
+    F.count("dig_sdc", "tt", 27.0, chk["differing"], str(chk["entries"]))
     assert _dig_verdict(spec, F.figs, "dig_sdc")["status"] == "miss"
     if "append" not in case:         # this module's check knows the spec's commands only
         assert sdc_problems(bad.read_text(), spec, job["netlist"].read_text())

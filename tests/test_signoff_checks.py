@@ -275,7 +275,7 @@ def test_planted_decoder_fails_on_the_gate_netlist(spec, case):
     if "spans" in case:
         assert case["spans"] in r["summary"]
     F = Figures(spec)
-    synth._counted(F, "dig_decoder", r["differing"], r["summary"])
+    F.count("dig_decoder", "tt", 27.0, r["differing"], r["summary"])
     v = verdict(spec, F.figs, "dig_decoder")
     assert v["status"] == "miss" and "din codes differ" in v["reason"]
 

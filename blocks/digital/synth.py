@@ -99,13 +99,6 @@ def _fail_all(F: Figures, rows, corners, why):
                 F.fail(r, cond_key(c, 27.0), why)
 
 
-def _counted(F: Figures, row: str, n: int, why: str | None):
-    """A count figure at tt 27 C, with its reason beside it when it is not 0."""
-    F.take(row, "tt", 27.0, lambda: n)
-    if n and why:
-        F.figs[row]["reasons"][cond_key("tt", 27.0)] = " ".join(why.split())[:300]
-
-
 def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rtl: Path = RTL,
         sdc_period: float | None = None, sdc_edit=None) -> dict:
     """Synthesis, gate-level check, the decoder exhaustively, STA per corner, the SDC read
@@ -148,7 +141,7 @@ def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rt
         try:
             dec = decoder.run(spec, net, out / "decoder", built=syn["params"])
             det["decoder"] = dec
-            _counted(F, "dig_decoder", dec["differing"], dec["summary"])
+            F.count("dig_decoder", "tt", 27.0, dec["differing"], dec["summary"])
         except BenchError as e:
             F.fail("dig_decoder", cond_key("tt", 27.0), f"decoder check: {e}")
             det["reasons"]["decoder"] = str(e)
@@ -190,7 +183,7 @@ def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rt
             n = sum(c["differing"] for c in checks)
             why = "; ".join(f"{Path(c['path']).name}: " + ", ".join(f"{k} ({v})" for k, v in c["entries"].items())
                             for c in checks if c["differing"])
-            _counted(F, "dig_sdc", n, f"{n} SDC entries differ from the spec: {why}")
+            F.count("dig_sdc", "tt", 27.0, n, f"{n} SDC entries differ from the spec: {why}")
         except BenchError as e:
             F.fail("dig_sdc", cond_key("tt", 27.0), f"SDC check: {e}")
             det["reasons"]["sdc"] = str(e)

@@ -21,7 +21,7 @@ import numpy as np
 
 from flow import kit, netlist, ngspice
 from dacmodel import area, model
-from flow.figures import BenchError, Figures, cond_key, drop_lines, replace_lines, tag, vectors  # noqa: F401
+from flow.figures import BenchError, Figures, cond_key, drop_lines, replace_lines, tag, take_seed, vectors  # noqa: F401
 
 LADDER = "dactrim_ladder"
 MUX = "dactrim_mux16"
@@ -447,23 +447,8 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
             F.take(row, c, t, fn)
 
     # the seed ngspice reports it drew with (its log), against trim.mc.seed
-    want = int(spec.raw["trim"]["mc"]["seed"])
-    for c, t in spec.conditions((ROW_MC_SEED,)):
-        why = {}
-
-        def seed_count():
-            ran = (mc or {}).get("ran")
-            if ran is None:
-                raise BenchError(f"no ngspice log to read the seed from ({(mc or {}).get('error', 'the deck did not run')})")
-            det["mc_seed"] = ran.get("seed")
-            if ran.get("seed") == want:
-                return 0
-            why["w"] = (f"ngspice reported no seed (spec {want}): the draw is not fixed (no .option seed=N with .option seedinfo)"
-                        if ran.get("seed") is None else f"ngspice drew with seed {ran['seed']}, the spec's is {want}")
-            return 1
-        F.take(ROW_MC_SEED, c, t, seed_count)
-        if why:
-            F.figs[ROW_MC_SEED]["reasons"][cond_key(c, t)] = f"ladder mc: {why['w']}"
+    for c, t_ in spec.conditions((ROW_MC_SEED,)):
+        det["mc_seed"] = take_seed(F, ROW_MC_SEED, c, t_, mc or {}, int(spec.raw["trim"]["mc"]["seed"]), "ladder mc")
 
     # ---- mux
     ron_fn = models.get("ron", ron_model)

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, drop_lines, finite, replace_lines, tag, vectors  # noqa: F401
+from flow.figures import BenchError, Figures, cond_key, drop_lines, finite, replace_lines, tag, take_seed, vectors  # noqa: F401
 
 TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
@@ -245,22 +245,6 @@ def mc_sigma(mc, vref: float) -> dict:
             "i0_mean": float(np.mean(i0))}
 
 
-def mc_seed(mc, want: int) -> tuple[int, str | None]:
-    """(1, why) when a Monte Carlo deck's seed, as ngspice reported it while reading the
-    netlist (flow/ngspice.seeds), is not `want` or was not reported (`set rndseed`, no
-    `.option seed=N` with `.option seedinfo`: its draw is not repeatable); (0, None) when it is. BenchError
-    when the deck left no log to read it from."""
-    ran = mc.get("ran")
-    if ran is None:
-        raise BenchError(f"no ngspice log to read the seed from ({mc.get('error', 'the deck did not run')})")
-    got = ran.get("seed")
-    if got == want:
-        return 0, None
-    if got is None:
-        return 1, f"ngspice reported no seed (spec {want}): the draw is not fixed (no .option seed=N with .option seedinfo)"
-    return 1, f"ngspice drew with seed {got}, the spec's is {want}"
-
-
 def post_spread(post: dict, sch: dict, det: dict | None = None) -> float:
     """Worst cell-to-cell part of the extracted/schematic current ratio over the window, %:
     each cell's ratio against the mean of the other cells at each point. The common part
@@ -406,18 +390,9 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
     det["step_min"] = min(steps) if steps else None
 
     # every Monte Carlo deck's seed as ngspice reports it, against the spec's
-    det["mc_seed"] = {}
-    for (corner, temp), mr in mc.items():
-        key = cond_key(corner, temp)
-        res = {}
-
-        def seed_count(mr=mr, res=res):
-            res["n"], res["why"] = mc_seed(mr, int(spec.mc["seed"]))
-            return res["n"]
-        F.take("cell_mc_seed", corner, temp, seed_count)
-        if res.get("why") and F.wants("cell_mc_seed", corner, temp):
-            F.figs["cell_mc_seed"]["reasons"][key] = f"mc {key}: {res['why']}"
-        det["mc_seed"][key] = (mr.get("ran") or {}).get("seed")
+    det["mc_seed"] = {cond_key(c, tp): take_seed(F, "cell_mc_seed", c, tp, mr, int(spec.mc["seed"]),
+                                                  f"mc {cond_key(c, tp)}")
+                      for (c, tp), mr in mc.items()}
 
     for (corner, temp), mr in mc.items():
         try:

@@ -41,6 +41,11 @@ def compare(model: dict, gds: tuple) -> dict:
     return {k: {"model": a, "gds": b, "ratio": a / b} for k, a, b in zip(("w", "h", "area"), m, gds)}
 
 
+def holds(cmp_: dict, tol: float = TOLERANCE) -> bool:
+    """Every figure of compare() within tol of the GDS, either side."""
+    return all(abs(v["ratio"] - 1) <= tol for v in cmp_.values())
+
+
 def run(sp, out: Path, w=None, rows=None) -> dict:
     steps = report.Steps()
     with steps.step("intrinsic size (untrimmed model)"):
@@ -52,7 +57,7 @@ def run(sp, out: Path, w=None, rows=None) -> dict:
     p = a["params"]
     model = area.untrimmed_slice(p["unit_w"], p["unit_l"], p["cells"], p["units"], p["rows"])
     cmp_ = compare(model, a["gds"])
-    ok = a["drc"][0] == 0 and all(abs(v["ratio"] - 1) <= TOLERANCE for v in cmp_.values())
+    ok = a["drc"][0] == 0 and holds(cmp_)
     rows_t = [[k, f"{v['model']:.2f}", f"{v['gds']:.2f}", f"{v['ratio']:.4f}"] for k, v in cmp_.items()]
     text = (f"Two cells of {p['units']} units at W = L = {p['unit_w']:g} um ({p['rows']} rows of {p['fingers']} "
             f"fingers), cascodes and switches, in the substrate: {layout.TOP}. Magic drc(full): "
