@@ -72,12 +72,17 @@ def fmt(v, unit=""):
     return str(v)
 
 
+def computed(value) -> bool:
+    return isinstance(value, (int, float)) and value == value
+
+
 def verdict_table(verdicts: list[dict]) -> str:
     lines = ["| row | kind | value | limit | worst at | status |", "|---|---|---|---|---|---|"]
     for v in verdicts:
         status = v["status"].upper() if v["status"] == "miss" else v["status"]
         if v.get("reason"):
-            status += " (not computed: see below)"
+            # a count that misses carries what it counted; a NaN, why it could not be computed
+            status += " (see below)" if computed(v["value"]) else " (not computed: see below)"
         lines.append(f"| {v['id']} | {v['kind']} | {fmt(v['value'], v.get('unit', ''))} | {v['limit']} | "
                      f"{v['where'] or '-'} | {status} |")
     return "\n".join(lines)

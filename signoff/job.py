@@ -132,9 +132,11 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
                "conditions": None if conditions is None else [list(c) for c in conditions],
                "faults": faults or {}, "drop": drop or {}}
     secs = []
-    fails = [f"- {v['id']}: {v['reason']}" for v in verdicts if v.get("reason")]
-    if fails:
-        secs.append(("Figures that could not be computed", "\n".join(fails)))
+    for head, want in (("Figures that could not be computed", False), ("Reasons beside the measured misses", True)):
+        lines = [f"- {v['id']}: {v['reason']}" for v in verdicts
+                 if v.get("reason") and report.computed(v["value"]) == want]
+        if lines:
+            secs.append((head, "\n".join(lines)))
     for m in mods:
         secs += done[m.NAME].sections
     title = "twinwell-dactrim sign-off: " + ", ".join(m.TITLE for m in mods)

@@ -24,7 +24,7 @@ import sys
 from pathlib import Path
 
 from flow import BUILD, ROOT, spec as speclib
-from flow.report import fmt
+from flow.report import computed, fmt
 
 from . import job
 
@@ -75,7 +75,8 @@ def _verdicts(spec, res: dict) -> dict:
 
 def _status(v: dict) -> str:
     s = v["status"].upper() if v["status"] == "miss" else v["status"]
-    return _cell(s + (f" (not computed: {v['reason']})" if v.get("reason") else ""))
+    why = ("" if not v.get("reason") else f" ({v['reason']})" if computed(v["value"]) else f" (not computed: {v['reason']})")
+    return _cell(s + why)
 
 
 def _stamp(res: dict, what: str) -> str:

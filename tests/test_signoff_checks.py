@@ -69,7 +69,7 @@ def test_spine_seed_figure_counts_each_deck(spec):
     assert figs["cell_mc_seed"]["values"] == {"tt 27C": 0.0, "ss 27C": 1.0, "ff 27C": 1.0}
     v = verdict(spec, figs, "cell_mc_seed")
     assert v["status"] == "miss" and v["value"] == 1.0
-    assert "ss 27C: mc ss 27C: ngspice reported no seed" in v["reason"]
+    assert "ss 27C: mc deck: ngspice reported no seed" in v["reason"]
     assert f"drew with seed {want + 1}" in v["reason"] and "\n" not in v["reason"]
     figs, _ = bench.figures(spec, {}, {("tt", 27.0): {"error": "mc bench: ngspice x.cir: exit code 1"}})
     v = verdict(spec, figs, "cell_mc_seed")

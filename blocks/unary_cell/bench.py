@@ -390,8 +390,7 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
     det["step_min"] = min(steps) if steps else None
 
     # every Monte Carlo deck's seed as ngspice reports it, against the spec's
-    det["mc_seed"] = {cond_key(c, tp): take_seed(F, "cell_mc_seed", c, tp, mr, int(spec.mc["seed"]),
-                                                  f"mc {cond_key(c, tp)}")
+    det["mc_seed"] = {cond_key(c, tp): take_seed(F, "cell_mc_seed", c, tp, mr, int(spec.mc["seed"]), "mc deck")
                       for (c, tp), mr in mc.items()}
 
     for (corner, temp), mr in mc.items():
