@@ -291,3 +291,80 @@ def sigma_vth(kit_dir: str, w: float, l: float) -> float:
 def cell_sigma(kit_dir: str, w: float, l: float, count: int, gm_id: float) -> float:
     """sigma(dI/I) of one MSB cell: `count` independent units in parallel."""
     return gm_id * sigma_vth(kit_dir, w, l) / math.sqrt(count)
+
+
+# ---- any 1.8 V fet of the kit, binned (blocks/comparator/model.py) -----------------------
+_NUM = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+
+
+@lru_cache(maxsize=64)
+def fet_card(kit_dir: str, name: str, w: float, l: float, polycd: float = 0.0, activecd: float = 0.0) -> dict:
+    """Binned BSIM4 parameters of the kit's fet `name` (nfet_01v8, nfet_01v8_lvt, pfet_01v8) at
+    W, L (um): each parameter p of the W/L bin as p + lp/Leff + wp/Weff + pp/(Leff Weff)
+    (BINUNIT 2, metres); a braced value's nominal part ('{2.4E-10/sw_func_tox_lv_ratio}' ->
+    2.4E-10). polycd, activecd [m]: a corner's CD shifts on LINT, WINT. Also leff, weff [m],
+    the subckt's S/D squares (nrs_a / w squares of swx_nrds = rsh_a nf / w + rsh_b ohm), its
+    delvto geometry factor at W, L (on the corner shift) and whether it also scales the mismatch."""
+    txt = _fet_text(Path(kit_dir))
+    start = txt.index(f".subckt  sky130_fd_pr__{name}  d g s b")
+    body = txt[start:txt.index(".ends", start)]
+    head = body[:body.index(".model")]
+    for mtxt in re.split(r"\.model\s+", body)[1:]:
+        kv = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", mtxt)}
+        lq, wq = l * 1e-6 * (1 + 1e-9), w * 1e-6 * (1 + 1e-9)
+        if float(kv["lmin"]) <= lq < float(kv["lmax"]) and float(kv["wmin"]) <= wq < float(kv["wmax"]):
+            break
+    else:
+        raise ValueError(f"no {name} bin for W={w} L={l}")
+    raw = {}
+    for k, v in kv.items():
+        m = re.match(r"\{?(" + _NUM + ")", v)
+        if m:
+            raw[k] = float(m.group(1))
+    leff = l * 1e-6 - 2 * (raw.get("lint", 0.0) - polycd)
+    weff = w * 1e-6 - 2 * (raw.get("wint", 0.0) + activecd)
+    out = {k: v + raw.get("l" + k, 0.0) / leff + raw.get("w" + k, 0.0) / weff + raw.get("p" + k, 0.0) / (leff * weff)
+           for k, v in raw.items() if not (k[0] in "lwp" and k[1:] in raw)}
+    g = re.search(r"delvto = \{.*?\*\((" + _NUM + r")\*8/l\+(" + _NUM + r")\)\*\((" + _NUM + r")\*7/w\+(" + _NUM
+                  + r")\)\*\((" + _NUM + r")\*56/\(w\*l\)\+(" + _NUM + r")\)", head, re.S)
+    nrs = re.search(r"nrs = \{(" + _NUM + r")/w\}", head)
+    rsh = re.search(r"swx_nrds = \{(" + _NUM + r")\*nf/w\+(" + _NUM + r")\}", head)
+    if not (g and nrs and rsh):
+        raise ValueError(f"{name}: no delvto / nrs / swx_nrds in the kit's subckt")
+    a = [float(x) for x in g.groups()]
+    out.update(name=name, bin=mtxt.split()[0], leff=leff, weff=weff, nrs_a=float(nrs.group(1)),
+               rsh_a=float(rsh.group(1)), rsh_b=float(rsh.group(2)),
+               geom=(a[0] * 8 / l + a[1]) * (a[2] * 7 / w + a[3]) * (a[4] * 56 / (w * l) + a[5]),
+               mm_scaled=bool(re.search(r"swx_vth = \{[^}]*sw_mm_vth0", head)))
+    return out
+
+
+def fet_sigma_vth(kit_dir: str, name: str, w: float, l: float) -> float:
+    """Vth mismatch sigma [V] of one kit fet `name` of W x L um, as its subckt draws it:
+    sw_mm_vth0_<name> / sqrt(W L), times the geometry factor where the subckt applies it to
+    the draw (nfet_01v8; pfet_01v8 and nfet_01v8_lvt add the draw after the factor)."""
+    c = fet_card(kit_dir, name, w, l)
+    s = global_param(kit_dir, f"sw_mm_vth0_sky130_fd_pr__{name}") / math.sqrt(w * l)
+    return s * c["geom"] if c["mm_scaled"] else s
+
+
+# ---- res_xhigh_po's body over temperature (blocks/comparator) ------------------------------
+@lru_cache(maxsize=4)
+def res_xhigh_body_tc(kit_dir: str) -> tuple:
+    """(tc1, tc2, tnom) of res_xhigh_po's body, as the kit writes them (models_resistors.spice
+    `.model resbody r tc1 = {a - b * sw_..._rs} tc2 = c tnom = d`, at the nominal sheet rs).
+    ngspice turns the body into a behavioural resistor (its value depends on the voltages) and
+    applies neither this TC nor thermal noise to it: benches put both back at run time."""
+    txt = (Path(kit_dir) / "libs.tech/combined/continuous/models_resistors.spice").read_text()
+    txt = txt[txt.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
+    b = re.search(rf"\.model resbody r tc1 = \{{({_NUM})-({_NUM})\*sw_\w+\}} tc2 = ({_NUM}) tnom = ({_NUM})", txt)
+    if not b:
+        raise ValueError("no res_xhigh_po body TC (resbody) in the kit")
+    from dacmodel import area
+    return float(b.group(1)) - float(b.group(2)) * area.RES_RSH, float(b.group(3)), float(b.group(4))
+
+
+def res_xhigh_body_factor(kit_dir: str, temp: float) -> float:
+    """res_xhigh_po's body at `temp` C over its value at the model's own nominal (ngspice's)."""
+    tc1, tc2, tn = res_xhigh_body_tc(kit_dir)
+    return 1.0 + tc1 * (temp - tn) + tc2 * (temp - tn) ** 2

@@ -16,15 +16,16 @@ from . import SPEC
 UNITS = {"A", "V", "LSB", "ratio", "mm2", "%", "dB", "s", "count", "um", "um2", "pF", "ns"}
 KINDS = {"binding", "stretch", "spine", "block", "model", "target"}
 TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "signoff", "rows",
-            "characterisation", "dac", "trim", "digital"}
+            "characterisation", "dac", "trim", "digital", "comparator"}
 CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "leak_temp"}
 ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
 DESIGN_KEYS = {"unit", "tile", "cascode", "switch", "bias", "window", "pwell", "trim"}
 SIGNOFF_KEYS = {"lvs_tolerance", "blocks"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
-# dac: the full subsystem (not built yet); trim: the trim path (blocks/trim); digital: blocks/digital
-BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim", "digital"}
+# dac: the full subsystem (not built yet); trim: the trim path (blocks/trim); digital: blocks/digital;
+# comparator: blocks/comparator
+BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim", "digital", "comparator"}
 TEMP_RANGE = (-55.0, 150.0)
 
 
@@ -325,22 +326,29 @@ def _check_dac(path, d, sizes, taps):
         _wl(path, f"dac.ten_bit.{k}", t[k], sizes)
 
 
+def _sizes(path, key, node, names, caps=()):
+    """A mapping of exactly `names`, each [W, L] in um: a 1.8 V fet's (W >= 0.42, L >= 0.15), or
+    for the names in `caps` a cap_mim_m3_1's (W, L >= 2)."""
+    if not isinstance(node, dict) or set(node) != set(names):
+        _fail(path, key, f"expected keys {sorted(names)}")
+    for k in sorted(names):
+        if not isinstance(node[k], list) or len(node[k]) != 2:
+            _fail(path, f"{key}.{k}", "expected [W, L] in um")
+        w, l = (_num(path, f"{key}.{k}", x) for x in node[k])
+        if k in caps:
+            if w < 2.0 or l < 2.0:
+                _fail(path, f"{key}.{k}", "a cap_mim_m3_1 of W, L >= 2 um")
+        elif w < 0.42 or l < 0.15:
+            _fail(path, f"{key}.{k}", "W >= 0.42 and L >= 0.15 um (the kit's 1.8 V devices)")
+
+
 def _check_trim(path, t, corners, taps):
     """The trim path (issue 10): ladder top width, mux device sizes, MC, settling bench."""
     if not isinstance(t, dict) or set(t) != {"top_w", "mux", "mc", "settle"}:
         _fail(path, "trim", "expected keys mc, mux, settle, top_w")
     if _num(path, "trim.top_w", t["top_w"]) <= 0:
         _fail(path, "trim.top_w", "must be > 0")
-    m = t["mux"]
-    need = {"tg_n", "tg_p", "inv_n", "inv_p"}
-    if not isinstance(m, dict) or set(m) != need:
-        _fail(path, "trim.mux", f"expected keys {sorted(need)}")
-    for k in sorted(need):
-        if not isinstance(m[k], list) or len(m[k]) != 2:
-            _fail(path, f"trim.mux.{k}", "expected [W, L] in um")
-        w, l = (_num(path, f"trim.mux.{k}", x) for x in m[k])
-        if w < 0.42 or l < 0.15:
-            _fail(path, f"trim.mux.{k}", "W >= 0.42 and L >= 0.15 um (the kit's 1.8 V devices)")
+    _sizes(path, "trim.mux", t["mux"], {"tg_n", "tg_p", "inv_n", "inv_p"})
     _counts(path, "trim.mc", t["mc"], ("count", "seed"))
     st = t["settle"]
     need = {"from", "to", "tstep", "steps", "corner", "temp"}
@@ -401,6 +409,58 @@ def _check_digital(path, d, corners):
         _fail(path, "digital.cosim.tstep", "must be > 0")
 
 
+CMP_DEVICES = {"ci", "co", "cb", "cv", "load_sw", "in_tg_n", "in_tg_p", "sw", "mirror", "pmirror", "vref_n",
+               "pre_in", "pre2_in", "latch_in", "latch_diode", "latch_cross", "latch_rst", "ls_p", "ls_n",
+               "inv_n", "inv_p", "dly_n", "dly_p"}
+CMP_RES = {"load", "stage1", "stage2"}
+# res_xhigh_po's fixed widths (the kit's _0p35 .. _5p73 variants take L only)
+XHIGH_W = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def _check_comparator(path, c):
+    """The calibration comparator (issue 8): device sizes, resistors, mirrors, bias, searches."""
+    need = {"devices", "resistors", "mirrors", "ibias", "cdac", "mc", "search", "noise"}
+    if not isinstance(c, dict) or set(c) != need:
+        _fail(path, "comparator", f"expected keys {sorted(need)}")
+    _sizes(path, "comparator.devices", c["devices"], CMP_DEVICES, caps=("ci", "co", "cb", "cv"))
+    rs = c["resistors"]
+    if not isinstance(rs, dict) or set(rs) != CMP_RES:
+        _fail(path, "comparator.resistors", f"expected keys {sorted(CMP_RES)}")
+    for k in sorted(CMP_RES):
+        r = rs[k]
+        if not isinstance(r, dict) or set(r) != {"w", "l"}:
+            _fail(path, f"comparator.resistors.{k}", "expected keys w, l")
+        if _num(path, f"comparator.resistors.{k}.w", r["w"]) not in XHIGH_W:
+            _fail(path, f"comparator.resistors.{k}.w", f"one of res_xhigh_po's fixed widths {XHIGH_W}")
+        if _num(path, f"comparator.resistors.{k}.l", r["l"]) < 0.5:
+            _fail(path, f"comparator.resistors.{k}.l", "L >= 0.5 um")
+    _counts(path, "comparator.mirrors", c["mirrors"], ("ref", "pre1", "pre2", "latch"))
+    for k in ("ibias", "cdac"):
+        _check_quantity(path, f"comparator.{k}", c[k])
+        if not float(c[k]["value"]) > 0:
+            _fail(path, f"comparator.{k}", "must be > 0")
+    if c["ibias"]["unit"] != "A" or c["cdac"]["unit"] != "pF":
+        _fail(path, "comparator", "ibias in A, cdac in pF")
+    _counts(path, "comparator.mc", c["mc"], ("count", "seed"))
+    s = c["search"]
+    need = {"span", "steps", "raw_span", "raw_steps", "sense"}
+    if not isinstance(s, dict) or set(s) != need:
+        _fail(path, "comparator.search", f"expected keys {sorted(need)}")
+    for k in ("steps", "raw_steps"):
+        if not isinstance(s[k], int) or isinstance(s[k], bool) or not 1 <= s[k] <= 20:
+            _fail(path, f"comparator.search.{k}", "a whole number of decisions, 1 .. 20")
+    for k in ("span", "raw_span", "sense"):
+        if not _num(path, f"comparator.search.{k}", s[k]) > 0:
+            _fail(path, f"comparator.search.{k}", "LSB > 0")
+    n = c["noise"]
+    if not isinstance(n, dict) or set(n) != {"fmax", "points"}:
+        _fail(path, "comparator.noise", "expected keys fmax, points")
+    if not _num(path, "comparator.noise.fmax", n["fmax"]) > 1e6:
+        _fail(path, "comparator.noise.fmax", "above 1 MHz (the front end's band)")
+    if not isinstance(n["points"], int) or isinstance(n["points"], bool) or n["points"] < 5:
+        _fail(path, "comparator.noise.points", "a whole number >= 5 (per decade)")
+
+
 def load(path: Path | str | None = None) -> Spec:
     path = Path(path) if path else SPEC
     try:
@@ -441,6 +501,7 @@ def load(path: Path | str | None = None) -> Spec:
     _counts(path, "montecarlo", raw["montecarlo"], ("count", "seed"))
     _check_trim(path, raw["trim"], corners, int(raw["design"]["trim"]["taps"]))
     _check_digital(path, raw["digital"], corners)
+    _check_comparator(path, raw["comparator"])
 
     rows = {}
     if not isinstance(raw["rows"], list):

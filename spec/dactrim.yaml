@@ -135,6 +135,53 @@ digital:
     input_transition: {value: 0.2, unit: ns}    # 20-80 %: the edge every data input arrives with
   cosim: {seed: 9, tstep: 1.0e-8}       # fixed-seed cell errors of the co-simulated case; ngspice step
 
+# The calibration comparator (issue 8, blocks/comparator): the second reference's
+# DNL-estimation comparator drawn for SKY130 1.8 V devices. res_xhigh_po loads turn the DAC's
+# outputs into voltages; Ci samples them in PHI1 and, the steering swapped, the preamplifier
+# sees the difference of the two phases; two resistor-loaded stages with output offset storage
+# (Co), a Schmitt-trigger latch released by LATCH, a level shifter and a D-latch holding the
+# decision. Sizes [W, L] in um; resistors res_xhigh_po of a fixed width, by length (um);
+# capacitors cap_mim_m3_1 (2 fF/um2 over (W + 0.15)(L + 0.15)). The phases come from the FSM
+# (blocks/digital: digital.clock, settle_cycles, phase_cycles); every reason is in the README.
+comparator:
+  devices:
+    ci: [22.2, 22.2]           # 1.0 pF: the sampling's kT/C
+    co: [9.85, 9.85]           # 0.2 pF: output offset storage, both stages (0.83 of the signal past the next gate)
+    cb: [11.0, 11.0]           # 0.25 pF: stage 1's output pole (~3 MHz), the band limit on its noise
+    load_sw: [10.0, 0.15]      # pfet: the loads' enable (~0.25 kohm)
+    in_tg_n: [2.0, 0.35]       # low-Vt nfet of the input gate (passes ~1 V)
+    in_tg_p: [2.0, 0.15]
+    sw: [0.84, 0.35]           # low-Vt nfet reset switches (pass VREF ~0.9 V)
+    cv: [11.0, 11.0]           # 0.25 pF on VREF: holds it against the reset switches' charge
+    mirror: [4.0, 2.0]         # nfet bias mirror unit (the IBIAS diode): VDSAT ~0.1 V at the tails
+    pmirror: [2.0, 0.5]        # pfet mirror of VREF's current
+    vref_n: [0.42, 1.0]        # VREF diode: ~0.27 V above the pairs' VGS
+    pre_in: [8.0, 1.0]         # stage 1 pair: its offset is stored, its noise counts
+    pre2_in: [4.0, 0.5]        # stage 2 pair: small, to load Co1 little
+    latch_in: [8.0, 1.0]
+    latch_diode: [2.0, 0.15]   # latch loads: diode and cross-coupled (n = 2: bistable)
+    latch_cross: [4.0, 0.15]
+    latch_rst: [1.0, 0.15]     # M8: shorts the latch outputs until the strobe
+    ls_p: [0.42, 0.15]
+    ls_n: [0.42, 0.5]
+    inv_n: [0.42, 0.15]
+    inv_p: [0.84, 0.15]
+    dly_n: [0.42, 1.0]         # the strobe's delay stages: the D-latch opens before M8 releases
+    dly_p: [0.84, 1.0]
+  resistors:
+    load: {w: 5.73, l: 7.2}    # R_L ~2.7 kohm at 27 C (+ the enable; +16 % at -40 C): ~0.85 V at 288 uA
+    stage1: {w: 0.35, l: 28.0} # ~0.2 Mohm at 5 uA: gain ~16
+    stage2: {w: 0.35, l: 40.0} # ~0.3 Mohm at 2.5 uA: gain ~14
+  mirrors: {ref: 1, pre1: 2, pre2: 1, latch: 1}    # tail and VREF currents in units of IBIAS
+  ibias: {value: 5.0e-6, unit: A}
+  # bench: the DAC's output node (16 switch drains ~0.05 pF, the routing to the comparator)
+  cdac: {value: 0.5, unit: pF}
+  mc: {count: 30, seed: 21}    # instances per Monte Carlo deck (each its own draw), one seed
+  # the threshold search: a bisection of `steps` decisions over +-span LSB of dI; raw (one
+  # phase): over +-raw_span; sense: one decision at -sense and one at +sense LSB first
+  search: {span: 0.5, steps: 10, raw_span: 4.0, raw_steps: 12, sense: 1.0}
+  noise: {fmax: 1.0e+10, points: 20}   # .noise to fmax; from 1 / (2 pi t_cds), see the README
+
 # Sign-off settings that are not figures.
 signoff:
   # Netgen W/L tolerance (relative), tightening the kit's 1 %. Reason: no size difference
@@ -145,7 +192,7 @@ signoff:
   lvs_tolerance: {value: 1.0e-3, unit: ratio}
   # the blocks the main job (signoff/job.py) walks, in this order; each declares what it
   # takes from the blocks before it (blocks/<name>/block.py NEEDS)
-  blocks: [unary_cell, m1_budget, trim, digital]
+  blocks: [unary_cell, m1_budget, trim, digital, comparator]
 
 rows:
   # ---- binding: the user's table, frozen at M1 (issue 6) ---------------------
@@ -160,7 +207,7 @@ rows:
   - {id: trim_range, bench: trim, kind: binding, quantity: "per-cell trim range / MC sigma of MSB-cell error",
      unit: ratio, min: 3.0, corners: [tt, ss, ff], temps: [27], mc: true, user: 3.0,
      freeze: "confirmed: the window that maximises yield reaches ~4 sigma each side; a wider window coarsens the 16-tap step and costs INL"}
-  - {id: cmp_error, bench: dac, kind: binding, quantity: "comparator decision error, 3 sigma, with trnoise",
+  - {id: cmp_error, bench: comparator, kind: binding, quantity: "comparator decision error, 3 sigma, with trnoise",
      unit: LSB, max: 0.25, corners: [tt, ss, ff], temps: [27], mc: true, user: 0.25,
      freeze: "confirmed as the user's ceiling; the budget needs 0.06 LSB, held by the design-target row cmp_target (a tightening, not a loosening)"}
   - {id: pw_leak, bench: trim, kind: binding, quantity: "forward-biased p-well leakage at 85 C",
@@ -330,6 +377,65 @@ rows:
   # (not the RTL's own printout, which carries any RTL fault into dig_gate_equiv's reference)
   - {id: dig_decoder, bench: digital, kind: block, quantity: "din codes whose decoded outputs on the gate netlist differ from the reference (all 256)",
      unit: count, max: 0, corners: [tt], temps: [27], mc: false}
+  # ---- block: the calibration comparator (blocks/comparator) -------------------------
+  # Each limit's reason here; tests/test_limits.py re-derives them. "model" is the block's
+  # numpy model (blocks/comparator/model.py): the loads and gains from the kit's cards, the
+  # front end's thermal noise over its band, the latch's and the switches' offsets referred
+  # through the gain, the loads' mismatch, and the same bisection drawn with those.
+  #
+  # row 4 (cmp_error) and the budget's target (cmp_target) are measured here at the rows'
+  # corners at 27 C; the target held at tt over the temperature range as well
+  - {id: cmp_error_temp, bench: comparator, kind: target, quantity: "comparator decision error, 3 sigma (noise + residual offset), M1 budget target at tt over temperature",
+     unit: LSB, max: 0.06, corners: [tt], temps: [-40, 85], mc: true}
+  # which way it decides: a cell 1 LSB weaker than the reference reads 1 (the FSM's "go up"),
+  # 1 LSB stronger reads 0, on every Monte Carlo instance; a crossed output reads all wrong
+  - {id: cmp_sense, bench: comparator, kind: block, quantity: "Monte Carlo instances deciding a cell 1 LSB weaker or stronger than the reference the wrong way",
+     unit: count, max: 0, corners: [tt, ss, ff], temps: [27], mc: true}
+  # repeatable as the row's and the ladder's: the seed ngspice reports against comparator.mc.seed
+  - {id: cmp_mc_seed, bench: comparator, kind: block, quantity: "comparator Monte Carlo decks whose seed read back from ngspice differs from comparator.mc.seed (or is missing)",
+     unit: count, max: 0, corners: [tt, ss, ff], temps: [27], mc: true}
+  # the decision noise .noise gives against the model's thermal noise over the front end's
+  # band: a factor of 2 fails either way
+  - {id: cmp_noise_model, bench: comparator, kind: block, quantity: "decision noise sigma, .noise / model",
+     unit: ratio, min: 0.67, max: 1.5, corners: [tt, ss, ff], temps: [27], mc: false}
+  # the bisection's spread with trnoise on and no mismatch against the model's bisection drawn
+  # with the .noise sigma: 30 instances, the 99.7 % chi-square band of a sigma, 0.62 .. 1.41
+  - {id: cmp_noise_tran, bench: comparator, kind: block, quantity: "flip-point sigma, transient with trnoise and no mismatch / model bisection with the .noise sigma",
+     unit: ratio, min: 0.62, max: 1.41, corners: [tt], temps: [27], mc: true}
+  # the bisection's spread with mismatch and no noise against the model's offset: the same band
+  - {id: cmp_offset_model, bench: comparator, kind: block, quantity: "flip-point sigma, Monte Carlo without noise / model bisection with the model's offset",
+     unit: ratio, min: 0.62, max: 1.41, corners: [tt], temps: [27], mc: true}
+  # row 4's figure (mismatch and trnoise) against the model's bisection with both: the same band
+  - {id: cmp_error_model, bench: comparator, kind: block, quantity: "decision error, Monte Carlo with trnoise / model",
+     unit: ratio, min: 0.62, max: 1.41, corners: [tt, ss, ff], temps: [27], mc: true}
+  # without the two-phase difference (one phase against the comparator's own zero) the loads'
+  # mismatch shows: its spread against the model's, the same band
+  - {id: cmp_raw_model, bench: comparator, kind: block, quantity: "raw (one-phase) flip-point sigma, Monte Carlo / model",
+     unit: ratio, min: 0.62, max: 1.41, corners: [tt], temps: [27], mc: true}
+  # the strobe lasts one clock period (digital.clock) and the D-latch closes as it falls: the
+  # decision must be valid at the output within it
+  - {id: cmp_time, bench: comparator, kind: block, quantity: "decision time, strobe rise to a valid output, overdrive of the budget's 3 sigma",
+     unit: s, max: 1.0e-6, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the decision time against the model's first-order delay (the strobe's three stages, the
+  # latch's regeneration, the level shifter and the D-latch): a factor of 2 fails either way
+  - {id: cmp_time_model, bench: comparator, kind: block, quantity: "decision time, ngspice / model",
+     unit: ratio, min: 0.55, max: 1.8, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the comparator's own current (bias, stages, latch, logic; not the loads' DAC current)
+  # may add a tenth to the matrix's during calibration (256 units of I_LSB: 512 uA)
+  - {id: cmp_supply, bench: comparator, kind: block, quantity: "comparator supply current, average over a decision",
+     unit: A, max: 5.12e-5, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the supply current against the model's sum of the mirrored branches: a factor of 2 fails
+  - {id: cmp_supply_model, bench: comparator, kind: block, quantity: "comparator supply current, ngspice / model",
+     unit: ratio, min: 0.67, max: 1.5, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the DAC's outputs during calibration: the heavier side (8 parked cells and the cell under
+  # test, 288 uA) through its load; the cells' cascodes (gate at design.bias.vcas, 1.2 V) stay
+  # saturated while their drains stay above vcas minus a threshold (0.5 V): 0.7 V
+  - {id: cmp_vout_min, bench: comparator, kind: block, quantity: "lowest DAC output during calibration (heavier side through its load)",
+     unit: V, min: 0.7, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
+  # the loads' drop at the heavier side against the model's (the kit's res_xhigh_po equations
+  # and the enable switch): a factor of 2 fails either way
+  - {id: cmp_drop_model, bench: comparator, kind: block, quantity: "load drop at the heavier side, ngspice / model",
+     unit: ratio, min: 0.67, max: 1.5, corners: [tt, ss, ff], temps: [-40, 27, 85], mc: false}
   # ---- M1: the budget model (make model; dacmodel/budget.py) -------------------
   # rows 1 to 3 at the model yield the issue asks for, at every corner and temperature
   - {id: m1_yield, bench: model, kind: model, quantity: "model yield: |INL|, |DNL| <= 0.5 LSB, no cell outside the window (calibrated at 27 C)",
@@ -377,7 +483,7 @@ rows:
   # ---- design targets the budget sets for blocks to come ----------------------
   # the comparator error the budget needs (dacmodel/budget.py search: no candidate meets the yield
   # at the user's 0.25 LSB): 3 x hypot(noise, offset) of dac.comparator = 0.0598 <= 0.06
-  - {id: cmp_target, bench: dac, kind: target, quantity: "comparator decision error, 3 sigma (noise + residual offset), M1 budget target",
+  - {id: cmp_target, bench: comparator, kind: target, quantity: "comparator decision error, 3 sigma (noise + residual offset), M1 budget target",
      unit: LSB, max: 0.06, corners: [tt, ss, ff], temps: [27], mc: true}
   # printed, gates nothing: whether the premise (trimmed smaller than untrimmed) holds
   - {id: area_ratio, bench: model, kind: stretch, quantity: "model: matrix+trim area, trimmed / untrimmed at intrinsic accuracy",

@@ -33,7 +33,6 @@ items:
     kind: row
     mission: "Comparator decision error <= 0.25 LSB, 3 sigma, including trnoise sized from .noise."
     proof: {row: cmp_error}
-    missing: the switched-capacitor comparator block does not exist yet
   - id: pw_leak
     kind: row
     mission: "Forward-biased p-well leakage <= 1% of I_LSB at 85 C."
@@ -86,8 +85,10 @@ items:
       a switched-capacitor comparator on cap_mim_m3_1 that cancels its own offset by
       differencing two phases, with preamp and Schmitt latch after the on-chip DNL-estimation
       comparator in the second reference;
-    proof: null
-    missing: not built
+    proof:
+      - {test: "tests/test_comparator.py::test_row4_against_the_users_limit_and_the_budgets_target"}
+      - {test: "tests/test_comparator.py::test_netlist_is_the_lvs_reference"}
+    missing: built in part (template, benches and model, blocks/comparator); no layout, so no DRC, LVS or extraction
   - id: trim_path
     kind: block
     mission: "a res_xhigh_po ladder spanning a small forward/reverse body range, with a 16:1 transmission-gate mux per cell;"
@@ -142,7 +143,7 @@ items:
     block: cell_matrix
     view: model
     proof: null
-    missing: no behavioural Verilog-A (the numpy model is the design model, not a view)
+    missing: "no behavioural Verilog-A (the numpy model is the design model, not a view)"
   - id: ref_cal_bias.schematic
     kind: view
     block: ref_cal_bias
@@ -183,38 +184,39 @@ items:
     kind: view
     block: comparator
     view: schematic
-    proof: null
-    missing: the block is not built
+    proof: {test: "tests/test_comparator.py::test_netlist_is_the_lvs_reference"}
   - id: comparator.benches
     kind: view
     block: comparator
     view: benches
-    proof: null
-    missing: the block is not built (no .noise-sized trnoise bench, no decision-error Monte Carlo)
+    proof:
+      - {test: "tests/test_comparator.py::test_row4_against_the_users_limit_and_the_budgets_target"}
+      - {test: "tests/test_comparator.py::test_trnoise_is_the_rule_from_noise"}
+      - {test: "tests/test_comparator.py::test_the_sense_is_the_fsms"}
   - id: comparator.layout
     kind: view
     block: comparator
     view: layout
     proof: null
-    missing: the block is not built
+    missing: "the comparator is not drawn (MIM caps on the capm grid, common-centroid pairs: a later issue)"
   - id: comparator.symbol
     kind: view
     block: comparator
     view: symbol
     proof: null
-    missing: the block is not built
+    missing: no xschem symbol
   - id: comparator.lef
     kind: view
     block: comparator
     view: lef
     proof: null
-    missing: the block is not built
+    missing: no LEF
   - id: comparator.model
     kind: view
     block: comparator
     view: model
     proof: null
-    missing: the block is not built
+    missing: "no behavioural Verilog-A (the numpy model is the design model, not a view)"
   - id: trim_path.schematic
     kind: view
     block: trim_path
@@ -358,8 +360,7 @@ items:
   - id: fault_cmp_phase1
     kind: fault
     mission: "the comparator's first sampling phase removed;"
-    proof: null
-    missing: no comparator block to plant it in
+    proof: {test: "tests/test_comparator.py::test_planted_fault[phase1_removed]"}
   - id: fault_dnw_spacing
     kind: fault
     mission: "a deep-n-well spacing cut."
@@ -386,5 +387,4 @@ items:
 
 # Why spec rows outside the mission's table stand unmet (the derivation lists every row not met)
 row_notes:
-  cmp_target: design target set by the M1 budget (3 sigma 0.06 LSB); the switched-capacitor comparator block does not exist yet
   area_ratio: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area model; stretch, printed, gates nothing

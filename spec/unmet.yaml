@@ -14,9 +14,6 @@ unmet:
   kind: row
   reason: no DAC yet; the calibrated 8-bit subsystem bench (M2) does not exist; row dnl (binding) not
     measured
-- id: cmp_error
-  kind: row
-  reason: the switched-capacitor comparator block does not exist yet; row cmp_error (binding) not measured
 - id: area
   kind: row
   reason: only the M1 area model's estimate (dacmodel/area.py, ~0.0083 mm2); of the matrix only the unary
@@ -40,7 +37,8 @@ unmet:
     from a replica and VCAS from an ideal source)'
 - id: comparator
   kind: block
-  reason: not built
+  reason: built in part (template, benches and model, blocks/comparator); no layout, so no DRC, LVS or
+    extraction
 - id: trim_path
   kind: block
   reason: built in part (template and benches, blocks/trim); no layout, so no DRC, LVS or extraction
@@ -85,24 +83,18 @@ unmet:
 - id: ref_cal_bias.model
   kind: view
   reason: the block is not built
-- id: comparator.schematic
-  kind: view
-  reason: the block is not built
-- id: comparator.benches
-  kind: view
-  reason: the block is not built (no .noise-sized trnoise bench, no decision-error Monte Carlo)
 - id: comparator.layout
   kind: view
-  reason: the block is not built
+  reason: 'the comparator is not drawn (MIM caps on the capm grid, common-centroid pairs: a later issue)'
 - id: comparator.symbol
   kind: view
-  reason: the block is not built
+  reason: no xschem symbol
 - id: comparator.lef
   kind: view
-  reason: the block is not built
+  reason: no LEF
 - id: comparator.model
   kind: view
-  reason: the block is not built
+  reason: no behavioural Verilog-A (the numpy model is the design model, not a view)
 - id: trim_path.layout
   kind: view
   reason: the ladder and the muxes are not drawn
@@ -141,9 +133,6 @@ unmet:
   kind: milestone
   reason: no symbol, LEF or behavioural Verilog-A of any block; the main job's datasheet covers the built
     blocks' rows, not the DAC's
-- id: fault_cmp_phase1
-  kind: fault
-  reason: no comparator block to plant it in
 - id: next_sort_swap
   kind: next_release
   reason: not built
@@ -153,10 +142,6 @@ unmet:
 - id: next_10bit
   kind: next_release
   reason: not built (the M1 model quotes its area only, dac.ten_bit)
-- id: cmp_target
-  kind: row
-  reason: design target set by the M1 budget (3 sigma 0.06 LSB); the switched-capacitor comparator block
-    does not exist yet; row cmp_target (target) not measured
 - id: area_ratio
   kind: row
   reason: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area

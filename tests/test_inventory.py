@@ -148,8 +148,8 @@ def test_items_not_built_or_in_part_are_listed_with_their_reason(spec):
     want = {it["id"] for it in inv["items"] if it["missing"]}
     assert set(got) == want
     assert got["trim_path"]["reason"].startswith("built in part") and got["trim_path"]["kind"] == "block"
-    assert got["fault_cmp_phase1"]["kind"] == "fault" and got["full_matrix"]["kind"] == "matrix"
-    for rid in ("fault_unit_x1p5", "fault_pwell_strap", "m1", "trim_path.benches", "cal_time"):
+    assert got["next_10bit"]["kind"] == "next_release" and got["full_matrix"]["kind"] == "matrix"
+    for rid in ("fault_unit_x1p5", "fault_pwell_strap", "fault_cmp_phase1", "m1", "trim_path.benches", "cal_time"):
         assert rid not in got
 
 
@@ -171,7 +171,7 @@ def test_stale_missing_is_reported(spec):
     assert inventory.stale_notes(spec, inv, gates.judge(spec, {})) == []
     stale = inventory.stale_notes(spec, inv, _all_met(spec))
     assert any("items.inl.missing: row inl is measured met" in s for s in stale)
-    assert any("row_notes.cmp_target: the row is measured met" in s for s in stale)
+    assert any("row_notes.area_ratio: the row is measured met" in s for s in stale)
 
 
 # ---- the committed list against a derived one: each difference fails ------------------------------

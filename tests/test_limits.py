@@ -213,6 +213,20 @@ BLOCK = {
     "dig_timing_ratio": (0.67, 1.5, ("tt",), (27,)),
     "dig_sdc": (None, 0, ("tt",), (27,)),
     "dig_decoder": (None, 0, ("tt",), (27,)),
+    # the calibration comparator (issue 8; blocks/comparator)
+    "cmp_sense": (None, 0, ("tt", "ss", "ff"), (27,)),
+    "cmp_mc_seed": (None, 0, ("tt", "ss", "ff"), (27,)),
+    "cmp_noise_model": (0.67, 1.5, ("tt", "ss", "ff"), (27,)),
+    "cmp_noise_tran": (0.62, 1.41, ("tt",), (27,)),
+    "cmp_offset_model": (0.62, 1.41, ("tt",), (27,)),
+    "cmp_error_model": (0.62, 1.41, ("tt", "ss", "ff"), (27,)),
+    "cmp_raw_model": (0.62, 1.41, ("tt",), (27,)),
+    "cmp_time": (None, 1.0e-6, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "cmp_time_model": (0.55, 1.8, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "cmp_supply": (None, 5.12e-5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "cmp_supply_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "cmp_vout_min": (0.7, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "cmp_drop_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
 }
 
 
@@ -298,3 +312,41 @@ def test_check_rows_are_zero_counts(spec):
         assert (r.min, r.max, r.unit) == (None, 0, "count"), rid
     assert spec.conditions(("cell_mc_seed",)) == spec.grid("mc")
     assert spec.rows["cell_mc_seed"].mc and spec.rows["ladder_mc_seed"].mc
+
+
+# ---- comparator block rows (issue 8; blocks/comparator) -----------------------------------
+def test_comparator_limits_are_their_reasons(spec):
+    """The strobe's one clock period; a tenth of the matrix's calibration current (every cell,
+    the binary segment and the calibration unit: 2^8 units of I_LSB); a cascode's gate
+    (design.bias.vcas) less a 0.5 V threshold; the budget's target over temperature; a
+    symmetric 1.5 (in log) where a factor of 2 must fail either way; [0.55, 1.8] for the
+    first-order delay model (still inside 2x either way)."""
+    dg = spec.raw["digital"]
+    assert spec.rows["cmp_time"].max == pytest.approx(dg["clock"]["value"])
+    units = 2 ** int(spec.const("bits_msb") + spec.const("bits_lsb"))
+    assert spec.rows["cmp_supply"].max == pytest.approx(0.1 * units * spec.const("i_lsb"))
+    assert spec.rows["cmp_vout_min"].min == pytest.approx(spec.value("bias", "vcas") - 0.5)
+    assert spec.rows["cmp_error_temp"].max == spec.rows["cmp_target"].max
+    assert spec.rows["cmp_error_temp"].kind == spec.rows["cmp_target"].kind == "target"
+    for rid in ("cmp_noise_model", "cmp_supply_model", "cmp_drop_model"):
+        r = spec.rows[rid]
+        assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5, rid
+    r = spec.rows["cmp_time_model"]
+    assert 0.5 < r.min and r.max < 2.0
+
+
+def test_comparator_mc_bands_are_the_chi_square_interval(spec):
+    """+-3 sigma of a comparator.mc.count-sample sigma, taken outward to 0.01."""
+    lo, hi = _chi_band(int(spec.raw["comparator"]["mc"]["count"]))
+    for rid in ("cmp_noise_tran", "cmp_offset_model", "cmp_error_model", "cmp_raw_model"):
+        r = spec.rows[rid]
+        assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, (rid, lo, hi, r.min, r.max)
+
+
+def test_comparator_counts_and_seed(spec):
+    """Wrong-sense decisions and seeds read back count: one fails. The seed row runs where the
+    row-4 Monte Carlo runs."""
+    for rid in ("cmp_sense", "cmp_mc_seed"):
+        r = spec.rows[rid]
+        assert (r.min, r.max, r.unit) == (None, 0, "count"), rid
+        assert r.corners == spec.rows["cmp_error"].corners and r.temps == spec.rows["cmp_error"].temps

@@ -205,8 +205,8 @@ def test_prose_figure_moved_2pct_fails():
     assert held("ss 85 C", cond("ss 85C")) and not held("ss 85 C", cond("ff 85C"))
 
 
-def test_prose_cases_name_readmes_and_parse():
-    files = {"README.md"} | {f"blocks/{b}/README.md" for b in ("unary_cell", "trim", "digital", "m1_budget")}
+def test_prose_cases_name_readmes_and_parse(spec):
+    files = {"README.md"} | {f"blocks/{b}/README.md" for b in spec.raw["signoff"]["blocks"]}
     for c in entries():
         assert c["file"] in files, c["file"]
         assert re.compile(c["text"]).groups == len(c["values"]), c["text"]

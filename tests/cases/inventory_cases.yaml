@@ -43,9 +43,9 @@ cases:
     check: coverage
     expect: "items.fault_cmp_phase1: kind next_release, but it quotes a faults item (kind fault)"
   - name: unmet_item_renamed              # a renamed entry leaves the committed list behind
-    rename: {fault_cmp_phase1: fault_comparator_phase}
+    rename: {next_sort_swap: next_sort_and_swap}
     check: unmet
-    expect: "'fault_comparator_phase' is not met but missing from the unmet list"
+    expect: "'next_sort_and_swap' is not met but missing from the unmet list"
   - name: unmet_item_proof_added          # claimed built without regenerating the list
     set: {m4: {proof: {test: "tests/test_inventory.py::test_proofs_exist"}, missing: null}}
     check: unmet

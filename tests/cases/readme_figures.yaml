@@ -213,3 +213,13 @@ figures:
   - file: blocks/digital/README.md
     text: 'match STA within (\d+) %'
     values: ["<= 100 * abs(V['dig_timing_ratio'] - 1)"]
+  # ---- blocks/comparator/README.md
+  - file: blocks/comparator/README.md
+    text: 'about (\d+\.\d) kohm per\s+side with it at tt 27 C'
+    values: ["R['blocks']['comparator']['details']['noise']['tt 27C']['r_side'] / 1e3"]
+  - file: blocks/comparator/README.md
+    text: 'one stage \(gain (\d+) at tt 27 C\)'
+    values: ["R['blocks']['comparator']['details']['noise']['tt 27C']['gains']['g1']"]
+  - file: blocks/comparator/README.md
+    text: 'two give a gain of (\d+) from the pins to\s+the latch'
+    values: ["R['blocks']['comparator']['details']['noise']['tt 27C']['gains']['gl']"]

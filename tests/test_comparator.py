@@ -1,0 +1,237 @@
+"""The calibration comparator (blocks/comparator): row 4 and the budget's target at every
+condition the rows name, the trnoise held to the rule that sizes it from .noise, the model
+against every figure (a factor of 2, a swapped sense or min for max fails), and the planted
+faults (tests/cases/comparator_faults.yaml) caught by their rows. The main job's run (the
+`signoff` fixture) gives the full grid; the faults run short forms here."""
+import copy
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import block, load_cases, need_kit, run_dir
+from blocks.comparator import bench, model, netlist
+from flow import figures, gates, kit, report
+from flow import spec as speclib
+
+CASES = load_cases("comparator_faults.yaml")
+ROWS = [r for r in speclib.load().rows if r.startswith("cmp_")]
+
+
+@pytest.fixture(scope="module")
+def cmp(signoff):
+    return block(signoff, "comparator").details
+
+
+@pytest.mark.parametrize("rid", ROWS)
+def test_rows_measured_at_every_condition(signoff, spec, rid):
+    """Every comparator row holds a figure at each condition it names; the gating ones are met."""
+    r = spec.rows[rid]
+    want = {figures.cond_key(c, t) for c in r.corners for t in r.temps}
+    got = signoff["figs"].get(rid, {}).get("values", {})
+    assert want <= set(got), (rid, want - set(got))
+    v = {x["id"]: x for x in signoff["verdicts"]}[rid]
+    if r.kind in ("block", "binding", "target"):
+        assert v["status"] == "met", v
+
+
+def test_row4_against_the_users_limit_and_the_budgets_target(cmp, spec):
+    """Row 4's figure is abs(mean) + 3 sigma of 30 instances' flip points with trnoise on, at
+    tt/ss/ff 27 C and tt -40/85 C, under both limits."""
+    mc = cmp["details"]["decide"]["mc"]
+    want = {figures.cond_key(c, t) for c, t in spec.conditions(("cmp_error", "cmp_error_temp"))}
+    assert set(mc) == want
+    for key, d in mc.items():
+        assert d["count"] == spec.raw["comparator"]["mc"]["count"] >= 30
+        assert d["error"] == pytest.approx(abs(d["mean"]) + 3 * d["sigma"])
+        assert d["error"] <= spec.rows["cmp_target"].max < spec.rows["cmp_error"].max, key
+        assert d["edge"] is None and d["wrong_sense"] == 0
+
+
+def test_cancellation_is_what_meets_row4(cmp, spec):
+    """Without the two-phase difference the loads' mismatch shows: the raw decision error is
+    many times row 4's figure, and past row 4's limit."""
+    raw = cmp["details"]["decide"]["raw"]["tt 27C"]
+    two = cmp["details"]["decide"]["mc"]["tt 27C"]
+    assert raw["error"] > spec.rows["cmp_error"].max
+    assert raw["sigma"] > 5 * two["sigma"]
+
+
+def _deck_text(cmp, key):
+    return (Path(cmp["details"]["decide_dir"]) / f"decide_{key}" / "decide.cir").read_text()
+
+
+def test_trnoise_is_the_rule_from_noise(cmp, spec):
+    """Each noisy deck's trnoise: draws of rms NA = .noise's sigma_n (LSB) x I_LSB at that deck's
+    condition, from the spec's seed, every NT = t_cds on both outputs, one set per transient;
+    PHI1's fall and the strobe's rise lie on draws (multiples of NT); the offset deck has none."""
+    det = cmp["details"]
+    tm = bench.timing(spec)
+    c = spec.raw["comparator"]
+    for kind, per in det["decide"].items():
+        raw = kind == "raw"
+        runs = per[next(iter(per))]["count"] * (2 + int(c["search"]["raw_steps" if raw else "steps"]))
+        for key in per:
+            ct, t = key.split()[0], float(key.split()[1][:-1])
+            text = _deck_text(cmp, f"{kind}_{figures.tag(ct, t)}")
+            got = {(m[0], int(m[1]), int(m[2])): float(m[3])
+                   for m in re.findall(r"^let z([pn])(\d)\[(\d+)\] = (\S+)$", text, re.M)}
+            if kind == "offset":
+                assert not got and "INP" not in text
+                continue
+            na = det["noise"][key]["sigma_n"] * spec.const("i_lsb")
+            z = bench.trnoise_draws(na, runs, c["mc"]["seed"])
+            assert len(got) == z.size, (kind, key)
+            for (side, j, r), v in got.items():
+                assert v == pytest.approx(z["pn".index(side), j, r], rel=1e-5, abs=1e-15)
+            assert np.std(z) == pytest.approx(na, rel=0.1)
+            times = re.search(r"alter @inp\[pwl\] = \[ (.*?) \]", text).group(1).split()[::2]
+            assert [float(x) for x in times] == pytest.approx([j * tm["t_cds"] for j in range(4)])
+    for edge in (tm["t_phi1_off"], tm["t_latch"]):
+        assert edge / tm["t_cds"] == pytest.approx(round(edge / tm["t_cds"]), abs=1e-9)
+    assert tm["t_latch"] - tm["t_phi1_off"] == pytest.approx(tm["t_cds"])
+    assert tm["tstop"] < 3 * tm["t_cds"]
+
+
+def test_trnoise_rule_gives_sigma_n_in_the_difference():
+    """The rule's arithmetic: two outputs, each an independent draw of rms NA at both instants;
+    the decision is ((P - N)(t2) - (P - N)(t1)) / 2 in dI: rms NA."""
+    rng = np.random.default_rng(1)
+    na = 1.7e-8
+    p1, p2, n1, n2 = rng.normal(0, na, (4, 200000))
+    d = ((p2 - n2) - (p1 - n1)) / 2
+    assert d.std() == pytest.approx(na, rel=0.01)
+
+
+def test_timing_is_the_fsms(spec):
+    """The phases from the spec: PHI1 phase_cycles periods, a gap, the swap, phase_cycles, a
+    gap, the strobe one period; a doubled clock doubles every instant."""
+    tm = bench.timing(spec)
+    T, ph = spec.raw["digital"]["clock"]["value"], spec.raw["digital"]["phase_cycles"]
+    assert tm["t_phi1_off"] - tm["t_phi1"] == pytest.approx(ph * T)
+    assert tm["t_swap"] - tm["t_phi1_off"] == pytest.approx(T)
+    assert tm["t_latch"] - tm["t_swap"] == pytest.approx((ph + 1) * T)
+    assert tm["t_latch_off"] - tm["t_latch"] == pytest.approx(T)
+    raw = copy.deepcopy(spec.raw)
+    raw["digital"]["clock"]["value"] = 2 * T
+    slow = bench.timing(speclib.Spec(spec.path, raw, spec.rows))
+    for k in ("t_phi1", "t_phi1_off", "t_swap", "t_latch", "t_cds"):
+        assert slow[k] == pytest.approx(2 * tm[k])
+
+
+def test_the_sense_is_the_fsms(cmp, spec):
+    """A cell weaker than the reference reads 1 (blocks/digital: 'go up'), stronger reads 0, on
+    every instance of every two-phase deck (the sense check at -/+ search.sense). One phase (raw)
+    the loads' mismatch (~1 LSB rms) moves some instances' threshold past the check's 1 LSB."""
+    for kind, per in cmp["details"]["decide"].items():
+        for key, d in per.items():
+            if kind == "raw":
+                assert d["wrong_sense"] < d["count"] / 2, (kind, key, d["wrong_sense"])
+            else:
+                assert d["wrong_sense"] == 0, (kind, key)
+    text = (Path(__file__).resolve().parent.parent / "blocks/digital/dactrim_digital.v").read_text()
+    assert "cmp_out: 1 when the cell under test carries less current than the reference" in text
+
+
+# ---- the model against the benches: a factor of 2, min for max -----------------------------
+def _with(res, **scale):
+    """A copy of the benches' results with one figure scaled (a planted model/bench error)."""
+    r = copy.deepcopy(res)
+    for (c, t), d in r["noise"].items():
+        if "sigma_n" in d and "noise" in scale:
+            d["sigma_n"] *= scale["noise"]
+        if "drop" in d and "drop" in scale:
+            d["drop"] *= scale["drop"]
+    for d in r["speed"].values():
+        if "supply" in d and "supply" in scale:
+            d["supply"] *= scale["supply"]
+        if "time" in d and "min_for_max" in scale:
+            d["time"] = min(d["trise"], d["tfall"])
+        if "time" in d and "time" in scale:
+            d["time"] *= scale["time"]
+    return r
+
+
+def _judge(spec, res, kit_dir):
+    F = figures.Figures(spec)
+    models = {(c, t): model.predict(spec, c, t, kit_dir) for (c, t) in {**res["noise"], **res["speed"]}}
+    models.update({(c, t): model.predict(spec, c, t, kit_dir) for _, c, t in res["decide"]})
+    bench.figures(spec, res["noise"], res["speed"], res["decide"], models, F)
+    return {v["id"]: v for v in gates.judge(spec, F.figs) if v["id"].startswith("cmp_")}
+
+
+@pytest.mark.parametrize("what,factor,row", [
+    ("noise", 2.0, "cmp_noise_model"), ("noise", 0.5, "cmp_noise_model"),
+    ("supply", 2.0, "cmp_supply_model"), ("supply", 0.5, "cmp_supply_model"),
+    ("drop", 2.0, "cmp_drop_model"), ("drop", 0.5, "cmp_drop_model"),
+    ("time", 2.0, "cmp_time_model"), ("time", 0.5, "cmp_time_model"),
+    ("min_for_max", 1.0, "cmp_time_model")])
+def test_model_catches_a_factor_of_two_and_min_for_max(cmp, spec, what, factor, row):
+    kd = str(kit.pdk_dir())
+    assert _judge(spec, cmp, kd)[row]["status"] == "met"
+    assert _judge(spec, _with(cmp, **{what: factor}), kd)[row]["status"] == "miss"
+
+
+@pytest.mark.parametrize("kind,row", [("mc", "cmp_error_model"), ("offset", "cmp_offset_model"),
+                                      ("noise", "cmp_noise_tran"), ("raw", "cmp_raw_model")])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_spread_rows_catch_a_factor_of_two(cmp, spec, kind, row, factor):
+    """Flip points spread 2x (or half) about their mean fail the row that holds that deck."""
+    res = copy.deepcopy(cmp)
+    for key, d in res["decide"].items():
+        if key[0] == kind and "flips" in d:
+            f = np.asarray(d["flips"])
+            d["flips"] = f.mean() + factor * (f - f.mean())
+    assert _judge(spec, res, str(kit.pdk_dir()))[row]["status"] == "miss"
+
+
+# ---- planted faults (short forms) ------------------------------------------------------------
+@pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
+def test_planted_fault(spec, case):
+    need_kit("ngspice")
+    d = run_dir(f"comparator_{case['name']}")
+    only = [(k, c, float(t)) for k, c, t in case["decks"]]
+    res = bench.run(spec, d, 2, str(kit.pdk_dir()), report.Steps(), count=case["count"], only=only,
+                    **{k: (tuple(v) if k == "rl_scale" else v) for k, v in (case.get("netlist") or {}).items()},
+                    **{k: (tuple(v) if k == "drop" else v) for k, v in (case.get("bench") or {}).items()})
+    got = {v["id"]: v for v in gates.judge(spec, res["figures"])}
+    for rid, want in (case.get("expect") or {}).items():
+        assert got[rid]["status"] == want, (case["name"], rid, got[rid])
+    if "raw_row4" in case:
+        e = bench.error_of(res["decide"][only[0]]["flips"])["error"]
+        assert (e <= spec.rows["cmp_error"].max) == (case["raw_row4"] == "met"), e
+
+
+def test_fault_knobs_reject_bad_values(spec, tmp_path):
+    with pytest.raises(ValueError, match="rl_scale"):
+        netlist.comparator_netlist(spec, rl_scale=(1.0,))
+    with pytest.raises(ValueError, match="unknown kind"):
+        bench.decide_deck(spec, "nokind", "tt", 27.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
+    with pytest.raises(speclib.SpecError, match="unknown corner"):
+        bench.decide_deck(spec, "mc", "nokit", 27.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
+    with pytest.raises(figures.BenchError, match="no netlist for 85 C"):
+        bench.decide_deck(spec, "mc", "tt", 85.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
+
+
+def test_no_noise_figure_fails_the_noisy_decks_by_name(spec, tmp_path):
+    """A .noise that could not run leaves row 4 NaN with the reason (no trnoise to size)."""
+    with pytest.raises(figures.BenchError, match="no decision noise"):
+        bench.decide_deck(spec, "mc", "tt", 27.0, {27.0: tmp_path / "x.spice"}, "x", float("nan"))
+
+
+def test_netlist_is_the_lvs_reference(spec):
+    """No ideal element in the block: only the kit's devices (X) and comments in the subckt;
+    every body on a named net; the faults rename the subckt."""
+    text, name = netlist.comparator_netlist(spec)
+    assert name == netlist.CELL
+    body = text[text.index(f".subckt {name}"):text.index(f".ends {name}")]
+    for line in body.splitlines()[1:]:
+        if line.strip() and not line.startswith("*"):
+            assert line[0] == "X", line
+            tok = line.split()
+            if "fet_01v8" in line:
+                assert tok[4] in ("VSUB", "VDD"), line
+    assert netlist.PORTS == text.split(f".subckt {name} ")[1].splitlines()[0].split()
+    assert netlist.comparator_netlist(spec, crossed=True)[1] != name
