@@ -38,6 +38,7 @@ from functools import lru_cache
 
 from flow import kit, netlist
 from flow import layout as fl
+from flow.spec import XHIGH_W
 from flow import layout   # the current-cell frame's pitches (the generator draws with the same)
 
 # ---- tile pitches (um) -------------------------------------------------------------------
@@ -87,7 +88,7 @@ TG_L = 0.15         # poly.1a: minimum poly width (gate length of nfet_01v8 / pf
 GATE_PAD = 0.57     # flow/layout.unit_array: poly bar / gate contacts reach 0.57 beyond the diffusion
 
 # ---- res_xhigh_po (ladder) ---------------------------------------------------------------
-RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # fixed-width variants _0p35 ... _5p73 (models)
+RES_WIDTHS = XHIGH_W   # fixed-width variants _0p35 ... _5p73 (models): flow/spec.py holds the one list
 RES_HEAD = 2.16     # sky130A.tech "extend xpc/a xhrpoly,uhrpoly 2160" (licon.1c + li.5): contact
                     # head beyond the body at each end (generator: res_to_endcont 1.985 + 0.175)
 RES_L_DELTA = 0.16  # sky130A.tech extraction "l=l+0.16": drawn body = model L - 0.16

@@ -15,7 +15,7 @@ from . import area
 GRID = 0.005
 
 
-def _tag(w: float) -> str:
+def res_tag(w: float) -> str:
     """Fixed-width variant suffix of sky130_fd_pr__res_xhigh_po (1.41 -> '1p41')."""
     return f"{w:.2f}".replace(".", "p")
 
@@ -57,6 +57,6 @@ def ladder_for(cfg: dict, taps) -> dict:
     for r in seg_r:
         acc += r
         v.append(i * acc)
-    return {"seg_w": seg_w, "seg_tag": _tag(seg_w), "seg_l": seg_l, "seg_r": seg_r,
-            "top_w": top_w, "top_tag": _tag(top_w), "top_l": top_l, "top_r": top_r,
+    return {"seg_w": seg_w, "seg_tag": res_tag(seg_w), "seg_l": seg_l, "seg_r": seg_r,
+            "top_w": top_w, "top_tag": res_tag(top_w), "top_l": top_l, "top_r": top_r,
             "r_lad": sum(seg_r), "i": i, "taps": v, "taps_design": taps}

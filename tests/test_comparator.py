@@ -235,3 +235,61 @@ def test_netlist_is_the_lvs_reference(spec):
                 assert tok[4] in ("VSUB", "VDD"), line
     assert netlist.PORTS == text.split(f".subckt {name} ")[1].splitlines()[0].split()
     assert netlist.comparator_netlist(spec, crossed=True)[1] != name
+
+
+def test_model_holds_the_printed_gains_and_loads(cmp, spec):
+    """The report's and README's gains, loads and volts per LSB against the model at every
+    condition: a factor of 2 fails (band 1/1.5 .. 1.5); the lowest output is the heavier side's,
+    below the one the bench measured at the average side current (min, not max)."""
+    kd = str(kit.pdk_dir())
+    cur = bench.dac_currents(spec)
+    for key, d in cmp["details"]["noise"].items():
+        c, t = key.split()[0], float(key.split()[1][:-1])
+        m = model.predict(spec, c, t, kd)
+        pairs = [(d["gains"][g], m["gains"][g]) for g in ("g1", "g2", "gl")]
+        pairs += [(d["r_side"], m["r_side"]), (d["r_diff"], m["r_diff"]), (d["lsb_v"], m["lsb_v"])]
+        for got, want in pairs:
+            assert 1 / 1.5 <= got / want <= 1.5, (key, got, want)
+        vdd = spec.const("vdd")
+        assert d["vout_min"] < vdd - d["r_side"] * cur["side"] and cur["heavy"] > cur["side"]
+
+
+def _multi(spec):
+    for r in spec.rows.values():
+        if r.bench == "comparator" and len(r.corners) * len(r.temps) > 1:
+            for side, lim in (("min", r.min), ("max", r.max)):
+                if lim is not None:
+                    yield pytest.param(r.id, side, id=f"{r.id}-{side}")
+
+
+@pytest.mark.parametrize("rid,side", list(_multi(speclib.load())))
+def test_one_condition_past_a_limit_fails_the_row(signoff, spec, rid, side):
+    """Each comparator row over several conditions: the measured figures with one condition
+    moved just past one side of the limit fail the row there, the others left as measured."""
+    r = spec.rows[rid]
+    vals = dict(signoff["figs"][rid]["values"])
+    cond = sorted(vals)[len(vals) // 2]
+    lim = r.min if side == "min" else r.max
+    step = 1 if r.unit == "count" and lim == 0 else 0.01 * abs(lim)
+    vals[cond] = lim - step if side == "min" else lim + step
+    v = {x["id"]: x for x in gates.judge(spec, {rid: {"values": vals}})}[rid]
+    assert v["status"] == "miss" and v["where"] == cond, v
+
+
+def test_broken_comparator_fails_named_rows(spec):
+    """A broken design is a failing row with a one-line reason, and the report still renders:
+    the bias starved (IBIAS 1 nA: no stage works) and a deck that cannot run (its netlist left
+    out: ngspice names the missing subckt)."""
+    need_kit("ngspice")
+    from blocks.comparator import report as crep
+    from conftest import spec_with
+    starved = spec_with({"comparator": {"ibias": {"value": 1.0e-9, "unit": "A"}}}, "comparator_starved")
+    for name, sp, drop in (("starved", starved, ()), ("no_netlist", spec, (".include",))):
+        res = bench.run(sp, run_dir(f"comparator_broken_{name}"), 2, str(kit.pdk_dir()), report.Steps(),
+                        count=2, only=[("mc", "tt", 27.0)], drop=drop)
+        got = {v["id"]: v for v in gates.judge(sp, res["figures"])}
+        for rid in ("cmp_error", "cmp_target"):
+            assert got[rid]["status"] == "miss", (name, got[rid])
+        if name == "no_netlist":
+            assert got["cmp_error"]["reason"] and "\n" not in got["cmp_error"]["reason"], got["cmp_error"]
+        assert crep.sections(sp, res) and isinstance(crep.predicted(sp, res), dict)

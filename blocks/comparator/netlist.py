@@ -6,15 +6,11 @@ from __future__ import annotations
 from pathlib import Path
 
 from dacmodel import area
+from dacmodel.sizing import res_tag
 from flow.netlist import SD_EXT, env
 
 CELL = "dactrim_comparator"
 PORTS = ["OUTP", "OUTN", "EN", "PHI1", "LATCH", "IBIAS", "CMP", "VDD", "VSS", "VSUB"]
-
-
-def _tag(w: float) -> str:
-    """res_xhigh_po's fixed-width variant name: 0.35 -> '0p35'."""
-    return f"{w:.2f}".replace(".", "p")
 
 
 def _body(l: float, f: float) -> float:
@@ -35,7 +31,7 @@ def comparator_netlist(spec, rl_scale=(1.0, 1.0), crossed: bool = False, body_sc
         raise ValueError(f"rl_scale: two positive factors (OUTP, OUTN), got {rl_scale!r}")
     if not body_scale > 0:
         raise ValueError(f"body_scale: a positive factor, got {body_scale!r}")
-    res = {k: {"tag": _tag(v["w"]), "l": _body(float(v["l"]), body_scale)} for k, v in c["resistors"].items()}
+    res = {k: {"tag": res_tag(v["w"]), "l": _body(float(v["l"]), body_scale)} for k, v in c["resistors"].items()}
     res["load"]["l"] = [_body(float(c["resistors"]["load"]["l"]) * f, body_scale) for f in rl_scale]
     name = CELL
     if rl_scale != (1.0, 1.0):

@@ -28,6 +28,14 @@ cases:
   - {name: missing_signoff, delete: [[signoff]], key: signoff}
   - {name: lvs_tolerance_kit_loose, set: [[[signoff, lvs_tolerance, value], 0.01]], key: signoff.lvs_tolerance}
   - {name: lvs_tolerance_zero, set: [[[signoff, lvs_tolerance, value], 0.0]], key: signoff.lvs_tolerance}
+  # the comparator (issue 8)
+  - {name: comparator_unknown_device, set: [[[comparator, devices, rin], [0.35, 14.0]]], key: comparator.devices}
+  - {name: comparator_fet_too_short, set: [[[comparator, devices, sw], [0.84, 0.1]]], key: comparator.devices.sw}
+  - {name: comparator_mim_too_small, set: [[[comparator, devices, ci], [1.0, 22.2]]], key: comparator.devices.ci}
+  - {name: comparator_resistor_width, set: [[[comparator, resistors, load, w], 5.0]], key: comparator.resistors.load.w}
+  - {name: comparator_search_steps, set: [[[comparator, search, steps], 0]], key: comparator.search.steps}
+  - {name: comparator_ibias_unit, set: [[[comparator, ibias, unit], V]], key: comparator}
+  - {name: comparator_noise_band, set: [[[comparator, noise, fmax], 1000.0]], key: comparator.noise.fmax}
   - {name: liberty_of_unknown_corner, set: [[[digital, liberty, xx], sky130_fd_sc_hd__xx_025C_1v80]], key: digital.liberty}
   - {name: digital_row_without_liberty, delete: [[digital, liberty, ff]], key: rows.dig_setup_slack.corners}
   - {name: liberty_of_another_corner, set: [[[digital, liberty, ss], sky130_fd_sc_hd__ff_n40C_1v95]], key: digital.liberty.ss}
