@@ -52,8 +52,10 @@ unmet: venv      ## print the unmet list (spec/unmet.yaml), grouped by kind with
 unmet-write: venv  ## derive spec/unmet.yaml from spec/inventory.yaml and build/signoff/results.json (after signoff)
 	$(PY) -m flow.inventory --write --results $(OUT)/results.json
 
-netlist: venv    ## render the row tile netlist (LVS reference) to build/netlist/
+netlist: venv    ## render the LVS reference netlists (row tile, bias, matrix) to build/netlist/
 	$(PY) -c "from flow import spec, netlist; print(netlist.write_row(spec.load(), 'build/netlist/dactrim_unary_row.spice'))"
+	$(PY) -c "from flow import spec; from blocks.refbias import netlist as n; print(n.write(spec.load(), 'build/netlist/dactrim_refbias.spice'))"
+	$(PY) -c "from flow import spec; from blocks.matrix import netlist as n; print(n.write(spec.load(), 'build/netlist/dactrim_matrix.spice'))"
 
 layout: venv     ## generate the row tile layout (Magic) and GDS into build/layout/
 	$(PY) -c "from flow import spec; from blocks.unary_cell import layout; print(layout.build(spec.load(), 'build/layout/row'))"

@@ -4,7 +4,10 @@ run-folder tags; reading wrdata vectors; planted bench faults (lines left out or
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
+
+import numpy as np
 
 from . import ngspice
 
@@ -72,6 +75,32 @@ def vectors(run_dir: Path, fname: str, names: tuple) -> dict:
     if missing:
         raise BenchError(f"{fname} holds no vector {', '.join(missing)}")
     return v
+
+
+def prn_table(path: Path, names: tuple) -> dict:
+    """Columns of a `print a b c > file` table (Index a b c, pages repeated) as arrays; vectors
+    of one value are printed as `a = 1.0` lines instead, and read as arrays of one."""
+    if not path.is_file():
+        raise BenchError(f"the bench wrote no {path.name}")
+    text = path.read_text()
+    one = {m.group(1): m.group(2) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.M)}
+    if all(n in one for n in names):
+        try:
+            return {n: np.array([float(one[n])]) for n in names}
+        except ValueError:
+            pass
+    rows = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == len(names) + 1 and parts[0].isdigit():
+            try:
+                rows[int(parts[0])] = [float(x) for x in parts[1:]]
+            except ValueError:
+                continue
+    if not rows or sorted(rows) != list(range(len(rows))):
+        raise BenchError(f"{path.name} holds no table of {', '.join(names)}")
+    a = np.array([rows[i] for i in range(len(rows))])
+    return {n: a[:, i] for i, n in enumerate(names)}
 
 
 def finite(x, what):

@@ -86,17 +86,17 @@ def row_ports(n: int) -> list[str]:
             + [f"B{i}" for i in range(n)] + ["VSS", "VDNW", "VSUB"])
 
 
-def row_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> str:
-    """The row tile subckt (spec design.tile.cells cells). unit_w_scale scales each cell's
-    unit-source W (None: all 1, the design); any other value is a planted fault and gives
+def cell_variants(spec, n: int, unit_w_scale=None, device_scale: dict | None = None) -> tuple[list, list]:
+    """(cells, row) for `n` unary cells side by side: the distinct cell subckts the template
+    writes ({name, unit_w, dev}) and each position's index into them. unit_w_scale scales each
+    cell's unit-source W (None: all 1, the design); any other value is a planted fault and gives
     that cell its own subckt name so the nominal cell keeps the canonical one.
 
-    device_scale plants a fault on one single device (LVS property tests):
+    device_scale plants a fault on one single device:
     {"cell": i, "device": "XU3"|"XC"|"XSP"|"XSN", "w": factor, "l": factor, "m": count}
     (w, l default 1, m default 1 = not written). That cell gets its own subckt name
     ending in the device and its factors."""
     d = spec.design
-    n = int(d["tile"]["cells"])
     unit_w_scale = tuple(float(x) for x in (unit_w_scale or (1.0,) * n))
     if len(unit_w_scale) != n:
         raise ValueError(f"unit_w_scale: {len(unit_w_scale)} factors for a row of {n} cells")
@@ -128,9 +128,23 @@ def row_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> st
         if name not in [c["name"] for c in cells]:
             cells.append({"name": name, "unit_w": round(d["unit"]["w"] * s, 4), "dev": dev})
         row.append([c["name"] for c in cells].index(name))
+    return cells, row
+
+
+def cell_netlist(spec, cells: list, row=(), top: str = "", ports=()) -> str:
+    """The unary cell subckts `cells` (cell_variants) and, with a `top`, the row of `row`."""
+    d = spec.design
     return env("unary_cell").get_template(f"{CELL}.spice.j2").render(
-        cells=cells, row=row, top=ROW, ports=row_ports(n), unit=d["unit"], cascode=d["cascode"],
+        cells=cells, row=list(row), top=top, ports=list(ports), unit=d["unit"], cascode=d["cascode"],
         switch=d["switch"])
+
+
+def row_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> str:
+    """The row tile subckt (spec design.tile.cells cells); faults as cell_variants (LVS
+    property tests)."""
+    n = int(spec.design["tile"]["cells"])
+    cells, row = cell_variants(spec, n, unit_w_scale, device_scale)
+    return cell_netlist(spec, cells, row, ROW, row_ports(n))
 
 
 def write_row(spec, path: Path, **kw) -> Path:

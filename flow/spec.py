@@ -16,7 +16,7 @@ from . import SPEC
 UNITS = {"A", "V", "LSB", "ratio", "mm2", "%", "dB", "s", "count", "um", "um2", "pF", "ns"}
 KINDS = {"binding", "stretch", "spine", "block", "model", "target"}
 TOP_KEYS = {"name", "kit", "corners", "constants", "design", "montecarlo", "signoff", "rows",
-            "characterisation", "dac", "trim", "digital", "comparator"}
+            "characterisation", "dac", "trim", "digital", "comparator", "refbias", "matrix"}
 CHAR_KEYS = {"sizes", "vd", "mc", "trim_vb", "leak_vb", "corners", "temps", "leak_temp"}
 ROW_KEYS = {"id", "bench", "kind", "quantity", "unit", "min", "max", "corners", "temps", "mc", "user", "freeze"}
 CORNER_KEYS = {"lib", "mc_lib"}
@@ -24,8 +24,9 @@ DESIGN_KEYS = {"unit", "tile", "cascode", "switch", "bias", "window", "pwell", "
 SIGNOFF_KEYS = {"lvs_tolerance", "blocks"}
 # dc/mc: schematic benches; layout: DRC, LVS, ring; post_layout: extracted netlist;
 # dac: the full subsystem (not built yet); trim: the trim path (blocks/trim); digital: blocks/digital;
-# comparator: blocks/comparator
-BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim", "digital", "comparator"}
+# comparator: blocks/comparator; refbias: blocks/refbias; matrix: blocks/matrix
+BENCHES = {"dc", "mc", "layout", "post_layout", "dac", "model", "trim", "digital", "comparator", "refbias",
+           "matrix"}
 TEMP_RANGE = (-55.0, 150.0)
 
 
@@ -461,6 +462,39 @@ def _check_comparator(path, c):
         _fail(path, "comparator.noise.points", "a whole number >= 5 (per decade)")
 
 
+REF_DEVICES = {"vcas_diode", "vcas_triode", "cal_cascode", "cal_switch", "inv_n", "inv_p"}
+
+
+def _check_refbias(path, r):
+    """The reference/calibration unit and cascode bias (issue 16)."""
+    need = {"iref", "pmirror", "units", "devices", "mc"}
+    if not isinstance(r, dict) or set(r) != need:
+        _fail(path, "refbias", f"expected keys {sorted(need)}")
+    _check_quantity(path, "refbias.iref", r["iref"])
+    if r["iref"]["unit"] != "A" or not float(r["iref"]["value"]) > 0:
+        _fail(path, "refbias.iref", "a current > 0 in A")
+    _sizes(path, "refbias", {"pmirror": r["pmirror"]}, {"pmirror"})
+    _counts(path, "refbias.units", r["units"], ("ref", "unary", "binary", "vcas"))
+    _sizes(path, "refbias.devices", r["devices"], REF_DEVICES)
+    _counts(path, "refbias.mc", r["mc"], ("count", "seed"))
+
+
+def _check_matrix(path, m):
+    """The full 4+4 matrix (issue 16): drivers, compliance range, Monte Carlo, the model's dies."""
+    need = {"driver", "compliance", "mc", "model_dies"}
+    if not isinstance(m, dict) or set(m) != need:
+        _fail(path, "matrix", f"expected keys {sorted(need)}")
+    _sizes(path, "matrix.driver", m["driver"], {"n", "p"})
+    c = m["compliance"]
+    if not isinstance(c, dict) or set(c) != {"lo", "hi"}:
+        _fail(path, "matrix.compliance", "expected keys hi, lo (V)")
+    lo, hi = _num(path, "matrix.compliance.lo", c["lo"]), _num(path, "matrix.compliance.hi", c["hi"])
+    if not 0 < lo < hi:
+        _fail(path, "matrix.compliance", "0 < lo < hi")
+    _counts(path, "matrix.mc", m["mc"], ("count", "seed", "per_deck"))
+    _counts(path, "matrix.model_dies", m["model_dies"], ("count", "seed"))
+
+
 def load(path: Path | str | None = None) -> Spec:
     path = Path(path) if path else SPEC
     try:
@@ -502,6 +536,8 @@ def load(path: Path | str | None = None) -> Spec:
     _check_trim(path, raw["trim"], corners, int(raw["design"]["trim"]["taps"]))
     _check_digital(path, raw["digital"], corners)
     _check_comparator(path, raw["comparator"])
+    _check_refbias(path, raw["refbias"])
+    _check_matrix(path, raw["matrix"])
 
     rows = {}
     if not isinstance(raw["rows"], list):

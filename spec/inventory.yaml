@@ -55,7 +55,6 @@ items:
     kind: row
     mission: "full-scale current accuracy"
     proof: {row: fs_accuracy}
-    missing: never measured; full-scale current needs the whole matrix with its reference and cascode bias
   - id: cal_time
     kind: row
     mission: "calibration time"
@@ -69,16 +68,19 @@ items:
       - {test: "tests/test_benches.py::test_schematic_rows_met"}
       - {test: "tests/test_layout_signoff.py::test_lvs[nominal]"}
       - {test: "tests/test_layout_signoff.py::test_lvs[row_15_cells]"}
+      - {test: "tests/test_matrix.py::test_netlist_is_the_lvs_reference"}
+      - {test: "tests/test_matrix.py::test_untrimmed_against_the_model"}
     missing: >-
-      built in part: the MSB unary cell (cascode, steering switches, isolated p-well) and its
-      3-cell row tile (15 cells as a layout case); no binary segment, no whole matrix
+      built in part: the whole matrix at transistor level (blocks/matrix: 15 cells, binary
+      segment, calibration unit, bias, drivers; benches and model); of its layout only the unary
+      row tile is drawn (15 cells as a layout case), so the matrix has no DRC, LVS or extraction
   - id: ref_cal_bias
     kind: block
     mission: "the reference/calibration unit and cascode bias;"
-    proof: null
-    missing: >-
-      not built: no calibration unit, no reference, no cascode bias block (the benches hold
-      VBIAS from a replica and VCAS from an ideal source)
+    proof:
+      - {test: "tests/test_refbias.py::test_netlist_is_the_lvs_reference"}
+      - {test: "tests/test_refbias.py::test_lines_ratio_is_the_budgets"}
+    missing: built in part (template, benches and model, blocks/refbias); no layout, so no DRC, LVS or extraction
   - id: comparator
     kind: block
     mission: >-
@@ -110,14 +112,17 @@ items:
     kind: view
     block: cell_matrix
     view: schematic
-    proof: {test: "tests/test_lvs_tolerance.py::test_nominal_netlist_unchanged_by_knob"}
-    missing: the row tile's unary cells only (blocks/unary_cell template); no binary segment or matrix schematic
+    proof:
+      - {test: "tests/test_lvs_tolerance.py::test_nominal_netlist_unchanged_by_knob"}
+      - {test: "tests/test_matrix.py::test_netlist_is_the_lvs_reference"}
   - id: cell_matrix.benches
     kind: view
     block: cell_matrix
     view: benches
-    proof: {test: "tests/test_benches.py::test_schematic_rows_met"}
-    missing: the unary cell's and row tile's benches only; no matrix bench (binary segment, 255 codes)
+    proof:
+      - {test: "tests/test_benches.py::test_schematic_rows_met"}
+      - {test: "tests/test_matrix.py::test_untrimmed_against_the_model"}
+      - {test: "tests/test_matrix.py::test_real_trim_path_at_the_reference_code"}
   - id: cell_matrix.layout
     kind: view
     block: cell_matrix
@@ -148,38 +153,38 @@ items:
     kind: view
     block: ref_cal_bias
     view: schematic
-    proof: null
-    missing: the block is not built
+    proof: {test: "tests/test_refbias.py::test_netlist_is_the_lvs_reference"}
   - id: ref_cal_bias.benches
     kind: view
     block: ref_cal_bias
     view: benches
-    proof: null
-    missing: the block is not built
+    proof:
+      - {test: "tests/test_refbias.py::test_lines_ratio_is_the_budgets"}
+      - {test: "tests/test_refbias.py::test_a_deck_without_a_fixed_seed_fails_its_row"}
   - id: ref_cal_bias.layout
     kind: view
     block: ref_cal_bias
     view: layout
     proof: null
-    missing: the block is not built
+    missing: the bias and the calibration unit are not drawn (with the matrix layout, M3)
   - id: ref_cal_bias.symbol
     kind: view
     block: ref_cal_bias
     view: symbol
     proof: null
-    missing: the block is not built
+    missing: no xschem symbol
   - id: ref_cal_bias.lef
     kind: view
     block: ref_cal_bias
     view: lef
     proof: null
-    missing: the block is not built
+    missing: no LEF
   - id: ref_cal_bias.model
     kind: view
     block: ref_cal_bias
     view: model
     proof: null
-    missing: the block is not built
+    missing: "no behavioural Verilog-A (the numpy model is the design model, not a view)"
   - id: comparator.schematic
     kind: view
     block: comparator
@@ -296,10 +301,14 @@ items:
   - id: full_matrix
     kind: matrix
     mission: "The segmentation is 4+4: 15 unary cells plus a binary segment, with a 2 uA LSB."
-    proof: {test: "tests/test_layout_signoff.py::test_lvs[row_15_cells]"}
+    proof:
+      - {test: "tests/test_layout_signoff.py::test_lvs[row_15_cells]"}
+      - {test: "tests/test_matrix.py::test_netlist_is_the_lvs_reference"}
+      - {test: "tests/test_matrix.py::test_untrimmed_against_the_model"}
     missing: >-
-      only a 15-cell row of unary cells drawn as a layout case; the binary segment, the
-      calibration unit and the matrix's schematic and benches do not exist
+      the matrix is built and simulated whole (blocks/matrix) but drawn only as a 15-cell row of
+      unary cells (a layout case); the binary segment, the calibration unit and the bias are not
+      drawn
 
   # ---- milestones: each one's proof -------------------------------------------------------------
   - id: m1
@@ -344,7 +353,9 @@ items:
   - id: fault_unit_x1p5
     kind: fault
     mission: "one unit source scaled by 1.5, beyond trim range;"
-    proof: {test: "tests/test_faults_schematic.py::test_schematic_fault[unit_source_x1p5]"}
+    proof:
+      - {test: "tests/test_faults_schematic.py::test_schematic_fault[unit_source_x1p5]"}
+      - {test: "tests/test_matrix.py::test_planted_fault[unit_source_x1p5]"}
   - id: fault_pwell_strap
     kind: fault
     mission: "one p-well strapped to substrate, which LVS and the trim-range row must catch;"

@@ -94,6 +94,19 @@ def sch(signoff):
     return {"dc": d["dc"], "mc": d["mc"], "figs": signoff["figs"], "det": d["det"], "netlist": d["sch"]}
 
 
+def assert_measured(signoff, spec, rid: str, gating=("block", "binding", "target")):
+    """Row `rid` holds a figure at every condition it names in the main job's run, and is met
+    when its kind is one of `gating`."""
+    from flow import figures
+    r = spec.rows[rid]
+    want = {figures.cond_key(c, t) for c in r.corners for t in r.temps}
+    got = signoff["figs"].get(rid, {}).get("values", {})
+    assert want <= set(got), (rid, want - set(got))
+    if r.kind in gating:
+        v = {x["id"]: x for x in signoff["verdicts"]}[rid]
+        assert v["status"] == "met", v
+
+
 def block(signoff, name: str):
     """One block's Result (flow/blockapi.py) from the main job's run."""
     return signoff["blocks"][name]

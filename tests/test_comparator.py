@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import block, load_cases, need_kit, run_dir
+from conftest import assert_measured, block, load_cases, need_kit, run_dir
 from blocks.comparator import bench, model, netlist
 from flow import figures, gates, kit, report
 from flow import spec as speclib
@@ -28,13 +28,7 @@ def cmp(signoff):
 @pytest.mark.parametrize("rid", ROWS)
 def test_rows_measured_at_every_condition(signoff, spec, rid):
     """Every comparator row holds a figure at each condition it names; the gating ones are met."""
-    r = spec.rows[rid]
-    want = {figures.cond_key(c, t) for c in r.corners for t in r.temps}
-    got = signoff["figs"].get(rid, {}).get("values", {})
-    assert want <= set(got), (rid, want - set(got))
-    v = {x["id"]: x for x in signoff["verdicts"]}[rid]
-    if r.kind in ("block", "binding", "target"):
-        assert v["status"] == "met", v
+    assert_measured(signoff, spec, rid)
 
 
 def test_row4_against_the_users_limit_and_the_budgets_target(cmp, spec):

@@ -227,6 +227,30 @@ BLOCK = {
     "cmp_supply_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "cmp_vout_min": (0.7, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "cmp_drop_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    # the reference/calibration unit and cascode bias (blocks/refbias)
+    "ref_line_sys": (None, 0.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ref_line_sigma": (None, 1.0, ("tt",), (27,)),
+    "ref_line_model": (0.62, 1.41, ("tt",), (27,)),
+    "ref_mc_seed": (None, 0, ("tt",), (27,)),
+    "ref_vcas_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ref_cal_model": (0.96, 1.04, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ref_supply": (None, 1.7e-4, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ref_supply_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    # the full matrix (blocks/matrix)
+    "mat_fs_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_line_err": (None, 0.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_headroom": (0.05, None, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_ns_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_window": (None, 0, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_steer": (None, 3.9e-4, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_supply": (None, 1.7e-4, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_inl_nom": (None, 0.1, ("tt",), (27,)),
+    "mat_dnl_nom": (None, 0.1, ("tt",), (27,)),
+    "mat_inl_model": (0.81, 1.19, ("tt",), (27,)),
+    "mat_dnl_model": (0.85, 1.15, ("tt",), (27,)),
+    "mat_die_err": (None, 0.01, ("tt",), (27,)),
+    "mat_mc_seed": (None, 0, ("tt",), (27,)),
+    "mat_path_err": (None, 0.11, ("tt",), (27,)),
 }
 
 
@@ -350,3 +374,67 @@ def test_comparator_counts_and_seed(spec):
         r = spec.rows[rid]
         assert (r.min, r.max, r.unit) == (None, 0, "count"), rid
         assert r.corners == spec.rows["cmp_error"].corners and r.temps == spec.rows["cmp_error"].temps
+
+
+def test_bias_limits_are_their_reasons(spec):
+    """A line's systematic error and the lines' error at the cells: the budget's 1-sigma
+    allowance per line (dac.mirror_sigma, in %). The supply: 5 % over the model's 81 I_LSB of
+    branches, taken down to two digits. C: a quarter of the nominal trim step (the budget's
+    centring, cal_lsb = 1 + step / 2) over cal_lsb, taken inward to 0.005. A factor of 2 fails
+    either way in the model ratios."""
+    from blocks.refbias import model as bias_model
+    from dacmodel import budget, calmodel
+    ms = 100 * spec.raw["dac"]["mirror_sigma"]
+    assert spec.rows["ref_line_sys"].max == pytest.approx(ms) == spec.rows["mat_line_err"].max
+    assert spec.rows["ref_line_sigma"].max == 1.0
+    sup = 1.05 * bias_model.supply(spec)
+    for rid in ("ref_supply", "mat_supply"):
+        assert sup - 1e-5 < spec.rows[rid].max <= sup, rid
+    try:
+        d = budget.design(spec, calmodel.Physics(str(kit.pdk_dir())))
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    step = 2 * (d.cal_lsb - 1.0)
+    half = 0.25 * step / d.cal_lsb
+    r = spec.rows["ref_cal_model"]
+    assert 1 - half <= r.min <= 1 - half + 0.005 and 1 + half - 0.005 <= r.max <= 1 + half, (half, r.min, r.max)
+    for rid in ("ref_vcas_model", "ref_supply_model", "mat_fs_model", "mat_ns_model"):
+        r = spec.rows[rid]
+        assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5, rid
+    lo, hi = _chi_band(int(spec.raw["refbias"]["mc"]["count"]))
+    r = spec.rows["ref_line_model"]
+    assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01
+
+
+def test_matrix_limits_are_their_reasons(spec):
+    """Steering as the cell's (a tenth of an LSB over 255 units); the nominal INL/DNL a fifth
+    of rows 1 and 2; the headroom five times BSIM4's DELTA of the unit's and the cascode's
+    cards; the per-die check a hundredth of an LSB; the Monte Carlo bands three standard
+    errors of a matrix.mc.count-die mean from the model's own spread, taken outward to 0.01."""
+    assert spec.rows["mat_steer"].max == spec.rows["cell_steer_off"].max
+    for rid, row in (("mat_inl_nom", "inl"), ("mat_dnl_nom", "dnl")):
+        assert spec.rows[rid].max == pytest.approx(spec.rows[row].max / 5)
+    assert spec.rows["mat_die_err"].max == 0.01
+    try:
+        kd = str(kit.pdk_dir())
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    d = spec.design
+    deltas = {model.fet_card(kd, "nfet_01v8", w, l)["delta"] for w, l in
+              (spec.raw["dac"]["unary"], (d["cascode"]["w"], d["cascode"]["l"]))}
+    assert deltas == {0.01}
+    assert spec.rows["mat_headroom"].min == pytest.approx(5 * 0.01)
+    from blocks.matrix import model as mmodel
+    m = mmodel.untrimmed(spec)
+    n = int(spec.raw["matrix"]["mc"]["count"])
+    for rid, x in (("mat_inl_model", m["inl"]), ("mat_dnl_model", m["dnl"])):
+        half = 3 * x.std() / (x.mean() * math.sqrt(n))
+        r = spec.rows[rid]
+        assert 1 - half - 0.01 <= r.min <= 1 - half and 1 + half <= r.max <= 1 + half + 0.01, (rid, half)
+
+
+def test_path_limit_is_a_tenth_of_the_smallest_step(signoff, spec):
+    """The real trim path may move a cell by a tenth of the smallest trim step the main job
+    measures (as a size difference may, lvs_tolerance), taken down to 0.01 %."""
+    step = 100 * block(signoff, "unary_cell").details["det"]["step_min"]
+    assert step / 10 - 0.01 <= spec.rows["mat_path_err"].max <= step / 10

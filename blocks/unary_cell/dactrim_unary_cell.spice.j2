@@ -26,6 +26,7 @@
 {{ fet(c, 'XSN', 'OUTN', 'SWN', 'NC', 'VSUB', switch.w, switch.l) }}
 .ends {{ c.name }}
 {% endfor %}
+{% if top %}
 * {{ top }}: the tile, {{ row | length }} cells side by side (their p-wells in one deep
 * n-well, split by n-well strips), one body net each, shared bias and outputs.
 .subckt {{ top }} {{ ports | join(' ') }}
@@ -33,3 +34,4 @@
 X{{ k }} OUTP OUTN SWP{{ k }} SWN{{ k }} VBIAS VCAS B{{ k }} VSS VDNW VSUB {{ cells[row[k]].name }}
 {% endfor %}
 .ends {{ top }}
+{% endif %}

@@ -39,3 +39,11 @@ cases:
   - {name: liberty_of_unknown_corner, set: [[[digital, liberty, xx], sky130_fd_sc_hd__xx_025C_1v80]], key: digital.liberty}
   - {name: digital_row_without_liberty, delete: [[digital, liberty, ff]], key: rows.dig_setup_slack.corners}
   - {name: liberty_of_another_corner, set: [[[digital, liberty, ss], sky130_fd_sc_hd__ff_n40C_1v95]], key: digital.liberty.ss}
+  # the reference/bias block and the matrix (issue 16)
+  - {name: refbias_missing_units, delete: [[refbias, units]], key: refbias}
+  - {name: refbias_iref_in_volts, set: [[[refbias, iref, unit], V]], key: refbias.iref}
+  - {name: refbias_units_zero, set: [[[refbias, units, binary], 0]], key: refbias.units.binary}
+  - {name: refbias_pmirror_too_short, set: [[[refbias, pmirror], [2.0, 0.1]]], key: refbias.pmirror}
+  - {name: refbias_unknown_device, set: [[[refbias, devices, spare_fet], [1.0, 1.0]]], key: refbias.devices}
+  - {name: matrix_compliance_upside_down, set: [[[matrix, compliance], {lo: 1.8, hi: 0.7}]], key: matrix.compliance}
+  - {name: matrix_mc_without_per_deck, delete: [[matrix, mc, per_deck]], key: matrix.mc}

@@ -1,0 +1,132 @@
+"""Benches of the reference/calibration unit and cascode bias: the lines bench at each
+condition (nominal devices) and over a fixed-seed Monte Carlo (instances in one deck), the
+figures of the block's rows against the spec and the block's model (model.py).
+
+A broken design never raises out of here: a deck that fails or writes nothing fails its rows
+with a one-line reason.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from blocks.unary_cell import bench as cell_bench
+from flow import kit, ngspice
+from flow import netlist as fnet
+from flow.figures import BenchError, Figures, cond_key, prn_table, tag, take_seed
+
+from . import model, netlist
+
+BENCHES = ("refbias",)
+COLUMNS = ("p0", "pu", "pb", "pc", "vbu", "vbb", "vcas", "nru", "nrb", "cal")
+
+
+def params(spec, corner, temp, netlist_path, count=1, mc=False) -> dict:
+    win = cell_bench.window(spec)
+    r = spec.raw["refbias"]
+    return {"corner": corner, "section": spec.lib(corner, mc=mc), "lib": str(kit.spice_lib()), "temp": temp,
+            "seed": int(r["mc"]["seed"]), "netlist": str(Path(netlist_path).resolve()), "count": count,
+            "vdd": spec.const("vdd"), "vdnw": spec.value("bias", "vdnw"), "vref": win["vref"],
+            "vout": spec.value("bias", "vout"), "iref": float(r["iref"]["value"]),
+            "cell": netlist.CELL, "cal": netlist.CAL, "columns": COLUMNS}
+
+
+def read(d: Path, count: int) -> dict:
+    t = prn_table(d / "lines.prn", COLUMNS)
+    if len(t["pu"]) != count:
+        raise BenchError(f"lines.prn holds {len(t['pu'])} instances, not {count}")
+    t["idd"] = float(prn_table(d / "idd.prn", ("idd",))["idd"][0])
+    return t
+
+
+def run_lines(spec, netlist_path, run_dir, conditions, workers=2, count=1, mc=False, name="lines") -> dict:
+    tpl = fnet.env("refbias").get_template("lines.cir.j2")
+    jobs = [(tpl.render(b=params(spec, c, t, netlist_path, count, mc)), Path(run_dir) / f"{name}_{tag(c, t)}", "lines")
+            for c, t in conditions]
+    out = {}
+    for (c, t), res in zip(conditions, ngspice.run_many(jobs, workers)):
+        if "error" in res:
+            out[(c, t)] = {"error": f"{name} bench: {res['error']}", "ran": res.get("ran")}
+            continue
+        try:
+            out[(c, t)] = {**read(res["dir"], count), "ran": res["ran"]}
+        except BenchError as e:
+            out[(c, t)] = {"error": f"{name} bench: {e}", "ran": res["ran"]}
+    return out
+
+
+def targets(spec) -> dict:
+    r = spec.raw["refbias"]
+    i_unit = float(r["iref"]["value"]) / r["units"]["ref"]
+    return {k: i_unit * r["units"][k] for k in ("unary", "binary", "vcas")}
+
+
+def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
+    """Figures of the block's rows and the details the report prints."""
+    F = Figures(spec)
+    tg = targets(spec)
+    i_lsb = spec.const("i_lsb")
+    budget = math.sqrt(2.0) * float(spec.raw["dac"]["mirror_sigma"])
+    det = {"nominal": {}, "mc": {}}
+    for (c, t), r in nom.items():
+        k = cond_key(c, t)
+        if "error" in r:
+            for row in ("ref_line_sys", "ref_vcas_model", "ref_cal_model", "ref_supply", "ref_supply_model"):
+                if F.wants(row, c, t):
+                    F.fail(row, k, r["error"])
+            continue
+        p = pred[(c, float(t))]
+        ebin = float(r["pb"][0]) / tg["binary"] - 1.0
+        euna = float(r["pu"][0]) / tg["unary"] - 1.0
+        lsb_b = float(r["pb"][0]) / int(spec.raw["refbias"]["units"]["binary"])   # the binary line's unit current
+        cal = float(r["cal"][0]) / i_lsb
+        F.take("ref_line_sys", c, t, lambda: 100.0 * max(abs(ebin), abs(euna)))
+        F.take("ref_vcas_model", c, t, lambda: float(r["vcas"][0]) / p["vcas"]["vcas"])
+        F.take("ref_cal_model", c, t, lambda: cal / p["cal_lsb"])
+        F.take("ref_supply", c, t, lambda: r["idd"])
+        F.take("ref_supply_model", c, t, lambda: r["idd"] / p["supply"])
+        det["nominal"][k] = {"unary_err_pct": 100 * euna, "binary_err_pct": 100 * ebin, "vbu": float(r["vbu"][0]),
+                             "vbb": float(r["vbb"][0]), "vcas": float(r["vcas"][0]), "vcas_model": p["vcas"]["vcas"],
+                             "nru": float(r["nru"][0]), "cal_lsb": cal, "cal_model": p["cal_lsb"],
+                             "cal_on_line": float(r["cal"][0]) / lsb_b, "supply": r["idd"], "supply_model": p["supply"]}
+    for (c, t), r in mc.items():
+        k = cond_key(c, t)
+        take_seed(F, "ref_mc_seed", c, t, r, int(spec.raw["refbias"]["mc"]["seed"]), f"bias Monte Carlo ({c} {t:g} C)")
+        if "error" in r:
+            for row in ("ref_line_sigma", "ref_line_model"):
+                if F.wants(row, c, t):
+                    F.fail(row, k, r["error"])
+            continue
+        nb, nu = spec.raw["refbias"]["units"]["binary"], spec.raw["refbias"]["units"]["unary"]
+        ratio = (r["pu"] / nu) / (r["pb"] / nb) - 1.0
+        s = float(np.std(ratio, ddof=1))
+        sm = pred[(c, float(t))]["lines"]["ratio"] if (c, float(t)) in pred else model.line_sigma(spec, c, t)["ratio"]
+        if not s > 0:
+            for row in ("ref_line_sigma", "ref_line_model"):
+                F.fail(row, k, "bias Monte Carlo: the lines' ratio has no spread (no mismatch drawn)")
+            continue
+        F.take("ref_line_sigma", c, t, lambda: s / budget)
+        F.take("ref_line_model", c, t, lambda: s / sm)
+        det["mc"][k] = {"sigma_ratio": s, "model": sm, "budget": budget, "mean_ratio": float(np.mean(ratio)),
+                        "count": int(len(ratio)), "sigma_unary": float(np.std(r["pu"] / r["p0"], ddof=1)),
+                        "sigma_binary": float(np.std(r["pb"] / r["p0"], ddof=1))}
+    figs = {row: v for row, v in F.figs.items() if spec.rows[row].bench in BENCHES}
+    return figs, det
+
+
+def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None) -> dict:
+    nl = netlist.write(spec, Path(out) / "sch" / f"{netlist.CELL}.spice")
+    grid = spec.grid("refbias", kinds=("block",))
+    nom_c = [c for c in grid if conditions is None or c in conditions]
+    mc_c = spec.conditions(["ref_line_sigma"])
+    count = int(spec.raw["refbias"]["mc"]["count"])
+    with steps.step("bias: lines bench (nominal, every condition)"):
+        nom = run_lines(spec, nl, Path(out) / "lines", nom_c, workers=jobs)
+    with steps.step(f"bias: Monte Carlo ({count} instances)"):
+        mc = run_lines(spec, nl, Path(out) / "mc", mc_c, workers=jobs, count=count, mc=True, name="mc")
+    with steps.step("bias: model and figures"):
+        pred = model.predict(spec, nom_c + [c for c in mc_c if c not in nom_c], kit_dir)
+        figs, det = figures(spec, nom, mc, pred)
+    return {"figures": figs, "details": det, "netlist": nl, "nominal": nom, "mc": mc}

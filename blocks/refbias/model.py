@@ -1,0 +1,97 @@
+"""Hand model of the reference/calibration unit and cascode bias, independent of ngspice.
+
+Every device from the kit's binned BSIM4 card in BSIM4's long-channel forms (dacmodel/fet.py),
+the calibration unit from the M1 calibration model (dacmodel/calmodel.py):
+  lines    the two lines' ratio (unary copy over 8 binary copies) is what calibration must
+           absorb; its sigma is the pfet copies' Vth mismatch through their gm/Id at I_LSB per
+           unit: gm/Id sigma_Vth(unit) sqrt(1/N_unary + 1/N_binary) (the diode's own error is
+           common to both lines: it scales full scale only).
+  vcas     the diode XCA (saturated, its source on the triode node, body effect) on XCB (gate at
+           VCAS, triode): VCAS = VGS_A(I_c, Vsb = V_X) + V_X with I_DS,B(VCAS, V_X) = I_c, solved
+           by bisection on V_X; the units' VDS is VCAS less the cell cascode's VGS at its 16 I_LSB
+           (its source at that VDS).
+  supply   the reference and its copies: IREF (ref + unary + binary + vcas) / ref.
+  cal      C's current in I_LSB on the nominal binary line at the reference tap (calmodel).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import replace
+
+import numpy as np
+
+from dacmodel import budget, calmodel, fet
+from dacmodel import model as km
+from flow import kit
+
+
+def _kd(kit_dir):
+    return str(kit_dir or kit.pdk_dir())
+
+
+def line_sigma(spec, corner="tt", temp=27.0, kit_dir=None) -> dict:
+    """Sigma of the unary line's copy over the binary line's (relative), with its terms."""
+    kd, r = _kd(kit_dir), spec.raw["refbias"]
+    i_lsb = spec.const("i_lsb")
+    d = fet._fet(kd, "pfet_01v8", r["pmirror"], spec.lib(corner), temp)
+    gm_id = fet._sat(d, i_lsb)["gm"] / i_lsb
+    sv = km.fet_sigma_vth(kd, "pfet_01v8", *r["pmirror"])
+    u = r["units"]
+    return {"gm_id": gm_id, "sigma_vth": sv,
+            "ratio": gm_id * sv * math.sqrt(1.0 / u["unary"] + 1.0 / u["binary"]),
+            "common": gm_id * sv * math.sqrt(1.0 / u["ref"] + 1.0 / u["binary"])}
+
+
+def supply(spec) -> float:
+    r = spec.raw["refbias"]
+    u = r["units"]
+    return float(r["iref"]["value"]) * (u["ref"] + u["unary"] + u["binary"] + u["vcas"]) / u["ref"]
+
+
+def vcas(spec, corner="tt", temp=27.0, kit_dir=None) -> dict:
+    """VCAS, the triode node and the units' VDS (the cells' NS) at a condition."""
+    kd, r, dsg = _kd(kit_dir), spec.raw["refbias"], spec.design
+    lib = spec.lib(corner)
+    ic = float(r["iref"]["value"]) * r["units"]["vcas"] / r["units"]["ref"]
+    da = fet._fet(kd, "nfet_01v8", r["devices"]["vcas_diode"], lib, temp)
+    db = fet._fet(kd, "nfet_01v8", r["devices"]["vcas_triode"], lib, temp)
+
+    def vgs_a(vx):
+        s = fet._sat(da, ic, -vx)
+        return s["vov"] + fet._vth(da, -vx)
+
+    def excess(vx):   # XCB's current at (VCAS(vx), vx) over I_c: rises with vx
+        vg = vx + vgs_a(vx)
+        return fet._ids(db, vg - fet._vth(db, 0.0, vx), 0.0, vx)["id"] - ic
+    lo, hi = 1e-4, 0.9
+    for _ in range(50):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if excess(mid) < 0 else (lo, mid)
+    vx = 0.5 * (lo + hi)
+    vc = vx + vgs_a(vx)
+    i_cell = spec.const("i_lsb") * int(dsg["unit"]["count"])
+    dc = fet._fet(kd, "nfet_01v8", [dsg["cascode"]["w"], dsg["cascode"]["l"]], lib, temp)
+    ns = 0.3
+    for _ in range(30):      # fixed point: the cascode's VGS with its source at NS
+        ns = vc - (fet._sat(dc, i_cell, -ns)["vov"] + fet._vth(dc, -ns))
+    du = fet._fet(kd, "nfet_01v8", spec.raw["dac"]["unary"], lib, temp)
+    vdsat_u = fet._sat(du, spec.const("i_lsb"))["vdsat"]
+    return {"vcas": vc, "vx": vx, "ns": ns, "vdsat_unit": vdsat_u}
+
+
+def cal_current(spec, corner="tt", temp=27.0, phys=None) -> float:
+    """C's current in I_LSB with nominal devices (the M1 model's R term)."""
+    phys = phys or calmodel.Physics(str(kit.pdk_dir()))
+    d = replace(budget.design(spec, phys), mirror_sigma=0.0, ladder_sigma=0.0, cmp_noise=0.0, cmp_offset=0.0)
+    dies = calmodel.Dies(1, 0, d, phys)
+    for k in dies.draws:
+        dies.draws[k] = np.zeros_like(dies.draws[k])
+    st = calmodel.state(dies, corner, float(temp))
+    return float(st.cal()[0])
+
+
+def predict(spec, conditions, kit_dir=None) -> dict:
+    phys = calmodel.Physics(_kd(kit_dir))
+    return {(c, float(t)): {"lines": line_sigma(spec, c, t, kit_dir), "vcas": vcas(spec, c, t, kit_dir),
+                            "supply": supply(spec), "cal_lsb": cal_current(spec, c, t, phys)}
+            for c, t in conditions}

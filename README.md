@@ -19,14 +19,19 @@ co-simulated in ngspice (XSPICE) to the M1 model's codes; the **comparator** (is
 switched-capacitor calibration comparator on cap_mim_m3_1 that differences two phases, with a
 two-stage preamplifier with output offset storage and a Schmitt-trigger latch, whose decision
 error (row 4) is measured over a 30-instance Monte Carlo with trnoise sized from .noise at
-tt/ss/ff and -40/85 C and held to its own numpy model; and the **M1 budget** (issue 6): a
+tt/ss/ff and -40/85 C and held to its own numpy model; the **reference/calibration unit and
+cascode bias** and the **full 4+4 matrix** at transistor level (issue 16): the gate lines from
+one pfet diode through cascoded replicas on the reference tap, a transistor cascode bias, the
+calibration unit, the 15 unary cells, the binary segment and the steering drivers, with full
+scale, the lines' error, headroom over the output compliance range, the window check and the
+untrimmed 256-code transfer over 30 Monte Carlo dies held to the M1 model die by die; and the
+**M1 budget** (issue 6): a
 unit-size characterisation in ngspice, a numpy model of the whole calibrated 4+4 DAC, the
 error budget, least-area sizing, an area model and the frozen specification. Since issue 15 the
 main job walks these blocks through one interface (`flow/blockapi.py`, `signoff/`), and the
 unmet list is derived from an inventory of the whole brief (`spec/inventory.yaml`): the
-reference/calibration unit, the full matrix, the layouts of every block
-but the row tile, the M2 to M4 proofs, the views and the next release are
-still on it, with the DAC-level figures.
+layouts of every block but the row tile, the M2 to M4 proofs, the views and the next release
+are still on it, with the DAC-level figures.
 
 **M1 verdict: the premise fails at 8 bits and holds at 10 bits.** The model's least-area
 calibrated design (unary units W = L = 0.8 um, binary units 3 um, a 0 .. 66 mV body window
@@ -139,12 +144,15 @@ every step and the peak memory.
       calmodel.py              the calibrated DAC: gate lines, window and taps, dies, SAR with
                                comparator error, INL/DNL
       sizing.py                the trim ladder's segment lengths from the window
+      fet.py                   any 1.8 V fet in BSIM4's long-channel forms (the blocks' hand models)
       area.py                  area from the drawn pitches, the kit's rules and LEF sizes
       budget.py                the M1 job (make model): budget, search, hand checks, area, report
     blocks/unary_cell/       the MSB unary cell and its row tile, the spine (see its README)
     blocks/trim/             the trim ladder and the per-cell 16:1 mux (see its README)
     blocks/digital/          calibration FSM, trim registers, decoder: RTL to gates (see its README)
     blocks/comparator/       the switched-capacitor calibration comparator (see its README)
+    blocks/refbias/          the reference/calibration unit and cascode bias (see its README)
+    blocks/matrix/           the full 4+4 matrix: cells, binary segment, C, bias, drivers (see its README)
     blocks/m1_budget/        the M1 budget in the main job (an adapter of dacmodel/budget.py)
     blocks/untrimmed_slice/  two cells of the untrimmed baseline, drawn: the area model's anchor
                              (not a DAC block; python -m blocks.untrimmed_slice, see its README)
@@ -182,6 +190,11 @@ every step and the peak memory.
       test_digital_synth.py    synthesis, the gate netlist against the RTL (planted broken gates)
       test_digital_sta.py      SDC against the spec, slack per corner, a clock 1 % too fast, pins
       test_digital_cosim.py    the co-simulation: done, the model's codes, wrong sense, cal_time
+      test_refbias.py          the bias block: lines, VCAS, C and supply against its model, the
+                               netlist as the LVS reference, an unfixed Monte Carlo seed
+      test_matrix.py           the matrix: rows at every condition, 30 dies against the model and
+                               die by die (a swapped bit, a doubled bit, a flipped sense fail),
+                               planted x1.5 unit source and a cell's cascode into triode
       test_signoff_checks.py   the job's own checks: an unfixed Monte Carlo seed, a doubled SDC
                                period and swapped decoder lines each fail a named row
       test_signoff.py          the main job: rows met, report complete
