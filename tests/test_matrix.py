@@ -130,3 +130,41 @@ def test_planted_fault(spec, case):
 def _key(k):
     c, t = k.split()
     return c, float(t[:-1])
+
+
+def test_a_deck_that_cannot_run_fails_named_rows(spec):
+    """A broken design is failing rows with the reason, never a traceback: a DC deck that did
+    not run at one condition fails every nominal row there and only there; a Monte Carlo that
+    did not run fails its rows and its seed row."""
+    conds = spec.grid("matrix", kinds=("block", "stretch"))
+    dc = {c: {"error": "dc bench: ngspice x.cir: singular matrix"} for c in conds[:1]}
+    mc = {("tt", 27.0): {"error": "matrix Monte Carlo: deck 0: no tr.prn", "decks": []}}
+    figs, _ = mfig.figures(spec, dc, mc, {}, {})
+    key = figures.cond_key(*conds[0])
+    for rid in mfig.NOMINAL_ROWS:
+        if key in figs[rid]["values"]:
+            assert figs[rid]["values"][key] != figs[rid]["values"][key] and "singular" in figs[rid]["reasons"][key]
+    verdicts = {v["id"]: v for v in gates.judge(spec, figs)}
+    for rid in ("mat_inl_model", "mat_dnl_model", "mat_die_err", "mat_mc_seed"):
+        assert verdicts[rid]["status"] == "miss", rid
+
+
+def test_a_die_drawn_from_another_seed_fails_its_row(spec):
+    """Each deck's seed read back (setseed's first re-seed) against matrix.mc.seed + j."""
+    want = int(spec.raw["matrix"]["mc"]["seed"])
+    mc = {("tt", 27.0): {"error": "x", "decks": [(want, {"ran": {"seed": want}}), (want + 1, {"ran": {"seed": None}})]}}
+    figs, _ = mfig.figures(spec, {}, mc, {}, {})
+    v = {x["id"]: x for x in gates.judge(spec, figs)}["mat_mc_seed"]
+    assert v["status"] == "miss" and v["value"] == 1 and "deck 1" in v["reason"], v
+
+
+def test_report_shows_the_pictures(signoff, mat):
+    """The report's pictures: INL over the codes (the dies and the nominal matrix) and the
+    dies' distribution against the model's, written beside the block's results."""
+    pics = mat["details"]["plots"]
+    assert set(pics) == {"inl_codes", "untrimmed_cdf"}
+    for p in pics.values():
+        text = open(p).read()
+        assert text.startswith("<svg") and text.count("<polyline") >= 3
+    secs = dict(block(signoff, "matrix").sections)
+    assert secs["Pictures"].count("](matrix/") == len(pics)

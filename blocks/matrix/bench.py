@@ -109,58 +109,84 @@ def read_mc(d: Path, b: dict) -> dict:
 
 
 # ---------------------------------------------------------------- runs
-def run_dc(spec, netlist_path, run_dir, conditions, workers=2, sweep_at=(("tt", 27.0),), path=None, name="dc") -> dict:
-    """The DC deck at each condition: {(corner, temp): raw results | {'error'}}."""
+# Every deck of a run is planned first (its ngspice job and how to read it) so that one pool
+# runs them all, the longest first: the Monte Carlo decks, the real path and the DC decks
+# share the workers instead of waiting for each other.
+def plan_dc(spec, netlist_path, run_dir, conditions, sweep_at=(("tt", 27.0),), path=None, name="dc") -> list:
+    """[(job, reader)] of the DC deck at each condition; reader(res) -> raw results | {'error'}."""
     tpl = env().get_template("dc.cir.j2")
-    jobs, bs = [], []
+    sweep = [(c, float(t)) for c, t in sweep_at]
+    out = []
     for corner, temp in conditions:
-        b = params(spec, corner, temp, netlist_path, sweep=(corner, float(temp)) in
-                   [(c, float(t)) for c, t in sweep_at], path=path)
-        bs.append(b)
-        jobs.append((tpl.render(b=b), Path(run_dir) / f"{name}_{tag(corner, temp)}", "dc"))
-    out = {}
-    for (corner, temp), b, res in zip(conditions, bs, ngspice.run_many(jobs, workers)):
-        if "error" in res:
-            out[(corner, temp)] = {"error": f"{name} bench: {res['error']}"}
-            continue
-        try:
-            r = read_dc(res["dir"], b)
-        except BenchError as e:
-            r = {"error": f"{name} bench: {e}"}
-        r["ran"] = res.get("ran")
-        out[(corner, temp)] = r
+        b = params(spec, corner, temp, netlist_path, sweep=(corner, float(temp)) in sweep, path=path)
+        out.append(((tpl.render(b=b), Path(run_dir) / f"{name}_{tag(corner, temp)}", "dc"),
+                    lambda res, b=b: _read_dc_run(res, b, name)))
     return out
 
 
-def run_mc(spec, netlist_path, run_dir, count=None, workers=1, corner="tt", temp=27.0, per_deck=None) -> dict:
+def _read_dc_run(res: dict, b: dict, name: str) -> dict:
+    if "error" in res:
+        return {"error": f"{name} bench: {res['error']}"}
+    try:
+        r = read_dc(res["dir"], b)
+    except BenchError as e:
+        r = {"error": f"{name} bench: {e}"}
+    r["ran"] = res.get("ran")
+    return r
+
+
+def plan_mc(spec, netlist_path, run_dir, count=None, corner="tt", temp=27.0, per_deck=None) -> tuple[list, object]:
     """count dies (matrix.mc.count) at one condition, drawn `per_deck` at a time in decks of
     their own (deck j from seed matrix.mc.seed + j, so the dies do not depend on how many run
-    at once): {'el', 'tr', 'lines', 'decks': [(seed, {'ran'})], 'count'} | {'error', 'decks'}."""
+    at once). Returns ([(job, reader)], combine): combine([read decks]) -> {'el', 'tr',
+    'lines', 'decks': [(seed, {'ran'})], 'count'} | {'error', 'decks'}."""
     mcs = spec.raw["matrix"]["mc"]
     count = int(count or mcs["count"])
     per_deck = int(per_deck or mcs["per_deck"])
     sizes = [min(per_deck, count - s) for s in range(0, count, per_deck)]
     tpl = env().get_template("mc.cir.j2")
-    jobs, bs = [], []
+    decks = []
     for j, n in enumerate(sizes):
         b = params(spec, corner, temp, netlist_path, mc=True, count=n, seed=int(mcs["seed"]) + j)
-        bs.append(b)
-        jobs.append((tpl.render(b=b), Path(run_dir) / f"mc_{tag(corner, temp)}_{j}", "mc"))
-    parts, decks, errors = [], [], []
-    for j, (b, res) in enumerate(zip(bs, ngspice.run_many(jobs, workers))):
-        ran = res.get("ran")
-        if ran is not None:     # setseed reports after the circuit is read: its first re-seed
-            ran = dict(ran, seed=(ran.get("reseeds") or [None])[0])
-        decks.append((b["seed"], {"ran": ran}))
-        if "error" in res:
-            errors.append(f"deck {j}: {res['error']}")
-            continue
-        try:
-            parts.append(read_mc(res["dir"], b))
-        except BenchError as e:
-            errors.append(f"deck {j}: {e}")
-    if errors:
-        return {"error": "matrix Monte Carlo: " + errors[0], "decks": decks}
-    return {"el": np.concatenate([p["el"] for p in parts]), "tr": np.concatenate([p["tr"] for p in parts]),
-            "lines": {k: np.concatenate([p["lines"][k] for p in parts]) for k in ("pu", "pb", "p0")},
-            "decks": decks, "count": count}
+        decks.append(((tpl.render(b=b), Path(run_dir) / f"mc_{tag(corner, temp)}_{j}", "mc"),
+                      lambda res, b=b, j=j: _read_mc_run(res, b, j)))
+
+    def combine(parts: list) -> dict:
+        seeds = [p["deck"] for p in parts]
+        bad = [p["error"] for p in parts if "error" in p]
+        if bad:
+            return {"error": "matrix Monte Carlo: " + bad[0], "decks": seeds}
+        return {"el": np.concatenate([p["el"] for p in parts]), "tr": np.concatenate([p["tr"] for p in parts]),
+                "lines": {k: np.concatenate([p["lines"][k] for p in parts]) for k in ("pu", "pb", "p0")},
+                "decks": seeds, "count": count}
+    return decks, combine
+
+
+def _read_mc_run(res: dict, b: dict, j: int) -> dict:
+    ran = res.get("ran")
+    if ran is not None:     # setseed reports after the circuit is read: its first re-seed
+        ran = dict(ran, seed=(ran.get("reseeds") or [None])[0])
+    out = {"deck": (b["seed"], {"ran": ran})}
+    if "error" in res:
+        return dict(out, error=f"deck {j}: {res['error']}")
+    try:
+        return dict(out, **read_mc(res["dir"], b))
+    except BenchError as e:
+        return dict(out, error=f"deck {j}: {e}")
+
+
+def run_planned(decks: list, workers: int) -> list:
+    """Run planned decks in one pool; each deck's reader applied to its result, in order."""
+    res = ngspice.run_many([job for job, _ in decks], workers)
+    return [read(r) for (_, read), r in zip(decks, res)]
+
+
+def run_dc(spec, netlist_path, run_dir, conditions, workers=2, sweep_at=(("tt", 27.0),), path=None, name="dc") -> dict:
+    """The DC deck at each condition: {(corner, temp): raw results | {'error'}}."""
+    got = run_planned(plan_dc(spec, netlist_path, run_dir, conditions, sweep_at, path, name), workers)
+    return dict(zip(conditions, got))
+
+
+def run_mc(spec, netlist_path, run_dir, count=None, workers=1, corner="tt", temp=27.0, per_deck=None) -> dict:
+    decks, combine = plan_mc(spec, netlist_path, run_dir, count, corner, temp, per_deck)
+    return combine(run_planned(decks, workers))

@@ -3,8 +3,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import numpy as np
+
 from blocks.trim import netlist as trim_netlist
 from blocks.unary_cell import bench as cell_bench
+from dacmodel import calmodel
+from flow import plot
 
 from . import bench, figures, model, netlist
 
@@ -20,29 +24,67 @@ def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None, mc_cou
     dc_c = [c for c in grid if conditions is None or c in conditions]
     path_c = spec.conditions(["mat_path_err"]) if path_at is None else list(path_at)
     path_c = [c for c in path_c if c in dc_c]
-    with steps.step("matrix: DC bench (every condition, the 256 codes at tt 27 C)"):
-        dc = bench.run_dc(spec, nl, out / "dc", dc_c, workers=jobs)
-    path = {}
-    if path_c:
-        with steps.step("matrix: the real trim path at the reference code"):
-            tn = trim_netlist.write_trim(spec, cell_bench.window(spec), out / "sch" / "dactrim_trim.spice")
-            path = bench.run_dc(spec, nl, out / "path", path_c, workers=jobs, sweep_at=(), path=tn, name="path")
-    mc = {}
+    # one pool for every deck, the longest first (Monte Carlo, the real path, then the DC decks):
+    # groups of (name, decks, finish: the group's read decks -> its result)
+    groups = []
     mc_c = spec.conditions(["mat_inl_model"])
-    if mc_count != 0:
-        n = int(mc_count or spec.raw["matrix"]["mc"]["count"])
-        with steps.step(f"matrix: Monte Carlo ({n} dies, 256 codes each)"):
-            mc = {c: bench.run_mc(spec, nl, out / "mc", count=n, workers=jobs, corner=c[0], temp=c[1]) for c in mc_c}
+    n = int(mc_count or spec.raw["matrix"]["mc"]["count"]) if mc_count != 0 else 0
+    for c in mc_c if n else ():
+        decks, combine = bench.plan_mc(spec, nl, out / "mc", count=n, corner=c[0], temp=c[1])
+        groups.append((("mc", c), decks, combine))
+    if path_c:
+        tn = trim_netlist.write_trim(spec, cell_bench.window(spec), out / "sch" / "dactrim_trim.spice")
+        groups.append(("path", bench.plan_dc(spec, nl, out / "path", path_c, sweep_at=(), path=tn, name="path"),
+                       lambda got: dict(zip(path_c, got))))
+    groups.append(("dc", bench.plan_dc(spec, nl, out / "dc", dc_c), lambda got: dict(zip(dc_c, got))))
+    what = f"{n} Monte Carlo dies (256 codes each), " if n else ""
+    with steps.step(f"matrix: {what}the real trim path, the DC bench at {len(dc_c)} conditions"):
+        got = iter(bench.run_planned([d for _, decks, _ in groups for d in decks], jobs))
+        res = {name: finish([next(got) for _ in decks]) for name, decks, finish in groups}
+    dc, path = res["dc"], res.get("path", {})
+    mc = {c: res[("mc", c)] for c in mc_c if ("mc", c) in res}
     with steps.step("matrix: model and figures"):
         pred = model.predict(spec, dc_c, kit_dir)
         if mc:
             pred["untrimmed"] = model.untrimmed(spec, kit_dir=kit_dir)
         figs, det = figures.figures(spec, dc, mc, path, pred)
+        det["plots"] = plots(det, mc, pred, out)
     return {"figures": figs, "details": det, "netlist": nl, "dc": dc, "mc": mc, "path": path}
+
+
+def plots(det: dict, mc: dict, pred: dict, out: Path) -> dict:
+    """The pictures the report shows: INL over the codes of the Monte Carlo dies and the
+    nominal matrix; the dies' max |INL| and |DNL| against the model's distribution."""
+    got = {}
+    runs = [r for r in mc.values() if "tr" in r]
+    nom = [d for d in det["nominal"].values() if "tr" in d]
+    if runs or nom:
+        series = []
+        if runs:
+            inl, _ = calmodel.inl_dnl(runs[0]["tr"])
+            codes = list(range(inl.shape[1]))
+            series += [("Monte Carlo dies" if i == 0 else "", codes, list(x), "#9ab", 0.6) for i, x in enumerate(inl)]
+        if nom:
+            inl, _ = calmodel.inl_dnl(np.asarray(nom[0]["tr"])[None, :])
+            series.append(("nominal", list(range(inl.shape[1])), list(inl[0]), "#c22", 1.5))
+        got["inl_codes"] = plot.lines(out / "inl_codes.svg", series, "Untrimmed INL, tt 27 C", "code", "INL (LSB)")
+    mo = pred.get("untrimmed")
+    if runs and mo is not None:
+        series = []
+        inl, dnl = calmodel.inl_dnl(runs[0]["tr"])
+        dies = {"inl": np.abs(inl).max(axis=1), "dnl": np.abs(dnl).max(axis=1)}
+        for name, key, colour in (("INL", "inl", "#27a"), ("DNL", "dnl", "#a72")):
+            vals = dies[key]
+            series.append((f"max |{name}|, model", *plot.cdf(mo[key]), colour, 1.5))
+            series.append((f"max |{name}|, {len(vals)} dies", *plot.cdf(vals), colour, 0.8))
+        got["untrimmed_cdf"] = plot.lines(out / "untrimmed_cdf.svg", series, "Untrimmed max |INL|, |DNL|: dies against the M1 model",
+                                          "LSB", "fraction of dies")
+    return {k: str(v) for k, v in got.items()}
 
 
 def sections(spec, res) -> list:
     det = res["details"]
+    pics = " ".join(f"![{k}]({Path(v).parent.name}/{Path(v).name})" for k, v in det.get("plots", {}).items())
     rows = ["| condition | full scale | error | lines' error | least VDS - VDSAT | cells' VDS (model) | supply | outside window |",
             "|---|---|---|---|---|---|---|---|"]
     for k, d in det["nominal"].items():
@@ -57,12 +99,13 @@ def sections(spec, res) -> list:
                     f"max |INL| {d['inl_nom']:.4f} LSB (model's transfer of the element currents "
                     f"{d['inl_nom_model']:.4f}), max |DNL| {d['dnl_nom']:.4f} LSB."))
     for k, d in det["mc"].items():
-        import numpy as np
         out.append((f"Untrimmed transfer over {d['dies']} Monte Carlo dies ({k})",
                     f"max |INL| mean {np.mean(d['inl']):.3f} LSB (model {d['model_inl_mean']:.3f}; model 5/50/95 % "
                     f"{', '.join('%.2f' % x for x in d['model_inl_p'])}), max |DNL| mean {np.mean(d['dnl']):.3f} LSB "
                     f"(model {d['model_dnl_mean']:.3f}); die by die, numpy transfer of the measured elements against "
                     f"ngspice's 256 codes: worst {d['die_err']:.2e} LSB."))
+    if pics:
+        out.append(("Pictures", pics))
     for k, d in det["path"].items():
         out.append((f"The real trim path at the reference code ({k})",
                     f"worst cell {max(d['err_pct']):.4f} % from the ideal tap; full scale {d['fs'] * 1e6:.3f} uA "
