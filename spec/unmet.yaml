@@ -23,18 +23,14 @@ unmet:
   kind: row
   reason: never measured; a coherent FFT needs the whole DAC (the M2 top-level bench); row sfdr (stretch)
     not measured
-- id: fs_accuracy
-  kind: row
-  reason: never measured; full-scale current needs the whole matrix with its reference and cascode bias;
-    row fs_accuracy (stretch) not measured
 - id: cell_matrix
   kind: block
-  reason: 'built in part: the MSB unary cell (cascode, steering switches, isolated p-well) and its 3-cell
-    row tile (15 cells as a layout case); no binary segment, no whole matrix'
+  reason: 'built in part: the whole matrix at transistor level (blocks/matrix: 15 cells, binary segment,
+    calibration unit, bias, drivers; benches and model); of its layout only the unary row tile is drawn
+    (15 cells as a layout case), so the matrix has no DRC, LVS or extraction'
 - id: ref_cal_bias
   kind: block
-  reason: 'not built: no calibration unit, no reference, no cascode bias block (the benches hold VBIAS
-    from a replica and VCAS from an ideal source)'
+  reason: built in part (template, benches and model, blocks/refbias); no layout, so no DRC, LVS or extraction
 - id: comparator
   kind: block
   reason: built in part (template, benches and model, blocks/comparator); no layout, so no DRC, LVS or
@@ -46,12 +42,6 @@ unmet:
   kind: block
   reason: built in part (RTL, synthesis, STA, co-simulation, blocks/digital); no layout, so no DRC, LVS
     or extraction
-- id: cell_matrix.schematic
-  kind: view
-  reason: the row tile's unary cells only (blocks/unary_cell template); no binary segment or matrix schematic
-- id: cell_matrix.benches
-  kind: view
-  reason: the unary cell's and row tile's benches only; no matrix bench (binary segment, 255 codes)
 - id: cell_matrix.layout
   kind: view
   reason: the unary row tile only (3 cells; 15 as a layout case); the binary segment is not drawn, the
@@ -65,24 +55,18 @@ unmet:
 - id: cell_matrix.model
   kind: view
   reason: no behavioural Verilog-A (the numpy model is the design model, not a view)
-- id: ref_cal_bias.schematic
-  kind: view
-  reason: the block is not built
-- id: ref_cal_bias.benches
-  kind: view
-  reason: the block is not built
 - id: ref_cal_bias.layout
   kind: view
-  reason: the block is not built
+  reason: the bias and the calibration unit are not drawn (with the matrix layout, M3)
 - id: ref_cal_bias.symbol
   kind: view
-  reason: the block is not built
+  reason: no xschem symbol
 - id: ref_cal_bias.lef
   kind: view
-  reason: the block is not built
+  reason: no LEF
 - id: ref_cal_bias.model
   kind: view
-  reason: the block is not built
+  reason: no behavioural Verilog-A (the numpy model is the design model, not a view)
 - id: comparator.layout
   kind: view
   reason: 'the comparator is not drawn (MIM caps on the capm grid, common-centroid pairs: a later issue)'
@@ -118,8 +102,8 @@ unmet:
   reason: no LEF
 - id: full_matrix
   kind: matrix
-  reason: only a 15-cell row of unary cells drawn as a layout case; the binary segment, the calibration
-    unit and the matrix's schematic and benches do not exist
+  reason: the matrix is built and simulated whole (blocks/matrix) but drawn only as a 15-cell row of unary
+    cells (a layout case); the binary segment, the calibration unit and the bias are not drawn
 - id: m2
   kind: milestone
   reason: no top-level calibration bench of the subsystem at tt/ss/ff and no 30-seed Monte Carlo of it,
