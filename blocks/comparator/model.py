@@ -48,7 +48,7 @@ import numpy as np
 from dacmodel import area
 from dacmodel import model as km
 # the fets in BSIM4's long-channel forms (shared with the bias block's model)
-from dacmodel.fet import EPS0, EPSSI, _cap, _fet, _ids, _mirror, _ron, _sat, _theta, _vth, _xdep  # noqa: F401
+from dacmodel.fet import EPSSI, _cap, _fet, _ids, _mirror, _ron, _sat, _vth, _xdep
 from flow import kit
 
 NUM = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
