@@ -250,7 +250,7 @@ BLOCK = {
     "mat_dnl_model": (0.85, 1.15, ("tt",), (27,)),
     "mat_die_err": (None, 0.01, ("tt",), (27,)),
     "mat_mc_seed": (None, 0, ("tt",), (27,)),
-    "mat_path_err": (None, 0.11, ("tt",), (27,)),
+    "mat_path_err": (None, 0.1, ("tt",), (27,)),
 }
 
 
