@@ -229,7 +229,10 @@ BLOCK = {
     "cmp_drop_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     # the reference/calibration unit and cascode bias (blocks/refbias)
     "ref_line_sys": (None, 0.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ref_line_sys_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "ref_vgs_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "ref_line_sigma": (None, 1.0, ("tt",), (27,)),
+    "ref_line_reach": (None, 0.24, ("tt",), (27,)),
     "ref_line_model": (0.62, 1.41, ("tt",), (27,)),
     "ref_mc_seed": (None, 0, ("tt",), (27,)),
     "ref_vcas_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
@@ -241,6 +244,8 @@ BLOCK = {
     "mat_line_err": (None, 0.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mat_headroom": (0.05, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mat_ns_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_headroom_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "mat_supply_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mat_window": (None, 0, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mat_steer": (None, 3.9e-4, ("tt", "ss", "ff"), (-40, 27, 85)),
     "mat_supply": (None, 1.7e-4, ("tt", "ss", "ff"), (-40, 27, 85)),
@@ -398,9 +403,13 @@ def test_bias_limits_are_their_reasons(spec):
     half = 0.25 * step / d.cal_lsb
     r = spec.rows["ref_cal_model"]
     assert 1 - half <= r.min <= 1 - half + 0.005 and 1 + half - 0.005 <= r.max <= 1 + half, (half, r.min, r.max)
-    for rid in ("ref_vcas_model", "ref_supply_model", "mat_fs_model", "mat_ns_model"):
+    for rid in ("ref_vcas_model", "ref_supply_model", "ref_line_sys_model", "ref_vgs_model", "mat_fs_model",
+                "mat_ns_model", "mat_headroom_model", "mat_supply_model"):
         r = spec.rows[rid]
         assert r.max == 1.5 and r.min == pytest.approx(1 / 1.5, abs=0.005) and r.min >= 1 / 1.5, rid
+    from blocks.refbias import model as bm
+    share = 3 * math.sqrt(2) * spec.raw["dac"]["mirror_sigma"] / bm.window_reach(spec)
+    assert share - 0.01 <= spec.rows["ref_line_reach"].max <= share
     lo, hi = _chi_band(int(spec.raw["refbias"]["mc"]["count"]))
     r = spec.rows["ref_line_model"]
     assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01

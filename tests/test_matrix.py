@@ -86,7 +86,8 @@ def test_die_check_catches_a_swap_a_factor_of_2_and_a_sense(mat, spec, plant):
     assert err > spec.rows["mat_die_err"].max, (plant, err)
 
 
-@pytest.mark.parametrize("rid", ("mat_fs_model", "mat_ns_model", "mat_inl_model", "mat_dnl_model"))
+@pytest.mark.parametrize("rid", ("mat_fs_model", "mat_ns_model", "mat_headroom_model", "mat_supply_model",
+                                 "mat_inl_model", "mat_dnl_model"))
 def test_model_rows_catch_a_factor_of_2(signoff, spec, rid):
     r = spec.rows[rid]
     for v in signoff["figs"][rid]["values"].values():
@@ -168,3 +169,16 @@ def test_report_shows_the_pictures(signoff, mat):
         assert text.startswith("<svg") and text.count("<polyline") >= 3
     secs = dict(block(signoff, "matrix").sections)
     assert secs["Pictures"].count("](matrix/") == len(pics)
+
+
+def test_every_monte_carlo_deck_draws_from_setseed(spec, tmp_path):
+    """However few dies a deck holds (a last deck of one), it draws them from setseed and
+    carries no .option seed (with one, mc_source redraws the same die); the nominal decks fix
+    their seed with .option seed."""
+    nl = netlist.write(spec, tmp_path / "m.spice")
+    tpl = bench.env()
+    for n in (1, 2):
+        deck = tpl.get_template("mc.cir.j2").render(b=bench.params(spec, "tt", 27.0, nl, mc=True, count=n, seed=7))
+        assert "setseed 7" in deck and ".option seed=" not in deck
+    deck = tpl.get_template("dc.cir.j2").render(b=bench.params(spec, "tt", 27.0, nl))
+    assert f".option seed={spec.raw['matrix']['mc']['seed']}" in deck and "setseed" not in deck

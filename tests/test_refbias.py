@@ -12,7 +12,8 @@ from flow import gates
 from flow import spec as speclib
 
 ROWS = [r for r in speclib.load().rows if r.startswith("ref_")]
-MODEL_ROWS = ("ref_line_model", "ref_vcas_model", "ref_cal_model", "ref_supply_model")
+MODEL_ROWS = ("ref_line_model", "ref_line_sys_model", "ref_vgs_model", "ref_vcas_model", "ref_cal_model",
+              "ref_supply_model")
 
 
 @pytest.fixture(scope="module")
@@ -82,3 +83,25 @@ def test_model_terms(spec):
     assert model.supply(spec) == pytest.approx(spec.raw["refbias"]["iref"]["value"] * 81 / 8)
     v = model.vcas(spec)
     assert 0.1 < v["vx"] < v["vcas"] < spec.const("vdd") and v["ns"] > v["vdsat_unit"]
+
+
+def test_a_copy_of_the_wrong_sign_or_twice_the_model_fails(rb, spec):
+    """ref_line_sys_model on the main job's nominal run with one line's copy error flipped in
+    sign, or doubled: the row fails at that condition, the others hold."""
+    nom = rb["nominal"]
+    pred = model.predict(spec, list(nom))
+    tg = bench.targets(spec)
+    for how in ("flip", "double"):
+        bad = dict(nom)
+        key = ("ss", -40.0)
+        r = dict(nom[key])
+        e = float(r["pb"][0]) / tg["binary"] - 1.0
+        r["pb"] = r["pb"] * 0 + tg["binary"] * (1.0 + (-e if how == "flip" else 2 * e))
+        bad[key] = r
+        figs, _ = bench.figures(spec, bad, {}, pred)
+        v = {x["id"]: x for x in gates.judge(spec, figs)}["ref_line_sys_model"]
+        assert v["status"] == "miss" and v["where"] == "ss -40C", (how, v)
+
+
+def test_farthest_ratio_takes_a_wrong_sign_first():
+    assert bench.farthest(1.2, -1.0) == -1.0 and bench.farthest(0.5, 1.9) == 0.5 and bench.farthest(1.1, 0.95) == 1.1

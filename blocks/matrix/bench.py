@@ -69,7 +69,8 @@ def params(spec, corner, temp, netlist_path, mc=False, count=1, seed=None, sweep
         "vout": spec.value("bias", "vout"), "vref": win["vref"], "vmin": win["vmin"], "vmax": win["vmax"],
         "vlo": float(m["compliance"]["lo"]), "vhi": float(m["compliance"]["hi"]),
         "elements": elements(spec), "headroom": [(p, mod) for _, p, mod in headroom_devices(spec)],
-        "count": count, "sweep": sweep,
+        # a Monte Carlo deck draws its dies one after another from setseed (mc.cir.j2), however few
+        "count": count, "sweep": sweep, "setseed": bool(mc),
     }
 
 

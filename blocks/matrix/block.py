@@ -9,6 +9,7 @@ from __future__ import annotations
 from flow.blockapi import Context, Result, failed
 from flow.figures import TOOL_ERRORS, one_line
 
+from . import report
 from . import run as runner
 
 NAME = "matrix"
@@ -24,5 +25,5 @@ def run(ctx: Context) -> Result:
         res = runner.run(ctx.spec, ctx.out, ctx.jobs, ctx.kit_dir, ctx.steps)
     except TOOL_ERRORS as e:
         return failed(ctx.spec, BENCHES, f"matrix block: {one_line(e)}", ctx.out)
-    return Result(figures=res["figures"], details=res, out=ctx.out, sections=runner.sections(ctx.spec, res),
+    return Result(figures=res["figures"], details=res, out=ctx.out, sections=report.sections(ctx.spec, res),
                   provides={"matrix_netlist": res["netlist"]}, results={"details": res["details"]})

@@ -10,8 +10,8 @@ from flow.figures import Figures, cond_key
 from . import bench, model
 
 BENCHES = ("matrix",)
-NOMINAL_ROWS = ("fs_accuracy", "mat_fs_model", "mat_line_err", "mat_headroom", "mat_ns_model", "mat_window",
-                "mat_steer", "mat_supply", "mat_inl_nom", "mat_dnl_nom")
+NOMINAL_ROWS = ("fs_accuracy", "mat_fs_model", "mat_line_err", "mat_headroom", "mat_headroom_model", "mat_ns_model",
+                "mat_window", "mat_steer", "mat_supply", "mat_supply_model", "mat_inl_nom", "mat_dnl_nom")
 MC_ROWS = ("mat_inl_model", "mat_dnl_model", "mat_die_err", "mat_mc_seed")
 
 
@@ -40,9 +40,18 @@ def headroom(spec, r) -> tuple[float, str]:
     return float(m[k]), f"{names[k]} at the {'low' if lo[k] <= hi[k] else 'high'} end"
 
 
+def transfer_err(spec, el, tr) -> float:
+    """Worst |INL, DNL of the model's transfer of measured elements (rows: dies) - INL, DNL of
+    ngspice's 256-code sweep of the same dies| (LSB)."""
+    e = split(spec, el)
+    inl_n, dnl_n = model.die_inl_dnl(e["cells"], e["bits"])
+    inl_s, dnl_s = calmodel.inl_dnl(np.atleast_2d(tr))
+    return float(max(np.abs(inl_n - inl_s).max(), np.abs(dnl_n - dnl_s).max()))
+
+
 def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dict]:
     F = Figures(spec)
-    i_lsb = spec.const("i_lsb")
+    nom_err = {}    # the nominal matrix's transfer check, joined to the dies' (mat_die_err)
     units = 2 ** int(spec.const("bits_lsb"))
     det = {"nominal": {}, "mc": {}, "path": {}}
     for (c, t), r in dc.items():
@@ -65,17 +74,20 @@ def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dic
             F.figs["mat_headroom"]["reasons"][k] = f"least headroom: {where}"
         ns = float(r["hr"]["hv_hi"][0])
         F.take("mat_ns_model", c, t, lambda: ns / p["ns"])
+        # the cells' unit margin (cell 0's first unit, the high end) against the model's
+        margin = ns - float(r["hr"]["hs_hi"][0])
+        F.take("mat_headroom_model", c, t, lambda: margin / (p["ns"] - p["vdsat_unit"]))
         F.count("mat_window", c, t, len(out), f"cells outside the trim window (row 3, trim_range): {out}")
         F.take("mat_steer", c, t, lambda: max(abs(r["fs_n"]), abs(r["z_p"])) / fs)
         F.take("mat_supply", c, t, lambda: r["idd"])
+        F.take("mat_supply_model", c, t, lambda: r["idd"] / p["supply"])
         d = {"fs": fs, "fs_err_pct": 100 * (fs / p["fs"] - 1), "line_err_pct": 100 * line, "headroom": hr,
-             "headroom_at": where, "ns": ns, "ns_model": p["ns"], "window_out": out, "supply": r["idd"],
-             "cal_lsb": float(el["cal"]) / (el["bits"].sum() / (units - 1)), "cells_lsb": (el["cells"] / i_lsb).tolist(),
-             "reach": {"lo": float(split(spec, r["el"]["el_lo"])["cells"].max() / (el["bits"].sum() + el["cal"]) - 1),
-                       "hi": float(split(spec, r["el"]["el_hi"])["cells"].min() / (el["bits"].sum() + el["cal"]) - 1)}}
+             "headroom_at": where, "ns": ns, "ns_model": p["ns"], "margin": margin,
+             "margin_model": p["ns"] - p["vdsat_unit"], "window_out": out, "supply": r["idd"], "supply_model": p["supply"]}
         if "tr" in r:
             inl, dnl = model.die_inl_dnl(el["cells"], el["bits"])
             tinl, tdnl = (x[0] for x in calmodel.inl_dnl(r["tr"][None, :]))
+            nom_err[(c, t)] = transfer_err(spec, r["el"]["el_fs"][None, :], r["tr"])
             F.take("mat_inl_nom", c, t, lambda: float(np.abs(tinl).max()))
             F.take("mat_dnl_nom", c, t, lambda: float(np.abs(tdnl).max()))
             d.update(inl_nom=float(np.abs(tinl).max()), dnl_nom=float(np.abs(tdnl).max()),
@@ -102,7 +114,8 @@ def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dic
         e = split(spec, r["el"])
         inl_n, dnl_n = model.die_inl_dnl(e["cells"], e["bits"])
         inl_s, dnl_s = calmodel.inl_dnl(r["tr"])
-        die_err = float(max(np.abs(inl_n - inl_s).max(), np.abs(dnl_n - dnl_s).max()))
+        # the dies and, at this condition, the nominal matrix
+        die_err = max(transfer_err(spec, r["el"], r["tr"]), nom_err.get((c, t), 0.0))
         mi, md = np.abs(inl_s).max(axis=1), np.abs(dnl_s).max(axis=1)
         mo = pred.get("untrimmed") or model.untrimmed(spec)
         F.take("mat_inl_model", c, t, lambda: float(mi.mean() / mo["inl"].mean()))
@@ -113,6 +126,7 @@ def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dic
                         "model_inl_mean": float(mo["inl"].mean()), "model_dnl_mean": float(mo["dnl"].mean()),
                         "model_inl_p": np.percentile(mo["inl"], [5, 50, 95]).tolist(),
                         "model_dnl_p": np.percentile(mo["dnl"], [5, 50, 95]).tolist(), "die_err": die_err,
+                        "nominal_err": nom_err.get((c, t)),
                         "line_ratio": (r["lines"]["pu"] / r["lines"]["pb"]).tolist()}
     for (c, t), r in path.items():
         k = cond_key(c, t)

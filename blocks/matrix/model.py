@@ -45,5 +45,10 @@ def die_inl_dnl(units, bits) -> tuple[np.ndarray, np.ndarray]:
 
 
 def predict(spec, conditions, kit_dir=None) -> dict:
-    return {(c, float(t)): {"fs": full_scale(spec), "ns": bias_model.vcas(spec, c, t, kit_dir)["ns"],
-                            "supply": bias_model.supply(spec)} for c, t in conditions}
+    """Full scale, the cells' VDS and their units' VDSAT (their margin), the supply."""
+    out = {}
+    for c, t in conditions:
+        v = bias_model.vcas(spec, c, t, kit_dir)
+        out[(c, float(t))] = {"fs": full_scale(spec), "ns": v["ns"], "vdsat_unit": v["vdsat_unit"],
+                              "supply": bias_model.supply(spec)}
+    return out

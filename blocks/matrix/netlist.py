@@ -36,7 +36,7 @@ def bits(spec) -> list[dict]:
             for b in range(int(spec.const("bits_lsb")))]
 
 
-def matrix_netlist(spec, unit_w_scale=None, device_scale: dict | None = None, values: dict | None = None) -> str:
+def matrix_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> str:
     n = n_cells(spec)
     cells, row = cell_variants(spec, n, unit_w_scale, device_scale)
     d = spec.raw["matrix"]["driver"]
@@ -46,7 +46,7 @@ def matrix_netlist(spec, unit_w_scale=None, device_scale: dict | None = None, va
         "top": CELL, "ports": ports(spec), "bias": refbias.CELL, "cal": refbias.CAL,
         "cells": [cells[i]["name"] for i in row], "bits": bits(spec), "binary": spec.raw["dac"]["binary"],
         "driver": {"n": [float(x) for x in d["n"]], "p": [float(x) for x in d["p"]]}})
-    return "\n".join([refbias.refbias_netlist(spec, values), cell_netlist(spec, cells), top])
+    return "\n".join([refbias.refbias_netlist(spec), cell_netlist(spec, cells), top])
 
 
 def write(spec, path: Path, **kw) -> Path:

@@ -20,6 +20,9 @@ from flow.figures import BenchError, Figures, cond_key, prn_table, tag, take_see
 from . import model, netlist
 
 BENCHES = ("refbias",)
+NOMINAL_ROWS = ("ref_line_sys", "ref_line_sys_model", "ref_vgs_model", "ref_vcas_model", "ref_cal_model",
+                "ref_supply", "ref_supply_model")
+MC_ROWS = ("ref_line_sigma", "ref_line_model", "ref_line_reach")
 COLUMNS = ("p0", "pu", "pb", "pc", "vbu", "vbb", "vcas", "nru", "nrb", "cal")
 
 
@@ -63,6 +66,11 @@ def targets(spec) -> dict:
     return {k: i_unit * r["units"][k] for k in ("unary", "binary", "vcas")}
 
 
+def farthest(*ratios) -> float:
+    """The ratio farthest from 1 in log; one of the wrong sign (or 0) before any other."""
+    return max(ratios, key=lambda x: abs(math.log(x)) if x > 0 else math.inf)
+
+
 def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
     """Figures of the block's rows and the details the report prints."""
     F = Figures(spec)
@@ -73,7 +81,7 @@ def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
     for (c, t), r in nom.items():
         k = cond_key(c, t)
         if "error" in r:
-            for row in ("ref_line_sys", "ref_vcas_model", "ref_cal_model", "ref_supply", "ref_supply_model"):
+            for row in NOMINAL_ROWS:
                 if F.wants(row, c, t):
                     F.fail(row, k, r["error"])
             continue
@@ -83,19 +91,26 @@ def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
         lsb_b = float(r["pb"][0]) / int(spec.raw["refbias"]["units"]["binary"])   # the binary line's unit current
         cal = float(r["cal"][0]) / i_lsb
         F.take("ref_line_sys", c, t, lambda: 100.0 * max(abs(ebin), abs(euna)))
+        # each copy's error and each gate against the model: the ratio farther from 1 (a sign
+        # flipped gives a negative ratio, the farthest of all)
+        F.take("ref_line_sys_model", c, t, lambda: farthest(euna / p["copies"]["unary"], ebin / p["copies"]["binary"]))
+        F.take("ref_vgs_model", c, t, lambda: farthest(float(r["vbu"][0]) / p["gates"]["vbu"],
+                                                       float(r["vbb"][0]) / p["gates"]["vbb"]))
         F.take("ref_vcas_model", c, t, lambda: float(r["vcas"][0]) / p["vcas"]["vcas"])
         F.take("ref_cal_model", c, t, lambda: cal / p["cal_lsb"])
         F.take("ref_supply", c, t, lambda: r["idd"])
         F.take("ref_supply_model", c, t, lambda: r["idd"] / p["supply"])
         det["nominal"][k] = {"unary_err_pct": 100 * euna, "binary_err_pct": 100 * ebin, "vbu": float(r["vbu"][0]),
-                             "vbb": float(r["vbb"][0]), "vcas": float(r["vcas"][0]), "vcas_model": p["vcas"]["vcas"],
+                             "vbb": float(r["vbb"][0]), "vbu_model": p["gates"]["vbu"], "vbb_model": p["gates"]["vbb"],
+                             "unary_model_pct": 100 * p["copies"]["unary"], "binary_model_pct": 100 * p["copies"]["binary"],
+                             "vcas": float(r["vcas"][0]), "vcas_model": p["vcas"]["vcas"],
                              "nru": float(r["nru"][0]), "cal_lsb": cal, "cal_model": p["cal_lsb"],
                              "cal_on_line": float(r["cal"][0]) / lsb_b, "supply": r["idd"], "supply_model": p["supply"]}
     for (c, t), r in mc.items():
         k = cond_key(c, t)
         take_seed(F, "ref_mc_seed", c, t, r, int(spec.raw["refbias"]["mc"]["seed"]), f"bias Monte Carlo ({c} {t:g} C)")
         if "error" in r:
-            for row in ("ref_line_sigma", "ref_line_model"):
+            for row in MC_ROWS:
                 if F.wants(row, c, t):
                     F.fail(row, k, r["error"])
             continue
@@ -104,14 +119,16 @@ def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
         s = float(np.std(ratio, ddof=1))
         sm = pred[(c, float(t))]["lines"]["ratio"] if (c, float(t)) in pred else model.line_sigma(spec, c, t)["ratio"]
         if not s > 0:
-            for row in ("ref_line_sigma", "ref_line_model"):
+            for row in MC_ROWS:
                 F.fail(row, k, "bias Monte Carlo: the lines' ratio has no spread (no mismatch drawn)")
             continue
         F.take("ref_line_sigma", c, t, lambda: s / budget)
         F.take("ref_line_model", c, t, lambda: s / sm)
+        reach = pred[(c, float(t))]["reach"] if (c, float(t)) in pred else model.window_reach(spec, c, t)
+        worst = float(np.abs(ratio).max())
+        F.take("ref_line_reach", c, t, lambda: worst / reach)
         det["mc"][k] = {"sigma_ratio": s, "model": sm, "budget": budget, "mean_ratio": float(np.mean(ratio)),
-                        "count": int(len(ratio)), "sigma_unary": float(np.std(r["pu"] / r["p0"], ddof=1)),
-                        "sigma_binary": float(np.std(r["pb"] / r["p0"], ddof=1))}
+                        "count": int(len(ratio)), "worst_ratio": worst, "reach": reach}
     figs = {row: v for row, v in F.figs.items() if spec.rows[row].bench in BENCHES}
     return figs, det
 
@@ -128,5 +145,7 @@ def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None) -> dic
         mc = run_lines(spec, nl, Path(out) / "mc", mc_c, workers=jobs, count=count, mc=True, name="mc")
     with steps.step("bias: model and figures"):
         pred = model.predict(spec, nom_c + [c for c in mc_c if c not in nom_c], kit_dir)
+        for c in mc_c:
+            pred[(c[0], float(c[1]))]["reach"] = model.window_reach(spec, c[0], c[1])
         figs, det = figures(spec, nom, mc, pred)
     return {"figures": figs, "details": det, "netlist": nl, "nominal": nom, "mc": mc}

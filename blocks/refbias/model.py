@@ -2,6 +2,10 @@
 
 Every device from the kit's binned BSIM4 card in BSIM4's long-channel forms (dacmodel/fet.py),
 the calibration unit from the M1 calibration model (dacmodel/calmodel.py):
+  copies   each line's pfet copy against its target: the copy at its drain (VDD less its line's
+           gate, the replica's VGS at I_LSB from the characterisation table) against the diode at
+           VSD = VSG, through the card's channel-length modulation and DIBL (fet._mirror)
+  gates    VBU and VBB: the replicas' VGS at I_LSB (the characterisation table)
   lines    the two lines' ratio (unary copy over 8 binary copies) is what calibration must
            absorb; its sigma is the pfet copies' Vth mismatch through their gm/Id at I_LSB per
            unit: gm/Id sigma_Vth(unit) sqrt(1/N_unary + 1/N_binary) (the diode's own error is
@@ -40,6 +44,23 @@ def line_sigma(spec, corner="tt", temp=27.0, kit_dir=None) -> dict:
     return {"gm_id": gm_id, "sigma_vth": sv,
             "ratio": gm_id * sv * math.sqrt(1.0 / u["unary"] + 1.0 / u["binary"]),
             "common": gm_id * sv * math.sqrt(1.0 / u["ref"] + 1.0 / u["binary"])}
+
+
+def gates(spec, corner="tt", temp=27.0, phys=None) -> dict:
+    """The lines' gate voltages: each replica's unit at I_LSB (the characterisation table)."""
+    phys = phys or calmodel.Physics(str(kit.pdk_dir()))
+    dac = spec.raw["dac"]
+    return {"vbu": phys.geo(*dac["unary"], corner, temp).vgs, "vbb": phys.geo(*dac["binary"], corner, temp).vgs}
+
+
+def copy_errors(spec, corner="tt", temp=27.0, kit_dir=None, phys=None) -> dict:
+    """Each line's pfet copy over its target, less 1: the unit copy at VSD = VDD - its line's
+    gate against the diode's unit at VSD = VSG (both at I_LSB)."""
+    kd, r, i_lsb = _kd(kit_dir), spec.raw["refbias"], spec.const("i_lsb")
+    d = fet._fet(kd, "pfet_01v8", r["pmirror"], spec.lib(corner), temp)
+    g = gates(spec, corner, temp, phys)
+    vdd = spec.const("vdd")
+    return {line: fet._mirror(d, i_lsb, vdd - g[v]) / i_lsb - 1.0 for line, v in (("unary", "vbu"), ("binary", "vbb"))}
 
 
 def supply(spec) -> float:
@@ -90,8 +111,15 @@ def cal_current(spec, corner="tt", temp=27.0, phys=None) -> float:
     return float(st.cal()[0])
 
 
+def window_reach(spec, corner="tt", temp=27.0, phys=None) -> float:
+    """The trim window's smaller side from the reference tap, relative to a cell (M1 model)."""
+    phys = phys or calmodel.Physics(str(kit.pdk_dir()))
+    return budget.trim_range(phys, budget.design(spec, phys), corner, float(temp))["min_side"]
+
+
 def predict(spec, conditions, kit_dir=None) -> dict:
     phys = calmodel.Physics(_kd(kit_dir))
     return {(c, float(t)): {"lines": line_sigma(spec, c, t, kit_dir), "vcas": vcas(spec, c, t, kit_dir),
-                            "supply": supply(spec), "cal_lsb": cal_current(spec, c, t, phys)}
+                            "supply": supply(spec), "cal_lsb": cal_current(spec, c, t, phys),
+                            "copies": copy_errors(spec, c, t, kit_dir, phys), "gates": gates(spec, c, t, phys)}
             for c, t in conditions}

@@ -59,9 +59,9 @@ def design_values(spec, phys=None) -> dict:
     }
 
 
-def refbias_netlist(spec, values: dict | None = None) -> str:
+def refbias_netlist(spec) -> str:
     """The two subckts, dactrim_refbias and dactrim_calunit."""
-    b = values or design_values(spec)
+    b = design_values(spec)
     e = env("refbias")
     e.globals["sdmin"] = SD_EXT
     return e.get_template(f"{CELL}.spice.j2").render(b=b)

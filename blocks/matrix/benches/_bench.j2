@@ -9,7 +9,7 @@
 .include "{{ inc }}"
 {% endfor %}
 .temp {{ b.temp }}
-{% if b.count > 1 %}
+{% if b.setseed %}
 * the dies are drawn one after another from `setseed` (an .option seed makes mc_source
 * redraw the same die); ngspice reports the seed setseed sets (flow/ngspice.seeds)
 {% else %}

@@ -17,7 +17,8 @@ element. OUTP and OUTN are pins; SW<k> / BSW<b> take the digital block's decoder
       bench.py                   renders and runs the decks, reads them
       figures.py                 the rows' figures from the raw results
       model.py                   full scale, the cells' VDS, the untrimmed distribution (M1 model), per-die transfer
-      run.py                     the block's run and report sections
+      run.py                     the block's run: every deck in one pool, then the figures
+      report.py                  the report's sections and pictures (SVG), from the results
       block.py                   the entry for the main job (flow/blockapi.py)
 
 ## Measured
