@@ -79,7 +79,7 @@ items:
     mission: "the reference/calibration unit and cascode bias;"
     proof:
       - {test: "tests/test_refbias.py::test_netlist_is_the_lvs_reference"}
-      - {test: "tests/test_refbias.py::test_lines_ratio_is_the_budgets"}
+      - {test: "tests/test_refbias.py::test_copies_inside_the_mirrors_allowance"}
     missing: built in part (template, benches and model, blocks/refbias); no layout, so no DRC, LVS or extraction
   - id: comparator
     kind: block
@@ -159,7 +159,8 @@ items:
     block: ref_cal_bias
     view: benches
     proof:
-      - {test: "tests/test_refbias.py::test_lines_ratio_is_the_budgets"}
+      - {test: "tests/test_refbias.py::test_copies_inside_the_mirrors_allowance"}
+      - {test: "tests/test_refbias.py::test_lines_ratio_is_the_cells_not_the_copies"}
       - {test: "tests/test_refbias.py::test_a_deck_without_a_fixed_seed_fails_its_row"}
   - id: ref_cal_bias.layout
     kind: view
@@ -398,4 +399,13 @@ items:
 
 # Why spec rows outside the mission's table stand unmet (the derivation lists every row not met)
 row_notes:
+  ref_line_sigma: >-
+    design target: the lines' ratio as the cells see it (pfet copies and both replicas) against
+    the mirrors' allowance alone; the replicas' mismatch is the larger part, and within ref_supply
+    the model's least ratio is 1.5 x the target (blocks/refbias/README.md); the M1 model draws the
+    replicas, so its yield already counts them
+  ref_line_reach: >-
+    design target: the worst of the lines' ratio as the cells see it against three times the
+    mirrors' allowance over the window's reach; out of reach within ref_supply as ref_line_sigma
+    (blocks/refbias/README.md)
   area_ratio: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area model; stretch, printed, gates nothing

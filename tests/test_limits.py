@@ -231,8 +231,8 @@ BLOCK = {
     "ref_line_sys": (None, 0.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "ref_line_sys_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
     "ref_vgs_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
-    "ref_line_sigma": (None, 1.0, ("tt",), (27,)),
-    "ref_line_reach": (None, 0.24, ("tt",), (27,)),
+    "ref_copy_sigma": (None, 1.0, ("tt",), (27,)),
+    "ref_copy_model": (0.62, 1.41, ("tt",), (27,)),
     "ref_line_model": (0.62, 1.41, ("tt",), (27,)),
     "ref_mc_seed": (None, 0, ("tt",), (27,)),
     "ref_vcas_model": (0.67, 1.5, ("tt", "ss", "ff"), (-40, 27, 85)),
@@ -259,8 +259,22 @@ BLOCK = {
 }
 
 
+# design targets: the M1 budget's allowances, not met yet or met, standing on the unmet list
+# when missed (they gate no job)
+TARGET = {
+    "cmp_target": (None, 0.06, ("tt", "ss", "ff"), (27,)),
+    "cmp_error_temp": (None, 0.06, ("tt",), (-40, 85)),
+    "ref_line_sigma": (None, 1.0, ("tt",), (27,)),
+    "ref_line_reach": (None, 0.24, ("tt",), (27,)),
+}
+
+
 def test_block_rows_are_the_typed_table(spec):
     _rows_are(spec, "block", BLOCK)
+
+
+def test_target_rows_are_the_typed_table(spec):
+    _rows_are(spec, "target", TARGET)
 
 
 def test_tap_sys_err_is_the_ladder_allowance(spec):
@@ -386,12 +400,14 @@ def test_bias_limits_are_their_reasons(spec):
     allowance per line (dac.mirror_sigma, in %). The supply: 5 % over the model's 81 I_LSB of
     branches, taken down to two digits. C: a quarter of the nominal trim step (the budget's
     centring, cal_lsb = 1 + step / 2) over cal_lsb, taken inward to 0.005. A factor of 2 fails
-    either way in the model ratios."""
+    either way in the model ratios. The copies' and the lines' ratio sigma: the mirrors'
+    allowance (1 of sqrt 2 x dac.mirror_sigma); the lines' worst: 3 x that over the window's
+    reach, taken down to 0.01; the Monte Carlo model bands: the chi-square interval."""
     from blocks.refbias import model as bias_model
     from dacmodel import budget, calmodel
     ms = 100 * spec.raw["dac"]["mirror_sigma"]
     assert spec.rows["ref_line_sys"].max == pytest.approx(ms) == spec.rows["mat_line_err"].max
-    assert spec.rows["ref_line_sigma"].max == 1.0
+    assert spec.rows["ref_line_sigma"].max == spec.rows["ref_copy_sigma"].max == 1.0
     sup = 1.05 * bias_model.supply(spec)
     for rid in ("ref_supply", "mat_supply"):
         assert sup - 1e-5 < spec.rows[rid].max <= sup, rid
@@ -411,8 +427,9 @@ def test_bias_limits_are_their_reasons(spec):
     share = 3 * math.sqrt(2) * spec.raw["dac"]["mirror_sigma"] / bm.window_reach(spec)
     assert share - 0.01 <= spec.rows["ref_line_reach"].max <= share
     lo, hi = _chi_band(int(spec.raw["refbias"]["mc"]["count"]))
-    r = spec.rows["ref_line_model"]
-    assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01
+    for rid in ("ref_line_model", "ref_copy_model"):
+        r = spec.rows[rid]
+        assert lo - 0.01 <= r.min <= lo and hi <= r.max <= hi + 0.01, rid
 
 
 def test_matrix_limits_are_their_reasons(spec):

@@ -127,7 +127,8 @@ def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dic
                         "model_inl_p": np.percentile(mo["inl"], [5, 50, 95]).tolist(),
                         "model_dnl_p": np.percentile(mo["dnl"], [5, 50, 95]).tolist(), "die_err": die_err,
                         "nominal_err": nom_err.get((c, t)),
-                        "line_ratio": (r["lines"]["pu"] / r["lines"]["pb"]).tolist()}
+                        # the pfet copies' currents alone (the replicas' share is in the elements)
+                        "copies_ratio": (r["lines"]["pu"] / r["lines"]["pb"]).tolist()}
     for (c, t), r in path.items():
         k = cond_key(c, t)
         ideal = dc.get((c, t)) or {}

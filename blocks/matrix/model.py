@@ -2,8 +2,9 @@
 mirror ratios, the cells' VDS from the bias model (blocks/refbias/model.py), and the untrimmed
 transfer's INL/DNL distribution from the M1 calibration model (dacmodel/calmodel.py) for the
 same sizes: every cell's 16 units, the 64-unit and 8-unit replicas, the binary units, each line's
-copy error at the bias model's sigma (its ratio sigma over sqrt 2), every p-well on the
-reference tap, the taps ideal (the bench holds them), no comparator."""
+pfet copy error at the bias model's sigma (the copies' ratio sigma over sqrt 2; the replicas
+are drawn unit by unit), every p-well on the reference tap, the taps ideal (the bench holds
+them), no comparator."""
 from __future__ import annotations
 
 import math
@@ -29,7 +30,7 @@ def untrimmed(spec, n=None, seed=None, corner="tt", temp=27.0, kit_dir=None) -> 
     md = spec.raw["matrix"]["model_dies"]
     n, seed = int(n or md["count"]), int(md["seed"] if seed is None else seed)
     phys = calmodel.Physics(str(kit_dir or kit.pdk_dir()))
-    sr = bias_model.line_sigma(spec, corner, temp, kit_dir)["ratio"]
+    sr = bias_model.line_sigma(spec, corner, temp, kit_dir, phys)["copies"]
     d = replace(budget.design(spec, phys), mirror_sigma=sr / math.sqrt(2.0), ladder_sigma=0.0,
                 cmp_noise=0.0, cmp_offset=0.0)
     dies = calmodel.Dies(n, seed, d, phys)

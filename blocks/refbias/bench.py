@@ -1,6 +1,9 @@
 """Benches of the reference/calibration unit and cascode bias: the lines bench at each
-condition (nominal devices) and over a fixed-seed Monte Carlo (instances in one deck), the
-figures of the block's rows against the spec and the block's model (model.py).
+condition (nominal devices) and over a fixed-seed Monte Carlo (instances in one deck); the loads
+bench, where each Monte Carlo instance's lines drive a nominal unary cell and a nominal bit-8
+element of the matrix's netlist (the lines' ratio as the cells see it: every device of the bias
+block drawn, the replicas' included); the figures of the block's rows against the spec and the
+block's model (model.py).
 
 A broken design never raises out of here: a deck that fails or writes nothing fails its rows
 with a one-line reason.
@@ -12,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from blocks.matrix import netlist as matrix_netlist
 from blocks.unary_cell import bench as cell_bench
 from flow import kit, ngspice
 from flow import netlist as fnet
@@ -22,8 +26,12 @@ from . import model, netlist
 BENCHES = ("refbias",)
 NOMINAL_ROWS = ("ref_line_sys", "ref_line_sys_model", "ref_vgs_model", "ref_vcas_model", "ref_cal_model",
                 "ref_supply", "ref_supply_model")
-MC_ROWS = ("ref_line_sigma", "ref_line_model", "ref_line_reach")
+# the lines' ratio as the cells see it (loads bench) and the pfet copies' part of it (lines bench)
+LINE_ROWS = ("ref_line_sigma", "ref_line_model", "ref_line_reach")
+COPY_ROWS = ("ref_copy_sigma", "ref_copy_model")
+MC_ROWS = LINE_ROWS + COPY_ROWS
 COLUMNS = ("p0", "pu", "pb", "pc", "vbu", "vbb", "vcas", "nru", "nrb", "cal")
+LOAD_BIT = 8     # the binary element that loads the binary line (bit 8: as many units as its replica)
 
 
 def params(spec, corner, temp, netlist_path, count=1, mc=False) -> dict:
@@ -60,6 +68,54 @@ def run_lines(spec, netlist_path, run_dir, conditions, workers=2, count=1, mc=Fa
     return out
 
 
+def load_params(spec, corner, temp, matrix_path, lines: dict) -> dict:
+    """The loads deck for one Monte Carlo condition: each instance's VBU, VBB, VCAS."""
+    p = params(spec, corner, temp, matrix_path)
+    bit = next(x for x in matrix_netlist.bits(spec) if x["units"] == LOAD_BIT)
+    p.update({"section": spec.lib(corner), "count": len(lines["vbu"]), "bias": netlist.CELL,
+              "cell": fnet.CELL, "bit": bit["name"],
+              "vbu": [float(x) for x in lines["vbu"]], "vbb": [float(x) for x in lines["vbb"]],
+              "vcas": [float(x) for x in lines["vcas"]]})
+    return p
+
+
+def run_loads(spec, matrix_path, run_dir, mc: dict, workers=2) -> dict:
+    """The loads bench at each Monte Carlo condition whose lines bench ran: {condition: {icell,
+    ibit (per instance), icn, ibn (the nominal bias block's pair)} or {error}}."""
+    tpl = fnet.env("refbias").get_template("loads.cir.j2")
+    conds = [k for k, r in mc.items() if "error" not in r]
+    jobs = [(tpl.render(b=load_params(spec, c, t, matrix_path, mc[(c, t)])), Path(run_dir) / f"loads_{tag(c, t)}",
+             "loads") for c, t in conds]
+    out = {}
+    for (c, t), res in zip(conds, ngspice.run_many(jobs, workers)):
+        if "error" in res:
+            out[(c, t)] = {"error": f"loads bench: {res['error']}"}
+            continue
+        try:
+            n = len(mc[(c, t)]["vbu"])
+            got = prn_table(res["dir"] / "loads.prn", ("icell", "ibit"))
+            if len(got["icell"]) != n:
+                raise BenchError(f"loads.prn holds {len(got['icell'])} instances, not {n}")
+            got.update(prn_table(res["dir"] / "loads_nom.prn", ("icn", "ibn")))
+            out[(c, t)] = got
+        except BenchError as e:
+            out[(c, t)] = {"error": f"loads bench: {e}"}
+    return out
+
+
+def cell_ratios(spec, loads: dict) -> np.ndarray:
+    """Each instance's lines' ratio as the cells see it, less 1: (a unary cell's current per
+    unit over the bit-8 element's per unit), over the nominal bias block's same ratio.
+    BenchError when a current is not a positive number (the ratio means nothing then)."""
+    per_cell = int(spec.design["unit"]["count"])
+    cur = {k: np.asarray(loads[k], dtype=float) for k in ("icell", "ibit", "icn", "ibn")}
+    bad = [k for k, v in cur.items() if not (np.all(np.isfinite(v)) and np.all(v > 0))]
+    if bad:
+        raise BenchError(f"loads bench: {', '.join(bad)} not all positive numbers")
+    nominal = (cur["icn"][0] / per_cell) / (cur["ibn"][0] / LOAD_BIT)
+    return (cur["icell"] / per_cell) / (cur["ibit"] / LOAD_BIT) / nominal - 1.0
+
+
 def targets(spec) -> dict:
     r = spec.raw["refbias"]
     i_unit = float(r["iref"]["value"]) / r["units"]["ref"]
@@ -71,7 +127,7 @@ def farthest(*ratios) -> float:
     return max(ratios, key=lambda x: abs(math.log(x)) if x > 0 else math.inf)
 
 
-def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
+def figures(spec, nom: dict, mc: dict, pred: dict, loads: dict | None = None) -> tuple[dict, dict]:
     """Figures of the block's rows and the details the report prints."""
     F = Figures(spec)
     tg = targets(spec)
@@ -114,21 +170,42 @@ def figures(spec, nom: dict, mc: dict, pred: dict) -> tuple[dict, dict]:
                 if F.wants(row, c, t):
                     F.fail(row, k, r["error"])
             continue
-        nb, nu = spec.raw["refbias"]["units"]["binary"], spec.raw["refbias"]["units"]["unary"]
-        ratio = (r["pu"] / nu) / (r["pb"] / nb) - 1.0
-        s = float(np.std(ratio, ddof=1))
-        sm = pred[(c, float(t))]["lines"]["ratio"] if (c, float(t)) in pred else model.line_sigma(spec, c, t)["ratio"]
-        if not s > 0:
-            for row in MC_ROWS:
-                F.fail(row, k, "bias Monte Carlo: the lines' ratio has no spread (no mismatch drawn)")
-            continue
-        F.take("ref_line_sigma", c, t, lambda: s / budget)
-        F.take("ref_line_model", c, t, lambda: s / sm)
+        sm = pred[(c, float(t))]["lines"] if (c, float(t)) in pred else model.line_sigma(spec, c, t)
         reach = pred[(c, float(t))]["reach"] if (c, float(t)) in pred else model.window_reach(spec, c, t)
+        d = det["mc"][k] = {"count": int(len(r["pu"])), "budget": budget, "reach": reach, "model": sm["ratio"],
+                            "model_terms": {x: sm[x] for x in ("copies", "unary_replica", "binary_replica")}}
+        # the pfet copies alone: the part the M1 model draws as each line's mirror error
+        nb, nu = spec.raw["refbias"]["units"]["binary"], spec.raw["refbias"]["units"]["unary"]
+        copies = (r["pu"] / nu) / (r["pb"] / nb) - 1.0
+        sc = float(np.std(copies, ddof=1))
+        if not sc > 0:
+            for row in COPY_ROWS:
+                if F.wants(row, c, t):
+                    F.fail(row, k, "bias Monte Carlo: the pfet copies' ratio has no spread (no mismatch drawn)")
+        else:
+            F.take("ref_copy_sigma", c, t, lambda: sc / budget)
+            F.take("ref_copy_model", c, t, lambda: sc / sm["copies"])
+            d["sigma_copies"] = sc
+        # the lines' ratio as the cells see it (the loads bench): what calibration must absorb
+        ld = (loads or {}).get((c, t)) or {"error": "loads bench: did not run"}
+        try:
+            if "error" in ld:
+                raise BenchError(ld["error"])
+            ratio = cell_ratios(spec, ld)
+            s = float(np.std(ratio, ddof=1))
+            if not s > 0:
+                raise BenchError("loads bench: the lines' ratio has no spread (no mismatch drawn)")
+        except BenchError as e:
+            for row in LINE_ROWS:
+                if F.wants(row, c, t):
+                    F.fail(row, k, str(e))
+            continue
         worst = float(np.abs(ratio).max())
+        F.take("ref_line_sigma", c, t, lambda: s / budget)
+        F.take("ref_line_model", c, t, lambda: s / sm["ratio"])
         F.take("ref_line_reach", c, t, lambda: worst / reach)
-        det["mc"][k] = {"sigma_ratio": s, "model": sm, "budget": budget, "mean_ratio": float(np.mean(ratio)),
-                        "count": int(len(ratio)), "worst_ratio": worst, "reach": reach}
+        d.update({"sigma_ratio": s, "mean_ratio": float(np.mean(ratio)), "worst_ratio": worst,
+                  "ratios": ratio.tolist()})
     figs = {row: v for row, v in F.figs.items() if spec.rows[row].bench in BENCHES}
     return figs, det
 
@@ -143,9 +220,12 @@ def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None) -> dic
         nom = run_lines(spec, nl, Path(out) / "lines", nom_c, workers=jobs)
     with steps.step(f"bias: Monte Carlo ({count} instances)"):
         mc = run_lines(spec, nl, Path(out) / "mc", mc_c, workers=jobs, count=count, mc=True, name="mc")
+    with steps.step("bias: the Monte Carlo lines into a nominal cell and bit-8 element (loads)"):
+        mx = matrix_netlist.write(spec, Path(out) / "sch" / f"{matrix_netlist.CELL}.spice")
+        loads = run_loads(spec, mx, Path(out) / "loads", mc, workers=jobs)
     with steps.step("bias: model and figures"):
         pred = model.predict(spec, nom_c + [c for c in mc_c if c not in nom_c], kit_dir)
         for c in mc_c:
             pred[(c[0], float(c[1]))]["reach"] = model.window_reach(spec, c[0], c[1])
-        figs, det = figures(spec, nom, mc, pred)
-    return {"figures": figs, "details": det, "netlist": nl, "nominal": nom, "mc": mc}
+        figs, det = figures(spec, nom, mc, pred, loads)
+    return {"figures": figs, "details": det, "netlist": nl, "nominal": nom, "mc": mc, "loads": loads}

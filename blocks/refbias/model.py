@@ -6,10 +6,19 @@ the calibration unit from the M1 calibration model (dacmodel/calmodel.py):
            gate, the replica's VGS at I_LSB from the characterisation table) against the diode at
            VSD = VSG, through the card's channel-length modulation and DIBL (fet._mirror)
   gates    VBU and VBB: the replicas' VGS at I_LSB (the characterisation table)
-  lines    the two lines' ratio (unary copy over 8 binary copies) is what calibration must
-           absorb; its sigma is the pfet copies' Vth mismatch through their gm/Id at I_LSB per
-           unit: gm/Id sigma_Vth(unit) sqrt(1/N_unary + 1/N_binary) (the diode's own error is
-           common to both lines: it scales full scale only).
+  lines    the two lines' ratio as the cells see it (a unary cell's unit current over a binary
+           unit's) is what calibration must absorb. Three independent terms:
+           copies   the pfet copies' Vth mismatch through their gm/Id at I_LSB per unit:
+                    gm/Id sigma_Vth(unit) sqrt(1/N_unary + 1/N_binary) (the diode's own error is
+                    common to both lines: it scales full scale only); a copy's relative error
+                    passes to the cells 1:1 (the replica carries it, the cells mirror it);
+           replicas each line's diode replica sets its gate where its N units carry the copy's
+                    current on average: the line moves by their mean Vth draw, sigma_Vth / sqrt N,
+                    and a cell's (a bit's) current by that times its unit's d ln I / d V at
+                    I_LSB on the reference tap (the M1 model's current law, dacmodel/calmodel.py);
+           ratio    their root sum of squares. The M1 model draws the same three terms apart
+                    (calmodel.Dies: `mirror` at dac.mirror_sigma per line, `unary_diode` and
+                    `binary_diode` per replica unit), so its yield already counts the replicas.
   vcas     the diode XCA (saturated, its source on the triode node, body effect) on XCB (gate at
            VCAS, triode): VCAS = VGS_A(I_c, Vsb = V_X) + V_X with I_DS,B(VCAS, V_X) = I_c, solved
            by bisection on V_X; the units' VDS is VCAS less the cell cascode's VGS at its 16 I_LSB
@@ -33,17 +42,30 @@ def _kd(kit_dir):
     return str(kit_dir or kit.pdk_dir())
 
 
-def line_sigma(spec, corner="tt", temp=27.0, kit_dir=None) -> dict:
-    """Sigma of the unary line's copy over the binary line's (relative), with its terms."""
+def line_sigma(spec, corner="tt", temp=27.0, kit_dir=None, phys=None) -> dict:
+    """Sigma of the lines' ratio as the cells see it (relative), with its terms: `copies` (the
+    pfet copies alone), `unary_replica`, `binary_replica`, and their root sum of squares `ratio`."""
     kd, r = _kd(kit_dir), spec.raw["refbias"]
     i_lsb = spec.const("i_lsb")
     d = fet._fet(kd, "pfet_01v8", r["pmirror"], spec.lib(corner), temp)
     gm_id = fet._sat(d, i_lsb)["gm"] / i_lsb
     sv = km.fet_sigma_vth(kd, "pfet_01v8", *r["pmirror"])
     u = r["units"]
-    return {"gm_id": gm_id, "sigma_vth": sv,
-            "ratio": gm_id * sv * math.sqrt(1.0 / u["unary"] + 1.0 / u["binary"]),
-            "common": gm_id * sv * math.sqrt(1.0 / u["ref"] + 1.0 / u["binary"])}
+    copies = gm_id * sv * math.sqrt(1.0 / u["unary"] + 1.0 / u["binary"])
+    phys = phys or calmodel.Physics(kd)
+    dac = spec.raw["dac"]
+    vr = float(calmodel.tap_voltages(phys, budget.design(spec, phys))[int(dac["window"]["ref_tap"])])
+    rep = {}
+    for line in ("unary", "binary"):
+        g = phys.geo(*dac[line], corner, float(temp))
+        sens = float(g.dcurrent_dy(0.0, vr, 0.0) / g.current(0.0, vr, 0.0))   # d ln I / d V, 1/V
+        rep[line] = {"gm_id": sens, "sigma_vth": g.sigma_vth, "units": int(dac["replicas"][line]),
+                     "sigma": sens * g.sigma_vth / math.sqrt(int(dac["replicas"][line]))}
+    ur, br = rep["unary"]["sigma"], rep["binary"]["sigma"]
+    return {"gm_id": gm_id, "sigma_vth": sv, "copies": copies,
+            "common": gm_id * sv * math.sqrt(1.0 / u["ref"] + 1.0 / u["binary"]),
+            "unary_replica": ur, "binary_replica": br, "replicas": rep,
+            "ratio": math.sqrt(copies ** 2 + ur ** 2 + br ** 2)}
 
 
 def gates(spec, corner="tt", temp=27.0, phys=None) -> dict:
@@ -119,7 +141,7 @@ def window_reach(spec, corner="tt", temp=27.0, phys=None) -> float:
 
 def predict(spec, conditions, kit_dir=None) -> dict:
     phys = calmodel.Physics(_kd(kit_dir))
-    return {(c, float(t)): {"lines": line_sigma(spec, c, t, kit_dir), "vcas": vcas(spec, c, t, kit_dir),
+    return {(c, float(t)): {"lines": line_sigma(spec, c, t, kit_dir, phys), "vcas": vcas(spec, c, t, kit_dir),
                             "supply": supply(spec), "cal_lsb": cal_current(spec, c, t, phys),
                             "copies": copy_errors(spec, c, t, kit_dir, phys), "gates": gates(spec, c, t, phys)}
             for c, t in conditions}

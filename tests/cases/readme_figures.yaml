@@ -223,3 +223,18 @@ figures:
   - file: blocks/comparator/README.md
     text: 'two give a gain of (\d+) from the pins to\s+the latch'
     values: ["R['blocks']['comparator']['details']['noise']['tt 27C']['gains']['gl']"]
+  # ---- blocks/refbias/README.md: the lines' ratio and its terms (model and the main job's Monte Carlo)
+  - file: blocks/refbias/README.md
+    text: '\| pfet copies, gm/Id sigma_Vth sqrt\(1/64 \+ 1/8\) \| (\d+\.\d+) % \| (\d+\.\d+) % \(the copies'
+    values: ["100 * R['blocks']['refbias']['details']['mc']['tt 27C']['model_terms']['copies']",
+             "100 * R['blocks']['refbias']['details']['mc']['tt 27C']['sigma_copies']"]
+  - file: blocks/refbias/README.md
+    text: '\| unary replica: the line moves by its 64 units. mean Vth draw \| (\d+\.\d+) % \|'
+    values: ["100 * R['blocks']['refbias']['details']['mc']['tt 27C']['model_terms']['unary_replica']"]
+  - file: blocks/refbias/README.md
+    text: '\| binary replica: its 8 units. \| (\d+\.\d+) % \|'
+    values: ["100 * R['blocks']['refbias']['details']['mc']['tt 27C']['model_terms']['binary_replica']"]
+  - file: blocks/refbias/README.md
+    text: '\| the lines. ratio as the cells see it \(root sum of squares\) \| (\d+\.\d+) % \| (\d+\.\d+) % \|'
+    values: ["100 * R['blocks']['refbias']['details']['mc']['tt 27C']['model']",
+             "100 * R['blocks']['refbias']['details']['mc']['tt 27C']['sigma_ratio']"]

@@ -10,6 +10,7 @@ release).
       dactrim_refbias.spice.j2   dactrim_refbias and dactrim_calunit (simulation netlist = LVS reference)
       netlist.py                 renders it from the spec's `refbias` sizes and the M1 sizes (`dac`)
       benches/lines.cir.j2       the bias and C, N instances in one deck (N = 1: nominal; 30: Monte Carlo)
+      benches/loads.cir.j2       the Monte Carlo lines on a nominal unary cell and bit-8 element each
       bench.py                   runs the decks, reads them, the block's figures and run()
       model.py                   the hand model: the copies' mismatch, VCAS, supply, C (numpy, kit cards)
       report.py                  the report's sections, from the results
@@ -43,10 +44,9 @@ the full report is `build/signoff/report.md`.
 
 - **One pfet diode, one copy per branch.** IREF (8 I_LSB) sets a diode of 8 pfet units
   (W 2 / L 4 um, I_LSB each); the unary line's replica takes a copy of 64 units, the binary
-  line's a copy of 8, the cascode bias a copy of 1. The calibration needs only the two lines'
-  *ratio* (a common error scales full scale, `fs_accuracy`): its sigma is gm/Id sigma_Vth
+  line's a copy of 8, the cascode bias a copy of 1. The copies' own mismatch is gm/Id sigma_Vth
   sqrt(1/64 + 1/8) of the pfet unit, which the long L keeps inside the budget's
-  sqrt(2) x `dac.mirror_sigma` (`ref_line_sigma`). The long L also keeps the copies' VSD
+  sqrt(2) x `dac.mirror_sigma` (`ref_copy_sigma`). The long L also keeps the copies' VSD
   difference (the two lines' gate voltages differ) from showing as CLM (`ref_line_sys`).
 - **Cascoded diode replicas.** The unary line is set by 64 unary units (`dac.replicas.unary`)
   under 4 cell cascodes at VCAS, the binary line by 8 binary units under one bit-8 cascode, each
@@ -63,11 +63,44 @@ the full report is `build/signoff/report.md`.
   tt 27 C on the binary line; its own p-well on PREF, a cascode and a steering pair gated by
   CALON / CALSW from the digital block (CALON low: both switches off, normal mode).
 
+## The lines' ratio, and the two design targets it misses
+
+The calibration needs only the two lines' *ratio* as the cells see it (a common error scales
+full scale, `fs_accuracy`): a unary cell's current per unit over a binary unit's. The loads
+bench measures it as it is: each Monte Carlo instance's VBU, VBB and VCAS drive a nominal unary
+cell and a nominal bit-8 element of the matrix's own netlist, every device of the bias block
+drawn. It is made of three independent terms (model.py, tt 27 C):
+
+| term | model | measured (main job, 30 instances) |
+|---|---|---|
+| pfet copies, gm/Id sigma_Vth sqrt(1/64 + 1/8) | 0.44 % | 0.50 % (the copies' drain currents) |
+| unary replica: the line moves by its 64 units' mean Vth draw | 0.95 % | - |
+| binary replica: its 8 units' | 0.57 % | - |
+| the lines' ratio as the cells see it (root sum of squares) | 1.20 % | 1.17 % |
+
+The replicas are the larger part. The M1 model draws all three (calmodel: `mirror` at
+`dac.mirror_sigma` per line, `unary_diode` and `binary_diode` unit by unit), so its yield and
+`m1_yield` already count them: its dies' lines' ratio is 1.36 % at tt 27 C (20,000 dies), no
+smaller than the drawn block's (`tests/test_refbias.py::test_m1_model_draws_the_replicas`
+computes both).
+
+`ref_line_sigma` and `ref_line_reach` were written at this block's first sign-off from the
+mirrors' allowance alone (sqrt(2) x `dac.mirror_sigma`, 0.71 %; three times that against the
+window's 8.57 % reach, 0.24) and are now held on the whole ratio: a need tighter than the M1
+model's, so they are design targets and stand on the unmet list with their figures. They
+cannot be met with this architecture within the bias supply: every replica unit carries I_LSB,
+so `ref_supply` (170 uA) leaves 76 units for both replicas; over every split of them the
+model's least ratio sigma is 1.5 x the target even with the pfet copies' mismatch taken to
+nothing, and the target needs about 172 replica units, over twice that supply
+(`test_line_targets_out_of_reach_within_the_supply`). What would meet them (not built): a
+calibration step that trims the unary line itself, its replica's p-well on a mux of its own.
+
 ## Model (model.py)
 
 Each figure is held against the block's hand model, not ngspice: the pfet copies' gm/Id from
 the kit card in BSIM4's long-channel forms (`dacmodel/fet.py`, shared with the comparator) and
-their Vth mismatch from the kit's coefficient; VCAS by bisection on the triode node with the
+their Vth mismatch from the kit's coefficient; each replica's term from its unit's d ln I / dV at
+I_LSB on the reference tap (the M1 model's current law) and the kit's Pelgrom sigma; VCAS by bisection on the triode node with the
 diode's body effect; the supply as IREF times the units over the diode's; C's current from the
 M1 calibration model (`dacmodel/calmodel.py`).
 
