@@ -126,6 +126,21 @@ unmet:
 - id: next_10bit
   kind: next_release
   reason: not built (the M1 model quotes its area only, dac.ten_bit)
+- id: ref_line_sigma
+  kind: row
+  reason: 'design target: the lines'' ratio as the cells see it (pfet copies and both replicas) against
+    the mirrors'' allowance alone; the replicas'' mismatch is the larger part, and within ref_supply the
+    model''s least ratio is 1.5 x the target (blocks/refbias/README.md); the M1 model draws the replicas,
+    so its yield already counts them; row ref_line_sigma (target) misses <= 1 ratio'
+  value: 1.6606641344274322
+  where: tt 27C
+- id: ref_line_reach
+  kind: row
+  reason: 'design target: the worst of the lines'' ratio as the cells see it against three times the mirrors''
+    allowance over the window''s reach; out of reach within ref_supply as ref_line_sigma (blocks/refbias/README.md);
+    row ref_line_reach (target) misses <= 0.24 ratio'
+  value: 0.2464375589792269
+  where: tt 27C
 - id: area_ratio
   kind: row
   reason: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area

@@ -270,6 +270,33 @@ def test_a_loads_bench_that_cannot_give_a_ratio_fails_its_rows(spec, how):
     assert v["ref_copy_sigma"]["status"] == "met" and v["ref_copy_model"]["value"] == v["ref_copy_model"]["value"]
 
 
+@pytest.mark.parametrize("how", ["no_file", "short", "garbled_row", "no_nominal"])
+def test_loads_output_missing_short_or_garbled_is_an_error(tmp_path, how):
+    """The loads bench's output read back: a missing file, a table one instance short, a row
+    that does not parse (the table then stops short) or no nominal pair is a one-line
+    BenchError, never a shorter figure."""
+    rows = "".join(f"{i}\t3.2e-05\t1.6e-05\n" for i in range(30))
+    if how == "short":
+        rows = "".join(f"{i}\t3.2e-05\t1.6e-05\n" for i in range(29))
+    elif how == "garbled_row":
+        rows = rows.replace("29\t3.2e-05", "29\t3.2e-0x")
+    if how != "no_file":
+        (tmp_path / "loads.prn").write_text("Index   icell           ibit\n" + rows)
+    if how != "no_nominal":
+        (tmp_path / "loads_nom.prn").write_text("icn = 3.2e-05\nibn = 1.6e-05\n")
+    with pytest.raises(bench.BenchError) as e:
+        bench.read_loads(tmp_path, 30)
+    assert "\n" not in str(e.value)
+
+
+def test_loads_output_read_back(tmp_path):
+    (tmp_path / "loads.prn").write_text("Index   icell           ibit\n"
+                                        + "".join(f"{i}\t{3.2e-05 * (1 + i / 1e3)}\t1.6e-05\n" for i in range(30)))
+    (tmp_path / "loads_nom.prn").write_text("icn = 3.2e-05\nibn = 1.6e-05\n")
+    got = bench.read_loads(tmp_path, 30)
+    assert got["icell"][29] == pytest.approx(3.2e-05 * 1.029) and got["icn"][0] == 3.2e-05
+
+
 def test_a_loads_deck_that_cannot_run_fails_its_rows(spec):
     """The loads deck on a matrix netlist that is not there: ngspice fails, the rows are NaN
     with the deck's one-line reason."""

@@ -79,6 +79,15 @@ def load_params(spec, corner, temp, matrix_path, lines: dict) -> dict:
     return p
 
 
+def read_loads(d: Path, count: int) -> dict:
+    """The loads bench's currents: per instance (loads.prn) and the nominal pair (loads_nom.prn)."""
+    got = prn_table(Path(d) / "loads.prn", ("icell", "ibit"))
+    if len(got["icell"]) != count:
+        raise BenchError(f"loads.prn holds {len(got['icell'])} instances, not {count}")
+    got.update(prn_table(Path(d) / "loads_nom.prn", ("icn", "ibn")))
+    return got
+
+
 def run_loads(spec, matrix_path, run_dir, mc: dict, workers=2) -> dict:
     """The loads bench at each Monte Carlo condition whose lines bench ran: {condition: {icell,
     ibit (per instance), icn, ibn (the nominal bias block's pair)} or {error}}."""
@@ -92,12 +101,7 @@ def run_loads(spec, matrix_path, run_dir, mc: dict, workers=2) -> dict:
             out[(c, t)] = {"error": f"loads bench: {res['error']}"}
             continue
         try:
-            n = len(mc[(c, t)]["vbu"])
-            got = prn_table(res["dir"] / "loads.prn", ("icell", "ibit"))
-            if len(got["icell"]) != n:
-                raise BenchError(f"loads.prn holds {len(got['icell'])} instances, not {n}")
-            got.update(prn_table(res["dir"] / "loads_nom.prn", ("icn", "ibn")))
-            out[(c, t)] = got
+            out[(c, t)] = read_loads(res["dir"], len(mc[(c, t)]["vbu"]))
         except BenchError as e:
             out[(c, t)] = {"error": f"loads bench: {e}"}
     return out
