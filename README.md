@@ -112,15 +112,16 @@ release) on every run. The list is derived from the inventory of the brief
 (`spec/inventory.yaml`); after the main job's verdicts or the inventory change, regenerate it
 with `make unmet-write` (after `make signoff`). Nothing writes into `HOME`; all output goes to `build/`.
 
-The main job takes about 19 minutes on 2 cores (a benchmark, not a test: 1128 s in CI's own
-run, `taskset -c 0,1`, `--jobs 2`; 672 s on 4 jobs), peak memory 1.5 GB in one ngspice
-process. The comparator takes the largest share (its eight 30-instance Monte Carlo decks of 12
-transients each, 326 s, and its decision-time runs at 1 ns steps, 102 s); then the matrix (30
-Monte Carlo dies of 256 codes each, the real trim path and the DC bench at 9 conditions, all in
-one pool, 233 s), the spine's Monte Carlo, the M1 budget model (10,000 dies x 9 conditions,
-numpy, one thread beside the benches), the trim path's 16 codes x 3 cells at 9 conditions and
-the bias block (47 s); synthesis, timing and the co-simulation of the digital block take under
-a minute. Its report lists the wall time of every step and the peak memory.
+The main job takes about 19 minutes on 2 cores (a benchmark, not a test: 1108 s inside the
+clean-clone CI run at commit 9db17ed, `taskset -c 0,1`, `--jobs 2`; 630 s on 4 jobs at 0cd5f23),
+peak memory 1.5 GB in one ngspice process. The comparator takes the largest share (its eight
+30-instance Monte Carlo decks of 12 transients each, 302 s, and its decision-time runs at 1 ns
+steps, 128 s); then the matrix (30 Monte Carlo dies of 256 codes each, the real trim path and
+the DC bench at 9 conditions, all in one pool, 166 s), the trim path's 16 codes x 3 cells at 9
+conditions (125 s), the M1 budget model (10,000 dies x 9 conditions, numpy, one thread beside
+the benches), the spine's Monte Carlo and the bias block (92 s, a third of it the loads bench
+that reads the lines as the cells see them); synthesis, timing and the co-simulation of the
+digital block take under a minute. Its report lists the wall time of every step and the peak memory.
 
 ## Layout of the repository
 
