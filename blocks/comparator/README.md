@@ -2,11 +2,13 @@
 
 The calibration's only sense organ. Each unary cell is compared with the binary segment plus
 the calibration unit (16 I_LSB each); the comparator says which carries more, and the FSM
-(`blocks/digital`) walks each cell's trim code by SAR on that answer. It is the second
-reference's DNL-estimation comparator (shared/seeds/001, section VIII.B) drawn for SKY130
-1.8 V devices: res_xhigh_po loads, a switched-capacitor input on cap_mim_m3_1 that differences
-two phases, a preamplifier with output offset storage, a Schmitt-trigger latch enabled by a
-delayed phase, a level shifter to CMOS levels, and a D-latch holding the decision.
+(`blocks/digital`) walks each cell's trim code by SAR on that answer. It is the
+DNL-estimation comparator of "An On-Chip DNL Estimation Technique and Reconfiguration for
+Improved Linearity in Current Steering Digital to Analog Converters" (section VIII.B, under
+VIII. Circuit Design) drawn for SKY130 1.8 V devices: res_xhigh_po loads, a switched-capacitor
+input on cap_mim_m3_1 that differences two phases, a preamplifier with output offset storage,
+a Schmitt-trigger latch enabled by a delayed phase, a level shifter to CMOS levels, and a
+D-latch holding the decision.
 
     blocks/comparator/
       dactrim_comparator.spice.j2   the circuit (simulation netlist = LVS reference; no ideal element)
