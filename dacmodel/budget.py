@@ -22,6 +22,7 @@ import numpy as np
 
 from . import calmodel as cm
 from flow import kit, netlist, report, spec as specmod
+from flow.figures import farthest, greatest, least, worst_by
 from . import model, sizing
 
 SOURCES = ("quantisation", "cmp_noise", "cmp_offset", "binary", "cal", "ladder", "common")
@@ -117,8 +118,13 @@ def evaluate(phys, d: cm.Design, n: int, seed: int, corners, temps, cal_temp=27.
     return out
 
 
+def _farthest_or_nan(ratios) -> float:
+    """The ratio farthest from 1 (flow.figures.farthest); NaN when there is none."""
+    return farthest(ratios) if ratios else float("nan")
+
+
 def worst(ev: dict) -> dict:
-    k = min(ev, key=lambda c: ev[c]["yield"])
+    k = worst_by(list(ev), lambda c: -ev[c]["yield"])    # the least yield; a NaN yield is the worst
     return dict(ev[k], cond=k)
 
 
@@ -130,7 +136,7 @@ def trim_range(phys, d: cm.Design, corner: str, temp: float) -> dict:
     v = cm.tap_voltages(phys, d)
     i = g.current(0.0, v, 0.0)
     i = i / i[d.ref_tap]
-    return {"down": float(1.0 - i[0]), "up": float(i[-1] - 1.0), "min_side": float(min(1.0 - i[0], i[-1] - 1.0))}
+    return {"down": float(1.0 - i[0]), "up": float(i[-1] - 1.0), "min_side": least([1.0 - i[0], i[-1] - 1.0])}
 
 
 def cell_error_sigma(phys, d: cm.Design, corner: str, temp: float, n: int, seed: int) -> dict:
@@ -244,7 +250,7 @@ def untrimmed_sizes(phys, sizes, n, seed, corners, temps, limits, bits=(4, 4)) -
                 r = cm.untrimmed(phys, wl, c, t, n, seed, bits)
                 ys.append(float(((r["inl"] <= limits[0]) & (r["dnl"] <= limits[1])).mean()))
                 p99.append(float(np.percentile(r["inl"], 99)))
-        out.append({"wl": wl, "yield": min(ys), "inl_p99": max(p99), "sigma_unit": unit_sigma(phys, wl)})
+        out.append({"wl": wl, "yield": least(ys), "inl_p99": greatest(p99), "sigma_unit": unit_sigma(phys, wl)})
     return out
 
 
@@ -326,7 +332,7 @@ def leak_at(phys, sp, d: cm.Design, temp: float) -> dict:
                        and r["corner"] == corner and r["temp"] == temp), key=lambda r: r["vb"])
         if rows:
             vb = np.array([r["vb"] for r in rows])
-            i = np.array([max(r["i_body"], 1e-18) for r in rows])
+            i = np.maximum(np.array([r["i_body"] for r in rows], dtype=float), 1e-18)   # a NaN carried
             sim[corner] = float(np.exp(np.interp(d.vtop, vb, np.log(i))))
     return {"model": m, "ngspice": sim}
 
@@ -465,7 +471,7 @@ def issue_estimate_text(h: dict) -> str:
     verdict = ", ".join(f"{g:.2f} against its {e:.2f} at {s * 100:.1f} % ({'confirmed' if abs(g / e - 1) <= 0.2 else 'refuted'})"
                         for (s, e), g in zip(q, got))
     c = h["cmp_user"]
-    share = math.sqrt(max(c["with"] ** 2 - c["without"] ** 2, 0.0))
+    share = float(np.sqrt(np.maximum(c["with"] ** 2 - c["without"] ** 2, 0.0)))   # a NaN carried
     return ("The issue's first estimate: 16 even taps over +-3.2 sigma cost INL p99 by the bridge " + verdict
             + f". A comparator at the user's 0.25 LSB (3 sigma) on the chosen design: INL p99 {c['with']:.3f} LSB "
             f"against {c['without']:.3f} without it, a share of {share:.2f} LSB in quadrature (the issue said ~0.5: "
@@ -692,9 +698,9 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
     margin = (f"Margin: worst-condition model yield {w['yield'] * 100:.2f} % ({w['cond'][0]} {w['cond'][1]:g} C) against "
               f"{float(cfg['yield']) * 100:.0f} %: {(1 - w['yield']) * 100:.2f} % of dies fail where "
               f"{(1 - float(cfg['yield'])) * 100:.0f} % may; INL p99 worst "
-              f"{max(e['inl_p99'] for e in res['eval'].values()):.3f} LSB and DNL p99 worst "
-              f"{max(e['dnl_p99'] for e in res['eval'].values()):.3f} LSB against {d.limits[0]:g} and {d.limits[1]:g}; "
-              f"window reach / sigma worst {min(r['ratio'] for r in res['range'].values()):.2f} against "
+              f"{greatest(e['inl_p99'] for e in res['eval'].values()):.3f} LSB and DNL p99 worst "
+              f"{greatest(e['dnl_p99'] for e in res['eval'].values()):.3f} LSB against {d.limits[0]:g} and {d.limits[1]:g}; "
+              f"window reach / sigma worst {least(r['ratio'] for r in res['range'].values()):.2f} against "
               f"{sp.rows['trim_range'].min:g}.")
     sec.append(("Chosen sizes", _table(["item", "value", "why"], [
         ["unary unit", f"W = L = {d.unary[0]:g} um, 16 per cell at I_LSB", "least area that meets rows 1-3 at the yield (search below)"],
@@ -822,9 +828,9 @@ def write_report(sp, out_dir: Path, res: dict, steps) -> Path:
                            "leak ngspice / numpy (85 C, worst corner)"],
                           [[f"{w:g}", " ".join(f"{ch['sigma_ratio'][(w, c, 27.0)]:.3f}" for c in ("tt", "ss", "ff")
                                               if (w, c, 27.0) in ch["sigma_ratio"]),
-                            f"{min(v for k, v in ch['body'].items() if k[0] == w):.3f} .. {max(v for k, v in ch['body'].items() if k[0] == w):.3f}",
-                            f"{max(v for k, v in ch['trim_err'].items() if k[0] == w):.3f}",
-                            f"{max((v for k, v in ch['leak_ratio'].items() if k[0] == w), key=lambda x: abs(math.log(x)), default=float('nan')):.3f}"]
+                            f"{least(v for k, v in ch['body'].items() if k[0] == w):.3f} .. {greatest(v for k, v in ch['body'].items() if k[0] == w):.3f}",
+                            f"{greatest(v for k, v in ch['trim_err'].items() if k[0] == w):.3f}",
+                            f"{_farthest_or_nan([v for k, v in ch['leak_ratio'].items() if k[0] == w]):.3f}"]
                            for w in sorted({k[0] for k in ch['trim_err']})])
         + f"\n\nCell body current at the window top ({d.vtop * 1e3:.1f} mV), 85 C: model {res['leak']['model']:.3e} A; "
         + "ngspice " + ", ".join(f"{c} {v:.3e} A" for c, v in res["leak"]["ngspice"].items())

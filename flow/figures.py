@@ -103,6 +103,81 @@ def prn_table(path: Path, names: tuple) -> dict:
     return {n: a[:, i] for i, n in enumerate(names)}
 
 
+# ---------------------------------------------------------------- worst values
+# Python's max()/min() compare with `>`/`<`, which are False against NaN: over a list that
+# holds one, they return a finite item that depends on where the NaN sits (max([nan, 1]) is
+# nan, max([1, nan]) is 1). Every worst, least or greatest value a figure or a report takes
+# over cells, codes, conditions or terms goes through these instead. A NaN (or a reading that
+# is no number at all) is the worst of all, as in flow/gates.worst: with `what`, it raises
+# BenchError naming the item (inside Figures.take: the row's one-line reason, the row not
+# met); without, the result is NaN (a report prints it).
+
+def _items(values) -> list:
+    return list(values.items()) if isinstance(values, dict) else list(enumerate(values))
+
+
+def _number(x) -> float:
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        return math.nan
+
+
+def _extreme(values, what, sign: float):
+    items = _items(values)
+    if not items:
+        raise BenchError(f"no {what or 'values'} to take the worst of")
+    best = None
+    for label, x in items:
+        v = _number(x)
+        if math.isnan(v):
+            if what:
+                raise BenchError(f"{what} {label} is not a number ({x!r})")
+            return math.nan
+        if best is None or sign * v > sign * best:
+            best = v
+    return best
+
+
+def greatest(values, what: str | None = None) -> float:
+    """The greatest of `values` (a sequence, or a dict by label); NaN is the worst of all
+    (BenchError naming it with `what`, else NaN)."""
+    return _extreme(values, what, 1.0)
+
+
+def least(values, what: str | None = None) -> float:
+    """The least of `values` (a sequence, or a dict by label); NaN is the worst of all
+    (BenchError naming it with `what`, else NaN)."""
+    return _extreme(values, what, -1.0)
+
+
+def worst_by(items, badness, what: str | None = None):
+    """The item of greatest badness(item) (ties: the first); an item whose badness is NaN is
+    the worst of all (BenchError naming it with `what`, else that item)."""
+    pairs = _items(items)
+    if not pairs:
+        raise BenchError(f"no {what or 'values'} to take the worst of")
+    pick, worst = None, None
+    for label, x in pairs:
+        b = _number(badness(x))
+        if math.isnan(b):
+            if what:
+                raise BenchError(f"{what} {label} is not a number ({x!r})")
+            return x
+        if worst is None or b > worst:
+            pick, worst = x, b
+    return pick
+
+
+def farthest(values, what: str | None = None) -> float:
+    """The ratio farthest from 1 in log terms; one of the wrong sign (or 0) before any other,
+    NaN the worst of all (BenchError naming it with `what`, else NaN)."""
+    def badness(x):
+        v = _number(x)
+        return abs(math.log(v)) if v > 0 else (math.inf if v == v else math.nan)
+    return _number(worst_by(values, badness, what))
+
+
 def finite(x, what):
     x = float(x)
     if not math.isfinite(x):

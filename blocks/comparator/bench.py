@@ -42,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, ngspice
-from flow.figures import BenchError, Figures, cond_key, drop_lines, tag, take_seed, vectors
+from flow.figures import BenchError, Figures, cond_key, drop_lines, greatest, tag, take_seed, vectors
 from flow.netlist import env
 from dacmodel import area
 from dacmodel import model as km
@@ -315,6 +315,13 @@ def run_decide(spec, decks: list, run_dir, workers=2) -> dict:
     return out
 
 
+def wrong_sense(weak, strong) -> int:
+    """Instances that decide the wrong way on either side (a weaker cell must read 1, a
+    stronger one 0); a decision that is not a number is a wrong one."""
+    weak, strong = np.asarray(weak, dtype=float), np.asarray(strong, dtype=float)
+    return int(np.sum(~(weak >= 0.5) | ~(strong <= 0.5)))
+
+
 def error_of(flips) -> dict:
     """Decision error of a set of flip points (LSB): |mean| + 3 sigma (ddof 1)."""
     f = np.asarray(flips, dtype=float)
@@ -343,7 +350,8 @@ def run_speed(spec, nets, cell, run_dir, conditions, workers=2) -> dict:
         v = _scalars(Path(d) / "speed.prn", ("trise", "tfall", "idd"))
         if not (v["trise"] > 0 and v["tfall"] > 0):
             raise BenchError("the output did not flip within the strobe (a decision missed)")
-        return {"trise": v["trise"], "tfall": v["tfall"], "time": max(v["trise"], v["tfall"]), "supply": v["idd"]}
+        return {"trise": v["trise"], "tfall": v["tfall"], "supply": v["idd"],
+                "time": greatest({"rise": v["trise"], "fall": v["tfall"]}, "decision time,")}
     # 1 ns steps at most: coarser ones misplace the crossing by up to 20 % (0.1 ns: within 0.5 %)
     return _per_condition(spec, nets, cell, "speed", run_dir, conditions, workers,
                           lambda b: {"od": od, "period": b["tstop"], "tstep": b["tclk"] / 100, "tmax": 1e-9,
@@ -404,7 +412,7 @@ def figures(spec, noise: dict, speed: dict, dec: dict, models: dict, F: Figures)
         raw = kind == "raw"
         e = error_of(r["flips"])
         note = _edge_note(r["flips"], float(s["raw_span" if raw else "span"]), int(s["raw_steps" if raw else "steps"]))
-        wrong = int(np.sum((r["weak"] < 0.5) | (r["strong"] > 0.5)))     # instances, either side
+        wrong = wrong_sense(r["weak"], r["strong"])
         det["decide"].setdefault(kind, {})[key] = {**e, "flips": r["flips"].tolist(), "wrong_sense": wrong,
                                                    "edge": note, "count": len(r["flips"])}
         if kind == "mc":

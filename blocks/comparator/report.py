@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from flow import report
-from flow.figures import cond_key
+from flow.figures import cond_key, greatest
 
 fmt = report.fmt
 
@@ -10,11 +10,11 @@ fmt = report.fmt
 def predicted(spec, res: dict) -> dict:
     """Row 4 and the target as the block's model predicts them (worst condition)."""
     errs = [d.get("model_error") for d in res["details"]["decide"].get("mc", {}).values()]
-    errs = [e for e in errs if e is not None and e == e]
     if not errs:
         return {}
+    # a condition the model could not compute leaves the worst unknown (NaN), not the rest's
     how = "the comparator's numpy model, worst condition"
-    return {"cmp_error": (max(errs), how), "cmp_target": (max(errs), how)}
+    return {"cmp_error": (greatest(errs), how), "cmp_target": (greatest(errs), how)}
 
 
 def sections(spec, res: dict) -> list[tuple[str, str]]:

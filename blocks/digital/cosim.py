@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist as nl, ngspice
-from flow.figures import BenchError, Figures, cond_key, vectors
+from flow.figures import BenchError, Figures, cond_key, greatest, least, vectors
 
 from . import bench
 
@@ -234,9 +234,10 @@ def run(spec, out, steps, F: Figures, netlist: str = "rtl", source=None, period:
     if "error" not in res:
         # what the comparator must see at each strobe on the path the FSM took
         mm = model_margins(case, tuple(flip))
-        res.update(model_codes=case["codes"], model_margins=mm, min_margin=min(abs(m) for m in mm))
-        if len(res["vd_lsb"]) == len(mm):
-            res["margin_err"] = max(abs(a - m) for a, m in zip(res["vd_lsb"], mm))
+        res.update(model_codes=case["codes"], model_margins=mm,
+                   min_margin=least(abs(m) for m in mm) if mm else float("nan"))
+        if mm and len(res["vd_lsb"]) == len(mm):
+            res["margin_err"] = greatest(abs(a - m) for a, m in zip(res["vd_lsb"], mm))
     figures(spec, res, F)
     return res
 

@@ -16,7 +16,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from flow import kit, ngspice
-from flow.figures import BenchError
+from flow.figures import BenchError, worst_by
 
 from . import synth, timing
 
@@ -441,9 +441,9 @@ def ratio_table(sta: dict, spice: dict) -> dict:
         r = s / n if n > 0 else float("nan")
         rows.append({"quantity": q, "sta": s, "ngspice": n, "ratio": r})
 
-    def badness(r):
-        return math.inf if not (r > 0) else abs(math.log(r))
-    worst = max(rows, key=lambda x: badness(x["ratio"]))
+    def badness(r):     # NaN (a side that could not be read) is the worst of all
+        return abs(math.log(r)) if r > 0 else (math.inf if r == r else math.nan)
+    worst = worst_by(rows, lambda x: badness(x["ratio"]))
     return {"rows": rows, "worst": worst["ratio"], "worst_quantity": worst["quantity"]}
 
 
@@ -473,7 +473,7 @@ def pick_data(spec, edges: dict) -> str:
         p = sorted(bad)[0]
         raise BenchError(f"{len(bad)} data inputs' STA setup times lie outside (0, {per:g}) ns ({p}: rise "
                          f"{bad[p]['r']:.4g}, fall {bad[p]['f']:.4g}): the SDC's clock or input delay is not the spec's")
-    return max(sorted(edges), key=lambda p: abs(math.log(edges[p]["f"] / edges[p]["r"])))
+    return worst_by(sorted(edges), lambda p: abs(math.log(edges[p]["f"] / edges[p]["r"])))
 
 
 def run(spec, netlist: Path, out: Path, jobs: int = 2, output: str = OUTPUT, data: str = DATA,

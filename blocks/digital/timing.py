@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from flow import kit
-from flow.figures import BenchError
+from flow.figures import BenchError, worst_by
 
 from . import synth
 
@@ -137,7 +137,7 @@ def _critical(path: Path, regs: dict) -> dict | None:
     checks = json.loads(path.read_text() or "{}").get("checks", [])
     if not checks:
         return None
-    c = min(checks, key=lambda c: c["slack"])
+    c = worst_by(checks, lambda c: -float(c["slack"]))    # least slack; one that is not a number first
 
     def name(p):
         inst = p.split("/")[0]

@@ -8,7 +8,7 @@ from __future__ import annotations
 from dacmodel import budget, calmodel
 from flow import kit
 from flow.blockapi import Context, Result, failed
-from flow.figures import one_line
+from flow.figures import greatest, least, one_line
 
 NAME = "m1_budget"
 TITLE = "the M1 budget (numpy model of the calibrated DAC)"
@@ -33,11 +33,11 @@ def run(ctx: Context) -> Result:
 def predictions(m1: dict) -> dict:
     """The binding rows as the M1 model predicts them (worst corner and temperature)."""
     ev, d = m1["eval"], m1["design"]
-    return {"inl": (max(e["inl_p99"] for e in ev.values()), "p99 of dies, worst condition"),
-            "dnl": (max(e["dnl_p99"] for e in ev.values()), "p99 of dies, worst condition"),
-            "trim_range": (min(r["ratio"] for r in m1["range"].values()), "window reach / sigma, worst"),
+    return {"inl": (greatest(e["inl_p99"] for e in ev.values()), "p99 of dies, worst condition"),
+            "dnl": (greatest(e["dnl_p99"] for e in ev.values()), "p99 of dies, worst condition"),
+            "trim_range": (least(r["ratio"] for r in m1["range"].values()), "window reach / sigma, worst"),
             "cmp_error": (3 * (d.cmp_noise ** 2 + d.cmp_offset ** 2) ** 0.5, "the budget's target"),
-            "pw_leak": (max([m1["leak"]["model"]] + list(m1["leak"]["ngspice"].values())), "at the window top"),
+            "pw_leak": (greatest([m1["leak"]["model"]] + list(m1["leak"]["ngspice"].values())), "at the window top"),
             "area": (m1["area"]["trimmed_shared"]["total"] * 1e-6, "area model")}
 
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import numpy as np
 
 from dacmodel import calmodel
-from flow.figures import Figures, cond_key
+from flow.figures import Figures, cond_key, greatest
 
 from . import bench, model
 
@@ -40,13 +40,20 @@ def headroom(spec, r) -> tuple[float, str]:
     return float(m[k]), f"{names[k]} at the {'low' if lo[k] <= hi[k] else 'high'} end"
 
 
+def steer_off(r, fs) -> float:
+    """The greater steered-off current (OUTN at full scale, OUTP at zero) over full scale;
+    BenchError naming the output whose current is not a number."""
+    return greatest({"OUTN at full scale": abs(r["fs_n"]), "OUTP at zero": abs(r["z_p"])}, "steered-off current on") / fs
+
+
 def transfer_err(spec, el, tr) -> float:
     """Worst |INL, DNL of the model's transfer of measured elements (rows: dies) - INL, DNL of
     ngspice's 256-code sweep of the same dies| (LSB)."""
     e = split(spec, el)
     inl_n, dnl_n = model.die_inl_dnl(e["cells"], e["bits"])
     inl_s, dnl_s = calmodel.inl_dnl(np.atleast_2d(tr))
-    return float(max(np.abs(inl_n - inl_s).max(), np.abs(dnl_n - dnl_s).max()))
+    # NaN carried (it is taken outside Figures.take too: the row that holds it fails)
+    return greatest([np.abs(inl_n - inl_s).max(), np.abs(dnl_n - dnl_s).max()])
 
 
 def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dict]:
@@ -78,7 +85,7 @@ def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dic
         margin = ns - float(r["hr"]["hs_hi"][0])
         F.take("mat_headroom_model", c, t, lambda: margin / (p["ns"] - p["vdsat_unit"]))
         F.count("mat_window", c, t, len(out), f"cells outside the trim window (row 3, trim_range): {out}")
-        F.take("mat_steer", c, t, lambda: max(abs(r["fs_n"]), abs(r["z_p"])) / fs)
+        F.take("mat_steer", c, t, lambda: steer_off(r, fs))
         F.take("mat_supply", c, t, lambda: r["idd"])
         F.take("mat_supply_model", c, t, lambda: r["idd"] / p["supply"])
         d = {"fs": fs, "fs_err_pct": 100 * (fs / p["fs"] - 1), "line_err_pct": 100 * line, "headroom": hr,
@@ -115,7 +122,7 @@ def figures(spec, dc: dict, mc: dict, path: dict, pred: dict) -> tuple[dict, dic
         inl_n, dnl_n = model.die_inl_dnl(e["cells"], e["bits"])
         inl_s, dnl_s = calmodel.inl_dnl(r["tr"])
         # the dies and, at this condition, the nominal matrix
-        die_err = max(transfer_err(spec, r["el"], r["tr"]), nom_err.get((c, t), 0.0))
+        die_err = greatest([transfer_err(spec, r["el"], r["tr"]), nom_err.get((c, t), 0.0)])
         mi, md = np.abs(inl_s).max(axis=1), np.abs(dnl_s).max(axis=1)
         mo = pred.get("untrimmed") or model.untrimmed(spec)
         F.take("mat_inl_model", c, t, lambda: float(mi.mean() / mo["inl"].mean()))

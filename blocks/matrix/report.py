@@ -68,6 +68,6 @@ def sections(spec, res) -> list:
         out.append(("Pictures", pics))
     for k, d in det["path"].items():
         out.append((f"The real trim path at the reference code ({k})",
-                    f"worst cell {max(d['err_pct']):.4f} % from the ideal tap; full scale {d['fs'] * 1e6:.3f} uA "
+                    f"worst cell {greatest(d['err_pct']):.4f} % from the ideal tap; full scale {d['fs'] * 1e6:.3f} uA "
                     f"(ideal taps {d['fs_ideal'] * 1e6:.3f} uA)."))
     return out

@@ -19,7 +19,8 @@ from blocks.matrix import netlist as matrix_netlist
 from blocks.unary_cell import bench as cell_bench
 from flow import kit, ngspice
 from flow import netlist as fnet
-from flow.figures import BenchError, Figures, cond_key, prn_table, tag, take_seed
+from flow.figures import BenchError, Figures, cond_key, greatest, prn_table, tag, take_seed
+from flow.figures import farthest as figures_farthest
 
 from . import model, netlist
 
@@ -127,8 +128,10 @@ def targets(spec) -> dict:
 
 
 def farthest(*ratios) -> float:
-    """The ratio farthest from 1 in log; one of the wrong sign (or 0) before any other."""
-    return max(ratios, key=lambda x: abs(math.log(x)) if x > 0 else math.inf)
+    """The ratio farthest from 1 in log; one of the wrong sign (or 0) before any other, one
+    that is not a number the worst of all (flow.figures.farthest)."""
+    named = dict(zip(("unary line", "binary line"), ratios)) if len(ratios) == 2 else ratios
+    return figures_farthest(named, "ratio of the" if len(ratios) == 2 else "ratio")
 
 
 def figures(spec, nom: dict, mc: dict, pred: dict, loads: dict | None = None) -> tuple[dict, dict]:
@@ -150,7 +153,7 @@ def figures(spec, nom: dict, mc: dict, pred: dict, loads: dict | None = None) ->
         euna = float(r["pu"][0]) / tg["unary"] - 1.0
         lsb_b = float(r["pb"][0]) / int(spec.raw["refbias"]["units"]["binary"])   # the binary line's unit current
         cal = float(r["cal"][0]) / i_lsb
-        F.take("ref_line_sys", c, t, lambda: 100.0 * max(abs(ebin), abs(euna)))
+        F.take("ref_line_sys", c, t, lambda: 100.0 * greatest({"binary": abs(ebin), "unary": abs(euna)}, "error of the"))
         # each copy's error and each gate against the model: the ratio farther from 1 (a sign
         # flipped gives a negative ratio, the farthest of all)
         F.take("ref_line_sys_model", c, t, lambda: farthest(euna / p["copies"]["unary"], ebin / p["copies"]["binary"]))

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, tag, vectors
+from flow.figures import BenchError, Figures, cond_key, greatest, least, tag, vectors, worst_by
 from blocks.unary_cell import bench as cell_bench
 
 from dacmodel import sizing
@@ -132,6 +132,41 @@ def settle_time(t, v, v_final, band) -> float:
 
 
 # ---------------------------------------------------------------- figures
+VECTORS = {"i": "current", "ia": "supply from the window-top tap", "ib": "body current", "vb": "body voltage"}
+
+
+def _readings(r: dict, cells: int, codes: int) -> tuple[dict, list[str]]:
+    """The path bench's vectors as float arrays of one value per code (a missing or garbled
+    one NaN), and one line per cell and vector that holds a value that is not a number."""
+    def vec(x):
+        try:
+            a = np.asarray(x, dtype=float).ravel()
+        except (TypeError, ValueError):
+            a = np.array([float(v) if _is_number(v) else math.nan for v in np.ravel(np.asarray(x, dtype=object))])
+        return a if a.size == codes else None
+    out, bad = {}, []
+    for name, what in [("taps", "tap voltage")] + [(f"{v}{k}", f"cell {k}'s {w}") for k in range(cells)
+                                                      for v, w in VECTORS.items()]:
+        a = vec(r.get(name, ()))
+        if a is None:
+            bad.append(f"{what}: {len(np.ravel(r.get(name, ())))} readings, not one per code ({codes})")
+            a = np.full(codes, math.nan)
+        else:
+            codes_bad = [j for j, x in enumerate(a) if not math.isfinite(x)]
+            if codes_bad:
+                bad.append(f"{what} at code {', '.join(map(str, codes_bad))} is not a number")
+        out[name] = a
+    return out, bad
+
+
+def _is_number(v) -> bool:
+    try:
+        float(v)
+        return True
+    except (TypeError, ValueError):
+        return False
+
+
 def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> dict:
     """Rows trim_step_min, trim_step_max, model_code_err, trim_range and pw_leak from the
     path bench; sigma {condition key: the row's 60-cell Monte Carlo sigma} for row 3.
@@ -148,6 +183,10 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
             continue
         n, ref = r["cells"], win["ref_tap"]
         d = det[key] = {"cells": []}
+        # every reading of every cell, checked before any figure is taken: one that is no
+        # number (a failed or garbled simulator value) fails the five rows by name, whichever
+        # cell, vector or code it sits in
+        rd, garbled = _readings(r, n, len(win["taps"]))
         try:
             m = cell_ratios(spec, kit_dir, corner, temp, taps_model)
         except Exception as e:   # noqa: BLE001 - a model that cannot run fails its rows by name
@@ -155,31 +194,39 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
             why = f"model: {e}"
         dead = None
         for k in range(n):
-            i = np.asarray(r[f"i{k}"])
+            i = rd[f"i{k}"]
             i_ref = float(i[ref])
-            if not (math.isfinite(i_ref) and i_ref > 0):
+            if not garbled and not i_ref > 0:
                 dead = f"cell {k} sources {i_ref:.3g} A at the reference code: its path is open"
                 break
-            ratio = i / i_ref
+            with np.errstate(divide="ignore", invalid="ignore"):    # garbled: the rows fail below
+                ratio = i / i_ref
+            # numpy's max/min carry a NaN through; the cell's range is NaN when any code is
             c = {"i_ref": i_ref, "ratio": ratio.tolist(), "steps": np.diff(ratio).tolist(),
-                 "range": min(ratio.max() - 1.0, 1.0 - ratio.min()), "leak": float(r[f"ia{k}"][-1]),
-                 "body": float(r[f"ib{k}"][-1]), "vb": np.asarray(r[f"vb{k}"]).tolist()}
+                 "range": float(np.min([ratio.max() - 1.0, 1.0 - ratio.min()])),
+                 "leak": float(rd[f"ia{k}"][-1]), "body": float(rd[f"ib{k}"][-1]), "vb": rd[f"vb{k}"].tolist()}
             if m is not None:
                 err = (ratio - m) / np.mean(np.diff(m))
                 c["code_err"] = err.tolist()
-                c["worst_code"] = int(np.argmax(np.abs(err)))
+                c["worst_code"] = int(np.argmax(np.abs(err)))     # a NaN code is the first argmax
                 # each step against the model's: names the code where a step goes wrong (the
                 # per-code error is relative to the reference code, so a fault spreads)
                 serr = np.diff(ratio) / np.diff(m) - 1.0
                 c["step_err"] = serr.tolist()
                 c["worst_step"] = int(np.argmax(np.abs(serr)))
             d["cells"].append(c)
-        d["taps"] = np.asarray(r["taps"]).tolist()
-        if dead:
+        d["taps"] = rd["taps"].tolist()
+        if garbled or dead:
             for row in ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak"):
                 if F.wants(row, corner, temp):
-                    F.fail(row, key, dead)
+                    F.fail(row, key, "; ".join(garbled) if garbled else dead)
             continue
+        cells = d["cells"]
+
+        def per_cell(fn):
+            """[fn(cell)] for the worst-value reductions (flow.figures: a NaN is named, never
+            passed over)."""
+            return [fn(c) for c in cells]
         if m is None:
             for row in ("trim_step_min", "trim_step_max", "model_code_err"):
                 if F.wants(row, corner, temp):
@@ -187,17 +234,20 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
         else:
             d["model"] = m.tolist()
             ms = np.diff(m)
-            F.take("trim_step_min", corner, temp, lambda: min(min(c["steps"]) for c in d["cells"]) / ms.min())
-            F.take("trim_step_max", corner, temp, lambda: max(max(c["steps"]) for c in d["cells"]) / ms.max())
+            F.take("trim_step_min", corner, temp,
+                   lambda: least(per_cell(lambda c: least(c["steps"])), "cell") / least(ms, "model step"))
+            F.take("trim_step_max", corner, temp,
+                   lambda: greatest(per_cell(lambda c: greatest(c["steps"])), "cell") / greatest(ms, "model step"))
             F.take("model_code_err", corner, temp,
-                   lambda: max(float(np.max(np.abs(c["code_err"]))) for c in d["cells"]))
-        F.take("pw_leak", corner, temp, lambda: max(abs(c["leak"]) for c in d["cells"]))
+                   lambda: greatest(per_cell(lambda c: greatest(np.abs(c["code_err"]))), "cell"))
+        F.take("pw_leak", corner, temp, lambda: greatest({k: abs(c["leak"]) for k, c in enumerate(cells)},
+                                                         "window-top supply of cell"))
 
         def row3():
             s = (sigma or {}).get(key)
             if not s:
                 raise BenchError("no cell Monte Carlo sigma at this condition (the spine's mc bench)")
-            return min(c["range"] for c in d["cells"]) / s
+            return least(per_cell(lambda c: c["range"]), "range of cell") / s
         F.take("trim_range", corner, temp, row3)
     return det
 
@@ -362,15 +412,15 @@ def sections(spec, res: dict, figs: dict) -> list[tuple[str, str]]:
     s = []
     lad, win = det["sizing"], det["window"]
     s.append(("Trim path: the ladder as drawn", (
-        f"res_xhigh_po, {len(lad['seg_l'])} segments of W = {lad['seg_w']} um, L = {min(lad['seg_l'])} .. "
-        f"{max(lad['seg_l'])} um ({sum(lad['seg_r']) / 1e3:.1f} kohm), RTOP W = {lad['top_w']} um, "
+        f"res_xhigh_po, {len(lad['seg_l'])} segments of W = {lad['seg_w']} um, L = {least(lad['seg_l'])} .. "
+        f"{greatest(lad['seg_l'])} um ({sum(lad['seg_r']) / 1e3:.1f} kohm), RTOP W = {lad['top_w']} um, "
         f"L = {lad['top_l']} um ({lad['top_r'] / 1e3:.0f} kohm) from VDD: {lad['i'] * 1e6:.2f} uA, "
         f"{lad['i'] * spec.const('vdd') * 1e6:.1f} uW. Taps (design, mV): "
         + ", ".join(f"{v * 1e3:.2f}" for v in win["taps"]) + ".")))
     from . import parts
     if "parts" in det:
         s += parts.sections(spec, det["parts"])
-    pd = det.get("path", {})
+    pd = {k: v for k, v in det.get("path", {}).items() if v.get("cells")}   # a cell dead at the first: none
     if pd:
         key = "tt 27C" if "tt 27C" in pd else next(iter(pd))
         d = pd[key]
@@ -379,11 +429,11 @@ def sections(spec, res: dict, figs: dict) -> list[tuple[str, str]]:
                  "| code | tap mV | model | " + " | ".join(f"cell {k}" for k in range(len(d["cells"])))
                  + " | worst error / step |", "|" + "---|" * (4 + len(d["cells"]))]
         for c in range(len(win["taps"])):
-            err = max(abs(x["code_err"][c]) for x in d["cells"]) if "code_err" in d["cells"][0] else float("nan")
+            err = greatest(abs(x["code_err"][c]) for x in d["cells"]) if "code_err" in d["cells"][0] else float("nan")
             lines.append(f"| {c} | {d['taps'][c] * 1e3:.2f} | {report.fmt(d.get('model', [float('nan')] * 16)[c])} | "
                          + " | ".join(f"{x['ratio'][c]:.5f}" for x in d["cells"]) + f" | {err:.3f} |")
-        conds = [k for k in pd if pd[k].get("cells")]
         mid = len(d["cells"]) // 2
+        conds = [k for k in pd if len(pd[k]["cells"]) > mid]
         allc = [f"Cell {mid}'s current per code, uA, every condition:", "",
                 "| code | " + " | ".join(conds) + " |", "|" + "---|" * (1 + len(conds))]
         for c in range(len(win["taps"])):
@@ -396,12 +446,13 @@ def sections(spec, res: dict, figs: dict) -> list[tuple[str, str]]:
             if not d.get("cells") or "model" not in d:
                 continue
             ms = np.diff(d["model"])
-            worst = max(d["cells"], key=lambda x: max(abs(e) for e in x["code_err"]))
-            t.append(f"| {key} | {min(min(x['steps']) for x in d['cells']) * 100:.3f} ({ms.min() * 100:.3f}) |"
-                     f" {max(max(x['steps']) for x in d['cells']) * 100:.3f} ({ms.max() * 100:.3f}) |"
-                     f" {max(abs(e) for e in worst['code_err']):.3f} ({worst['worst_code']}) |"
-                     f" {min(x['range'] for x in d['cells']) * 100:.2f} |"
-                     f" {max(abs(x['leak']) for x in d['cells']):.3e} ({max(abs(x['body']) for x in d['cells']):.3e}) |")
+            worst = worst_by(d["cells"], lambda x: greatest(np.abs(x["code_err"])))
+            t.append(f"| {key} | {least(least(x['steps']) for x in d['cells']) * 100:.3f} ({ms.min() * 100:.3f}) |"
+                     f" {greatest(greatest(x['steps']) for x in d['cells']) * 100:.3f} ({ms.max() * 100:.3f}) |"
+                     f" {greatest(np.abs(worst['code_err'])):.3f} ({worst['worst_code']}) |"
+                     f" {least(x['range'] for x in d['cells']) * 100:.2f} |"
+                     f" {greatest(abs(x['leak']) for x in d['cells']):.3e}"
+                     f" ({greatest(abs(x['body']) for x in d['cells']):.3e}) |")
         s.append(("Trim path: steps, model, range and the window top's current", "\n".join(t)))
     st = det.get("settle", {})
     if st:

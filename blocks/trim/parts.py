@@ -21,7 +21,8 @@ import numpy as np
 
 from flow import kit, netlist, ngspice
 from dacmodel import area, model
-from flow.figures import BenchError, Figures, cond_key, drop_lines, replace_lines, tag, take_seed, vectors  # noqa: F401
+from flow.figures import (BenchError, Figures, cond_key, drop_lines, greatest, least, replace_lines, tag,  # noqa: F401
+                          take_seed, vectors)
 
 LADDER = "dactrim_ladder"
 MUX = "dactrim_mux16"
@@ -236,7 +237,7 @@ def _mux_result(res, tg, devs, nodes, ids, tapv, itest) -> dict:
         s = 0.0
         for _, p in path_devices(int(c)):
             if f"i_{p}" in it:      # a mux drawn without that pfet has nothing to share
-                s = max(s, abs(it[f"i_{p}"][c] - i0[f"i_{p}"][c]) / itest)
+                s = greatest([s, abs(it[f"i_{p}"][c] - i0[f"i_{p}"][c]) / itest])
         share.append(s)
     for x, what in ((ron, "on-resistance"), (np.array([fwd]), "forward bias")):
         if not np.all(np.isfinite(x)):
@@ -502,8 +503,8 @@ def sections(spec, det: dict) -> list:
     rl = ["| condition | mux R_on, kohm (codes min .. max) | model | worst ratio (code) | pfet share of the current |",
           "|---|---|---|---|---|"]
     for key, d in det.get("ron", {}).items():
-        rl.append(f"| {key} | {min(d['sim']) / 1e3:.2f} .. {max(d['sim']) / 1e3:.2f} |"
-                  f" {min(d['model']) / 1e3:.2f} .. {max(d['model']) / 1e3:.2f} |"
+        rl.append(f"| {key} | {least(d['sim']) / 1e3:.2f} .. {greatest(d['sim']) / 1e3:.2f} |"
+                  f" {least(d['model']) / 1e3:.2f} .. {greatest(d['model']) / 1e3:.2f} |"
                   f" {d['ratio'][d['worst_code']]:.3f} ({d['worst_code']}) | {d['p_share']:.1e} |")
     fw = "; ".join(f"{k}: {v}" for k, v in det.get("fwd", {}).items())
     s.append(("Trim path: the mux on its own", "\n".join(rl) + "\n\nLargest forward bias on a mux junction "

@@ -18,7 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, drop_lines, finite, replace_lines, tag, take_seed, vectors  # noqa: F401
+from flow.figures import (BenchError, Figures, cond_key, drop_lines, farthest, finite, greatest, least,  # noqa: F401
+                          replace_lines, tag, take_seed, vectors)
 
 TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
@@ -192,12 +193,21 @@ def trim_figures(spec, r, win) -> dict:
     when a cell is dead). Currents relative to the cell's own at the reference tap."""
     if "error" in r:
         raise BenchError(r["error"])
-    vb = np.asarray(r["v-sweep"])
+    vb = np.asarray(r["v-sweep"], dtype=float)
     taps, vref = np.asarray(win["taps"]), win["vref"]
     target = spec.const("i_lsb") * 2 ** int(spec.const("bits_lsb"))
+    # every point of the sweep, not only those the taps read: a reading that is no number
+    # means the run is garbled, whichever cell or point it sits in
+    for name, what in [("v-sweep", "the sweep voltage")] + [(f"{v}{k}", f"cell {k}'s {w}") for k in range(r["cells"])
+                                                           for v, w in (("i", "current"), ("ib", "body current"))]:
+        a = np.asarray(r[name], dtype=float)
+        if a.shape != vb.shape or not np.all(np.isfinite(a)):
+            bad = [j for j, x in enumerate(a.ravel()) if not math.isfinite(x)]
+            raise BenchError(f"{what} at sweep point {', '.join(map(str, bad[:5]))} is not a number" if bad else
+                             f"{what}: {a.size} points, the sweep has {vb.size}")
     cells = []
     for k in range(r["cells"]):
-        i = np.asarray(r[f"i{k}"])
+        i = np.asarray(r[f"i{k}"], dtype=float)
         i0 = finite(_at(vb, i, vref), f"cell {k} current at the reference tap")
         # a cell must source current: 0 means its output is open or shorted away
         if i0 <= 1e-3 * target:
@@ -207,8 +217,8 @@ def trim_figures(spec, r, win) -> dict:
         h = 0.005
         cells.append({"i0": i0, "nominal_err_pct": (i0 / target - 1.0) * 100.0,
                       "up": hi / i0 - 1.0, "down": 1.0 - lo / i0,
-                      "range": min(hi / i0 - 1.0, 1.0 - lo / i0),
-                      "reach_pct": min(hi - target, target - lo) / target * 100.0,
+                      "range": least([hi / i0 - 1.0, 1.0 - lo / i0]),
+                      "reach_pct": least([hi - target, target - lo]) / target * 100.0,
                       # d ln I / d Vb at the reference tap, 1/V (the table's is at Vb = 0)
                       "sens": (_at(vb, i, vref + h) - _at(vb, i, vref - h)) / (2 * h * i0),
                       "ratio": (it / i0).tolist(), "steps": (np.diff(it) / i0).tolist(),
@@ -225,7 +235,7 @@ def steer_off(r) -> float:
     for k in ("p_on", "n_on"):
         if not s[k] > 0:
             raise BenchError(f"steering: {k} = {s[k]:.3g} A, no current on the on side")
-    return max(abs(s["n_off"]) / s["p_on"], abs(s["p_off"]) / s["n_on"])
+    return greatest({"p side": abs(s["n_off"]) / s["p_on"], "n side": abs(s["p_off"]) / s["n_on"]}, "off-side current on the")
 
 
 def mc_sigma(mc, vref: float) -> dict:
@@ -358,14 +368,14 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
         def trim_err():
             pred = cell_model(corner, temp).ratio(f["taps"])
             m["pred"] = pred.tolist()
-            m["err"] = max(model_error(c["ratio"], pred) for c in f["cells"])
+            m["err"] = greatest([model_error(c["ratio"], pred) for c in f["cells"]], "model error of cell")
             return m["err"]
 
         def leak_ratio():
-            m["leak"] = cell_model(corner, temp).leak(max(f["vb"]))
+            m["leak"] = cell_model(corner, temp).leak(greatest(f["vb"], "sweep point"))
             if not m["leak"] > 0:
                 raise BenchError(f"model body current is {m['leak']:.3g} A")
-            return max(c["leak_fwd"] for c in f["cells"]) / m["leak"]
+            return greatest([c["leak_fwd"] for c in f["cells"]], "body current of cell") / m["leak"]
 
         F.take("model_trim_err", corner, temp, trim_err, view)
         if view == "sch":
@@ -382,12 +392,13 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
             trim[(corner, temp)] = f
             det["trim"][cond_key(corner, temp)] = f
             steps += [c["step_min"] for c in f["cells"]]
-            F.take("cell_trim_reach", corner, temp, lambda: min(c["reach_pct"] for c in f["cells"]))
-            F.take("cell_nominal_err", corner, temp, lambda: max(abs(c["nominal_err_pct"]) for c in f["cells"]))
-            F.take("cell_leak", corner, temp, lambda: max(c["leak_fwd"] for c in f["cells"]))
+            F.take("cell_trim_reach", corner, temp, lambda: least([c["reach_pct"] for c in f["cells"]], "reach of cell"))
+            F.take("cell_nominal_err", corner, temp,
+                   lambda: greatest([abs(c["nominal_err_pct"]) for c in f["cells"]], "nominal error of cell"))
+            F.take("cell_leak", corner, temp, lambda: greatest([c["leak_fwd"] for c in f["cells"]], "body current of cell"))
             model_rows(f, corner, temp, "sch")
         F.take("cell_steer_off", corner, temp, lambda: steer_off(r))
-    det["step_min"] = min(steps) if steps else None
+    det["step_min"] = least(steps) if steps else None
 
     # every Monte Carlo deck's seed as ngspice reports it, against the spec's
     det["mc_seed"] = {cond_key(c, tp): take_seed(F, "cell_mc_seed", c, tp, mr, int(spec.mc["seed"]), "mc deck")
@@ -406,7 +417,9 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
             dead("cell_trim_ratio", corner, temp, f"dc {cond_key(corner, temp)}: no trim curve")
             continue
         F.take("cell_trim_ratio", corner, temp,
-               lambda: min([s["range_min"]] + ([c["range"] for c in sch["cells"]] if sch else [])) / s["sigma"])
+               lambda: least({"of the Monte Carlo cells": s["range_min"],
+                              **{f"of schematic cell {j}": c["range"] for j, c in enumerate(sch["cells"] if sch else [])}},
+                             "least range") / s["sigma"])
         if kit_dir is not None:
             def sigma_ratio():
                 s["model_sigma"] = cell_model(corner, temp).sigma()
@@ -425,11 +438,11 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
         model_rows(f, corner, temp, "post")
         # the drawn cell as it is, with the bench's (undrawn) replica: its common shift
         # (source contacts) must still leave the reach to the target and row 3
-        F.take("cell_trim_reach", corner, temp, lambda: min(c["reach_pct"] for c in f["cells"]), "post")
+        F.take("cell_trim_reach", corner, temp, lambda: least([c["reach_pct"] for c in f["cells"]], "reach of cell"), "post")
         sig = det["mc"].get(cond_key(corner, temp), {}).get("sigma")
         if sig:
             F.take("cell_trim_ratio", corner, temp,
-                   lambda: min(c["reach_pct"] for c in f["cells"]) / 100.0 / sig, "post")
+                   lambda: least([c["reach_pct"] for c in f["cells"]], "reach of cell") / 100.0 / sig, "post")
         ref = trim.get((corner, temp))
         if ref is None:
             for row in rows[:2]:
@@ -445,7 +458,7 @@ def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | N
                     raise BenchError("schematic body current at the forward end is 0")
                 ratios.append(cp["leak_fwd"] / cs["leak_fwd"])
             # the ratio furthest from 1 in log terms is the one that matters for the row
-            return max(ratios, key=lambda x: abs(math.log(x)) if x > 0 else math.inf)
+            return farthest(ratios, "body current ratio of cell")
         F.take("post_leak_ratio", corner, temp, leak_ratio, "post")
 
     for rowid, v in (layout or {}).items():

@@ -12,7 +12,7 @@ import shutil
 from pathlib import Path
 
 from flow import netlist, report
-from flow.figures import TOOL_ERRORS, one_line
+from flow.figures import TOOL_ERRORS, greatest, least, one_line
 
 from . import bench, layout
 
@@ -91,7 +91,7 @@ def sections(spec, det, lay, figs) -> list[tuple[str, str]]:
     for cond, f in det["trim"].items():
         i0 = ", ".join(f"{c['i0'] * 1e6:.3f}" for c in f["cells"])
         sys_l.append(f"| {cond} | {i0} |"
-                     f" {max(abs(c['nominal_err_pct']) for c in f['cells']):.3f} % |")
+                     f" {greatest(abs(c['nominal_err_pct']) for c in f['cells']):.3f} % |")
     s.append(("Window as realised", (
         f"Every p-well sits between VSS (tap 0) and {win['vmax'] * 1e3:.1f} mV (the top of a ladder divided "
         f"from VDD): {len(taps)} taps at even steps of cell current (tt 27 C; the ladder's resistor ratios "
@@ -109,7 +109,7 @@ def sections(spec, det, lay, figs) -> list[tuple[str, str]]:
         for cond, f in det[view].items():
             for k, c in enumerate(f["cells"]):
                 lines.append(f"| {cond} | {k} | {c['i0'] * 1e6:.3f} | {c['ratio'][0]:.4f} | {c['ratio'][-1]:.4f} |"
-                             f" {c['step_min'] * 100:.3f} | {max(c['steps']) * 100:.3f} | {c['sens']:.3f} |"
+                             f" {c['step_min'] * 100:.3f} | {greatest(c['steps']) * 100:.3f} | {c['sens']:.3f} |"
                              f" {c['reach_pct']:.2f} |")
     step = det.get("step_min")
     s.append(("Trim curves at the taps, I(tap)/I(vref)",
@@ -132,7 +132,7 @@ def sections(spec, det, lay, figs) -> list[tuple[str, str]]:
             pl.append(f"| {t} | {v * 1e3:.2f} | {pred[t]:.5f} | " + " | ".join(f"{c['ratio'][t]:.5f}" for c in f["cells"])
                       + (" | " + " | ".join(f"{c['ratio'][t]:.5f}" for c in fp["cells"]) if fp else "") + " |")
         s.append(("Trim sweep point by point against the model", "\n".join(pl)))
-    leak = [f"| {cond} | {max(c['leak_fwd'] for c in f['cells']):.3e} | "
+    leak = [f"| {cond} | {greatest(c['leak_fwd'] for c in f['cells']):.3e} | "
             f"{report.fmt(det['model'].get(cond, {}).get('leak'))} |"
             for view in ("trim", "post") for cond, f in det[view].items() if " 85C" in cond]
     s.append(("Leakage at the window's forward end",
@@ -161,7 +161,7 @@ def sections(spec, det, lay, figs) -> list[tuple[str, str]]:
     leak = figs["post_leak_ratio"]["values"]
     for cond, f in det["post"].items():
         pl.append(f"| {cond} | {report.fmt(f.get('common_pct'))} | {report.fmt(f.get('spread_pct'))} |"
-                  f" {min(c['reach_pct'] for c in f['cells']):.2f} | {report.fmt(leak.get(cond))} |")
+                  f" {least(c['reach_pct'] for c in f['cells']):.2f} | {report.fmt(leak.get(cond))} |")
     s.append(("Post-layout (RC extraction) against the schematic", "\n".join(pl)))
     s.append(("Tile", _tile_text(spec, lay)))
     s.append(("Layout sign-off", _layout_text(spec, lay)))

@@ -226,6 +226,15 @@ digital block take under a minute. Its report lists the wall time of every step 
   live only in the benches (`blocks/*/benches/`).
 - Fixed seeds (`.option seed=N`), `set num_threads=1`, limits by count, one run folder per
   worker under `build/`.
+- A figure that cannot be computed is NaN with a one-line reason and never meets a limit. A
+  worst, least or greatest value over cells, codes, conditions or terms is taken with
+  `flow/figures.py` (`greatest`, `least`, `worst_by`, `farthest`), where a NaN is the worst of
+  all: Python's `max()`/`min()` return a finite item that depends on where a NaN sits. A
+  bench result holding a reading that is not a number (or one reading short) fails the rows it
+  feeds, naming the cell, vector and code. `tests/test_worst_values.py` plants a NaN in every
+  position of those reductions and scans the modules that take or report figures for the
+  built-in `min()`/`max()` (a short list of uses over counts, sizes and worker numbers, each
+  with its reason, stands apart).
 - GDS, .mag, extraction, waveforms and logs are generated under `build/` and never committed.
 - Every package the project imports is served by PyPI and pinned in `requirements.txt`;
   no substitute was needed.
