@@ -7,6 +7,7 @@ import numpy as np
 
 from dacmodel import calmodel
 from flow import plot
+from flow.figures import greatest
 
 
 def plots(det: dict, mc: dict, pred: dict, out: Path) -> dict:

@@ -204,6 +204,12 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_case_lines_ratio.py the handed-over case c-lines-ratio: its own two decks (Monte Carlo
                                lines on nominal cells and bit-8 elements, three seeds) against
                                the main job's lines' ratio, worst and copies' sigma
+      test_case_nan_worst.py   the handed-over case c-nan-worst: a NaN reading in the trim
+                               path's worst values, every variant; then a NaN in every cell,
+                               vector and code of a path result whose rows are met
+      test_worst_values.py     worst values with a NaN in every position and order (helpers,
+                               unary cell, matrix, bias, comparator, pins, M1); the scan for
+                               built-in min()/max() where figures are taken
       test_matrix.py           the matrix: rows at every condition, 30 dies against the model and
                                die by die (a swapped bit, a doubled bit, a flipped sense fail),
                                planted x1.5 unit source and a cell's cascode into triode
