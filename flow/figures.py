@@ -116,7 +116,8 @@ def _items(values) -> list:
     return list(values.items()) if isinstance(values, dict) else list(enumerate(values))
 
 
-def _number(x) -> float:
+def number(x) -> float:
+    """x as a float; NaN when it is no number at all (None, a garbled text)."""
     try:
         return float(x)
     except (TypeError, ValueError):
@@ -129,7 +130,7 @@ def _extreme(values, what, sign: float):
         raise BenchError(f"no {what or 'values'} to take the worst of")
     best = None
     for label, x in items:
-        v = _number(x)
+        v = number(x)
         if math.isnan(v):
             if what:
                 raise BenchError(f"{what} {label} is not a number ({x!r})")
@@ -159,7 +160,7 @@ def worst_by(items, badness, what: str | None = None):
         raise BenchError(f"no {what or 'values'} to take the worst of")
     pick, worst = None, None
     for label, x in pairs:
-        b = _number(badness(x))
+        b = number(badness(x))
         if math.isnan(b):
             if what:
                 raise BenchError(f"{what} {label} is not a number ({x!r})")
@@ -173,9 +174,9 @@ def farthest(values, what: str | None = None) -> float:
     """The ratio farthest from 1 in log terms; one of the wrong sign (or 0) before any other,
     NaN the worst of all (BenchError naming it with `what`, else NaN)."""
     def badness(x):
-        v = _number(x)
+        v = number(x)
         return abs(math.log(v)) if v > 0 else (math.inf if v == v else math.nan)
-    return _number(worst_by(values, badness, what))
+    return number(worst_by(values, badness, what))
 
 
 def finite(x, what):

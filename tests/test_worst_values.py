@@ -179,6 +179,25 @@ def test_unary_cell_rows_fail_a_nan_in_any_cell_and_point(spec, vector):
     assert not missed, missed[:3]
 
 
+@pytest.mark.parametrize("bad", ("garbled", "short", "missing"))
+def test_unary_cell_rows_fail_a_garbled_or_short_reading_in_one_line(spec, bad):
+    from blocks.unary_cell import bench
+    r = dict(unary_dc(spec, bench.window(spec)))
+    if bad == "garbled":
+        r["i1"] = [str(x) for x in r["i1"]]
+        r["i1"][4] = "3.2e-05x"
+    elif bad == "short":
+        r["ib2"] = r["ib2"][:-1]
+    else:
+        del r["i0"]
+    F = Figures(spec)
+    F.figs, _ = bench.figures(spec, {("ff", 85.0): r}, {})
+    for row in UNARY_ROWS:
+        v = _status(spec, F, row)
+        assert v["status"] == "miss" and math.isnan(v["value"]) and "cell" in v["reason"], (row, v)
+        assert "\n" not in v["reason"]
+
+
 def test_unary_cell_steering_takes_the_worse_side_with_a_nan(spec):
     from blocks.unary_cell import bench
     s = {"p_on": 1.0, "n_on": 1.0, "n_off": 1e-5, "p_off": 2e-5}

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, greatest, least, tag, vectors, worst_by
+from flow.figures import BenchError, Figures, cond_key, greatest, least, number, tag, vectors, worst_by
 from blocks.unary_cell import bench as cell_bench
 
 from dacmodel import sizing
@@ -139,10 +139,7 @@ def _readings(r: dict, cells: int, codes: int) -> tuple[dict, list[str]]:
     """The path bench's vectors as float arrays of one value per code (a missing or garbled
     one NaN), and one line per cell and vector that holds a value that is not a number."""
     def vec(x):
-        try:
-            a = np.asarray(x, dtype=float).ravel()
-        except (TypeError, ValueError):
-            a = np.array([float(v) if _is_number(v) else math.nan for v in np.ravel(np.asarray(x, dtype=object))])
+        a = np.array([number(v) for v in np.ravel(np.asarray(x, dtype=object))], dtype=float)
         return a if a.size == codes else None
     out, bad = {}, []
     for name, what in [("taps", "tap voltage")] + [(f"{v}{k}", f"cell {k}'s {w}") for k in range(cells)
@@ -157,14 +154,6 @@ def _readings(r: dict, cells: int, codes: int) -> tuple[dict, list[str]]:
                 bad.append(f"{what} at code {', '.join(map(str, codes_bad))} is not a number")
         out[name] = a
     return out, bad
-
-
-def _is_number(v) -> bool:
-    try:
-        float(v)
-        return True
-    except (TypeError, ValueError):
-        return False
 
 
 def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> dict:
@@ -222,11 +211,6 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
                     F.fail(row, key, "; ".join(garbled) if garbled else dead)
             continue
         cells = d["cells"]
-
-        def per_cell(fn):
-            """[fn(cell)] for the worst-value reductions (flow.figures: a NaN is named, never
-            passed over)."""
-            return [fn(c) for c in cells]
         if m is None:
             for row in ("trim_step_min", "trim_step_max", "model_code_err"):
                 if F.wants(row, corner, temp):
@@ -235,19 +219,18 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
             d["model"] = m.tolist()
             ms = np.diff(m)
             F.take("trim_step_min", corner, temp,
-                   lambda: least(per_cell(lambda c: least(c["steps"])), "cell") / least(ms, "model step"))
+                   lambda: least([least(c["steps"]) for c in cells], "cell") / least(ms, "model step"))
             F.take("trim_step_max", corner, temp,
-                   lambda: greatest(per_cell(lambda c: greatest(c["steps"])), "cell") / greatest(ms, "model step"))
+                   lambda: greatest([greatest(c["steps"]) for c in cells], "cell") / greatest(ms, "model step"))
             F.take("model_code_err", corner, temp,
-                   lambda: greatest(per_cell(lambda c: greatest(np.abs(c["code_err"]))), "cell"))
-        F.take("pw_leak", corner, temp, lambda: greatest({k: abs(c["leak"]) for k, c in enumerate(cells)},
-                                                         "window-top supply of cell"))
+                   lambda: greatest([greatest(np.abs(c["code_err"])) for c in cells], "cell"))
+        F.take("pw_leak", corner, temp, lambda: greatest([abs(c["leak"]) for c in cells], "window-top supply of cell"))
 
         def row3():
             s = (sigma or {}).get(key)
             if not s:
                 raise BenchError("no cell Monte Carlo sigma at this condition (the spine's mc bench)")
-            return least(per_cell(lambda c: c["range"]), "range of cell") / s
+            return least([c["range"] for c in cells], "range of cell") / s
         F.take("trim_range", corner, temp, row3)
     return det
 

@@ -19,7 +19,7 @@ import numpy as np
 
 from flow import kit, netlist, ngspice
 from flow.figures import (BenchError, Figures, cond_key, drop_lines, farthest, finite, greatest, least,  # noqa: F401
-                          replace_lines, tag, take_seed, vectors)
+                          number, replace_lines, tag, take_seed, vectors)
 
 TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
@@ -193,21 +193,23 @@ def trim_figures(spec, r, win) -> dict:
     when a cell is dead). Currents relative to the cell's own at the reference tap."""
     if "error" in r:
         raise BenchError(r["error"])
-    vb = np.asarray(r["v-sweep"], dtype=float)
-    taps, vref = np.asarray(win["taps"]), win["vref"]
-    target = spec.const("i_lsb") * 2 ** int(spec.const("bits_lsb"))
     # every point of the sweep, not only those the taps read: a reading that is no number
-    # means the run is garbled, whichever cell or point it sits in
+    # (or one short) means the run is garbled, whichever cell or point it sits in
+    rd = {}
     for name, what in [("v-sweep", "the sweep voltage")] + [(f"{v}{k}", f"cell {k}'s {w}") for k in range(r["cells"])
                                                            for v, w in (("i", "current"), ("ib", "body current"))]:
-        a = np.asarray(r[name], dtype=float)
-        if a.shape != vb.shape or not np.all(np.isfinite(a)):
-            bad = [j for j, x in enumerate(a.ravel()) if not math.isfinite(x)]
-            raise BenchError(f"{what} at sweep point {', '.join(map(str, bad[:5]))} is not a number" if bad else
-                             f"{what}: {a.size} points, the sweep has {vb.size}")
+        a = rd[name] = np.array([number(x) for x in np.ravel(np.asarray(r.get(name, ()), dtype=object))], dtype=float)
+        bad = [j for j, x in enumerate(a) if not math.isfinite(x)]
+        if bad:
+            raise BenchError(f"{what} at sweep point {', '.join(map(str, bad[:5]))} is not a number")
+        if a.size != rd["v-sweep"].size or not a.size:
+            raise BenchError(f"{what}: {a.size} points, the sweep has {rd['v-sweep'].size}")
+    vb = rd["v-sweep"]
+    taps, vref = np.asarray(win["taps"]), win["vref"]
+    target = spec.const("i_lsb") * 2 ** int(spec.const("bits_lsb"))
     cells = []
     for k in range(r["cells"]):
-        i = np.asarray(r[f"i{k}"], dtype=float)
+        i = rd[f"i{k}"]
         i0 = finite(_at(vb, i, vref), f"cell {k} current at the reference tap")
         # a cell must source current: 0 means its output is open or shorted away
         if i0 <= 1e-3 * target:
@@ -223,7 +225,7 @@ def trim_figures(spec, r, win) -> dict:
                       "sens": (_at(vb, i, vref + h) - _at(vb, i, vref - h)) / (2 * h * i0),
                       "ratio": (it / i0).tolist(), "steps": (np.diff(it) / i0).tolist(),
                       "step_min": float(np.min(np.diff(it)) / i0),
-                      "leak_fwd": finite(abs(r[f"ib{k}"][np.argmax(vb)]), f"cell {k} body current")})
+                      "leak_fwd": finite(abs(rd[f"ib{k}"][np.argmax(vb)]), f"cell {k} body current")})
     return {"vb": vb.tolist(), "taps": taps.tolist(), "cells": cells, "target": target}
 
 
