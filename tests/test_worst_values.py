@@ -298,3 +298,25 @@ def test_m1_worst_condition_takes_a_nan_yield_first():
         assert budget.worst(ev)["cond"] == order[1]
     ev = {"a": {"yield": 0.99}, "b": {"yield": 0.95}}
     assert budget.worst(ev)["cond"] == "b" and budget.worst(dict(reversed(list(ev.items()))))["cond"] == "b"
+
+
+@pytest.mark.parametrize("line", ("pu", "pb"))
+def test_refbias_copies_fail_a_nan_in_any_instance_by_name(spec, line):
+    """A NaN line current in any Monte Carlo instance fails both copy rows, named as such
+    (not as a spread of 0)."""
+    from blocks.refbias import bench
+    u, i, n = spec.raw["refbias"]["units"], spec.const("i_lsb"), 30
+    z = np.random.default_rng(5).standard_normal(n)
+    pred = {("tt", 27.0): {"lines": {"copies": 0.0045, "unary_replica": 0.0095, "binary_replica": 0.0057,
+                                     "ratio": 0.012}, "reach": 0.0857}}
+    for j in (0, 17, n - 1):
+        mc = {"pu": u["unary"] * i * (1 + 0.005 * z), "pb": np.full(n, u["binary"] * i), "vbu": np.full(n, 0.6),
+              "vbb": np.full(n, 0.55), "vcas": np.full(n, 1.1), "ran": {"seed": int(spec.raw["refbias"]["mc"]["seed"])}}
+        mc[line] = mc[line].copy()
+        mc[line][j] = NAN
+        figs, _ = bench.figures(spec, {}, {("tt", 27.0): mc}, pred, {})
+        F = Figures(spec)
+        F.figs = {k: figs.get(k, {"values": {}, "reasons": {}}) for k in F.figs}
+        for row in ("ref_copy_sigma", "ref_copy_model"):
+            v = _status(spec, F, row)
+            assert v["status"] == "miss" and math.isnan(v["value"]) and f"instance {j} " in v["reason"], (row, v)

@@ -185,10 +185,13 @@ def figures(spec, nom: dict, mc: dict, pred: dict, loads: dict | None = None) ->
         nb, nu = spec.raw["refbias"]["units"]["binary"], spec.raw["refbias"]["units"]["unary"]
         copies = (r["pu"] / nu) / (r["pb"] / nb) - 1.0
         sc = float(np.std(copies, ddof=1))
-        if not sc > 0:
+        unread = [j for j, x in enumerate(copies) if not math.isfinite(x)]
+        if unread or not sc > 0:
+            why = (f"bias Monte Carlo: the lines' currents of instance {', '.join(map(str, unread[:5]))} are not "
+                   "numbers" if unread else "bias Monte Carlo: the pfet copies' ratio has no spread (no mismatch drawn)")
             for row in COPY_ROWS:
                 if F.wants(row, c, t):
-                    F.fail(row, k, "bias Monte Carlo: the pfet copies' ratio has no spread (no mismatch drawn)")
+                    F.fail(row, k, why)
         else:
             F.take("ref_copy_sigma", c, t, lambda: sc / budget)
             F.take("ref_copy_model", c, t, lambda: sc / sm["copies"])
