@@ -33,6 +33,56 @@ def test_every_code_reaches_its_cell(signoff, spec):
             assert r[f"i{k}"][win["ref_tap"]] == pytest.approx(16 * spec.const("i_lsb"), rel=0.01)
 
 
+def _sides(ratio) -> tuple[float, float]:
+    """(down, up): how far a cell's current reaches below and above its reference code, read
+    at the window's ends (the curve rises code by code: test_every_code_reaches_its_cell)."""
+    return 1.0 - float(ratio[0]), float(ratio[-1]) - 1.0
+
+
+def test_row3_is_the_weaker_side_of_the_least_cell(signoff, spec):
+    """Row 3 from the main job's own readings, reduced here: each cell's weaker side (its
+    current at codes 0 and 15 against the reference code), the least cell, over the spine's
+    Monte Carlo sigma. The cells' two sides differ by more than 5 %, so a row taken on the
+    stronger side cannot pass. (The path's cells are nominal, alike: the least cell against
+    the greatest is held on unequal cells by tests/sides/trim.py.)"""
+    path = block(signoff, "trim").details["path"]
+    cell = block(signoff, "unary_cell").details["det"]
+    ref = bench.cell_bench.window(spec)["ref_tap"]
+    row = spec.rows["trim_range"]
+    apart = []
+    for (corner, temp), r in path.items():
+        if corner not in row.corners or temp not in row.temps:
+            continue
+        key = figures.cond_key(corner, temp)
+        sides = [_sides(np.asarray(r[f"i{k}"]) / r[f"i{k}"][ref]) for k in range(spec.cells())]
+        weaker = sorted(sorted(s)[0] for s in sides)
+        want = weaker[0] / cell["mc"][key]["sigma"]
+        assert signoff["figs"]["trim_range"]["values"][key] == pytest.approx(want, rel=1e-9), key
+        apart.append(sorted(abs(u / d - 1.0) for d, u in sides)[0])
+    assert apart and sorted(apart)[0] > 0.05, apart
+
+
+def test_row3_against_the_cells_own_sweep(signoff, spec):
+    """The path's cells against an independent simulation of the same cells: the spine's DC
+    bench (its own deck: ideal taps, no ladder, no mux). At each of row 3's conditions each
+    cell's weaker side agrees within 1 %, and its stronger side lies more than 3 % beyond: a
+    row read on the other side would not agree."""
+    path = block(signoff, "trim").details["path"]
+    spine = block(signoff, "unary_cell").details["det"]["trim"]
+    ref = bench.cell_bench.window(spec)["ref_tap"]
+    row = spec.rows["trim_range"]
+    for (corner, temp), r in path.items():
+        if corner not in row.corners or temp not in row.temps:
+            continue
+        key = figures.cond_key(corner, temp)
+        for k in range(spec.cells()):
+            d, u = _sides(np.asarray(r[f"i{k}"]) / r[f"i{k}"][ref])
+            sd, su = _sides(spine[key]["cells"][k]["ratio"])
+            weak, strong = (sd, su) if sd < su else (su, sd)
+            assert (d if sd < su else u) == pytest.approx(weak, rel=0.01), (key, k, (d, u), (sd, su))
+            assert abs(strong / weak - 1.0) > 0.03, (key, k, (sd, su))
+
+
 @pytest.fixture(scope="module")
 def nets(spec):
     need_kit("ngspice")

@@ -95,7 +95,7 @@ ALLOWED = {
     ("blocks/digital/timing.py", "max(1, jobs)"): "a worker count",
     ("blocks/matrix/bench.py", "min(per_deck, count - s)"): "Monte Carlo deck sizes (counts)",
     ("blocks/unary_cell/block.py", "max(1, ctx.jobs)"): "a worker count",
-    ("dacmodel/budget.py", "max(temps)"): "the spec's temperatures",
+    ("dacmodel/budget.py", "max(temps)"): "the M1 search's fixed temperatures (-40, 27, 85 C), no reading; its side: tests/sides/m1.py",
     ("dacmodel/budget.py", "min(n, 4000)"): "a sample count",
     ("dacmodel/budget.py", "max(1, jobs)"): "a worker count",
     ("dacmodel/budget.py", "max(math.hypot(base.cmp_noise, base.cmp_offset), 1e-12)"):

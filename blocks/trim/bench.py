@@ -313,6 +313,9 @@ def settle_model(spec, kit_dir, corner, temp, c_ext: float, r_on: float) -> dict
     dv = (ci[T + moving] * q[T + moving, :]) @ (a0[:, None] * np.exp(-lam[:, None] * t[None, :]))
     band = (taps[st["to"]] - taps[st["to"] - 1 if st["to"] else 1]) / 10.0
     over = np.nonzero(np.abs(dv) > abs(band))[0]
+    if len(over) and over[-1] == t.size - 1:     # 30 slowest time constants: a wrong tau, not a design
+        raise BenchError(f"settling model: the p-well is still outside the band after {t[-1]:.3g} s "
+                         f"(30 x the time constant {tau:.3g} s)")
     ts = float(t[over[-1] + 1]) if len(over) else 0.0
     return {"t_settle": ts, "tau_slow": float(tau), "c_cell": float(C[T + moving]),
             "c_ref": float(C[ref - 1]), "r_on": r_on, "band": float(band)}

@@ -192,7 +192,8 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_trim_parts.py       the ladder and the mux alone: taps, Monte Carlo, R_on, junctions,
                                planted shorted taps, swapped/doubled models, a window below VSS
       test_trim_path.py        every code into the cells; planted shorted taps and stuck bits;
-                               settling against its model
+                               settling against its model; row 3 reduced from the job's readings
+                               and each cell's weaker side against the spine's own sweep
       test_digital_rtl.py      the RTL in Icarus: decoder, the model's codes, wrong sense, majority
       test_digital_synth.py    synthesis, the gate netlist against the RTL (planted broken gates)
       test_digital_sta.py      SDC against the spec, slack per corner, a clock 1 % too fast, pins
@@ -210,6 +211,11 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_worst_values.py     worst values with a NaN in every position and order (helpers,
                                unary cell, matrix, bias, comparator, pins, M1); the scan for
                                built-in min()/max() where figures are taken
+      test_sides.py            every worst, least or greatest value on unequal inputs in both
+                               orders (checks in sides/, one file per area); then each such
+                               reduction in the modules that take, judge or report figures is
+                               turned to the other side in a copy (a deliberate test bug), and
+                               a check must fail on it
       test_matrix.py           the matrix: rows at every condition, 30 dies against the model and
                                die by die (a swapped bit, a doubled bit, a flipped sense fail),
                                planted x1.5 unit source and a cell's cascode into triode
@@ -241,6 +247,17 @@ digital block take under a minute. Its report lists the wall time of every step 
   position of those reductions and scans the modules that take or report figures for the
   built-in `min()`/`max()` (a short list of uses over counts, sizes and worker numbers, each
   with its reason, stands apart).
+- Each of those values takes the side its row or column names, held on inputs whose sides
+  differ, in both orders (a cell 7 % down and 10 % up, and one 10 % down and 7 % up, both
+  give 7 %): `tests/test_sides.py` finds every reduction (min/max, greatest/least, farthest,
+  worst_by, numpy's min/max/argmin/argmax) in the modules that take, judge or report figures,
+  turns each to the other side in a copy of its module, and requires a check's assertion (or
+  the row's own one-line verdict) to fail on it; a crash of the copy does not count. A
+  reduction that takes no worst of measured items (a worker count, a cap on a sample count, a
+  floor against a division by 0) stands in its check file's `EQUIVALENT` list, saying what
+  its swap does. Row 3 is also held against the main job's own readings
+  (each cell's weaker side, reduced in the test) and against the spine's independent DC sweep
+  of the same cells (`tests/test_trim_path.py`).
 - GDS, .mag, extraction, waveforms and logs are generated under `build/` and never committed.
 - Every package the project imports is served by PyPI and pinned in `requirements.txt`;
   no substitute was needed.
