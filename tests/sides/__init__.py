@@ -171,7 +171,7 @@ def mutate(path: Path, swap: tuple[int, int, bytes]) -> str:
     a, b, rep = swap
     head = (b"# A DELIBERATE TEST BUG (tests/test_sides.py): one reduction turned to the other side.\n"
             b"# This copy is never part of the product.\n")
-    # the two comment lines shift every line by two: the copy's tracebacks still name the swap
+    # the copy's line numbers are the product's plus the two of the header
     return (head + raw[:a] + rep + raw[b:] + FOOTER).decode()
 
 

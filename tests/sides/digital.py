@@ -10,7 +10,7 @@ import json
 import math
 import re
 import types
-from contextlib import contextmanager
+from unittest import mock
 
 import numpy as np
 
@@ -28,19 +28,6 @@ EQUIVALENT = {
     (TIMING, "max(1, jobs)", 0):
         "the thread count of sta_corners' pool: one worker runs the same corners, the same figures",
 }
-
-
-@contextmanager
-def _standin(mod, **attrs):
-    """Module attributes replaced for the duration (a tool run's stand-in), then put back."""
-    old = {k: getattr(mod, k) for k in attrs}
-    for k, v in attrs.items():
-        setattr(mod, k, v)
-    try:
-        yield
-    finally:
-        for k, v in old.items():
-            setattr(mod, k, v)
 
 
 # ---- the co-simulation ---------------------------------------------------------------------
@@ -74,7 +61,7 @@ def _cosim_run(cosim, case, errors):
                 "decisions": len(mm), "vd_lsb": [m + e for m, e in zip(mm, errors)], "cycles": n,
                 "dir": out, "wall": 0.0, "period": period, "netlist": netlist, "cycles_expected": n, "ran": None}
     F = Figures(spec())
-    with _standin(cosim, bench=types.SimpleNamespace(model_case=model_case), run_case=run_case):
+    with mock.patch.multiple(cosim, bench=types.SimpleNamespace(model_case=model_case), run_case=run_case):
         res = cosim.run(spec(), TBUILD / "sides_checks" / "cosim", Steps(), F)
     return res, F
 

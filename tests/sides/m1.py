@@ -11,8 +11,8 @@ from __future__ import annotations
 import math
 import re
 import types
-from contextlib import contextmanager
 from dataclasses import replace
+from unittest import mock
 
 import numpy as np
 
@@ -56,19 +56,6 @@ def _phys():
     need_kit()
     _, cm = _mods()
     return cm.Physics(str(kit.pdk_dir()))
-
-
-@contextmanager
-def _standin(mod, **attrs):
-    """Module attributes replaced for the duration, then put back."""
-    old = {k: getattr(mod, k) for k in attrs}
-    for k, v in attrs.items():
-        setattr(mod, k, v)
-    try:
-        yield
-    finally:
-        for k, v in old.items():
-            setattr(mod, k, v)
 
 
 def _small_spec():
@@ -211,7 +198,7 @@ def evaluate_takes_each_conditions_greatest_die():
         def run(dies, corner, temps=(27.0,), cal_temp=27.0, a=a, b=b):
             return {"cal": {"out": np.zeros((dies.n, d.cells), dtype=bool), "decisions": 60},
                     "temps": {t: {"inl": a, "dnl": b} for t in temps}}
-        with _standin(cm, run=run):
+        with mock.patch.multiple(cm, run=run):
             ev = budget.evaluate(phys, d, a.size, 6, ["tt"], [27.0])
         e = ev[("tt", 27.0)]
         assert e["inl_max"] == sorted(a.tolist())[-1] and e["dnl_max"] == sorted(b.tolist())[-1], e
