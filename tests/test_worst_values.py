@@ -16,6 +16,7 @@ import math
 import numpy as np
 import pytest
 
+import sides
 from conftest import ROOT
 from flow import gates
 from flow.figures import BenchError, Figures, farthest, greatest, least, worst_by
@@ -79,12 +80,7 @@ def test_farthest_in_every_order():
 # ---- the scan -----------------------------------------------------------------------------------
 
 # Modules that take, judge or report figures.
-FIGURE_MODULES = sorted({*ROOT.glob("blocks/*/bench.py"), *ROOT.glob("blocks/*/figures.py"),
-                         *ROOT.glob("blocks/*/report.py"), *ROOT.glob("blocks/*/signoff.py"),
-                         *ROOT.glob("blocks/*/block.py"), ROOT / "blocks/trim/parts.py",
-                         *(ROOT / "blocks/digital" / f for f in ("cosim.py", "pintime.py", "timing.py", "synth.py")),
-                         ROOT / "dacmodel/budget.py", ROOT / "flow/gates.py", ROOT / "flow/figures.py",
-                         ROOT / "flow/report.py", *ROOT.glob("signoff/*.py")})
+FIGURE_MODULES = sides.figure_modules()
 
 # Built-in min()/max() calls there that hold no measured value, each with why.
 ALLOWED = {

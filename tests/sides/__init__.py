@@ -48,15 +48,19 @@ def spec():
 
 # ---- the reductions and their swaps ----------------------------------------------------------
 
-# Modules that take, judge or report figures, and the models whose outputs are judged.
-def scope() -> list[Path]:
+def figure_modules() -> list[Path]:
+    """Modules that take, judge or report figures."""
     r = ROOT
     return sorted({*r.glob("blocks/*/bench.py"), *r.glob("blocks/*/figures.py"), *r.glob("blocks/*/report.py"),
-                   *r.glob("blocks/*/signoff.py"), *r.glob("blocks/*/block.py"), *r.glob("blocks/*/model.py"),
-                   r / "blocks/trim/parts.py",
+                   *r.glob("blocks/*/signoff.py"), *r.glob("blocks/*/block.py"), r / "blocks/trim/parts.py",
                    *(r / "blocks/digital" / f for f in ("cosim.py", "pintime.py", "timing.py", "synth.py")),
-                   r / "dacmodel/budget.py", r / "dacmodel/calmodel.py", r / "flow/gates.py", r / "flow/figures.py",
-                   r / "flow/report.py", *r.glob("signoff/*.py")})
+                   r / "dacmodel/budget.py", r / "flow/gates.py", r / "flow/figures.py", r / "flow/report.py",
+                   *r.glob("signoff/*.py")})
+
+
+def scope() -> list[Path]:
+    """Those modules and the models whose outputs are judged: where reductions are swapped."""
+    return sorted({*figure_modules(), *ROOT.glob("blocks/*/model.py"), ROOT / "dacmodel/calmodel.py"})
 
 
 # The other side of each: the builtins swap with each other; flow.figures' reductions with the
