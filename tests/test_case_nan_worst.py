@@ -5,9 +5,9 @@ The case (tests/fixtures/cases/c-nan-worst/, a byte copy of the shared one) hold
 variants of the trim path bench's results for one condition, three cells of 16 codes each,
 with the row 3 sigma and the verdict each must get. Each is run through the command the case
 names: blocks.trim.bench.path_figures, then flow.gates.judge. Beyond the case: a NaN planted
-in every cell, vector and code of a path result whose five rows are all met, in both forms a
+in every cell, vector and code of a path result whose six rows are all met, in both forms a
 reading takes (the string the case writes and a float NaN), and readings that are no number
-at all or one short. Every one must leave each of the five rows not met, with a reason that
+at all or one short. Every one must leave each of the six rows not met, with a reason that
 names the cell.
 """
 from __future__ import annotations
@@ -25,7 +25,7 @@ from flow.figures import Figures, cond_key
 
 CASE = "c-nan-worst"
 FIXTURE = ROOT / "tests" / "fixtures" / "cases" / CASE
-ROWS = ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak")
+ROWS = bench.PATH_ROWS      # the case's five, and row 5's model check
 VARIANTS = json.loads((FIXTURE / "case.json").read_text())["variants"]
 
 
@@ -78,13 +78,21 @@ def test_case_variant(spec, v, form):
 
 def test_case_hand_figures(spec):
     """The finite variants' figures are the README's hand arithmetic: 0.09 / 0.025 = 3.6,
-    0.07 / 0.025 = 2.8 and the greatest window-top supply 1e-11 A."""
+    0.07 / 0.025 = 2.8 and the greatest window-top supply 1e-11 A. The case was written when
+    row 5 was that supply; row 5 is now the p-well's own current (ib at the forward end), which
+    the case sets to 0 A everywhere: row 5 reads 0 A, met as the case expects, and the case's
+    1e-11 A is held where the supply is still reported (each cell's `supply`)."""
     need_kit()
-    want = {"finite": ("trim_range", 3.6), "cell1_short_range": ("trim_range", 2.8), "leak_finite": ("pw_leak", 1e-11)}
+    want = {"finite": ("trim_range", 3.6), "cell1_short_range": ("trim_range", 2.8), "leak_finite": ("pw_leak", 0.0)}
     for v in VARIANTS:
         if v["name"] in want:
             row, x = want[v["name"]]
             assert judge(spec, v["path"], *v["condition"], v["sigma"])[row]["value"] == pytest.approx(x, rel=1e-6)
+    v = next(v for v in VARIANTS if v["name"] == "leak_finite")
+    corner, temp = v["condition"]
+    det = bench.path_figures(spec, {(corner, float(temp)): v["path"]}, str(kit.pdk_dir()),
+                             {cond_key(corner, temp): v["sigma"]}, Figures(spec))
+    assert [c["supply"] for c in det[cond_key(corner, temp)]["cells"]] == pytest.approx([1e-11] * 3, rel=1e-6)
 
 
 # ---- beyond the case: every cell, vector and code ---------------------------------------------
@@ -93,17 +101,19 @@ CELLS = 3
 
 
 def met_path(spec, corner: str, temp: float) -> tuple[dict, float]:
-    """A path result whose five rows are all met at (corner, temp): each cell follows the
+    """A path result whose six rows are all met at (corner, temp): each cell follows the
     model's own ratios (so every step and code is the model's), 0.2 % apart from cell to
-    cell, 1e-11 A from the window-top tap; and a sigma that leaves row 3 at twice its limit."""
+    cell, 1e-11 A from the window-top tap, its p-well passing the junction model's current at
+    each tap; and a sigma that leaves row 3 at twice its limit."""
     win = bench.cell_bench.window(spec)
     taps = np.asarray(bench.sizing.ladder(spec, win)["taps"])
-    m = bench.cell_ratios(spec, str(kit.pdk_dir()), corner, temp, taps)
+    cm = bench.cell_model(spec, str(kit.pdk_dir()), corner, temp, taps)
+    m = np.asarray(cm.ratio(taps))
     path = {"cells": CELLS, "taps": taps.tolist()}
     for k in range(CELLS):
         path[f"i{k}"] = (32e-6 * (1 + 0.002 * k) * m).tolist()
         path[f"ia{k}"] = [0.0] * (len(taps) - 1) + [1e-11]
-        path[f"ib{k}"] = [0.0] * (len(taps) - 1) + [2e-12]
+        path[f"ib{k}"] = [cm.fet_leak(v) for v in taps]
         path[f"vb{k}"] = taps.tolist()
     reach = min(m.max() - 1.0, 1.0 - m.min())
     return path, reach / (2 * spec.rows["trim_range"].min)

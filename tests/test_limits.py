@@ -203,6 +203,7 @@ BLOCK = {
     "trim_step_min": (0.5, None, ("tt", "ss", "ff"), (-40, 27, 85)),
     "trim_step_max": (None, 1.12, ("tt", "ss", "ff"), (-40, 27, 85)),
     "model_code_err": (None, 0.25, ("tt", "ss", "ff"), (-40, 27, 85)),
+    "model_pw_leak_ratio": (0.95, 1.05, ("tt", "ss", "ff"), (85,)),
     "mux_settle": (None, 2.0e-6, ("ss",), (-40,)),
     "model_settle_ratio": (0.67, 1.5, ("ss",), (-40,)),
     # the digital block (issue 9; blocks/digital)

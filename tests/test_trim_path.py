@@ -1,15 +1,19 @@
 """The trim path (blocks/trim/bench.py): every code through the ladder and the mux into the
 row's cells, and the p-well's settling. The rows at every condition come from the main job
 (the `signoff` fixture runs the trim block); the planted faults run short forms here."""
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from conftest import block, need_kit, run_dir
+import sides
+from conftest import ROOT, block, need_kit, run_dir
 from blocks.trim import bench
 from blocks.trim import netlist as trim_netlist
-from flow import figures, gates, kit, netlist
+from flow import figures, gates, kit, netlist, ngspice
 
-ROWS = ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak",
+ROWS = ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak", "model_pw_leak_ratio",
         "mux_settle", "model_settle_ratio")
 
 
@@ -81,6 +85,147 @@ def test_row3_against_the_cells_own_sweep(signoff, spec):
             weak, strong = (sd, su) if sd < su else (su, sd)
             assert (d if sd < su else u) == pytest.approx(weak, rel=0.01), (key, k, (d, u), (sd, su))
             assert abs(strong / weak - 1.0) > 0.03, (key, k, (sd, su))
+
+
+# ---- row 5: the p-well's forward current at the window top ------------------------------------
+
+def _row5_conditions(spec, path):
+    row = spec.rows["pw_leak"]
+    return [(c, t) for (c, t) in path if c in row.corners and t in row.temps]
+
+
+def _forward(r, k) -> int:
+    """Cell k's code where its p-well sits highest, from the job's own vectors."""
+    vb = [float(x) for x in r[f"vb{k}"]]
+    return vb.index(sorted(vb)[-1])
+
+
+def test_row5_is_the_p_well_current_at_the_forward_end(signoff, spec):
+    """Row 5 from the main job's own readings, reduced here: each cell's body current at the
+    code where its p-well sits highest (the window top, code 15), the greatest cell. One code
+    down reads more than 10 % less and code 0 the other sign (the drains' reverse current
+    alone: the sources' junctions are at 0 V), so a row read at another code cannot equal
+    it; what the window-top tap supplies differs by more than 10 % at some condition (the
+    mux's junctions feed the node), and the row is not that either."""
+    path = block(signoff, "trim").details["path"]
+    conds = _row5_conditions(spec, path)
+    assert {figures.cond_key(c, t) for c, t in conds} == set(signoff["figs"]["pw_leak"]["values"])
+    apart = []
+    for corner, temp in conds:
+        r = path[(corner, temp)]
+        top = [_forward(r, k) for k in range(spec.cells())]
+        assert top == [len(r["taps"]) - 1] * spec.cells(), top
+        leaks = sorted(abs(float(r[f"ib{k}"][t])) for k, t in enumerate(top))
+        assert signoff["figs"]["pw_leak"]["values"][figures.cond_key(corner, temp)] == pytest.approx(leaks[-1], rel=1e-9)
+        for k, t in enumerate(top):
+            ib = [float(x) for x in r[f"ib{k}"]]
+            assert ib[t] > 0 and ib[t - 1] < 0.9 * ib[t] and ib[0] < 0, (corner, k, ib)
+            apart.append(abs(float(r[f"ia{k}"][t]) / ib[t] - 1.0))
+    assert sorted(apart)[-1] > 0.1, apart
+
+
+def _row_ports(text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    assert m, f"no .subckt {name}"
+    return m.group(1).split()
+
+
+def body_deck(spec, row_net: Path, corner: str, temp: float, v_top: float) -> tuple[str, list[str]]:
+    """An independent deck, written here (none of the product's templates, readers or body
+    expressions): the row tile's schematic alone, every p-well on its own ideal source at
+    v_top. The row puts nothing but its units' bodies on B<k>, so the current that source
+    delivers is the p-well's. The spec's cascode and output bias, cell 0 steered to OUTP,
+    the others to OUTN; a DC sweep of the gate line finds where cell 0 sinks 16 I_LSB (where
+    the path bench's replica puts it), then one operating point there."""
+    ports = _row_ports(row_net.read_text(), netlist.ROW)
+    bodies = [p for p in ports if re.fullmatch(r"B\d+", p)]
+    v = {"VCAS": spec.value("bias", "vcas"), "OUTP": spec.value("bias", "vout"),
+         "OUTN": spec.value("bias", "vout"), "VSS": 0.0, "VSUB": 0.0, "VDNW": spec.value("bias", "vdnw"),
+         "VBIAS": 0.7}
+    v.update({b: v_top for b in bodies})
+    for p in ports:
+        m = re.fullmatch(r"SW([PN])(\d+)", p)
+        if m:     # cell 0 on OUTP
+            on = (m.group(1) == "P") == (m.group(2) == "0")
+            v[p] = spec.value("bias", "vsw_hi") if on else spec.value("bias", "vsw_lo")
+    assert set(v) == set(ports), set(ports) ^ set(v)
+    lines = [f"* row 5 independent: {netlist.ROW} alone, p-wells at {v_top:.6f} V, {corner} {temp:g} C",
+             f'.lib "{kit.spice_lib()}" {spec.lib(corner)}', f'.include "{row_net}"', f".temp {temp:g}",
+             "* the default gmin (1e-12 S) across every junction would add ~20 % to pA body currents",
+             ".option gmin=1e-15"]
+    lines += [f"V{p} {p} 0 {x:.9g}" for p, x in v.items()]
+    lines += [f"X1 {' '.join(ports)} {netlist.ROW}", ".control", "set num_threads=1", "set wr_vecnames",
+              "set wr_singlescale", "dc VVBIAS 0.3 1.2 0.002", "let iop = -i(vOUTP)",
+              f"meas dc vg16 find v(VBIAS) when iop={16 * spec.const('i_lsb'):.6e}", "alter VVBIAS dc = $&vg16",
+              "op", "let iop = -i(vOUTP)"]
+    lines += [f"let i{b} = -i(v{b})" for b in bodies]
+    lines += [f"wrdata body.txt iop {' '.join('i' + b for b in bodies)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", bodies
+
+
+def test_row5_against_an_independent_deck(signoff, spec):
+    """Each cell's p-well current in the main job's path bench (through the ladder and its
+    mux) against the independent deck above at the window-top voltage the job's ladder gave,
+    every condition of row 5: within 1 % (they read 0.1 % apart). A reading at code 14 is ~14 %
+    off, a factor of 2 or a sign far off."""
+    path = block(signoff, "trim").details["path"]
+    row_net = Path(block(signoff, "unary_cell").details["sch"])
+    conds = _row5_conditions(spec, path)
+    jobs, names = [], []
+    for corner, temp in conds:
+        v_top = sorted(float(x) for x in path[(corner, temp)]["taps"])[-1]
+        deck, names = body_deck(spec, row_net, corner, temp, v_top)
+        jobs.append((deck, run_dir(f"trim_row5_{figures.tag(corner, temp)}"), "deck"))
+    assert conds and len(names) == spec.cells()
+    for (corner, temp), res in zip(conds, ngspice.run_many(jobs, 2)):
+        assert "error" not in res, res
+        got = ngspice.read_wrdata(Path(res["dir"]) / "body.txt")
+        assert got["iop"][0] == pytest.approx(16 * spec.const("i_lsb"), rel=1e-3)
+        r = path[(corner, temp)]
+        sim = []
+        for k, b in enumerate(names):
+            want = float(got["i" + b][0])
+            assert want > 0
+            job = float(r[f"ib{k}"][_forward(r, k)])
+            assert job == pytest.approx(want, rel=0.01), (corner, temp, k, job, want)
+            sim.append(want)
+        key = figures.cond_key(corner, temp)
+        assert signoff["figs"]["pw_leak"]["values"][key] == pytest.approx(sorted(sim)[-1], rel=0.01), key
+
+
+# row 5's reading planted wrong in a copy of blocks/trim/bench.py; each must fail
+# model_pw_leak_ratio on the main job's own readings (the product, unchanged, meets it)
+READ = 'float(rd[f"ib{k}"][fwd])'
+ROW5_FAULTS = {
+    "code_0": (READ, 'float(rd[f"ib{k}"][0])'),          # the p-well on VSS, not the window top
+    "code_14": (READ, 'float(rd[f"ib{k}"][fwd - 1])'),
+    "sign": (READ, '-float(rd[f"ib{k}"][fwd])'),
+    "half": (READ, '0.5 * float(rd[f"ib{k}"][fwd])'),
+    "double": (READ, '2.0 * float(rd[f"ib{k}"][fwd])'),
+    "tap_supply": (READ, 'float(rd[f"ia{k}"][fwd])'),
+    "tap_supply_code_0": (READ, 'float(rd[f"ia{k}"][0])'),
+    "model_at_vss": ('top = greatest(rd["taps"], "tap")', 'top = least(rd["taps"], "tap")'),
+}
+
+
+@pytest.mark.parametrize("name", ["none"] + list(ROW5_FAULTS))
+def test_row5_reading_faults_fail_a_named_row(signoff, spec, name, monkeypatch):
+    rel = "blocks/trim/bench.py"
+    src = (ROOT / rel).read_text()
+    if name != "none":
+        a, b = ROW5_FAULTS[name]
+        assert src.count(a) == 1, a
+        src = (f"# A DELIBERATE TEST BUG (tests/test_trim_path.py): row 5's reading planted wrong ({name}).\n"
+               "# This copy is never part of the product.\n" + src.replace(a, b))
+    mod = sides.load_copy(rel, src, run_dir(f"trim_row5_fault_{name}"), monkeypatch)
+    path = block(signoff, "trim").details["path"]
+    conds = _row5_conditions(spec, path)
+    F = figures.Figures(spec)
+    mod.path_figures(spec, {c: path[c] for c in conds}, str(kit.pdk_dir()), {}, F)
+    got = {v["id"]: v for v in gates.judge(spec, F.figs)}
+    want = "met" if name == "none" else "miss"
+    assert got["model_pw_leak_ratio"]["status"] == want, got["model_pw_leak_ratio"]
+    assert got["pw_leak"]["status"] == "met", got["pw_leak"]      # row 5's limit is far above any of them
 
 
 @pytest.fixture(scope="module")

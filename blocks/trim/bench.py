@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import BenchError, Figures, cond_key, greatest, least, number, tag, vectors, worst_by
+from flow.figures import BenchError, Figures, cond_key, farthest, greatest, least, number, tag, vectors, worst_by
 from blocks.unary_cell import bench as cell_bench
 
 from dacmodel import sizing
@@ -113,11 +113,16 @@ def run_settle(spec, row, trim, run_dir, workers=1) -> dict:
 
 
 # ---------------------------------------------------------------- the model
-def cell_ratios(spec, kit_dir, corner, temp, taps) -> np.ndarray:
-    """The M1 cell model's I(tap)/I(reference tap) at the model's tap voltages."""
+def cell_model(spec, kit_dir, corner, temp, taps) -> "cell_bench.CellModel":
+    """The M1 cell model with its reference at the model's reference tap voltage."""
     win = dict(cell_bench.window(spec))
     win["vref"] = float(taps[win["ref_tap"]])
-    return np.asarray(cell_bench.CellModel(spec, kit_dir, corner, temp, win).ratio(taps))
+    return cell_bench.CellModel(spec, kit_dir, corner, temp, win)
+
+
+def cell_ratios(spec, kit_dir, corner, temp, taps) -> np.ndarray:
+    """The M1 cell model's I(tap)/I(reference tap) at the model's tap voltages."""
+    return np.asarray(cell_model(spec, kit_dir, corner, temp, taps).ratio(taps))
 
 
 def settle_time(t, v, v_final, band) -> float:
@@ -157,16 +162,24 @@ def _readings(r: dict, cells: int, codes: int) -> tuple[dict, list[str]]:
 
 
 def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> dict:
-    """Rows trim_step_min, trim_step_max, model_code_err, trim_range and pw_leak from the
-    path bench; sigma {condition key: the row's 60-cell Monte Carlo sigma} for row 3.
-    Returns details per condition for the report."""
+    """Rows trim_step_min, trim_step_max, model_code_err, trim_range, pw_leak and
+    model_pw_leak_ratio from the path bench; sigma {condition key: the row's 60-cell Monte
+    Carlo sigma} for row 3. Returns details per condition for the report.
+
+    Row 5 (pw_leak) is what the p-well passes through its forward-biased junctions: each
+    cell's body current into its units' source/drain junctions (ib) at the code where its
+    p-well sits highest, the greatest cell. Not what the window-top tap supplies (ia): the
+    mux's own junctions feed the same node (its pfets' n-well at VDD), and in the main job
+    at c54026c that supply read 0.49 (ss) .. 0.86 (ff) of the body current at 85 C. The
+    p-well/DNW junction is not in this deck (_path.j2); reverse biased, it would only lower
+    the p-well's net current."""
     win = cell_bench.window(spec)
     taps_model = np.asarray(sizing.ladder(spec, win)["taps"])
     det = {}
     for (corner, temp), r in path.items():
         key = cond_key(corner, temp)
         if "error" in r:
-            for row in ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak"):
+            for row in PATH_ROWS:
                 if F.wants(row, corner, temp):
                     F.fail(row, key, r["error"])
             continue
@@ -177,9 +190,10 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
         # cell, vector or code it sits in
         rd, garbled = _readings(r, n, len(win["taps"]))
         try:
-            m = cell_ratios(spec, kit_dir, corner, temp, taps_model)
+            cm = cell_model(spec, kit_dir, corner, temp, taps_model)
+            m = np.asarray(cm.ratio(taps_model))
         except Exception as e:   # noqa: BLE001 - a model that cannot run fails its rows by name
-            m = None
+            cm = m = None
             why = f"model: {e}"
         dead = None
         for k in range(n):
@@ -190,10 +204,14 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
                 break
             with np.errstate(divide="ignore", invalid="ignore"):    # garbled: the rows fail below
                 ratio = i / i_ref
+            # the window's forward end for this cell: the code where its own p-well sits
+            # highest (a NaN reading is the first argmax: garbled, the rows fail below)
+            fwd = int(np.argmax(rd[f"vb{k}"]))
             # numpy's max/min carry a NaN through; the cell's range is NaN when any code is
             c = {"i_ref": i_ref, "ratio": ratio.tolist(), "steps": np.diff(ratio).tolist(),
                  "range": float(np.min([ratio.max() - 1.0, 1.0 - ratio.min()])),
-                 "leak": float(rd[f"ia{k}"][-1]), "body": float(rd[f"ib{k}"][-1]), "vb": rd[f"vb{k}"].tolist()}
+                 "fwd": fwd, "leak": float(rd[f"ib{k}"][fwd]), "supply": float(rd[f"ia{k}"][fwd]),
+                 "vb": rd[f"vb{k}"].tolist()}
             if m is not None:
                 err = (ratio - m) / np.mean(np.diff(m))
                 c["code_err"] = err.tolist()
@@ -206,13 +224,13 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
             d["cells"].append(c)
         d["taps"] = rd["taps"].tolist()
         if garbled or dead:
-            for row in ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak"):
+            for row in PATH_ROWS:
                 if F.wants(row, corner, temp):
                     F.fail(row, key, "; ".join(garbled) if garbled else dead)
             continue
         cells = d["cells"]
         if m is None:
-            for row in ("trim_step_min", "trim_step_max", "model_code_err"):
+            for row in ("trim_step_min", "trim_step_max", "model_code_err", "model_pw_leak_ratio"):
                 if F.wants(row, corner, temp):
                     F.fail(row, key, why)
         else:
@@ -224,7 +242,20 @@ def path_figures(spec, path: dict, kit_dir, sigma: dict | None, F: Figures) -> d
                    lambda: greatest([greatest(c["steps"]) for c in cells], "cell") / greatest(ms, "model step"))
             F.take("model_code_err", corner, temp,
                    lambda: greatest([greatest(np.abs(c["code_err"])) for c in cells], "cell"))
-        F.take("pw_leak", corner, temp, lambda: greatest([abs(c["leak"]) for c in cells], "window-top supply of cell"))
+        F.take("pw_leak", corner, temp, lambda: greatest([abs(c["leak"]) for c in cells], "p-well forward current of cell"))
+
+        def leak_ratio():
+            # each cell's reading against the junction model at the window top the bench's
+            # ladder gives (its highest tap, read apart from the cells): a reading at another
+            # code, of the other sign or off by 2 lands far outside the band
+            top = greatest(rd["taps"], "tap")
+            ml = cm.fet_leak(top)
+            d["leak_model"] = {"v_top": top, "i": ml}
+            if not ml > 0:
+                raise BenchError(f"model body current at the window top ({top * 1e3:.4g} mV) is {ml:.3g} A")
+            return farthest([c["leak"] / ml for c in cells], "p-well current / model of cell")
+        if m is not None:
+            F.take("model_pw_leak_ratio", corner, temp, leak_ratio)
 
         def row3():
             s = (sigma or {}).get(key)
@@ -322,7 +353,7 @@ def settle_model(spec, kit_dir, corner, temp, c_ext: float, r_on: float) -> dict
 
 
 # ---------------------------------------------------------------- the block's sign-off
-PATH_ROWS = ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak")
+PATH_ROWS = ("trim_step_min", "trim_step_max", "model_code_err", "trim_range", "pw_leak", "model_pw_leak_ratio")
 SETTLE_ROWS = ("mux_settle", "model_settle_ratio")
 
 
@@ -427,7 +458,8 @@ def sections(spec, res: dict, figs: dict) -> list[tuple[str, str]]:
                                                  for k in conds) + " |")
         s.append(("Trim path: every code into the cells", "\n".join(lines) + "\n\n" + "\n".join(allc)))
         t = ["| condition | smallest step % (model) | largest step % (model) | worst code error / step (code) |"
-             " range (min side) % | window-top tap supplies, A (p-well alone) |", "|---|---|---|---|---|---|"]
+             " range (min side) % | p-well forward current, A (model) | window-top tap supplies, A |",
+             "|---|---|---|---|---|---|---|"]
         for key, d in pd.items():
             if not d.get("cells") or "model" not in d:
                 continue
@@ -438,7 +470,8 @@ def sections(spec, res: dict, figs: dict) -> list[tuple[str, str]]:
                      f" {greatest(np.abs(worst['code_err'])):.3f} ({worst['worst_code']}) |"
                      f" {least(x['range'] for x in d['cells']) * 100:.2f} |"
                      f" {greatest(abs(x['leak']) for x in d['cells']):.3e}"
-                     f" ({greatest(abs(x['body']) for x in d['cells']):.3e}) |")
+                     f" ({report.fmt(d.get('leak_model', {}).get('i'))}) |"
+                     f" {greatest(abs(x['supply']) for x in d['cells']):.3e} |")
         s.append(("Trim path: steps, model, range and the window top's current", "\n".join(t)))
     st = det.get("settle", {})
     if st:

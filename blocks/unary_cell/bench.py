@@ -319,16 +319,20 @@ class CellModel:
         gm_id = float(self.g.dcurrent_dy(self.y, self.win["vref"], 0.0)) / self.i_ref
         return gm_id * self.g.sigma_vth / math.sqrt(self.count)
 
-    def leak(self, vb) -> float:
-        """Body current of a cell at vb: its units' S/D junctions (drain at the
-        characterised unit VDS) plus its p-well/DNW junction, reverse biased by VDNW - vb.
-        At the window's 66 mV forward end the two are within a factor of ~5."""
+    def fet_leak(self, vb) -> float:
+        """Current out of a cell's body at vb into its units' S/D junctions alone (drain at
+        the characterised unit VDS): what the forward-biased junctions pass."""
         j = netlist.unit_junctions(self.w, self.count, self.rows)
+        return float(self.model.body_current(vb, self.g.card, self.temp, j, float(self.spec.char["vd"]["value"])))
+
+    def leak(self, vb) -> float:
+        """Body current of a cell at vb: its units' S/D junctions (fet_leak) plus its
+        p-well/DNW junction, reverse biased by VDNW - vb. At the window's 66 mV forward end
+        the two are within a factor of ~5."""
         sp = self.spec
-        fets = self.model.body_current(vb, self.g.card, self.temp, j, float(sp.char["vd"]["value"]))
         pw = self.model.diode_current(vb - sp.value("bias", "vdnw"), self.model.diode_card(self.kit_dir),
                                       sp.value("pwell", "area"), sp.value("pwell", "perim"), self.temp)
-        return float(fets + pw)
+        return float(self.fet_leak(vb) + pw)
 
 
 def figures(spec, dc: dict, mc: dict, post: dict | None = None, kit_dir: str | None = None,

@@ -1,7 +1,8 @@
 """Sides of the trim path's figures (blocks/trim/bench.py): rows trim_step_min/max,
-model_code_err, trim_range (row 3) and pw_leak (row 5), the details and report table they
-leave, the ladder's report line and the settling model's slowest time constant. Every input
-is written here with its sides unequal, and each figure is run in both orders of its cells."""
+model_code_err, trim_range (row 3), pw_leak (row 5) and model_pw_leak_ratio, the details and
+report table they leave, the ladder's report line and the settling model's slowest time
+constant. Every input is written here with its sides unequal, and each figure is run in both
+orders of its cells."""
 from __future__ import annotations
 
 import re
@@ -30,11 +31,14 @@ def _model(corner="tt", temp=27.0):
     return win, taps, b.cell_ratios(spec(), str(kit.pdk_dir()), corner, temp, taps)
 
 
-def _cell(ratio, ref, i_ref, leak, body, taps):
-    """A path reading of one cell whose current is i_ref * ratio (ratio 1 at the reference)."""
+def _cell(ratio, ref, i_ref, supply, leak, taps):
+    """A path reading of one cell whose current is i_ref * ratio (ratio 1 at the reference):
+    at the window top its tap supplies `supply` and its body passes `leak`; at every other
+    code the body passes a tenth of that or less (so the forward end is the greatest)."""
     ratio = np.asarray(ratio, dtype=float) / ratio[ref]
-    return {"i": (i_ref * ratio).tolist(), "ia": [0.0] * (len(taps) - 1) + [leak],
-            "ib": [0.0] * (len(taps) - 1) + [body], "vb": list(taps)}
+    n = len(taps)
+    return {"i": (i_ref * ratio).tolist(), "ia": [0.0] * (n - 1) + [supply],
+            "ib": [leak * 0.1 * k / n for k in range(n - 1)] + [leak], "vb": list(taps)}
 
 
 def _path(cells, taps):
@@ -133,21 +137,42 @@ def model_code_err_takes_the_worst_code_of_the_worst_cell():
 
 
 @holds(BENCH)
-def pw_leak_takes_the_greatest_window_top_supply():
-    """Row 5: the greatest current the window-top tap supplies any cell (its magnitude)."""
+def pw_leak_takes_the_greatest_p_well_current_at_the_forward_end():
+    """Row 5: the greatest current any cell's p-well passes at the code where it sits highest
+    (its magnitude); not the tap's supply, set here 5x the other way."""
     win, taps, m = _model("ff", 85.0)
     ref = win["ref_tap"]
     for leaks, want in (((1e-11, 3e-11), 3e-11), ((3e-11, 1e-11), 3e-11), ((-3e-11, 1e-11), 3e-11),
                         ((1e-11, -3e-11, 2e-11), 3e-11)):
-        cells = [_cell(m / m[ref], ref, 32e-6, x, 1e-12, taps) for x in leaks]
-        F, _ = _figures(cells, taps, "ff", 85.0)
+        cells = [_cell(m / m[ref], ref, 32e-6, 5 * (4e-11 - abs(x)), x, taps) for x in leaks]
+        F, det = _figures(cells, taps, "ff", 85.0)
         assert abs(_value(F, "pw_leak", "ff", 85.0) - want) < 1e-20, (leaks, _value(F, "pw_leak", "ff", 85.0))
+        assert [c["fwd"] for c in det[cond_key("ff", 85.0)]["cells"]] == [len(taps) - 1] * len(leaks)
+
+
+@holds(BENCH)
+def model_pw_leak_ratio_takes_the_cell_farthest_from_the_model():
+    """Each cell's p-well current over the junction model at the highest tap; the row is the
+    ratio farthest from 1 in log terms (0.96 beside 1.04: 0.96; 0.97 beside 1.04: 1.04), one of
+    the wrong sign before any, in every order of the cells."""
+    win, taps, m = _model("ff", 85.0)
+    ref = win["ref_tap"]
+    b = _bench()
+    top = sorted(taps)[-1]
+    ml = b.cell_model(spec(), str(kit.pdk_dir()), "ff", 85.0, taps).fet_leak(top)
+    assert ml > 0
+    for ratios, want in (((0.96, 1.04), 0.96), ((1.04, 0.96), 0.96), ((0.97, 1.04), 1.04),
+                         ((1.04, 0.97), 1.04), ((1.0, -0.5, 1.2), -0.5), ((1.2, 1.0, -0.5), -0.5)):
+        cells = [_cell(m / m[ref], ref, 32e-6, 1e-11, r * ml, taps) for r in ratios]
+        F, det = _figures(cells, taps, "ff", 85.0)
+        assert abs(_value(F, "model_pw_leak_ratio", "ff", 85.0) - want) < 1e-9, (ratios, F.figs["model_pw_leak_ratio"])
+        assert det[cond_key("ff", 85.0)]["leak_model"]["v_top"] == top
 
 
 def _table_row(text: str, key: str) -> list[str]:
     for line in text.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if cols and cols[0] == key and len(cols) == 6:
+        if cols and cols[0] == key and len(cols) == 7:
             return cols
     raise AssertionError(f"no table row for {key}")
 
@@ -183,7 +208,8 @@ def report_table_takes_each_columns_side():
         k = int(np.argsort(errs)[-1])
         assert cols[3] == f"{errs[k]:.3f} ({d['cells'][k]['worst_code']})", cols
         assert cols[4] == f"{7.0:.2f}", cols
-        assert cols[5] == f"{3e-11:.3e} ({2e-12:.3e})", cols
+        assert cols[5].startswith(f"{2e-12:.3e} ("), cols      # the p-well current (its model at 85 C only)
+        assert cols[6] == f"{3e-11:.3e}", cols                   # what the window-top tap supplies
         # the per-code table: the worst cell's error at each code
         for line in text.splitlines():
             if line.startswith("| 4 |"):

@@ -3,7 +3,8 @@
     No p-well/DNW diode here: the kit's diode has a 1e11 S series branch, and on a node driven
     through the mux (~10 kohm) the solver's residue across it reads as ~0.2 uA into the p-well
     (measured: the window top sags from 66 to 48 mV). Its reverse current (-1.9 pA at 85 C)
-    only lowers what the tap supplies; its capacitance comes with the extracted row in the
+    only lowers the p-well's net current: row 5 reads the forward junctions alone (ib<k>),
+    above the net by that much. Its capacitance comes with the extracted row in the
     settling bench. -#}
 {% macro header(title, b) -%}
 * {{ title }}: corner {{ b.corner }} ({{ b.section }}), {{ b.temp }} C

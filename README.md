@@ -193,7 +193,9 @@ digital block take under a minute. Its report lists the wall time of every step 
                                planted shorted taps, swapped/doubled models, a window below VSS
       test_trim_path.py        every code into the cells; planted shorted taps and stuck bits;
                                settling against its model; row 3 reduced from the job's readings
-                               and each cell's weaker side against the spine's own sweep
+                               and each cell's weaker side against the spine's own sweep; row 5
+                               reduced from them, against an independent deck, and its reading
+                               planted wrong in copies of the bench
       test_digital_rtl.py      the RTL in Icarus: decoder, the model's codes, wrong sense, majority
       test_digital_synth.py    synthesis, the gate netlist against the RTL (planted broken gates)
       test_digital_sta.py      SDC against the spec, slack per corner, a clock 1 % too fast, pins
@@ -258,6 +260,14 @@ digital block take under a minute. Its report lists the wall time of every step 
   its swap does. Row 3 is also held against the main job's own readings
   (each cell's weaker side, reduced in the test) and against the spine's independent DC sweep
   of the same cells (`tests/test_trim_path.py`).
+- Row 5 is the current each p-well passes through its forward-biased junctions at the window
+  top on the real trim path, the greatest cell. It is not what the ladder's top tap supplies:
+  the mux's own junctions feed that node too. Row model_pw_leak_ratio holds it against the
+  junction model at the bench's top-tap voltage, within 0.95 .. 1.05. `tests/test_trim_path.py`
+  also holds it against an independent deck written in the test (the row tile alone, each
+  p-well on an ideal source at the job's window-top voltage), within 1 %. Copies of the trim
+  bench with the reading planted at another code, of the other sign, halved, doubled or on
+  the tap's supply must each fail model_pw_leak_ratio on the job's own readings.
 - GDS, .mag, extraction, waveforms and logs are generated under `build/` and never committed.
 - Every package the project imports is served by PyPI and pinned in `requirements.txt`;
   no substitute was needed.

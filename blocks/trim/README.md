@@ -63,9 +63,10 @@ the full report is `build/signoff/report.md`.
   (`mux_fwd`: 0 V at 85 C, every code). On-resistance 6.5 .. 14 kohm.
 - The p-well/DNW diode stays out of the path benches: the kit's diode has a 1e11 S series
   branch, and on a node driven through the mux the solver's residue across it read as
-  a current into the p-well that sagged the window top. Its reverse current only
-  lowers what the tap supplies; its capacitance comes with the extracted row (pex, on each
-  body) in the settling bench.
+  a current into the p-well that sagged the window top. Reverse biased, its current only
+  lowers the p-well's net current (by 1.7 pA at the window top, 85 C, in the junction
+  model), so row 5, read on the forward junctions alone, stands above the net by that much.
+  Its capacitance comes with the extracted row (pex, on each body) in the settling bench.
 - Operating points: from a zero guess Newton can land on a solution with the ladder's taps
   volts below VSS (res_xhigh_po's voltage terms; measured at tt 27 C, code 7), and a DC sweep
   of the code carries the last solution across a bit change into the same trap. The path deck
@@ -76,12 +77,30 @@ the full report is `build/signoff/report.md`.
 
 The row tile's schematic (3 cells, W = L = 0.8 um) with its bias replica's p-well on tap 7 of
 the ladder, each cell through its own mux, all muxes at one code: cell k alone on OUTP gives
-its current; the window-top input of mux k goes through its own ammeter (what that tap
-supplies: the p-well and the mux's own junctions). Measured at tt/ss/ff x -40/27/85 C: rows
-trim_step_min and trim_step_max (smallest and largest step against the model's),
-model_code_err (per code, in model steps; the ladder's drift with temperature sets it),
-trim_range (row 3 on the real path) and pw_leak (row 5: what the window top supplies a cell
-at 85 C), worst values in the generated section above.
+its current; each p-well's current is read per device (its units' source and drain
+junctions), and the window-top input of mux k goes through its own ammeter (what that tap
+supplies). Measured at tt/ss/ff x -40/27/85 C: rows trim_step_min and trim_step_max
+(smallest and largest step against the model's), model_code_err (per code, in model steps;
+the ladder's drift with temperature sets it), trim_range (row 3 on the real path), pw_leak
+(row 5 at 85 C: the current each p-well passes through its forward-biased junctions at the
+code where it sits highest, the window top; the greatest cell) and model_pw_leak_ratio
+(that current against the junction model, `CellModel.fet_leak`, at the top tap's voltage
+the bench reads; 0.95 .. 1.05 as the spine's model_leak_ratio). Worst values are in the
+generated section above.
+
+Row 5 is the p-well's current, not what the window-top tap supplies: the mux's own junctions
+(its pfets' p+ in the n-well at VDD) feed the same node, so the tap supplies less. In the
+main job at c54026c the supply was 0.49 (ss), 0.73 (tt) and 0.86 (ff) of the p-well's
+12.5 pA at 85 C. Until then row 5 read that supply, 6.2 .. 10.8 pA, and nothing held it
+against an independent figure. `tests/test_trim_path.py` now holds row 5 three ways:
+
+- reduced in the test from the job's readings;
+- against an independent deck, written in the test, at every condition of row 5: the row
+  tile alone, each p-well on an ideal source at the job's window-top voltage, and the gate
+  line set where cell 0 sinks 16 I_LSB. It must agree within 1 %;
+- on copies of `bench.py`, each with the reading planted wrong: at code 0 or code 14, of
+  the other sign, halved, doubled, or on the tap's supply (also at code 0); or the model
+  taken at VSS. Each copy must fail model_pw_leak_ratio on the job's own readings.
 
 The reference code gives 16 I_LSB within 0.1 %.
 The model: the M1 cell model (`blocks/unary_cell/bench.CellModel`) at the drawn ladder's tap
