@@ -561,6 +561,13 @@ def res_length(r_ohm: float, w: float = 0.35) -> float:
     return (r_ohm - 2 * rhead) * weff / RES_RSH + RES_DL
 
 
+def res_body_length(length: float, f: float) -> float:
+    """A res_xhigh_po model length whose body (RSH (L - RES_DL) / weff) is f times that of
+    `length`, the heads unchanged: a bench's copy carries the body's TC this way (ngspice
+    drops it, dacmodel/model.res_xhigh_body_tc)."""
+    return round(RES_DL + f * (length - RES_DL), 6)
+
+
 def res_ohm(length: float, w: float = 0.35) -> float:
     """Inverse of res_length."""
     weff = w - RES_DW - RES_NARROW * max(0.69 - w, 0.0)

@@ -348,23 +348,66 @@ def fet_sigma_vth(kit_dir: str, name: str, w: float, l: float) -> float:
     return s * c["geom"] if c["mm_scaled"] else s
 
 
-# ---- res_xhigh_po's body over temperature (blocks/comparator) ------------------------------
+# ---- res_xhigh_po over temperature (blocks/comparator, blocks/trim) ------------------------
+def _res_xhigh_text(kit_dir: str) -> str:
+    txt = (Path(kit_dir) / "libs.tech/combined/continuous/models_resistors.spice").read_text()
+    return txt[txt.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
+
+
 @lru_cache(maxsize=4)
 def res_xhigh_body_tc(kit_dir: str) -> tuple:
     """(tc1, tc2, tnom) of res_xhigh_po's body, as the kit writes them (models_resistors.spice
     `.model resbody r tc1 = {a - b * sw_..._rs} tc2 = c tnom = d`, at the nominal sheet rs).
     ngspice turns the body into a behavioural resistor (its value depends on the voltages) and
     applies neither this TC nor thermal noise to it: benches put both back at run time."""
-    txt = (Path(kit_dir) / "libs.tech/combined/continuous/models_resistors.spice").read_text()
-    txt = txt[txt.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
-    b = re.search(rf"\.model resbody r tc1 = \{{({_NUM})-({_NUM})\*sw_\w+\}} tc2 = ({_NUM}) tnom = ({_NUM})", txt)
+    b = re.search(rf"\.model resbody r tc1 = \{{({_NUM})-({_NUM})\*sw_\w+\}} tc2 = ({_NUM}) tnom = ({_NUM})",
+                  _res_xhigh_text(kit_dir))
     if not b:
         raise ValueError("no res_xhigh_po body TC (resbody) in the kit")
     from dacmodel import area
     return float(b.group(1)) - float(b.group(2)) * area.RES_RSH, float(b.group(3)), float(b.group(4))
 
 
+@lru_cache(maxsize=4)
+def res_xhigh_head_tc(kit_dir: str) -> tuple:
+    """(tc1, tc2, tnom) of res_xhigh_po's two contact heads (`.model reshead r`): plain
+    resistors, so ngspice applies this TC itself."""
+    h = re.search(rf"\.model reshead r tc1 = ({_NUM}) tc2 = ({_NUM}) tnom = ({_NUM})", _res_xhigh_text(kit_dir))
+    if not h:
+        raise ValueError("no res_xhigh_po head TC (reshead) in the kit")
+    return tuple(float(x) for x in h.groups())
+
+
+def tc_factor(tc: tuple, temp: float) -> float:
+    """A resistor's value at temp over its value at tnom, for tc = (tc1, tc2, tnom)."""
+    tc1, tc2, tn = tc
+    return 1.0 + tc1 * (temp - tn) + tc2 * (temp - tn) ** 2
+
+
+def res_xhigh_tc(kit_dir: str) -> dict:
+    """{'body': (tc1, tc2, tnom), 'head': (...)} of res_xhigh_po, from the kit."""
+    return {"body": res_xhigh_body_tc(kit_dir), "head": res_xhigh_head_tc(kit_dir)}
+
+
 def res_xhigh_body_factor(kit_dir: str, temp: float) -> float:
     """res_xhigh_po's body at `temp` C over its value at the model's own nominal (ngspice's)."""
-    tc1, tc2, tn = res_xhigh_body_tc(kit_dir)
-    return 1.0 + tc1 * (temp - tn) + tc2 * (temp - tn) ** 2
+    return tc_factor(res_xhigh_body_tc(kit_dir), temp)
+
+
+def res_xhigh_parts(w: float, l: float, temp: float, tc: dict | None) -> tuple:
+    """(body, heads) [ohm] of one res_xhigh_po, W x model L um, at `temp` C: the kit's scalable
+    equations (dacmodel/area.py's constants), each part at its own TC (tc: res_xhigh_tc;
+    None: no TC, the drawn value). The body's voltage and substrate coefficients are left
+    out (< 0.2 % at ~1 V across)."""
+    from dacmodel import area
+    weff = w - area.RES_DW - area.RES_NARROW * max(0.69 - w, 0.0)
+    body = area.RES_RSH * (l - area.RES_DL) / weff
+    head = 2 * area.RES_HEAD_OHM_UM / (weff + area.RES_HEAD_W)
+    if tc is None:
+        return body, head
+    return body * tc_factor(tc["body"], temp), head * tc_factor(tc["head"], temp)
+
+
+def res_xhigh_at(kit_dir: str, w: float, l: float, temp: float) -> tuple:
+    """res_xhigh_parts at the kit's own TCs."""
+    return res_xhigh_parts(w, l, temp, res_xhigh_tc(kit_dir))

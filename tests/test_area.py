@@ -364,15 +364,17 @@ def test_reference_diode_on_both_sides():
 
 
 def test_drawn_ladder_is_sizings(spec):
-    """The ladder is priced as dacmodel/sizing draws it for the trim block (15 segments at
-    W 1.41, RTOP ~840 kohm at W 0.35 folded): ~380 um2 by the issue's estimate, not the 104
-    of a nominal 200 kohm ladder at W 0.35."""
+    """The ladder is priced as dacmodel/sizing draws it for the trim block, not as the 104 um2
+    of a nominal 200 kohm ladder at W 0.35. By hand: 15 segments at W 1.41, ~4.8 um long
+    (the temperature rule's), side by side in one guard ring, 15 x 1.41 + 14 x 0.48 + 2 x
+    0.83 = 29.5 um by ~4.8 + 2 x 2.16 + 2 x 0.83 = 10.9 um; RTOP ~2.9 Mohm at W 0.35, ~380
+    um of body folded in stripes of ~40 um, ~10 x 45 um: ~770 um2 in all."""
     from dacmodel import budget, sizing
     _need("libs.tech/combined/sky130.lib.spice")
     lad = sizing.ladder(spec, budget.window(spec))
     d = area.ladder_drawn(lad)
     assert d["dims"]["segments"]["stripes"] == 15 and d["fold"] > 1
-    assert d["total"] == pytest.approx(380, rel=0.10)
+    assert d["total"] == pytest.approx(770, rel=0.10)
     assert d["total"] > 2 * area.ladder(16)["total"]
 
 

@@ -134,7 +134,7 @@ def ladder(spec):
     from dacmodel import budget
     d = run_dir("checks_ladder")
     win = budget.window(spec)
-    return {"dir": d, "win": win, "net": trim_netlist.write_trim(spec, win, d / "trim.spice")}
+    return {"dir": d, "win": win, "net": trim_netlist.bench_copies(spec, win, d / "tc", [27.0])}
 
 
 def _ladder_figs(spec, ladder, mc):

@@ -2,12 +2,14 @@
 Carlo and one 16:1 mux in ngspice against their numpy models and the M1 budget; each row
 met at the spec's conditions, a case just past each limit fails and one inside passes,
 planted faults (two taps shorted, a window below VSS, narrow segments) fail by name."""
+import math
+
 import numpy as np
 import pytest
 
 from conftest import need_kit, run_dir, spec_with
 from flow import netlist
-from dacmodel import area, budget
+from dacmodel import area, budget, sizing
 from flow.figures import Figures, cond_key
 from blocks.trim import parts
 from blocks.trim import netlist as trim_netlist
@@ -20,14 +22,16 @@ def trim(spec):
     need_kit("ngspice")
     d = run_dir("trim_parts")
     win = budget.window(spec)
-    return {"dir": d, "win": win, "net": trim_netlist.write_trim(spec, win, d / "trim.spice")}
+    temps = [t for _, t in spec.conditions(parts.ROWS_TAPS + parts.ROWS_MC)]
+    return {"dir": d, "win": win, "net": trim_netlist.write_trim(spec, win, d / "trim.spice"),
+            "nets": trim_netlist.bench_copies(spec, win, d / "tc", temps)}
 
 
 @pytest.fixture(scope="module")
 def benches(spec, trim):
     """The three benches at the rows' own conditions, and the figures."""
-    taps = parts.run_taps(spec, trim["net"], trim["dir"] / "taps", workers=2)
-    mc = parts.run_ladder_mc(spec, trim["net"], trim["dir"] / "mc", workers=2)
+    taps = parts.run_taps(spec, trim["nets"], trim["dir"] / "taps", workers=2)
+    mc = parts.run_ladder_mc(spec, trim["nets"], trim["dir"] / "mc", workers=2)
     mux = parts.run_mux(spec, trim["net"], trim["dir"] / "mux", workers=2)
     F = Figures(spec)
     det = parts.figures(spec, taps, mc, mux, F, trim["win"])
@@ -86,7 +90,7 @@ def test_mux_leakage_offset_is_negligible(benches):
 
 # ------------------------------------------------------------------ taps
 def test_shorted_taps_fail_model_tap_err_by_name(spec, trim, benches):
-    taps = parts.run_taps(spec, trim["net"], trim["dir"] / "short", [("tt", 27.0)], short=(7, 8))
+    taps = parts.run_taps(spec, trim["nets"], trim["dir"] / "short", [("tt", 27.0)], short=(7, 8))
     F, det = _fig(spec, benches, trim, taps=taps)
     assert not _met(spec, F, "model_tap_err", "tt 27C"), F.figs["model_tap_err"]
     assert det["taps"]["tt 27C"]["worst_tap"] in (7, 8) and det["taps"]["tt 27C"]["short"] == (7, 8)
@@ -97,7 +101,7 @@ def test_shorted_taps_fail_model_tap_err_by_name(spec, trim, benches):
 def test_short_must_be_two_adjacent_taps(spec, trim):
     for bad in ((7, 9), (15, 16), (-1, 0)):
         with pytest.raises(ValueError, match="not two adjacent taps"):
-            parts.run_taps(spec, trim["net"], trim["dir"] / "bad", [("tt", 27.0)], short=bad)
+            parts.run_taps(spec, trim["nets"], trim["dir"] / "bad", [("tt", 27.0)], short=bad)
 
 
 def test_model_tap_err_edges(spec, trim, benches):
@@ -132,7 +136,7 @@ def test_tap_sys_err_edges(spec, trim, benches):
 
 # ------------------------------------------------------------------ Monte Carlo
 def test_ladder_mc_is_repeatable(spec, trim, benches):
-    again = parts.run_ladder_mc(spec, trim["net"], trim["dir"] / "mc_again")
+    again = parts.run_ladder_mc(spec, trim["nets"], trim["dir"] / "mc_again")
     assert np.array_equal(again["taps"], benches["mc"]["taps"])
     assert np.all(benches["mc"]["taps"].std(axis=0)[1:] > 0)
 
@@ -156,15 +160,17 @@ def test_tap_mc_budget_edges(spec, trim, benches):
 
 
 def test_narrow_segments_fail_the_budget(spec, trim, benches):
-    """Segments at the narrowest width (0.35 um, L for the same R): sigma ~4x the design's,
-    past the budget's allowance; held against the design's budget and model."""
+    """Segments at the narrowest width (0.35 um, L for the budget's segment R, sized without
+    the temperature rule: no drift target): sigma ~4x the design's, past the budget's
+    allowance; held against the design's budget and model."""
     l_seg = round(area.res_length(area.res_ohm(spec.raw["dac"]["ladder"]["l_seg"], spec.raw["dac"]["ladder"]["w"]),
                                   0.35), 3)
     narrow = spec_with({"dac": {"ladder": {"w": 0.35, "l_seg": l_seg}}}, "trim_parts_narrow")
     d = trim["dir"] / "narrow"
-    net = trim_netlist.write_trim(narrow, trim["win"], d / "trim.spice")
-    assert "res_xhigh_po_0p35 L=0.3" in net.read_text()
-    mc = parts.run_ladder_mc(spec, net, d)
+    lad = sizing.ladder_for(dict(sizing.config(narrow), drift=math.inf), trim["win"]["taps"])
+    nets = trim_netlist.bench_copies(narrow, trim["win"], d, [27.0], lad=lad)
+    assert "res_xhigh_po_0p35 L=0.3" in nets[27.0].read_text()
+    mc = parts.run_ladder_mc(spec, nets, d)
     F, det = _fig(spec, benches, trim, mc=mc)
     assert not _met(spec, F, "tap_mc_budget"), F.figs["tap_mc_budget"]["values"]
     assert F.figs["tap_mc_budget"]["values"]["tt 27C"] > 2.0

@@ -233,7 +233,7 @@ def nets(spec):
     need_kit("ngspice")
     d = run_dir("trim_path_nets")
     win = bench.cell_bench.window(spec)
-    return {"row": netlist.write_row(spec, d / "row.spice"), "trim": trim_netlist.write_trim(spec, win, d / "trim.spice")}
+    return {"row": netlist.write_row(spec, d / "row.spice"), "trim": trim_netlist.bench_copies(spec, win, d / "tc", [27.0])}
 
 
 def _short(spec, nets, name, **fault):

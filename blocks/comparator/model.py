@@ -57,18 +57,14 @@ NUM = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 # ---------------------------------------------------------------- passives
 @lru_cache(maxsize=4)
 def _passive_terms(kd: str) -> dict:
-    """From the kit's files: res_xhigh_po's head TC (models_resistors.spice; the body's TC is
-    dacmodel/model.res_xhigh_body_tc) and cap_mim_m3_1's CA [F/um2] and dw [um]
-    (parameters_cap_nom.spice)."""
+    """From the kit's files: cap_mim_m3_1's CA [F/um2] and dw [um] (parameters_cap_nom.spice).
+    res_xhigh_po's TCs: dacmodel/model.res_xhigh_at."""
     d = Path(kd) / "libs.tech/combined/continuous"
-    txt = (d / "models_resistors.spice").read_text()
-    txt = txt[txt.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
-    h = re.search(rf"\.model reshead r tc1 = {NUM} tc2 = {NUM} tnom = {NUM}", txt)
     cap = (d / "parameters_cap_nom.spice").read_text()
     ca, dw = (re.search(rf"{k} = \{{{NUM}\+", cap) for k in ("sw_cap_mim_ca", "sw_cap_mim_dw"))
-    if not (h and ca and dw):
-        raise ValueError("comparator model: no res_xhigh_po head TC or cap_mim CA/dw in the kit")
-    return {"head": tuple(float(x) for x in h.groups()), "ca": float(ca.group(1)), "dw": float(dw.group(1)) * 1e6}
+    if not (ca and dw):
+        raise ValueError("comparator model: no cap_mim CA/dw in the kit")
+    return {"ca": float(ca.group(1)), "dw": float(dw.group(1)) * 1e6}
 
 
 def _res(kd, w, l, temp) -> dict:
@@ -77,10 +73,7 @@ def _res(kd, w, l, temp) -> dict:
     sqrt(W L) at the drawn L, the heads' one draw sw_mm_head / sqrt(W)), parasitic cap per end
     (cap_p2ps 1.06e-4 F/m2 over weff (L + 2.08)). The body's voltage and substrate coefficients
     move it < 0.2 % at these ~1 V drops: left out."""
-    weff = w - area.RES_DW - area.RES_NARROW * max(0.69 - w, 0.0)
-    t1, t2, tn = _passive_terms(kd)["head"]
-    body = area.RES_RSH * (l - area.RES_DL) / weff * km.res_xhigh_body_factor(kd, temp)
-    head = 2 * area.RES_HEAD_OHM_UM / (weff + area.RES_HEAD_W) * (1 + t1 * (temp - tn) + t2 * (temp - tn) ** 2)
+    body, head = km.res_xhigh_at(kd, w, l, temp)
     sigma = math.hypot(body * km.res_sigma(kd, w, l),
                        head * km.global_param(kd, "sw_mm_sky130_fd_pr__res_generic_po_head") / math.sqrt(w))
     return {"body": body, "head": head, "r": body + head, "sigma": sigma,

@@ -13,11 +13,6 @@ CELL = "dactrim_comparator"
 PORTS = ["OUTP", "OUTN", "EN", "PHI1", "LATCH", "IBIAS", "CMP", "VDD", "VSS", "VSUB"]
 
 
-def _body(l: float, f: float) -> float:
-    """A res_xhigh_po model length whose body (rs (L - DL) / weff) is f times that of L."""
-    return round(area.RES_DL + f * (l - area.RES_DL), 6)
-
-
 def comparator_netlist(spec, rl_scale=(1.0, 1.0), crossed: bool = False, body_scale: float = 1.0) -> tuple[str, str]:
     """(netlist text, subckt name). rl_scale: the two load resistors' lengths scaled (a planted
     load mismatch); crossed: the latch's outputs into the level shifter swapped (a decision of
@@ -31,8 +26,8 @@ def comparator_netlist(spec, rl_scale=(1.0, 1.0), crossed: bool = False, body_sc
         raise ValueError(f"rl_scale: two positive factors (OUTP, OUTN), got {rl_scale!r}")
     if not body_scale > 0:
         raise ValueError(f"body_scale: a positive factor, got {body_scale!r}")
-    res = {k: {"tag": res_tag(v["w"]), "l": _body(float(v["l"]), body_scale)} for k, v in c["resistors"].items()}
-    res["load"]["l"] = [_body(float(c["resistors"]["load"]["l"]) * f, body_scale) for f in rl_scale]
+    res = {k: {"tag": res_tag(v["w"]), "l": area.res_body_length(float(v["l"]), body_scale)} for k, v in c["resistors"].items()}
+    res["load"]["l"] = [area.res_body_length(float(c["resistors"]["load"]["l"]) * f, body_scale) for f in rl_scale]
     name = CELL
     if rl_scale != (1.0, 1.0):
         name += "_rl" + "_".join(f"{f:g}".replace(".", "p") for f in rl_scale)

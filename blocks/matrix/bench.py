@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from blocks.unary_cell import bench as cell_bench
+from blocks.trim import netlist as trim_netlist
 from flow import kit, ngspice
 from flow import netlist as fnet
 from flow.figures import BenchError, tag
@@ -54,7 +55,8 @@ def headroom_devices(spec) -> list[tuple[str, str, str]]:
 
 def params(spec, corner, temp, netlist_path, mc=False, count=1, seed=None, sweep=False, path=None) -> dict:
     """The benches' view of the spec at one condition. path: the trim path's netlist (the
-    ladder and the muxes) to put on the p-wells instead of ideal sources."""
+    ladder and the muxes: its bench copy for `temp`) to put on the p-wells instead of ideal
+    sources."""
     win = cell_bench.window(spec)
     m = spec.raw["matrix"]
     text = Path(netlist_path).read_text()
@@ -114,12 +116,19 @@ def read_mc(d: Path, b: dict) -> dict:
 # runs them all, the longest first: the Monte Carlo decks, the real path and the DC decks
 # share the workers instead of waiting for each other.
 def plan_dc(spec, netlist_path, run_dir, conditions, sweep_at=(("tt", 27.0),), path=None, name="dc") -> list:
-    """[(job, reader)] of the DC deck at each condition; reader(res) -> raw results | {'error'}."""
+    """[(job, reader)] of the DC deck at each condition; reader(res) -> raw results | {'error'}.
+    path: the trim netlist's bench copies ({temp: path}, blocks/trim/netlist.bench_copies);
+    a condition without its copy gets no deck and its one-line error (job None)."""
     tpl = env().get_template("dc.cir.j2")
     sweep = [(c, float(t)) for c, t in sweep_at]
     out = []
     for corner, temp in conditions:
-        b = params(spec, corner, temp, netlist_path, sweep=(corner, float(temp)) in sweep, path=path)
+        try:
+            tn = trim_netlist.copy_at(path, temp) if path else None
+        except BenchError as e:
+            out.append((None, lambda res, e=e: {"error": f"{name} bench: {e}"}))
+            continue
+        b = params(spec, corner, temp, netlist_path, sweep=(corner, float(temp)) in sweep, path=tn)
         out.append(((tpl.render(b=b), Path(run_dir) / f"{name}_{tag(corner, temp)}", "dc"),
                     lambda res, b=b: _read_dc_run(res, b, name)))
     return out
@@ -177,9 +186,10 @@ def _read_mc_run(res: dict, b: dict, j: int) -> dict:
 
 
 def run_planned(decks: list, workers: int) -> list:
-    """Run planned decks in one pool; each deck's reader applied to its result, in order."""
-    res = ngspice.run_many([job for job, _ in decks], workers)
-    return [read(r) for (_, read), r in zip(decks, res)]
+    """Run planned decks in one pool; each deck's reader applied to its result, in order (a
+    deck planned without a job: its reader on {})."""
+    res = iter(ngspice.run_many([job for job, _ in decks if job is not None], workers))
+    return [read(next(res) if job is not None else {}) for job, read in decks]
 
 
 def run_dc(spec, netlist_path, run_dir, conditions, workers=2, sweep_at=(("tt", 27.0),), path=None, name="dc") -> dict:

@@ -28,7 +28,8 @@ def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None, mc_cou
         decks, combine = bench.plan_mc(spec, nl, out / "mc", count=n, corner=c[0], temp=c[1])
         groups.append((("mc", c), decks, combine))
     if path_c:
-        tn = trim_netlist.write_trim(spec, cell_bench.window(spec), out / "sch" / "dactrim_trim.spice")
+        # the trim path's bench copies, one per temperature (bodies at the kit's TC)
+        tn = trim_netlist.bench_copies(spec, cell_bench.window(spec), out / "sch", [t for _, t in path_c])
         groups.append(("path", bench.plan_dc(spec, nl, out / "path", path_c, sweep_at=(), path=tn, name="path"),
                        lambda got: dict(zip(path_c, got))))
     groups.append(("dc", bench.plan_dc(spec, nl, out / "dc", dc_c), lambda got: dict(zip(dc_c, got))))

@@ -16,11 +16,13 @@ from flow import kit, netlist, ngspice
 from flow.figures import BenchError, Figures, cond_key, farthest, greatest, least, number, tag, vectors, worst_by
 from blocks.unary_cell import bench as cell_bench
 
-from dacmodel import sizing
+from dacmodel import model, sizing
 from . import netlist as trim_netlist
 
 
 def _params(spec, corner, temp, row, trim, win, short=None, stuck=None) -> dict:
+    """A path or settling deck's parameters; trim: the bench copy of the trim netlist for
+    `temp` (trim_netlist.copy_at)."""
     d = spec.design
     n = spec.cells()
     return {
@@ -45,7 +47,8 @@ def _checked(short, stuck, taps):
 
 
 def run_path(spec, row, trim, run_dir, conditions, workers=2, short=None, stuck=None) -> dict:
-    """Every code into every cell at each (corner, temp). Returns {(corner, temp): {'code',
+    """Every code into every cell at each (corner, temp), each on the trim netlist's bench
+    copy for its temperature (trim: trim_netlist.bench_copies' {temp: path}). Returns {(corner, temp): {'code',
     'i<k>' (cell k's current), 'ib<k>' (its body's junctions), 'ia<k>' (what the window-top
     tap supplies mux k: the p-well and the mux), 'vb<k>', 'taps'}} or {'error': one line}.
     short=(k, k+1): two adjacent taps shorted; stuck=(bit, level): a select bit stuck
@@ -59,14 +62,18 @@ def run_path(spec, row, trim, run_dir, conditions, workers=2, short=None, stuck=
     except ngspice.SimError as e:
         return {c: {"error": f"trim path bench: {e}"} for c in conditions}
     tpl = netlist.env("trim").get_template("path.cir.j2")
-    jobs = []
+    jobs, out = [], {}
     for corner, temp in conditions:
-        b = _params(spec, corner, temp, row, trim, win, short, stuck)
+        try:
+            net = trim_netlist.copy_at(trim, temp)
+        except BenchError as e:
+            out[(corner, temp)] = {"error": f"trim path bench: {e}"}
+            continue
+        b = _params(spec, corner, temp, row, net, win, short, stuck)
         b["body_expr"] = body
         b["body_save"] = " ".join(sorted(set(re.findall(r"@[^\s\]]+\[\w+\]", " ".join(body.values())))))
-        jobs.append((tpl.render(b=b), Path(run_dir) / f"path_{tag(corner, temp)}", "path"))
-    out = {}
-    for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
+        jobs.append(((corner, temp), (tpl.render(b=b), Path(run_dir) / f"path_{tag(corner, temp)}", "path")))
+    for (corner, temp), res in zip([c for c, _ in jobs], ngspice.run_many([j for _, j in jobs], workers)):
         if "error" in res:
             out[(corner, temp)] = {"error": res["error"]}
             continue
@@ -85,15 +92,20 @@ def run_path(spec, row, trim, run_dir, conditions, workers=2, short=None, stuck=
         except BenchError as e:
             r = {"error": f"trim path bench: {e}", "ran": res["ran"]}
         out[(corner, temp)] = r
-    return out
+    return {c: out[c] for c in conditions}
 
 
 def run_settle(spec, row, trim, run_dir, workers=1) -> dict:
     """The worst code change (trim.settle) at its corner and temperature, fixed-step
-    transient. Returns {'t', 'vb' (cells x steps), 'v_to', 'v_prev'} or {'error'}."""
+    transient, on the trim netlist's bench copy for that temperature (trim: {temp: path}).
+    Returns {'t', 'vb' (cells x steps), 'v_to', 'v_prev'} or {'error'}."""
     st = spec.raw["trim"]["settle"]
     win = cell_bench.window(spec)
-    b = _params(spec, st["corner"], float(st["temp"]), row, trim, win)
+    try:
+        net = trim_netlist.copy_at(trim, float(st["temp"]))
+    except BenchError as e:
+        return {"error": f"settle bench: {e}"}
+    b = _params(spec, st["corner"], float(st["temp"]), row, net, win)
     # the cell under trim (the middle one) changes code; its neighbours hold the reference code
     b.update(code_from=st["from"], code_to=st["to"], tstep=float(st["tstep"]), steps=int(st["steps"]),
              moving=[spec.cells() // 2])
@@ -285,17 +297,19 @@ def pex_body_caps(pex_text: str, bodies) -> dict:
 
 def settle_model(spec, kit_dir, corner, temp, c_ext: float, r_on: float) -> dict:
     """The settling bench as a linear RC network, numpy: the ladder's segments and RTOP
-    (sizing, drawn lengths), the cells' bodies as capacitors (their units' junction and
+    (sizing, drawn lengths, at `temp` by the kit's TCs as the bench's copy has them), the cells' bodies as capacitors (their units' junction and
     depletion capacitance, kit card, plus the extracted body capacitance c_ext) hung on
     their taps through the mux's on-resistance r_on, the replica's body (its units, no
     extraction: the bench's replica is a schematic) on the reference tap. The moving cell
     switches from code `from` to `to` at t = 0; returns the time its body takes to come
     within a tenth of the final step, and the network's slowest time constant."""
-    from dacmodel import model
     st = spec.raw["trim"]["settle"]
     win = cell_bench.window(spec)
     lad = sizing.ladder(spec, win)
-    taps, ref, n = np.asarray(lad["taps"]), win["ref_tap"], spec.cells()
+    tc = model.res_xhigh_tc(kit_dir)
+    seg_r = [sizing.res_at(x, lad["seg_w"], temp, tc) for x in lad["seg_l"]]
+    top_r = sizing.res_at(lad["top_l"], lad["top_w"], temp, tc)
+    taps, ref, n = sizing.taps_at(lad, spec.const("vdd"), temp, tc), win["ref_tap"], spec.cells()
     u = spec.design["unit"]
     w, l, count, rows = float(u["w"]), float(u["l"]), int(u["count"]), int(u["rows"])
     card = model.card(kit_dir, w, l)
@@ -320,10 +334,10 @@ def settle_model(spec, kit_dir, corner, temp, c_ext: float, r_on: float) -> dict
         if i is not None and j is not None:
             G[i, j] -= y
             G[j, i] -= y
-    for k, r in enumerate(lad["seg_r"]):          # segment k: tap k to tap k+1
+    for k, r in enumerate(seg_r):                 # segment k: tap k to tap k+1
         g(None if k == 0 else k - 1, k, r)
-    g(T - 1, None, lad["top_r"])
-    b[T - 1] = spec.const("vdd") / lad["top_r"]
+    g(T - 1, None, top_r)
+    b[T - 1] = spec.const("vdd") / top_r
     for k in held:
         g(ref - 1, T + k, r_on)
     g(st["to"] - 1 if st["to"] else None, T + moving, r_on)
@@ -399,22 +413,27 @@ def run(spec, out, jobs, row_sch, row_pex, kit_dir, sigma: dict | None, steps,
     out = Path(out)
     win = cell_bench.window(spec)
     trim = trim_netlist.write_trim(spec, win, out / "trim.spice")
+    # the benches' copies, one per temperature any of them runs at (bodies at the kit's TC)
+    temps = [t for _, t in spec.conditions(parts.ROWS_TAPS + parts.ROWS_MC + PATH_ROWS)]
+    nets = trim_netlist.bench_copies(spec, win, out / "tc", temps + [float(spec.raw["trim"]["settle"]["temp"])])
     F = Figures(spec)
-    det = {"window": win, "sizing": sizing.ladder(spec, win)}
+    det = {"window": win, "sizing": sizing.ladder(spec, win),
+           "body_tc": {t: model.res_xhigh_body_factor(kit_dir, t) for t in nets}}
     with steps.step("trim: ladder taps, Monte Carlo and mux (parts)"):
-        taps = parts.run_taps(spec, trim, out / "taps", spec.conditions(parts.ROWS_TAPS), jobs, short=short)
-        mc = parts.run_ladder_mc(spec, trim, out / "ladder_mc", jobs, drop=mc_drop, replace=mc_replace)
+        taps = parts.run_taps(spec, nets, out / "taps", spec.conditions(parts.ROWS_TAPS), jobs, short=short)
+        mc = parts.run_ladder_mc(spec, nets, out / "ladder_mc", jobs, drop=mc_drop, replace=mc_replace)
+        # the mux has no resistor: the LVS reference itself
         mux = parts.run_mux(spec, trim, out / "mux", spec.conditions(parts.ROWS_MUX), jobs)
         det["parts"] = parts.figures(spec, taps, mc, mux, F, win)
     with steps.step("trim: every code into the row's cells"):
-        path = run_path(spec, row_sch, trim, out / "path", spec.conditions(PATH_ROWS), jobs,
+        path = run_path(spec, row_sch, nets, out / "path", spec.conditions(PATH_ROWS), jobs,
                         short=short, stuck=stuck)
         det["path"] = path_figures(spec, path, kit_dir, sigma, F)
     with steps.step("trim: settling (extracted row)"):
         if row_pex is None:
             st, c_ext = {"error": "no extracted (pex) row netlist"}, None
         else:
-            st = run_settle(spec, row_pex, trim, out / "settle", 1)
+            st = run_settle(spec, row_pex, nets, out / "settle", 1)
             c_ext = pex_body_caps(Path(row_pex).read_text(), spec.bodies())[f"B{spec.cells() // 2}"]
         det["settle"] = settle_figures(spec, st, kit_dir, c_ext, F)
     return {"figures": F.figs, "details": det, "path": path, "taps": taps, "mux": mux, "mc": mc}
@@ -433,7 +452,14 @@ def sections(spec, res: dict, figs: dict) -> list[tuple[str, str]]:
         f"{greatest(lad['seg_l'])} um ({sum(lad['seg_r']) / 1e3:.1f} kohm), RTOP W = {lad['top_w']} um, "
         f"L = {lad['top_l']} um ({lad['top_r'] / 1e3:.0f} kohm) from VDD: {lad['i'] * 1e6:.2f} uA, "
         f"{lad['i'] * spec.const('vdd') * 1e6:.1f} uW. Taps (design, mV): "
-        + ", ".join(f"{v * 1e3:.2f}" for v in win["taps"]) + ".")))
+        + ", ".join(f"{v * 1e3:.2f}" for v in win["taps"]) + ".\n\n"
+        f"Mean segment length {lad['mean_l']} um (dacmodel/sizing.py): the least, from the budget's "
+        f"{spec.raw['dac']['ladder']['l_seg']} um, at which the kit's body and head TCs move the taps by no more "
+        f"than half model_tap_err's limit ({spec.rows['model_tap_err'].max / 2:g} of the smallest spacing) over "
+        f"{', '.join(f'{t:g}' for t in spec.rows['model_tap_err'].temps)} C; by the kit's equations "
+        f"{lad['drift']:.4f} at {lad['drift_temp']:g} C. The benches simulate copies of the netlist whose "
+        f"res_xhigh_po bodies carry the kit's body TC, which ngspice drops (the heads' it applies): "
+        + ", ".join(f"x{f:.4f} at {t:g} C" for t, f in sorted(det.get("body_tc", {}).items())) + ".")))
     from . import parts
     if "parts" in det:
         s += parts.sections(spec, det["parts"])

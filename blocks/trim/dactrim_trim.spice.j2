@@ -10,6 +10,8 @@
 * (the window top, {{ '%.1f' % (vtop * 1e3) }} mV) is divided from VDD by RTOP, so every tap is a resistor
 * ratio. Segment k (tap k to k+1) is sized for the window's even-current taps; all
 * segments are one width ({{ seg_w }} um, the budget's matching), RTOP the narrowest (least area).
+* The segments are long enough that their contact heads (a TC of their own) move the
+* ratio over temperature by under half model_tap_err's limit (dacmodel/sizing.py).
 .subckt dactrim_ladder VDD {% for k in range(1, taps) %}T{{ k }} {% endfor %}VSS VSUB
 {% for k in range(taps - 1) %}
 XR{{ k }} {{ 'VSS' if k == 0 else 'T%d' % k }} T{{ k + 1 }} VSUB sky130_fd_pr__res_xhigh_po_{{ seg_tag }} L={{ seg_l[k] }}

@@ -57,10 +57,13 @@ def _ran_at(res: dict, temp: float) -> str | None:
 
 
 # ---------------------------------------------------------------- ladder taps
-def run_taps(spec, trim_netlist, run_dir, conditions=None, workers=2, short=None) -> dict:
-    """The ladder alone (VDD = constants.vdd), one deck per corner, its temperatures by
-    `option temp`. Returns {(corner, temp): {'taps': array(taps) (tap 0 = 0 V), 'ran': {...}}}
-    or {'error': one line}. short=(k, k+1): planted fault, the two taps tied by a 0 V source."""
+def run_taps(spec, nets, run_dir, conditions=None, workers=2, short=None) -> dict:
+    """The ladder alone (VDD = constants.vdd), one deck per (corner, temperature), each on the
+    bench copy of the netlist for its temperature (nets: trim/netlist.bench_copies, {temp:
+    path}; the bodies at the kit's TC). Returns {(corner, temp): {'taps': array(taps) (tap 0
+    = 0 V), 'ran': {...}}} or {'error': one line}. short=(k, k+1): planted fault, the two
+    taps tied by a 0 V source."""
+    from .netlist import copy_at
     ntap = spec.taps()
     if short is not None:
         k = tuple(int(x) for x in short)
@@ -69,46 +72,55 @@ def run_taps(spec, trim_netlist, run_dir, conditions=None, workers=2, short=None
         short = k
     conds = list(conditions or spec.conditions(ROWS_TAPS))
     groups = _by_corner(spec, conds)
+    conds = [(c, t) for c, temps in groups.items() for t in temps]
     tpl = netlist.env("trim").get_template("ladder_taps.cir.j2")
-    jobs = []
-    for corner, temps in groups.items():
+    jobs, out = [], {}
+    for corner, t in conds:
+        try:
+            net = copy_at(nets, t)
+        except BenchError as e:
+            out[(corner, t)] = {"error": f"taps bench: {e}"}
+            continue
         b = {"corner": corner, "section": spec.lib(corner), "lib": str(kit.spice_lib()),
-             "netlist": str(Path(trim_netlist).resolve()), "vdd": spec.const("vdd"), "taps": ntap,
-             "runs": [(t, tag(corner, t)) for t in temps], "short": short,
+             "netlist": str(net.resolve()), "vdd": spec.const("vdd"), "taps": ntap,
+             "temp": t, "tag": tag(corner, t), "short": short,
              "short_nets": ["VSS" if k == 0 else f"T{k}" for k in short] if short else None}
-        jobs.append((tpl.render(b=b), Path(run_dir) / f"taps_{corner}", "taps"))
-    out = {}
-    for (corner, temps), res in zip(groups.items(), ngspice.run_many(jobs, workers)):
-        for t in temps:
-            if "error" in res:
-                out[(corner, t)] = {"error": f"taps bench: {res['error']}"}
-                continue
-            why = _ran_at(res, t)
-            try:
-                if why:
-                    raise BenchError(why)
-                names = tuple(f"t{k}" for k in range(1, ntap))
-                v = vectors(res["dir"], f"taps_{tag(corner, t)}.txt", names)
-                taps = np.array([0.0] + [float(v[n][0]) for n in names])
-            except BenchError as e:
-                out[(corner, t)] = {"error": f"taps bench: {e}"}
-                continue
-            out[(corner, t)] = {"taps": taps, "ran": {**res["ran"], "temp": t}, "short": short}
+        jobs.append(((corner, t), (tpl.render(b=b), Path(run_dir) / f"taps_{tag(corner, t)}", "taps")))
+    for (corner, t), res in zip([c for c, _ in jobs], ngspice.run_many([j for _, j in jobs], workers)):
+        if "error" in res:
+            out[(corner, t)] = {"error": f"taps bench: {res['error']}"}
+            continue
+        why = _ran_at(res, t)
+        try:
+            if why:
+                raise BenchError(why)
+            names = tuple(f"t{k}" for k in range(1, ntap))
+            v = vectors(res["dir"], f"taps_{tag(corner, t)}.txt", names)
+            taps = np.array([0.0] + [float(v[n][0]) for n in names])
+        except BenchError as e:
+            out[(corner, t)] = {"error": f"taps bench: {e}"}
+            continue
+        out[(corner, t)] = {"taps": taps, "ran": {**res["ran"], "temp": t}, "short": short}
     return {c: out[c] for c in conds if c in out}
 
 
-def run_ladder_mc(spec, trim_netlist, run_dir, workers=2, drop=(), replace=()) -> dict:
+def run_ladder_mc(spec, nets, run_dir, workers=2, drop=(), replace=()) -> dict:
     """trim.mc.count ladder instances in one deck at tt's mismatch section, .option seed =
-    trim.mc.seed, 27 C. Returns {'taps': array (count, taps), 'ran', 'count', 'seed'} or
+    trim.mc.seed, 27 C, on the bench copy for 27 C (nets: {temp: path}). Returns {'taps': array (count, taps), 'ran', 'count', 'seed'} or
     {'error': one line} (with 'ran' when ngspice left a log). 'ran' holds the seed ngspice
     reports it drew with (row ladder_mc_seed holds it against the spec; 'seed' is the one
     asked for). drop, replace: planted bench faults (deck lines left out, (old, new)
     substrings replaced)."""
+    from .netlist import copy_at
     mc = spec.raw["trim"]["mc"]
     count, seed, ntap = int(mc["count"]), int(mc["seed"]), spec.taps()
+    temp = 27.0     # the Monte Carlo rows' one condition (tt 27 C)
+    try:
+        net = copy_at(nets, temp)
+    except BenchError as e:
+        return {"error": f"ladder mc bench: {e}"}
     b = {"count": count, "seed": seed, "section": spec.lib("tt", mc=True), "lib": str(kit.spice_lib()),
-         "netlist": str(Path(trim_netlist).resolve()), "vdd": spec.const("vdd"), "taps": ntap,
-         "temp": 27.0}
+         "netlist": str(net.resolve()), "vdd": spec.const("vdd"), "taps": ntap, "temp": temp}
     deck = netlist.env("trim").get_template("ladder_mc.cir.j2").render(b=b)
     deck = replace_lines(drop_lines(deck, drop), replace)
     res = ngspice.run_many([(deck, Path(run_dir) / "ladder_mc", "mc")], workers)[0]

@@ -173,7 +173,7 @@ def model_loads_take_the_narrow_width_term_below_0p69_um_only():
     mo = _model()
     s = spec()
     kd = str(kit.pdk_dir())
-    t1, t2, tn = mo._passive_terms(kd)["head"]
+    t1, t2, tn = km.res_xhigh_head_tc(kd)
     head_mm = km.global_param(kd, "sw_mm_sky130_fd_pr__res_generic_po_head")
 
     def hand(w, length, temp):
