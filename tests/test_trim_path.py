@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import sides
-from conftest import ROOT, block, need_kit, run_dir
+from conftest import ROOT, block, need_kit, run_dir, spec_with
 from blocks.trim import bench
 from blocks.trim import netlist as trim_netlist
 from flow import figures, gates, kit, netlist, ngspice
@@ -291,6 +291,28 @@ def test_settle_model_catches_a_factor_of_two(spec, signoff):
     lo = bench.settle_model(spec, kd, "ss", -40.0, 0.0, m["r_on"])
     hi = bench.settle_model(spec, kd, "ss", -40.0, 100e-15, m["r_on"])
     assert lo["t_settle"] < m["t_settle"] < hi["t_settle"]
+
+
+def test_a_run_shorter_than_the_recovery_fails_by_name(spec, signoff):
+    """The settling time is read against the new code's operating point, not the run's last
+    sample. A transient of 60 ns (600 steps) ends while the reference tap's bodies are still
+    recovering through the ladder (its slowest time constant ~20 ns at ss -40 C): it fails
+    mux_settle by name instead of reading its own lag as settled. The job's run has a time (so
+    it ended inside the band), and its tap at the operating point is the moving p-well's."""
+    st = block(signoff, "trim").details["details"]["settle"]
+    assert st["t_settle"] > 0 and abs(st["v_to"] - st["v_final"]) < 1e-4 * abs(st["v_to"])
+    short = spec_with({"trim": {"settle": {"steps": 600}}}, "trim_settle_short")
+    pex = block(signoff, "unary_cell").provides["row_pex"]
+    win = bench.cell_bench.window(spec)
+    d = run_dir("trim_settle_short")
+    nets = trim_netlist.bench_copies(spec, win, d / "tc", [float(spec.raw["trim"]["settle"]["temp"])])
+    run = bench.run_settle(short, pex, nets, d / "settle", 1)
+    assert "error" not in run, run
+    F = figures.Figures(spec)
+    bench.settle_figures(spec, run, str(kit.pdk_dir()), 2e-14, F)
+    got = {v["id"]: v for v in gates.judge(spec, F.figs)}
+    assert got["mux_settle"]["status"] == "miss" and "off at the end of the run" in got["mux_settle"]["reason"]
+    assert abs(run["vb"][spec.cells() // 2][-1] - run["v_final"]) > abs(run["v_to"] - run["v_prev"]) / 10
 
 
 def test_settling_figures_fail_by_name_without_an_extraction(spec):

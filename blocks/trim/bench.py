@@ -98,7 +98,9 @@ def run_path(spec, row, trim, run_dir, conditions, workers=2, short=None, stuck=
 def run_settle(spec, row, trim, run_dir, workers=1) -> dict:
     """The worst code change (trim.settle) at its corner and temperature, fixed-step
     transient, on the trim netlist's bench copy for that temperature (trim: {temp: path}).
-    Returns {'t', 'vb' (cells x steps), 'v_to', 'v_prev'} or {'error'}."""
+    Returns {'t', 'vb' (cells x steps), 'v_final' (the moving body at the new code's
+    operating point), 'v_to', 'v_prev' (the new code's tap and the one below, there)} or
+    {'error'}."""
     st = spec.raw["trim"]["settle"]
     win = cell_bench.window(spec)
     try:
@@ -118,10 +120,13 @@ def run_settle(spec, row, trim, run_dir, workers=1) -> dict:
     try:
         names = tuple(f"v(b{k})" for k in range(n)) + (f"v(t{st['to']})", f"v(t{prev})")
         v = vectors(res["dir"], "settle.txt", ("time",) + names)
+        # the state it settles to: the operating point at the new code, not the run's last
+        # sample (a run shorter than the ladder's recovery would read its own lag as settled)
+        f = vectors(res["dir"], "settle_final.txt", names)
     except BenchError as e:
         return {"error": f"settle bench: {e}", "ran": res["ran"]}
     return {"ran": res["ran"], "t": np.asarray(v["time"]), "vb": np.array([v[f"v(b{k})"] for k in range(n)]),
-            "v_to": float(v[names[-2]][-1]), "v_prev": float(v[names[-1]][-1])}
+            "v_final": float(f[f"v(b{n // 2})"][0]), "v_to": float(f[names[-2]][0]), "v_prev": float(f[names[-1]][0])}
 
 
 # ---------------------------------------------------------------- the model
@@ -382,8 +387,8 @@ def settle_figures(spec, st: dict, kit_dir, c_ext: float | None, F: Figures) -> 
         if "error" in st:
             raise BenchError(st["error"])
         band = (st["v_to"] - st["v_prev"]) / 10.0
-        det.update(band=band, v_to=st["v_to"])
-        det["t_settle"] = settle_time(st["t"], st["vb"][spec.cells() // 2], st["v_to"], abs(band))
+        det.update(band=band, v_to=st["v_to"], v_final=st["v_final"])
+        det["t_settle"] = settle_time(st["t"], st["vb"][spec.cells() // 2], st["v_final"], abs(band))
         return det["t_settle"]
 
     def ratio():

@@ -191,6 +191,10 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_kdrc_ringcheck.py   KLayout DRC runner and ring check on synthetic GDS
       test_trim_parts.py       the ladder and the mux alone: taps, Monte Carlo, R_on, junctions,
                                planted shorted taps, swapped/doubled models, a window below VSS
+      test_trim_tc.py          the ladder over temperature: the benches' copies carry the kit's
+                               body TC (refused at another temperature), the job's taps against
+                               an independent deck, copies with the TC dropped or inverted, the
+                               budget-length ladder's miss at -40 C, the sizing rule
       test_trim_path.py        every code into the cells; planted shorted taps and stuck bits;
                                settling against its model; row 3 reduced from the job's readings
                                and each cell's weaker side against the spine's own sweep; row 5
