@@ -301,7 +301,8 @@ def ladder_sens(spec, win) -> dict:
 
 def tap_sigma_model(spec, win, heads: bool = True) -> np.ndarray:
     """Sigma [V] of each tap (tap 0 = 0) from each segment's and RTOP's own kit mismatch,
-    first order. heads=False: the body terms alone (the heads add ~1 % of the variance)."""
+    first order. heads=False: the body terms alone (the heads add ~0.2 % of the variance at the
+    drawn lengths)."""
     ls = ladder_sens(spec, win)
     var = ls["sigma_body"] ** 2 + (ls["sigma_head"] ** 2 if heads else 0.0)
     return np.sqrt((ls["sens"] ** 2) @ var)

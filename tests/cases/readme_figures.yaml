@@ -95,12 +95,12 @@ figures:
     text: 'within a tenth of the final step \((\d+\.\d+) mV\) (\d+) ns later'
     values: ["1e3 * T['settle']['band']", "1e9 * T['settle']['t_settle']"]
   - file: blocks/trim/README.md
-    text: 'tap 7\): (\d+) ns, slowest time constant (\d+\.\d+) ns; ngspice / model (\d+\.\d+)'
+    text: 'TCs\): (\d+) ns, slowest time constant (\d+\.\d+) ns; ngspice / model (\d+\.\d+)'
     values: ["1e9 * T['settle']['model']['t_settle']", "1e9 * T['settle']['model']['tau_slow']", "V['model_settle_ratio']"]
   - file: blocks/trim/README.md
-    text: 'model_tap_err.s worst is tap (\d+) at 85 C, (-\d+\.\d+) mV against the (\d+\.\d+) mV spacing'
-    values: ["T['parts']['taps']['tt 85C']['worst_tap']", "T['parts']['taps']['tt 85C']['worst_mV']",
-             "T['parts']['taps']['tt 85C']['spacing_mV']"]
+    text: 'model_tap_err.s worst is tap (\d+) at -40 C, (-\d+\.\d+) mV against the (\d+\.\d+) mV spacing'
+    values: ["T['parts']['taps']['tt -40C']['worst_tap']", "T['parts']['taps']['tt -40C']['worst_mV']",
+             "T['parts']['taps']['tt -40C']['spacing_mV']"]
   - file: blocks/trim/README.md
     text: 'tt, ss and ff agree within (\d+) nV'
     values: ["<= 1e9 * max(abs(a - b) for t in ('-40C', '27C', '85C') for x in ('tt', 'ss', 'ff') for y in ('tt', 'ss', 'ff') for a, b in zip(T['parts']['taps'][x + ' ' + t]['sim'], T['parts']['taps'][y + ' ' + t]['sim']))"]
@@ -111,11 +111,15 @@ figures:
              "1e3 * T['parts']['taps']['tt -40C']['sim'][<k>]", "1e3 * T['parts']['taps']['tt 27C']['sim'][<k>]",
              "1e3 * T['parts']['taps']['tt 85C']['sim'][<k>]"]
   - file: blocks/trim/README.md
-    text: 'the window top sags (\d+\.\d+) % at -40 C and (\d+\.\d+) % at 85 C'
-    values: ["100 * (1 - T['parts']['taps']['tt -40C']['sim'][15] / T['sizing']['taps_design'][15])",
-             "100 * (1 - T['parts']['taps']['tt 85C']['sim'][15] / T['sizing']['taps_design'][15])"]
+    text: 'the window top moves by (-\d+\.\d+) % at -40 C and \+(\d+\.\d+) % at 85 C'
+    values: ["100 * (T['parts']['taps']['tt -40C']['sim'][15] / T['sizing']['taps_design'][15] - 1)",
+             "100 * (T['parts']['taps']['tt 85C']['sim'][15] / T['sizing']['taps_design'][15] - 1)"]
   - file: blocks/trim/README.md
-    text: 'It adds ~1 % of the variance: (\d+\.\d+) against'
+    text: 'mean length (\d+\.\d+) um, its heads (\d+\.\d+) % of it'
+    values: ["T['sizing']['mean_l']",
+             "100 * 2 * 188.2 / (1.41 - 0.056 + 1.41) / (2 * 188.2 / (1.41 - 0.056 + 1.41) + 2000 * (T['sizing']['mean_l'] - 0.0592) / (1.41 - 0.056))"]
+  - file: blocks/trim/README.md
+    text: 'it adds ~0\.2 % of the variance: (\d+\.\d+) against'
     values: ["1e3 * T['parts']['sigma']['model'][15]"]
   - file: blocks/trim/README.md
     each: [1, 4, 7, 11, 15]
@@ -125,7 +129,7 @@ figures:
              "T['parts']['sigma']['sim'][<k>] / T['parts']['sigma']['model'][<k>]",
              "T['parts']['sigma']['sim'][<k>] / T['parts']['sigma']['budget'][<k>]"]
   - file: blocks/trim/README.md
-    text: 'The upper taps. MC / model ratio of (\d+\.\d+) is sampling'
+    text: 'The upper taps. MC / model ratio is (\d+\.\d+) here'
     values: ["T['parts']['sigma']['sim'][15] / T['parts']['sigma']['model'][15]"]
   - file: blocks/trim/README.md
     text: 'generous for the drawn ladder, (\d+\.\d+)x at tap 1 and (\d+\.\d+)x at tap 15 over the model'

@@ -39,7 +39,7 @@ are still on it, with the DAC-level figures.
 **M1 verdict: the premise fails at 8 bits and holds at 10 bits.** The model's least-area
 calibrated design (unary units W = L = 0.8 um, binary units 3 um, a 0 .. 66 mV body window
 from VSS with 16 even-current taps, a comparator at 0.06 LSB 3 sigma) meets |INL|, |DNL| <=
-0.5 LSB at 99.5 % model yield over tt/ss/ff and -40/27/85 C in 8,328 um2 of matrix plus
+0.5 LSB at 99.5 % model yield over tt/ss/ff and -40/27/85 C in 8,700 um2 of matrix plus
 trim. The untrimmed matrix that meets the same rows at the same yield sits at intrinsic
 accuracy (W = L = 3.08 um; 5.94 um at 10 bits) and is priced on equal terms: the same
 primitives, a floorplan searched over unit and tile rows as the trimmed side's, its own
@@ -48,18 +48,20 @@ clean) holds that model within 2 %. Trimmed / untrimmed (issue 15):
 
 | trimmed / untrimmed | 8 bits | 10 bits |
 |---|---|---|
-| matrix + trim (row 6's definition, `area_ratio`) | 1.04 | 0.40 |
-| + code storage (the digital block's 60 trim flops) | 1.51 | 0.46 |
-| whole calibrated subsystem (+ FSM and comparator, estimates) | 2.13 | 0.55 |
-| dense trimmed tile, against an untrimmed matrix drawn as densely | 1.03 | 0.44 |
+| matrix + trim (row 6's definition, `area_ratio`) | 1.09 | 0.43 |
+| + code storage (the digital block's 60 trim flops) | 1.56 | 0.49 |
+| whole calibrated subsystem (+ FSM and comparator, estimates) | 2.17 | 0.58 |
+| dense trimmed tile, against an untrimmed matrix drawn as densely | 1.10 | 0.47 |
 
 At 8 bits the trim (muxes, isolated wells, body routing, ladder) costs what shrinking the
 unary units saves, and the code storage, the FSM and the comparator double the subsystem.
 The dense tile the matrix layout should aim for (one multi-finger device per cell, one
-body-tap strip, the body tracks on met3: 6,142 um2, 0.77 of the untrimmed matrix as drawn)
+body-tap strip, the body tracks on met3: 6,515 um2, 0.81 of the untrimmed matrix as drawn)
 does not change that against an untrimmed matrix drawn as densely; `area_ratio` stays on the
 unmet list. At **10 bits** (4+6) the premise holds on every ratio. Numbers, the lever table,
-reasons and the frozen table: `make model` -> `build/model/report.md`.
+reasons and the frozen table: `make model` -> `build/model/report.md`. The ratios and areas
+here are `budget.area_verdict`'s, run on this tree, with the ladder as its temperature rule
+sizes it (`blocks/trim/README.md`, Over temperature): 741 um2 of ladder, 369 um2 before.
 
 ## Measured
 

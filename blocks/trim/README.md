@@ -52,11 +52,13 @@ the full report is `build/signoff/report.md`.
 
 - Ladder (`dacmodel/sizing.py`): tap 0 is VSS; the top tap is divided from VDD by RTOP, so every tap
   is a resistor ratio (M1's choice: no reference voltage, no node below VSS). Segment k is
-  R_lad (V[k+1] - V[k]) / vtop with R_lad = 15 segments of the budget's 1.41 x 1.41 um
-  (2.13 kohm, sigma 3.29 %): L = 1.32 .. 1.51 um at W = 1.41, 31.9 kohm in all. RTOP is
-  840 kohm at W = 0.35 um (the narrowest fixed width, L = 114 um: least area), so the
-  ladder draws 2.06 uA (3.7 uW). Lengths are drawn on the 5 nm grid; the taps of the drawn
-  lengths are within 21 uV of the design's.
+  R_lad (V[k+1] - V[k]) / vtop with R_lad = 15 segments of one mean length at the budget's
+  width, 1.41 um. The budget's 1.41 x 1.41 um segment (2.13 kohm, sigma 3.29 %, the allowance
+  tap_sys_err holds) is the floor. The length is the temperature rule's (Over temperature,
+  below): mean length 4.81 um, its heads 1.9 % of it. L = 4.51 .. 5.14 um at W = 1.41,
+  107.3 kohm in all. RTOP is 2819 kohm at W = 0.35 um (the narrowest fixed width, L = 382 um:
+  least area), so the ladder draws 0.62 uA (1.1 uW). Lengths are drawn on the 5 nm grid; the
+  taps of the drawn lengths are within 3 uV of the design's.
 - Mux: a 4-level tree of 2:1 transmission gates switched by the code bits themselves (no
   decoder: the area model's choice), min-size devices (nfet and pfet W 0.42 / L 0.15), four
   inverters for the complements. Bodies: nfets on VSUB, pfets on VDD. At the window's levels
@@ -113,12 +115,20 @@ voltages. Planted: taps 7 and 8 shorted give a zero step (trim_step_min) and cod
 
 The middle cell goes from code 0 to 15 (the worst step, 66 mV), its neighbours held at the
 reference code, ss -40 C, the row extracted (pex, its bodies' capacitance). The p-well is
-within a tenth of the final step (0.41 mV) 25 ns later; the limit is the FSM's settle window
+within a tenth of the final step (0.41 mV) 95 ns later; the limit is the FSM's settle window
 (2 clock periods, 2 us: the row fails for a path that never settles). The moving p-well's
 charge comes through the ladder, whose taps dip (the window top, and the neighbours' p-wells a
 little) and recover with the ladder's slowest time constant. The model is that RC network in
 numpy (segments, RTOP, mux R_on, the bodies' capacitance from the kit card's junction and
-depletion terms plus the extracted, the replica's 64 units on tap 7): 21 ns, slowest time constant 5.6 ns; ngspice / model 1.21.
+depletion terms plus the extracted, the replica's 64 units on tap 7; the resistors at the
+bench's temperature by the kit's TCs): 77 ns, slowest time constant 20.9 ns; ngspice / model 1.24.
+
+The time is read against the new code's operating point (the deck runs `op` at the new code
+before the transient), not the run's last sample. With the longer ladder (Over temperature,
+below) a 60 ns run ended with the reference tap's bodies still recovering through the ladder,
+and read its own lag as settled: 53 ns, ngspice / model 0.70, in the main job at 2e5977f. The
+run is now 300 ns (`trim.settle.steps` 3000, ~15 of the slowest time constants), and a run that
+ends outside the band fails mux_settle by name (`tests/test_trim_path.py` runs the 60 ns one).
 
 ## The parts on their own (`parts.py`, tests `tests/test_trim_parts.py`)
 
@@ -146,8 +156,8 @@ Models (numpy, no simulator):
 - `tap_sigma_model`: the first-order sigma of each tap. Each segment and RTOP has its own
   mismatch: the body's `sw_mm_..._res_xhigh_po / sqrt(W L)` on rbody and **also the heads'**
   `sw_mm_..._res_generic_po_head / sqrt(W)`. The kit's `models_resistors.spice` draws that one
-  too, once per resistor for both heads. It adds ~1 % of the variance: 0.691 against 0.688 mV
-  at tap 15.
+  too, once per resistor for both heads. At the drawn lengths it adds ~0.2 % of the variance:
+  0.3843 against 0.3839 mV at tap 15.
 - `budget_tap_sigma`: `calmodel.die_taps` over the budget's own population (`dac.dies`:
   10,000 dies, seed 6). Every segment and the divider ratio are drawn with `ladder_sigma`
   (3.29 %).
@@ -168,47 +178,75 @@ Models (numpy, no simulator):
 Rows (`parts.figures`): tap_sys_err, model_tap_err, ladder_mc_ratio, tap_mc_budget,
 ladder_mc_seed (the seed ngspice reports the ladder Monte Carlo drew with, against
 `trim.mc.seed`; none reported counts), mux_ron_ratio, mux_fwd, in the generated section above. model_tap_err's worst is tap 15 at
-85 C, -0.29 mV against the 4.12 mV spacing.
+-40 C, -0.20 mV against the 4.13 mV spacing.
 
 Taps (mV). tt, ss and ff agree within 5 nV: the resistor models sit at nominal in all three
 sections.
 
 | tap | design | model (drawn) | -40 C | 27 C | 85 C |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 4.699 | 4.703 | 4.696 | 4.703 | 4.683 |
-| 4 | 18.518 | 18.536 | 18.508 | 18.536 | 18.459 |
-| 7 | 31.942 | 31.959 | 31.909 | 31.958 | 31.823 |
-| 8 | 36.333 | 36.341 | 36.285 | 36.341 | 36.186 |
-| 12 | 53.507 | 53.506 | 53.421 | 53.505 | 53.273 |
-| 14 | 61.871 | 61.876 | 61.776 | 61.874 | 61.603 |
-| 15 | 66.000 | 65.999 | 65.892 | 65.997 | 65.708 |
+| 1 | 4.699 | 4.700 | 4.687 | 4.701 | 4.707 |
+| 4 | 18.518 | 18.516 | 18.462 | 18.517 | 18.541 |
+| 7 | 31.942 | 31.940 | 31.845 | 31.943 | 31.984 |
+| 8 | 36.333 | 36.331 | 36.223 | 36.335 | 36.381 |
+| 12 | 53.507 | 53.507 | 53.344 | 53.512 | 53.582 |
+| 14 | 61.871 | 61.872 | 61.682 | 61.877 | 61.959 |
+| 15 | 66.000 | 66.000 | 65.796 | 66.006 | 66.093 |
 
-Temperature moves only the heads in ngspice: a lone 0.35 um x 114 um res_xhigh_po reads the
-same at -40, 27 and 85 C. The kit's `resbody` model carries
-tc1 = -2.47e-3/K, but rbody is a voltage-dependent expression, and ngspice does not apply the
-model's tc to it. The heads' tc (-4.3e-4/K, tc2 -1.3e-5) is applied, and heads are 6.4 % of a
-segment but 0.03 % of RTOP, so the window top sags 0.16 % at -40 C and 0.44 % at 85 C. A hand
-calculation of the drawn ladder with heads only gives the same (65.890 / 65.706 mV). With the
-kit's body tc applied as written, the same calculation gives T15 = 65.31 mV at -40 C and
-66.31 mV at 85 C. model_tap_err would then read 0.17 at -40 C, **a miss**, and tap_sys_err
-1.04 % (met). Not simulated: it is what silicon would do if the kit's tc holds.
+### Over temperature (tests `tests/test_trim_tc.py`)
+
+ngspice makes res_xhigh_po's body a voltage-dependent expression and drops the kit's body TC
+(`resbody` in models_resistors.spice: tc1 = -2.47e-3/K at 2 kohm/sq, tc2 = 2.7e-6/K2, tnom 25 C).
+The heads' TC (`reshead`: tc1 = -4.3e-4/K, tc2 = -1.3e-5/K2) it applies. So every bench that
+simulates the ladder runs on a copy of the netlist for its temperature (`netlist.bench_copies`):
+the taps, the Monte Carlo, the path, the settling, and the matrix's real-path deck. Each copy
+has its bodies scaled by the kit's factor there (x1.172 at -40 C, x0.995 at 27 C, x0.862 at
+85 C), and its first line says so. `netlist.copy_at` refuses a copy for another temperature
+or the LVS reference, and the condition fails by name. Until this change the benches ran the
+reference at every temperature, and the ladder they judged hardly moved.
+
+The taps are ratios of the segments, whose contact heads are a share of each, against RTOP,
+which is almost all body. At the budget's 1.41 um segment length the heads are 6.4 % of a
+segment, and the bodies' +17 % at -40 C pulls the window top down by 1 %: T15 = 65.31 mV,
+0.17 of the smallest spacing from the model. That misses model_tap_err. `tests/test_trim_tc.py`
+runs that ladder on the same benches, reads 65.314 / 66.017 / 66.310 mV at -40 / 27 / 85 C,
+and holds the miss.
+
+`sizing.ladder_for` therefore takes the least mean segment length, from the budget's up in
+0.05 um steps, at which the kit's equations with both TCs keep every tap within half
+model_tap_err's limit (0.05 of the smallest spacing) over the row's temperatures. The other
+half is left for what the model leaves out (the bodies' voltage terms, the cells' load).
+That is 4.81 um, 3.4x the budget's. R_lad and RTOP grow by the same factor; the ladder's
+area grows from 369 to 741 um2 (`area.ladder_drawn`), and its current falls from 2.06 to
+0.62 uA. Wider segments do not do better: at W 2.85 um the same equations (by hand, not
+simulated) give 0.064 of a spacing at 5 um mean length, in more area.
+
+In the benches the window top moves by -0.31 % at -40 C and +0.14 % at 85 C (the table
+above). The job's taps agree with an independent deck written in the test (the LVS
+reference, its bodies scaled by the test's own reading of the kit, one operating point per
+temperature) within 3 uV. Copies of the netlist module with the TC dropped or inverted must
+disagree with it. Scaling L for the TC also scales the kit's mismatch term (1 / sqrt(W L)) by
+the inverse root; at 27 C (x0.995) the Monte Carlo's sigma reads 0.25 % high.
 
 Tap sigma (mV), 30-instance Monte Carlo against the model and the budget:
 
 | tap | MC | model | budget | MC / model | MC / budget |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 0.138 | 0.145 | 0.215 | 0.96 | 0.64 |
-| 4 | 0.342 | 0.307 | 0.661 | 1.11 | 0.52 |
-| 7 | 0.532 | 0.426 | 1.089 | 1.25 | 0.49 |
-| 11 | 0.708 | 0.565 | 1.633 | 1.25 | 0.43 |
-| 15 | 0.845 | 0.691 | 2.170 | 1.22 | 0.39 |
+| 1 | 0.078 | 0.082 | 0.215 | 0.95 | 0.36 |
+| 4 | 0.192 | 0.172 | 0.661 | 1.12 | 0.29 |
+| 7 | 0.298 | 0.238 | 1.089 | 1.25 | 0.27 |
+| 11 | 0.395 | 0.315 | 1.633 | 1.26 | 0.24 |
+| 15 | 0.471 | 0.384 | 2.170 | 1.23 | 0.22 |
 
-The upper taps' MC / model ratio of 1.2 is sampling. Those taps move together: RTOP against
-the ladder's sum sets them (a 400-instance run, seed 11, not in CI, reads near 1 at every tap).
+The upper taps' MC / model ratio is 1.2 here, as it was for the ladder at the budget's
+segment length. There a 400-instance run (seed 11, not in CI) read near 1 at every tap:
+sampling, since those taps move together (RTOP against the ladder's sum sets them). That run
+was not repeated for the drawn ladder.
 
-The budget is generous for the drawn ladder, 1.5x at tap 1 and 3.1x at tap 15 over the model.
-It draws the divider ratio with one segment's 3.29 %. The long 0.35 um RTOP (0.73 %) and the
-15 segments in series give the real ratio 1.05 %.
+The budget is generous for the drawn ladder, 2.64x at tap 1 and 5.65x at tap 15 over the model.
+It draws the divider ratio with one segment's 3.29 % at the budget's 1.41 um length. The
+drawn segments are 4.81 um long (1.78 % each), and with the long 0.35 um RTOP (0.40 %) the
+model gives the window top a sigma of 0.58 %.
 
 R_on of the whole path (kohm), sim / model:
 
@@ -247,10 +285,10 @@ Planted cases (tests/test_trim_parts.py):
 | R_on model x2 (x0.5) | fails at every condition |
 | R_on model scaled to 1 % past / inside either limit | fails / passes |
 | window shifted -66 mV / -1.5 mV / -0.5 mV (tt 85 C) | mux_fwd 66 / 1.5 mV fail, 0.5 mV passes; the worst junction an nfet's, on VSUB |
-| segments 0.35 um wide, L 0.318 um (same R; below the layout lmin 0.5, simulation only) | tap_mc_budget > 2, ladder_mc_ratio: both fail |
+| segments 0.35 um wide, L 0.318 um (the budget's segment R, no temperature rule; below the layout lmin 0.5, simulation only) | tap_mc_budget > 2, ladder_mc_ratio: both fail |
 | model / budget sigma scaled to 1 % past / inside each limit | fails / passes |
 | MC again, same seed | bit-identical |
 | zero MC spread; every bench failed | rows NaN with a one-line reason |
 
-Run time: the whole file takes 42 s on 3 cores (`taskset -c 0,1,2`, workers 2). The benches
-at the rows' 9 conditions take ~20 s; the planted runs take the rest.
+Run time: the whole file takes 88 s on 2 cores (`taskset -c 0,1`, workers 2), measured with
+the ladder's taps in one deck per corner and temperature (9 decks, 3 before).
