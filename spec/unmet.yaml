@@ -145,5 +145,5 @@ unmet:
   kind: row
   reason: the premise (trimmed smaller than untrimmed at intrinsic accuracy) does not hold in the M1 area
     model; stretch, printed, gates nothing; row area_ratio (stretch) misses <= 1 ratio
-  value: 1.039044674096251
+  value: 1.0854942727861123
   where: tt 27C
