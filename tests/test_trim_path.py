@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import sides
-from conftest import ROOT, block, need_kit, run_dir, spec_with
+from conftest import block, need_kit, run_dir, spec_with
 from blocks.trim import bench
 from blocks.trim import netlist as trim_netlist
 from flow import figures, gates, kit, netlist, ngspice
@@ -210,14 +210,8 @@ ROW5_FAULTS = {
 
 @pytest.mark.parametrize("name", ["none"] + list(ROW5_FAULTS))
 def test_row5_reading_faults_fail_a_named_row(signoff, spec, name, monkeypatch):
-    rel = "blocks/trim/bench.py"
-    src = (ROOT / rel).read_text()
-    if name != "none":
-        a, b = ROW5_FAULTS[name]
-        assert src.count(a) == 1, a
-        src = (f"# A DELIBERATE TEST BUG (tests/test_trim_path.py): row 5's reading planted wrong ({name}).\n"
-               "# This copy is never part of the product.\n" + src.replace(a, b))
-    mod = sides.load_copy(rel, src, run_dir(f"trim_row5_fault_{name}"), monkeypatch)
+    mod = sides.load_planted("blocks/trim/bench.py", ROW5_FAULTS.get(name), f"row 5's reading planted wrong ({name})",
+                             "tests/test_trim_path.py", run_dir(f"trim_row5_fault_{name}"), monkeypatch)
     path = block(signoff, "trim").details["path"]
     conds = _row5_conditions(spec, path)
     F = figures.Figures(spec)

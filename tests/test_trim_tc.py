@@ -27,7 +27,7 @@ import numpy as np
 import pytest
 
 import sides
-from conftest import ROOT, block, need_kit, run_dir
+from conftest import block, need_kit, run_dir
 from blocks.trim import netlist as trim_netlist
 from blocks.trim import parts
 from dacmodel import area, budget, sizing
@@ -159,14 +159,9 @@ TC_FAULTS = {
 
 @pytest.mark.parametrize("name", ["none"] + list(TC_FAULTS))
 def test_dropped_tc_disagrees_with_the_independent_deck(spec, ref, independent, name, monkeypatch):
-    rel = "blocks/trim/netlist.py"
-    src = (ROOT / rel).read_text()
-    if name != "none":
-        a, b = TC_FAULTS[name]
-        assert src.count(a) == 1, a
-        src = (f"# A DELIBERATE TEST BUG (tests/test_trim_tc.py): the bench copies' body TC planted wrong ({name}).\n"
-               "# This copy is never part of the product.\n" + src.replace(a, b))
-    mod = sides.load_copy(rel, src, run_dir(f"trim_tc_fault_{name}"), monkeypatch)
+    mod = sides.load_planted("blocks/trim/netlist.py", TC_FAULTS.get(name),
+                             f"the bench copies' body TC planted wrong ({name})", "tests/test_trim_tc.py",
+                             run_dir(f"trim_tc_fault_{name}"), monkeypatch)
     d = ref["dir"] / f"fault_{name}"
     nets = mod.bench_copies(spec, ref["win"], d / "tc", TEMPS)
     got = parts.run_taps(spec, nets, d / "taps", [("tt", t) for t in TEMPS])

@@ -183,6 +183,19 @@ def module_name(rel: str) -> str:
     return rel[:-3].replace("/", ".")
 
 
+def load_planted(rel: str, swap: tuple | None, why: str, test: str, folder: Path, monkeypatch) -> types.ModuleType:
+    """load_copy of the product module `rel` with one text swapped (swap: (old, new), found
+    exactly once; None: the module unchanged), its first lines saying it is a deliberate test
+    bug of `test` and what it plants (`why`)."""
+    src = (ROOT / rel).read_text()
+    if swap is not None:
+        a, b = swap
+        assert src.count(a) == 1, a
+        src = (f"# A DELIBERATE TEST BUG ({test}): {why}.\n"
+               "# This copy is never part of the product.\n" + src.replace(a, b))
+    return load_copy(rel, src, folder, monkeypatch)
+
+
 def load_copy(rel: str, source: str, folder: Path, monkeypatch) -> types.ModuleType:
     """Load `source` as module `rel` in place of the product's (every loaded module that
     holds the original, or a function or class of it, is pointed at the copy); the
