@@ -556,9 +556,19 @@ def res_length(r_ohm: float, w: float = 0.35) -> float:
     """Model L (um) of one sky130_fd_pr__res_xhigh_po_<w> of resistance r_ohm (tt, 27 C):
     R = 2 rhead + RSH (L - RES_DL) / weff', weff' = w - RES_DW - RES_NARROW max(0.69 - w, 0),
     rhead = RES_HEAD_OHM_UM / (weff' + RES_HEAD_W) (the kit's model equations)."""
-    weff = w - RES_DW - RES_NARROW * max(0.69 - w, 0.0)
-    rhead = RES_HEAD_OHM_UM / (weff + RES_HEAD_W)
-    return (r_ohm - 2 * rhead) * weff / RES_RSH + RES_DL
+    weff = _res_weff(w)
+    return (r_ohm - res_parts(RES_DL, w)[1]) * weff / RES_RSH + RES_DL
+
+
+def _res_weff(w: float) -> float:
+    return w - RES_DW - RES_NARROW * max(0.69 - w, 0.0)
+
+
+def res_parts(length: float, w: float = 0.35) -> tuple:
+    """(body, heads) [ohm] of one sky130_fd_pr__res_xhigh_po_<w>, model L um (tt, no TC): the
+    kit's equations as res_length writes them; both heads together."""
+    weff = _res_weff(w)
+    return RES_RSH * (length - RES_DL) / weff, 2 * RES_HEAD_OHM_UM / (weff + RES_HEAD_W)
 
 
 def res_body_length(length: float, f: float) -> float:
@@ -570,8 +580,7 @@ def res_body_length(length: float, f: float) -> float:
 
 def res_ohm(length: float, w: float = 0.35) -> float:
     """Inverse of res_length."""
-    weff = w - RES_DW - RES_NARROW * max(0.69 - w, 0.0)
-    return 2 * RES_HEAD_OHM_UM / (weff + RES_HEAD_W) + RES_RSH * (length - RES_DL) / weff
+    return sum(res_parts(length, w))
 
 
 def _stripes(w: float, lengths) -> dict:

@@ -400,9 +400,7 @@ def res_xhigh_parts(w: float, l: float, temp: float, tc: dict | None) -> tuple:
     None: no TC, the drawn value). The body's voltage and substrate coefficients are left
     out (< 0.2 % at ~1 V across)."""
     from dacmodel import area
-    weff = w - area.RES_DW - area.RES_NARROW * max(0.69 - w, 0.0)
-    body = area.RES_RSH * (l - area.RES_DL) / weff
-    head = 2 * area.RES_HEAD_OHM_UM / (weff + area.RES_HEAD_W)
+    body, head = area.res_parts(l, w)
     if tc is None:
         return body, head
     return body * tc_factor(tc["body"], temp), head * tc_factor(tc["head"], temp)
