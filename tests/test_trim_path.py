@@ -287,14 +287,9 @@ def test_settle_model_catches_a_factor_of_two(spec, signoff):
     assert lo["t_settle"] < m["t_settle"] < hi["t_settle"]
 
 
-def test_a_run_shorter_than_the_recovery_fails_by_name(spec, signoff):
-    """The settling time is read against the new code's operating point, not the run's last
-    sample. A transient of 60 ns (600 steps) ends while the reference tap's bodies are still
-    recovering through the ladder (its slowest time constant ~20 ns at ss -40 C): it fails
-    mux_settle by name instead of reading its own lag as settled. The job's run has a time (so
-    it ended inside the band), and its tap at the operating point is the moving p-well's."""
-    st = block(signoff, "trim").details["details"]["settle"]
-    assert st["t_settle"] > 0 and abs(st["v_to"] - st["v_final"]) < 1e-4 * abs(st["v_to"])
+@pytest.fixture(scope="module")
+def short_settle(spec, signoff):
+    """The settling bench at 600 steps (60 ns): its result and run folder."""
     short = spec_with({"trim": {"settle": {"steps": 600}}}, "trim_settle_short")
     pex = block(signoff, "unary_cell").provides["row_pex"]
     win = bench.cell_bench.window(spec)
@@ -302,11 +297,60 @@ def test_a_run_shorter_than_the_recovery_fails_by_name(spec, signoff):
     nets = trim_netlist.bench_copies(spec, win, d / "tc", [float(spec.raw["trim"]["settle"]["temp"])])
     run = bench.run_settle(short, pex, nets, d / "settle", 1)
     assert "error" not in run, run
+    return {"run": run, "dir": d / "settle" / "settle", "spec": short}
+
+
+def test_a_run_shorter_than_the_recovery_fails_by_name(spec, signoff, short_settle):
+    """The settling time is read against the new code's operating point, not the run's last
+    sample. A transient of 60 ns (600 steps) ends while the reference tap's bodies are still
+    recovering through the ladder (its slowest time constant ~20 ns at ss -40 C): it fails
+    mux_settle by name instead of reading its own lag as settled. The job's run has a time (so
+    it ended inside the band), and its tap at the operating point is the moving p-well's."""
+    st = block(signoff, "trim").details["details"]["settle"]
+    assert st["t_settle"] > 0 and abs(st["v_to"] - st["v_final"]) < 1e-4 * abs(st["v_to"])
+    run = short_settle["run"]
     F = figures.Figures(spec)
     bench.settle_figures(spec, run, str(kit.pdk_dir()), 2e-14, F)
     got = {v["id"]: v for v in gates.judge(spec, F.figs)}
     assert got["mux_settle"]["status"] == "miss" and "off at the end of the run" in got["mux_settle"]["reason"]
     assert abs(run["vb"][spec.cells() // 2][-1] - run["v_final"]) > abs(run["v_to"] - run["v_prev"]) / 10
+
+
+def _garble(text: str, what: str) -> str:
+    lines = text.splitlines()
+    if what == "nan":           # the first sample of v(b1), the moving p-well (column 0 is the scale)
+        assert lines[0].split()[2] == "v(b1)", lines[0]
+        cells = lines[1].split()
+        cells[2] = "nan"
+        lines[1] = " ".join(cells)
+    elif what == "header_only":
+        lines = lines[:1]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("fname, what, why", [
+    ("settle_final.txt", "removed", "wrote no settle_final.txt"),
+    ("settle_final.txt", "nan", "not a number"),
+    ("settle_final.txt", "header_only", "settle_final.txt"),
+    ("settle.txt", "nan", "not a number"),
+    ("settle.txt", "removed", "wrote no settle.txt"),
+])
+def test_settle_reader_fails_on_a_garbled_run(spec, short_settle, tmp_path, fname, what, why):
+    """A copy of the run folder with one file removed or garbled: one line, never a figure (a
+    NaN final level would put every sample inside the band: settled at once)."""
+    import shutil
+    d = tmp_path / "settle"
+    shutil.copytree(short_settle["dir"], d)
+    sp = short_settle["spec"]
+    ok = bench.read_settle(sp, d)
+    assert ok["v_final"] == short_settle["run"]["v_final"]
+    if what == "removed":
+        (d / fname).unlink()
+    else:
+        (d / fname).write_text(_garble((d / fname).read_text(), what))
+    with pytest.raises(figures.BenchError, match=why) as e:
+        bench.read_settle(sp, d)
+    assert "\n" not in str(e.value)
 
 
 def test_settling_figures_fail_by_name_without_an_extraction(spec):

@@ -115,17 +115,31 @@ def run_settle(spec, row, trim, run_dir, workers=1) -> dict:
     res = ngspice.run_many([(tpl.render(b=b), Path(run_dir) / "settle", "settle")], workers)[0]
     if "error" in res:
         return {"error": res["error"]}
-    n = spec.cells()
-    prev = st["to"] - 1 if st["to"] > 0 else 1
     try:
-        names = tuple(f"v(b{k})" for k in range(n)) + (f"v(t{st['to']})", f"v(t{prev})")
-        v = vectors(res["dir"], "settle.txt", ("time",) + names)
-        # the state it settles to: the operating point at the new code, not the run's last
-        # sample (a run shorter than the ladder's recovery would read its own lag as settled)
-        f = vectors(res["dir"], "settle_final.txt", names)
+        return {"ran": res["ran"], **read_settle(spec, res["dir"])}
     except BenchError as e:
         return {"error": f"settle bench: {e}", "ran": res["ran"]}
-    return {"ran": res["ran"], "t": np.asarray(v["time"]), "vb": np.array([v[f"v(b{k})"] for k in range(n)]),
+
+
+def read_settle(spec, run_dir) -> dict:
+    """The settling deck's vectors (run_settle's keys but 'ran'). BenchError (one line) when a
+    file or vector is missing or holds a value that is not a number: a NaN final level would
+    put every sample inside the band and read as settled at once."""
+    st = spec.raw["trim"]["settle"]
+    n = spec.cells()
+    prev = st["to"] - 1 if st["to"] > 0 else 1
+    names = tuple(f"v(b{k})" for k in range(n)) + (f"v(t{st['to']})", f"v(t{prev})")
+    v = vectors(run_dir, "settle.txt", ("time",) + names)
+    # the state it settles to: the operating point at the new code, not the run's last
+    # sample (a run shorter than the ladder's recovery would read its own lag as settled)
+    f = vectors(run_dir, "settle_final.txt", names)
+    for fname, got in (("settle.txt", v), ("settle_final.txt", f)):
+        bad = [k for k in ("time",) + names if k in got and not np.all(np.isfinite(got[k]))]
+        if bad:
+            raise BenchError(f"{fname}: {', '.join(bad)} not a number")
+        if not all(len(got[k]) for k in names):
+            raise BenchError(f"{fname}: no samples")
+    return {"t": np.asarray(v["time"]), "vb": np.array([v[f"v(b{k})"] for k in range(n)]),
             "v_final": float(f[f"v(b{n // 2})"][0]), "v_to": float(f[names[-2]][0]), "v_prev": float(f[names[-1]][0])}
 
 
