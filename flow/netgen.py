@@ -14,6 +14,15 @@ A one-device fault can also show as pin mismatches (SWP/SWN/B of the two cells c
 a unit in cell 1, the cascode in cell 0): Netgen breaks the two cells' symmetry by
 property value before pin names.
 
+Port order: Netgen pairs the top cells' pins by name and passes two ports swapped in the
+top .subckt line ("Circuits match uniquely": tests/test_case_lvs_port_swap.py runs the row
+tile's OUTP/OUTN so through copies of this file without the order check). Yet the order is
+the cell's interface: a parent instantiates it by position, and the extracted netlist
+stands in for the schematic after layout. So the top cells' port lists, read from the two
+netlists' .subckt lines, must agree name by name and position by position; each port out
+of place is an error. Ports swapped in a subcell's line change what the parent connects,
+and Netgen's own comparison catches that.
+
 Netgen exits 0 whatever the result, and "Circuits match uniquely." can come with
 property errors, so: any unmatched net, device, pin or property is a failure, and
 each one is counted. A setup line that fails, or a kit device class the project's
@@ -29,6 +38,7 @@ import time
 from pathlib import Path
 
 from . import kit
+from .ngspice import SimError, subckt_ports
 
 
 class NetgenError(RuntimeError):
@@ -57,6 +67,34 @@ def write_setup(run_dir: Path, tolerance: float) -> Path:
 
 def _pin_name(p) -> str:
     return str(p).strip().lower()
+
+
+def ports_of(path, cell: str) -> list[str]:
+    """The port list of .subckt `cell` in the netlist at `path` (continuations joined,
+    name matched without case); a missing file or line is a NetgenError, not a pass."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetgenError(f"no netlist {path}")
+    try:
+        return subckt_ports(path.read_text(), cell)
+    except SimError as e:
+        raise NetgenError(f"{path.name}: {e}") from None
+
+
+def port_order(lay: list[str], sch: list[str], where: str = "?") -> list[str]:
+    """Errors where the top cells' port lists differ: ports only one side has (one error),
+    a name given twice, and each position whose names differ (lists of the same names)."""
+    a, b = [_pin_name(p) for p in lay], [_pin_name(p) for p in sch]
+    errors = []
+    for side, names in (("layout", a), ("schematic", b)):
+        twice = sorted({p for p in names if names.count(p) > 1})
+        if twice:
+            errors.append(f"{where}: port named twice in the {side}'s .subckt line: {' '.join(twice)}")
+    if set(a) != set(b):
+        return errors + [f"{where}: ports only in the layout: {' '.join(sorted(set(a) - set(b))) or '-'}; "
+                         f"only in the schematic: {' '.join(sorted(set(b) - set(a))) or '-'}"]
+    return errors + [f"{where}: port order: position {i + 1}: layout {x} vs schematic {y}"
+                     for i, (x, y) in enumerate(zip(lay, sch)) if _pin_name(x) != _pin_name(y)]
 
 
 def judge(report_text: str, data: list) -> tuple[list[str], int]:
@@ -104,8 +142,8 @@ def judge(report_text: str, data: list) -> tuple[list[str], int]:
 
 
 def lvs(lay_spice, lay_cell, sch_spice, sch_cell, run_dir, tolerance: float | None = None) -> dict:
-    """netgen -batch lvs; returns dict(match, errors, count, report, json, seconds,
-    tolerance, setup). tolerance: relative W/L tolerance, 0 < t <= 0.01; None (the
+    """netgen -batch lvs, and the top cells' port order (port_order); returns dict(match,
+    errors, count, report, json, seconds, tolerance, setup). tolerance: relative W/L tolerance, 0 < t <= 0.01; None (the
     default) takes the spec's signoff.lvs_tolerance, so no caller gets the kit's 1 %
     by leaving it out."""
     if tolerance is None:
@@ -115,6 +153,8 @@ def lvs(lay_spice, lay_cell, sch_spice, sch_cell, run_dir, tolerance: float | No
     if not 0.0 < tolerance <= 0.01:
         raise ValueError(f"lvs tolerance {tolerance!r}: a relative tolerance in (0, 0.01], never looser than the kit")
     netgen = kit.tool("netgen")
+    # read before Netgen runs: a netlist without its top cell's line is no comparison
+    order = port_order(ports_of(lay_spice, lay_cell), ports_of(sch_spice, sch_cell), lay_cell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     setup = write_setup(run_dir, tolerance)
@@ -144,6 +184,8 @@ def lvs(lay_spice, lay_cell, sch_spice, sch_cell, run_dir, tolerance: float | No
     text = report.read_text()
     data = json.loads(jpath.read_text())
     errors, count = judge(text, data)
+    errors += order
+    count += len(order)
     # a kit device class the project's Tcl does not name would be compared at the kit's 1 %
     loose = _LOOSE.search(proc.stdout)
     if loose:

@@ -24,7 +24,7 @@ POST_MODE = "rc"
 def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = None) -> dict:
     """Layout, DRC x2, LVS, ring check and extraction. Returns figures (a number or
     {'error': why} per layout row) and the raw results; a failed step never raises."""
-    from flow import kdrc, magic, netgen, ringcheck
+    from flow import kdrc, magic, ringcheck
 
     lay = out / "layout"
     if lay.exists():
@@ -49,13 +49,8 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
     drc = step("DRC Magic drc(full)", "drc", lambda: magic.drc(lay, TOP))
     kl = step("DRC KLayout sky130A_mr", "kdrc", lambda: kdrc.run(built["gds"], TOP, out / "kdrc"))
 
-    def lvs():
-        ext = magic.extract(lay, TOP, "lvs")
-        sch = netlist.write_row(spec, out / "lvs" / f"{TOP}.spice")
-        r = netgen.lvs(ext["spice"], TOP, sch, TOP, out / "lvs", tolerance=spec.lvs_tolerance())
-        r["ext"] = ext
-        return r
-    lv = step("LVS (Magic extract + Netgen)", "lvs", lvs)
+    lv = step("LVS (Magic extract + Netgen)", "lvs",
+              lambda: lvs_step(spec, lay, netlist.write_row(spec, out / "lvs" / f"{TOP}.spice"), out / "lvs"))
     ring = step("isolated p-well ring check", "ring", lambda: ringcheck.check(built["gds"], TOP, bodies=spec.bodies()))
     step("RC extraction", "post_ext", lambda: magic.extract(lay, TOP, POST_MODE))
     # the C view (the trim block's settling bench takes the bodies' capacitance from it)
@@ -67,6 +62,18 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
     f["pwell_ring"] = ring["count"] if ring else {"error": res["errors"].get("ring")}
     res["drc_magic_msgs"] = drc[1][:20] if drc else []
     return res
+
+
+def lvs_step(spec, lay: Path, sch: Path, out: Path) -> dict:
+    """LVS of the row drawn in `lay`: Magic's LVS extraction, then Netgen with the kit's
+    setup and the spec's W/L tolerance against the reference netlist `sch`, and the top
+    cells' port order (flow/netgen.py). The chain hands it the rendered reference; the
+    port-swap case hands it damaged copies of that reference."""
+    from flow import magic, netgen
+    ext = magic.extract(lay, TOP, "lvs")
+    r = netgen.lvs(ext["spice"], TOP, sch, TOP, out, tolerance=spec.lvs_tolerance())
+    r["ext"] = ext
+    return r
 
 
 def layout_results(lay: dict) -> dict:

@@ -216,6 +216,11 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_case_nan_worst.py   the handed-over case c-nan-worst: a NaN reading in the trim
                                path's worst values, every variant; then a NaN in every cell,
                                vector and code of a path result whose rows are met
+      test_case_lvs_port_swap.py the handed-over case c-lvs-port-swap: two ports swapped in a
+                               .subckt line of a copy of each LVS'd design's reference (the main
+                               job's row, the 15-cell row): LVS fails, DRC and the ring check
+                               stay clean; every pair in the cell's line, the row's own line
+                               (port order), the kit's setup alone, planted reader faults
       test_worst_values.py     worst values with a NaN in every position and order (helpers,
                                unary cell, matrix, bias, comparator, pins, M1); the scan for
                                built-in min()/max() where figures are taken

@@ -248,6 +248,18 @@ for a unit in cell 1 and the cascode in cell 0): Netgen breaks the two cells' sy
 property value before pin names. The kit drops `mult`; the
 project's Tcl compares it again (mult=2 on one pfet fails), so the netlists write no `mult`.
 
+Port order (`flow/netgen.py` port_order; test `tests/test_case_lvs_port_swap.py`): Netgen pairs
+the top cells' pins by name, so two ports swapped in the row's own `.subckt` line "match
+uniquely" (in that test, copies of `flow/netgen.py` planted without the order check pass
+OUTP/OUTN swapped there). The order is the row's interface (a parent connects it by position;
+the extraction stands in for the schematic after layout), so the LVS step also reads both top
+`.subckt` lines and fails on each port out of place. A swap in the cell's line moves the row's
+nets onto other devices, and Netgen's comparison fails it. On copies of the reference of the N =
+3 row and the N = 15 row, in that test, every one of the cell line's 45 port pairs swapped fails
+LVS, and so do all 120 pairs of the N = 3 row's line and the 52 neighbouring or end-to-end pairs
+of the N = 15 row's line, each on exactly its two positions. DRC, the KLayout deck and the ring
+check stay clean on the same layout (they read no netlist).
+
 Post-layout: `extract(..., "rc")` runs Magic's extresist on a flat copy (every net, threshold
 0; the substrate and any net on which the layout shorts two ports stay lumped: extresist
 segfaults on those). Each net splits into `<net>.t<k>`/`<net>.n<k>` nodes; the bench finds each
