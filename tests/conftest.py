@@ -30,6 +30,18 @@ def need_kit(*tools):
         pytest.skip(str(e))
 
 
+def shared_case_is_copied(case: str, names=("README.md",)) -> None:
+    """A handed-over case's files in tests/fixtures/cases/<case>/ are byte copies of the
+    shared folder's beside the repository (skipped when no shared folder is there)."""
+    shared = ROOT.parent / "shared" / "cases" / case
+    if not (ROOT.parent / "shared").exists():
+        pytest.skip(f"no {ROOT.parent / 'shared'} beside the repository")
+    ours = ROOT / "tests" / "fixtures" / "cases" / case
+    for name in names:
+        assert (shared / name).is_file(), f"{shared / name} is gone from the shared folder"
+        assert (ours / name).read_bytes() == (shared / name).read_bytes(), f"{ours / name} differs: copy it"
+
+
 def run_dir(name: str) -> Path:
     d = TBUILD / name
     if d.exists():

@@ -30,11 +30,10 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT, block, need_kit, run_dir
+from conftest import block, need_kit, run_dir, shared_case_is_copied
 from flow import kit, ngspice
 
 CASE = "c-lines-ratio"
-FIXTURE = ROOT / "tests" / "fixtures" / "cases" / CASE / "README.md"
 
 SEEDS = (101, 102, 103)   # fixed; none is the project's refbias seed (spec refbias.mc.seed)
 COUNT = 30                # instances per seed, as the case runs them
@@ -232,11 +231,7 @@ def measured(bench) -> dict:
 # ---- the tests ----------------------------------------------------------------------------------
 
 def test_fixture_is_the_shared_case():
-    shared = ROOT.parent / "shared" / "cases" / CASE / "README.md"
-    if not (ROOT.parent / "shared").exists():
-        pytest.skip(f"no {ROOT.parent / 'shared'} beside the repository")
-    assert shared.is_file(), f"{shared} is gone from the shared folder"
-    assert FIXTURE.read_bytes() == shared.read_bytes(), f"{FIXTURE} differs from {shared}: copy it"
+    shared_case_is_copied(CASE)
 
 
 def test_independent_bench_reproduces_the_case(bench):

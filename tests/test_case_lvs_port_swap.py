@@ -41,7 +41,7 @@ import subprocess
 import pytest
 
 import sides
-from conftest import ROOT, load_cases, run_dir, spec_with
+from conftest import ROOT, load_cases, run_dir, shared_case_is_copied, spec_with
 from blocks.unary_cell import layout, signoff
 from flow import kdrc, kit, magic, netgen, netlist, ringcheck
 from flow.ngspice import subckt_ports
@@ -155,11 +155,7 @@ def design():
 # ---- the case's text and the designs (no kit) ----------------------------------------------------
 
 def test_fixture_is_the_shared_case():
-    shared = ROOT.parent / "shared" / "cases" / CASE / "README.md"
-    if not (ROOT.parent / "shared").exists():
-        pytest.skip(f"no {ROOT.parent / 'shared'} beside the repository")
-    assert shared.is_file(), f"{shared} is gone from the shared folder"
-    assert FIXTURE.read_bytes() == shared.read_bytes(), f"{FIXTURE} differs: copy it"
+    shared_case_is_copied(CASE)
 
 
 def test_the_case_damage_is_this_swap(spec):

@@ -18,7 +18,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT, need_kit
+from conftest import ROOT, need_kit, shared_case_is_copied
 from blocks.trim import bench
 from flow import gates, kit
 from flow.figures import Figures, cond_key
@@ -46,12 +46,7 @@ def has_nan(path: dict) -> list[str]:
 
 
 def test_fixture_is_the_shared_case():
-    shared = ROOT.parent / "shared" / "cases" / CASE
-    if not (ROOT.parent / "shared").exists():
-        pytest.skip(f"no {ROOT.parent / 'shared'} beside the repository")
-    for name in ("case.json", "README.md"):
-        assert (shared / name).is_file(), f"{shared / name} is gone from the shared folder"
-        assert (FIXTURE / name).read_bytes() == (shared / name).read_bytes(), f"{FIXTURE / name} differs: copy it"
+    shared_case_is_copied(CASE, ("case.json", "README.md"))
 
 
 @pytest.mark.parametrize("form", ("as written", "as floats"))
