@@ -143,9 +143,9 @@ def judge(report_text: str, data: list) -> tuple[list[str], int]:
 
 def lvs(lay_spice, lay_cell, sch_spice, sch_cell, run_dir, tolerance: float | None = None) -> dict:
     """netgen -batch lvs, and the top cells' port order (port_order); returns dict(match,
-    errors, count, report, json, seconds, tolerance, setup). tolerance: relative W/L tolerance, 0 < t <= 0.01; None (the
-    default) takes the spec's signoff.lvs_tolerance, so no caller gets the kit's 1 %
-    by leaving it out."""
+    errors, count, report, json, seconds, tolerance, setup). tolerance: relative W/L
+    tolerance, 0 < t <= 0.01; None (the default) takes the spec's signoff.lvs_tolerance,
+    so no caller gets the kit's 1 % by leaving it out."""
     if tolerance is None:
         from . import spec as speclib
         tolerance = speclib.load().lvs_tolerance()
