@@ -9,8 +9,8 @@ Each block folder holds `block.py` with:
     NEEDS     {input name: providing block}: what it takes from other blocks (the row's
               schematic, the extracted row, the Monte Carlo sigma, ...)
     BESIDE    True for a light one-thread block the job may run beside the next ones
-    SHORT     True when the block takes the short forms' `conditions`/`faults`/`drop`;
-              a short-form run (planted-fault cases) runs only such blocks
+    SHORT     True when the block takes a short form's `conditions` (a subset of each
+              bench's grid); a short-form run runs only such blocks
     run(ctx: Context) -> Result
 
 The job gives each block its own run folder (ctx.out) and the inputs it declared; a block
@@ -32,8 +32,6 @@ class Context:
     kit_dir: str
     inputs: dict = field(default_factory=dict)   # {need: value} from the providing blocks
     conditions: list | None = None   # short forms only: (corner, temp) pairs to run
-    faults: dict | None = None       # short forms only: layout generator fault knobs
-    drop: dict | None = None         # short forms only: {bench: [deck lines to leave out]}
 
 
 @dataclass

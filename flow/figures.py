@@ -1,6 +1,6 @@
 """What every block's benches share: a figure that cannot be computed is a one-line
 reason, never a traceback (BenchError); figures per spec row and condition (Figures);
-run-folder tags; reading wrdata vectors; planted bench faults (lines left out or replaced)."""
+run-folder tags; reading wrdata vectors."""
 from __future__ import annotations
 
 import math
@@ -26,21 +26,6 @@ def one_line(e: Exception) -> str:
 
 def tag(corner, temp):
     return f"{corner}_{'m' if temp < 0 else ''}{abs(temp):g}C"
-
-
-def drop_lines(deck: str, drop: tuple) -> str:
-    """The deck without the lines that contain any of `drop` (a planted bench fault)."""
-    return "\n".join(l for l in deck.splitlines() if not any(s in l for s in drop)) + "\n"
-
-
-def replace_lines(deck: str, pairs) -> str:
-    """The deck with each (old, new) substring replaced, every one of which must occur (a
-    planted bench fault: a fault that does not apply would pass unseen)."""
-    for old, new in pairs or ():
-        if old not in deck:
-            raise ValueError(f"planted replacement: {old!r} is not in the deck")
-        deck = deck.replace(old, new)
-    return deck
 
 
 def take_seed(F: "Figures", row: str, corner: str, temp: float, res: dict, want: int, what: str):

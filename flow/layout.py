@@ -129,15 +129,9 @@ class Geometry:
             self.r("metal1", cx1 - 0.06, cy1 - 0.06, cx2 + 0.06, cy2 + 0.06)
         return (cx1, cy1, cx2, cy2)
 
-    def ring(self, kind, x1, y1, x2, y2, w, metal=False, gap=None):
-        """Closed tap ring of band width w, outer box (x1,y1,x2,y2). gap=(xa, xb) cuts
-        the top side between xa and xb (and everything on it)."""
-        bands = [(x1, y1, x2, y1 + w), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
-        if gap is None:
-            bands.append((x1, y2 - w, x2, y2))
-        else:
-            bands.append((x1, y2 - w, gap[0], y2))
-            bands.append((gap[1], y2 - w, x2, y2))
+    def ring(self, kind, x1, y1, x2, y2, w, metal=False):
+        """Closed tap ring of band width w, outer box (x1,y1,x2,y2)."""
+        bands = [(x1, y1, x2, y1 + w), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2), (x1, y2 - w, x2, y2)]
         for b in bands:
             self.tap_band(kind, *b, metal=metal)
 
@@ -180,12 +174,11 @@ def band_geometry(p: dict) -> dict:
 
 
 def device_band(g: Geometry, xa: float, ytop: float, cas_w: float, cas_l: float, sw_w: float,
-                sw_l: float, ns_from=None, open_nc: bool = False) -> dict:
+                sw_l: float, ns_from=None) -> dict:
     """A current cell's cascode + switch band in the substrate, top at ytop, the cascode's
     left edge at xa (x layout: band_geometry): the cascode (horizontal gate, W along x; NS
     below, NC above) and, to its right, the switch column (OUTN | SWN | NC | SWP | OUTP from
-    the bottom); both NC regions at one height on one met1 strip (open_nc: the strip stops
-    at the cascode). ns_from=y: NS arrives on a met2 drop from the array's NS via at y.
+    the bottom); both NC regions at one height on one met1 strip. ns_from=y: NS arrives on a met2 drop from the array's NS via at y.
     Returns the met2 pads {VCAS, OUTP, OUTN, SWP, SWN: (x, y)} and the band's bottom."""
     bg = band_geometry({"cas_w": cas_w, "sw_w": sw_w})
     Wc, Lc, Ws, Ls = cas_w, cas_l, sw_w, sw_l
@@ -207,7 +200,7 @@ def device_band(g: Geometry, xa: float, ytop: float, cas_w: float, cas_l: float,
     g.r("ndiff", xa, yn - Lc - sd, xa + Wc, yn + sd)
     g.r("poly", xa - 0.68, yn - Lc, xa + Wc + 0.13, yn)
     ns_y = sd_strip(xa, xa + Wc, yn - Lc - sd)
-    sd_strip(xa, xa + Wc, yn, met1_x2=xa + Wc if open_nc else xb + Ws)
+    sd_strip(xa, xa + Wc, yn, met1_x2=xb + Ws)
     gy = yn - Lc / 2
     px = xa + bg["vcas_x"]
     g.r("pc", px - CT / 2, gy - CT / 2, px + CT / 2, gy + CT / 2)
@@ -309,37 +302,25 @@ def unit_array(g: Geometry, ox: float, oy: float, w: float, l: float, fingers: i
 
 # ---- deep n-well, n-well ring and strips -------------------------------------------------
 def dnw_wells(g: Geometry, x1: float, y1: float, x2: float, y2: float, strips=(),
-              strip_w: float = NW_W, ring_gap=None, strip_gap=None) -> dict:
+              strip_w: float = NW_W) -> dict:
     """Deep n-well (x1, y1, x2, y2) with its n-well ring over the edge (NW_OUT outside, NW_IN
     inside, as nwell.5a wants) and an n-tap + li + mcon + met1 ring centred in it; n-well
     strips of width strip_w with their left edges at x = strips[k], each running the DNW's
     full height so it merges with the ring into ONE n-well (tapped by the ring: nwell.4 asks
     a tap per n-well, not per strip). DNW minus n-well is then one isolated p-well per slot.
-
-    ring_gap=(xa, xb): a cut through the top side of the ring (n-well, and the n-tap band
-    0.3 beyond it). strip_gap=(k, ya, yb): strip k left open between ya and yb.
     Returns {'pwells': [boxes, left to right], 'ring_mid': offset of the tap band's centre
     line inside the DNW edge}."""
     o, i = NW_OUT, NW_IN
     g.r("dnwell", x1, y1, x2, y2)
     sides = [(x1 - o, y1 - o, x2 + o, y1 + i), (x1 - o, y1 - o, x1 + i, y2 + o),
-             (x2 - i, y1 - o, x2 + o, y2 + o)]
-    if ring_gap is None:
-        sides.append((x1 - o, y2 - i, x2 + o, y2 + o))
-    else:
-        sides += [(x1 - o, y2 - i, ring_gap[0], y2 + o), (ring_gap[1], y2 - i, x2 + o, y2 + o)]
+             (x2 - i, y1 - o, x2 + o, y2 + o), (x1 - o, y2 - i, x2 + o, y2 + o)]
     for b in sides:
         g.r("nwell", *b)
-    for k, sx in enumerate(strips):
-        if strip_gap is not None and strip_gap[0] == k:
-            g.r("nwell", sx, y1, sx + strip_w, strip_gap[1])
-            g.r("nwell", sx, strip_gap[2], sx + strip_w, y2)
-        else:
-            g.r("nwell", sx, y1, sx + strip_w, y2)
+    for sx in strips:
+        g.r("nwell", sx, y1, sx + strip_w, y2)
     mid = (i - o) / 2                   # tap band centred in the ring's width
-    ngap = None if ring_gap is None else (ring_gap[0] - 0.3, ring_gap[1] + 0.3)
     g.ring("n", x1 + mid - TAPW / 2, y1 + mid - TAPW / 2, x2 - mid + TAPW / 2, y2 - mid + TAPW / 2,
-           TAPW, metal=True, gap=ngap)
+           TAPW, metal=True)
     edges = [x1 + i] + [v for sx in strips for v in (sx, sx + strip_w)] + [x2 - i]
     pwells = [(snap(a), snap(y1 + i), snap(b), snap(y2 - i)) for a, b in zip(edges[::2], edges[1::2])]
     return {"pwells": pwells, "ring_mid": mid}

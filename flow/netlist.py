@@ -76,79 +76,28 @@ def env(block: str) -> jinja2.Environment:
     return e
 
 
-def _tag(x) -> str:
-    return str(x).replace(".", "p")
-
-
 def row_ports(n: int) -> list[str]:
     """Port order of the row tile (layout pins, LVS, benches)."""
     return (["OUTP", "OUTN"] + [f"SW{s}{i}" for i in range(n) for s in "PN"] + ["VBIAS", "VCAS"]
             + [f"B{i}" for i in range(n)] + ["VSS", "VDNW", "VSUB"])
 
 
-def cell_variants(spec, n: int, unit_w_scale=None, device_scale: dict | None = None) -> tuple[list, list]:
-    """(cells, row) for `n` unary cells side by side: the distinct cell subckts the template
-    writes ({name, unit_w, dev}) and each position's index into them. unit_w_scale scales each
-    cell's unit-source W (None: all 1, the design); any other value is a planted fault and gives
-    that cell its own subckt name so the nominal cell keeps the canonical one.
-
-    device_scale plants a fault on one single device:
-    {"cell": i, "device": "XU3"|"XC"|"XSP"|"XSN", "w": factor, "l": factor, "m": count}
-    (w, l default 1, m default 1 = not written). That cell gets its own subckt name
-    ending in the device and its factors."""
-    d = spec.design
-    unit_w_scale = tuple(float(x) for x in (unit_w_scale or (1.0,) * n))
-    if len(unit_w_scale) != n:
-        raise ValueError(f"unit_w_scale: {len(unit_w_scale)} factors for a row of {n} cells")
-    if device_scale is not None and int(device_scale["cell"]) not in range(n):
-        raise ValueError(f"device_scale: cell {device_scale['cell']!r} not in 0..{n - 1}")
-    cells, row = [], []
-    for i, s in enumerate(unit_w_scale):
-        name = CELL if s == 1.0 else f"{CELL}_w{_tag(s)}"
-        dev = {}
-        if device_scale is not None and int(device_scale["cell"]) == i:
-            ds = device_scale
-            unknown = set(ds) - {"cell", "device", "w", "l", "m"}
-            if unknown:
-                raise ValueError(f"device_scale: unknown keys {sorted(unknown)}")
-            fw, fl, m = float(ds.get("w", 1.0)), float(ds.get("l", 1.0)), int(ds.get("m", 1))
-            try:
-                kind = device_kind(ds["device"], int(d["unit"]["count"]))
-            except ValueError as e:
-                raise ValueError(f"device_scale: {e}") from None
-            nom = d[kind]
-            if kind == "unit":   # a scaled unit keeps the cell's own (unit_w_scale) W
-                nom = {"w": round(d["unit"]["w"] * s, 4), "l": d["unit"]["l"]}
-            suffix = "".join(f"_{k}{_tag(v)}" for k, v, one in (("w", fw, 1.0), ("l", fl, 1.0), ("m", m, 1))
-                             if v != one)
-            if suffix:   # all factors 1: the design itself, same text and name
-                # 6 digits: 0.1 % of a 0.42 um device must survive the rounding
-                dev[ds["device"]] = {"w": round(nom["w"] * fw, 6), "l": round(nom["l"] * fl, 6), "m": m}
-                name += f"_{ds['device'].lower()}{suffix}"
-        if name not in [c["name"] for c in cells]:
-            cells.append({"name": name, "unit_w": round(d["unit"]["w"] * s, 4), "dev": dev})
-        row.append([c["name"] for c in cells].index(name))
-    return cells, row
-
-
-def cell_netlist(spec, cells: list, row=(), top: str = "", ports=()) -> str:
-    """The unary cell subckts `cells` (cell_variants) and, with a `top`, the row of `row`."""
+def cell_netlist(spec, n: int = 0, top: str = "", ports=()) -> str:
+    """The unary cell subckt and, with a `top`, the row of `n` of it (ports: the top's)."""
     d = spec.design
     return env("unary_cell").get_template(f"{CELL}.spice.j2").render(
-        cells=cells, row=list(row), top=top, ports=list(ports), unit=d["unit"], cascode=d["cascode"],
-        switch=d["switch"])
+        cell=CELL, n=int(n) if top else 0, top=top, ports=list(ports), unit=d["unit"], unit_w=float(d["unit"]["w"]),
+        cascode=d["cascode"], switch=d["switch"])
 
 
-def row_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> str:
-    """The row tile subckt (spec design.tile.cells cells); faults as cell_variants (LVS
-    property tests)."""
+def row_netlist(spec) -> str:
+    """The row tile subckt: spec design.tile.cells cells side by side."""
     n = int(spec.design["tile"]["cells"])
-    cells, row = cell_variants(spec, n, unit_w_scale, device_scale)
-    return cell_netlist(spec, cells, row, ROW, row_ports(n))
+    return cell_netlist(spec, n, ROW, row_ports(n))
 
 
-def write_row(spec, path: Path, **kw) -> Path:
+def write_row(spec, path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(row_netlist(spec, **kw))
+    path.write_text(row_netlist(spec))
     return path

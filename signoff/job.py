@@ -31,7 +31,7 @@ from flow.figures import TOOL_ERRORS, one_line
 
 # what each block module must declare (flow/blockapi.py)
 API = ("NAME", "TITLE", "BENCHES", "NEEDS", "BESIDE", "SHORT", "run")
-# how a block module is found (tests plant blocks of their own through it)
+# how a block module is found (a test may hand the job blocks of its own through it)
 IMPORT = importlib.import_module
 # row kinds whose miss fails the job (binding and target rows stand on the unmet list)
 GATING = ("spine", "block", "model")
@@ -87,17 +87,16 @@ def _run_one(mod, ctx: Context) -> Result:
     return res
 
 
-def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, drop=None) -> dict:
+def run(out: Path, jobs: int, spec_path=None, *, conditions=None) -> dict:
     """The whole job. Returns rc (0 when every gating row is met), the report path, the
     figures, the verdicts, the steps, and each block's Result under "blocks".
 
-    conditions: run only these (corner, temp) pairs of each bench's grid (a short form);
-    faults: layout generator fault knobs; drop: {bench: [deck lines to leave out]}. These
-    are planted-fault hooks only; a short form runs only the blocks that take them (SHORT)."""
+    conditions: run only these (corner, temp) pairs of each bench's grid (a short form); a
+    short form runs only the blocks that take them (SHORT), and fails only on measured misses."""
     spec = speclib.load(spec_path)
     mods = blocks(spec)
     kit_dir = str(kit.pdk_dir())
-    short = conditions is not None or faults is not None or drop is not None
+    short = conditions is not None
     mods = [m for m in mods if m.SHORT or not short]
     for m in mods:                      # fail before touching any output
         for tool in getattr(m, "TOOLS", ()):
@@ -112,7 +111,7 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
         for mod in mods:
             inputs, why = _inputs(mod, done)
             ctx = Context(spec=spec, out=out / mod.NAME, jobs=max(1, jobs), steps=steps, kit_dir=kit_dir,
-                          inputs=inputs, conditions=conditions, faults=faults, drop=drop)
+                          inputs=inputs, conditions=conditions)
             if why:
                 done[mod.NAME] = failed(spec, mod.BENCHES, why, ctx.out)
             elif mod.BESIDE:
@@ -129,8 +128,7 @@ def run(out: Path, jobs: int, spec_path=None, *, conditions=None, faults=None, d
                      "largest tool process": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024}
     results = {"figures": figs, "blocks": {m.NAME: dict(done[m.NAME].results, error=done[m.NAME].error,
                                                         out=str(done[m.NAME].out)) for m in mods},
-               "conditions": None if conditions is None else [list(c) for c in conditions],
-               "faults": faults or {}, "drop": drop or {}}
+               "conditions": None if conditions is None else [list(c) for c in conditions]}
     secs = []
     for head, want in (("Figures that could not be computed", False), ("Reasons beside the measured misses", True)):
         lines = [f"- {v['id']}: {v['reason']}" for v in verdicts

@@ -56,8 +56,8 @@ def load_results(path) -> dict:
     for key, typ in (("commit", str), ("verdicts", list), ("blocks", dict)):
         if not isinstance(res.get(key), typ):
             raise ReadmeError(f"{path}: missing or malformed '{key}'")
-    if res.get("conditions") or res.get("faults") or res.get("drop"):
-        raise ReadmeError(f"{path}: a short-form run (planted conditions/faults); the READMEs take a full main job's")
+    if res.get("conditions"):
+        raise ReadmeError(f"{path}: a short-form run (a subset of the conditions); the READMEs take a full main job's")
     for i, v in enumerate(res["verdicts"]):
         if not isinstance(v, dict) or any(k not in v for k in ("id", "kind", "status", "limit", "value", "where")):
             raise ReadmeError(f"{path}: verdicts[{i}]: not a verdict (id, kind, status, limit, value, where)")

@@ -8,7 +8,7 @@ p-well ring check stay clean. It asks the same of every LVS'd design and of a sw
 ports that are not outputs.
 
 The LVS'd designs: the row tile the main job draws (the spec's design.tile.cells cells), and
-each layout case of tests/cases/layout_faults.yaml drawn as designed (no knob, no layout
+each layout case of tests/cases/layout_faults.yaml drawn as designed (no planted patch, no layout
 override) that LVS must match, the 15-cell row. Each is drawn here with the generator the
 main job calls, checked by Magic drc(full), KLayout sky130A_mr.drc and the ring check, and
 taken through the main job's LVS step (blocks/unary_cell/signoff.lvs_step: Magic's LVS
@@ -59,7 +59,7 @@ def lvs_designs() -> dict:
     drawn as designed that LVS must match."""
     out = {"main_job": None}
     for c in load_cases("layout_faults.yaml"):
-        if c["expect"].get("lvs_match") is True and not c.get("kwargs") and not c.get("layout_spec"):
+        if c["expect"].get("lvs_match") is True and not c.get("plant") and not c.get("layout_spec"):
             out.setdefault(c["name"] if c.get("spec") else "main_job", c.get("spec"))
     return out
 

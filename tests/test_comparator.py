@@ -1,8 +1,9 @@
 """The calibration comparator (blocks/comparator): row 4 and the budget's target at every
 condition the rows name, the trnoise held to the rule that sizes it from .noise, the model
 against every figure (a factor of 2, a swapped sense or min for max fails), and the planted
-faults (tests/cases/comparator_faults.yaml) caught by their rows. The main job's run (the
-`signoff` fixture) gives the full grid; the faults run short forms here."""
+faults (tests/cases/comparator_faults.yaml: damage done here to copies of the netlist and the
+decks the product renders) caught by their rows. The main job's run (the `signoff` fixture)
+gives the full grid; the faults run short forms here."""
 import copy
 import math
 import re
@@ -11,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import plants
 from conftest import assert_measured, block, load_cases, need_kit, run_dir
 from blocks.comparator import bench, model, netlist
 from flow import figures, gates, kit, report
@@ -182,14 +184,77 @@ def test_spread_rows_catch_a_factor_of_two(cmp, spec, kind, row, factor):
 
 
 # ---- planted faults (short forms) ------------------------------------------------------------
+# Each is damage to a copy of what the product renders (tests/plants): the netlist through
+# netlist.comparator_netlist, which renders the LVS reference and every per-temperature copy
+# the benches include, or the decide decks on their way to ngspice.
+def _load_length(scale):
+    """The load resistors' model length L times (OUTP's, OUTN's): a load mismatch."""
+    factors = {"XRLP": float(scale[0]), "XRLN": float(scale[1])}
+
+    def damage(text):
+        out = text
+        for inst, f in factors.items():
+            out, n = re.subn(rf"^({inst}\s.*\sL=)([-+0-9.eE]+)[ \t]*$",
+                             lambda m, f=f: f"{m.group(1)}{round(float(m.group(2)) * f, 6)}", out, flags=re.M)
+            if n != 1:
+                raise plants.PlantError(f"no single {inst} line with L= in the netlist")
+        if out == text:
+            raise plants.PlantError(f"load_length {scale}: the netlist is unchanged")
+        return out
+    return damage
+
+
+def _outputs_crossed(_):
+    """The latch's outputs into the level shifter swapped: XM11 on QM, XM12 on QP."""
+    return lambda text: plants.replace_lines(text, [("XM11 X QP ", "XM11 X QM "), ("XM12 Y QM ", "XM12 Y QP ")])
+
+
+def _phi1_low(_):
+    """PHI1's source a constant 0 V: the first sampling phase removed."""
+    def damage(deck):
+        out, n = re.subn(r"^VPHI PHI1 0 PWL\(.*\)[ \t]*$", "VPHI PHI1 0 0", deck, flags=re.M)
+        if n != 1:
+            raise plants.PlantError("no single PWL source VPHI on PHI1 in the deck")
+        return out
+    return damage
+
+
+def _drop_lines(lines):
+    return lambda deck: plants.drop_lines(deck, tuple(lines))
+
+
+NETLIST_DAMAGE = {"load_length": _load_length, "outputs_crossed": _outputs_crossed}
+DECK_DAMAGE = {"phi1_low": _phi1_low, "drop_lines": _drop_lines}
+
+
+def _chain(fns):
+    def damage(text):
+        for f in fns:
+            text = f(text)
+        return text
+    return damage
+
+
+def _decide(run_dir, name):
+    return name == "decide"
+
+
 @pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
-def test_planted_fault(spec, case):
+def test_planted_fault(spec, case, monkeypatch):
     need_kit("ngspice")
     d = run_dir(f"comparator_{case['name']}")
     only = [(k, c, float(t)) for k, c, t in case["decks"]]
-    res = bench.run(spec, d, 2, str(kit.pdk_dir()), report.Steps(), count=case["count"], only=only,
-                    **{k: (tuple(v) if k == "rl_scale" else v) for k, v in (case.get("netlist") or {}).items()},
-                    **{k: (tuple(v) if k == "drop" else v) for k, v in (case.get("bench") or {}).items()})
+    dmg = case.get("damage") or {}
+    assert set(dmg) <= set(NETLIST_DAMAGE) | set(DECK_DAMAGE), sorted(dmg)
+    net = [NETLIST_DAMAGE[k](v) for k, v in dmg.items() if k in NETLIST_DAMAGE]
+    deck = [DECK_DAMAGE[k](v) for k, v in dmg.items() if k in DECK_DAMAGE]
+    net_hit = plants.on_render(monkeypatch, netlist, "comparator_netlist", _chain(net)) if net else None
+    deck_hit = plants.on_decks(monkeypatch, _chain(deck), _decide) if deck else None
+    res = bench.run(spec, d, 2, str(kit.pdk_dir()), report.Steps(), count=case["count"], only=only)
+    if net:     # the reference and each temperature's copy the decks include
+        assert len(net_hit) == 1 + len(res["nets"]), (net_hit, res["nets"])
+    if deck:    # every decide deck of the case
+        assert len(deck_hit) == len(only), deck_hit
     got = {v["id"]: v for v in gates.judge(spec, res["figures"])}
     for rid, want in (case.get("expect") or {}).items():
         assert got[rid]["status"] == want, (case["name"], rid, got[rid])
@@ -198,9 +263,7 @@ def test_planted_fault(spec, case):
         assert (e <= spec.rows["cmp_error"].max) == (case["raw_row4"] == "met"), e
 
 
-def test_fault_knobs_reject_bad_values(spec, tmp_path):
-    with pytest.raises(ValueError, match="rl_scale"):
-        netlist.comparator_netlist(spec, rl_scale=(1.0,))
+def test_decide_deck_rejects_bad_values(spec, tmp_path):
     with pytest.raises(ValueError, match="unknown kind"):
         bench.decide_deck(spec, "nokind", "tt", 27.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
     with pytest.raises(speclib.SpecError, match="unknown corner"):
@@ -217,7 +280,7 @@ def test_no_noise_figure_fails_the_noisy_decks_by_name(spec, tmp_path):
 
 def test_netlist_is_the_lvs_reference(spec):
     """No ideal element in the block: only the kit's devices (X) and comments in the subckt;
-    every body on a named net; the faults rename the subckt."""
+    every body on a named net."""
     text, name = netlist.comparator_netlist(spec)
     assert name == netlist.CELL
     body = text[text.index(f".subckt {name}"):text.index(f".ends {name}")]
@@ -228,7 +291,6 @@ def test_netlist_is_the_lvs_reference(spec):
             if "fet_01v8" in line:
                 assert tok[4] in ("VSUB", "VDD"), line
     assert netlist.PORTS == text.split(f".subckt {name} ")[1].splitlines()[0].split()
-    assert netlist.comparator_netlist(spec, crossed=True)[1] != name
 
 
 def test_model_holds_the_printed_gains_and_loads(cmp, spec):
@@ -270,17 +332,20 @@ def test_one_condition_past_a_limit_fails_the_row(signoff, spec, rid, side):
     assert v["status"] == "miss" and v["where"] == cond, v
 
 
-def test_broken_comparator_fails_named_rows(spec):
+def test_broken_comparator_fails_named_rows(spec, monkeypatch):
     """A broken design is a failing row with a one-line reason, and the report still renders:
     the bias starved (IBIAS 1 nA: no stage works) and a deck that cannot run (its netlist left
-    out: ngspice names the missing subckt)."""
+    out of a copy of the decide deck: ngspice names the missing subckt)."""
     need_kit("ngspice")
     from blocks.comparator import report as crep
     from conftest import spec_with
     starved = spec_with({"comparator": {"ibias": {"value": 1.0e-9, "unit": "A"}}}, "comparator_starved")
     for name, sp, drop in (("starved", starved, ()), ("no_netlist", spec, (".include",))):
-        res = bench.run(sp, run_dir(f"comparator_broken_{name}"), 2, str(kit.pdk_dir()), report.Steps(),
-                        count=2, only=[("mc", "tt", 27.0)], drop=drop)
+        with monkeypatch.context() as mp:
+            hit = plants.on_decks(mp, _drop_lines(drop), _decide) if drop else None
+            res = bench.run(sp, run_dir(f"comparator_broken_{name}"), 2, str(kit.pdk_dir()), report.Steps(),
+                            count=2, only=[("mc", "tt", 27.0)])
+        assert hit is None or len(hit) == 1, hit
         got = {v["id"]: v for v in gates.judge(sp, res["figures"])}
         for rid in ("cmp_error", "cmp_target"):
             assert got[rid]["status"] == "miss", (name, got[rid])

@@ -1,12 +1,15 @@
 """The digital block co-simulated in ngspice (blocks/digital/cosim.py): the FSM as XSPICE
 digital (d_cosim + Icarus) beside stand-ins for the cells, the reference and the comparator,
 on the spec's fixed-seed die of the M1 model. The codes it stores are the model's; a wrong
-comparator sense, one flipped decision, a slower clock and an FSM that never finishes fail
+comparator sense and one flipped decision (each planted as damage to a copy of the rendered
+deck: the stand-in's decision inverted), a slower clock and an FSM that never finishes fail
 their rows. Each co-simulation is one ngspice process of ~10 s."""
 import math
+import re
 
 import pytest
 
+import plants
 from conftest import need_kit, run_dir, spec_with
 from flow import gates
 from flow.figures import Figures, cond_key
@@ -16,12 +19,66 @@ from blocks.digital import bench, cosim
 KEY = cond_key("tt", 27)
 
 
-def _run(spec, name, **kw):
+def _run(spec, name, monkeypatch=None, damage=None, **kw):
     need_kit("ngspice", "iverilog")
     F = Figures(spec)
+    hit = plants.on_decks(monkeypatch, damage, lambda d, n: n == "cosim") if damage else None
     res = cosim.run(spec, run_dir(name), Steps(), F, **kw)
+    if damage:
+        assert len(hit) == 1, hit      # the one co-simulation deck
     verdict = {v["id"]: v for v in gates.judge(spec, F.figs) if v["id"] in ("dig_cosim_codes", "cal_time")}
     return res, F, verdict
+
+
+DECIDE = "Bweak weak 0 V = u(-V(vd))"       # the stand-in's decision: 1 ("weaker") when vd < 0
+NDEC = cosim.CELLS * cosim.BITS
+
+
+def wrong_comparator(decisions=None):
+    """Damage to the co-simulation deck: the comparator stand-in's decision inverted, for
+    every decision (None) or for those in `decisions` only (0-based, the FSM's order, which
+    the stand-in's strobe counter counts)."""
+    if decisions is not None:
+        bad = [k for k in decisions if not (isinstance(k, int) and 0 <= k < NDEC)]
+        if bad or not decisions:
+            raise plants.PlantError(f"wrong_comparator takes decisions 0 .. {NDEC - 1}, got {list(decisions)}")
+
+    def damage(deck):
+        if decisions is None:
+            return plants.replace_lines(deck, [(DECIDE, "Bweak weak 0 V = 1 - u(-V(vd))")])
+        m = re.search(r"^acnt \[([^\]]*)\]", deck, re.M)
+        if not m:
+            raise plants.PlantError("no decision counter (acnt) in the deck")
+        pts = ", ".join(f"{j},{int(j in decisions)}" for j in range(2 ** len(m.group(1).split())))
+        return plants.replace_lines(deck, [(DECIDE, f"Bflip flip 0 V = pwl(V(count), {pts})\n"
+                                                    "Bweak weak 0 V = (1 - V(flip))*u(-V(vd)) + V(flip)*(1 - u(-V(vd)))")])
+    return damage
+
+
+def margins_on_path(case, wrong=None) -> list[float]:
+    """cosim.model_margins along the path a planted comparator takes: the decisions in
+    `wrong` (None: all) read the other way, so the SAR keeps other bits and the later trials
+    are other codes. What the stand-in must see at each strobe of such a run."""
+    noise = cosim.noise_lsb(case)
+    out, k = [], 0
+    for c in range(case["cells"]):
+        code = 0
+        for b in reversed(range(cosim.BITS)):
+            trial = code | (1 << b)
+            m = float(case["table"][c, trial]) + case["offset"] + noise[k] - case["r"]
+            out.append(m)
+            if (m < 0) != (wrong is None or k in wrong):
+                code = trial
+            k += 1
+    return out
+
+
+def _margin_err(spec, res, wrong):
+    """(worst |strobe - margin|, least |margin|) along the planted path."""
+    case = bench.model_case(spec, int(spec.raw["digital"]["cosim"]["seed"]))
+    mm = margins_on_path(case, wrong)
+    assert len(res["vd_lsb"]) == len(mm)
+    return max(abs(a - m) for a, m in zip(res["vd_lsb"], mm)), min(abs(m) for m in mm)
 
 
 @pytest.fixture(scope="module")
@@ -71,17 +128,20 @@ def test_cal_time_just_past_its_limit_fails(spec):
     assert verdict["cal_time"]["status"] == "miss"
 
 
-def test_wrong_decision_sense_gives_other_codes(spec):
-    res, F, verdict = _run(spec, "dig_cosim_sense", sense=-1)
+def test_wrong_decision_sense_gives_other_codes(spec, monkeypatch):
+    """Every decision of the comparator stand-in inverted (damage to the deck)."""
+    res, F, verdict = _run(spec, "dig_cosim_sense", monkeypatch, wrong_comparator())
     assert "error" not in res, res.get("error")
     assert F.figs["dig_cosim_codes"]["values"][KEY] >= 10
     assert verdict["dig_cosim_codes"]["status"] == "miss"
-    assert res["margin_err"] < 1e-6 * res["min_margin"]        # same analog path, other decisions
+    err, least = _margin_err(spec, res, None)
+    assert err < 1e-6 * least                                   # same analog path, other decisions
 
 
-def test_one_flipped_decision_is_one_code_past_the_limit(spec):
-    """Cell 0's last (LSB) decision inverted: exactly one code off by one -> 1 > 0 fails."""
-    res, F, verdict = _run(spec, "dig_cosim_flip", flip=(3,))
+def test_one_flipped_decision_is_one_code_past_the_limit(spec, monkeypatch):
+    """Cell 0's last (LSB) decision inverted (damage to the deck): exactly one code off by
+    one -> 1 > 0 fails."""
+    res, F, verdict = _run(spec, "dig_cosim_flip", monkeypatch, wrong_comparator((3,)))
     assert res["differ"] == [0] and abs(res["codes"][0] - res["model_codes"][0]) == 1
     assert F.figs["dig_cosim_codes"]["values"][KEY] == 1
     assert verdict["dig_cosim_codes"]["status"] == "miss"
@@ -111,10 +171,13 @@ def test_missing_gate_netlist_and_bad_arguments(spec):
     res = cosim.run(spec, tmp_path / "gate", Steps(), F, netlist="gate", source=tmp_path / "none.v")
     assert "no synthesised netlist" in res["error"]
     assert math.isnan(F.figs["dig_cosim_codes"]["values"][KEY])
-    for kw, msg in (({"netlist": "spice"}, "netlist must be"), ({"sense": 0}, "sense must be"),
-                    ({"flip": (60,)}, "flip takes decisions 0 .. 59"), ({"period": -1.0}, "period must be")):
+    for kw, msg in (({"netlist": "spice"}, "netlist must be"), ({"period": -1.0}, "period must be")):
         with pytest.raises(ValueError, match=msg):
             cosim.run(spec, tmp_path / "bad", Steps(), Figures(spec), **kw)
+    # the planted wrong comparator refuses a decision the FSM does not make
+    for bad in ((60,), (-1,), ()):
+        with pytest.raises(plants.PlantError, match="decisions 0 .. 59"):
+            wrong_comparator(bad)
 
 
 def test_margins_follow_the_models_search(spec):

@@ -32,8 +32,12 @@ def test_more_dies_match_the_model(spec, seed):
 
 
 def test_wrong_decision_sense_fails_the_check(spec, case):
-    """A comparator that decides the other way: the stored codes are not the model's."""
-    wrong = dict(case, sense=-1)
+    """A comparator that decides the other way: the stored codes are not the model's. Planted
+    as damage to a copy of the case the testbench's comparator reads: every cell current, R,
+    the offset and the noise negated, so each comparison (cell + offset + noise < R) reads
+    the other way."""
+    wrong = dict(case, table=-case["table"], r=-case["r"], offset=-case["offset"], noise=-case["noise"])
+    assert bench.sar_reference(wrong, 1, bench.decisions_in_rtl_order(wrong)) != case["codes"]
     r = bench.run_rtl(spec, wrong, run_dir("dig_rtl_sense"))
     assert r["codes"] != case["codes"]
     assert sum(a != b for a, b in zip(r["codes"], case["codes"])) >= 10

@@ -133,6 +133,13 @@ def _driver(insts, net):
     return next(i for i in insts if any(n == net for p, n in i[2].items() if p in ("X", "Y", "Q", "Q_N")))
 
 
+def planted_copy(folder, text: str, what: str):
+    """A damaged copy of the gate netlist in the test's folder, its first line saying so."""
+    path = folder / "planted.v"
+    path.write_text(f"// A DELIBERATE TEST BUG: {what}. Never part of the product.\n" + text)
+    return path
+
+
 def test_inverted_cell_is_caught(spec, syn, case):
     """The cell that feeds sw[0]'s flop, its output inverted (a clkinv_1 after it)."""
     text = syn["netlist"].read_text()
@@ -145,7 +152,8 @@ def test_inverted_cell_is_caught(spec, syn, case):
     assert inst != text[a:b]
     planted = (text[:a] + "wire planted_n;\n  " + inst + "\n  sky130_fd_sc_hd__clkinv_1 planted_inv (.A(planted_n), "
                f".Y({d_net}));" + text[b:])
-    eq = gatesim.equivalence(spec, case, syn["netlist"], run_dir("dig_gate_inverted"), netlist_text=planted)
+    d = run_dir("dig_gate_inverted")
+    eq = gatesim.equivalence(spec, case, planted_copy(d, planted, "an inverter after the cell that feeds sw[0]'s flop"), d)
     assert eq["differing"] >= 1, eq
     assert "DECODER_ERRORS" in [k for k, *_ in eq["lines"]]
 
@@ -155,7 +163,8 @@ def test_removed_flop_is_caught(spec, syn, case):
     text = syn["netlist"].read_text()
     cell, name, pins, (a, b) = _driver(instances(text), "t3[1]")
     assert "df" in cell
-    eq = gatesim.equivalence(spec, case, syn["netlist"], run_dir("dig_gate_noflop"), netlist_text=text[:a] + text[b:])
+    d = run_dir("dig_gate_noflop")
+    eq = gatesim.equivalence(spec, case, planted_copy(d, text[:a] + text[b:], "the flop of cell 3's trim bit 1 left out"), d)
     assert eq["differing"] >= 1, eq
     assert {"CODES", "SCAN_CODES", "AFTER_SCAN"} & {k for k, *_ in eq["lines"]}
 

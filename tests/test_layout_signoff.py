@@ -2,18 +2,23 @@
 drc(full), KLayout sky130A_mr.drc, the isolated-p-well ring check, extraction, Netgen LVS
 against netlist.write_row and the post-layout trim sweep. Cases come from
 tests/cases/layout_faults.yaml; each case is built once into <test build>/layout_<case>/
-and each check runs only when asked for. The generator's own behaviour (knobs, any cell
-count, pins, measured figures) is tested without the kit below.
+and each check runs only when asked for. A planted fault is a deliberate test bug,
+tests/plants/unary_layout_<fault>.patch, applied to copies of the layout code that build the
+case's tile; the product takes no fault argument. The generator's own behaviour (any cell
+count, pins, measured figures) and what each patch draws are tested without the kit below.
 """
 from __future__ import annotations
 
+import inspect
 import re
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
+import plants
 from conftest import deep_merge, load_cases, need_kit, run_dir, spec_with
-from blocks.unary_cell import bench, layout
+from blocks.unary_cell import bench, layout, signoff
 from flow import gates, kit, layout as fl, netlist
 
 TOP = layout.TOP
@@ -33,7 +38,11 @@ class Run:
         # layout_spec: the generator alone sees it (a plain design dict, not a re-validated
         # spec: a unit drawn off size is a layout fault, not a new design)
         design = deep_merge(self.spec.design, (case.get("layout_spec") or {}).get("design", {}))
-        self.built = layout.build(design, self.dir, **case["kwargs"])
+        if case.get("plant"):   # the patched copies build the tile; the checks below are the product's
+            with pytest.MonkeyPatch.context() as mp:
+                self.built = planted(case, self.dir / "plant", mp).build(design, self.dir)
+        else:
+            self.built = layout.build(design, self.dir)
         self.magic, self.netgen, self.kdrc_mod, self.ring_mod = magic, netgen, kdrc, ringcheck
         self._cache = {}
 
@@ -85,6 +94,18 @@ class Run:
 
 POST_CONDITIONS = [("tt", 27.0)]
 _runs: dict = {}
+LAYOUT_PY = "blocks/unary_cell/layout.py"
+
+
+def planted(case: dict, folder, mp):
+    """The row's layout module with the case's patch (tests/plants/<patch>.patch, its @KEY@
+    values from the case's plant entry) applied to copies and loaded in place of the
+    product's until mp is undone."""
+    plant = dict(case["plant"])
+    name = plant.pop("patch")
+    mods = plants.load(name, folder, mp, **plant)
+    assert LAYOUT_PY in mods, f"{name} does not patch {LAYOUT_PY}"
+    return mods[LAYOUT_PY]
 
 
 @pytest.fixture(scope="module")
@@ -225,52 +246,115 @@ def test_band_fits_the_cell(spec):
     assert small["widen"] > 0 and small["band_x"] == pytest.approx(small["band_room"][0])
 
 
-def test_layout_knobs_off_keep_the_nominal_script(spec):
-    """Every fault knob at its off value gives the nominal paint script unchanged; the
-    nominal script names none of them."""
-    nominal = layout.tcl(layout.params(spec))
-    off = layout.params(spec, **layout.FAULTS)
-    assert layout.tcl(off) == nominal
-    assert layout.tcl(layout.params(spec, join_bodies=False, cut_ring_tap=False)) == nominal
-    assert not any(k in nominal for k in layout.FAULTS)
+# ---- planted layout faults: patches applied to copies ---------------------------------------
+PATCHES = sorted(plants.HERE.glob("unary_layout_*.patch"))
+PLANTED = [n for n, c in CASES.items() if c.get("plant")]
 
 
-def _diff(spec, **kw):
+def test_product_takes_no_fault_argument():
+    """The layout and its chain take the design and where to write, nothing else: a fault is
+    planted by a patch on a copy, never by an argument."""
+    want = {layout.params: ["spec"], layout.info: ["spec"], layout.write_tcl: ["spec", "out_dir"],
+            layout.build: ["spec", "run_dir"], signoff.layout_chain: ["spec", "out", "steps"],
+            fl.dnw_wells: ["g", "x1", "y1", "x2", "y2", "strips", "strip_w"],
+            fl.device_band: ["g", "xa", "ytop", "cas_w", "cas_l", "sw_w", "sw_l", "ns_from"],
+            fl.Geometry.ring: ["self", "kind", "x1", "y1", "x2", "y2", "w", "metal"]}
+    for fn, args in want.items():
+        assert list(inspect.signature(fn).parameters) == args, fn.__qualname__
+    assert not hasattr(layout, "FAULTS") and not hasattr(layout, "OPEN_NETS")
+
+
+def test_nominal_script_names_no_fault(spec):
+    """The nominal paint script's header names the design's sizes only."""
+    text = layout.tcl(layout.params(spec))
+    head = [ln for ln in text.splitlines() if ln.startswith("#")]
+    assert len(head) == 2 and head[1].startswith("# params: ")
+    assert "fault" not in text
+
+
+@pytest.mark.parametrize("path", PATCHES, ids=lambda p: p.stem)
+def test_patch_says_it_is_a_test_bug(path):
+    """Every planted layout patch says in its first lines that it is a deliberate test bug,
+    patches the row's layout (and flow/layout.py only where the fault lives there) and is
+    planted by some case."""
+    head = path.read_text().splitlines()[:3]
+    assert any(plants.HEADER in ln for ln in head), head
+    files = plants.patched_files(path.read_text())
+    assert LAYOUT_PY in files and set(files) <= {LAYOUT_PY, "flow/layout.py"}, files
+    assert path.stem in {CASES[n]["plant"]["patch"] for n in PLANTED}, f"{path.stem}: no case plants it"
+
+
+def test_patches_found():
+    assert len(PATCHES) == 10 and PLANTED
+
+
+def _body(text: str) -> list:
+    return [ln for ln in text.splitlines() if not ln.startswith("#")]
+
+
+@pytest.mark.parametrize("name", PLANTED)
+def test_planted_patch_changes_the_script(spec, name, monkeypatch):
+    """Each fault case's patch draws something: the paint script of the patched copy (its
+    header aside) differs from the nominal's; a patch that plants nothing fails here. The
+    product's module is the original again once the copy is unloaded."""
+    case = CASES[name]
+    s = spec_with(case.get("spec"), f"plant_{name}") if case.get("spec") else spec
+    design = deep_merge(s.design, (case.get("layout_spec") or {}).get("design", {}))
+    nominal = layout.tcl(layout.params(design))
+    product = Path(layout.__file__)
+    with pytest.MonkeyPatch.context() as mp:
+        copy = planted(case, run_dir(f"plant_{name}"), mp)
+        # the main job's chain (signoff.layout_chain) builds with the copy
+        assert Path(copy.__file__) != product and signoff.layout is copy
+        got = copy.tcl(copy.params(design))
+    assert _body(got) != _body(nominal), f"{name}: {case['plant']} plants nothing"
+    assert Path(signoff.layout.__file__) == product and layout.tcl(layout.params(design)) == nominal
+
+
+def _patched(spec, name, **subs):
+    """The tile drawn by the product's code with patch `name` applied to copies."""
+    with pytest.MonkeyPatch.context() as mp:
+        folder = run_dir("_".join([f"plant_{name}"] + [f"{k}{v}" for k, v in subs.items()]))
+        copy = plants.load(name, folder, mp, **subs)[LAYOUT_PY]
+        return copy.shapes(copy.params(spec))
+
+
+def _diff(spec, name, **subs):
     rects = Counter(layout.shapes(layout.params(spec)).rects)
-    g = layout.shapes(layout.params(spec, **kw))
+    g = _patched(spec, f"unary_layout_{name}", **subs)
     got = Counter(g.rects)
     return sorted(r[0] for r in (got - rects).elements()), sorted(r[0] for r in (rects - got).elements()), g
 
 
-def test_layout_knobs_draw_only_their_fault(spec):
-    """Each knob adds or removes only its own shapes."""
+def test_planted_patches_draw_only_their_fault(spec):
+    """Each patch adds or removes only its own shapes."""
     nom = layout.shapes(layout.params(spec))
-    added, removed, g = _diff(spec, cut_ring_tap=True)
+    added, removed, g = _diff(spec, "cut_ring_tap")
     assert added == [] and removed == ["metal1"]              # the VDNW bridge
     assert g.labels == nom.labels
-    added, removed, _ = _diff(spec, join_bodies=True)
+    added, removed, _ = _diff(spec, "join_bodies", I=0, J=1)
     assert removed == [] and added == sorted(["mcon"] * 2 + ["via1", "metal1", "metal2"] * 2 + ["metal2"])
-    added, removed, _ = _diff(spec, short_nets=("OUTP", "OUTN"))
+    added, removed, _ = _diff(spec, "short_nets", A="OUTP", B="OUTN")
     assert removed == [] and added == ["metal1"]
-    added, removed, _ = _diff(spec, strap_body_to_sub=2)
+    added, removed, _ = _diff(spec, "strap_body_to_sub", CELL=2)
     assert removed == [] and added == ["metal1", "metal2", "via1"]
-    added, removed, _ = _diff(spec, strip_gap=2.0)
+    added, removed, _ = _diff(spec, "strip_gap", GAP=2.0)
     assert added == ["nwell", "nwell"] and removed == ["nwell"]
-    added, removed, _ = _diff(spec, ring_gap=1.0)
+    added, removed, _ = _diff(spec, "ring_gap", GAP=1.0)
     assert set(added) | set(removed) <= {"nwell", "nsd", "nsc", "li", "mcon", "metal1"}
     assert added.count("nwell") == 2 and removed.count("nwell") == 1
-    added, removed, g = _diff(spec, dnw_neighbour=6.3)
+    added, removed, g = _diff(spec, "dnw_neighbour", GAP=6.3)
     assert removed == [] and sorted(set(added)) == ["dnwell", "li", "mcon", "metal1", "nsc", "nsd", "nwell"]
     assert g.info == nom.info                                    # the tile's figures exclude it
     nb = [r for r in g.rects if r[0] == "dnwell" and r not in nom.rects][0]
     assert nb[1] - nom.info["dnw"][2] == pytest.approx(6.3) and nb[3] - nb[1] == pytest.approx(fl.DNW_W)
-    for net in sorted(layout.OPEN_NETS):
-        added, removed, _ = _diff(spec, open_net=net)
+    for net in ("NS", "B"):
+        added, removed, _ = _diff(spec, "open_net", NET=net)
         assert removed and set(added) <= {"metal1"}, net          # B: a bare met1 pad replaces the via
     # cell_unit_w: only cell 1's array and its vias on the drain bus and gate spine move (within
     # its body ring's x span), the figures but the gate area stay; the spec's own W gives the
-    # nominal drawing (the header still names the knob)
-    added, removed, g = _diff(spec, cell_unit_w=(1, 0.795))
+    # nominal drawing
+    added, removed, g = _diff(spec, "cell_unit_w", CELL=1, W=0.795)
     assert added and removed and set(added) | set(removed) <= \
         {"ndiff", "poly", "pc", "li", "ndc", "mcon", "metal1", "via1", "metal2"}
     x1, _, x2, _ = _cell_rings(nom)[1]
@@ -280,46 +364,17 @@ def test_layout_knobs_draw_only_their_fault(spec):
     assert g.info["gate_area_um2"] == pytest.approx(nom.info["gate_area_um2"] - 16 * 0.005 * spec.design["unit"]["l"])
     assert {k: v for k, v in g.info.items() if k != "gate_area_um2" and not k.startswith("overhead")} == \
         {k: v for k, v in nom.info.items() if k != "gate_area_um2" and not k.startswith("overhead")}
-    same = layout.params(spec, cell_unit_w=(1, spec.design["unit"]["w"]))
-    assert layout.shapes(same).rects == nom.rects and "cell_unit_w" in layout.tcl(same)
-    g = layout.shapes(layout.params(spec, strip_w=0.835))
+    assert _patched(spec, "unary_layout_cell_unit_w", CELL=1, W=spec.design["unit"]["w"]).rects == nom.rects
+    g = _patched(spec, "unary_layout_strip_w", W=0.835)
     strips = [r for r in g.rects if r[0] == "nwell" and r[2] == g.info["dnw"][1] and r[4] == g.info["dnw"][3]]
     assert len(strips) == spec.cells() - 1 and all(r[3] - r[1] == pytest.approx(0.835) for r in strips)
     assert g.info["cell_pitch"] == pytest.approx(nom.info["cell_pitch"] - 0.005)
+    assert _patched(spec, "unary_layout_strip_w", W=fl.NW_W).rects == nom.rects   # the kit's value: the row
 
 
 def _cell_rings(g):
     """Each cell's body ring box (outer edge), left to right: its p-well less PTAP_NW."""
     return [(b[0] + fl.PTAP_NW, b[1] + fl.PTAP_NW, b[2] - fl.PTAP_NW, b[3] - fl.PTAP_NW) for b in g.info["pwell"]]
-
-
-@pytest.mark.parametrize("kw, msg", [
-    ({"cut_ring_tap": 1}, "cut_ring_tap"), ({"cut_ring_tap": None}, "cut_ring_tap"),
-    ({"join_bodies": 1}, "join_bodies"), ({"join_bodies": "yes"}, "join_bodies"),
-    ({"join_bodies": (0, 2)}, "adjacent"), ({"join_bodies": (2, 3)}, "adjacent"),
-    ({"join_bodies": (0, 1, 2)}, "adjacent"),
-    ({"short_nets": ("OUTP", "VSS")}, "adjacent"), ({"short_nets": ("OUTP", "OUTP")}, "adjacent"),
-    ({"short_nets": ("OUTP",)}, "adjacent"), ({"short_nets": "OUTP"}, "adjacent"),
-    ({"short_nets": ("OUTP", "B0")}, "adjacent"),
-    ({"strap_body_to_sub": 3}, "strap_body_to_sub"), ({"strap_body_to_sub": True}, "strap_body_to_sub"),
-    ({"open_net": "X"}, "open_net"),
-    ({"strip_w": 0}, "strip_w"), ({"strip_w": -0.84}, "strip_w"), ({"strip_w": 0.842}, "grid"),
-    ({"strip_w": "wide"}, "strip_w"),
-    ({"strip_gap": -1}, "strip_gap"), ({"strip_gap": 2.001}, "grid"), ({"strip_gap": 50.0}, "strip_gap"),
-    ({"ring_gap": -0.5}, "ring_gap"), ({"ring_gap": 40.0}, "ring_gap"),
-    ({"dnw_neighbour": 0}, "dnw_neighbour"), ({"dnw_neighbour": 6.3001}, "grid"),
-    ({"dnw_neighbour": 1.0}, "dnw_neighbour"), ({"dnw_neighbour": True}, "dnw_neighbour"),
-    ({"cell_unit_w": 0.795}, "cell_unit_w"), ({"cell_unit_w": (1,)}, "cell_unit_w"),
-    ({"cell_unit_w": (1, 0.795, 2)}, "cell_unit_w"), ({"cell_unit_w": (3, 0.795)}, "cell_unit_w"),
-    ({"cell_unit_w": (-1, 0.795)}, "cell_unit_w"), ({"cell_unit_w": (True, 0.795)}, "cell_unit_w"),
-    ({"cell_unit_w": (1.0, 0.795)}, "cell_unit_w"), ({"cell_unit_w": (1, "narrow")}, "cell_unit_w"),
-    ({"cell_unit_w": (1, True)}, "cell_unit_w"), ({"cell_unit_w": (1, 0.7951)}, "grid"),
-    ({"cell_unit_w": (1, 0.415)}, "cell_unit_w"), ({"cell_unit_w": (1, 0.905)}, "at most"),
-])
-def test_layout_knob_bad_values_raise(spec, kw, msg):
-    with pytest.raises(ValueError, match=msg) as e:
-        layout.params(spec, **kw)
-    assert "\n" not in str(e.value)
 
 
 @pytest.mark.parametrize("design, msg", [
@@ -355,11 +410,14 @@ def test_shorted_ports_reported(runs, name):
 
 
 def test_lvs_compares_properties(runs):
-    """The schematic with cell 1's unit W scaled by 1.1 must fail on a property error."""
+    """The schematic with cell 1's unit W scaled by 1.1 must fail on a property error: the
+    rendered reference with row instance X1 pointed at a copy of the cell whose units (XU<k>)
+    are 1.1 x wide (a damaged copy; the layout is the nominal)."""
     r = runs("nominal")
-    scale = [1.0] * r.spec.cells()
-    scale[1] = 1.1
-    sch = netlist.write_row(r.spec, r.dir / "sch_w1p1.spice", unit_w_scale=scale)
+    text = plants.clone_cell(netlist.row_netlist(r.spec), TOP, "X1", netlist.CELL,
+                             plants.scale_devices(r"XU\d+", w=1.1))
+    sch = r.dir / "sch_w1p1.spice"
+    sch.write_text(text)
     res = r.lvs_against(sch, "lvs_w1p1")
     assert not res["match"]
     assert any("property" in e for e in res["errors"]), res["errors"]

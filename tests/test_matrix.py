@@ -9,10 +9,12 @@ import re
 import numpy as np
 import pytest
 
+import plants
 from conftest import assert_measured, block, load_cases, need_kit, run_dir
 from blocks.matrix import bench, figures as mfig, model, netlist
 from blocks.matrix import run as runner
 from flow import figures, gates, kit
+from flow import netlist as flow_netlist
 from flow import spec as speclib
 
 ROWS = [r for r in speclib.load().rows if r.startswith("mat_")] + ["fs_accuracy"]
@@ -101,14 +103,43 @@ def test_real_trim_path_at_the_reference_code(mat, spec):
     assert len(d["err_pct"]) == 15 and max(d["err_pct"]) <= spec.rows["mat_path_err"].max
 
 
+def damage(entry: dict, n: int):
+    """A case's `damage` on the rendered matrix: unary cell `cell` is its instance XU<cell> in
+    dactrim_matrix (plants.cell_damage)."""
+    return plants.cell_damage(entry, n, netlist.CELL, flow_netlist.CELL, inst="XU{k}")
+
+
+def test_damage_points_one_cell_at_a_damaged_copy(spec):
+    """Each case's damage on the rendered matrix: one instance line and the copy's device
+    lines change, nothing else; a cell or device not there is refused."""
+    text = netlist.matrix_netlist(spec)
+    n = netlist.n_cells(spec)
+    for case in CASES:
+        out = damage(case["damage"], n)(text)
+        k = case["damage"]["cell"]
+        copy = f"{flow_netlist.CELL}_planted{k}"
+        assert out != text and re.search(rf"^XU{k} .* {copy}$", out, re.M)
+        assert len(re.findall(rf"^X\S+ .* {copy}$", out, re.M)) == 1
+        assert [ln for ln in text.splitlines() if ln not in out.splitlines()] == re.findall(
+            rf"^XU{k} .* {flow_netlist.CELL}$", text, re.M), case["name"]
+    for bad in ({"cell": n, "device": "XC", "l": 8.0}, {"cell": 3, "device": "XQ", "l": 8.0},
+                {"cell": 3, "device": "XC"}, {"cell": 3, "device": "XC", "nf": 2}):
+        with pytest.raises(plants.PlantError):
+            damage(bad, n)(text)
+
+
 @pytest.mark.parametrize("case", CASES, ids=[c["name"] for c in CASES])
-def test_planted_fault(spec, case):
-    """The fault's short form (the DC bench at the case's conditions, the 256 codes at tt 27 C):
-    each named row fails at every condition, naming the cell; the cells not planted pass."""
+def test_planted_fault(spec, case, monkeypatch):
+    """The fault's short form (the DC bench at the case's conditions, the 256 codes at tt 27 C)
+    on a damaged copy of the rendered matrix (the renderer the run calls is wrapped): each
+    named row fails at every condition, naming the cell; the cells not planted pass."""
     need_kit("ngspice")
     conds = [(c, float(t)) for c, t in case["conditions"]]
+    hit = plants.on_render(monkeypatch, netlist, "matrix_netlist", damage(case["damage"], netlist.n_cells(spec)))
     res = runner.run(spec, run_dir(f"matrix_{case['name']}"), 2, str(kit.pdk_dir()), _Steps(),
-                     conditions=conds, mc_count=0, faults=case["netlist"], path_at=())
+                     conditions=conds, mc_count=0, path_at=())
+    assert hit, "the damage reached no rendered matrix"
+    assert f"{flow_netlist.CELL}_planted" in res["netlist"].read_text()
     verdicts = {v["id"]: v for v in gates.judge(spec, res["figures"])}
     for rid, name in case["fail"].items():
         v = verdicts[rid]

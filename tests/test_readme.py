@@ -114,7 +114,7 @@ def _fake_results(spec) -> dict:
     """A full job's results with a distinct 4-digit value on every row (no job run)."""
     ver = [{"id": r.id, "kind": r.kind, "status": "met", "limit": r.limit_text(), "value": 0.1234 * (i + 1),
             "where": "ss 85C", "unit": r.unit, "reason": None} for i, r in enumerate(spec.rows.values())]
-    return {"commit": "0123456789ab", "verdicts": ver, "figures": {}, "conditions": None, "faults": {}, "drop": {},
+    return {"commit": "0123456789ab", "verdicts": ver, "figures": {}, "conditions": None,
             "blocks": {b: {"error": None} for b in spec.raw["signoff"]["blocks"]}}
 
 

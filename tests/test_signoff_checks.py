@@ -4,12 +4,15 @@ ngspice's own log and held against the spec (cell_mc_seed, ladder_mc_seed); the 
 wrote is read back and held against the spec entry by entry (dig_sdc), and the pin timing
 fails loudly instead of taking another input; the decoder runs every din on the gate
 netlist against a reference computed in Python (dig_decoder), not the RTL's own printout.
-Planted cases: tests/cases/signoff_checks.yaml."""
+Planted cases: tests/cases/signoff_checks.yaml, each the test's damage to a copy (tests/plants):
+a Monte Carlo deck's text replaced before ngspice reads it, the SDC's clock period rewritten
+as it is rendered, an RTL copy with a wrong decoder."""
 from pathlib import Path
 
 import pytest
 import yaml
 
+import plants
 from conftest import CASES, need_kit, run_dir, spec_with
 from flow import gates, netlist, ngspice
 from flow.figures import BenchError, Figures
@@ -86,7 +89,7 @@ def row4(spec):
     return {"spec": sp, "sch": netlist.write_row(sp, d / "row.spice"), "dir": d}
 
 
-def test_unfixed_seed_in_one_deck_fails_cell_mc_seed(row4):
+def test_unfixed_seed_in_one_deck_fails_cell_mc_seed(row4, monkeypatch):
     """Every Monte Carlo deck of the row at once; the ss deck sets `set rndseed` in its control
     block instead of `.option seed`: only ss counts, cell_mc_seed fails there by name; tt and
     ff, drawn with the spec's seed, read it back and pass."""
@@ -94,8 +97,11 @@ def test_unfixed_seed_in_one_deck_fails_cell_mc_seed(row4):
     sp = row4["spec"]
     case = _cases("mc_seed")[0]
     seed = int(sp.mc["seed"])
-    mc = bench.run_mc(sp, row4["sch"], row4["dir"] / "rndseed_ss", workers=2,
-                      replace=_fmt(case["replace"], seed, seed + 1), plant_at=[("ss", 27.0)])
+    ss = row4["dir"] / "rndseed_ss" / f"mc_{bench.tag('ss', 27.0)}"     # the ss 27 C deck's run folder
+    hit = plants.on_decks(monkeypatch, lambda deck: plants.replace_lines(deck, _fmt(case["replace"], seed, seed + 1)),
+                          where=lambda d, name: d == ss and name == "mc")
+    mc = bench.run_mc(sp, row4["sch"], row4["dir"] / "rndseed_ss", workers=2)
+    assert hit == [(ss, "mc")], hit
     assert list(mc) == sp.grid("mc") and all("cells" in m for m in mc.values())
     assert {c: m["ran"]["seed"] for c, m in mc.items()} == {("tt", 27.0): seed, ("ss", 27.0): None, ("ff", 27.0): seed}
     figs, det = bench.figures(sp, {}, mc)
@@ -120,11 +126,13 @@ def test_right_seed_passes(row4):
     assert verdict(sp, figs, "cell_mc_seed")["status"] == "met"
 
 
-def test_planted_replacement_must_apply(row4):
+def test_planted_replacement_must_apply(row4, monkeypatch):
+    """A deck damage whose text is not in the deck fails the test before ngspice runs: a
+    fault that does not apply never passes unseen."""
     from blocks.unary_cell import bench
-    with pytest.raises(ValueError, match="not in the deck"):
-        bench.run_mc(row4["spec"], row4["sch"], row4["dir"] / "noapply", conditions=[("tt", 27.0)],
-                     replace=(("no such line", "x"),))
+    plants.on_decks(monkeypatch, lambda deck: plants.replace_lines(deck, (("no such line", "x"),)))
+    with pytest.raises(plants.PlantError, match="not in the text"):
+        bench.run_mc(row4["spec"], row4["sch"], row4["dir"] / "noapply", conditions=[("tt", 27.0)])
 
 
 @pytest.fixture(scope="module")
@@ -158,13 +166,16 @@ def test_ladder_seed_read_back_passes(spec, ladder):
 
 
 @pytest.mark.parametrize("case", _cases("mc_seed"), ids=lambda c: c["name"])
-def test_ladder_seed_faults_fail_ladder_mc_seed(spec, ladder, case):
+def test_ladder_seed_faults_fail_ladder_mc_seed(spec, ladder, case, monkeypatch):
     """Each planted seed fault in the ladder's Monte Carlo deck fails ladder_mc_seed by name;
     its sigma rows are still computed from the (unrepeatable) draw."""
     from blocks.trim import parts
     seed = int(spec.raw["trim"]["mc"]["seed"])
-    mc = parts.run_ladder_mc(spec, ladder["net"], ladder["dir"] / case["name"], workers=1,
-                             replace=_fmt(case["replace"], seed, seed + 1))
+    deck_dir = ladder["dir"] / case["name"] / "ladder_mc"       # where run_ladder_mc runs its one deck
+    hit = plants.on_decks(monkeypatch, lambda deck: plants.replace_lines(deck, _fmt(case["replace"], seed, seed + 1)),
+                          where=lambda d, name: d == deck_dir and name == "mc")
+    mc = parts.run_ladder_mc(spec, ladder["net"], ladder["dir"] / case["name"], 1)
+    assert hit == [(deck_dir, "mc")], hit
     assert "taps" in mc, mc.get("error")
     figs, _ = _ladder_figs(spec, ladder, mc)
     v = verdict(spec, figs, "ladder_mc_seed")
@@ -175,14 +186,29 @@ def test_ladder_seed_faults_fail_ladder_mc_seed(spec, ladder, case):
 
 # ---------------------------------------------------------------- the digital block
 # (the SDC read back on the job as it is, and one entry off at a time: tests/test_digital_sta.py)
-def test_doubled_period_fails_the_main_job(spec):
+def doubled_clock(text: str, period: float) -> str:
+    """SDC text with its create_clock period (the spec's, `period` ns) doubled; the line
+    must be there with that period."""
+    old = f"-period {period:.9g} "
+    line = [l for l in text.splitlines() if l.startswith("create_clock ")]
+    if len(line) != 1 or old not in line[0]:
+        raise plants.PlantError(f"no create_clock line with {old.strip()!r} in the SDC")
+    return text.replace(line[0], line[0].replace(old, f"-period {2 * period:.9g} "))
+
+
+def test_doubled_period_fails_the_main_job(spec, monkeypatch):
     """The SDC written with twice the spec's period (more slack for every path): the job's
     dig_sdc names the clock; the pin timing, its setup times read against the spec's clock,
-    fails loudly by name instead of timing another input."""
+    fails loudly by name instead of timing another input. The damage is to the SDC text as
+    it is rendered (timing.sdc_text), before it is written."""
     need_kit("yosys", "iverilog", "sta", "ngspice", "magic")
-    from blocks.digital import synth
+    from blocks.digital import synth, timing
+    hit = plants.on_render(monkeypatch, timing, "sdc_text", lambda t: doubled_clock(t, synth.period_ns(spec)))
     F = Figures(spec)
-    det = synth.run(spec, run_dir("checks_dig_double"), Steps(), F, jobs=2, sdc_period=2 * synth.period_ns(spec))
+    d = run_dir("checks_dig_double")
+    det = synth.run(spec, d, Steps(), F, jobs=2)
+    assert hit, "the SDC was never rendered"
+    assert f"-period {2 * synth.period_ns(spec):.9g} " in Path(det["sdc"]).read_text()
     v = verdict(spec, F.figs, "dig_sdc")
     assert v["status"] == "miss" and v["value"] == 1.0 and "clock (period" in v["reason"], v
     t = verdict(spec, F.figs, "dig_timing_ratio")

@@ -1,12 +1,15 @@
 """The trim path's parts on their own (blocks/trim/parts.py): the ladder's taps, its Monte
 Carlo and one 16:1 mux in ngspice against their numpy models and the M1 budget; each row
 met at the spec's conditions, a case just past each limit fails and one inside passes,
-planted faults (two taps shorted, a window below VSS, narrow segments) fail by name."""
+planted faults (two taps shorted: damage to a copy of the taps deck; a window below VSS,
+narrow segments) fail by name."""
 import math
+import re
 
 import numpy as np
 import pytest
 
+import plants
 from conftest import need_kit, run_dir, spec_with
 from flow import netlist
 from dacmodel import area, budget, sizing
@@ -42,7 +45,8 @@ def _fig(spec, benches, trim, models=None, **over):
     """Figures again from the same bench results, some replaced (planted) ones."""
     F = Figures(spec)
     res = {k: over.get(k, benches[k]) for k in ("taps", "mc", "mux")}
-    det = parts.figures(spec, res["taps"], res["mc"], res["mux"], F, trim["win"], models=models)
+    with plants.trim_models(parts, models):
+        det = parts.figures(spec, res["taps"], res["mc"], res["mux"], F, trim["win"])
     return F, det
 
 
@@ -89,19 +93,28 @@ def test_mux_leakage_offset_is_negligible(benches):
 
 
 # ------------------------------------------------------------------ taps
-def test_shorted_taps_fail_model_tap_err_by_name(spec, trim, benches):
-    taps = parts.run_taps(spec, trim["nets"], trim["dir"] / "short", [("tt", 27.0)], short=(7, 8))
+def short_taps(deck: str, a: str, b: str) -> str:
+    """Damage to a rendered deck: a 0 V source between ladder nets a and b, written after the
+    dactrim_ladder instance whose ports hold both (a planted short of two taps)."""
+    lad = [m for m in re.finditer(r"^X\S*\s.*\sdactrim_ladder[ \t]*$", deck, re.M)
+           if {a, b} <= set(m.group(0).split()[1:-1])]
+    if len(lad) != 1:
+        raise plants.PlantError(f"no single dactrim_ladder instance on {a} and {b} in the deck")
+    end = lad[0].end()
+    return deck[:end] + f"\nVPLANT_SHORT {a} {b} 0" + deck[end:]
+
+
+def test_shorted_taps_fail_model_tap_err_by_name(spec, trim, benches, monkeypatch):
+    """Taps 7 and 8 tied by a 0 V source in a copy of the taps deck."""
+    hit = plants.on_decks(monkeypatch, lambda d: short_taps(d, "T7", "T8"), lambda d, n: n == "taps")
+    taps = parts.run_taps(spec, trim["nets"], trim["dir"] / "short", [("tt", 27.0)])
+    assert len(hit) == 1, hit
+    assert "VPLANT_SHORT T7 T8 0" in (trim["dir"] / "short" / "taps_tt_27C" / "taps.cir").read_text()
     F, det = _fig(spec, benches, trim, taps=taps)
     assert not _met(spec, F, "model_tap_err", "tt 27C"), F.figs["model_tap_err"]
-    assert det["taps"]["tt 27C"]["worst_tap"] in (7, 8) and det["taps"]["tt 27C"]["short"] == (7, 8)
+    assert det["taps"]["tt 27C"]["worst_tap"] in (7, 8)
     # rows whose benches did not run are NaN with a reason, not missing
     assert "did not run" in F.figs["model_tap_err"]["reasons"]["tt 85C"]
-
-
-def test_short_must_be_two_adjacent_taps(spec, trim):
-    for bad in ((7, 9), (15, 16), (-1, 0)):
-        with pytest.raises(ValueError, match="not two adjacent taps"):
-            parts.run_taps(spec, trim["nets"], trim["dir"] / "bad", [("tt", 27.0)], short=bad)
 
 
 def test_model_tap_err_edges(spec, trim, benches):
@@ -130,7 +143,8 @@ def test_tap_sys_err_edges(spec, trim, benches):
     for f, ok in ((1.01, False), (0.99, True)):
         win = dict(trim["win"], taps=list(d * q / (1 - f * lim)))
         F = Figures(spec)
-        parts.figures(spec, benches["taps"], benches["mc"], benches["mux"], F, win, models={"taps": m})
+        with plants.trim_models(parts, {"taps": m}):
+            parts.figures(spec, benches["taps"], benches["mc"], benches["mux"], F, win)
         assert _met(spec, F, "tap_sys_err") == ok, F.figs["tap_sys_err"]["values"]
 
 
@@ -195,23 +209,26 @@ def test_budget_sigma_is_a_fixed_draw(spec, trim):
 # ------------------------------------------------------------------ mux
 def test_mux_ron_model_edges(spec, trim, benches):
     """A model off by 2x fails either way; scaled to 1 % past / inside either limit."""
+    ron0 = parts.ron_model     # the product's model, taken before the test replaces it
     for k in (2.0, 0.5):
-        F, _ = _fig(spec, benches, trim, models={"ron": lambda s, c, t, v, k=k: k * parts.ron_model(s, c, t, v)})
+        F, _ = _fig(spec, benches, trim, models={"ron": lambda s, c, t, v, k=k: k * ron0(s, c, t, v)})
         assert not any(spec.rows["mux_ron_ratio"].judge(v) for v in F.figs["mux_ron_ratio"]["values"].values())
     q = np.concatenate([benches["det"]["ron"][k]["ratio"] for k in benches["det"]["ron"]])
     row = spec.rows["mux_ron_ratio"]
     for k, ok in ((q.max() / (row.max * 1.01), False), (q.max() / (row.max * 0.99), True),
                   (q.min() / (row.min * 0.99), False), (q.min() / (row.min * 1.01), True)):
-        F, _ = _fig(spec, benches, trim, models={"ron": lambda s, c, t, v, k=k: k * parts.ron_model(s, c, t, v)})
+        F, _ = _fig(spec, benches, trim, models={"ron": lambda s, c, t, v, k=k: k * ron0(s, c, t, v)})
         assert _met(spec, F, "mux_ron_ratio") == ok, (k, F.figs["mux_ron_ratio"]["values"])
 
 
 def test_window_below_vss_fails_mux_fwd(spec, trim, benches):
-    """Taps shifted below VSS forward-bias the nfets' junctions on VSUB: the whole window
-    (-66 mV) and 1.5 mV fail, 0.5 mV passes; the details name the device."""
+    """A window whose taps sit below VSS (the mux driven at the design's taps shifted down)
+    forward-biases the nfets' junctions on VSUB: the whole window (-66 mV) and 1.5 mV fail,
+    0.5 mV passes; the details name the device."""
     for shift, ok in ((-0.066, False), (-0.0015, False), (-0.0005, True)):
+        low = dict(trim["win"], taps=[float(v) + shift for v in trim["win"]["taps"]])
         mux = parts.run_mux(spec, trim["net"], trim["dir"] / f"shift{abs(shift) * 1e4:g}", [("tt", 85.0)],
-                            shift=shift)
+                            win=low)
         F, det = _fig(spec, benches, trim, mux=mux)
         assert _met(spec, F, "mux_fwd", "tt 85C") == ok, (shift, F.figs["mux_fwd"]["values"])
         at = det["fwd"]["tt 85C"]

@@ -1,12 +1,14 @@
 """The trim path (blocks/trim/bench.py): every code through the ladder and the mux into the
 row's cells, and the p-well's settling. The rows at every condition come from the main job
-(the `signoff` fixture runs the trim block); the planted faults run short forms here."""
+(the `signoff` fixture runs the trim block); the planted faults (damage to copies of the path
+deck: two taps shorted, a select bit stuck) run short forms here."""
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import plants
 import sides
 from conftest import block, need_kit, run_dir, spec_with
 from blocks.trim import bench
@@ -230,9 +232,37 @@ def nets(spec):
     return {"row": netlist.write_row(spec, d / "row.spice"), "trim": trim_netlist.bench_copies(spec, win, d / "tc", [27.0])}
 
 
-def _short(spec, nets, name, **fault):
+def short_taps(deck: str, a: str, b: str) -> str:
+    """Damage to a rendered deck: a 0 V source between ladder nets a and b, written after the
+    dactrim_ladder instance whose ports hold both (a planted short of two taps)."""
+    lad = [m for m in re.finditer(r"^X\S*\s.*\sdactrim_ladder[ \t]*$", deck, re.M)
+           if {a, b} <= set(m.group(0).split()[1:-1])]
+    if len(lad) != 1:
+        raise plants.PlantError(f"no single dactrim_ladder instance on {a} and {b} in the deck")
+    end = lad[0].end()
+    return deck[:end] + f"\nVPLANT_SHORT {a} {b} 0" + deck[end:]
+
+
+def stuck_bit(bit: int, level: int, vdd: float):
+    """Damage to a rendered path deck: the moving muxes' select bit S<bit> (its bench source
+    BS<bit>, decoded from the code) replaced by a constant level (0: VSS, 1: VDD)."""
+    if level not in (0, 1):
+        raise plants.PlantError(f"stuck_bit: level 0 or 1, got {level!r}")
+
+    def damage(deck):
+        out, n = re.subn(rf"^BS{bit} S{bit} 0 V = .*$", f"VPLANT_S{bit} S{bit} 0 {vdd * level}", deck, flags=re.M)
+        if n != 1:
+            raise plants.PlantError(f"no single select-bit source BS{bit} in the deck")
+        return out
+    return damage
+
+
+def _short(spec, nets, name, damage=None, monkeypatch=None):
     d = run_dir(f"trim_path_{name}")
-    path = bench.run_path(spec, nets["row"], nets["trim"], d, [("tt", 27.0)], workers=2, **fault)
+    hit = plants.on_decks(monkeypatch, damage, lambda rd, n: n == "path") if damage else None
+    path = bench.run_path(spec, nets["row"], nets["trim"], d, [("tt", 27.0)], workers=2)
+    if damage:
+        assert len(hit) == 1, hit      # the one path deck (tt 27 C)
     F = figures.Figures(spec)
     det = bench.path_figures(spec, path, str(kit.pdk_dir()), {"tt 27C": 0.0193}, F)
     return {v["id"]: v for v in gates.judge(spec, F.figs)}, det["tt 27C"]
@@ -244,10 +274,11 @@ def test_nominal_short_form_meets_the_path_rows(spec, nets):
         assert got[rid]["status"] == "met", got[rid]
 
 
-def test_planted_shorted_taps_fail_and_name_the_code(spec, nets):
-    """Taps 7 and 8 shorted (mission): a zero step, and the step from code 7 to 8 is the one
-    the model's comparison names (every other step grows by ~1/14: the ladder lost a segment)."""
-    got, d = _short(spec, nets, "short78", short=(7, 8))
+def test_planted_shorted_taps_fail_and_name_the_code(spec, nets, monkeypatch):
+    """Taps 7 and 8 shorted (mission; a 0 V source between T7 and T8 in a copy of the path
+    deck): a zero step, and the step from code 7 to 8 is the one the model's comparison names
+    (every other step grows by ~1/14: the ladder lost a segment)."""
+    got, d = _short(spec, nets, "short78", lambda deck: short_taps(deck, "T7", "T8"), monkeypatch)
     assert got["trim_step_min"]["status"] == "miss" and got["model_code_err"]["status"] == "miss"
     for c in d["cells"]:
         assert c["worst_step"] == 7 and c["step_err"][7] < -0.9, c["step_err"]
@@ -256,20 +287,29 @@ def test_planted_shorted_taps_fail_and_name_the_code(spec, nets):
 
 
 @pytest.mark.parametrize("bit", [0, 3])
-def test_planted_stuck_select_bit_fails_the_per_code_check(spec, nets, bit):
-    """One select bit stuck low: every code with that bit set reads the tap 2**bit lower, so
-    those codes sit 2**bit model steps under the others (relative to the reference code)."""
-    got, d = _short(spec, nets, f"stuck{bit}", stuck=(bit, 0))
+def test_planted_stuck_select_bit_fails_the_per_code_check(spec, nets, bit, monkeypatch):
+    """One select bit stuck low (its source a constant 0 V in a copy of the path deck): every
+    code with that bit set reads the tap 2**bit lower, so those codes sit 2**bit model steps
+    under the others (relative to the reference code)."""
+    got, d = _short(spec, nets, f"stuck{bit}", stuck_bit(bit, 0, spec.const("vdd")), monkeypatch)
     assert got["model_code_err"]["status"] == "miss"
     err = np.asarray(d["cells"][0]["code_err"])
     on = np.array([(c >> bit) & 1 for c in range(len(err))], dtype=bool)
     assert err[~on].mean() - err[on].mean() == pytest.approx(2 ** bit, rel=0.2)
 
 
-def test_fault_knobs_reject_bad_values(spec, nets):
-    for bad in ({"short": (7, 9)}, {"short": (15, 16)}, {"stuck": (4, 0)}, {"stuck": (0, 2)}):
-        with pytest.raises(ValueError):
-            bench.run_path(spec, nets["row"], nets["trim"], run_dir("trim_path_bad"), [("tt", 27.0)], **bad)
+def test_planted_damage_refuses_what_is_not_in_the_deck():
+    """The damage helpers above fail (never pass unplanted) on nets, bits or levels the deck
+    does not hold: a tap past the ladder's, a fifth select bit, a level other than 0 or 1."""
+    deck = ("XL VDD " + " ".join(f"T{k}" for k in range(1, 16)) + " VSS VSUB dactrim_ladder\n"
+            "XM0 VSS T1 T2 T15_0 B0 S0 S1 S2 S3 VDD VSS VSUB dactrim_mux16\n"
+            + "".join(f"BS{j} S{j} 0 V = 1.8 * (floor(v(code) / {2 ** j}))\n" for j in range(4)))
+    assert "VPLANT_SHORT T7 T8 0" in short_taps(deck, "T7", "T8")
+    assert "VPLANT_S3 S3 0 0.0" in stuck_bit(3, 0, 1.8)(deck)
+    for bad in (lambda: short_taps(deck, "T15", "T16"), lambda: short_taps(deck, "T0", "T1"),
+                lambda: stuck_bit(4, 0, 1.8)(deck), lambda: stuck_bit(0, 2, 1.8)):
+        with pytest.raises(plants.PlantError):
+            bad()
 
 
 def test_settle_model_catches_a_factor_of_two(spec, signoff):

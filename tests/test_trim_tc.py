@@ -26,6 +26,7 @@ import re
 import numpy as np
 import pytest
 
+import plants
 import sides
 from conftest import block, need_kit, run_dir
 from blocks.trim import netlist as trim_netlist
@@ -182,7 +183,8 @@ def test_budget_length_ladder_misses_model_tap_err_cold(spec, ref):
     for t in TEMPS:
         assert taps[("tt", t)]["taps"][-1] * 1e3 == pytest.approx(T15_BUDGET_L[t], abs=0.003), t
     F = figures.Figures(spec)
-    parts.figures(spec, taps, {"error": "not run here"}, {}, F, ref["win"], models={"taps": np.asarray(lad["taps"])})
+    with plants.trim_models(parts, {"taps": np.asarray(lad["taps"])}):
+        parts.figures(spec, taps, {"error": "not run here"}, {}, F, ref["win"])
     v = F.figs["model_tap_err"]["values"]
     row = spec.rows["model_tap_err"]
     assert not row.judge(v["tt -40C"]) and row.judge(v["tt 27C"]), v

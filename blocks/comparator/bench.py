@@ -42,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, ngspice
-from flow.figures import BenchError, Figures, cond_key, drop_lines, greatest, tag, take_seed, vectors
+from flow.figures import BenchError, Figures, cond_key, greatest, tag, take_seed, vectors
 from flow.netlist import env
 from dacmodel import area
 from dacmodel import model as km
@@ -94,14 +94,14 @@ def trnoise(spec, sigma_n_lsb: float) -> dict:
     return {"na": float(sigma_n_lsb) * spec.const("i_lsb"), "nt": timing(spec)["t_cds"]}
 
 
-def nets_for(spec, out, temps, kit_dir, **faults) -> tuple[dict, str]:
+def nets_for(spec, out, temps, kit_dir) -> tuple[dict, str]:
     """The benches' copies of the netlist, one per temperature, each res_xhigh_po body scaled by
     the kit's TC at that temperature (ngspice drops it: dacmodel/model.res_xhigh_body_tc).
-    faults: netlist.py's knobs. Returns ({temp: path}, subckt name)."""
+    Returns ({temp: path}, subckt name)."""
     out, nets, name = Path(out), {}, None
     for t in dict.fromkeys(float(x) for x in temps):
         f = km.res_xhigh_body_factor(kit_dir, t)
-        nets[t], name = cnet.write(spec, out / f"dactrim_comparator_{tag('tc', t)}.spice", body_scale=f, **faults)
+        nets[t], name = cnet.write(spec, out / f"dactrim_comparator_{tag('tc', t)}.spice", body_scale=f)
     return nets, name
 
 
@@ -244,11 +244,9 @@ def _noise_result(spec, g, n, op, tm, cur) -> dict:
 
 
 # ---------------------------------------------------------------- decision threshold
-def decide_deck(spec, kind, corner, temp, nets, cell, sigma_n_lsb=None, count=None, seed=None,
-                phase1=True) -> str:
+def decide_deck(spec, kind, corner, temp, nets, cell, sigma_n_lsb=None, count=None, seed=None) -> str:
     """One decision-threshold deck (kind of DECK_KINDS). sigma_n_lsb: .noise's decision noise
-    (trnoise(), for every kind but offset); phase1=False plants the fault 'first sampling phase
-    removed'."""
+    (trnoise(), for every kind but offset)."""
     if kind not in DECK_KINDS:
         raise ValueError(f"decide deck: unknown kind {kind!r} ({', '.join(DECK_KINDS)})")
     c = spec.raw["comparator"]
@@ -267,7 +265,7 @@ def decide_deck(spec, kind, corner, temp, nets, cell, sigma_n_lsb=None, count=No
         tn = trnoise(spec, sigma_n_lsb)
         z = trnoise_draws(tn["na"], count * (2 + steps), seed)
         tn.update(p=[[f"{x:.6g}" for x in z[0, j]] for j in range(4)], n=[[f"{x:.6g}" for x in z[1, j]] for j in range(4)])
-    b.update(mode="raw" if raw else "two", phase1=bool(phase1), phi1_pwl=phi1_pwl(timing(spec), b["vdd"]),
+    b.update(mode="raw" if raw else "two", phi1_pwl=phi1_pwl(timing(spec), b["vdd"]),
              trnoise=tn, count=count, seed=seed, span=float(s["raw_span" if raw else "span"]) * i_lsb,
              steps=steps, sense=float(s["sense"]) * i_lsb, tstep=b["tclk"] / 4)
     return _deck("decide", b)
@@ -455,21 +453,18 @@ def plan(spec) -> dict:
     return {"noise": noise_conds, "speed": spec.conditions(ROWS_SPEED), "decide": decks}
 
 
-def run(spec, out, jobs, kit_dir, steps, rl_scale=(1.0, 1.0), crossed=False, phase1=True, count=None,
-        only=None, drop=()) -> dict:
-    """The comparator's benches and figures. rl_scale, crossed: planted netlist faults
-    (netlist.py); phase1=False: the first sampling phase removed; count: instances per decide
-    deck (None: comparator.mc.count); only: a subset of plan()'s decide decks (short forms);
-    drop: lines left out of the decide decks (a planted bench fault, flow/figures.drop_lines).
-    Returns {'figures', 'details', 'models', 'netlist'}; never raises for a broken design."""
+def run(spec, out, jobs, kit_dir, steps, count=None, only=None) -> dict:
+    """The comparator's benches and figures. count: instances per decide deck (None:
+    comparator.mc.count); only: a subset of plan()'s decide decks (short forms). Returns
+    {'figures', 'details', 'models', 'netlist'}; never raises for a broken design."""
     out = Path(out)
     p = plan(spec)
     decks = [d for d in p["decide"] if only is None or d in only]
     noise_conds = p["noise"] if only is None else [(c, t) for _, c, t in decks]
     # the LVS reference (the canonical text) and the benches' TC copies per temperature
-    ref, cell = cnet.write(spec, out / "dactrim_comparator.spice", rl_scale=rl_scale, crossed=crossed)
+    ref, cell = cnet.write(spec, out / "dactrim_comparator.spice")
     temps = [t for _, t in noise_conds + p["speed"]] + [t for _, _, t in decks]
-    nets, _ = nets_for(spec, out, temps, kit_dir, rl_scale=rl_scale, crossed=crossed)
+    nets, _ = nets_for(spec, out, temps, kit_dir)
     models = {}
     for c, t in dict.fromkeys(p["noise"] + p["speed"] + [(c, t) for _, c, t in decks]):
         models[(c, t)] = model.predict(spec, c, t, kit_dir)
@@ -483,10 +478,8 @@ def run(spec, out, jobs, kit_dir, steps, rl_scale=(1.0, 1.0), crossed=False, pha
         for kind, c, t in decks:
             key = f"{kind}_{tag(c, t)}"
             try:
-                text = decide_deck(spec, kind, c, t, nets, cell, noise.get((c, t), {}).get("sigma_n"), count=count,
-                                   phase1=phase1)
-                texts.append((key, drop_lines(text, tuple(drop)) if drop else text,
-                              int(count or spec.raw["comparator"]["mc"]["count"])))
+                text = decide_deck(spec, kind, c, t, nets, cell, noise.get((c, t), {}).get("sigma_n"), count=count)
+                texts.append((key, text, int(count or spec.raw["comparator"]["mc"]["count"])))
             except BenchError as e:
                 fails[key] = {"error": f"decide bench: {e}"}
         res = {**run_decide(spec, texts, out / "decide", jobs), **fails}

@@ -2,8 +2,7 @@
     and the LVS reference: no ideal element, every body on a named net (nfets on VSUB,
     pfets on VDD), S/D area and perimeter as a minimum drawn region. Sizes in um (the kit's
     models use scale=1u). `c`: comparator.devices; `m`: comparator.mirrors; `r`: each
-    resistor's fixed-width tag and length (blocks/comparator/netlist.py, which also plants the
-    tests' faults: a load resistor's length scaled, the latch outputs crossed). -#}
+    resistor's fixed-width tag and length (blocks/comparator/netlist.py). -#}
 {% macro fet(name, kind, d, g, s, b, wl, m=1) -%}
 {%- set j = sd(wl[0], sdmin) -%}
 {{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ {'n': 'nfet_01v8', 'p': 'pfet_01v8', 'nlvt': 'nfet_01v8_lvt'}[kind] }} L={{ wl[1] }} W={{ wl[0] }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }}{{ ' mult=%d m=%d' % (m, m) if m > 1 else '' }}
@@ -26,7 +25,7 @@
 {{ inv('XIEN', 'EN', 'ENB', c.inv_n, c.inv_p) }}
 {% for s in ('P', 'N') %}
 {{ fet('XSL' ~ s, 'p', 'L' ~ s, 'ENB', 'VDD', 'VDD', c.load_sw) }}
-XRL{{ s }} L{{ s }} OUT{{ s }} VSUB sky130_fd_pr__res_xhigh_po_{{ r.load.tag }} L={{ r.load.l[loop.index0] }}
+XRL{{ s }} L{{ s }} OUT{{ s }} VSUB sky130_fd_pr__res_xhigh_po_{{ r.load.tag }} L={{ r.load.l }}
 {{ fet('XTI' ~ s ~ 'N', 'nlvt', 'I' ~ s, 'EN', 'OUT' ~ s, 'VSUB', c.in_tg_n) }}
 {{ fet('XTI' ~ s ~ 'P', 'p', 'I' ~ s, 'ENB', 'OUT' ~ s, 'VDD', c.in_tg_p) }}
 {% endfor %}
@@ -87,8 +86,8 @@ XCO2{{ s }} QQ{{ s }} LI{{ s }} sky130_fd_pr__cap_mim_m3_1 W={{ c.co[0] }} L={{ 
 {{ fet('XM8M', 'p', 'QM', 'LATD', 'VDD', 'VDD', c.latch_rst) }}
 * ---- level shifter to CMOS: X high when QP is the low side (cell weaker); held low (M15)
 * while the latch is reset, when neither side pulls
-{{ fet('XM11', 'p', 'X', 'QM' if crossed else 'QP', 'VDD', 'VDD', c.ls_p) }}
-{{ fet('XM12', 'p', 'Y', 'QP' if crossed else 'QM', 'VDD', 'VDD', c.ls_p) }}
+{{ fet('XM11', 'p', 'X', 'QP', 'VDD', 'VDD', c.ls_p) }}
+{{ fet('XM12', 'p', 'Y', 'QM', 'VDD', 'VDD', c.ls_p) }}
 {{ fet('XM13', 'n', 'Y', 'Y', 'VSS', 'VSUB', c.ls_n) }}
 {{ fet('XM14', 'n', 'X', 'Y', 'VSS', 'VSUB', c.ls_n, 2) }}
 {{ fet('XM15', 'n', 'X', 'LD1', 'VSS', 'VSUB', c.ls_n) }}

@@ -15,11 +15,10 @@ from dacmodel import budget, calmodel as cm
 SCALE = 1e6          # fixed point: currents in 1e-6 LSB (16 LSB = 1.6e7 < 2^31)
 
 
-def model_case(spec, seed: int, corner: str = "tt", temp: float = 27.0, sense: int = 1) -> dict:
+def model_case(spec, seed: int, corner: str = "tt", temp: float = 27.0) -> dict:
     """One die: table (cells, taps) of cell currents in LSB, r (LSB), offset (LSB), noise
     (decisions, cells) in LSB in the order the model draws it (bit-major: all cells' MSB
-    decision first), the model's codes. sense=-1 plants a comparator that decides the wrong
-    way (the codes the FSM stores then fail against the model's)."""
+    decision first), the model's codes."""
     phys = cm.Physics(str(kit.pdk_dir()))
     d = budget.design(spec, phys)
     if d.search != "sar":
@@ -34,7 +33,7 @@ def model_case(spec, seed: int, corner: str = "tt", temp: float = 27.0, sense: i
     table = np.stack([st.cell(np.full((1, d.cells), c))[0] for c in codes], axis=1)   # (cells, taps)
     return {"table": table, "r": float(res["r"][0]), "offset": float(dies.draws["cmp_offset"][0]),
             "noise": z[:, 0, :] * d.cmp_noise, "codes": res["codes"][0].astype(int).tolist(),
-            "cells": d.cells, "taps": d.taps, "sense": sense}
+            "cells": d.cells, "taps": d.taps}
 
 
 def decisions_in_rtl_order(case: dict) -> list[int]:
@@ -45,7 +44,7 @@ def decisions_in_rtl_order(case: dict) -> list[int]:
 
 def write_case(case: dict, folder: Path) -> Path:
     """The case as $readmemh files: table.hex (cells x taps), noise.hex (decisions),
-    params.hex (r, offset, sense)."""
+    params.hex (r, offset)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -54,7 +53,7 @@ def write_case(case: dict, folder: Path) -> Path:
     t = [hx(int(round(x * SCALE))) for x in case["table"].ravel()]
     (folder / "table.hex").write_text("\n".join(t) + "\n")
     (folder / "noise.hex").write_text("\n".join(hx(v) for v in decisions_in_rtl_order(case)) + "\n")
-    p = [int(round(case["r"] * SCALE)), int(round(case["offset"] * SCALE)), case["sense"]]
+    p = [int(round(case["r"] * SCALE)), int(round(case["offset"] * SCALE))]
     (folder / "params.hex").write_text("\n".join(hx(v) for v in p) + "\n")
     return folder
 
@@ -88,8 +87,7 @@ def sar_reference(case: dict, repeat: int, noise: list[int]) -> list[int]:
             trial = code | (1 << b)
             votes = 0
             for _ in range(repeat):
-                weaker = table[c, trial] + off + noise[k] < r
-                votes += int(weaker if case["sense"] > 0 else not weaker)
+                votes += int(table[c, trial] + off + noise[k] < r)      # weaker: a vote for the bit
                 k += 1
             if 2 * votes > repeat:
                 code = trial

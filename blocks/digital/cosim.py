@@ -70,10 +70,8 @@ def compile_vvp(spec, folder: Path, netlist: str = "rtl", source: Path | None = 
     return vvp
 
 
-def bench_params(spec, case: dict, vvp: Path, period: float, netlist: str = "rtl",
-                 flip: tuple = ()) -> dict:
-    """What the deck needs. flip: decisions (0-based, the FSM's order) whose sense the
-    comparator stand-in inverts (a planted fault; case['sense'] = -1 inverts all)."""
+def bench_params(spec, case: dict, vvp: Path, period: float, netlist: str = "rtl") -> dict:
+    """What the deck needs."""
     dg = spec.raw["digital"]
     tstep = float(dg["cosim"]["tstep"])
     if int(dg["repeat"]) != 1:
@@ -88,7 +86,6 @@ def bench_params(spec, case: dict, vvp: Path, period: float, netlist: str = "rtl
     cbits = math.ceil(math.log2(ndec + 1))      # the decision counter, one spare count
     noise = noise_lsb(case)
     pad = 2 ** cbits - ndec                      # decisions past the model's: a broken FSM
-    inv = 1 if int(case["sense"]) < 0 else 0
     t_sample = 4.5 * period                      # the rising edge that samples start
     return {
         "netlist": netlist, "seed": case.get("seed"), "period": period, "tstep": tstep,
@@ -101,7 +98,6 @@ def bench_params(spec, case: dict, vvp: Path, period: float, netlist: str = "rtl
         "taps": case["taps"], "table": [[float(x) for x in row] for row in case["table"]],
         "cal": float(case["r"]) - 15.0, "offset": float(case["offset"]),
         "noise": noise + [0.0] * pad,
-        "flip": [inv ^ (1 if k in flip else 0) for k in range(ndec)] + [0] * pad,
         "cbits": cbits,
     }
 
@@ -117,10 +113,9 @@ def noise_lsb(case: dict) -> list[float]:
     return [float(nz[b, c]) for c in range(case["cells"]) for b in range(nz.shape[0])]
 
 
-def model_margins(case: dict, flip: tuple = ()) -> list[float]:
+def model_margins(case: dict) -> list[float]:
     """cell + offset + noise - R (LSB) of each decision of the model's SAR, in the FSM's
-    order: negative is "weaker". What the comparator stand-in must see at each strobe; with
-    a planted sense (case['sense'] = -1, flip) along the path the wrong decisions take."""
+    order: negative is "weaker". What the comparator stand-in must see at each strobe."""
     noise = noise_lsb(case)
     out, k = [], 0
     for c in range(case["cells"]):
@@ -129,8 +124,7 @@ def model_margins(case: dict, flip: tuple = ()) -> list[float]:
             trial = code | (1 << b)
             m = float(case["table"][c, trial]) + case["offset"] + noise[k] - case["r"]
             out.append(m)
-            weaker = (m < 0) ^ (case["sense"] < 0) ^ (k in flip)     # what the FSM is told
-            if weaker:
+            if m < 0:                    # weaker: the FSM keeps the bit
                 code = trial
             k += 1
     return out
@@ -182,8 +176,7 @@ def parse(log: str, b: dict, run_dir: Path) -> dict:
     return res
 
 
-def run_case(spec, case: dict, out: Path, netlist: str = "rtl", source=None, period: float | None = None,
-             flip: tuple = ()) -> dict:
+def run_case(spec, case: dict, out: Path, netlist: str = "rtl", source=None, period: float | None = None) -> dict:
     """One co-simulation of `case` in folder out. Returns the parsed results with the run's
     wall time, or {'error': one line}."""
     out = Path(out).resolve()
@@ -191,7 +184,7 @@ def run_case(spec, case: dict, out: Path, netlist: str = "rtl", source=None, per
     t0 = time.monotonic()
     try:
         vvp = compile_vvp(spec, out, netlist, source)
-        b = bench_params(spec, case, vvp, period, netlist, flip)
+        b = bench_params(spec, case, vvp, period, netlist)
         r = ngspice.run(render(b), out, "cosim")
         res = parse(r["log"], b, out)
     except (ngspice.SimError, BenchError, ValueError, kit.KitMissing) as e:
@@ -201,39 +194,33 @@ def run_case(spec, case: dict, out: Path, netlist: str = "rtl", source=None, per
     return res
 
 
-def check_args(netlist: str, sense: int, flip, period) -> None:
+def check_args(netlist: str, period) -> None:
     """Bad arguments: one-line ValueError (a broken design is not one: it fails its rows)."""
     if netlist not in ("rtl", "gate"):
         raise ValueError(f"cosim: netlist must be 'rtl' or 'gate', got {netlist!r}")
-    if sense not in (1, -1):
-        raise ValueError(f"cosim: sense must be 1 or -1, got {sense!r}")
-    bad = [k for k in flip if not (isinstance(k, int) and 0 <= k < CELLS * BITS)]
-    if bad:
-        raise ValueError(f"cosim: flip takes decisions 0 .. {CELLS * BITS - 1}, got {bad}")
     if period is not None and not (isinstance(period, (int, float)) and period > 0):
         raise ValueError(f"cosim: period must be a time > 0 in s, got {period!r}")
 
 
-def run(spec, out, steps, F: Figures, netlist: str = "rtl", source=None, period: float | None = None,
-        sense: int = 1, flip: tuple = ()) -> dict:
+def run(spec, out, steps, F: Figures, netlist: str = "rtl", source=None, period: float | None = None) -> dict:
     """The co-simulation of the spec's case (seed digital.cosim.seed) into F: dig_cosim_codes
     (cells whose stored code differs from the model's) and cal_time (the measured cycles from
     start to done at the spec's clock) at tt 27 C. netlist 'gate' with source = the
-    synthesised netlist; period: the bench's clock (default the spec's); sense=-1 or
-    flip=(decision, ...): a planted wrong comparator. Never raises for a broken design: a
-    failed run leaves both rows NaN with a one-line reason. Returns the details."""
-    check_args(netlist, sense, tuple(flip), period)
+    synthesised netlist; period: the bench's clock (default the spec's). Never raises for a
+    broken design: a failed run leaves both rows NaN with a one-line reason. Returns the
+    details."""
+    check_args(netlist, period)
     seed = int(spec.raw["digital"]["cosim"]["seed"])
     with steps.step(f"digital: co-simulation ({netlist}, ngspice d_cosim + Icarus)"):
         try:
-            case = dict(bench.model_case(spec, seed, CORNER, TEMP, sense=sense), seed=seed)
+            case = dict(bench.model_case(spec, seed, CORNER, TEMP), seed=seed)
         except (ValueError, kit.KitMissing) as e:
             res = {"error": f"model case: {' '.join(str(e).split())}"}
         else:
-            res = run_case(spec, case, out, netlist, source, period, tuple(flip))
+            res = run_case(spec, case, out, netlist, source, period)
     if "error" not in res:
-        # what the comparator must see at each strobe on the path the FSM took
-        mm = model_margins(case, tuple(flip))
+        # what the comparator must see at each strobe on the model's path
+        mm = model_margins(case)
         res.update(model_codes=case["codes"], model_margins=mm,
                    min_margin=least(abs(m) for m in mm) if mm else float("nan"))
         if mm and len(res["vd_lsb"]) == len(mm):

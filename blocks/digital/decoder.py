@@ -104,8 +104,7 @@ def summary(chk: dict) -> str:
     return f"{chk['differing']} din codes differ from the reference: {_spans(chk['codes'])} (din {k}: {chk['why'][k]})"[:300]
 
 
-def run(spec, netlist: Path | None, out: Path, built: dict | None = None, netlist_text: str | None = None,
-        rtl: Path = synth.RTL) -> dict:
+def run(spec, netlist: Path | None, out: Path, built: dict | None = None, rtl: Path = synth.RTL) -> dict:
     """tb_decoder.v on the gate netlist with the kit's cell models (netlist None: on the RTL
     `rtl`, the reference's own check); compare() of what it printed, plus 'summary',
     'errors', 'complete'. built: the parameters the netlist was synthesised with (default the
@@ -113,10 +112,10 @@ def run(spec, netlist: Path | None, out: Path, built: dict | None = None, netlis
     from . import bench, gatesim
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    if netlist is None and netlist_text is None:
+    if netlist is None:
         sources, defines = [Path(rtl)], ()
     else:
-        text = Path(netlist).read_text() if netlist_text is None else netlist_text
+        text = Path(netlist).read_text()
         sim = out / f"{synth.TOP}.sim.v"
         sim.write_text(gatesim.sim_netlist(text, built or synth.params(spec)))
         sources, defines = [sim] + gatesim.cell_models(), gatesim.DEFINES

@@ -61,12 +61,10 @@ def _tb(spec, case, out, sources=None) -> dict:
     return bench.run_rtl(spec, case, out, sources=sources, defines=DEFINES if sources is not None else ())
 
 
-def equivalence(spec, case: dict, netlist: Path, out: Path, netlist_text: str | None = None,
-                built: dict | None = None) -> dict:
+def equivalence(spec, case: dict, netlist: Path, out: Path, built: dict | None = None) -> dict:
     """RTL and gate-level runs of the testbench on one case; {'differing', 'rtl', 'gate',
-    'lines': [(key, rtl line, gate line) that differ]}. netlist_text: a planted variant of
-    the netlist (tests); built: the parameters the netlist was synthesised with (default:
-    the spec's)."""
+    'lines': [(key, rtl line, gate line) that differ]}. netlist: the gate netlist file;
+    built: the parameters it was synthesised with (default: the spec's)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     ref = result_lines(_tb(spec, case, out / "rtl"))
@@ -74,7 +72,7 @@ def equivalence(spec, case: dict, netlist: Path, out: Path, netlist_text: str | 
     if missing or any(k.startswith("ERROR") for k in ref):
         raise BenchError(f"the RTL run is no reference: missing {missing or ''} "
                          f"{[v for k, v in ref.items() if k.startswith('ERROR')][:1] or ''}".strip())
-    text = Path(netlist).read_text() if netlist_text is None else netlist_text
+    text = Path(netlist).read_text()
     sim = out / "gate" / f"{synth.TOP}.sim.v"
     sim.parent.mkdir(parents=True, exist_ok=True)
     sim.write_text(sim_netlist(text, built or synth.params(spec)))

@@ -99,16 +99,14 @@ def _fail_all(F: Figures, rows, corners, why):
                 F.fail(r, cond_key(c, 27.0), why)
 
 
-def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rtl: Path = RTL,
-        sdc_period: float | None = None, sdc_edit=None) -> dict:
+def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rtl: Path = RTL) -> dict:
     """Synthesis, gate-level check, the decoder exhaustively, STA per corner, the SDC read
     back, pin timing against ngspice; rows dig_setup_slack, dig_hold_slack (per corner),
     dig_gate_equiv, dig_decoder, dig_sdc, dig_timing_ratio (tt) into F. Returns the details
     for the report: synth (cells by type, count, area), equiv, decoder, sta {corner:
     setup/hold slack with the critical path, violators}, sdc (path), sdc_check, pins (the
     pin timing table), reasons. KitMissing is raised (the caller skips); nothing else is.
-    Planted faults only: sdc_period (ns) writes the SDC with another clock period, sdc_edit
-    (text -> text) rewrites the SDC file after it is written; rtl: another RTL."""
+    rtl: the RTL to synthesise (the block's own by default)."""
     from . import bench, decoder, gatesim, pintime, timing
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -148,9 +146,7 @@ def run(spec, out, steps, F: Figures, jobs: int = 2, seed: int | None = None, rt
     sdc = None
     with steps.step("digital: static timing"):
         try:
-            sdc = timing.write_sdc(spec, net, out / "sta" / f"{TOP}.sdc", period=sdc_period)
-            if sdc_edit is not None:
-                sdc.write_text(sdc_edit(sdc.read_text()))
+            sdc = timing.write_sdc(spec, net, out / "sta" / f"{TOP}.sdc")
             det["sdc"] = str(sdc)
             res = timing.sta_corners(spec, net, sdc, out / "sta", corners, jobs=jobs)
         except BenchError as e:

@@ -1,18 +1,13 @@
 """The full matrix's netlist (the LVS reference too): the unary cells (blocks/unary_cell's
 template, flow/netlist.py), the bias and the calibration unit (blocks/refbias), the binary bits,
 the steering drivers and the top dactrim_matrix (dactrim_matrix.spice.j2).
-
-Planted faults (tests only): `unit_w_scale` (15 factors: a cell's unit sources scaled, the
-mission's x1.5) and `device_scale` (one device of one cell, e.g. a cascode too narrow: that
-cell's unit sources pushed into triode) as flow/netlist.cell_variants takes them; a faulty
-cell gets its own subckt name, so the design keeps the canonical one.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
 from blocks.refbias import netlist as refbias
-from flow.netlist import SD_EXT, cell_netlist, cell_variants, env
+from flow.netlist import CELL as UNARY, SD_EXT, cell_netlist, env
 
 CELL = "dactrim_matrix"
 
@@ -36,21 +31,20 @@ def bits(spec) -> list[dict]:
             for b in range(int(spec.const("bits_lsb")))]
 
 
-def matrix_netlist(spec, unit_w_scale=None, device_scale: dict | None = None) -> str:
+def matrix_netlist(spec) -> str:
     n = n_cells(spec)
-    cells, row = cell_variants(spec, n, unit_w_scale, device_scale)
     d = spec.raw["matrix"]["driver"]
     e = env("matrix")
     e.globals["sdmin"] = SD_EXT
     top = e.get_template(f"{CELL}.spice.j2").render(m={
         "top": CELL, "ports": ports(spec), "bias": refbias.CELL, "cal": refbias.CAL,
-        "cells": [cells[i]["name"] for i in row], "bits": bits(spec), "binary": spec.raw["dac"]["binary"],
+        "cells": [UNARY] * n, "bits": bits(spec), "binary": spec.raw["dac"]["binary"],
         "driver": {"n": [float(x) for x in d["n"]], "p": [float(x) for x in d["p"]]}})
-    return "\n".join([refbias.refbias_netlist(spec), cell_netlist(spec, cells), top])
+    return "\n".join([refbias.refbias_netlist(spec), cell_netlist(spec), top])
 
 
-def write(spec, path: Path, **kw) -> Path:
+def write(spec, path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(matrix_netlist(spec, **kw))
+    path.write_text(matrix_netlist(spec))
     return path

@@ -8,13 +8,11 @@ from blocks.unary_cell import bench as cell_bench
 from . import bench, figures, model, netlist, report
 
 
-def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None, mc_count=None, faults=None,
-        path_at=None) -> dict:
+def run(spec, out: Path, jobs: int, kit_dir: str, steps, conditions=None, mc_count=None, path_at=None) -> dict:
     """conditions: the DC bench's (None: the rows'); mc_count: dies (None: matrix.mc.count, 0:
-    none); faults: netlist faults (tests: unit_w_scale, device_scale); path_at: conditions of
-    the real-path deck (None: mat_path_err's)."""
+    none); path_at: conditions of the real-path deck (None: mat_path_err's)."""
     out = Path(out)
-    nl = netlist.write(spec, out / "sch" / f"{netlist.CELL}.spice", **(faults or {}))
+    nl = netlist.write(spec, out / "sch" / f"{netlist.CELL}.spice")
     grid = spec.grid("matrix", kinds=("block", "stretch"))
     dc_c = [c for c in grid if conditions is None or c in conditions]
     path_c = spec.conditions(["mat_path_err"]) if path_at is None else list(path_at)

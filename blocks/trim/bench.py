@@ -20,7 +20,7 @@ from dacmodel import model, sizing
 from . import netlist as trim_netlist
 
 
-def _params(spec, corner, temp, row, trim, win, short=None, stuck=None) -> dict:
+def _params(spec, corner, temp, row, trim, win) -> dict:
     """A path or settling deck's parameters; trim: the bench copy of the trim netlist for
     `temp` (trim_netlist.copy_at)."""
     d = spec.design
@@ -34,27 +34,16 @@ def _params(spec, corner, temp, row, trim, win, short=None, stuck=None) -> dict:
         "vcas": spec.value("bias", "vcas"), "vout": spec.value("bias", "vout"),
         "vhi": spec.value("bias", "vsw_hi"), "vlo": spec.value("bias", "vsw_lo"),
         "pw_area": spec.value("pwell", "area"), "pw_perim": spec.value("pwell", "perim"),
-        "short": list(short) if short else None, "stuck": list(stuck) if stuck else None,
         "tapv": [float(v) for v in win["taps"]], "moving": list(range(n)), "hold": win["ref_tap"],
     }
 
 
-def _checked(short, stuck, taps):
-    if short is not None and not (len(short) == 2 and 0 <= short[0] < taps - 1 and short[1] == short[0] + 1):
-        raise ValueError(f"short: two adjacent taps (k, k+1) of 0..{taps - 1}, got {short!r}")
-    if stuck is not None and not (len(stuck) == 2 and stuck[0] in range(4) and stuck[1] in (0, 1)):
-        raise ValueError(f"stuck: (bit 0..3, level 0|1), got {stuck!r}")
-
-
-def run_path(spec, row, trim, run_dir, conditions, workers=2, short=None, stuck=None) -> dict:
+def run_path(spec, row, trim, run_dir, conditions, workers=2) -> dict:
     """Every code into every cell at each (corner, temp), each on the trim netlist's bench
     copy for its temperature (trim: trim_netlist.bench_copies' {temp: path}). Returns {(corner, temp): {'code',
     'i<k>' (cell k's current), 'ib<k>' (its body's junctions), 'ia<k>' (what the window-top
-    tap supplies mux k: the p-well and the mux), 'vb<k>', 'taps'}} or {'error': one line}.
-    short=(k, k+1): two adjacent taps shorted; stuck=(bit, level): a select bit stuck
-    (planted faults only)."""
+    tap supplies mux k: the p-well and the mux), 'vb<k>', 'taps'}} or {'error': one line}."""
     win = cell_bench.window(spec)
-    _checked(short, stuck, len(win["taps"]))
     text = Path(row).read_text()
     n = spec.cells()
     try:
@@ -69,7 +58,7 @@ def run_path(spec, row, trim, run_dir, conditions, workers=2, short=None, stuck=
         except BenchError as e:
             out[(corner, temp)] = {"error": f"trim path bench: {e}"}
             continue
-        b = _params(spec, corner, temp, row, net, win, short, stuck)
+        b = _params(spec, corner, temp, row, net, win)
         b["body_expr"] = body
         b["body_save"] = " ".join(sorted(set(re.findall(r"@[^\s\]]+\[\w+\]", " ".join(body.values())))))
         jobs.append(((corner, temp), (tpl.render(b=b), Path(run_dir) / f"path_{tag(corner, temp)}", "path")))
@@ -420,14 +409,12 @@ def settle_figures(spec, st: dict, kit_dir, c_ext: float | None, F: Figures) -> 
     return det
 
 
-def run(spec, out, jobs, row_sch, row_pex, kit_dir, sigma: dict | None, steps,
-        short=None, stuck=None, mc_drop=(), mc_replace=()) -> dict:
+def run(spec, out, jobs, row_sch, row_pex, kit_dir, sigma: dict | None, steps) -> dict:
     """The trim block's benches and figures: the ladder and the mux on their own
     (parts.py), every code into the row's cells (row_sch: the schematic row), and the
     settling with the extracted row (row_pex: Magic's pex netlist, its body capacitance;
     None fails the settling rows by name). sigma: the spine's 60-cell Monte Carlo sigma per
-    condition key (row 3). mc_drop, mc_replace: planted faults of the ladder Monte Carlo deck
-    (parts.run_ladder_mc). Returns {'figures', 'details'}; never raises for a broken design."""
+    condition key (row 3). Returns {'figures', 'details'}; never raises for a broken design."""
     from . import parts
     out = Path(out)
     win = cell_bench.window(spec)
@@ -439,14 +426,13 @@ def run(spec, out, jobs, row_sch, row_pex, kit_dir, sigma: dict | None, steps,
     det = {"window": win, "sizing": sizing.ladder(spec, win),
            "body_tc": {t: model.res_xhigh_body_factor(kit_dir, t) for t in nets}}
     with steps.step("trim: ladder taps, Monte Carlo and mux (parts)"):
-        taps = parts.run_taps(spec, nets, out / "taps", spec.conditions(parts.ROWS_TAPS), jobs, short=short)
-        mc = parts.run_ladder_mc(spec, nets, out / "ladder_mc", jobs, drop=mc_drop, replace=mc_replace)
+        taps = parts.run_taps(spec, nets, out / "taps", spec.conditions(parts.ROWS_TAPS), jobs)
+        mc = parts.run_ladder_mc(spec, nets, out / "ladder_mc", jobs)
         # the mux has no resistor: the LVS reference itself
         mux = parts.run_mux(spec, trim, out / "mux", spec.conditions(parts.ROWS_MUX), jobs)
         det["parts"] = parts.figures(spec, taps, mc, mux, F, win)
     with steps.step("trim: every code into the row's cells"):
-        path = run_path(spec, row_sch, nets, out / "path", spec.conditions(PATH_ROWS), jobs,
-                        short=short, stuck=stuck)
+        path = run_path(spec, row_sch, nets, out / "path", spec.conditions(PATH_ROWS), jobs)
         det["path"] = path_figures(spec, path, kit_dir, sigma, F)
     with steps.step("trim: settling (extracted row)"):
         if row_pex is None:

@@ -10,7 +10,7 @@ on-resistance. `figures` holds one against the other in the spec's rows.
 
 A broken design never raises out of here: a bench that fails or writes no vector leaves
 {'error': one line} for its condition and its rows NaN with that reason. Bad arguments
-(a short that is not two adjacent taps, an unknown corner) are one-line ValueErrors.
+(an unknown corner, a mux that is not 16:1) are one-line errors.
 """
 from __future__ import annotations
 
@@ -21,8 +21,7 @@ import numpy as np
 
 from flow import kit, netlist, ngspice
 from dacmodel import area, model
-from flow.figures import (BenchError, Figures, cond_key, drop_lines, greatest, least, replace_lines, tag,  # noqa: F401
-                          take_seed, vectors)
+from flow.figures import BenchError, Figures, cond_key, greatest, least, tag, take_seed, vectors
 
 LADDER = "dactrim_ladder"
 MUX = "dactrim_mux16"
@@ -57,19 +56,13 @@ def _ran_at(res: dict, temp: float) -> str | None:
 
 
 # ---------------------------------------------------------------- ladder taps
-def run_taps(spec, nets, run_dir, conditions=None, workers=2, short=None) -> dict:
+def run_taps(spec, nets, run_dir, conditions=None, workers=2) -> dict:
     """The ladder alone (VDD = constants.vdd), one deck per (corner, temperature), each on the
     bench copy of the netlist for its temperature (nets: trim/netlist.bench_copies, {temp:
     path}; the bodies at the kit's TC). Returns {(corner, temp): {'taps': array(taps) (tap 0
-    = 0 V), 'ran': {...}}} or {'error': one line}. short=(k, k+1): planted fault, the two
-    taps tied by a 0 V source."""
+    = 0 V), 'ran': {...}}} or {'error': one line}."""
     from .netlist import copy_at
     ntap = spec.taps()
-    if short is not None:
-        k = tuple(int(x) for x in short)
-        if len(k) != 2 or k[1] != k[0] + 1 or not 0 <= k[0] < ntap - 1:
-            raise ValueError(f"run_taps: short={short!r} is not two adjacent taps of 0..{ntap - 1}")
-        short = k
     conds = list(conditions or spec.conditions(ROWS_TAPS))
     groups = _by_corner(spec, conds)
     conds = [(c, t) for c, temps in groups.items() for t in temps]
@@ -83,8 +76,7 @@ def run_taps(spec, nets, run_dir, conditions=None, workers=2, short=None) -> dic
             continue
         b = {"corner": corner, "section": spec.lib(corner), "lib": str(kit.spice_lib()),
              "netlist": str(net.resolve()), "vdd": spec.const("vdd"), "taps": ntap,
-             "temp": t, "tag": tag(corner, t), "short": short,
-             "short_nets": ["VSS" if k == 0 else f"T{k}" for k in short] if short else None}
+             "temp": t, "tag": tag(corner, t)}
         jobs.append(((corner, t), (tpl.render(b=b), Path(run_dir) / f"taps_{tag(corner, t)}", "taps")))
     for (corner, t), res in zip([c for c, _ in jobs], ngspice.run_many([j for _, j in jobs], workers)):
         if "error" in res:
@@ -100,17 +92,16 @@ def run_taps(spec, nets, run_dir, conditions=None, workers=2, short=None) -> dic
         except BenchError as e:
             out[(corner, t)] = {"error": f"taps bench: {e}"}
             continue
-        out[(corner, t)] = {"taps": taps, "ran": {**res["ran"], "temp": t}, "short": short}
+        out[(corner, t)] = {"taps": taps, "ran": {**res["ran"], "temp": t}}
     return {c: out[c] for c in conds if c in out}
 
 
-def run_ladder_mc(spec, nets, run_dir, workers=2, drop=(), replace=()) -> dict:
+def run_ladder_mc(spec, nets, run_dir, workers=2) -> dict:
     """trim.mc.count ladder instances in one deck at tt's mismatch section, .option seed =
     trim.mc.seed, 27 C, on the bench copy for 27 C (nets: {temp: path}). Returns {'taps': array (count, taps), 'ran', 'count', 'seed'} or
     {'error': one line} (with 'ran' when ngspice left a log). 'ran' holds the seed ngspice
     reports it drew with (row ladder_mc_seed holds it against the spec; 'seed' is the one
-    asked for). drop, replace: planted bench faults (deck lines left out, (old, new)
-    substrings replaced)."""
+    asked for)."""
     from .netlist import copy_at
     mc = spec.raw["trim"]["mc"]
     count, seed, ntap = int(mc["count"]), int(mc["seed"]), spec.taps()
@@ -122,7 +113,6 @@ def run_ladder_mc(spec, nets, run_dir, workers=2, drop=(), replace=()) -> dict:
     b = {"count": count, "seed": seed, "section": spec.lib("tt", mc=True), "lib": str(kit.spice_lib()),
          "netlist": str(net.resolve()), "vdd": spec.const("vdd"), "taps": ntap, "temp": temp}
     deck = netlist.env("trim").get_template("ladder_mc.cir.j2").render(b=b)
-    deck = replace_lines(drop_lines(deck, drop), replace)
     res = ngspice.run_many([(deck, Path(run_dir) / "ladder_mc", "mc")], workers)[0]
     if "error" in res:
         return {"error": f"ladder mc bench: {res['error']}", **({"ran": res["ran"]} if "ran" in res else {})}
@@ -163,10 +153,8 @@ def path_devices(code: int) -> list:
             for j in range(4)]
 
 
-def run_mux(spec, trim_netlist, run_dir, conditions=None, workers=2, shift=0.0, itest=ITEST,
-            win=None) -> dict:
-    """One mux, its taps driven at the window's tap voltages (+ shift: a planted window below
-    VSS), the code swept 0..15. Per condition: 'ron' (per code, (V(B; itest) - V(B; 0)) /
+def run_mux(spec, trim_netlist, run_dir, conditions=None, workers=2, itest=ITEST, win=None) -> dict:
+    """One mux, its taps driven at the window's tap voltages, the code swept 0..15. Per condition: 'ron' (per code, (V(B; itest) - V(B; 0)) /
     itest), 'offset' (V(B; 0) - V(T_code): leakage), 'fwd' (largest forward bias on any
     device junction over every code, no test current) with 'fwd_at', 'p_share' (largest
     share of the test current the on path's pfets carry), 'v_tap'. Or {'error': one line}."""
@@ -177,7 +165,7 @@ def run_mux(spec, trim_netlist, run_dir, conditions=None, workers=2, shift=0.0, 
     if not itest > 0:
         raise ValueError(f"run_mux: itest={itest!r} must be > 0")
     win = win or budget.window(spec)
-    tapv = [float(v) + float(shift) for v in win["taps"]]
+    tapv = [float(v) for v in win["taps"]]
     conds = list(conditions or spec.conditions(ROWS_MUX))
     groups = _by_corner(spec, conds)
     text = Path(trim_netlist).read_text()
@@ -193,7 +181,7 @@ def run_mux(spec, trim_netlist, run_dir, conditions=None, workers=2, shift=0.0, 
     for corner, temps in groups.items():
         b = {"corner": corner, "section": spec.lib(corner), "lib": str(kit.spice_lib()),
              "netlist": str(Path(trim_netlist).resolve()), "vdd": spec.const("vdd"), "taps": ntap,
-             "tapv": tapv, "shift": float(shift), "itest": float(itest), "nodes": nodes, "devs": ids,
+             "tapv": tapv, "itest": float(itest), "nodes": nodes, "devs": ids,
              "save": " ".join(f"{p}[id]" for _, p in ids),
              "runs": [(t, tag(corner, t)) for t in temps]}
         jobs.append((tpl.render(b=b), Path(run_dir) / f"mux_{corner}", "mux"))
@@ -378,13 +366,11 @@ def _res(r):
     return r
 
 
-def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict | None = None) -> dict:
+def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win) -> dict:
     """Fill tap_sys_err, model_tap_err, ladder_mc_ratio, tap_mc_budget, ladder_mc_seed,
-    mux_ron_ratio and mux_fwd from the benches' results; every condition a row names gets a value or NaN with
-    a one-line reason. models: replacements for the comparison (a planted model fault):
-    'taps' (array), 'sigma' (array), 'budget' (array), 'ron' (callable like ron_model).
-    Returns the details for the report."""
-    models = dict(models or {})
+    mux_ron_ratio and mux_fwd from the benches' results against this module's models
+    (tap_model, tap_sigma_model, budget_tap_sigma, ron_model); every condition a row names
+    gets a value or NaN with a one-line reason. Returns the details for the report."""
     det = {"taps": {}, "sigma": {}, "ron": {}, "fwd": {}}
     design = np.asarray(win["taps"], dtype=float)
 
@@ -394,7 +380,7 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
         except (BenchError, ArithmeticError, ValueError, kit.KitMissing) as e:
             return None, f"{what}: {e}"
 
-    mtaps, why_m = (models["taps"], None) if "taps" in models else guarded(lambda: tap_model(spec, win), "tap model")
+    mtaps, why_m = guarded(lambda: tap_model(spec, win), "tap model")
     mtaps = None if mtaps is None else np.asarray(mtaps, dtype=float)
 
     # ---- taps per condition
@@ -423,11 +409,11 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
         if "taps" in r:
             d = det["taps"].setdefault(cond_key(c, t), {})
             d.update(sim=r["taps"].tolist(), model=None if mtaps is None else mtaps.tolist(),
-                     design=design.tolist(), short=r.get("short"))
+                     design=design.tolist())
 
     # ---- ladder Monte Carlo
-    smod, why_s = (models["sigma"], None) if "sigma" in models else guarded(lambda: tap_sigma_model(spec, win), "sigma model")
-    sbud, why_b = (models["budget"], None) if "budget" in models else guarded(lambda: budget_tap_sigma(spec, win), "budget sigma")
+    smod, why_s = guarded(lambda: tap_sigma_model(spec, win), "sigma model")
+    sbud, why_b = guarded(lambda: budget_tap_sigma(spec, win), "budget sigma")
     det["sigma"] = {"model": None if smod is None else np.asarray(smod).tolist(),
                     "budget": None if sbud is None else np.asarray(sbud).tolist()}
 
@@ -465,7 +451,7 @@ def figures(spec, taps: dict, mc: dict, mux: dict, F: Figures, win, models: dict
         det["mc_seed"] = take_seed(F, ROW_MC_SEED, c, t_, mc or {}, int(spec.raw["trim"]["mc"]["seed"]), "ladder mc")
 
     # ---- mux
-    ron_fn = models.get("ron", ron_model)
+    ron_fn = ron_model
     for c, t in spec.conditions(("mux_ron_ratio",)):
         r = mux.get((c, t))
 

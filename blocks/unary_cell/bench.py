@@ -18,8 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from flow import kit, netlist, ngspice
-from flow.figures import (BenchError, Figures, cond_key, drop_lines, farthest, finite, greatest, least,  # noqa: F401
-                          number, replace_lines, tag, take_seed, vectors)
+from flow.figures import (BenchError, Figures, cond_key, farthest, finite, greatest, least,  # noqa: F401
+                          number, tag, take_seed, vectors)
 
 TOP = netlist.ROW
 # Relative MC spread below which no mismatch was drawn (a wrong library section):
@@ -37,15 +37,14 @@ def window(spec) -> dict:
     return w
 
 
-def replica(spec, plain: bool = False) -> dict:
+def replica(spec) -> dict:
     """The bench's unary gate-line replica: dac.replicas.unary units (whole cells' worth)
-    under as many cascodes as cells, fed their nominal current. plain: a plain diode
-    (planted: the mirror's VDS error the cascode designs out)."""
+    under as many cascodes as cells, fed their nominal current."""
     d = spec.design
     units, per_cell = int(spec.raw["dac"]["replicas"]["unary"]), int(d["unit"]["count"])
     if units % per_cell:
         raise ValueError(f"dac.replicas.unary = {units} is not a whole number of {per_cell}-unit cells")
-    return {"units": units, "cascodes": units // per_cell, "i": units * spec.const("i_lsb"), "plain": bool(plain)}
+    return {"units": units, "cascodes": units // per_cell, "i": units * spec.const("i_lsb")}
 
 
 def _params(spec, corner, temp, netlist_path, ports, mc=False, count=1, pwell=None, win=None):
@@ -71,7 +70,7 @@ DIODE = "@d.xdw{k}.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]"
 
 def body_expr(text: str, bodies, diode: bool = True) -> dict:
     """ngspice expression of the current leaving each body net into the DUT's
-    junctions and its p-well/DNW diode. A body merged away (strap fault) has
+    junctions and its p-well/DNW diode. A body merged away (strapped to another net) has
     no device left on it: only its bench diode remains. On a resistive extraction
     each device's body node (B0.t3) is followed through the parasitic R to its port."""
     devs = ngspice.leaf_devices_rc(text, TOP, "sky130_fd_pr__nfet_01v8")
@@ -94,14 +93,12 @@ def sub_merged(shorted: list[str]) -> list[str]:
 
 
 def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
-           tie_sub=(), drop=(), replica_plain=False) -> dict:
+           tie_sub=()) -> dict:
     """Run the DC deck at each condition. Returns {(corner, temp): result}; a result
     that could not be read is {'error': reason}. A result holds per cell k the trim
     sweep i<k> (cell k alone on OUTP), off<k> (the others on OUTN) and ib<k> (its body
     current), the sweep v-sweep, and the steering currents.
-    tie_sub: extracted ports merged into the substrate (see sub_merged).
-    drop: deck lines to leave out, replica_plain: a plain-diode replica (planted bench
-    faults only)."""
+    tie_sub: extracted ports merged into the substrate (see sub_merged)."""
     text = Path(netlist_path).read_text()
     ports = ngspice.subckt_ports(text, TOP)
     tpl = netlist.env("unary_cell").get_template("dc.cir.j2")
@@ -116,9 +113,8 @@ def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
         b = _params(spec, corner, temp, netlist_path, ports, pwell=pwell, win=win)
         b["body_expr"] = body
         b["tie_sub"] = list(tie_sub)
-        b["rep"] = replica(spec, replica_plain)
         b["body_save"] = " ".join(sorted(set(re.findall(r"@[^\s\]]+\[\w+\]", " ".join(body.values())))))
-        jobs.append((drop_lines(tpl.render(b=b), drop), Path(run_dir) / tag(corner, temp), "dc"))
+        jobs.append((tpl.render(b=b), Path(run_dir) / tag(corner, temp), "dc"))
     out = {}
     n = spec.cells()
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
@@ -141,15 +137,11 @@ def run_dc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None,
     return out
 
 
-def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, drop=(),
-           replace=(), plant_at=None) -> dict:
+def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None) -> dict:
     """Monte Carlo: `count` row instances in one deck per condition, one fixed seed, the
     corner's mismatch section; each cell read at the window's ends and the reference tap.
     Returns {(corner, temp): {'vb': [vmin, vref, vmax], 'cells': (count x cells, 3), 'ran'}}
-    ('ran': what ngspice reports it used, its seed too; kept beside an 'error').
-    Planted bench faults only: drop (deck lines left out), replace ((old, new) substrings,
-    e.g. the seed option for a `set rndseed` control line), in the decks of the conditions
-    plant_at (None: every deck)."""
+    ('ran': what ngspice reports it used, its seed too; kept beside an 'error')."""
     text = Path(netlist_path).read_text()
     ports = ngspice.subckt_ports(text, TOP)
     tpl = netlist.env("unary_cell").get_template("mc.cir.j2")
@@ -159,10 +151,7 @@ def run_mc(spec, netlist_path, run_dir, conditions=None, workers=2, pwell=None, 
     jobs = []
     for corner, temp in conditions:
         b = _params(spec, corner, temp, netlist_path, ports, mc=True, count=count, pwell=pwell, win=win)
-        deck = tpl.render(b=b)
-        if plant_at is None or (corner, temp) in plant_at:
-            deck = replace_lines(drop_lines(deck, drop), replace)
-        jobs.append((deck, Path(run_dir) / f"mc_{tag(corner, temp)}", "mc"))
+        jobs.append((tpl.render(b=b), Path(run_dir) / f"mc_{tag(corner, temp)}", "mc"))
     out = {}
     for (corner, temp), res in zip(conditions, ngspice.run_many(jobs, workers)):
         if "error" in res:

@@ -27,18 +27,17 @@ def _only(grid, conditions):
 
 def run(ctx: Context) -> Result:
     spec, out, steps, conditions = ctx.spec, ctx.out, ctx.steps, ctx.conditions
-    drop = ctx.drop or {}
     sch = netlist.write_row(spec, out / "sch" / f"{signoff.TOP}.spice")
     workers = max(1, ctx.jobs)
     # the layout chain (single-threaded tools, ~10 s) runs beside the schematic benches
     with ThreadPoolExecutor(max_workers=1) as ex:
-        lay_f = ex.submit(signoff.layout_chain, spec, out, steps, ctx.faults)
+        lay_f = ex.submit(signoff.layout_chain, spec, out, steps)
         with steps.step("DC benches (schematic)"):
             dc = bench.run_dc(spec, sch, out / "dc", conditions=_only(spec.grid("dc"), conditions),
-                              workers=workers, drop=tuple(drop.get("dc", ())))
+                              workers=workers)
         with steps.step("Monte Carlo (schematic)"):
             mc = bench.run_mc(spec, sch, out / "mc", conditions=_only(spec.grid("mc"), conditions),
-                              workers=workers, drop=tuple(drop.get("mc", ())))
+                              workers=workers)
         lay = lay_f.result()
     grid_post = _only(spec.grid("post_layout"), conditions)
     with steps.step("post-layout DC bench (RC)"):

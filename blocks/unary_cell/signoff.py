@@ -21,7 +21,7 @@ TOP = netlist.ROW
 POST_MODE = "rc"
 
 
-def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = None) -> dict:
+def layout_chain(spec, out: Path, steps: report.Steps) -> dict:
     """Layout, DRC x2, LVS, ring check and extraction. Returns figures (a number or
     {'error': why} per layout row) and the raw results; a failed step never raises."""
     from flow import kdrc, magic, ringcheck
@@ -40,7 +40,7 @@ def layout_chain(spec, out: Path, steps: report.Steps, faults: dict | None = Non
                 res[key] = None
         return res[key]
 
-    built = step("layout (Magic)", "built", lambda: layout.build(spec, lay, **(faults or {})))
+    built = step("layout (Magic)", "built", lambda: layout.build(spec, lay))
     if built is None:
         why = res["errors"]["built"]
         res["figures"] = {k: {"error": why} for k in ("drc_magic", "drc_klayout", "lvs", "pwell_ring")}

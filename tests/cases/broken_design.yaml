@@ -1,13 +1,17 @@
 # Broken designs through the main job (short form: the conditions below only).
 # Each must give rc 1, a written report and results.json, and every row named under
 # `miss` failing with a one-line reason that contains the given text; no traceback.
-#   spec:   overrides deep-merged into the spec; faults: layout generator knobs;
-#   drop:   deck lines left out of a schematic bench ({dc|mc: [substring, ...]})
+# The breakage is the test's, on copies (tests/plants); the product takes no fault.
+#   spec:   overrides deep-merged into the spec;
+#   patch:  {name, subs}: tests/plants/<name>.patch (a deliberate test bug) applied to a copy
+#           of the layout generator, its @KEY@ placeholders given by subs;
+#   drop:   lines left out of the decks a unary cell schematic bench renders
+#           ({dc|mc: [substring, ...]}); each substring must be in every such deck
 cases:
   # the two output buses shorted in the layout: LVS fails, and the extracted netlist has
   # one output port, so the post-layout sweep reads the whole row (or nothing) for a cell
   - name: outputs_shorted
-    faults: {short_nets: [OUTP, OUTN]}
+    patch: {name: unary_layout_short_nets, subs: {A: OUTP, B: OUTN}}
     spec: {montecarlo: {count: 4}}
     conditions: [[tt, 27]]
     miss:

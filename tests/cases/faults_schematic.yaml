@@ -1,21 +1,24 @@
-# Schematic-level planted faults and limit-edge cases. Each case renders the row tile
-# (netlist knobs) under the spec (overrides), runs the DC bench at `conditions`,
-# and expects each named row's verdict.
+# Schematic-level planted faults and limit-edge cases. Each case renders the row tile under
+# the spec (overrides), runs the DC bench at `conditions`, and expects each named row's
+# verdict. A planted fault is the test's damage to a copy (tests/plants), never a product knob:
+#   damage.unit_w_scale: one factor per cell; each cell whose factor is not 1 is pointed at a
+#                        copy of the cell subckt with its unit sources' W scaled by it
+#   damage.replica: plain: the rendered DC decks' replica with its cascode taken out
 cases:
   # planted (mission): one unit source -- MSB cell 1's unit devices -- scaled by 1.5:
   # 50 % more current than the window's reverse end (~9 % below nominal) can take back
   - name: unit_source_x1p5
-    netlist: {unit_w_scale: [1.0, 1.5, 1.0]}
+    damage: {unit_w_scale: [1.0, 1.5, 1.0]}
     conditions: [[tt, 27], [ss, -40], [ff, 85]]
     expect: {cell_trim_reach: miss}
   # the other side of the same gate: too weak for the window's forward end
   - name: unit_source_x0p9
-    netlist: {unit_w_scale: [1.0, 1.0, 0.9]}
+    damage: {unit_w_scale: [1.0, 1.0, 0.9]}
     conditions: [[tt, 27], [ff, 85]]
     expect: {cell_trim_reach: miss}
   # just inside: a 5 % strong cell is still trimmed to target (reach margin ~8 %)
   - name: unit_source_x1p05
-    netlist: {unit_w_scale: [1.0, 1.05, 1.0]}
+    damage: {unit_w_scale: [1.0, 1.05, 1.0]}
     conditions: [[tt, 27], [ss, -40], [ff, 85]]
     expect: {cell_trim_reach: met}
   # leakage gate: the window's top moved past the point where a cell's junctions at 85 C
@@ -43,6 +46,6 @@ cases:
   # the bias replica's systematic error: a plain diode (no cascode: the replica's units at
   # VDS = VGS against the cells' 0.34 V) misses the replica row, the cascoded one meets it
   - name: replica_plain_diode
-    bench: {replica: plain}
+    damage: {replica: plain}
     conditions: [[tt, 27], [ss, -40], [ff, 85]]
     expect: {cell_nominal_err: miss}

@@ -7,44 +7,50 @@
 #         prop    property name(s) the JSON's property errors must include (lower case; any one)
 #         merged  devices per side after Netgen's parallel merge (57 are read: 3 cells x 19)
 # tolerance: passed to flow/netgen.lvs instead of the spec's value.
-schematic:   # flow/netlist.py knobs on the schematic, against the nominal layout's extraction
+# damage: a copy of the rendered reference damaged (tests/test_lvs_tolerance.damage): each cell
+#         listed (cell: an index or a list) pointed at its own copy of the cell subckt whose
+#         devices matching `device` (a regex on the instance name: XU3, XC, XSP, 'XU\d+') have
+#         W and L scaled by w and l (default 1; S/D area and perimeter follow W as drawn) and,
+#         with m, that multiplier written on them.
+schematic:   # damage to the rendered reference, against the nominal layout's extraction
   - {name: nominal, expect: {match: true, merged: 12}}
   # one unit source of MSB cell 1, W
-  - {name: unit_w_wide_0p1pct, device_scale: {cell: 1, device: XU3, w: 1.001}, expect: {match: true}}
-  - {name: unit_w_wide_0p11pct, device_scale: {cell: 1, device: XU3, w: 1.0011}, expect: {match: false, prop: w}}
-  - {name: unit_w_wide_0p15pct, device_scale: {cell: 1, device: XU3, w: 1.0015}, expect: {match: false, prop: w}}
-  - {name: unit_w_wide_0p2pct, device_scale: {cell: 1, device: XU3, w: 1.002}, expect: {match: false, prop: w}}
-  - {name: unit_w_narrow_0p0999pct, device_scale: {cell: 1, device: XU3, w: 0.999001}, expect: {match: true}}
-  - {name: unit_w_narrow_0p1pct, device_scale: {cell: 1, device: XU3, w: 0.999}, expect: {match: false, prop: w}}
-  - {name: unit_w_narrow_0p2pct, device_scale: {cell: 1, device: XU3, w: 0.998}, expect: {match: false, prop: w}}
+  - {name: unit_w_wide_0p1pct, damage: {cell: 1, device: XU3, w: 1.001}, expect: {match: true}}
+  - {name: unit_w_wide_0p11pct, damage: {cell: 1, device: XU3, w: 1.0011}, expect: {match: false, prop: w}}
+  - {name: unit_w_wide_0p15pct, damage: {cell: 1, device: XU3, w: 1.0015}, expect: {match: false, prop: w}}
+  - {name: unit_w_wide_0p2pct, damage: {cell: 1, device: XU3, w: 1.002}, expect: {match: false, prop: w}}
+  - {name: unit_w_narrow_0p0999pct, damage: {cell: 1, device: XU3, w: 0.999001}, expect: {match: true}}
+  - {name: unit_w_narrow_0p1pct, damage: {cell: 1, device: XU3, w: 0.999}, expect: {match: false, prop: w}}
+  - {name: unit_w_narrow_0p2pct, damage: {cell: 1, device: XU3, w: 0.998}, expect: {match: false, prop: w}}
   # ... L
-  - {name: unit_l_long_0p1pct, device_scale: {cell: 1, device: XU3, l: 1.001}, expect: {match: true}}
-  - {name: unit_l_long_0p11pct, device_scale: {cell: 1, device: XU3, l: 1.0011}, expect: {match: false, prop: l}}
-  - {name: unit_l_long_0p2pct, device_scale: {cell: 1, device: XU3, l: 1.002}, expect: {match: false, prop: l}}
-  - {name: unit_l_short_0p0999pct, device_scale: {cell: 1, device: XU3, l: 0.999001}, expect: {match: true}}
-  - {name: unit_l_short_0p1pct, device_scale: {cell: 1, device: XU3, l: 0.999}, expect: {match: false, prop: l}}
-  - {name: unit_l_short_0p2pct, device_scale: {cell: 1, device: XU3, l: 0.998}, expect: {match: false, prop: l}}
+  - {name: unit_l_long_0p1pct, damage: {cell: 1, device: XU3, l: 1.001}, expect: {match: true}}
+  - {name: unit_l_long_0p11pct, damage: {cell: 1, device: XU3, l: 1.0011}, expect: {match: false, prop: l}}
+  - {name: unit_l_long_0p2pct, damage: {cell: 1, device: XU3, l: 1.002}, expect: {match: false, prop: l}}
+  - {name: unit_l_short_0p0999pct, damage: {cell: 1, device: XU3, l: 0.999001}, expect: {match: true}}
+  - {name: unit_l_short_0p1pct, damage: {cell: 1, device: XU3, l: 0.999}, expect: {match: false, prop: l}}
+  - {name: unit_l_short_0p2pct, damage: {cell: 1, device: XU3, l: 0.998}, expect: {match: false, prop: l}}
   # the other cell, the cascode and a switch
-  - {name: cell0_unit_w_wide_0p2pct, device_scale: {cell: 0, device: XU3, w: 1.002}, expect: {match: false, prop: w}}
-  - {name: cascode_w_wide_0p1pct, device_scale: {cell: 1, device: XC, w: 1.001}, expect: {match: true}}
-  - {name: cascode_w_wide_0p2pct, device_scale: {cell: 1, device: XC, w: 1.002}, expect: {match: false, prop: w}}
-  - {name: cascode_w_narrow_0p2pct, device_scale: {cell: 1, device: XC, w: 0.998}, expect: {match: false, prop: w}}
-  - {name: switch_l_long_0p2pct, device_scale: {cell: 1, device: XSP, l: 1.002}, expect: {match: false, prop: l}}
+  - {name: cell0_unit_w_wide_0p2pct, damage: {cell: 0, device: XU3, w: 1.002}, expect: {match: false, prop: w}}
+  - {name: cascode_w_wide_0p1pct, damage: {cell: 1, device: XC, w: 1.001}, expect: {match: true}}
+  - {name: cascode_w_wide_0p2pct, damage: {cell: 1, device: XC, w: 1.002}, expect: {match: false, prop: w}}
+  - {name: cascode_w_narrow_0p2pct, damage: {cell: 1, device: XC, w: 0.998}, expect: {match: false, prop: w}}
+  - {name: switch_l_long_0p2pct, damage: {cell: 1, device: XSP, l: 1.002}, expect: {match: false, prop: l}}
   # m: 17 units in the schematic against 16 drawn (Netgen counts parallel devices in M, exactly)
-  - {name: unit_m2, device_scale: {cell: 1, device: XU3, m: 2}, expect: {match: false, prop: m}}
-  # a whole cell scaled (the check test_layout_signoff.py keeps) still reads as a property error
-  - {name: cell1_units_w_x1p1, unit_w_scale: [1.0, 1.1, 1.0], expect: {match: false, prop: w}}
+  - {name: unit_m2, damage: {cell: 1, device: XU3, m: 2}, expect: {match: false, prop: m}}
+  # a whole cell's unit sources scaled (the check test_layout_signoff.py keeps) still reads as a property error
+  - {name: cell1_units_w_x1p1, damage: {cell: 1, device: 'XU\d+', w: 1.1}, expect: {match: false, prop: w}}
   # the tolerance argument is what Netgen applies: 0.15 % passes at 0.2 %
-  - {name: unit_w_wide_0p15pct_tol_0p2pct, device_scale: {cell: 1, device: XU3, w: 1.0015}, tolerance: 0.002,
+  - {name: unit_w_wide_0p15pct_tol_0p2pct, damage: {cell: 1, device: XU3, w: 1.0015}, tolerance: 0.002,
      expect: {match: true}}
 
-layout:      # layout_spec: spec overrides seen by the layout generator only (it draws every cell alike)
+layout:      # layout_spec: spec overrides seen by the layout generator only (it draws every cell alike);
+             # damage: as above, on the reference
   - name: unit_w_drawn_1p25pct_wide            # one grid step (5 nm) on 0.8 um
     layout_spec: {design: {unit: {w: 0.81}}, dac: {unary: [0.81, 0.8]}}   # one size in every view
     expect: {match: false, prop: w}
   - name: unit_w_drawn_1p25pct_wide_vs_sch     # the same drawing against its own sizes: clean
     layout_spec: {design: {unit: {w: 0.81}}, dac: {unary: [0.81, 0.8]}}   # one size in every view
-    netlist: {unit_w_scale: [1.0125, 1.0125, 1.0125]}
+    damage: {cell: [0, 1, 2], device: 'XU\d+', w: 1.0125}   # 0.81 um
     expect: {match: true}
 
 synthetic:   # device classes later blocks bring, in a netlist written here for both sides

@@ -1,8 +1,11 @@
 # Planted faults of the main job's own checks (tests/test_signoff_checks.py). Each must fail
-# its named row, and the design as it is must pass it.
+# its named row, and the design as it is must pass it. Each is the test's damage to a copy
+# (tests/plants), never a product switch.
 #
-# mc_seed: Monte Carlo decks with (old, new) substrings replaced ({seed}: the spec's seed of
-# that Monte Carlo, {other}: another). `why`: text the row's reason must hold.
+# mc_seed: damage to the rendered Monte Carlo decks (the row's ss 27 C deck; the ladder's one
+# deck) before ngspice reads them: (old, new) substrings replaced, each of which must be in the
+# deck ({seed}: the spec's seed of that Monte Carlo, {other}: another). `why`: text the row's
+# reason must hold.
 mc_seed:
   # the seed moved into the control block: set after the netlist's draws, the run not repeatable
   - name: set_rndseed_instead_of_option

@@ -39,7 +39,7 @@ def _case(cosim, tiny_at: int) -> dict:
     c = np.arange(cosim.CELLS)[:, None]
     table = np.arange(2 ** cosim.BITS)[None, :] + 0.5 + 0.0137 * c + 0.003 * c ** 2
     case = {"table": table, "r": 7.81, "offset": 0.02, "noise": np.zeros((cosim.BITS, cosim.CELLS)),
-            "cells": cosim.CELLS, "taps": 2 ** cosim.BITS, "sense": 1, "codes": [0] * cosim.CELLS}
+            "cells": cosim.CELLS, "taps": 2 ** cosim.BITS, "codes": [0] * cosim.CELLS}
     m = cosim.model_margins(case)[tiny_at]
     cell, k = divmod(tiny_at, cosim.BITS)       # noise_lsb reads noise[b, c] cell-major, b ascending
     case["noise"][k, cell] = math.copysign(0.004, m) - m
@@ -51,11 +51,11 @@ def _cosim_run(cosim, case, errors):
     inputs the strobes read are the model's margins plus `errors` (LSB)."""
     period = cosim.clock(spec())
 
-    def model_case(spec_, seed, corner, temp, sense=1):
+    def model_case(spec_, seed, corner, temp):
         return dict(case)
 
-    def run_case(spec_, case_, out, netlist="rtl", source=None, period_=None, flip=()):
-        mm = cosim.model_margins(case_, tuple(flip))
+    def run_case(spec_, case_, out, netlist="rtl", source=None, period_=None):
+        mm = cosim.model_margins(case_)
         n = 601
         return {"t_busy": 4.5 * period, "t_done": (4.5 + n - 1) * period, "codes": list(case_["codes"]),
                 "decisions": len(mm), "vd_lsb": [m + e for m, e in zip(mm, errors)], "cycles": n,

@@ -12,6 +12,7 @@ import re
 
 import numpy as np
 
+import plants
 from conftest import TBUILD, need_kit
 from flow import kit
 from flow.figures import Figures, cond_key
@@ -41,8 +42,9 @@ def _figures(taps=None, mc=None, mux=None, models=None):
     m = {"taps": DESIGN, "sigma": np.full(NTAP, 1e-3), "budget": np.full(NTAP, 1e-3),
          "ron": lambda s, c, t, v: np.full(len(v), 5e3)}
     m.update(models or {})
-    det = p.figures(spec(), taps or {}, mc or {"error": "ladder mc bench: not run in this check"}, mux or {}, F,
-                    _win(), models=m)
+    with plants.trim_models(p, m):
+        det = p.figures(spec(), taps or {}, mc or {"error": "ladder mc bench: not run in this check"}, mux or {}, F,
+                        _win())
     return F, det
 
 
@@ -65,7 +67,7 @@ def tap_sys_err_takes_the_worst_tap():
         e = np.zeros(NTAP)
         e[3], e[9] = e3, e9
         v = DESIGN * (1.0 + e)
-        F, _ = _figures(taps={("tt", 27.0): {"taps": v, "short": None}})
+        F, _ = _figures(taps={("tt", 27.0): {"taps": v}})
         want = sorted(abs(x) for x in (e3, e9))[-1] * 100.0
         got = _value(F, "tap_sys_err", "tt", 27.0)
         assert abs(got - want) < 1e-9, (e3, e9, got, want)
@@ -83,7 +85,7 @@ def model_tap_err_takes_the_worst_tap_over_the_smallest_spacing():
         v = mt.copy()
         v[ka] += ea
         v[kb] += eb
-        F, det = _figures(taps={("tt", 27.0): {"taps": v, "short": None}}, models={"taps": mt})
+        F, det = _figures(taps={("tt", 27.0): {"taps": v}}, models={"taps": mt})
         spacing = sorted(abs(float(x)) for x in np.diff(mt))[0]
         worst_tap, worst = sorted(((abs(ea), ka, ea), (abs(eb), kb, eb)))[-1][1:]
         got = _value(F, "model_tap_err", "tt", 27.0)

@@ -8,8 +8,6 @@
     dI is source VDI (A as volts), set by the control block between runs.
     mode raw: a bench switch shorts the input capacitors' DAC-side plates in PHI1, so the
       comparator compares one phase against its own zero (the loads' mismatch is not cancelled).
-    phase1 false: PHI1 never rises (the planted fault: the first sampling phase removed): the
-      inputs float from the operating point on.
     trnoise: one current source on each output, a Gaussian draw of rms b.trnoise.na every
       b.trnoise.nt, linear in between (what ngspice's TRNOISE does), the draws made by the bench
       from a fixed seed and set before each transient (decide.cir.j2): ngspice-45's TRNOISE
@@ -28,14 +26,9 @@ VSS VSS 0 0
 VSUB VSUB 0 0
 VEN EN 0 {{ b.vdd }}
 {% set e = b.edge %}
-{% if b.phase1 %}
 * the inputs start held at VREF (the FSM's previous comparison reset them: PHI1 for the first
 * period, so the operating point has them there), then PHI1 as the FSM gives it
 VPHI PHI1 0 PWL({{ b.phi1_pwl }})
-{% else %}
-* planted fault: the first sampling phase removed
-VPHI PHI1 0 0
-{% endif %}
 VLAT LATCH 0 PWL(0 0 {{ b.t_latch }} 0 {{ b.t_latch + e }} {{ b.vdd }} {{ b.t_latch_off }} {{ b.vdd }} {{ b.t_latch_off + e }} 0)
 * the bench DAC's steering: SA = cell on OUTP, SB = reference on OUTP
 VSA SA 0 PWL(0 0 {{ b.t_phi1 }} 0 {{ b.t_phi1 + b.steer }} 1 {{ b.t_swap }} 1 {{ b.t_swap + b.steer }} 0)

@@ -84,9 +84,7 @@ Berr err 0 V = {{ '%.17g' % b.offset }} + pwl(V(count),{% for v in b.noise %} {{
 * the decision: (phase 1 - phase 2) / 2 + RL (offset + noise) = RL (I_cell + e - R) < 0 is
 * "weaker" (cmp_out = 1); latched on the strobe's rising edge
 Bvd vd 0 V = (V(h1) - V(h2))/2 + {{ b.ilsb * b.rl }}*V(err)
-* flip (0/1 per decision) inverts the sense: a planted wrong comparator, 0 in the design
-Bflip flip 0 V = pwl(V(count),{% for v in b.flip %} {{ loop.index0 }},{{ v }}{{ ',' if not loop.last }}{% endfor %})
-Bweak weak 0 V = (1 - V(flip))*u(-V(vd)) + V(flip)*(1 - u(-V(vd)))
+Bweak weak 0 V = u(-V(vd))
 aweak [weak] [weak_d] adc1
 .model dff1 d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)
 acmp weak_d latch null null cmp_out cmp_n dff1

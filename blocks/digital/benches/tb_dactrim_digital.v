@@ -1,8 +1,8 @@
 // Testbench of dactrim_digital (Icarus, run from pytest: blocks/digital/bench.py).
 //  1. the decoder, exhaustively: every din -> 15 thermometer lines + 4 binary bits, registered;
 //  2. a calibration against a behavioural analog side read from +case=<folder>: table.hex
-//     (cell currents at every code, 1e-6 LSB), params.hex (reference R, comparator offset,
-//     decision sense), noise.hex (the comparator's noise per decision, in decision order);
+//     (cell currents at every code, 1e-6 LSB), params.hex (reference R, comparator offset),
+//     noise.hex (the comparator's noise per decision, in decision order);
 //  3. the trim registers read back through the scan port (rotated, so they stay).
 // Prints DECODER_ERRORS, CYCLES, CODES (direct), SCAN_CODES (through the scan port).
 `timescale 1ns / 1ps
@@ -31,7 +31,7 @@ module tb;
 
     reg signed [31:0] table_ [0:CELLS * TAPS - 1];
     reg signed [31:0] noise [0:CELLS * 4 * REPEAT - 1];
-    reg signed [31:0] params [0:2];
+    reg signed [31:0] params [0:1];
     reg [1023:0] folder;
     integer k, i, errs, cycles, dec, idx, cur;
     reg [14:0] therm;
@@ -50,7 +50,7 @@ module tb;
             end
             cur = table_[idx * TAPS + t[idx]];
             weaker = (cur + params[1] + noise[dec] < params[0]);
-            cmp_out <= (params[2] > 0) ? weaker : !weaker;
+            cmp_out <= weaker;
             dec = dec + 1;
         end
     end

@@ -28,10 +28,6 @@ VON OUTN 0 {{ b.vout }}
 .nodeset{% for k in range(1, b.taps) %} v(T{{ k }})={{ '%.6f' % b.tapv[k] }}{% endfor %}
 
 XL VDD {% for k in range(1, b.taps) %}T{{ k }} {% endfor %}VSS VSUB dactrim_ladder
-{% if b.short %}
-* planted: taps {{ b.short[0] }} and {{ b.short[1] }} shorted
-VSHORT T{{ b.short[0] }} T{{ b.short[1] }} 0
-{% endif %}
 * the unary gate line's replica (bench stand-in for the bias block: {{ b.rep.units }} units under
 * {{ b.rep.cascodes }} cascodes, a cascoded diode), its p-well on the ladder's reference tap
 {% set j = sd(b.unit.w) %}
@@ -45,12 +41,7 @@ IREF 0 VBIAS {{ b.rep.i }}
 {% for src in ('code', 'hold') %}
 {% for jb in range(4) %}
 {% set net = 'S%d' % jb if src == 'code' else 'H%d' % jb %}
-{% if b.stuck and b.stuck[0] == jb and src == 'code' %}
-* planted: select bit {{ jb }} stuck at {{ b.stuck[1] }}
-V{{ net }} {{ net }} 0 {{ b.vdd * b.stuck[1] }}
-{% else %}
 B{{ net }} {{ net }} 0 V = {{ b.vdd }} * (floor(v({{ src }}) / {{ 2 ** jb }} + 0.25 / {{ 2 ** jb }}) - 2 * floor(v({{ src }}) / {{ 2 ** (jb + 1) }} + 0.25 / {{ 2 ** (jb + 1) }}))
-{% endif %}
 {% endfor %}
 {% endfor %}
 VHOLD hold 0 {{ b.hold }}

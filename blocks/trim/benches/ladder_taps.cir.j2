@@ -9,10 +9,6 @@ VDD VDD 0 {{ b.vdd }}
 VSS VSS 0 0
 VSUB VSUB 0 0
 XDUT VDD {% for k in range(1, b.taps) %}T{{ k }} {% endfor %}VSS VSUB dactrim_ladder
-{% if b.short %}
-* planted fault: taps {{ b.short[0] }} and {{ b.short[1] }} tied
-VSHORT {{ b.short_nets[0] }} {{ b.short_nets[1] }} 0
-{% endif %}
 .control
 set num_threads=1
 set wr_vecnames

@@ -1,8 +1,8 @@
-{#- One 16:1 mux alone: taps driven by ideal sources at the window's tap voltages (plus
-    `shift`), the code swept 0..15 by a DC source whose bits bench B-sources make. Per
-    temperature two sweeps: no test current (node voltages: junction bias, leakage offset)
-    and `itest` into B (on-resistance from the difference). Ideal parts only here. -#}
-* dactrim_mux16 alone: corner {{ b.corner }} ({{ b.section }}), {{ b.runs | map(attribute=0) | join(', ') }} C, taps shifted {{ b.shift }} V
+{#- One 16:1 mux alone: taps driven by ideal sources at the window's tap voltages, the code
+    swept 0..15 by a DC source whose bits bench B-sources make. Per temperature two sweeps: no
+    test current (node voltages: junction bias, leakage offset) and `itest` into B
+    (on-resistance from the difference). Ideal parts only here. -#}
+* dactrim_mux16 alone: corner {{ b.corner }} ({{ b.section }}), {{ b.runs | map(attribute=0) | join(', ') }} C
 .lib "{{ b.lib }}" {{ b.section }}
 .include "{{ b.netlist }}"
 * as in the cell benches: the default gmin (1e-12 S) across every junction would add

@@ -18,13 +18,8 @@
 {% set j = sd(b.unit.w) %}
 {% set jc = sd(b.cascode.w, sdband) %}
 VREFB VREFB 0 {{ b.vref }}
-{% if b.rep.plain %}
-* planted: a plain diode (units at VDS = VGS), the replica the cascode replaced
-XREF VBIAS VBIAS 0 VREFB sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }} m={{ b.rep.units }} mult={{ b.rep.units }}
-{% else %}
 XREF NR VBIAS 0 VREFB sky130_fd_pr__nfet_01v8 L={{ b.unit.l }} W={{ b.unit.w }} nf=1 ad={{ j.a }} as={{ j.a }} pd={{ j.p }} ps={{ j.p }} m={{ b.rep.units }} mult={{ b.rep.units }}
 XRC VBIAS VCAS NR 0 sky130_fd_pr__nfet_01v8 L={{ b.cascode.l }} W={{ b.cascode.w }} nf=1 ad={{ jc.a }} as={{ jc.a }} pd={{ jc.p }} ps={{ jc.p }} m={{ b.rep.cascodes }} mult={{ b.rep.cascodes }}
-{% endif %}
 IREF 0 VBIAS {{ b.rep.i }}
 VCAS VCAS 0 {{ b.vcas }}
 VSS VSS 0 0

@@ -239,6 +239,11 @@ digital block take under a minute. Its report lists the wall time of every step 
                                its results; a figure moved 2 % fails; bad results: one line, exit 2
       test_inventory.py        the inventory against mission.md's lists (missing, extra, reworded
                                entries fail), proofs exist, the unmet list is the derived one
+      test_plants.py           the planted faults' own checks: each patch's header and files, a
+                               patch that does not apply, a damage that finds no target or
+                               changes nothing; no product function takes a fault argument
+      plants/                  the planted faults: patches (deliberate test bugs) applied to
+                               copies, and the damage functions for rendered netlists and decks
       cases/                   inputs the project writes (faults, edges, malformed specs)
       fixtures/                files from elsewhere (mission.md and the handed-over cases in
                                cases/, held equal to shared/'s)
@@ -279,6 +284,15 @@ digital block take under a minute. Its report lists the wall time of every step 
   p-well on an ideal source at the job's window-top voltage), within 1 %. Copies of the trim
   bench with the reading planted at another code, of the other sign, halved, doubled or on
   the tap's supply must each fail model_pw_leak_ratio on the job's own readings.
+- Planted faults are the tests', never the product's: no generator, renderer, bench or the
+  main job takes a fault argument. A test plants a fault on a copy, in its own run folder:
+  a patch (`tests/plants/*.patch`, a unified diff whose first lines say it is a deliberate
+  test bug) applied with `git apply` to copies of the product files it names and loaded in
+  place of the product's modules for that test; or damage to text the product rendered (a
+  netlist, a bench deck on its way to ngspice, an SDC, a gate netlist). A patch that does
+  not apply, or a damage whose target is not in the text, fails the test
+  (`tests/test_plants.py`, which also scans the product for a fault argument or a word of
+  planting).
 - GDS, .mag, extraction, waveforms and logs are generated under `build/` and never committed.
 - Every package the project imports is served by PyPI and pinned in `requirements.txt`;
   no substitute was needed.

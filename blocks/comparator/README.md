@@ -12,8 +12,8 @@ D-latch holding the decision.
 
     blocks/comparator/
       dactrim_comparator.spice.j2   the circuit (simulation netlist = LVS reference; no ideal element)
-      netlist.py                    renders it with the spec's `comparator` sizes; the planted
-                                    netlist faults (a load resistor's length, crossed latch outputs)
+      netlist.py                    renders it with the spec's `comparator` sizes (and the benches'
+                                    per-temperature copies, their bodies at the kit's TC)
       bench.py                      the benches' runners, the trnoise rule, the figures
       model.py                      the independent numpy model (kit cards only, no simulator)
       report.py                     the main job's report sections and datasheet predictions
@@ -178,10 +178,14 @@ take the same timeline from the spec (`bench.timing`).
 
 ## Planted faults (`tests/cases/comparator_faults.yaml`, `tests/test_comparator.py`)
 
-- the first sampling phase removed (mission): PHI1 never rises, the strobe decides on the step
-  from the parked steering: row 4 and the target fail;
-- a load resistor 5 % long: row 4 still met with the two-phase difference; one phase (raw)
-  flips ~6 LSB away and fails row 4;
-- the latch's outputs crossed into the level shifter: every decision the wrong way, `cmp_sense`
-  fails (and row 4 with it);
+The product takes no fault argument: the test damages copies of what it renders, the netlist
+(the reference and every per-temperature copy the decks include) or the decide decks on their
+way to ngspice.
+
+- the first sampling phase removed (mission): the decide deck's PHI1 source a constant 0 V, the
+  strobe decides on the step from the parked steering: row 4 and the target fail;
+- a load resistor 5 % long (XRLP's model length L x 1.05 in each netlist copy): row 4 still
+  met with the two-phase difference; one phase (raw) flips ~6 LSB away and fails row 4;
+- the latch's outputs crossed into the level shifter (XM11's and XM12's gates swapped):
+  every decision the wrong way, `cmp_sense` fails (and row 4 with it);
 - `setseed` left out of the Monte Carlo deck: `cmp_mc_seed` fails.

@@ -66,7 +66,9 @@ current at every code, the reference R, the comparator's offset, and its noise p
 testbench in the FSM's decision order). The testbench's comparator decides
 `cell + offset + noise < R` at each latch strobe, in fixed point (1e-6 LSB). Measured: the
 RTL stores the model's 15 codes on the spec's die (seed 9) and on seeds 1 .. 3; 60 decisions,
-601 cycles; a comparator with its sense swapped gives codes that differ in 10 or more cells;
+601 cycles; a comparator with its sense swapped (planted by the test as a copy of the die
+with every current, R, the offset and the noise negated) gives codes that differ in 10 or
+more cells;
 with `REPEAT` = 3 the codes equal an independent fixed-point reference of the majority search
 (`bench.sar_reference`), and with the three comparisons' noise equal, the model's codes.
 Tests: `tests/test_digital_rtl.py` (under a second).
@@ -108,8 +110,9 @@ one-line reason.
 - **Read back.** `done`/`busy` as events (`eprint`); the 15 codes from the bridged code nodes
   half a cycle before the stop; the decision count from the counter; vd at every strobe
   (`strobe.txt`, 15 digits) against the model's margin of the same decision.
-- **Planted faults** (bench knobs): `sense=-1` inverts every decision (the case's
-  `model_case(..., sense=-1)`); `flip=(k, ...)` inverts decision k only.
+- **Planted faults**: none in the bench; the test damages a copy of the rendered deck, the
+  stand-in's decision `u(-vd)` inverted for every decision, or for decision k only (a
+  `pwl` of the strobe count selecting it).
 
 Measured (seed 9, tt 27 C, the spec's 1 us clock, no faster bench clock needed; the main job
 runs the gate netlist, tests/test_digital_cosim.py both):

@@ -73,6 +73,9 @@ elements live in benches only), so one DC sweep walks the 256 codes, each point 
 
 ## Planted faults (tests/cases/matrix_faults.yaml)
 
+Each is damage the test makes to a copy of the rendered matrix netlist (one cell's instance
+pointed at a damaged copy of the cell subckt); the renderer writes only the design.
+
 - One unit source x1.5 (cell 6's 16 units, the mission's fault): `mat_window` names cell 6 as
   out of the trim range, the untrimmed INL and DNL show it.
 - One cell's cascode eight times long (its unit sources pushed into triode): `mat_headroom`

@@ -107,9 +107,11 @@ against an independent figure. `tests/test_trim_path.py` now holds row 5 three w
 
 The reference code gives 16 I_LSB within 0.1 %.
 The model: the M1 cell model (`blocks/unary_cell/bench.CellModel`) at the drawn ladder's tap
-voltages. Planted: taps 7 and 8 shorted give a zero step (trim_step_min) and code 8 a step off
-(model_code_err names it); a select bit stuck low puts every code with that bit on the tap
-2^bit lower (model_code_err, the worst code has the bit set).
+voltages. Planted (by the tests, as damage to a copy of the rendered path deck: the bench
+takes no fault argument): taps 7 and 8 shorted (a 0 V source between T7 and T8) give a zero
+step (trim_step_min) and code 8 a step off (model_code_err names it); a select bit stuck low
+(its bench source a constant 0 V) puts every code with that bit on the tap 2^bit lower
+(model_code_err, the worst code has the bit set).
 
 ## Settling (`bench.run_settle`, `settle_model`)
 
@@ -136,11 +138,10 @@ Benches (`benches/ladder_taps.cir.j2`, `ladder_mc.cir.j2`, `mux_parts.cir.j2`; i
 only there, one run folder per deck, `set num_threads=1`, `.option seed`):
 
 - `run_taps`: the ladder alone from VDD = 1.8 V, one deck per corner, its temperatures
-  re-run inside the deck (`option temp`). `short=(k, k+1)` plants a 0 V source between two
-  adjacent taps.
+  re-run inside the deck (`option temp`).
 - `run_ladder_mc`: `trim.mc.count` (30) ladders in one deck, `tt_mm`, seed `trim.mc.seed`, 27 C.
-- `run_mux`: one mux with ideal sources on T0..T15 at the window's taps (`shift` moves them
-  all: the planted window below VSS). A DC source sweeps the code 0..15; bench B-sources turn
+- `run_mux`: one mux with ideal sources on T0..T15 at the window's taps (a window below VSS
+  is a `win` whose taps sit there). A DC source sweeps the code 0..15; bench B-sources turn
   it into S0..S3 at 0 or VDD. Each temperature gets two sweeps: one with no test current (the
   node voltages give the bias of every device junction; mux devices come from the netlist via
   `ngspice.leaf_devices`) and one with 100 nA into B. R_on = (V(B; 100 nA) - V(B; 0)) / 100 nA.
@@ -278,7 +279,7 @@ Planted cases (tests/test_trim_parts.py):
 
 | case | result |
 | --- | --- |
-| T7-T8 shorted | model_tap_err fails at tt 27 C; the details name tap 7 or 8 |
+| T7-T8 shorted (a 0 V source in a copy of the taps deck) | model_tap_err fails at tt 27 C; the details name tap 7 or 8 |
 | model with T7/T8 swapped; with vtop doubled | model_tap_err fails |
 | every model tap moved 0.105 / 0.095 of the smallest spacing | fails / passes |
 | design taps scaled to 1 % past / inside tap_sys_err | fails / passes |

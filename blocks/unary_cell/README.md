@@ -272,8 +272,8 @@ other cells' mean over the whole window): at tt 27 C the three cells read 31.783
 that the replica, drawn from the same unit, carries too. The met1 bus the rail replaced (28x
 its resistance per pitch, hand estimate above) was fine for the 3-cell tile, not for the
 matrix row; with the rail the 15-cell row meets post_layout_err (case `row_15_cells`), and
-cell 1's units one grid step narrow (`cell_unit_w=(1, 0.795)`) miss it at tt 27 C (case
-`cell1_unit_w_1step_narrow`).
+cell 1's units one grid step narrow (planted: `unary_layout_cell_unit_w`, CELL 1, W 0.795)
+miss it at tt 27 C (case `cell1_unit_w_1step_narrow`).
 
 Notes: the pex netlist (W/L in um, cthresh 0) carries a B<i>-VDNW capacitance per cell, a far
 smaller one between neighbouring bodies across a strip, and VDNW-VSUB;
@@ -290,30 +290,33 @@ p-tap in each p-well, an n-tap in each ring) plus connectivity from a flat Layou
 (p-well - p-tap, DNW - n-well - n-tap, tap - licon - li - mcon - met1 ... met5). The ring's n-tap
 must reach the `VDNW` label; each p-well's p-tap must reach its own body label (every one of
 `spec.bodies()`, B0 .. B<N-1>) and no other pin; no body may reach `VSUB`. A body label counts
-only through the conductor under it (no point-in-well test). Planted layout faults
-(`layout.params` knobs, all off by default; with them off the paint script is byte-identical and
-names none of them), measured (N = 3; "-" = not run for that case):
+only through the conductor under it (no point-in-well test). Planted layout faults: the
+generator takes the design and nothing else; each fault is a deliberate test bug, a patch
+`tests/plants/unary_layout_<fault>.patch` (its @KEY@ values given by the case) that the test
+applies to copies of `layout.py` (and of `flow/layout.py` where the fault lives there) and
+builds the case's tile with; the checks then run on that GDS. Measured (N = 3; "-" = not run
+for that case):
 
-| case (knob) | ring check | Magic drc(full) / KLayout | Netgen LVS |
+| case (planted patch: values) | ring check | Magic drc(full) / KLayout | Netgen LVS |
 | --- | --- | --- | --- |
 | nominal | 0 | 0 / 0 | match |
 | row_15_cells (spec `tile.cells: 15`) | 0 | 0 / 0 | match; post_layout_err met (tt 27 C) |
-| strip_narrow (`strip_w=0.835`: every strip one grid step under nwell.1) | 0 | >= 1 nwell.1 / >= 1 nwell.1 | - |
-| strip_edge (`strip_w=0.84`, the kit minimum) | 0 | 0 / 0 | match |
-| strip_gap (`strip_gap=2.0`: the strip between cells 0 and 1 open at mid-height) | 1 `shared:` (one p-well, bodies B0, B1) | 0 / 0 | fails; Magic: B1 and B0 shorted |
-| strip_gap_narrow (`strip_gap=1.0`) | 1 `shared:` | >= 1 nwell.2a / - | - |
-| dnw_neighbour_short (`dnw_neighbour=6.295`: the next block's 3 um DNW, n-tap on VDNW) | 0 | 1 dnwell.3 / 1 dnwell.2 (KLayout's name for the same rule) | - |
-| dnw_neighbour_edge (`dnw_neighbour=6.3`) | 0 | 0 / 0 | match |
-| ring_gap (`ring_gap=1.0`, top of the ring over cell 1) | 1 `ring:` | >= 1 nwell.5a / - | match: blind to it |
-| ring_tap_cut (`cut_ring_tap=True`: the VDNW pad's bridge left off) | 1 `vdnw:` | 0 / 0 | match: VDNW carries no device, only the ring check sees it |
-| ptap_cut (`open_net="B"`: no via from cell 1's p-tap to its B1 drop) | 2 `body:` (label B1 on no p-well; pwell#1 on no body pin) | 0 / 0 | fails (B1 pin unmatched) |
-| bodies_joined (`join_bodies=True`, i.e. (0, 1): met2 bar over both body rings and the strip) | 1 `shared:` | 0 / 0 | fails; Magic: B1 and B0 shorted |
-| bodies_joined_12 (`join_bodies=(1, 2)`) | 1 `shared:` | - | Magic: B1 and B2 shorted |
-| outputs_shorted (`short_nets=("OUTP","OUTN")`) | 0 (not a ring matter) | 0 / 0 | fails; Magic: OUTN and OUTP shorted |
-| strap_b1_to_sub (`strap_body_to_sub=1`) | 1 `vsub:` | - | fails; Magic: VSUB and B1 shorted |
-| open_ns (`open_net="NS"`) | - | - | fails |
-| unit_w_drawn_3pct_wide / _1step_narrow (units drawn 0.825 / 0.795 in every cell) | - | - | fails on W; a common shift: post_layout_err does not see it |
-| cell1_unit_w_1step_narrow (`cell_unit_w=(1, 0.795)`: cell 1's units one grid step narrow) | 0 | 0 / 0 | fails on W; post_layout_err miss (tt 27 C) |
+| strip_narrow (`strip_w`: W 0.835, every strip one grid step under nwell.1) | 0 | >= 1 nwell.1 / >= 1 nwell.1 | - |
+| strip_edge (none: the strips as drawn, the kit minimum 0.84) | 0 | 0 / 0 | match |
+| strip_gap (`strip_gap`: GAP 2.0, the strip between cells 0 and 1 open at mid-height) | 1 `shared:` (one p-well, bodies B0, B1) | 0 / 0 | fails; Magic: B1 and B0 shorted |
+| strip_gap_narrow (`strip_gap`: GAP 1.0) | 1 `shared:` | >= 1 nwell.2a / - | - |
+| dnw_neighbour_short (`dnw_neighbour`: GAP 6.295, the next block's 3 um DNW, n-tap on VDNW) | 0 | 1 dnwell.3 / 1 dnwell.2 (KLayout's name for the same rule) | - |
+| dnw_neighbour_edge (`dnw_neighbour`: GAP 6.3) | 0 | 0 / 0 | match |
+| ring_gap (`ring_gap`: GAP 1.0, top of the ring over cell 1) | 1 `ring:` | >= 1 nwell.5a / - | match: blind to it |
+| ring_tap_cut (`cut_ring_tap`: the VDNW pad's bridge left off) | 1 `vdnw:` | 0 / 0 | match: VDNW carries no device, only the ring check sees it |
+| ptap_cut (`open_net`: NET B, no via from cell 1's p-tap to its B1 drop) | 2 `body:` (label B1 on no p-well; pwell#1 on no body pin) | 0 / 0 | fails (B1 pin unmatched) |
+| bodies_joined (`join_bodies`: I 0, J 1, a met2 bar over both body rings and the strip) | 1 `shared:` | 0 / 0 | fails; Magic: B1 and B0 shorted |
+| bodies_joined_12 (`join_bodies`: I 1, J 2) | 1 `shared:` | - | Magic: B1 and B2 shorted |
+| outputs_shorted (`short_nets`: A OUTP, B OUTN) | 0 (not a ring matter) | 0 / 0 | fails; Magic: OUTN and OUTP shorted |
+| strap_b1_to_sub (`strap_body_to_sub`: CELL 1) | 1 `vsub:` | - | fails; Magic: VSUB and B1 shorted |
+| open_ns (`open_net`: NET NS) | - | - | fails |
+| unit_w_drawn_3pct_wide / _1step_narrow (none: the layout alone drawn from unit W 0.825 / 0.795 in every cell) | - | - | fails on W; a common shift: post_layout_err does not see it |
+| cell1_unit_w_1step_narrow (`cell_unit_w`: CELL 1, W 0.795, cell 1's units one grid step narrow) | 0 | 0 / 0 | fails on W; post_layout_err miss (tt 27 C) |
 
 Its wall time is in the report's step table. It does not model the substrate as a conductor:
 a body tied to VSUB only through substrate taps and the substrate, with no metal carrying the
