@@ -113,7 +113,7 @@ items:
     block: cell_matrix
     view: schematic
     proof:
-      - {test: "tests/test_lvs_tolerance.py::test_nominal_netlist_unchanged_by_knob"}
+      - {test: "tests/test_lvs_tolerance.py::test_nominal_netlist_is_the_design"}
       - {test: "tests/test_matrix.py::test_netlist_is_the_lvs_reference"}
   - id: cell_matrix.benches
     kind: view
