@@ -232,15 +232,7 @@ def nets(spec):
     return {"row": netlist.write_row(spec, d / "row.spice"), "trim": trim_netlist.bench_copies(spec, win, d / "tc", [27.0])}
 
 
-def short_taps(deck: str, a: str, b: str) -> str:
-    """Damage to a rendered deck: a 0 V source between ladder nets a and b, written after the
-    dactrim_ladder instance whose ports hold both (a planted short of two taps)."""
-    lad = [m for m in re.finditer(r"^X\S*\s.*\sdactrim_ladder[ \t]*$", deck, re.M)
-           if {a, b} <= set(m.group(0).split()[1:-1])]
-    if len(lad) != 1:
-        raise plants.PlantError(f"no single dactrim_ladder instance on {a} and {b} in the deck")
-    end = lad[0].end()
-    return deck[:end] + f"\nVPLANT_SHORT {a} {b} 0" + deck[end:]
+short_taps = plants.short_taps    # the damage both trim test files plant
 
 
 def stuck_bit(bit: int, level: int, vdd: float):

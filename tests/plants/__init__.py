@@ -305,3 +305,14 @@ def cell_damage(entry: dict, n: int, top: str, cell: str, inst: str = "X{k}"):
             out = clone_cell(out, top, inst.format(k=k), cell, edit, suffix=f"_planted{k}")
         return out
     return apply
+
+
+def short_taps(deck: str, a: str, b: str) -> str:
+    """Damage to a rendered deck: a 0 V source between ladder nets a and b, written after the
+    dactrim_ladder instance whose ports hold both (two taps shorted)."""
+    lad = [m for m in re.finditer(r"^X\S*\s.*\sdactrim_ladder[ \t]*$", deck, re.M)
+           if {a, b} <= set(m.group(0).split()[1:-1])]
+    if len(lad) != 1:
+        raise PlantError(f"no single dactrim_ladder instance on {a} and {b} in the deck")
+    end = lad[0].end()
+    return deck[:end] + f"\nVPLANT_SHORT {a} {b} 0" + deck[end:]
