@@ -485,3 +485,146 @@ def test_kdrc_writes_nothing_into_home():
     res = _kdrc(build_pair("kdrc_home", spacing=7.0), "kdrc_home_run")
     assert (Path(res["report"]).parent / ".klayout").is_dir()
     assert home_kl.exists() == existed
+
+
+# ---------------------------------------------------------------- the deck's sections, read
+
+# a deck in the kit deck's form: section variables, a helper with a block of its own, a
+# nested condition and comments that must not count
+MINI_DECK = """\
+if $feol == "1" || $feol == "true"
+  FEOL = true
+else
+  FEOL = false
+end
+def helper(layers)
+  layers.each do |l|
+    l.output("helper_rule", "written by a helper, in no section")
+  end
+end
+if FEOL
+log("FEOL section")
+nwell.width(0.84, euclidian).output("nwell.1", "nwell.1 : min. nwell width")  # .output("fake", "")
+# dnwell.width(3.0).output("commented", "a comment, not a rule")
+if SEAL
+  ring.output("seal.1", "seal variant, not the section's own")
+else
+  ring.output("seal.2", "the other seal variant")
+end
+log("#{x} interpolated, with a # inside a string")
+end #FEOL
+if BEOL
+m1.space(0.14, euclidian).output('m1.2', 'm1.2 : min. m1 spacing')
+m1.width(0.14, euclidian).output("m1.1", "m1.1 : min. m1 width")
+end #BEOL
+if OFFGRID
+m1.ongrid(0.005).output("m1_OFFGRID", "x.1b : OFFGRID vertex on m1")
+end #OFFGRID
+"""
+MINI = {"feol": ["nwell.1"], "beol": ["m1.1", "m1.2"], "offgrid": ["m1_OFFGRID"]}
+
+
+def test_deck_sections_read_from_the_text():
+    from flow import kdrc
+    assert kdrc.deck_sections(MINI_DECK) == MINI
+
+
+@pytest.mark.parametrize("garble, msg", [
+    (lambda t: "end\n" + t, "no block open"),                            # an end too many
+    (lambda t: t.replace("end #OFFGRID\n", ""), "left open"),             # an end too few
+    (lambda t: t.replace("if OFFGRID\n", "if GRID\n"), "offgrid"),       # a section renamed
+    (lambda t: t.replace('.output("m1_OFFGRID"', '.outputs("m1_OFFGRID"'), "offgrid"),   # no rule left
+    (lambda t: "", "feol, beol, offgrid"),                               # empty
+])
+def test_deck_sections_garbled_deck_raises(garble, msg):
+    from flow import kdrc
+    with pytest.raises(kdrc.KdrcError, match=msg):
+        kdrc.deck_sections(garble(MINI_DECK))
+
+
+def test_kit_deck_sections():
+    """The kit's own deck: three disjoint, non-empty sections (their report-side check is in
+    the c-kdrc-sections case, against the deck run with each section off)."""
+    from flow import kdrc
+    try:
+        text = kdrc.deck().read_text()
+    except kit.KitMissing as e:
+        pytest.skip(str(e))
+    sec = kdrc.deck_sections(text)
+    assert list(sec) == ["feol", "beol", "offgrid"] and all(sec.values())
+    assert "m1.2" in sec["beol"] and "m1_OFFGRID" in sec["offgrid"] and "nwell.1" in sec["feol"]
+    assert not (set(sec["feol"]) & set(sec["beol"]) or set(sec["beol"]) & set(sec["offgrid"])
+                or set(sec["feol"]) & set(sec["offgrid"]))
+
+
+def _lyrdb(path, categories, items, script="/kit/deck.drc", with_categories=True):
+    cats = "".join(f"<category><name>'{c}'</name></category>" for c in categories)
+    its = "".join(f"<item><category>'{c}'</category><values><value>edge-pair: x</value></values></item>"
+                  for c in items)
+    text = (f"<?xml version='1.0'?><report-database><generator>drc: script='{script}'</generator>"
+            + (f"<categories>{cats}</categories>" if with_categories else "")
+            + f"<items>{its}</items></report-database>")
+    Path(path).write_text(text)
+    return path
+
+
+def test_sections_read_from_the_report(tmp_path):
+    from flow import kdrc
+    all_cats = [c for cats in MINI.values() for c in cats] + ["seal.2"]
+    r = kdrc.parse_report(_lyrdb(tmp_path / "r.lyrdb", all_cats, ["m1.2"]))
+    assert r["by_rule"] == {"m1.2": 1} and r["count"] == 1
+    assert kdrc.check_sections(r["categories"], MINI) == ["feol", "beol", "offgrid"]
+    kdrc.check_script(r, "/kit/deck.drc")
+
+
+@pytest.mark.parametrize("drop, msg", [
+    ({"m1_OFFGRID"}, r"not run: offgrid \(0 of its 1 "),                 # a section off
+    ({"m1.1", "m1.2"}, r"not run: beol \(0 of its 2 "),
+    ({"m1.1"}, r"not run: beol \(1 of its 2 "),                          # a section cut short
+    ({"nwell.1", "m1_OFFGRID"}, r"feol \(0 of its 1 .*offgrid \(0 of its 1 "),
+])
+def test_a_section_missing_from_the_report_raises(tmp_path, drop, msg):
+    from flow import kdrc
+    cats = [c for cs in MINI.values() for c in cs if c not in drop]
+    r = kdrc.parse_report(_lyrdb(tmp_path / "r.lyrdb", cats, []))
+    with pytest.raises(kdrc.KdrcError, match=msg):
+        kdrc.check_sections(r["categories"], MINI)
+
+
+def test_garbled_report_raises(tmp_path):
+    from flow import kdrc
+    cats = [c for cs in MINI.values() for c in cs]
+    with pytest.raises(kdrc.KdrcError, match="no <categories>"):
+        kdrc.parse_report(_lyrdb(tmp_path / "a.lyrdb", cats, [], with_categories=False))
+    with pytest.raises(kdrc.KdrcError, match="undeclared"):
+        kdrc.parse_report(_lyrdb(tmp_path / "b.lyrdb", cats, ["m2.2"]))
+    r = kdrc.parse_report(_lyrdb(tmp_path / "c.lyrdb", cats, [], script="/elsewhere/other.drc"))
+    with pytest.raises(kdrc.KdrcError, match="written by /elsewhere/other.drc"):
+        kdrc.check_script(r, "/kit/deck.drc")
+    r["generator"] = ""
+    with pytest.raises(kdrc.KdrcError, match="an unnamed script"):
+        kdrc.check_script(r, "/kit/deck.drc")
+
+
+def test_runner_takes_no_section_switch():
+    """Sign-off runs the whole deck: neither the runner nor its command line takes an
+    argument that could leave a section off."""
+    import inspect
+    from flow import kdrc
+    assert list(inspect.signature(kdrc.run).parameters) == ["gds", "top_cell", "run_dir", "threads"]
+    assert list(inspect.signature(kdrc.command).parameters) == ["gds", "top_cell", "report", "threads"]
+
+
+def test_report_names_the_sections_the_runner_read(spec):
+    """The main job's layout section lists the sections from the runner's result, never a
+    fixed text: a result with two sections and four categories reads so; a failed step
+    gives its one-line reason."""
+    from blocks.unary_cell import signoff
+    kl = {"sections": ["feol", "offgrid"], "categories": ["a", "b", "c", "d"], "count": 1, "by_rule": {"a": 1}}
+    lay = {"figures": {"drc_magic": 0}, "errors": {}, "kdrc": kl}
+    line = [ln for ln in signoff._layout_text(spec, lay).splitlines() if "KLayout" in ln][0]
+    assert "read from its report): feol, offgrid (4 rule categories): 1 items" in line and "beol" not in line
+    lay = {"figures": {"drc_magic": 0}, "errors": {"kdrc": "DRC KLayout sky130A_mr: kdrc: x: deck section(s) "
+                                                           "not run: beol (0 of its 48 rule categories in the report)"}}
+    line = [ln for ln in signoff._layout_text(spec, lay).splitlines() if "KLayout" in ln][0]
+    assert line.endswith("not run: beol (0 of its 48 rule categories in the report)")

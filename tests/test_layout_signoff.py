@@ -285,7 +285,7 @@ def test_patch_says_it_is_a_test_bug(path):
 
 
 def test_patches_found():
-    assert len(PATCHES) == 10 and PLANTED
+    assert len(PATCHES) == 11 and PLANTED
 
 
 def _body(text: str) -> list:
@@ -348,6 +348,13 @@ def test_planted_patches_draw_only_their_fault(spec):
     assert g.info == nom.info                                    # the tile's figures exclude it
     nb = [r for r in g.rects if r[0] == "dnwell" and r not in nom.rects][0]
     assert nb[1] - nom.info["dnw"][2] == pytest.approx(6.3) and nb[3] - nb[1] == pytest.approx(fl.DNW_W)
+    # met1_neighbour: one met1 box, 0.4 x 0.3 um, its left edge GAP right of the VDNW pad's
+    added, removed, g = _diff(spec, "met1_neighbour", GAP=0.135)
+    assert removed == [] and added == ["metal1"] and g.info == nom.info
+    box = [r for r in g.rects if r not in nom.rects][0]
+    pad = [r for r in nom.rects if r[0] == "metal1" and r[2] == box[2] and r[4] == box[4]]
+    assert len(pad) == 1 and box[1] - pad[0][3] == pytest.approx(0.135)
+    assert (box[3] - box[1], box[4] - box[2]) == (pytest.approx(0.4), pytest.approx(0.3))
     for net in ("NS", "B"):
         added, removed, _ = _diff(spec, "open_net", NET=net)
         assert removed and set(added) <= {"metal1"}, net          # B: a bare met1 pad replaces the via

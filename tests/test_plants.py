@@ -163,7 +163,9 @@ def test_no_product_source_speaks_of_planting(ext):
 FAULT_ARGS = {"faults", "drop", "replace", "plant_at", "replica_plain", "unit_w_scale", "device_scale",
               "rl_scale", "crossed", "phase1", "short", "stuck", "sense", "mc_drop", "mc_replace",
               "sdc_period", "sdc_edit", "strap_body_to_sub", "open_net", "ring_gap",
-              "cut_ring_tap", "join_bodies", "short_nets", "strip_gap", "dnw_neighbour", "cell_unit_w"}
+              "cut_ring_tap", "join_bodies", "short_nets", "strip_gap", "dnw_neighbour", "cell_unit_w",
+              # the KLayout DRC runner's switches that could leave a section of the kit deck off
+              "feol", "beol", "offgrid", "seal", "floating_met", "met1_neighbour"}
 
 
 def test_no_product_function_takes_a_fault_argument():

@@ -34,6 +34,8 @@ def test_report_lists_every_figure(signoff, spec):
     for corner in ("tt", "ss", "ff"):
         assert f"| {corner} 27C post |" in text and f"| {corner} 85C post |" in text, corner
     assert "ring check (geometry and connectivity): 0 violations" in text
+    # the deck sections the KLayout step ran, as its runner read them from the report
+    assert "KLayout sky130A_mr.drc, deck sections run (read from its report): feol, beol, offgrid (" in text
     assert "extracted (rc) ports:" in text
     res = json.loads((signoff["report"].parent / "results.json").read_text())
     assert {v["id"] for v in res["verdicts"]} == set(spec.rows)

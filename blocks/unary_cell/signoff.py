@@ -80,6 +80,7 @@ def layout_results(lay: dict) -> dict:
     out = {"errors": lay.get("errors", {}), "gds": lay.get("gds"), "drc_magic_msgs": lay.get("drc_magic_msgs")}
     if lay.get("kdrc"):
         out["kdrc_by_rule"] = lay["kdrc"]["by_rule"]
+        out["kdrc_sections"] = lay["kdrc"]["sections"]
     if lay.get("lvs"):
         out["lvs"] = {k: lay["lvs"].get(k) for k in ("match", "errors", "count", "tolerance")}
     if lay.get("ring"):
@@ -219,8 +220,10 @@ def _layout_text(spec, lay) -> str:
     f = lay["figures"]
     lines.append(f"- Magic drc(full): {f.get('drc_magic')} errors " + "; ".join(lay.get("drc_magic_msgs") or []))
     kl = lay.get("kdrc")
-    lines.append(f"- KLayout sky130A_mr.drc (feol, beol): " +
-                 (f"{kl['count']} items {kl['by_rule'] or ''}" if kl else err.get("kdrc", "not run")))
+    # the sections are the runner's reading of the report (flow/kdrc.py), not the variables passed
+    lines.append(f"- KLayout sky130A_mr.drc, deck sections run (read from its report): " +
+                 (f"{', '.join(kl['sections'])} ({len(kl['categories'])} rule categories): "
+                  f"{kl['count']} items {kl['by_rule'] or ''}" if kl else err.get("kdrc", "not run")))
     lv = lay.get("lvs")
     if lv:
         lines.append(f"- Netgen LVS (W/L tolerance {lv.get('tolerance', spec.lvs_tolerance()):g} relative, "

@@ -4,7 +4,8 @@
 # The breakage is the test's, on copies (tests/plants); the product takes no fault.
 #   spec:   overrides deep-merged into the spec;
 #   patch:  {name, subs}: tests/plants/<name>.patch (a deliberate test bug) applied to a copy
-#           of the layout generator, its @KEY@ placeholders given by subs;
+#           of the code it names (the layout generator, the KLayout DRC runner), its @KEY@
+#           placeholders given by subs;
 #   drop:   lines left out of the decks a unary cell schematic bench renders
 #           ({dc|mc: [substring, ...]}); each substring must be in every such deck
 cases:
@@ -17,6 +18,20 @@ cases:
     miss:
       lvs: ""
       cell_trim_reach: ""
+  # the KLayout DRC runner leaves a section of the kit's deck off: its reading of the report
+  # fails the step, and the drc_klayout row with it (one item fewer is never a pass)
+  - name: klayout_beol_off
+    patch: {name: kdrc_beol_off}
+    spec: {montecarlo: {count: 4}}
+    conditions: [[tt, 27]]
+    miss:
+      drc_klayout: "deck section(s) not run: beol (0 of its"
+  - name: klayout_offgrid_off
+    patch: {name: kdrc_offgrid_off}
+    spec: {montecarlo: {count: 4}}
+    conditions: [[tt, 27]]
+    miss:
+      drc_klayout: "deck section(s) not run: offgrid (0 of its"
   # the Monte Carlo reads the nominal section: no mismatch is drawn, zero spread
   - name: zero_mc_spread
     spec: {corners: {tt: {mc_lib: tt}}, montecarlo: {count: 4}}

@@ -8,7 +8,7 @@
 # file). A case with neither plant nor layout_spec is drawn as designed. `expect` per check (a
 # check not named is not run for that case):
 #   drc / drc_min / drc_rule      Magic drc(full): exact count, at least, a message substring
-#   kdrc / kdrc_min / kdrc_rule   KLayout sky130A_mr.drc (feol, beol): items, at least, a rule
+#   kdrc / kdrc_min / kdrc_rule   KLayout sky130A_mr.drc (all its sections): items, at least, a rule
 #   ring / ring_min / ring_kind   isolated-p-well ring check: violations, at least, a prefix
 #                                 (a kind of flow/ringcheck.py: ring ptap ntap vdnw body shared pin vsub)
 #   lvs_match / lvs_min_count     Netgen verdict against netlist.write_row, at least this many errors
@@ -36,6 +36,14 @@ cases:
   - name: dnw_neighbour_edge       # exactly at the rule: clean
     plant: {patch: unary_layout_dnw_neighbour, GAP: 6.3}
     expect: {drc: 0, kdrc: 0, ring: 0, lvs_match: true}
+  # a back-end rule on the tile: another block's met1 wire right of the VDNW pad, one grid
+  # step under m1.2 (met1 spacing, 0.14 um); no front-end rule sees it
+  - name: met1_neighbour_short
+    plant: {patch: unary_layout_met1_neighbour, GAP: 0.135}
+    expect: {drc_min: 1, drc_rule: "(met1.2)", kdrc: 1, kdrc_rule: "m1.2", ring: 0}
+  - name: met1_neighbour_edge      # exactly at the rule: clean
+    plant: {patch: unary_layout_met1_neighbour, GAP: 0.14}
+    expect: {drc: 0, kdrc: 0, ring: 0}
   # the strip spacing cut: the n-well strip between two p-wells one grid step under nwell.1
   - name: strip_narrow
     plant: {patch: unary_layout_strip_w, W: 0.835}

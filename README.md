@@ -186,11 +186,14 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_faults_schematic.py planted unit-source x1.5 (and x0.9, x1.05), leakage window,
                                steering-driver edges, a plain-diode bias replica
       test_lvs_tolerance.py    one device just inside / just past the LVS tolerance, W, L, m
-      test_broken_design.py    shorted outputs, zero MC spread, a bench with no vector: failing
-                               rows with one-line reasons, report still written, rc 1
+      test_broken_design.py    shorted outputs, zero MC spread, a bench with no vector, a KLayout
+                               deck section left off: failing rows with one-line reasons,
+                               report still written, rc 1
       test_layout_signoff.py   the generated layout and its planted faults through Magic and
                                KLayout DRC, the ring check, LVS, extraction, post-layout sweep
-      test_kdrc_ringcheck.py   KLayout DRC runner and ring check on synthetic GDS
+      test_kdrc_ringcheck.py   KLayout DRC runner and ring check on synthetic GDS; the deck's
+                               sections read from its text and from a report (garbled deck or
+                               report, a section absent or cut short, another deck's report)
       test_trim_parts.py       the ladder and the mux alone: taps, Monte Carlo, R_on, junctions,
                                planted shorted taps, swapped/doubled models, a window below VSS
       test_trim_tc.py          the ladder over temperature: the benches' copies carry the kit's
@@ -221,6 +224,12 @@ digital block take under a minute. Its report lists the wall time of every step 
                                job's row, the 15-cell row): LVS fails, DRC and the ring check
                                stay clean; every pair in the cell's line, the row's own line
                                (port order), the kit's setup alone, planted reader faults
+      test_case_kdrc_sections.py the handed-over case c-kdrc-sections: met1 shapes that only the
+                               kit deck's back-end (m1.2) and off-grid sections flag, drawn from
+                               its tables; the deck run directly gives its table; the chain's
+                               KLayout step flags both and reads every section from its report;
+                               a copy with a section off fails, and the case sees it when the
+                               runner's own reading is gone too
       test_worst_values.py     worst values with a NaN in every position and order (helpers,
                                unary cell, matrix, bias, comparator, pins, M1); the scan for
                                built-in min()/max() where figures are taken

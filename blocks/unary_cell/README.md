@@ -168,7 +168,15 @@ live in `flow/layout.py` (Geometry with via/drop/via_bar/via2_bar/tap_band/ring,
 `dnw_wells`: DNW + n-well ring + n-tap ring + strips, `paint_tcl`). Runners: `flow/magic.py`
 (paint, drc(full), extract lvs/pex/rc), `flow/netgen.py` (LVS), `flow/kdrc.py`,
 `flow/ringcheck.py`; sign-off tests: `tests/test_layout_signoff.py` with cases in
-`tests/cases/layout_faults.yaml`. Sizes come only from the spec (`design.unit` w/l/count/rows,
+`tests/cases/layout_faults.yaml`. The KLayout step runs the kit deck's three sections (feol,
+beol, offgrid) and takes no switch to leave one off; which ran is read from its report, never
+from the variables passed: every rule category the deck's text writes in a section must be in
+the report, or the step fails and the drc_klayout row with it. The report lists the sections
+so read. Off-grid shapes are the KLayout step's alone: Magic snaps them to its grid on reading
+and reports 0 (the case c-kdrc-sections, `tests/test_case_kdrc_sections.py`). A back-end case
+on the tile itself: another block's met1 wire one grid step under m1.2 from the VDNW pad
+(`met1_neighbour_short`), which both decks must flag, and at the rule (`met1_neighbour_edge`),
+clean. Sizes come only from the spec (`design.unit` w/l/count/rows,
 `cascode`, `switch`, `design.tile.cells`); any N >= 2 draws (N = 15 is a test case).
 
 Floorplan (N cells, identical translations at one pitch):
