@@ -1,11 +1,13 @@
 """Render the block netlists from their Jinja2 templates (one renderer for all)."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import jinja2
 
 from . import ROOT
+from .figures import BenchError
 
 BLOCKS = ROOT / "blocks"
 CELL = "dactrim_unary_cell"
@@ -101,3 +103,45 @@ def write_row(spec, path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(row_netlist(spec))
     return path
+
+
+# ---- bench copies: a netlist whose res_xhigh_po bodies carry the kit's body TC ----------------
+# ngspice turns the kit's res_xhigh_po body into a voltage-dependent expression and drops its TC
+# (the heads' it applies), so a bench at another temperature than the model's nominal simulates a
+# copy of the block's netlist with the bodies scaled (blocks/trim, blocks/comparator). The copy's
+# first line says which factor it carries and for which temperature; copy_at hands a bench the
+# copy for its temperature and refuses any other, so a copy mixed up or left unscaled fails the
+# bench's condition by name instead of giving a figure at the wrong resistance.
+COPY_HEAD = "* bench copy: res_xhigh_po bodies x{f:.9f} for {t:g} C (the kit's body TC)"
+_COPY_RE = re.compile(r"\* bench copy: res_xhigh_po bodies x(\S+) for (\S+) C ")
+
+
+def copy_text(text: str, factor: float, temp: float) -> str:
+    """A bench copy's text: COPY_HEAD for (factor, temp), then the netlist (rendered with its
+    bodies scaled by factor)."""
+    return COPY_HEAD.format(f=float(factor), t=float(temp)) + "\n" + text
+
+
+def copy_at(nets: dict, temp: float, want: float, what: str) -> Path:
+    """The bench copy for `temp` from {temp: path}. BenchError, naming `what` (e.g. 'the trim
+    netlist'), when there is none, its file is gone, or its first line does not carry `want`
+    (the kit's body factor at `temp`) for that temperature: a copy for another temperature, the
+    LVS reference, or a copy left unscaled."""
+    temp = float(temp)
+    p = next((v for k, v in nets.items() if abs(float(k) - temp) < 1e-9), None)
+    if p is None:
+        raise BenchError(f"no bench copy of {what} at {temp:g} C (have {sorted(float(k) for k in nets)})")
+    p = Path(p)
+    if not p.is_file():
+        raise BenchError(f"{p.name}: the bench copy of {what} for {temp:g} C is not there")
+    m = _COPY_RE.match(p.read_text().split("\n", 1)[0])
+    if not m:
+        raise BenchError(f"{p.name}: not a bench copy (no body-TC line)")
+    try:
+        f, t = float(m.group(1)), float(m.group(2))
+    except ValueError:
+        raise BenchError(f"{p.name}: its body-TC line does not parse") from None
+    if abs(t - temp) > 1e-9 or abs(f - float(want)) > 1e-8:
+        raise BenchError(f"{p.name}: bodies x{m.group(1)} for {m.group(2)} C, not the kit's "
+                         f"x{float(want):.9f} at {temp:g} C")
+    return p

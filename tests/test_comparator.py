@@ -264,18 +264,53 @@ def test_planted_fault(spec, case, monkeypatch):
 
 
 def test_decide_deck_rejects_bad_values(spec, tmp_path):
+    need_kit()
+    nets, cell = bench.nets_for(spec, tmp_path / "tc", (27.0,), str(kit.pdk_dir()))
     with pytest.raises(ValueError, match="unknown kind"):
-        bench.decide_deck(spec, "nokind", "tt", 27.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
+        bench.decide_deck(spec, "nokind", "tt", 27.0, nets, cell, 0.01)
     with pytest.raises(speclib.SpecError, match="unknown corner"):
-        bench.decide_deck(spec, "mc", "nokit", 27.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
-    with pytest.raises(figures.BenchError, match="no netlist for 85 C"):
-        bench.decide_deck(spec, "mc", "tt", 85.0, {27.0: tmp_path / "x.spice"}, "x", 0.01)
+        bench.decide_deck(spec, "mc", "nokit", 27.0, nets, cell, 0.01)
+    with pytest.raises(figures.BenchError, match="no bench copy of the comparator netlist at 85 C"):
+        bench.decide_deck(spec, "mc", "tt", 85.0, nets, cell, 0.01)
+
+
+def test_a_bench_refuses_a_wrong_copy(spec, tmp_path):
+    """Each bench takes the copy for its temperature, whose first line carries the kit's body
+    factor there (bench._base): a copy for another temperature, the LVS reference, a copy whose
+    file is gone, or one whose line is garbled fails the condition by name."""
+    need_kit()
+    nets, cell = bench.nets_for(spec, tmp_path / "tc", (-40.0, 27.0, 85.0), str(kit.pdk_dir()))
+    for t in (-40.0, 27.0, 85.0):
+        assert f'.include "{nets[t].resolve()}"' in bench.decide_deck(spec, "offset", "tt", t, nets, cell)
+    ref, _ = netlist.write(spec, tmp_path / "ref.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(nets[85.0].read_text().replace(" for 85 C ", " for eighty-five C ", 1))
+    for wrong, match in (({85.0: nets[-40.0]}, "not the kit's"), ({85.0: nets[27.0]}, "not the kit's"),
+                         ({85.0: ref}, "not a bench copy"), ({85.0: tmp_path / "gone.spice"}, "is not there"),
+                         ({85.0: garbled}, "does not parse")):
+        with pytest.raises(figures.BenchError, match=match):
+            bench.decide_deck(spec, "offset", "tt", 85.0, wrong, cell)
+    # the factor read back against the kit's to 1e-8: 2e-8 off on either side is refused,
+    # 5e-9 off is taken (the line prints nine decimals)
+    from dacmodel import model as km
+    f = km.res_xhigh_body_factor(str(kit.pdk_dir()), 85.0)
+    body = nets[85.0].read_text().split("\n", 1)[1]
+    for off, taken in ((2e-8, False), (-2e-8, False), (5e-9, True), (-5e-9, True)):
+        p = tmp_path / f"off_{off:g}.spice"
+        p.write_text(f"* bench copy: res_xhigh_po bodies x{f + off:.9f} for 85 C (the kit's body TC)\n" + body)
+        if taken:
+            assert f'.include "{p.resolve()}"' in bench.decide_deck(spec, "offset", "tt", 85.0, {85.0: p}, cell)
+        else:
+            with pytest.raises(figures.BenchError, match="not the kit's"):
+                bench.decide_deck(spec, "offset", "tt", 85.0, {85.0: p}, cell)
 
 
 def test_no_noise_figure_fails_the_noisy_decks_by_name(spec, tmp_path):
     """A .noise that could not run leaves row 4 NaN with the reason (no trnoise to size)."""
+    need_kit()
+    nets, cell = bench.nets_for(spec, tmp_path / "tc", (27.0,), str(kit.pdk_dir()))
     with pytest.raises(figures.BenchError, match="no decision noise"):
-        bench.decide_deck(spec, "mc", "tt", 27.0, {27.0: tmp_path / "x.spice"}, "x", float("nan"))
+        bench.decide_deck(spec, "mc", "tt", 27.0, nets, cell, float("nan"))
 
 
 def test_netlist_is_the_lvs_reference(spec):

@@ -165,7 +165,9 @@ FAULT_ARGS = {"faults", "drop", "replace", "plant_at", "replica_plain", "unit_w_
               "sdc_period", "sdc_edit", "strap_body_to_sub", "open_net", "ring_gap",
               "cut_ring_tap", "join_bodies", "short_nets", "strip_gap", "dnw_neighbour", "cell_unit_w",
               # the KLayout DRC runner's switches that could leave a section of the kit deck off
-              "feol", "beol", "offgrid", "seal", "floating_met", "met1_neighbour"}
+              "feol", "beol", "offgrid", "seal", "floating_met", "met1_neighbour",
+              # switches that could leave a bench copy without the kit's body TC
+              "no_tc", "drop_tc", "tc_off", "invert_tc"}
 
 
 def test_no_product_function_takes_a_fault_argument():

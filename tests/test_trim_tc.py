@@ -10,7 +10,7 @@ Held here:
   and its first line, the LVS reference none; a bench refuses a copy for another
   temperature, the reference, or none;
 - the taps the main job judged against an independent deck written here (the reference
-  netlist, its bodies scaled by this file's own reading of the kit's TC, one operating
+  netlist, its bodies scaled by the suite's own reading of the kit's TC (tests/kitres.py), one operating
   point per temperature), to a few uV; copies of the product's netlist module with the TC
   dropped or inverted (DELIBERATE TEST BUGs) must disagree with it;
 - a ladder at the budget's segment length (no temperature rule) on the same benches: tap
@@ -26,6 +26,7 @@ import re
 import numpy as np
 import pytest
 
+import kitres
 import plants
 import sides
 from conftest import block, need_kit, run_dir
@@ -40,25 +41,7 @@ TEMPS = (-40.0, 27.0, 85.0)
 T15_BUDGET_L = {-40.0: 65.314, 27.0: 66.017, 85.0: 66.310}
 
 
-# ---- this file's own reading of the kit (no product reader) --------------------------------
-def _kit_tc() -> dict:
-    txt = (kit.pdk_dir() / "libs.tech/combined/continuous/models_resistors.spice").read_text()
-    txt = txt[txt.index(".subckt  sky130_fd_pr__res_xhigh_po "):]
-    txt = txt[:txt.index(".ends")]
-    rs = float(re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{?([\d.]+)",
-                         (kit.pdk_dir() / "libs.tech/combined/continuous/parameters_res_nom.spice").read_text()).group(1))
-    num = r"[-+]?[\d.]+(?:[eE][-+]?\d+)?"
-    b = re.search(rf"\.model resbody r tc1 = \{{({num})-({num})\*\S+\}} tc2 = ({num}) tnom = ({num})", txt)
-    h = re.search(r"\.model reshead r tc1 = (\S+) tc2 = (\S+) tnom = (\S+)", txt)
-    dl = float(re.search(r"leff = \{l-([\d.]+)\}", txt).group(1))
-    return {"body": (float(b.group(1)) - float(b.group(2)) * rs, float(b.group(3)), float(b.group(4))),
-            "head": tuple(float(x) for x in h.groups()), "dl": dl}
-
-
-def _f(tc, t):
-    return 1.0 + tc[0] * (t - tc[2]) + tc[1] * (t - tc[2]) ** 2
-
-
+# ---- the reference scaled by the suite's own reading of the kit (tests/kitres.py) -------------
 def _scaled(text: str, f: float, dl: float) -> str:
     """The reference netlist with every res_xhigh_po body (rs (L - dl) / weff) times f."""
     def one(m):
@@ -69,12 +52,12 @@ def _scaled(text: str, f: float, dl: float) -> str:
 def _independent_taps(ref_text: str, d, temps=TEMPS) -> dict:
     """{temp: taps (0 .. 15), V}: the ladder alone from 1.8 V, tt, one op per temperature,
     on the reference netlist scaled here."""
-    tc = _kit_tc()
+    tc = kitres.res_xhigh()
     d.mkdir(parents=True, exist_ok=True)
     out = {}
     for t in temps:
         net = d / f"ladder_{t:g}.spice"
-        net.write_text(_scaled(ref_text, _f(tc["body"], t), tc["dl"]))
+        net.write_text(_scaled(ref_text, kitres.factor(tc["body"], t), tc["dl"]))
         deck = (f"* independent ladder, {t:g} C\n.lib \"{kit.spice_lib()}\" tt\n.include \"{net}\"\n.temp {t}\n"
                 "VDD VDD 0 1.8\nVSS VSS 0 0\nVSUB VSUB 0 0\n"
                 "X1 VDD " + " ".join(f"T{k}" for k in range(1, 16)) + " VSS VSUB dactrim_ladder\n"
@@ -111,14 +94,14 @@ def _lengths(text: str) -> list:
 
 
 def test_copies_scale_the_bodies_and_say_so(spec, ref):
-    tc = _kit_tc()
+    tc = kitres.res_xhigh()
     nets = trim_netlist.bench_copies(spec, ref["win"], ref["dir"] / "copies", TEMPS)
     base = _lengths(ref["net"].read_text())
     assert len(base) == spec.taps() and "bench copy" not in ref["net"].read_text()
     for t in TEMPS:
         text = nets[t].read_text()
         assert text.startswith("* bench copy: res_xhigh_po bodies x")
-        f = _f(tc["body"], t)
+        f = kitres.factor(tc["body"], t)
         for a, b in zip(base, _lengths(text)):
             assert (b - tc["dl"]) / (a - tc["dl"]) == pytest.approx(f, abs=1e-5), (t, a, b)
         assert trim_netlist.copy_at(nets, t) == nets[t]
@@ -210,12 +193,12 @@ def test_rule_takes_the_least_length(spec):
 def test_rule_against_hand_equations(spec):
     """sizing.taps_at against the kit's equations written out here (this file's TC)."""
     need_kit()
-    tc = _kit_tc()
+    tc = kitres.res_xhigh()
     lad = sizing.ladder(spec, budget.window(spec))
 
     def r(length, w, t):
         we = w - 0.056 - 0.0672 * max(0.69 - w, 0.0)
-        return (2 * 188.2 / (we + 1.41) * _f(tc["head"], t) + 2000.0 * (length - tc["dl"]) / we * _f(tc["body"], t))
+        return (2 * 188.2 / (we + 1.41) * kitres.factor(tc["head"], t) + 2000.0 * (length - tc["dl"]) / we * kitres.factor(tc["body"], t))
     for t in TEMPS:
         seg = [r(x, lad["seg_w"], t) for x in lad["seg_l"]]
         top = r(lad["top_l"], lad["top_w"], t)

@@ -25,7 +25,9 @@ own, from the fixed seed (trnoise_draws: ngspice's TRNOISE cannot be seeded).
 
 Two things ngspice drops from the kit's res_xhigh_po, whose body is a voltage-dependent
 (behavioural) resistor there, are put back: its TC (every bench simulates a copy of the netlist
-with the bodies scaled to the temperature, nets_for) and its thermal noise (the noise bench, a
+with the bodies scaled to the temperature, nets_for, and reads the copy's first line back before
+it includes it, _base: a copy for another temperature or without the kit's factor fails that
+condition by name) and its thermal noise (the noise bench, a
 noisy resistor of the body's value beside a noiseless one of minus that value). The operating
 points start from the design's levels (nodeset()): from a poor start Newton lands on false
 solutions with that resistor; the decide deck counts any transient that did.
@@ -43,6 +45,7 @@ import numpy as np
 
 from flow import kit, ngspice
 from flow.figures import BenchError, Figures, cond_key, greatest, tag, take_seed, vectors
+from flow import netlist as fnet
 from flow.netlist import env
 from dacmodel import area
 from dacmodel import model as km
@@ -96,12 +99,13 @@ def trnoise(spec, sigma_n_lsb: float) -> dict:
 
 def nets_for(spec, out, temps, kit_dir) -> tuple[dict, str]:
     """The benches' copies of the netlist, one per temperature, each res_xhigh_po body scaled by
-    the kit's TC at that temperature (ngspice drops it: dacmodel/model.res_xhigh_body_tc).
-    Returns ({temp: path}, subckt name)."""
+    the kit's TC at that temperature (ngspice drops it: dacmodel/model.res_xhigh_body_tc), the
+    first line naming the factor and the temperature (netlist.write_copy). Returns ({temp:
+    path}, subckt name)."""
     out, nets, name = Path(out), {}, None
     for t in dict.fromkeys(float(x) for x in temps):
         f = km.res_xhigh_body_factor(kit_dir, t)
-        nets[t], name = cnet.write(spec, out / f"dactrim_comparator_{tag('tc', t)}.spice", body_scale=f)
+        nets[t], name = cnet.write_copy(spec, out / f"dactrim_comparator_{tag('tc', t)}.spice", t, f)
     return nets, name
 
 
@@ -152,9 +156,10 @@ def trnoise_draws(na: float, runs: int, seed: int) -> np.ndarray:
 def _base(spec, corner, temp, nets, cell, mc: bool) -> dict:
     c = spec.raw["comparator"]
     cur = dac_currents(spec)
-    if float(temp) not in nets:
-        raise BenchError(f"no netlist for {temp:g} C (the TC copies cover {sorted(nets)})")
-    return {"lib": str(kit.spice_lib()), "section": spec.lib(corner, mc=mc), "netlist": str(Path(nets[float(temp)]).resolve()),
+    # the copy for this temperature, its first line carrying the kit's body factor there: a copy
+    # for another temperature, the LVS reference or an unscaled copy fails the condition by name
+    net = fnet.copy_at(nets, temp, km.res_xhigh_body_factor(str(kit.pdk_dir()), float(temp)), "the comparator netlist")
+    return {"lib": str(kit.spice_lib()), "section": spec.lib(corner, mc=mc), "netlist": str(net.resolve()),
             "nodeset": nodeset(spec),
             "cell": cell, "temp": float(temp), "vdd": spec.const("vdd"), "ibias": float(c["ibias"]["value"]),
             "cdac": float(c["cdac"]["value"]) * 1e-12, "park": cur["park"], "iref": cur["iref"], **timing(spec)}
@@ -178,21 +183,25 @@ def _deck(name: str, b: dict) -> str:
 # ---------------------------------------------------------------- noise and gains
 def _per_condition(spec, nets, cell, name, run_dir, conditions, workers, extra, read) -> dict:
     """Deck `name` once per (corner, temp) at the nominal section: extra(b) -> its own values,
-    read(run folder) -> its result (BenchError: the condition's one-line reason)."""
-    jobs = []
+    read(run folder) -> its result (BenchError: the condition's one-line reason). A condition
+    whose deck cannot be made (no right copy for its temperature) fails alone, by name."""
+    jobs, out = [], {}
     for corner, temp in conditions:
-        b = _base(spec, corner, temp, nets, cell, mc=False)
+        try:
+            b = _base(spec, corner, temp, nets, cell, mc=False)
+        except BenchError as e:
+            out[(corner, temp)] = {"error": f"{name} bench: {e}"}
+            continue
         b.update(extra(b))
-        jobs.append((_deck(name, b), Path(run_dir) / f"{name}_{tag(corner, temp)}", name))
-    out = {}
-    for cond, res in zip(conditions, ngspice.run_many(jobs, workers)):
+        jobs.append(((corner, temp), (_deck(name, b), Path(run_dir) / f"{name}_{tag(corner, temp)}", name)))
+    for (cond, _), res in zip(jobs, ngspice.run_many([j for _, j in jobs], workers)):
         try:
             if "error" in res:
                 raise BenchError(res["error"])
             out[cond] = {**read(res["dir"]), "ran": res["ran"]}
         except BenchError as e:
             out[cond] = {"error": f"{name} bench: {e}"}
-    return out
+    return {c: out[c] for c in conditions}
 
 
 def run_noise(spec, nets, cell, run_dir, conditions, workers=2) -> dict:

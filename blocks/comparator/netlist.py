@@ -6,6 +6,7 @@ from pathlib import Path
 
 from dacmodel import area
 from dacmodel.sizing import res_tag
+from flow import netlist as fnet
 from flow.netlist import SD_EXT, env
 
 CELL = "dactrim_comparator"
@@ -31,4 +32,16 @@ def write(spec, path: Path, **kw) -> tuple[Path, str]:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    return path, name
+
+
+def write_copy(spec, path: Path, temp: float, body_scale: float) -> tuple[Path, str]:
+    """A bench's copy for `temp`: the netlist with its bodies scaled by body_scale (the kit's
+    body factor there, dacmodel/model.res_xhigh_body_factor), its first line saying so
+    (flow/netlist.COPY_HEAD), which the benches read back before they include it
+    (bench._base)."""
+    text, name = comparator_netlist(spec, body_scale=body_scale)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(fnet.copy_text(text, body_scale, temp))
     return path, name

@@ -7,20 +7,17 @@ applies itself): bench_copies writes them, copy_at hands a bench the one for its
 temperature and refuses any other."""
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from flow import kit
-from flow.figures import BenchError, tag
+from flow.figures import tag
+from flow import netlist as fnet
 from flow.netlist import SD_EXT, env
 from dacmodel import area, model, sizing
 
 # the mux devices' S/D regions: one contact region per side as the unit array draws it,
 # nothing shared (the mux layout comes with the matrix)
 SD_MIN = SD_EXT
-# a bench copy's first line: the body factor it carries and the temperature it is for
-COPY_HEAD = "* bench copy: res_xhigh_po bodies x{f:.9f} for {t:g} C (the kit's body TC)"
-_COPY_RE = re.compile(r"\* bench copy: res_xhigh_po bodies x(\S+) for (\S+) C ")
 
 
 def trim_netlist(spec, win: dict, body_scale: float = 1.0, lad: dict | None = None) -> str:
@@ -51,31 +48,20 @@ def write_trim(spec, win: dict, path: Path, lad: dict | None = None) -> Path:
 
 def bench_copies(spec, win: dict, out: Path, temps, lad: dict | None = None) -> dict:
     """{temp: path}: a copy of the netlist per temperature, its bodies at the kit's TC there,
-    its first line saying so (COPY_HEAD). lad: as trim_netlist."""
+    its first line saying so (flow/netlist.COPY_HEAD). lad: as trim_netlist."""
     kd, out, nets = str(kit.pdk_dir()), Path(out), {}
     lad = lad or sizing.ladder(spec, win)
     for t in dict.fromkeys(float(x) for x in temps):
         f = model.res_xhigh_body_factor(kd, t)
         p = out / f"dactrim_trim_{tag('tc', t)}.spice"
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(COPY_HEAD.format(f=f, t=t) + "\n" + trim_netlist(spec, win, body_scale=f, lad=lad))
+        p.write_text(fnet.copy_text(trim_netlist(spec, win, body_scale=f, lad=lad), f, t))
         nets[t] = p
     return nets
 
 
 def copy_at(nets: dict, temp: float) -> Path:
-    """The bench copy for `temp` from bench_copies' {temp: path}. BenchError (the bench's
-    condition fails by name) when there is none, or its first line does not carry the kit's
-    body factor at that temperature (a copy for another temperature, or the LVS reference)."""
-    temp = float(temp)
-    p = next((v for k, v in nets.items() if abs(float(k) - temp) < 1e-9), None)
-    if p is None:
-        raise BenchError(f"no bench copy of the trim netlist at {temp:g} C (have {sorted(nets)})")
-    m = _COPY_RE.match(Path(p).read_text().split("\n", 1)[0])
-    want = model.res_xhigh_body_factor(str(kit.pdk_dir()), temp)
-    if not m:
-        raise BenchError(f"{Path(p).name}: not a bench copy (no body-TC line)")
-    if abs(float(m.group(2)) - temp) > 1e-9 or abs(float(m.group(1)) - want) > 1e-8:
-        raise BenchError(f"{Path(p).name}: bodies x{m.group(1)} for {m.group(2)} C, not the kit's "
-                         f"x{want:.9f} at {temp:g} C")
-    return Path(p)
+    """The bench copy for `temp` from bench_copies' {temp: path} (flow/netlist.copy_at: a
+    BenchError, the bench's condition failing by name, for a copy that is not there or does
+    not carry the kit's body factor at that temperature)."""
+    return fnet.copy_at(nets, temp, model.res_xhigh_body_factor(str(kit.pdk_dir()), float(temp)), "the trim netlist")

@@ -183,16 +183,19 @@ def module_name(rel: str) -> str:
     return rel[:-3].replace("/", ".")
 
 
-def load_planted(rel: str, swap: tuple | None, why: str, test: str, folder: Path, monkeypatch) -> types.ModuleType:
-    """load_copy of the product module `rel` with one text swapped (swap: (old, new), found
-    exactly once; None: the module unchanged), its first lines saying it is a deliberate test
-    bug of `test` and what it plants (`why`)."""
+def load_planted(rel: str, swap, why: str, test: str, folder: Path, monkeypatch) -> types.ModuleType:
+    """load_copy of the product module `rel` with text swapped (swap: (old, new), or a list of
+    such pairs, each old found exactly once; None: the module unchanged), its first lines
+    saying it is a deliberate test bug of `test` and what it plants (`why`)."""
     src = (ROOT / rel).read_text()
     if swap is not None:
-        a, b = swap
-        assert src.count(a) == 1, a
+        pairs = [swap] if isinstance(swap, tuple) else list(swap)
+        assert pairs, "no swap"
+        for a, b in pairs:
+            assert src.count(a) == 1, a
+            src = src.replace(a, b)
         src = (f"# A DELIBERATE TEST BUG ({test}): {why}.\n"
-               "# This copy is never part of the product.\n" + src.replace(a, b))
+               "# This copy is never part of the product.\n" + src)
     return load_copy(rel, src, folder, monkeypatch)
 
 

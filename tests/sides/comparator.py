@@ -74,8 +74,9 @@ def decision_time_is_the_later_of_rise_and_fall():
     # no simulator here: the deck is rendered as run_speed renders it, and its run stands in
     # for ngspice's, writing the scalars the deck's print lines write (undone on leaving)
     with mock.patch.object(b.ngspice, "run_many", fake_run_many):
-        speed = b.run_speed(s, {27.0: folder / "n27.spice", -40.0: folder / "nm40.spice"}, "dut", folder,
-                            list(readings), workers=1)
+        # the benches' own copies for the two temperatures (a bench refuses any other)
+        nets, _ = b.nets_for(s, folder / "tc", (27.0, -40.0), str(kit.pdk_dir()))
+        speed = b.run_speed(s, nets, "dut", folder, list(readings), workers=1)
     models = {k: {"time_s": 2e-9, "supply_a": 4e-5} for k in readings}
     F = Figures(s)
     det = b.figures(s, {}, speed, {}, models, F)

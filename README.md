@@ -230,6 +230,11 @@ digital block take under a minute. Its report lists the wall time of every step 
                                KLayout step flags both and reads every section from its report;
                                a copy with a section off fails, and the case sees it when the
                                runner's own reading is gone too
+      test_case_cmp_load_tc.py the handed-over case c-cmp-load-tc: the comparator's output load
+                               at -40 / 27 / 85 C from its own decks (the kit's body TC put back
+                               by hand); every resistor of every comparator deck the main job
+                               ran, at its temperature, against that (0.1 %); copies of the
+                               bench and netlist code with the TC dropped or inverted fail
       test_worst_values.py     worst values with a NaN in every position and order (helpers,
                                unary cell, matrix, bias, comparator, pins, M1); the scan for
                                built-in min()/max() where figures are taken
@@ -251,6 +256,9 @@ digital block take under a minute. Its report lists the wall time of every step 
       test_plants.py           the planted faults' own checks: each patch's header and files, a
                                patch that does not apply, a damage that finds no target or
                                changes nothing; no product function takes a fault argument
+      kitres.py                the suite's own reading of the kit's res_xhigh_po (body and head
+                               TC, the body's lost length) for the tests that put the body TC
+                               back by hand (no product reader)
       plants/                  the planted faults: patches (deliberate test bugs) applied to
                                copies, and the damage functions for rendered netlists and decks
       cases/                   inputs the project writes (faults, edges, malformed specs)

@@ -131,6 +131,23 @@ take the same timeline from the spec (`bench.timing`).
   temperature (`bench.nets_for`: without it the lowest output at -40 C read high by a tenth of a volt), and the
   noise bench puts each body's thermal noise back (a noisy resistor of the body's value beside a
   noiseless one of minus that value: no net conductance). The LVS reference is the unscaled text.
+  Each copy's first line names the body factor it carries and its temperature
+  (`netlist.write_copy`); a bench reads it back before it includes the copy (`bench._base`,
+  the trim path's rule, `flow/netlist.copy_at`) and refuses a copy for another temperature,
+  the reference, an unscaled one or a missing file: that condition's rows fail, naming the
+  factor found and the kit's.
+  What holds the resistances themselves is `tests/test_case_cmp_load_tc.py`: every deck the
+  main job's comparator plan names (noise, speed, each decide kind, every condition) is read
+  for its temperature and the netlist it includes, and each res_xhigh_po of that netlist,
+  alone with 0.1 V across it at that temperature, must be within 0.1 % of the kit's model
+  with its body TC put back by hand (the body's own drop, times the kit's factor, read by
+  the test itself). The output load comes out at 3001.5 / 2557.7 / 2217.7 ohm at -40 / 27 /
+  85 C against about 2569 ohm at each as ngspice runs the kit's model (the case
+  c-cmp-load-tc's table, reproduced by that test's own decks). Copies of `bench.py` and
+  `netlist.py` (deliberate test bugs) each fail that check: the TC dropped at -40 and 85 C or
+  inverted in `nets_for` (the benches refuse those copies, so their decks are never made; with
+  the refusal removed too, the resistances miss), the 27 C copy handed to every bench, and the
+  bodies left unscaled or inverted under a correct first line.
 - **Operating points start from the design's levels** (`bench.nodeset`): with that resistor
   Newton can land on a false solution from a poor start (seen: VREF at -0.7 V and stage 1's
   outputs at -340 V, after which the latch never decides). The decide deck checks VREF at every
