@@ -43,7 +43,7 @@ model: venv     ## M1 error budget, least-area sizing, area verdict (numpy), the
 	$(PY) -m dacmodel.budget --out build/model --jobs $(JOBS)
 	$(PY) -m blocks.untrimmed_slice --out build/model/untrimmed_slice
 
-test: venv       ## the test suite (kit tests skip with 'nokit' when the kit is missing)
+test: venv       ## the test suite (a missing kit or tool fails with 'nokit'; nothing is skipped)
 	$(PY) -m pytest -p no:cacheprovider -v -rs tests
 
 unmet: venv      ## print the unmet list (spec/unmet.yaml), grouped by kind with counts

@@ -1,5 +1,5 @@
 """Where the kit and the tools are. A missing one is a one-line error (KitMissing),
-which tests turn into a skip whose reason starts with 'nokit'."""
+whose text starts with 'nokit'; the tests fail on it with that line alone."""
 import os
 import shutil
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Shared fixtures. Kit-dependent fixtures skip with a reason starting 'nokit'."""
+"""Shared fixtures. A test whose kit, tool or shared folder is missing fails with the one-line
+reason ('nokit: ...' for the kit and tools): a check that cannot run is never a pass or a skip,
+and any skip, however raised, is reported as a failure (pytest_runtest_makereport)."""
 from __future__ import annotations
 
 import copy
@@ -20,22 +22,29 @@ CASES = ROOT / "tests" / "cases"
 TBUILD = Path(os.environ.get("DACTRIM_TEST_BUILD", BUILD / "tests")).resolve()
 
 
+def cannot_run(why) -> None:
+    """Fail the test with `why` alone (the kit's one-line 'nokit: ...' error, or a missing
+    folder's): no traceback, no chained exception."""
+    raise pytest.fail.Exception(str(why), pytrace=False) from None
+
+
 def need_kit(*tools):
-    """Skip (reason 'nokit: ...') unless the kit and the named tools are installed."""
+    """Fail (one line, 'nokit: ...') unless the kit and the named tools are installed."""
     try:
         kit.spice_lib()
         for t in tools:
             kit.tool(t)
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 def shared_case_is_copied(case: str, names=("README.md",)) -> None:
     """A handed-over case's files in tests/fixtures/cases/<case>/ are byte copies of the
-    shared folder's beside the repository (skipped when no shared folder is there)."""
+    shared folder's beside the repository (fails when no shared folder is there: .ci/run runs
+    with it beside the clone)."""
     shared = ROOT.parent / "shared" / "cases" / case
     if not (ROOT.parent / "shared").exists():
-        pytest.skip(f"no {ROOT.parent / 'shared'} beside the repository")
+        cannot_run(f"no {ROOT.parent / 'shared'} beside the repository")
     ours = ROOT / "tests" / "fixtures" / "cases" / case
     for name in names:
         assert (shared / name).is_file(), f"{shared / name} is gone from the shared folder"
@@ -125,7 +134,7 @@ def block(signoff, name: str):
 
 
 # ---- this session's test outcomes: the inventory's test proofs are judged on them --------------
-OUTCOMES: dict = {}   # {node id from the repository root: passed | failed | skipped}
+OUTCOMES: dict = {}   # {node id from the repository root: passed | failed} (a skip is failed)
 
 
 def pytest_configure(config):
@@ -136,6 +145,11 @@ def pytest_configure(config):
 def pytest_runtest_makereport(item, call):
     # the item (not only its report) gives the file's path, so node ids do not depend on the rootdir
     rep = yield
+    # nothing may be skipped: a skip (pytest.skip, a skip mark, an importorskip) is a check
+    # that did not run, so it fails with its reason; a strict xfail is left to pytest
+    if rep.skipped and not hasattr(rep, "wasxfail"):
+        why = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
+        rep.outcome, rep.longrepr = "failed", f"a skip is not a pass: {why}"
     try:
         node = item.path.resolve().relative_to(ROOT).as_posix() + "::" + item.nodeid.split("::", 1)[1]
     except (ValueError, IndexError):

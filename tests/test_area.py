@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from conftest import run_dir
+from conftest import cannot_run, run_dir
 from flow import kit
 from dacmodel import area
 from blocks.unary_cell import layout
@@ -23,7 +23,7 @@ def _need(rel):
     try:
         return kit.kit_file(rel)
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 def test_row_anchor(spec):
@@ -209,7 +209,7 @@ def test_ladder_against_kit_generator():
         kit.tool("magic")
         kit.kit_file("libs.tech/magic/sky130A.magicrc")
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     from flow import magic
     L = 1.84
     lad = area.ladder(16, 15 * area.res_ohm(L))
@@ -228,7 +228,7 @@ def test_tree_mux_needs_no_decoder_and_is_smaller():
     try:
         tree, onehot = area.mux16(15, style="tree"), area.mux16(15, style="onehot")
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     assert tree["tgs"] == 30 and onehot["tgs"] == 16
     # the code is held once, in the digital block's trim registers: no storage in the mux
     assert set(tree["cells"]) == {"inv_1"} and tree["cells"]["inv_1"]["count"] == 4
@@ -246,7 +246,7 @@ def _slice_design():
     try:
         return intrinsic(speclib.load())
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 @pytest.fixture(scope="module")
@@ -255,7 +255,7 @@ def drawn_slice(spec):
         kit.tool("magic")
         kit.kit_file("libs.tech/magic/sky130A.magicrc")
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     from blocks.untrimmed_slice import layout as sl
     w, rows = _slice_design()
     return sl.anchor(spec, run_dir("untrimmed_slice"), w, rows)
@@ -385,7 +385,7 @@ def test_ladder_drawn_against_kit_generator(spec):
         kit.tool("magic")
         kit.kit_file("libs.tech/magic/sky130A.magicrc")
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     from dacmodel import budget, sizing
     from flow import magic
     lad = sizing.ladder(spec, budget.window(spec))
@@ -413,7 +413,7 @@ def test_digital_estimate_against_synthesis(spec):
         kit.tool("yosys")
         syn = synth.synthesise(spec, run_dir("area_digital_synth"))
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     est = area.digital(cells=15, code_bits=4, binary_bits=4, repeat=int(spec.raw["digital"]["repeat"]))
     assert est["std_area"] == pytest.approx(syn["area"], rel=0.25)
     assert not 0.75 <= 2 * est["std_area"] / syn["area"] <= 1.25

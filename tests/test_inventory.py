@@ -9,7 +9,7 @@ import sys
 import pytest
 import yaml
 
-from conftest import ROOT, TBUILD, load_cases
+from conftest import ROOT, TBUILD, cannot_run, load_cases
 from flow import gates, inventory
 
 FIXTURE = ROOT / "tests" / "fixtures" / "mission.md"
@@ -34,7 +34,7 @@ def _all_met(spec, **over) -> list[dict]:
 def test_mission_fixture_is_the_shared_mission():
     shared = ROOT.parent / "shared" / "mission.md"
     if not shared.exists():
-        pytest.skip(f"no {shared} beside the repository")
+        cannot_run(f"no {shared} beside the repository")
     assert FIXTURE.read_bytes() == shared.read_bytes(), "tests/fixtures/mission.md differs from shared/mission.md: copy it"
 
 

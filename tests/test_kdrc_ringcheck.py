@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import TBUILD, run_dir
+from conftest import TBUILD, cannot_run, run_dir
 from flow import kit
 
 TESTS = TBUILD
@@ -178,7 +178,7 @@ def _check(gds, bodies=("B0", "B1"), **kw):
     try:
         return ringcheck.check(gds, "pair", bodies=bodies, **kw)
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 def _kinds(res):
@@ -343,7 +343,7 @@ def _row(gds, bodies=ROW_BODIES):
     try:
         return ringcheck.check(gds, "row", bodies=bodies)
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 def test_row_strips_split_one_dnw_into_closed_pwells():
@@ -420,7 +420,7 @@ def _kdrc(gds, name):
     try:
         return kdrc.run(gds, "pair", _run_dir(name), threads=2)   # at most 3 cores
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 def test_kdrc_dnwell_spacing_at_limit_is_clean():
@@ -452,7 +452,7 @@ def test_kdrc_missing_report_raises(monkeypatch):
         kdrc.deck()
         kit.tool("klayout")
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     gds = build_pair("kdrc_noreport", spacing=6.3)
     run_dir = _run_dir("kdrc_noreport_run")
     elsewhere = run_dir / "elsewhere" / "r.lyrdb"  # the deck writes here, not where run() reads
@@ -476,7 +476,7 @@ def test_kdrc_unknown_top_cell_raises():
         with pytest.raises(kdrc.KdrcError):
             kdrc.run(gds, "no_such_cell", _run_dir("kdrc_badtop_run"), threads=2)
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
 
 
 def test_kdrc_writes_nothing_into_home():
@@ -549,7 +549,7 @@ def test_kit_deck_sections():
     try:
         text = kdrc.deck().read_text()
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     sec = kdrc.deck_sections(text)
     assert list(sec) == ["feol", "beol", "offgrid"] and all(sec.values())
     assert "m1.2" in sec["beol"] and "m1_OFFGRID" in sec["offgrid"] and "nwell.1" in sec["feol"]

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from conftest import block
+from conftest import block, cannot_run
 from flow import kit
 from dacmodel import model
 
@@ -74,7 +74,7 @@ def test_model_leak_band_is_half_a_tap_spacing(spec):
         from blocks.unary_cell import bench
         taps = bench.window(spec)["taps"]
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     u = spec.design["unit"]
     c = model.card(kd, u["w"], u["l"])
     half_tap = min(b - a for a, b in zip(taps, taps[1:])) / 2
@@ -181,7 +181,7 @@ def test_m1_leak_limit_is_a_tenth_tap_across_the_ladder(spec):
     try:
         kd = str(kit.pdk_dir())
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     import numpy as np
     from dacmodel import area, budget, calmodel
     phys = calmodel.Physics(kd)
@@ -285,7 +285,7 @@ def test_tap_sys_err_is_the_ladder_allowance(spec):
         from dacmodel import budget
         sigma = budget.ladder_sigma(spec.raw["dac"])
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     assert spec.rows["tap_sys_err"].max == round(100 * sigma, 2)
 
 
@@ -327,7 +327,7 @@ def test_mux_fwd_limit_is_under_a_tap(spec):
         from dacmodel import budget
         taps = budget.window(spec)["taps"]
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     assert spec.rows["mux_fwd"].max < min(b - a for a, b in zip(taps, taps[1:]))
 
 
@@ -415,7 +415,7 @@ def test_bias_limits_are_their_reasons(spec):
     try:
         d = budget.design(spec, calmodel.Physics(str(kit.pdk_dir())))
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     step = 2 * (d.cal_lsb - 1.0)
     half = 0.25 * step / d.cal_lsb
     r = spec.rows["ref_cal_model"]
@@ -445,7 +445,7 @@ def test_matrix_limits_are_their_reasons(spec):
     try:
         kd = str(kit.pdk_dir())
     except kit.KitMissing as e:
-        pytest.skip(str(e))
+        cannot_run(e)
     d = spec.design
     deltas = {model.fet_card(kd, "nfet_01v8", w, l)["delta"] for w, l in
               (spec.raw["dac"]["unary"], (d["cascode"]["w"], d["cascode"]["l"]))}

@@ -97,7 +97,7 @@ KLayout, Yosys, Icarus (iverilog, vvp) and OpenSTA (`sta`) on `PATH` (each comma
 pinned Python venv `.venv` first):
 
     make signoff    # main job: sign-off of every block in spec signoff.blocks -> build/signoff/report.md, datasheet.md
-    make test       # the test suite (kit tests skip with a 'nokit' reason when the kit is missing)
+    make test       # the test suite (a missing kit or tool fails its tests with a one-line 'nokit' reason; nothing is skipped)
 
 Two more targets re-run what the main job reads: `make model` (the M1 budget with its
 candidate search, numpy only, ~4 minutes on 4 cores -> `build/model/report.md`) and
@@ -253,6 +253,8 @@ digital block take under a minute. Its report lists the wall time of every step 
                                its results; a figure moved 2 % fails; bad results: one line, exit 2
       test_inventory.py        the inventory against mission.md's lists (missing, extra, reworded
                                entries fail), proofs exist, the unmet list is the derived one
+      test_no_skip.py          nothing is skipped: a called skip, a skip mark, an importorskip and
+                               a missing tool each fail with their one-line reason
       test_plants.py           the planted faults' own checks: each patch's header and files, a
                                patch that does not apply, a damage that finds no target or
                                changes nothing; no product function takes a fault argument
