@@ -125,6 +125,14 @@ the benches), the spine's Monte Carlo and the bias block (92 s, a third of it th
 that reads the lines as the cells see them); synthesis, timing and the co-simulation of the
 digital block take under a minute. Its report lists the wall time of every step and the peak memory.
 
+The whole CI run (`bash .ci/run` on a clean clone, empty `HOME`, `taskset -c 0,1`) took 32:59 at
+df5e37c, but 1:19:44 at 009f031 on a slower machine, over the hour CI is meant to end within.
+That run passed (1610 tests) and its main job took 1818 s. One ngspice process that only loads
+the kit's tt section and solves one operating point takes 11.7 s of CPU on that machine; that
+run's build folder holds 267 ngspice decks that ran (a log beside each), 260 of them loading the
+kit. Nothing has been shortened for it yet: on a machine of that speed, CI running past the hour
+is an open fault.
+
 ## Layout of the repository
 
     spec/dactrim.yaml        the spec as data: binding rows (the user's table, frozen at M1
